@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan of the slice was reviewed before design work by reviewers who had only the requirements
+and the plan. Each finding below came with a failing case, and the plan was changed to remove it.
+No limit of the specification was eased. DR-1 to DR-9 come from that review. DR-10 to DR-12 come
+from a second reading of the plan and the specification, in which nothing was simulated; each was
+checked against the plan before it was entered here.
+
+The last column names the test or run that covers the finding. Where that test belongs to a part
+that is not built yet (the logic, the real-number model, the ZQ loop), the row says so, and the
+part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - DR-1
+     - high
+     - An AC-coupled receiver (time constant of 10 ns or more) that starts on a run of +1 or -1
+       symbols is still about 100 mV off centre at the first compared symbol. The mapped PRBS has a
+       zero mean but an unbounded running sum, so baseline wander never settles for arbitrary data.
+     - DC-coupled receiver. A resistive divider with a feed-forward capacitor maps the middle pad
+       level onto the first stage's trip point in ``eq_amp`` and in ``strobe_rx``.
+     - Two lane runs at tt (``make dr1``) that start on 32 symbols of +1 and of -1 and compare from
+       the first symbol after them. The model case with long runs comes with the model (not built).
+   * - DR-2
+     - high
+     - With default thresholds, a slicer 2 sigma off lies outside a 60 mV eye at every delay and
+       boost code, so read training finds no window. At least one of 64 slicers does so with 95%
+       probability.
+     - Zero trim of every slicer first, with the far end on the middle symbol, then the delay and
+       boost search, then fine centring of each threshold.
+     - Logic and model cases with slicer offsets of +-45 mV on a slicer pair and a slicer forced
+       out of its eye. Not built yet: the logic and the model are pending.
+   * - DR-3
+     - high
+     - A 4-entry FIFO of 16-bit entries written at 2 GHz and read at 500 MHz overflows every
+       cycle, so the checker never locks.
+     - Each lane assembles 64-bit words and runs its checker in its own clock domain; only checker
+       results cross to the core, by handshake.
+     - Logic bench case with the core clock at 8 phase offsets over 10,000 words. Not built yet.
+   * - DR-4
+     - high
+     - Crosstalk was counted once at DC gain. Far-end crosstalk closes both edges of each eye and
+       the top boost code adds up to 6 dB at its frequencies, so the eye at the slow corners falls
+       toward the limit. Edge-aligned aggressors can hide this.
+     - The budget script computes the eye with both aggressors at their worst phase through the
+       amplifier's response at each boost code; the amplifier rolls off above 10 GHz.
+     - ``make budget`` (per-code eye table at tt, ss_hot and ss_cold). The model's aggressor phase
+       sweep comes with the model (not built); until then the lane runs the aggressors at the
+       skew given in the datasheet.
+   * - DR-5
+     - medium
+     - A +-150 mV DAC about vdd/2 cannot reach the outer edge of an eye plus a 36 mV slicer offset,
+       so the edge search clips.
+     - 7-bit DAC centred on the amplifier's replica bias, range at least +-200 mV, LSB at most 3.5 mV.
+     - The DAC sweep inside the lane bench at each corner, and the slicer bench's reach figures.
+       The logic case with an eye edge beyond the DAC's end comes with the logic (not built).
+   * - DR-6
+     - high
+     - A 30 mV comparator offset moves each ZQ flip point by about 18%, and the pull-up,
+       calibrated against that pull-down, ends near 34 ohm. A 5-bit code cannot give a 3% step
+       across the FET spread of the corners.
+     - Comparator trimmed with its inputs nulled before the search. 6-bit code on always-on base
+       fins with a step of at most 3% at ff_cold. Reaching a code end without a flip is a failure.
+     - Driver bench at every corner with comparator draws and a forced +-45 mV, and logic cases.
+       Not built yet: ``zq_front`` and the ZQ loop are pending. The driver's code step is measured
+       by ``benches/driver.py``.
+   * - DR-7
+     - medium
+     - Steady levels of +-166 mV times the DC gain exceed the amplifier's linear range at ss, and
+       a 20 mV output offset then gives a level-mismatch ratio of 0.88.
+     - Overall DC gain -3 to 0 dB, compression of the outer levels at most 5%, middle level centred
+       through the replica bias.
+     - ``amp`` bench: DC transfer over +-250 mV at every boost code, printing the compression; the
+       lane's level-mismatch row at the slow corners.
+   * - DR-8
+     - medium
+     - Sweeping the delay code while the strobe runs compresses clock edges in flight below the
+       slicers' 40 ps, and a binary carry with skewed bits does the same.
+     - Gray-coded delay code moved one LSB per update, thermometer-decoded loads, four words
+       discarded after each change.
+     - ``strobe`` bench (range, step and monotonicity at every corner). The bench that steps the
+       code during the strobe and the logic assertion come later and are pending.
+   * - DR-9
+     - high
+     - The plan counted only five lane runs, while the benches, the model and the flow need at
+       least 260 CPU-minutes, past the CI time on two cores.
+     - CPU budget per bench and corner, faults planted on short rows only, the model built once.
+     - A timed whole ``signoff run`` with the CPU time of each bench, recorded in
+       ``doc/ci_time.rst``.
+   * - DR-10
+     - high
+     - After training, ordinary memory data has no way out of ``dq_ctrl``: only checker results
+       cross to the core. Each lane has its own dividers, so two lanes can start their 32-symbol
+       words up to 15 symbol pairs apart, and the self-synchronising checker hides the offset.
+     - A received-word output with a valid flag, fed through a FIFO per lane into the core clock,
+       and word starts aligned across lanes on a training marker.
+     - A logic case that sends non-PRBS words and compares them at the new port. Not built yet:
+       the logic is pending, and the rule is part of its description in ``doc/datasheet.rst``.
+   * - DR-11
+     - high
+     - A 40 ns training point gives each half-rate slicer 320 decisions. With the upper threshold
+       in its eye, 120 ones are expected with a sigma of 8.7, so a density window of about +-26
+       also accepts a threshold that misreads a third of the 80 middle symbols. The density search
+       hardly sees ISI and can rank an over-boosted code with a small eye above a good one.
+     - Ones density only sets the starting thresholds. Boost codes are ranked by eye edges taken
+       from checker symbol errors, one threshold moved at a time, over a longer window.
+     - Model case with an over-boosted code that has the wider level spacing and the smaller eye.
+       Not built yet: the logic and the model are pending.
+   * - DR-12
+     - high
+     - The eye-height budget subtracted ISI from one side of each eye only. With ISI on both sides
+       (2 x 22 mV), compression of 5.5 mV and crosstalk of 26.6 mV at the pad raised by up to
+       1.33 at the crosstalk's frequencies, the eye at ss is about 25 mV, and about 16 mV at 2.5%
+       crosstalk, not 45 mV.
+     - ISI is counted on both sides of each eye. The budget script's peak-distortion eye at both
+       slow corners with 2.5% crosstalk must exceed 30 mV before the amplifier's sizing is taken
+       as final.
+     - ``make budget`` prints the per-code eye with both-sided ISI, and a line on the 30 mV rule
+       at both slow corners; the lane's eye rows at the slow corners.

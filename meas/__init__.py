@@ -1,0 +1,1 @@
+"""Lane measurement helpers."""

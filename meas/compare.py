@@ -1,0 +1,56 @@
+"""Symbol stream comparison"""
+
+import numpy as np
+
+
+def _as_symbols(values, name):
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty one-dimensional stream")
+    if not np.isin(array, (-1, 0, 1)).all():
+        raise ValueError(f"{name} holds values other than -1, 0 and +1")
+    return array.astype(np.int8)
+
+
+def align_and_count(sent, received, min_latency, max_latency, bubbles=None,
+                    min_compared=1):
+    """Find the latency that best aligns received with sent and count errors.
+
+    received[i] is compared with sent[i - latency] for min_latency <=
+    latency <= max_latency, over every i where both exist. The latency with
+    the fewest errors wins, the smaller one on a tie. A flagged bubble is
+    an error whatever its symbol.
+    """
+    sent = _as_symbols(sent, "sent")
+    received = _as_symbols(received, "received")
+    if bubbles is None:
+        bubbles = np.zeros(len(received), dtype=bool)
+    else:
+        bubbles = np.asarray(bubbles)
+        if bubbles.shape != received.shape or not np.isin(bubbles, (0, 1)).all():
+            raise ValueError("bubbles must be one 0/1 flag per received symbol")
+        bubbles = bubbles.astype(bool)
+    if min_latency > max_latency:
+        raise ValueError(f"empty latency range {min_latency}..{max_latency}")
+    if min_compared < 1:
+        raise ValueError(f"min_compared must be at least 1, got {min_compared}")
+
+    best = None
+    for latency in range(min_latency, max_latency + 1):
+        # find the received indices whose sent partner exists
+        first = max(0, latency)
+        last = min(len(received), len(sent) + latency)
+        compared = last - first
+        if compared < min_compared:
+            continue
+        window = slice(first, last)
+        partner = slice(first - latency, last - latency)
+        wrong = (received[window] != sent[partner]) | bubbles[window]
+        errors = int(np.count_nonzero(wrong))
+        if best is None or errors < best["errors"]:
+            best = {"latency": latency, "errors": errors, "compared": compared}
+
+    if best is None:
+        raise ValueError(f"no latency in {min_latency}..{max_latency} leaves "
+                         f"{min_compared} compared symbols")
+    return best

@@ -1,0 +1,152 @@
+"""PAM3 eye measurements"""
+
+import numpy as np
+
+
+def _check_wave(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError("t and v must be one-dimensional, equal and at least 2 long")
+    if not (np.isfinite(t).all() and np.isfinite(v).all()):
+        raise ValueError("waveform holds NaN or infinite values")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise ValueError("time is not increasing")
+    return t, v
+
+
+def _check_symbols(symbols):
+    symbols = np.asarray(symbols)
+    if symbols.ndim != 1 or not np.isin(symbols, (-1, 0, 1)).all():
+        raise ValueError("symbols must be a one-dimensional -1/0/+1 stream")
+    return symbols.astype(np.int8)
+
+
+def _open_width(opening, best):
+    """Return the length in UI of the run of open phases around best, wrapping."""
+    phases = len(opening)
+    is_open = opening > 0
+    if not is_open[best]:
+        return 0.0
+    if is_open.all():
+        return 1.0
+    count = 1
+    for direction in (1, -1):
+        index = (best + direction) % phases
+        while is_open[index]:
+            count += 1
+            index = (index + direction) % phases
+    return count / phases
+
+
+def eye_openings(t, v, symbols, ui, t0, phases=64):
+    """Measure the upper and lower eye at the best phase of the symbol period.
+
+    Symbol k occupies [t0 + k*ui, t0 + (k+1)*ui). Heights are in mV from v
+    in volts and are negative for a closed eye. Widths and phases are in UI.
+    """
+    t, v = _check_wave(t, v)
+    symbols = _check_symbols(symbols)
+    if ui <= 0 or phases < 2:
+        raise ValueError("ui must be positive and phases at least 2")
+
+    # keep the symbols that lie wholly inside the waveform
+    k = np.arange(len(symbols))
+    inside = (t0 + k * ui >= t[0]) & (t0 + (k + 1) * ui <= t[-1])
+    k, symbols = k[inside], symbols[inside]
+    plus, zero, minus = (symbols == 1), (symbols == 0), (symbols == -1)
+    if not (plus.any() and zero.any() and minus.any()):
+        raise ValueError("the waveform does not hold all three levels")
+
+    # sample every symbol at each phase
+    fraction = np.arange(phases) / phases
+    times = t0 + (k[None, :] + fraction[:, None]) * ui
+    samples = np.interp(times, t, v)
+    upper = samples[:, plus].min(axis=1) - samples[:, ~plus].max(axis=1)
+    lower = samples[:, ~minus].min(axis=1) - samples[:, minus].max(axis=1)
+
+    result = {}
+    for name, opening in (("upper", upper), ("lower", lower)):
+        best = int(np.argmax(opening))
+        result[f"{name}_mv"] = float(opening[best] * 1e3)
+        result[f"{name}_ui"] = _open_width(opening, best)
+        result[f"{name}_phase"] = float(fraction[best])
+    return result
+
+
+def find_t0(t, v, symbols, ui, t_min, t_max):
+    """Return the start time of symbol 0 that best fits the waveform.
+
+    The waveform is sampled at the symbol centres for every candidate in
+    [t_min, t_max] at 1/64 UI steps, and the candidate with the least scatter
+    about the three level means wins. Candidates whose means are not in the
+    order +1 > 0 > -1 are rejected, so an inverted fit cannot win.
+    """
+    t, v = _check_wave(t, v)
+    symbols = _check_symbols(symbols)
+    if ui <= 0 or t_max < t_min:
+        raise ValueError("ui must be positive and t_min <= t_max")
+
+    # use only symbols whose centres fall inside the waveform for every candidate
+    k = np.arange(len(symbols))
+    inside = (t_min + (k + 0.5) * ui >= t[0]) & (t_max + (k + 0.5) * ui <= t[-1])
+    k, symbols = k[inside], symbols[inside]
+    levels = [symbols == level for level in (1, 0, -1)]
+    if min(np.count_nonzero(mask) for mask in levels) < 2:
+        raise ValueError("too few symbols of each level inside the waveform")
+
+    candidates = t_min + np.arange(int(np.floor((t_max - t_min) / ui * 64 + 1e-9)) + 1) * ui / 64
+    best_t0, best_scatter = None, np.inf
+    for candidate in candidates:
+        centres = np.interp(candidate + (k + 0.5) * ui, t, v)
+        means = [centres[mask].mean() for mask in levels]
+        if not means[0] > means[1] > means[2]:
+            continue
+        scatter = sum(((centres[mask] - mean) ** 2).sum() for mask, mean in zip(levels, means))
+        if scatter < best_scatter:
+            best_t0, best_scatter = float(candidate), scatter
+    if best_t0 is None:
+        raise ValueError("no delay in range puts the levels in order")
+    return best_t0
+
+
+def level_means(t, v, t_start, ui, n_each=8, settle=4):
+    """Return (v_plus, v_zero, v_minus), the time means of the steady block.
+
+    The block is n_each symbols of +1, 0 and -1 from t_start; the first
+    settle symbols of each level are skipped.
+    """
+    t, v = _check_wave(t, v)
+    if ui <= 0 or not 0 <= settle < n_each:
+        raise ValueError("ui must be positive and 0 <= settle < n_each")
+    if t_start < t[0] or t_start + 3 * n_each * ui > t[-1]:
+        raise ValueError("the steady block is not wholly inside the waveform")
+
+    # average over 64 evenly spaced points a symbol
+    offsets = (np.arange((n_each - settle) * 64) + 0.5) / 64
+    means = []
+    for block in range(3):
+        times = t_start + (block * n_each + settle + offsets) * ui
+        means.append(float(np.interp(times, t, v).mean()))
+    return tuple(means)
+
+
+def rlm(v_plus, v_zero, v_minus):
+    """Return the level-mismatch ratio of the three steady levels."""
+    values = np.array([v_plus, v_zero, v_minus], dtype=float)
+    if not np.isfinite(values).all():
+        raise ValueError("levels must be finite")
+    if v_plus <= v_minus:
+        raise ValueError(f"v_plus {v_plus} is not above v_minus {v_minus}")
+    return float(min(v_plus - v_zero, v_zero - v_minus) / ((v_plus - v_minus) / 2))
+
+
+def worst(values, key="min"):
+    """Return (index, value) of the smallest ('min') or largest ('max') value."""
+    if key not in ("min", "max"):
+        raise ValueError(f"key must be 'min' or 'max', got {key!r}")
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.isfinite(values).all():
+        raise ValueError("values must be a non-empty list of finite numbers")
+    index = int(np.argmin(values) if key == "min" else np.argmax(values))
+    return index, float(values[index])

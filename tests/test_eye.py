@@ -1,0 +1,174 @@
+"""Eye measurement tests"""
+
+import numpy as np
+import pytest
+
+from meas.eye import eye_openings, find_t0, level_means, rlm, worst
+from meas.pam3 import bits_to_symbols
+from meas.prbs import SEEDS, prbs15
+
+UI = 62.5e-12
+LEVELS = {1: 0.70, 0: 0.50, -1: 0.35}
+
+
+def pam3_wave(symbols, t0, step=0.5e-12):
+    """Return a waveform that moves between symbol centres along a half cosine.
+
+    At each centre it sits on the symbol's level. With these levels the upper
+    eye opening at offset d UI from the centre is 0.55 w - 0.35 V and the
+    lower one 0.50 w - 0.35 V, where w = (1 + cos(pi d)) / 2.
+    """
+    levels = np.array([LEVELS[s] for s in symbols])
+    centres = t0 + (np.arange(len(symbols)) + 0.5) * UI
+    t = np.arange(0.0, t0 + (len(symbols) + 1) * UI, step)
+    index = np.clip(np.searchsorted(centres, t, side="right") - 1, 0, len(symbols) - 2)
+    x = np.clip((t - centres[index]) / UI, 0.0, 1.0)
+    x[t < centres[0]] = 0.0
+    weight = (1 - np.cos(np.pi * x)) / 2
+    return t, levels[index] + (levels[index + 1] - levels[index]) * weight
+
+
+def prbs_symbols(count=300):
+    return bits_to_symbols(prbs15(SEEDS["victim"], 3 * count // 2))[:count]
+
+
+def expected_width(height, spread=0.35):
+    # open where w > spread / (height + spread)
+    threshold = spread / (height + spread)
+    return 2 * np.arccos(2 * threshold - 1) / np.pi
+
+
+def test_known_eye():
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    eye = eye_openings(t, v, symbols, UI, t0)
+
+    assert eye["upper_mv"] == pytest.approx(200.0, abs=0.5)
+    assert eye["lower_mv"] == pytest.approx(150.0, abs=0.5)
+    assert eye["upper_phase"] == pytest.approx(0.5)
+    assert eye["lower_phase"] == pytest.approx(0.5)
+    assert eye["upper_ui"] == pytest.approx(53 / 64)
+    assert eye["lower_ui"] == pytest.approx(47 / 64)
+    assert eye["upper_ui"] == pytest.approx(expected_width(0.20), abs=1 / 64)
+    assert eye["lower_ui"] == pytest.approx(expected_width(0.15), abs=1 / 64)
+
+
+def test_wrong_start_moves_the_best_phase():
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    eye = eye_openings(t, v, symbols, UI, t0 - UI / 4)
+    assert eye["upper_phase"] == pytest.approx(0.75)
+    assert eye["upper_mv"] == pytest.approx(200.0, abs=0.5)
+
+
+def test_inverted_symbols_give_closed_eyes():
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    eye = eye_openings(t, v, -symbols, UI, t0)
+    assert eye["upper_mv"] == pytest.approx(-350.0, abs=0.5)
+    assert eye["lower_mv"] == pytest.approx(-350.0, abs=0.5)
+    assert eye["upper_ui"] == 0.0 and eye["lower_ui"] == 0.0
+
+
+def test_eye_needs_all_levels():
+    symbols = np.array([1, 0] * 50)
+    t, v = pam3_wave(symbols, 10e-12)
+    with pytest.raises(ValueError):
+        eye_openings(t, v, symbols, UI, 10e-12)
+
+
+def test_eye_rejects_nan():
+    symbols = prbs_symbols(100)
+    t, v = pam3_wave(symbols, 10e-12)
+    v[500] = np.nan
+    with pytest.raises(ValueError):
+        eye_openings(t, v, symbols, UI, 10e-12)
+
+
+def test_find_t0():
+    symbols = prbs_symbols()
+    t0 = 100.3e-12
+    t, v = pam3_wave(symbols, t0)
+    found = find_t0(t, v, symbols, UI, 0.0, 3 * UI)
+    assert abs(found - t0) <= UI / 32
+
+
+def test_find_t0_on_a_scaled_waveform():
+    # a smaller, offset copy as after the amplifier
+    symbols = prbs_symbols()
+    t0 = 80.0e-12
+    t, v = pam3_wave(symbols, t0)
+    found = find_t0(t, 0.3 * v - 0.1, symbols, UI, 20e-12, 150e-12)
+    assert abs(found - t0) <= UI / 32
+
+
+def steady_wave(t_start, slope, n_each=8, step=0.25e-12):
+    """Return a waveform of three blocks, each a ramp from its level, with a spike at each start."""
+    t = np.arange(0.0, t_start + (3 * n_each + 2) * UI, step)
+    v = np.full_like(t, 0.50)
+    for block, level in enumerate((0.70, 0.50, 0.35)):
+        begin = t_start + block * n_each * UI
+        inside = (t >= begin) & (t < begin + n_each * UI)
+        v[inside] = level + slope * (t[inside] - begin)
+        spike = inside & (t < begin + 2 * UI)
+        v[spike] += 0.3
+    return t, v
+
+
+def test_level_means():
+    t_start = 200e-12
+    t, v = steady_wave(t_start, slope=1e8)
+    means = level_means(t, v, t_start, UI)
+    # mean of the ramp over symbols 4 to 8 is slope * 6 UI = 37.5 mV
+    assert means == pytest.approx((0.7375, 0.5375, 0.3875), abs=1e-4)
+
+
+def test_level_means_settle():
+    t_start = 200e-12
+    t, v = steady_wave(t_start, slope=0.0)
+    assert level_means(t, v, t_start, UI, settle=2) == pytest.approx((0.70, 0.50, 0.35), abs=1e-4)
+    assert level_means(t, v, t_start, UI, settle=1)[0] == pytest.approx(0.70 + 0.3 / 7, abs=1e-4)
+
+
+def test_level_means_outside_waveform_raises():
+    t, v = steady_wave(200e-12, slope=0.0)
+    with pytest.raises(ValueError):
+        level_means(t, v, 600e-12, UI)
+    with pytest.raises(ValueError):
+        level_means(t, v, 200e-12, UI, settle=8)
+
+
+def test_rlm_known_answers():
+    assert rlm(0.70, 0.525, 0.35) == pytest.approx(1.0)
+    assert rlm(0.70, 0.50, 0.35) == pytest.approx(0.15 / 0.175)
+    assert rlm(0.70, 0.55, 0.35) == pytest.approx(0.15 / 0.175)
+    assert rlm(0.70, 0.75, 0.35) == pytest.approx(-0.05 / 0.175)
+
+
+def test_rlm_swapped_levels_raise():
+    with pytest.raises(ValueError):
+        rlm(0.35, 0.525, 0.70)
+    with pytest.raises(ValueError):
+        rlm(0.5, 0.5, 0.5)
+    with pytest.raises(ValueError):
+        rlm(0.70, np.nan, 0.35)
+
+
+@pytest.mark.parametrize("values, key, expected", [
+    ([0.2, 0.5], "min", (0, 0.2)),
+    ([0.5, 0.2], "min", (1, 0.2)),
+    ([0.2, 0.5], "max", (1, 0.5)),
+    ([0.5, 0.2], "max", (0, 0.5)),
+    ([3.0, -1.0, 2.0], "min", (1, -1.0)),
+])
+def test_worst(values, key, expected):
+    assert worst(values, key) == expected
+
+
+@pytest.mark.parametrize("values, key", [([], "min"), ([1.0, np.nan], "min"), ([1.0], "mean")])
+def test_worst_bad_input_raises(values, key):
+    with pytest.raises(ValueError):
+        worst(values, key)
