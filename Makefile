@@ -25,9 +25,7 @@ amp strobe channel: setup
 	$(SIM) $@ --corner $(CORNER)
 
 budget: setup
-	$(PYTHON) budget/budget.py --corner tt
-	$(PYTHON) budget/budget.py --corner ss_hot
-	$(PYTHON) budget/budget.py --corner ss_cold
+	$(PYTHON) budget/budget.py
 
 plots: setup
 	$(PYTHON) budget/plot_channel.py doc/img/channel_loss.png

@@ -1,6 +1,7 @@
 """PAM3 lane on transistors"""
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -242,7 +243,7 @@ def energy(corner, data, t_from, t_to):
 
 def main():
     parser = argparse.ArgumentParser(description="PAM3 lane on transistors")
-    parser.add_argument("--start", choices=["prbs", "plus", "minus"], default="prbs")
+    parser.add_argument("--start", choices=["prbs", "plus", "minus"], default=os.environ.get("LANE_START", "prbs"))
     parser.add_argument("--skew-ui", type=float, default=0.0, help="aggressor launch skew in UI")
     args = parser.parse_args()
     corner = ll.Corner()
@@ -289,6 +290,7 @@ def main():
     print(f"delay_code = {delay}")
     for slicer in ll.SLICERS:
         print(f"threshold_code_{slicer} = {thresholds[slicer]}")
+    print(f"cpu_s = {ll.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

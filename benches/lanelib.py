@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -155,3 +156,10 @@ def codes_from_env(name, default):
     if not re.fullmatch(r"\d+", text):
         raise SystemExit(f"lane: {name}={text!r} is not a code")
     return int(text)
+
+
+def cpu_seconds():
+    """CPU time of this bench and every simulation it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
