@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -14,7 +15,7 @@ SETTLE = 32
 STEADY_EACH = 8
 COMPARED = 528
 TAIL = 48
-BOOST_SYMBOLS = 128
+BOOST_SYMBOLS = 96
 RESET_RELEASE = 1.0e-9
 SAMPLE_AFTER_CK2 = 250e-12
 
@@ -80,21 +81,22 @@ def boost_deck(corner, symbols, code, skew):
 
 
 def boost_sweep(corner, skew):
-    """Pick the boost code with the largest smaller eye at the amplifier output."""
+    """Walk down from the top boost code while the smaller eye at the amplifier output grows."""
     seq = pam3.bits_to_symbols(prbs.prbs15(prbs.SEEDS["boost_sweep"], 3 * (BOOST_SYMBOLS // 2 + 2)))
     symbols = np.array(list(pam3.steady_block(STEADY_EACH)) + list(seq[:BOOST_SYMBOLS]), dtype=int)
     first = 3 * STEADY_EACH + 16
     results = []
-    for code in range(8):
+    for code in range(7, -1, -1):
         ll.run(corner, f"boost{code}", boost_deck(corner, symbols, code, skew))
         t, v = ll.read(corner, f"boost{code}", ["v(amp_out)"])["v(amp_out)"]
         t0 = eye.find_t0(t, v, symbols, UI, 0.0, 40 * UI)
         opening = eye.eye_openings(t, v, symbols[first:len(symbols) - 4], UI, t0 + first * UI)
         smaller = min(opening["upper_mv"], opening["lower_mv"])
         say(f"lane: boost {code} upper {opening['upper_mv']:.1f} mV lower {opening['lower_mv']:.1f} mV")
+        if results and smaller <= results[-1][0]:
+            break
         results.append((smaller, code, t0, opening, t, v))
-    index, _ = eye.worst([-r[0] for r in results], key="min")
-    smaller, code, t0, opening, t, v = results[index]
+    smaller, code, t0, opening, t, v = results[-1]
     centres = eye_centres(t, v, symbols[first:len(symbols) - 4], t0 + first * UI, opening)
     return code, t0, opening, centres
 
@@ -131,11 +133,8 @@ def dac_deck(corner):
 
 def dac_codes(corner, targets):
     log = ll.run(corner, "dac", dac_deck(corner))
-    table = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "dac":
-            table[int(words[1])] = float(words[2])
+    # ngspice notes can land on the same line as an echo
+    table = {int(code): float(volts) for code, volts in re.findall(r"\bdac (\d+) (-?[0-9.]+(?:e[-+]?\d+)?)", log)}
     if sorted(table) != list(range(128)):
         raise RuntimeError("DAC sweep did not report every code")
     volts = np.array([table[c] for c in range(128)])
@@ -155,7 +154,7 @@ def strobe_deck(corner, code, stop):
     lines += ll.strobe_source(vdd, stop)
     thresholds = {slicer: 64 for slicer in ll.SLICERS}
     lines += ll.rx_pins(vdd, 0, code, thresholds)
-    lines += [f"Vrst rstn 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd})"]
+    lines += ["Vrst rstn 0 0"]
     lines += [f"Xrx {ll.RX_PORTS} rx_slice"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 0.5p {stop:.4e} 0 2p", "linearize v(xrx.ck)", f"wrdata strobe{code}.txt v(xrx.ck)",
@@ -165,28 +164,45 @@ def strobe_deck(corner, code, stop):
 
 def ck_time(corner, code):
     """Delay from a strobe launch edge to the next rising ck at the slicers, modulo 2 UI."""
-    stop = 3.0e-9
+    stop = 1.5e-9
     ll.run(corner, f"strobe{code}", strobe_deck(corner, code, stop))
     t, v = ll.read(corner, f"strobe{code}", ["v(xrx.ck)"])["v(xrx.ck)"]
     edges = ll.rising_edges(t, v, corner.vdd / 2)
-    edges = edges[edges > stop - 1.0e-9]
+    edges = edges[edges > stop / 2]
     if len(edges) < 4:
         raise RuntimeError(f"strobe path at code {code} gives no clock")
     return float(np.median(np.mod(edges, ll.STROBE_PERIOD)))
 
 
 def delay_sweep(corner, centre):
-    """Choose the delay code that puts a ck or ckb edge on the eye centre."""
+    """Choose the delay code that puts a ck or ckb edge on the eye centre.
+
+    The delay is close to linear in the code, so four codes are simulated, the code is interpolated,
+    and then corrected by at most two more runs.
+    """
     def miss(time):
         return (time - centre + UI / 2) % UI - UI / 2
-    coarse = list(range(0, 64, 8)) + [63]
-    times = {code: ck_time(corner, code) for code in coarse}
-    best = min(times, key=lambda c: abs(miss(times[c])))
-    for code in range(max(0, best - 4), min(63, best + 4) + 1):
-        if code not in times:
-            times[code] = ck_time(corner, code)
+
+    times = {code: ck_time(corner, code) for code in (0, 21, 42, 63)}
+    unwrapped = np.unwrap([times[c] for c in (0, 21, 42, 63)], period=ll.STROBE_PERIOD)
+    slope = (unwrapped[-1] - unwrapped[0]) / 63
+    if slope <= 0:
+        raise RuntimeError("delay line delay does not grow with its code")
+    targets = [code for code in range(64)
+               if abs(miss(unwrapped[0] + slope * code)) <= slope / 2 + 1e-15]
+    guess = min(targets, key=lambda c: abs(c - 31.5)) if targets else 31
+    for _ in range(2):
+        if guess not in times:
+            times[guess] = ck_time(corner, guess)
+        step = int(round(-miss(times[guess]) / slope))
+        if step == 0:
+            break
+        guess = min(63, max(0, guess + step))
+    if guess not in times:
+        times[guess] = ck_time(corner, guess)
     best = min(times, key=lambda c: (abs(miss(times[c])), c))
-    say(f"lane: delay code {best}, edge {miss(times[best]) * 1e12:+.1f} ps from the eye centre")
+    say(f"lane: delay code {best}, edge {miss(times[best]) * 1e12:+.1f} ps from the eye centre, "
+        f"{slope * 1e12:.2f} ps a code")
     return best, times
 
 

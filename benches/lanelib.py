@@ -52,6 +52,8 @@ class Corner:
             f'.include "{self.netlist}"',
             f'.include "{ROOT / "spice" / "tx_slice.sp"}"',
             f'.include "{ROOT / "spice" / "rx_slice.sp"}"',
+            "* 1 Gohm from every node to ground so that the operating point of the latches converges",
+            ".option rshunt=1e9",
             ""])
 
 
@@ -61,11 +63,12 @@ def run(corner, name, deck):
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
     say(f"lane: ngspice {name}")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=out,
-                              stderr=subprocess.STDOUT)
+    notes = corner.folder / f"{name}.err"
+    # stderr apart, so that notes never split an echoed line
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
-    bad = waves.log_errors(text)
+    bad = waves.log_errors(text + "\n" + notes.read_text(errors="replace"))
     if done.returncode != 0 or bad:
         raise RuntimeError(f"ngspice {name} failed (exit {done.returncode}): {' | '.join(bad[:3])}")
     return text

@@ -19,3 +19,283 @@ The sign-off tool copies each listed cell with the subcircuits that it calls. A 
 the bench's netlist.
 Cause: the strobe line was a second top-level subcircuit in a cell file.
 Fix: the strobe line is a fourth, uncoupled line inside ``channel``.
+
+Channel and budget
+------------------
+
+L-section ladder reflected too much
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: the first ladder put each section's series branch ahead of its shunt branch. With the delay
+taken out of the fit, a section's resistance is close to its reactance, and the lopsided sections
+gave |S11| of -12 dB at the near end and -10 dB at the far end (numpy ABCD model of one trace).
+
+Fix: pi sections, with half of a section's capacitance and dielectric branches at each end node.
+|S11| of the trace without pads is now below -18.4 dB up to 20 GHz (ngspice ac).
+
+A larger dielectric resistor raised the loss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: the loss at 8 GHz was 0.05 dB high and the 32 GHz dielectric branch was raised from 37 to
+39 ohm to cut it. Below its corner a series R-C branch conducts about (wC)^2 R, so the loss rose to
+7.35 dB instead.
+
+Fix: the branch went the other way, to 35 ohm (7.256 dB on the victim, ngspice ac at 8 GHz).
+
+Incomplete inductance matrix
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: only victim-to-neighbour couplings were written, and ngspice printed a note for every
+section that the set of K couplings was incomplete.
+
+Fix: the neighbours are coupled to each other with K = 0.05 (two pitches apart). The coupling
+capacitors were retuned from 12.4 to 12.2 fF to bring the crosstalk back to 2.25%.
+
+Skew search near one phase picked the wrong worst case
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: to save time the statistical eye searched the aggressor skews over the phases near the best
+peak-distortion phase only. Crosstalk can split the eye into two lobes, and at the stand-in's code 7
+the search left the real worst skews for a pair whose eye at the full set of phases was 50 mV
+against 31 mV.
+
+Fix: the search scores every phase of the UI. The cost stays near 7 CPU-s a code after the
+characteristic functions of every cursor set were tabulated once per code and crosstalk level.
+
+Statistical eye too slow for three corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: the first statistical eye recomputed each characteristic function with complex exponentials
+for every phase, jitter tap and skew pair, which took 577 CPU-s for the typical corner alone.
+
+Fix: real cosine products for the symmetric PAM3 shares, tables of the victim's and each aggressor's
+functions, and vectorised quantiles. The three corners now take about 5 CPU-min.
+
+Eye budget below 30 mV at the slow corners with 2.5% crosstalk
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: with both aggressors at their worst skew, the peak-distortion eye of the budget script
+through the first-order stand-in equaliser is 28.0 mV at code 7 at ss_hot and ss_cold with 2.5%
+crosstalk, and 38.4 mV with 2.0%. The plan's 45 mV counted the residual ISI on one side of the eye
+only, and each 0.5% of crosstalk costs about 11 mV after 7 dB of peaking.
+
+Fix: none in the channel, whose loss and crosstalk are fixed by the specification. The margin must
+come from the equaliser (less noise gain above 10 GHz, more peaking at 8 GHz) and is judged by the
+lane's eye rows on transistors.
+
+Strobe receiver and delay line
+------------------------------
+
+First stage driven straight from a 2/3 divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause
+   The first version fed the divider (ratio 2/3) into a plain slvt inverter whose trip point
+   is 0.475 vdd, not 0.5 vdd. The divider put the input 17 mV above the trip point, so the
+   inverter clipped its output one-sidedly and the high phase lost 8 ps. The output of the
+   receiver carried a 4 ps duty-cycle error at tt (scratch run ``rx_proto`` in
+   build/strobe).
+
+Fix
+   The divider ratio is 0.633 (11 kohm over 19 kohm), which maps 0.75 vdd onto the slvt trip
+   point at every corner within 2 mV. The first stage is loaded by a diode-connected inverter,
+   so it stays linear (gain about 1.4), and the gain stages after it are self-biased behind
+   coupling capacitors. The error fell below 1.2 ps at all five corners in the same scratch
+   bench.
+
+Self-biased chain idling at mid-rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause
+   With no strobe, every self-biased stage sits at its trip point, so the receiver output and
+   all 24 stages of the delay line behind it rest at mid-rail. The operating point of the
+   combined deck did not converge ("timestep too small" at the initial time point, tt), and a
+   quiet pad would burn crowbar current in the delay line and the divider.
+
+Fix
+   A 1 Mohm resistor from the input of the last self-biased stage to vss lifts its output by
+   about 7 mV, so a quiet pad leaves the receiver output high. The offset moves the duty cycle
+   by less than 0.1 ps because that stage already swings 0.5 V.
+
+Switched capacitors as delay loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause
+   An NMOS switch in series with an ideal capacitor gave a unit step 2.2 times larger at
+   ss_hot than at ff_cold: the capacitor follows cscale (1.15 against 0.85) and the driver is
+   weaker at the slow corner. A span of 125 ps at ff_cold then needs steps above 5 ps at
+   ss_hot (scratch run ``unit.py swcap``).
+
+Fix
+   Each unit load is a MOS varactor with its gate on the chain and its channel tied to an
+   enable line. The varactor inverts only above its threshold, which is higher at the slow
+   corners, so its charge falls where the driver weakens. The unit step varies by 15% over
+   the five corners.
+
+Pulse shrinking in a heavily loaded chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause
+   Sixteen loaded nodes with four units each did not settle within a half period at ss_hot.
+   A node that did not reach the rail narrowed the next pulse further, the high phase shrank
+   from 63 ps to 38 ps over twelve stages, and the clock died at code 63 (scratch run
+   ``drift.py``, ss_hot). Equal P and N fins made it worse because the slvt P is the weaker.
+
+Fix
+   The chain has 22 loaded nodes with at most three units each, and the stage P has one fin
+   more than its N (4 and 3 fins). In the full code sweep at ss_hot the shortest half period
+   at the output is 54 ps, transitions included.
+
+Units that depended on the path holding their enable line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause
+   In the first decode, the unit gate drove the varactor's enable line itself. The varactor's
+   channel charge moved that line by about 50 mV on every chain edge, and how far it moved
+   depended on how many transistors of the gate held it, which changes with the code. At each
+   row boundary (codes 32, 40, 48, 56) some twenty units lost one of their two holding paths
+   at once, their loads fell, and the delay dropped by up to 4.5 ps while the new unit added
+   2.5 ps. The line was not monotonic at ss_hot (full code sweep of ``benches/strobe.py``).
+
+Fix
+   Every unit has its own enable inverter (4 fins on the holding side), so the enable line is
+   held through the same transistor at every code. A static run at codes 39 and 40 then
+   showed the delay change only on the node of the new unit.
+
+Row crossings decoded through the binary low bits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause
+   The column lines first came from the low three bits converted to binary through the
+   parity of the high three, five XOR gates in series. At a row crossing (code 39 to 40) all
+   seven column lines fell about 150 ps after the new row line rose, so the units of the next
+   row were on for some 200 ps. Edges in flight saw up to 6 ps more delay, and the code took
+   300 ps to settle at ss_hot (step run from code 39 to 40, scratch ``step.py``).
+
+Fix
+   The columns are decoded from the low Gray bits alone, with the same gates as the rows, and
+   odd rows take their columns in reverse (serpentine order). A row crossing then moves only
+   one row line, a step inside a row moves one column line, and exactly one enable line
+   changes for each Gray step. In the same step run the new unit's enable settled within
+   50 ps and no other enable line moved.
+
+Odd number of loaded nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause
+   With 21 loaded nodes the top code put 33 units on odd nodes and 30 on even ones. Because an
+   N varactor loads a falling node more than a rising one, the surplus shifted the duty cycle
+   of the output.
+
+Fix
+   22 loaded nodes keep the odd and even loads within one unit of each other at every code.
+
+Time step of the sweep
+~~~~~~~~~~~~~~~~~~~~~~
+Cause
+   A 4 ps limit on the time step moved the measured code steps by up to 0.7 ps, which hides a
+   real step pattern of 1.3 ps and 3.0 ps.
+
+Fix
+   The bench limits the step to 2 ps. Against a 1 ps limit the steps agree within 0.05 ps and
+   the run takes 35% less CPU time.
+
+Clock divider and demultiplexer
+-------------------------------
+
+
+The divider flop did not toggle
+   Cause: the output NOR of the toggle flop drove the transmission gate of the splitter and its
+   cross-coupled inverters, and could not pull the slave node to the rails.
+   Fix: the flop's slave node and output feed small cross-coupled buffer pairs; nothing heavy
+   hangs on the storage nodes.
+
+The slicer clock period alternated by 0.8 ps
+   Cause: the divider was clocked from the slicer delay chain, and its state-dependent gate load
+   moved every other ck edge.
+   Fix: the divider has its own branch from ``in``. The period now varies by less than 0.2 ps.
+
+ck was high for 67 ps instead of 62.5
+   Cause: a cross-coupled pair on the splitter's inner nodes fought the stage that drives the
+   splitter, harder on its rising edge because the n-channel devices are stronger.
+   Fix: the inner pair was removed and the first chain inverter sized 4n/3p. The high time is
+   now within 0.9 ps of the input's at every corner.
+
+The system deck had no operating point
+   Cause: the cross-coupled pairs and latches gave ngspice no convergent operating point (NaN).
+   Fix: the bench ramps the supplies from zero and starts the transient with ``uic``; the reset
+   sets every divider state.
+
+ck2 moved by 2.5 ps with the data
+   Cause: a 4-fin ck2 driver against 24 flops whose gate load depends on their data.
+   Fix: 6-fin ck2 drivers.
+
+The first-level flop needed 16 to 18 ps of setup at tt
+   Cause: 1-fin master gate and inverter against a slow slicer output.
+   Fix: 2-fin master transmission gate and inverter. The setup time is now 15.8 ps at tt.
+
+The flop characterisation called failures passes
+   Cause: the pattern ignored the stand-in's delay, a failed capture left the next test without
+   a settled q, and the rising and falling data edges have different windows.
+   Fix: the stand-in delay is taken off the pattern, tests run on every other clock edge, and
+   each data edge gets its own window, the worse of the two being the flop's.
+
+The ff_cold characterisation stopped on the time step
+   Cause: ngspice's trapezoidal integration failed at the strobe input node at 0.73 ns.
+   Fix: the bench runs a deck that stops on the time step once more with Gear integration.
+
+Slicer and threshold DAC
+------------------------
+
+
+NAND SR latch on the StrongARM outputs
+   Cause: with a NAND latch on ``x`` and ``y``, the load on each node depended
+   on the state of ``q``. With inputs alternating by 5 mV the slicer kept its
+   previous decision.
+   Fix: inverters buffer ``x`` and ``y``; ``q`` is set and cleared by separate
+   drivers with a weak keeper.
+
+Wrong decisions from unequal input impedances
+   Cause: the slicer draws 0.19 to 0.25 fC from each input at every rising
+   edge. With ``inp`` driven through 1 kohm and 1 fF and ``inn`` held by 100 fF,
+   the dip on ``inp`` at the decision was larger than 5 mV.
+   Fix: none in the slicer. The bench drives ``inp`` like the amplifier output
+   (700 ohm, 4 fF) and measures clock to q 5 mV either side of the trimmed trip
+   point. The systematic offset (+6 to +10 mV) is trimmed out.
+
+Kickback cancellation
+   Cause: PMOS capacitors from ``clk`` to each input cut the charge drawn before
+   the decision by half but not the peak, which comes from the input pair's
+   gate-drain charge as ``p`` and ``r`` fall. Capacitors from ``xb`` and ``yb``
+   to the inputs did not reduce the ripple either. The PMOS capacitors with
+   source and drain on one node also made gmin stepping report singular
+   matrices.
+   Fix: both were removed; the DAC's 150 fF holds ``out``.
+
+Resistor-string DAC with a tree decoder
+   Cause: exact and monotonic, but 500 devices per DAC. Eight copies took 310 s
+   for 2 ns of transient.
+   Fix: binary-weighted legs driven by the bit buffers.
+
+DAC centred on vdd/2 instead of ref
+   Cause: legs driven to the rails centre the output on ``vdd/2``. A passive
+   link to ``ref`` moves the centre by only 0.39 of ``ref - vdd/2`` and loads
+   ``ref`` with about 0.25 mS per DAC.
+   Fix: the complementary network and the centring amplifier.
+
+Centring amplifier gain
+   Cause: with single devices the amplifier's gain was 11 at ss_hot, so the
+   midpoint missed ``ref`` by up to 10 mV.
+   Fix: stacked loads and inputs, and an injection stack that mirrors the load
+   stack three to one, so that ``tb`` sits near ``ta`` at balance. The midpoint
+   is now within 0.4 mV of ``ref`` at every corner.
+
+Smaller holding capacitor
+   Cause: 100 fF with 2.4 kohm halved the DAC power, but the first kick after
+   an idle spell moved ``out`` by 1.9 mV at tt and about 2.4 mV at ff.
+   Fix: 150 fF with 1.6 kohm.
+
+DNL from the header tolerance
+   Cause: at ``reltol=1e-3`` the operating point of ``out`` is off by up to
+   0.35 mV, which showed as a 5% step error at one code.
+   Fix: the bench sets ``reltol=1e-4``.
+
+Time step collapse at a code change
+   Cause: with trapezoidal integration the transient stopped with "timestep too
+   small" at ff_cold when all seven code pins switched at once.
+   Fix: the bench and the scratch runs use ``method=gear``.
+
+Operating point of many slicers
+   Cause: direct Newton never converges on these decks. 48 slicers in one deck
+   failed gmin and source stepping. Holding ``q`` with ``.ic`` made gmin
+   stepping fail on eight. One operating point with eight DACs costs 5 to 7 s.
+   Fix: the bench runs eight instances per deck, skips the first Newton pass,
+   accepts source stepping when gmin stepping fails, and starts later decks
+   from node sets of the first.

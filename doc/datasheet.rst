@@ -1,0 +1,137 @@
+inula-rx datasheet
+==================
+
+The slice sends and receives one single-ended DQ bit as PAM3 at 16 GBd (24 Gb/s, three bits on
+two symbols) with a forwarded 8 GHz strobe, on ASAP7 at 0.7 V +-5% from -10 to 110 C. All figures
+here come from ngspice runs of the hand-written schematics (no layout exists), and each names the
+run that made it. Only a ``signoff run`` that ends in ``SIGNOFF PASS`` is signed off; the rows
+that are not met yet stand in ``signoff/pending``.
+
+Signalling
+----------
+
+Three bits map onto two symbols by the table below, which leaves out (0, 0). The driver is
+pseudo-open-drain into 40 ohm to vdd at the far pad, so the DC pad levels are vdd, 0.75 vdd and
+0.5 vdd for +1, 0 and -1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bits
+     - 000
+     - 001
+     - 010
+     - 011
+     - 100
+     - 101
+     - 110
+     - 111
+   * - symbols
+     - -1 -1
+     - -1 0
+     - -1 +1
+     - 0 -1
+     - 0 +1
+     - +1 -1
+     - +1 0
+     - +1 +1
+
+The bench drives the driver's inputs with ``a = b = 1`` for +1, ``a = 1, b = 0`` for 0 and
+``a = b = 0`` for -1. The PRBS is PRBS-15 (x^15 + x^14 + 1, not inverted) through the table, with
+the named seeds of ``meas/prbs.py``.
+
+Blocks
+------
+
+Each block is one file under ``spice/``. ``tx_slice.sp`` and ``rx_slice.sp`` hold only instances
+and the 1 fF x wscale wire load of every net between blocks; every internal net carries
+0.15 fF x wscale. Resistors and capacitors are ideal elements scaled by rscale and cscale, because
+the kit has no resistor or capacitor device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 52
+
+   * - Block
+     - Ports
+     - Design
+   * - pam3_driver
+     - a b oe zp0..zp5 zn0..zn5 pad vdd vss
+     - Eight identical legs of 320 ohm, each an ideal resistor in series with always-on base fins
+       and binary-weighted fins gated by the 6-bit ZQ code. Legs 0 to 3 follow a, legs 4 to 7
+       follow b. The lane holds the code at zp = zn = 32 until the ZQ loop exists.
+   * - rx_term
+     - pad en vdd vss
+     - 40 ohm to vdd through a PMOS enable (en high terminates).
+   * - eq_amp
+     - in out vbias b0 b1 b2 vdd vss
+     - DC-coupled divider with a feed-forward capacitor, six inverter transconductors each
+       loaded by a diode-connected inverter, interleaved active feedback by inverters, and the
+       peaking resistor R_h in series with each feedback inverter's input as a 3-bit switched
+       bank. vbias is a replica trip point for the DACs.
+   * - trim_dac
+     - d0..d6 ref out vdd vss
+     - 7-bit threshold centred on ref, held by a decoupling capacitor against kickback.
+   * - slicer
+     - inp inn clk q qb vdd vss
+     - StrongARM latch with an SR latch behind it; q is high when inp is above inn at the rising
+       clk edge.
+   * - strobe_rx
+     - in out vdd vss
+     - The same DC-coupled divider as the amplifier, then self-biased inverter stages to a
+       rail-to-rail clock.
+   * - delay_line
+     - in out g0..g5 vdd vss
+     - Inverter chain with MOS-varactor loads switched by a thermometer decode of a 6-bit Gray
+       code.
+   * - clk_div
+     - in rstn ck ckb ck4 ck4b ck2 ck2b vdd vss
+     - Phase splitter to ck and ckb, and static CMOS divide-by-2 (ck4) and divide-by-4 (ck2).
+   * - demux_1to4
+     - d ck4 ck4b ck2 ck2b q0..q3 vdd vss
+     - One slicer's 8 Gb/s decisions to four 2 Gb/s bits, q0 the oldest, retimed on ck2.
+
+Changes from the published amplifier
+------------------------------------
+
+The amplifier follows the equalising main amplifier of "Design and Implementation of a Linear
+Optical Receiver" (sections 2.4 to 2.6 and 4), which was published in 65 nm CMOS. Three things
+changed in this process. Fin-quantised sizing replaces the 2.5 PMOS-to-NMOS width ratio, because
+an ASAP7 device comes in whole fins and the lvt PMOS and NMOS drive nearly alike here; the ratio
+is set per stage by the fin counts in ``spice/eq_amp.sp``. The chain is single-ended rather than
+pseudo-differential, because the DQ line is single-ended and the DC-coupled divider centres the
+signal on the first stage's trip point. The peaking resistor becomes a 3-bit switched code,
+because the channel and the corner set how much peaking the eye needs, and read training picks
+the code.
+
+Lane bench
+----------
+
+The ``lane`` bench runs the slice's own driver through the channel into its own receiver. Until
+the logic and the model exist, it takes its codes from short block sweeps at the same corner:
+
+1. Boost code: driver, channel, termination and amplifier with its four slicers as load, 96
+   PRBS symbols with both aggressors switching; the code is walked down from 7 while the smaller
+   of the two eyes at the amplifier output grows.
+2. Thresholds: the middle of each eye at its best phase, turned into DAC codes by a sweep of all
+   128 codes of a DAC whose reference is the amplifier's own vbias.
+3. Delay code: the strobe path at four codes, interpolated, and corrected by at most two runs so
+   that a ck or ckb edge lands on the eye centre.
+
+It then runs 32 settling symbols, 8 steady symbols of each level and at least 512 compared
+symbols with both aggressors switching, samples the sixteen demux outputs 250 ps after each
+rising ck2, rebuilds the symbols, and compares them with those sent over a latency search. The
+pair order (whether the ck or the ckb slicer holds the earlier symbol of a pair) is taken from the
+comparison, as the logic's bit-slip will. Eyes are measured at the slicer input (the amplifier's
+output) from the compared symbols, the level-mismatch ratio from the steady symbols, and the
+energy from the mean power of both supplies over the compared symbols divided by 24 Gb/s.
+
+Results
+-------
+
+RESULTS
+
+Wire loads doubled
+------------------
+
+The margins with wire loads doubled (``--at wscale=2``) have not been run yet.

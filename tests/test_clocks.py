@@ -1,0 +1,191 @@
+"""Clock and demux bench measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+# find the project root from here or from tests/
+ROOT = next(p for p in Path(__file__).resolve().parents if (p / "benches" / "clocks.py").is_file())
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import clocks  # noqa: E402
+
+PS = 1e-12
+
+
+def square(period, high, delay, edge, stop, step=0.5 * PS):
+    """A trapezoid clock of 1 V: rises at delay + k period, stays high for `high` between mid-edges."""
+    t = np.arange(0.0, stop, step)
+    phase = np.mod(t - delay + edge / 2, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return t, rise - fall
+
+
+# crossings
+
+def test_crossings_find_mid_edges():
+    t, v = square(100 * PS, 40 * PS, 10 * PS, 10 * PS, 400 * PS)
+    rise = clocks.crossings(t, v, 0.5, "rise")
+    fall = clocks.crossings(t, v, 0.5, "fall")
+    assert rise == pytest.approx([10 * PS, 110 * PS, 210 * PS, 310 * PS], abs=0.01 * PS)
+    assert fall == pytest.approx([50 * PS, 150 * PS, 250 * PS, 350 * PS], abs=0.01 * PS)
+    both = clocks.crossings(t, v, 0.5, "both")
+    assert len(both) == 8 and np.all(np.diff(both) > 0)
+
+
+def test_crossings_reject_bad_input():
+    with pytest.raises(ValueError):
+        clocks.crossings([0, 1, 2], [0, np.nan, 1], 0.5, "rise")
+    with pytest.raises(ValueError):
+        clocks.crossings([0, 1], [0, 1, 2], 0.5, "rise")
+    with pytest.raises(ValueError):
+        clocks.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+# skew, delay and edge pairing
+
+def test_pair_offsets_sign_and_nearest():
+    first = np.array([10.0, 20.0, 30.0])
+    second = np.array([12.0, 19.0, 33.0])
+    assert clocks.pair_offsets(first, second) == pytest.approx([2.0, -1.0, 3.0])
+    with pytest.raises(ValueError):
+        clocks.pair_offsets(first, [])
+
+
+def test_worst_abs_keeps_sign_in_both_orders():
+    assert clocks.worst_abs([1.0, -3.0, 2.0]) == -3.0
+    assert clocks.worst_abs([-1.0, 3.0, -2.0]) == 3.0
+    with pytest.raises(ValueError):
+        clocks.worst_abs([])
+
+
+def test_edge_after_and_missing_edge():
+    assert clocks.edge_after([1.0, 5.0, 9.0], [0.5, 5.0, 6.0]) == pytest.approx([1.0, 5.0, 9.0])
+    with pytest.raises(ValueError):
+        clocks.edge_after([1.0, 5.0], [6.0])
+
+
+def test_clock_figures_on_known_clocks():
+    # ck lags in by 50 ps and is high for 65 ps; ckb is its complement 1 ps late
+    class Corner:
+        vdd = 1.0
+    stop = 3000 * PS
+    waves = {}
+    waves["v(in)"] = square(125 * PS, 62.5 * PS, 100 * PS, 10 * PS, stop)
+    waves["v(ck)"] = square(125 * PS, 65 * PS, 150 * PS, 10 * PS, stop)
+    t, v = square(125 * PS, 60 * PS, 216 * PS, 10 * PS, stop)
+    waves["v(ckb)"] = (t, v)
+    waves["v(ck4)"] = square(250 * PS, 125 * PS, 154 * PS, 10 * PS, stop)
+    waves["v(ck4b)"] = square(250 * PS, 125 * PS, 279 * PS, 10 * PS, stop)
+    waves["v(ck2)"] = square(500 * PS, 250 * PS, 340 * PS, 10 * PS, stop)
+    waves["v(ck2b)"] = square(500 * PS, 250 * PS, 590 * PS, 10 * PS, stop)
+    figures, rising = clocks.clock_figures(Corner(), waves, 500 * PS)
+    assert figures["in_to_ck_ps"] == pytest.approx(50, abs=0.05)
+    assert figures["ck_high_ps"] == pytest.approx(65, abs=0.05)
+    # ck rises at 150, ckb falls at 216 + 60 - 125 = 151; ck falls at 215, ckb rises at 216
+    assert figures["ck_skew_ps"] == pytest.approx(1.0, abs=0.05)
+    assert figures["ck_to_ck4_ps"] == pytest.approx(4.0, abs=0.05)
+    assert figures["ck_to_ck2_ps"] == pytest.approx(65.0, abs=0.05)
+    assert figures["ck_period_ps"] == pytest.approx(125.0, abs=0.05)
+
+
+# setup and hold
+
+def test_window_from_sweep_known_window():
+    offsets = np.arange(-20, 7, 2) * PS
+    passed = (offsets <= -14 * PS) | (offsets >= 2 * PS)
+    setup, hold = clocks.window_from_sweep(offsets, passed)
+    assert setup == pytest.approx(14 * PS)
+    assert hold == pytest.approx(2 * PS)
+    # the same sweep in reverse order gives the same window
+    setup, hold = clocks.window_from_sweep(offsets[::-1], passed[::-1])
+    assert (setup, hold) == pytest.approx((14 * PS, 2 * PS))
+
+
+def test_window_from_sweep_refuses_undecided_sweeps():
+    offsets = np.arange(-10, 5) * PS
+    with pytest.raises(ValueError):
+        clocks.window_from_sweep(offsets, np.ones(len(offsets), dtype=bool))
+    with pytest.raises(ValueError):
+        clocks.window_from_sweep(offsets, offsets > -5 * PS)
+    holes = (offsets <= -8 * PS) | (offsets >= 3 * PS) | (offsets == -2 * PS)
+    with pytest.raises(ValueError):
+        clocks.window_from_sweep(offsets, holes)
+    with pytest.raises(ValueError):
+        clocks.window_from_sweep([], [])
+
+
+def capture(offset, rising, moves, excursion=0.0, q_end=None):
+    expected = rising if offset < 0 else not rising
+    old = not rising
+    return dict(offset=offset, rising=rising, expected=expected, q_before=old,
+                q_end=expected if q_end is None else q_end, moves=np.array(moves), excursion=excursion)
+
+
+def test_judge_captures_push_out_and_worst_edge():
+    rows = []
+    for k in range(-30, 6, 2):
+        offset = k * PS
+        for rising, setup_needed in ((True, 12 * PS), (False, 8 * PS)):
+            if offset <= -setup_needed:
+                rows.append(capture(offset, rising, [20 * PS]))
+            elif offset < -setup_needed + 3 * PS:
+                rows.append(capture(offset, rising, [30 * PS]))   # captured but 50% late
+            elif offset < 1 * PS:
+                rows.append(capture(offset, rising, [], q_end=not rising if offset < 0 else rising))
+            else:
+                rows.append(capture(offset, rising, []))
+    found = clocks.judge_captures(1.0, rows)
+    # the rising edge needs 12 ps; its two late captures fail, so -12 passes and -10 is the first fail
+    assert found["setup"] == pytest.approx(12 * PS)
+    assert found["hold"] == pytest.approx(2 * PS)
+    assert found["clock_to_q"] == pytest.approx(20 * PS)
+
+
+def test_judge_captures_refuses_unsettled_q():
+    rows = [capture(k * PS, True, [20 * PS]) for k in range(-30, -20, 2)]
+    rows[2]["q_before"] = rows[2]["expected"]
+    with pytest.raises(RuntimeError):
+        clocks.judge_captures(1.0, rows)
+
+
+def test_slacks_setup_and_hold():
+    clock = np.array([100.0, 200.0, 300.0]) * PS
+    data = np.array([80.0, 215.0, 260.0]) * PS
+    setup, hold = clocks.slacks(clock, data, 10 * PS, 2 * PS, 50 * PS, 300 * PS, 400 * PS)
+    # setup: edge 300 after data at 260 -> 40 - 10; edge 100 after 80 -> 20 - 10 = 10
+    assert setup == pytest.approx(10 * PS)
+    # hold: edge 200 then data at 215 -> 15 - 2 = 13
+    assert hold == pytest.approx(13 * PS)
+    with pytest.raises(ValueError):
+        clocks.slacks(clock, data, 10 * PS, 2 * PS, 500 * PS, 600 * PS, 700 * PS)
+    with pytest.raises(ValueError):
+        clocks.slacks(clock, data, 10 * PS, 2 * PS, 50 * PS, 300 * PS, 200 * PS)
+
+
+# words
+
+def test_align_words_order_and_offset():
+    rng = np.random.default_rng(7)
+    bits = rng.integers(0, 2, 80)
+    words = np.array([bits[5 + 4 * w: 9 + 4 * w] for w in range(15)])
+    assert clocks.align_words(words, bits, 8) == (5, 0)
+    # q3..q0 reversed does not line up anywhere
+    offset, errors = clocks.align_words(words[:, ::-1], bits, 8)
+    assert errors > 10
+    with pytest.raises(ValueError):
+        clocks.align_words(np.zeros((3, 3)), bits, 8)
+    with pytest.raises(ValueError):
+        clocks.align_words(words, bits[:20], 2)
+
+
+def test_toggle_points_ramps():
+    points = clocks.toggle_points(1.0, 1.0, [100 * PS, 300 * PS])
+    assert points[0] == (0.0, 1.0)
+    assert points[1] == pytest.approx((94 * PS, 1.0))
+    assert points[2] == pytest.approx((106 * PS, 0.0))
+    assert points[-1] == pytest.approx((306 * PS, 1.0))

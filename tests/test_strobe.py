@@ -1,0 +1,191 @@
+"""Strobe bench measurement tests"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas.waves import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+_spec = importlib.util.spec_from_file_location("strobe_bench", ROOT / "benches" / "strobe.py")
+strobe = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(strobe)
+
+VDD = 0.7
+RAMP = 10e-12
+STEP = 1e-12
+
+
+def clock(t, rises, falls, low=0.0, high=VDD):
+    """Trapezoid clock whose edges cross mid-swing at the given times."""
+    v = np.full_like(t, low)
+    edges = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls])
+    level = low
+    last = 0.0
+    for time, kind in edges:
+        v[(t >= last)] = level
+        start = time - RAMP / 2
+        ramp = (t >= start) & (t < start + RAMP)
+        frac = (t[ramp] - start) / RAMP
+        v[ramp] = low + (high - low) * (frac if kind else 1 - frac)
+        level = high if kind else low
+        last = start + RAMP
+        v[t >= last] = level
+    return v
+
+
+def source_edges(stop, high=strobe.PERIOD / 2):
+    """Rising and falling mid-swing times of a 8 GHz clock with the bench's stretched marker phase."""
+    rises, falls = [], []
+    shift = 0.0
+    k = 0
+    start = strobe.PERIOD / 2
+    while start < stop:
+        stretch = strobe.MARKER_STRETCH if k == strobe.MARKER_PERIOD else 0.0
+        rises.append(start)
+        falls.append(start + high + stretch)
+        shift += stretch
+        k += 1
+        start = strobe.PERIOD / 2 + k * strobe.PERIOD + shift
+    return np.array(rises), np.array(falls)
+
+
+def sweep(rise_delays, fall_delays, rx_high=strobe.PERIOD / 2, hold=0.6e-9, settle=1.5e-9):
+    """Waveforms of a code sweep whose delay line adds the given delay to each edge of each code."""
+    windows = strobe.code_windows(settle, np.full(len(rise_delays), hold))
+    stop = windows[-1][1] + 0.1e-9
+    t = np.arange(0.0, stop, STEP)
+    rises, falls = source_edges(stop + 1e-9, rx_high)
+    starts = np.array([w[0] for w in windows])
+
+    def delayed(edges, delays):
+        # an edge keeps the delay of the code that held when it entered; code 0 before the sweep
+        code = np.clip(np.searchsorted(starts, edges, side="right") - 1, 0, None)
+        return edges + np.asarray(delays)[code]
+
+    pad = clock(t, rises - 10e-12, falls - 10e-12, 0.525 - 0.077, 0.525 + 0.077)
+    table = {
+        "v(pad)": (t, pad),
+        "v(rxo)": (t, clock(t, rises, falls)),
+        "v(dlo)": (t, clock(t, delayed(rises, rise_delays), delayed(falls, fall_delays))),
+        "i(vrx)": (t, np.full_like(t, -100e-6)),
+        "i(vdl)": (t, np.full_like(t, -300e-6)),
+    }
+    return table, windows
+
+
+def test_crossings_known_times_and_direction():
+    t = np.arange(0, 1e-9, STEP)
+    v = clock(t, [200e-12, 600e-12], [400e-12, 800e-12])
+    rise, fall = strobe.crossings(t, v, VDD / 2)
+    assert rise == pytest.approx([200e-12, 600e-12], abs=0.05e-12)
+    assert fall == pytest.approx([400e-12, 800e-12], abs=0.05e-12)
+
+
+def test_crossings_rejects_garbled_waveform():
+    t = np.arange(0, 1e-10, STEP)
+    with pytest.raises(strobe.BenchError):
+        strobe.crossings(t, np.full_like(t, np.nan), VDD / 2)
+    with pytest.raises(strobe.BenchError):
+        strobe.crossings(t[::-1], np.zeros_like(t), VDD / 2)
+
+
+def test_marker_found_and_missing():
+    rises, falls = source_edges(3e-9)
+    index = strobe.find_marker(rises, falls, after=0.0)
+    assert index == strobe.MARKER_PERIOD
+    plain_rises = np.arange(10) * strobe.PERIOD
+    with pytest.raises(strobe.BenchError):
+        strobe.find_marker(plain_rises, plain_rises + strobe.PERIOD / 2, after=0.0)
+
+
+def test_two_markers_fail():
+    rises = np.arange(10) * strobe.PERIOD
+    falls = rises + strobe.PERIOD / 2
+    falls[[3, 5]] += strobe.MARKER_STRETCH
+    with pytest.raises(strobe.BenchError):
+        strobe.find_marker(rises, falls, after=0.0)
+
+
+def test_pairing_known_delay_and_lost_edge():
+    edges_in = np.arange(20) * strobe.PERIOD
+    t_in, t_out = strobe.pair_edges(edges_in, edges_in + 300e-12, 0, 0)
+    assert (t_out - t_in) == pytest.approx(np.full(20, 300e-12))
+    lost = np.delete(edges_in + 300e-12, 7)
+    with pytest.raises(strobe.BenchError):
+        strobe.pair_edges(edges_in, lost, 0, 0)
+    with pytest.raises(strobe.BenchError):
+        strobe.pair_edges(edges_in, edges_in - 10e-12, 0, 0)
+
+
+def test_sweep_figures_pick_the_worse_edge_in_either_order():
+    rise = np.array([100.0, 102.0, 104.0, 106.0]) * 1e-12
+    fall = np.array([100.0, 103.0, 106.0, 109.0]) * 1e-12
+    for a, b in ((rise, fall), (fall, rise)):
+        figures = strobe.sweep_figures(a, b)
+        assert figures["range"] == pytest.approx(6e-12)
+        assert figures["step_max"] == pytest.approx(3e-12)
+        assert figures["monotonic"] == 1
+
+
+def test_sweep_figures_catch_a_backward_step_and_garbage():
+    rise = np.array([100.0, 102.0, 101.5, 106.0]) * 1e-12
+    assert strobe.sweep_figures(rise, rise + 1e-12)["monotonic"] == 0
+    with pytest.raises(strobe.BenchError):
+        strobe.sweep_figures(rise, rise[:3])
+    with pytest.raises(strobe.BenchError):
+        strobe.sweep_figures(rise, np.full(4, np.nan))
+
+
+def test_unsettled_code_fails():
+    t_in = np.arange(10) * strobe.PERIOD
+    delays = np.full(10, 200e-12)
+    delays[6] += 1e-12
+    with pytest.raises(strobe.BenchError):
+        strobe.pure_delays(t_in, t_in + delays, (0.0, 2e-9), decode=0.0)
+
+
+def test_duty_error_takes_the_worst_window():
+    t = np.arange(0, 3e-9, STEP)
+    rises = np.arange(0.1e-9, 2.9e-9, strobe.PERIOD)
+    windows = [(0.1e-9, 1.4e-9), (1.6e-9, 2.9e-9)]
+    for first, second in ((64.5e-12, 59.5e-12), (59.5e-12, 64.5e-12)):
+        v = clock(t, rises, rises + np.where(rises < 1.5e-9, first, second))
+        error = strobe.duty_error(*strobe.crossings(t, v, VDD / 2), windows)
+        assert error == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_analyse_known_sweep():
+    rise = 150e-12 + 2.5e-12 * np.arange(4)
+    fall = 151e-12 + 3.0e-12 * np.arange(4)
+    table, windows = sweep(rise, fall, rx_high=64e-12)
+    result = strobe.analyse(table, windows, VDD)
+    assert result["range_ps"] == pytest.approx(7.5, abs=0.05)
+    assert result["step_max_ps"] == pytest.approx(3.0, abs=0.05)
+    assert result["monotonic"] == 1
+    assert result["duty_error_ps"] == pytest.approx(1.5, abs=0.05)
+    assert result["delay_code0_ps"] == pytest.approx(150.5, abs=0.05)
+    assert result["pad_delay_top_ps"] == pytest.approx((rise[-1] + fall[-1]) / 2 * 1e12 + 10, abs=0.05)
+    assert result["power_dl_top_uw"] == pytest.approx(210, abs=0.5)
+    # the last code holds the widest high phase, 64 + 151 + 9 - 150 - 7.5 ps, so its low phase is the least
+    assert result["min_half_period_ps"] == pytest.approx(125 - 66.5, abs=0.1)
+
+
+def test_analyse_rejects_a_short_run():
+    rise = 150e-12 + 2.5e-12 * np.arange(4)
+    table, windows = sweep(rise, rise)
+    t, v = table["v(dlo)"]
+    cut = t < windows[-1][1] - 0.3e-9
+    short = {name: (tt[cut], vv[cut]) for name, (tt, vv) in table.items()}
+    with pytest.raises(strobe.BenchError):
+        strobe.analyse(short, windows, VDD)
+
+
+@pytest.mark.parametrize("name", ["strobe_garbled.txt", "strobe_truncated.txt", "strobe_missing.txt"])
+def test_bad_sweep_file_fails(name):
+    with pytest.raises((ValueError, OSError)):
+        read_wrdata(CASES / name, strobe.VECTORS)
