@@ -59,7 +59,9 @@ the kit has no resistor or capacitor device.
      - a b oe zp0..zp5 zn0..zn5 pad vdd vss
      - Eight identical legs of 320 ohm, each an ideal resistor in series with always-on base fins
        and binary-weighted fins gated by the 6-bit ZQ code. Legs 0 to 3 follow a, legs 4 to 7
-       follow b. The lane holds the code at zp = zn = 32 until the ZQ loop exists.
+       follow b. The lane holds the code at zp = zn = 32 until the ZQ loop exists. That code is
+       stronger than 40 ohm at tt; the code nearest 40 ohm at tt is zp = 17, zn = 18, from
+       ``benches/driver.py`` (not yet run in the lane).
    * - rx_term
      - pad en vdd vss
      - 40 ohm to vdd through a PMOS enable (en high terminates).
@@ -118,6 +120,8 @@ the logic and the model exist, it takes its codes from short block sweeps at the
 3. Delay code: the strobe path at four codes, interpolated, and corrected by at most two runs so
    that a ck or ckb edge lands on the eye centre.
 
+Every lane deck sets ``.option rshunt=1e9`` so that the operating point of the latches converges.
+The aggressors are launched edge-aligned with the victim until the model finds their worst skew.
 It then runs 32 settling symbols, 8 steady symbols of each level and at least 512 compared
 symbols with both aggressors switching, samples the sixteen demux outputs 250 ps after each
 rising ck2, rebuilds the symbols, and compares them with those sent over a latency search. The
@@ -129,7 +133,35 @@ energy from the mean power of both supplies over the compared symbols divided by
 Results
 -------
 
-RESULTS
+The README's table holds the figures of the first whole ``signoff run`` (commit 33d091e). Block
+figures from the same run, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_cold
+   * - Amplifier peaking at 8 GHz over DC, code 7 (dB)
+     - 10.53
+     - 11.79
+   * - Amplifier DC gain, pad to out (dB)
+     - -3.99
+     - -2.61
+   * - Compression of the outer levels (%)
+     - 2.47
+     - 3.13
+   * - Output middle level minus vbias (mV)
+     - -2.84
+     - 0.90
+   * - Amplifier power (mW)
+     - 0.38
+     - 0.25
+
+Peaking by code at ss_hot (dB) is 1.16, 5.34, 7.26, 9.07, 6.67, 8.70, 9.44 and 10.53 for codes
+0 to 7, so the code is not monotonic between 3 and 4 (see the design notes). The channel gives
+7.26 dB of trace loss at 8 GHz and 2.25% far-end crosstalk from each neighbour (tt). The strobe
+path spans 153.8 ps at ff_hot with a largest step of 3.5 ps, monotonic.
 
 Wire loads doubled
 ------------------

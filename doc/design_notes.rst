@@ -20,6 +20,39 @@ the bench's netlist.
 Cause: the strobe line was a second top-level subcircuit in a cell file.
 Fix: the strobe line is a fourth, uncoupled line inside ``channel``.
 
+Operating point of the whole receiver did not converge
+------------------------------------------------------
+The strobe-path deck of the lane bench (the whole ``rx_slice`` with the pad at the middle level)
+stopped at the first time point with "timestep too small, trouble with node dq" after two
+minutes of gmin stepping (tt, lane bench).
+Cause: the latches of the slicers, dividers and demultiplexers have several stable states and
+some nodes float until a clock edge, so the operating point has no unique solution.
+Fix: the lane decks set ``.option rshunt=1e9``, 1 Gohm from every node to ground, which is far
+above any resistance in the slice. The same deck then converged and ran.
+
+Boost code not monotonic in peaking
+-----------------------------------
+The ``amp`` bench at ss_hot gives 9.1 dB of peaking at code 3 and 6.7 dB at code 4, and the other
+codes rise with the code (schematic, ``signoff sim ... amp --corner ss_hot``).
+Cause: not isolated yet. The likely one is that each R_h bank is binary weighted and the five
+loops peak at different frequencies, so that bit 2 alone moves the peak away from 8 GHz; this has
+not been simulated bit by bit.
+Fix: none yet. The lane's sweep walks down from code 7 and stops at the first code whose eye is
+smaller, so it does not rely on monotonic peaking. Read training will rank the codes by eye edges
+(DR-11), which also needs no monotonic code.
+
+Strobe-path sweep decks failed at ss_hot, ss_cold and ff_cold
+-------------------------------------------------------------
+In the first whole ``signoff run``, the lane bench stopped in its delay-code sweep at three
+corners. At ss_cold (code 21) and ss_hot (code 26) the deck found no operating point ("trouble
+with node dq") even with ``rshunt``; at ff_cold the deck of code 63 stopped on the time step at 0.58 ns ("trouble with node
+b0"). The boost and DAC sweeps ran at all three corners, and tt and ff_hot went on.
+Cause: not isolated yet. The decks hold the whole ``rx_slice`` with its latches at power-up, and
+the divider and demultiplexer benches met the same two failures (see the clock divider entries).
+Fix: open. The clock benches' cure is the first to try: ramp the supplies from zero with ``uic``
+so that the reset sets every latch, and rerun a deck that stops on the time step once with Gear
+integration.
+
 Channel and budget
 ------------------
 
@@ -299,3 +332,103 @@ Operating point of many slicers
    Fix: the bench runs eight instances per deck, skips the first Newton pass,
    accepts source stepping when gmin stepping fails, and starts later decks
    from node sets of the first.
+
+Equalising amplifier
+--------------------
+The committed ``spice/eq_amp.sp`` is an intermediate candidate of the amplifier's sizing search,
+taken for the first lane because the lane runs had to start. The entries below were met during
+that search. The committed candidate already has the five loops; the later fixes (556 ohm of
+degeneration, the MSB segment at the tap end, C_h) belong to the final sizing, which has not been run in the lane yet and is not
+committed.
+
+
+Figures below come from the schematic in ngspice. Scratch figures were taken with an ideal
+40 ohm termination and 7 fF on the output; the final figures come from the ``amp`` bench run by
+``signoff sim`` with ``rx_term`` at the pad.
+
+Published topology compressed the outer levels by 17%
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first version followed the published chain: six lvt g_m/g_m stages with gains near 1.3 and
+three interleaved loops (n3 into n1, n4 into n2, n5 into n3). The outer levels compressed by 17.5%
+and 16.1% at ss_cold and by 16.4% and 19.5% at ss_hot, against 5%.
+
+Cause: at 0.665 V the trip point is near 0.33 V, and +-110 mV at the first transconductor's gate
+and at the output leaves the inverter's linear range. Once one device turns off, the other
+carries the current alone at its velocity-saturated slope. In a g_m/g_m stage the
+transconductor's drain also moves against its gate, so its output conductance rises at both ends,
+while the diode load sees its own gate voltage on its drain. The two curves therefore do not
+cancel, and a pair of unity stages still compressed by 11 to 13% at every corner.
+
+Fix: two more loops. The feedback inverter from n2 into the divider node makes the input a
+shunt-feedback node, so the first transconductor sees about +-45 mV instead of +-110 mV, and the
+loop from out into n4 linearises the output stage. With five loops the compression is 3.3% at
+ss_cold and 3.8% at ss_hot.
+
+Stacked transconductors and mixed flavours did not linearise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: two-high transconductors cut the output conductance, but a pair of unity stages only went
+from 11.7% to 7.7% at ss_cold and from 12.9% to 11.7% at ss_hot, for half the transconductance per
+fin. An rvt transconductor on an lvt load was meant to predistort, but the same stage expanded by
+33% at ss_cold and compressed by 9.5% at ss_hot, and the 10 mV between the two trip points moved
+every node.
+
+Fix: neither was kept; the feedback loops above do the linearising.
+
+Attenuating first stage alone was not enough
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: stage gains of 0.5, 1, 1, 1, 1 and 2 keep the middle nodes small, but the first stage
+still has the full +-110 mV at its gate and compressed by about 6% by itself, about 10% for the
+chain.
+
+Fix: the input loop into the divider node.
+
+DC gain of the input loop followed gm times R
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: with a plain feedback inverter into the divider node, the loop gain is the inverter's
+transconductance times the divider's 1.2 kohm. The transconductance doubles from ss to ff while
+the resistor shrinks by 26%, and the DC gain fell from -1.9 dB at ss_cold to -4.1 dB at tt and
+-5.5 dB at ff_cold.
+
+Fix: 556 ohm of source degeneration on both sides of that inverter (32:40 fins). Its
+transconductance approaches 1/556 ohm, which follows rscale like the divider, and the DC gain now
+spans -1.3 dB (ss_cold) to -4.4 dB (ff_hot).
+
+Degeneration scaled per fin moved the trip point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: the first degenerated inverter had resistors of R/n on the NMOS and R/p on the PMOS. Both
+carry the same current at the trip point, so the drops differed and the output middle level moved
+15 to 37 mV away from vbias.
+
+Fix: equal resistors on both sides.
+
+High-gain output stage amplified trip-point differences
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: a random search over fin counts met the slow-corner targets with a 2-fin load under a
+28-fin transconductor (stage gain 14) and a different p:n ratio in nearly every stage. Trip
+points a few millivolts apart became 12 to 26 mV between out and vbias at tt and ff, and code 0
+peaked by 5 dB at 40 GHz at ff_cold.
+
+Fix: an output stage gain of about 3, three ratio classes only (5:4 in the chain, about 3:2 in the
+output stage and its replica, 1:1 in the one-fin feedback inverters), and the fast corners in
+the search.
+
+Whole 4:5 units made the loops too strong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: building every inverter from whole 4:5 units keeps one trip point everywhere, but the
+smallest feedback inverter then has 9 fins. The loop gains became too large, and code 0 peaked
+by 8 to 12 dB between 25 and 42 GHz.
+
+Fix: one-fin 1:1 feedback inverters. Their trip point sits about 9 mV below the 5:4 nodes, and a
+one-fin inverter against a 4:5 load moves its node by about 1 mV.
+
+Peaking fell from code 3 to code 4
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: the R_h bank had its LSB segment at the tap end. At code 3 the two smaller segments were in
+circuit with three switch capacitances behind them, while at code 4 the larger segment had only
+one behind it, so the feedback pole was lower at code 3. Peaking at ss_cold went 7.9 dB (code 3),
+6.2 dB (code 4), 8.3 dB (code 5).
+
+Fix: the MSB segment at the tap end and 1 fF of C_h at each feedback gate. Peaking now rises with
+every code at both slow corners (-0.5 to 9.2 dB at ss_cold, -0.8 to 8.3 dB at ss_hot, caps
+load). At ff_cold and ff_hot code 7 is still 0.2 dB below code 6, because the peak moves to 12 to
+15 GHz there.

@@ -20,7 +20,7 @@ from meas import eye, waves  # noqa: E402
 UI = lane.UI
 
 
-def main(folder, out, start="prbs"):
+def main(folder, out, start="prbs", label=""):
     folder = Path(folder)
     data = waves.read_wrdata(folder / "lane.txt", ["v(xrx.amp_out)"])
     t, v = data["v(xrx.amp_out)"]
@@ -42,7 +42,7 @@ def main(folder, out, start="prbs"):
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("slicer input (mV)")
     corner = folder.name
-    axes.set_title(f"Lane at {corner}, transistors: {len(window)} symbols, aggressors switching\n"
+    axes.set_title(f"Lane at {corner}{label}, transistors: {len(window)} symbols, aggressors switching\n"
                    f"upper eye {opening['upper_mv']:.0f} mV / {opening['upper_ui']:.2f} UI, "
                    f"lower eye {opening['lower_mv']:.0f} mV / {opening['lower_ui']:.2f} UI", fontsize=9)
     axes.set_xlim(0, 2)
@@ -53,6 +53,7 @@ def main(folder, out, start="prbs"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_eye.py RUN_FOLDER OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_eye.py RUN_FOLDER OUT.png [prbs|plus|minus]")
+    start = sys.argv[3] if len(sys.argv) == 4 else "prbs"
+    main(sys.argv[1], sys.argv[2], start, "" if start == "prbs" else f" (start on {start})")

@@ -18,7 +18,28 @@ BSIM-CMG devices. It is a pre-layout design on predictive models.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematics (transistors in ngspice, no layout), from the whole
+`signoff run signoff/lane.toml` of commit 33d091e (its circuits and benches are those
+committed here) unless a row names another run. A short run
+proves no low error rate: the lane is set to compare 528 symbols at each corner, so a count of zero
+errors would bound nothing below about 1e-3.
+
+| Row | Limit | Corners | Figure | Met |
+|---|---|---|---|---|
+| Amplifier peaking at 8 GHz over DC, code 7 | >= 6 dB | ss_hot, ss_cold | 10.53 dB, 11.79 dB | yes |
+| Channel loss at 8 GHz, trace alone | 7.0 to 7.5 dB | tt | 7.26 dB | yes |
+| Far-end crosstalk from each neighbour | 2.0 to 2.5% | tt | 2.25%, 2.25% | yes |
+| Symbol errors, aggressors switching | 0 | tt | no figure yet: the tt lane was still simulating when this landed | no |
+| Symbols compared | >= 512 | every corner | no figure: the lane bench stops in its strobe sweep at ss_hot, ss_cold and ff_cold, and tt and ff_hot had not finished | no |
+| Symbol errors, aggressors switching | 0 | every corner | no figure at ss_hot, ss_cold and ff_cold (bench stops) | no |
+| Eye height, upper and lower | >= 30 mV | ss_hot, ss_cold | no figure (bench stops) | no |
+| Eye width, upper and lower | >= 0.30 UI | ss_hot, ss_cold | no figure (bench stops) | no |
+| Level-mismatch ratio | >= 0.90 | ss_hot, ss_cold | no figure (bench stops) | no |
+| Strobe delay span | >= 125 ps | every corner | 153.8 ps at ff_hot; the bench hit its 20-minute cap at the other corners | no |
+| Energy (stretch) | <= 1.0 pJ/bit | tt | no figure yet (tt lane still simulating) | stretch |
+
+The first transistor lane has not yet given a figure at any corner. The rows of the logic, the model, the flow and the calibrated driver are not built yet and stand in
+`signoff/pending`, as do the cells and faults of the specification that do not exist yet.
 
 ## Using it
 
