@@ -35,7 +35,7 @@ def main(folder, out, start="prbs", label=""):
     stop_time = start_time + len(window) * UI
     keep = (t >= start_time) & (t < stop_time)
     phase = ((t[keep] - start_time) % (2 * UI)) / UI
-    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=80)
     wraps = np.nonzero(np.diff(phase) < 0)[0] + 1
     for piece_t, piece_v in zip(np.split(phase, wraps), np.split(v[keep], wraps)):
         axes.plot(piece_t, 1e3 * piece_v, color="tab:blue", lw=0.4, alpha=0.35)
