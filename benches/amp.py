@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas.waves import log_errors  # noqa: E402
+from meas.waves import cpu_seconds, log_errors  # noqa: E402
 
 CODES = range(8)
 TOP_CODE = 7
@@ -362,6 +362,7 @@ def main():
         if not np.isfinite(value):
             raise ValueError(f"figure {name} is not finite")
         print(f"{name} = {value:.4f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
@@ -369,4 +370,5 @@ if __name__ == "__main__":
         main()
     except (RuntimeError, ValueError, FileNotFoundError) as error:
         print(f"amp: {error}", file=sys.stderr)
+        print(f"amp: {cpu_seconds():.0f} CPU s at the stop", file=sys.stderr)
         sys.exit(1)

@@ -10,6 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "budget"))
 from spice_run import SimulationError, read_table, run  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meas.waves import cpu_seconds  # noqa: E402
+
 LOSS_FREQUENCY = 8e9
 EDGE = 25e-12  # linear ramp, 15 ps from 20% to 80%
 STEP_AT = 20e-12
@@ -116,6 +119,7 @@ def main():
     print(f"loss_db = {loss_db:.4f}")
     for value in fext:
         print(f"fext_pct = {value:.4f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
@@ -123,4 +127,5 @@ if __name__ == "__main__":
         main()
     except (SimulationError, KeyError, OSError, ValueError) as exc:
         log(f"channel: {exc}")
+        log(f"channel: {cpu_seconds():.1f} CPU s at the stop")
         sys.exit(1)

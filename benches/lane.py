@@ -314,4 +314,5 @@ if __name__ == "__main__":
         main()
     except (RuntimeError, ValueError, OSError) as failure:
         say(f"lane: FAILED: {failure}")
+        say(f"lane: {ll.cpu_seconds():.0f} CPU s at the stop")
         sys.exit(1)

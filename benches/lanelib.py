@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import waves  # noqa: E402
+from meas.waves import cpu_seconds  # noqa: E402,F401
 
 UI = 62.5e-12
 STROBE_PERIOD = 2 * UI
@@ -159,10 +159,3 @@ def codes_from_env(name, default):
     if not re.fullmatch(r"\d+", text):
         raise SystemExit(f"lane: {name}={text!r} is not a code")
     return int(text)
-
-
-def cpu_seconds():
-    """CPU time of this bench and every simulation it ran."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -477,9 +477,11 @@ def main(argv=None):
         result = measure(setting, args.codes)
     except (BenchError, OSError, ValueError) as error:
         say(f"strobe: FAILED: {error}")
+        say(f"strobe: {waves.cpu_seconds():.0f} CPU s at the stop")
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {waves.cpu_seconds():.0f}")
     return 0
 
 

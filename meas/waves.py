@@ -1,6 +1,7 @@
 """ngspice waveform and log reading"""
 
 import re
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -75,3 +76,10 @@ def log_errors(text):
     """Return the log lines that show an ngspice failure."""
     return [line for line in text.splitlines()
             if _ERROR.search(line) or _FAILURE.search(line)]
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulation it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -1,11 +1,13 @@
 """Waveform and log reading tests"""
 
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from meas.waves import log_errors, read_wrdata, sample
+from meas.waves import cpu_seconds, log_errors, read_wrdata, sample
 
 CASES = Path(__file__).parent / "cases"
 
@@ -109,3 +111,18 @@ def test_error_line_is_found():
     "simulation interrupted", "timestep too small; time = 1e-9"])
 def test_other_failure_lines(line):
     assert log_errors("Note: ok\n" + line + "\n") == [line]
+
+
+def test_cpu_counts_a_finished_child():
+    # a child that spins a fixed count of loops must add to the total once waited for
+    before = cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    after = cpu_seconds()
+    assert after > before
+    assert after - before < 60
+
+
+def test_cpu_never_falls():
+    first = cpu_seconds()
+    sum(i for i in range(100_000))
+    assert cpu_seconds() >= first >= 0
