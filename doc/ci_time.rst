@@ -1,31 +1,73 @@
 CI time
 =======
 
-The first whole ``signoff run signoff/lane.toml`` ran on a clean clone of commit 33d091e through
-``.ci/run``, on a machine with 8 cores that was also running five other simulations (load
-average 10 to 13). The signoff run started at 05:58 UTC.
+The figures below come from one whole ``.ci/run`` of commit 19166c0 on a clean clone with an
+empty HOME, on a machine with 8 cores and nothing else running. It started at 10:14:21 UTC and
+ended at 11:19:02 UTC (64.7 minutes, exit 0, verdict ``SIGNOFF OPEN``). The measurement tests took
+5 s and the ``spec`` check 3862 s. Each bench prints ``cpu_s``, the CPU time of its own process and
+of every ngspice run it waited for; a bench that stops prints the same figure in its log.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corners
-     - What was seen
+     - Corner
+     - CPU (s)
+     - Wall clock (UTC)
+     - Outcome
    * - lane
+     - tt
+     - 3849
+     - 10:14 to 11:19
+     - finished, 528 symbols compared
+   * - lane
+     - ff_hot
+     - 3819
+     - 10:14 to 11:18
+     - finished, 528 symbols compared
+   * - lane
+     - ss_hot
+     - 839
+     - 10:14 to 10:28
+     - stopped in the strobe sweep at code 26 (no operating point)
+   * - lane
+     - ss_cold
+     - 637
+     - 10:14 to 10:25
+     - stopped in the strobe sweep at code 21 (no operating point)
+   * - lane
+     - ff_cold
+     - 648
+     - 10:14 to 10:25
+     - stopped in the strobe sweep at code 63 (time step too small)
+   * - strobe
      - tt, ss_hot, ss_cold, ff_cold, ff_hot
-     - Boost and DAC sweeps took about 10 minutes a corner and the strobe sweep about 2 minutes a
-       code. The bench stopped in its strobe sweep at ss_hot and ss_cold (about 35 minutes in) and
-       at ff_cold (about 29 minutes in). At the stop of this work the tt and ff_hot lanes had spent about 25 CPU-minutes each in the lane transient without finishing.
+     - 929, 858, 913, 905, 874
+     - about 15 minutes each
+     - finished at every corner
    * - amp
      - ss_hot, ss_cold
-     - finished within the first 10 minutes
-   * - strobe
-     - every corner
-     - ff_hot finished in 1055 CPU-s (sweep); tt, ss_hot, ss_cold and ff_cold were stopped by the bench's 20-minute cap
+     - 159, 168
+     - 10:14 to 10:17
+     - finished
    * - channel
      - tt
-     - seconds
+     - 2
+     - 10:28
+     - finished
 
-The lane bench prints ``cpu_s`` where it finishes; the other benches do not
-print their CPU time yet. A run pinned to 2 cores has not been made. The lane alone needs far
-more than the 20 CPU-minutes a run that the plan gives it, so CI does not meet its 30-minute aim.
+The run used about 14,600 CPU-s (243 CPU-minutes): 163 for the lane benches, 75 for the strobe
+benches, 5.5 for the amplifier and a few seconds for the channel. The wall clock is set by the
+lane at tt, whose single ngspice run of the whole lane (528 compared symbols) takes about
+50 minutes of its 64.
+
+Against the plan
+----------------
+
+Each finished lane bench costs about 64 CPU-minutes against the 20 CPU-minutes that the plan gives
+the transistor lane, and each strobe bench about 15 CPU-minutes against 1. If the three lane benches
+that stop cost as much as the finished ones, they would add about 160 CPU-minutes (an estimate),
+so the whole run is well past the 45 minutes planned on 8 cores. A run pinned to 2 cores has not been made. From the figures
+above it would need at least 122 minutes (243 CPU-minutes on 2 cores), which is past the
+120-minute limit of a CI run, so the lane and strobe benches must be made cheaper before anything
+is added to the configuration.

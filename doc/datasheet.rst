@@ -133,8 +133,8 @@ energy from the mean power of both supplies over the compared symbols divided by
 Results
 -------
 
-The README's table holds the figures of the first whole ``signoff run`` (commit 33d091e). Block
-figures from the same run, schematic:
+The README's table holds the rows from the whole ``signoff run`` of commit 19166c0 (schematic,
+through ``.ci/run`` on a clean clone). Block figures from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ figures from the same run, schematic:
    * - Amplifier DC gain, pad to out (dB)
      - -3.99
      - -2.61
-   * - Compression of the outer levels (%)
+   * - Compression of the outer levels, worst code (%)
      - 2.47
      - 3.13
    * - Output middle level minus vbias (mV)
@@ -159,9 +159,41 @@ figures from the same run, schematic:
      - 0.25
 
 Peaking by code at ss_hot (dB) is 1.16, 5.34, 7.26, 9.07, 6.67, 8.70, 9.44 and 10.53 for codes
-0 to 7, so the code is not monotonic between 3 and 4 (see the design notes). The channel gives
-7.26 dB of trace loss at 8 GHz and 2.25% far-end crosstalk from each neighbour (tt). The strobe
-path spans 153.8 ps at ff_hot with a largest step of 3.5 ps, monotonic.
+0 to 7 (same run), so the code is not
+monotonic between 3 and 4 (see the design notes).
+
+The strobe path, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Span, codes 0 to 63 (ps)
+     - Largest step (ps)
+     - Duty-cycle error at strobe_rx (ps)
+   * - tt
+     - 144.8
+     - 3.40
+     - 0.32
+   * - ss_hot
+     - 160.7
+     - 3.71
+     - 0.40
+   * - ss_cold
+     - 146.0
+     - 3.51
+     - 0.49
+   * - ff_cold
+     - 139.5
+     - 3.44
+     - 0.06
+   * - ff_hot
+     - 153.8
+     - 3.50
+     - 0.19
+
+The delay is monotonic in the code at every corner. The channel gives 7.26 dB of trace loss at
+8 GHz and 2.25% far-end crosstalk from each neighbour (tt).
 
 Wire loads doubled
 ------------------

@@ -47,6 +47,8 @@ In the first whole ``signoff run``, the lane bench stopped in its delay-code swe
 corners. At ss_cold (code 21) and ss_hot (code 26) the deck found no operating point ("trouble
 with node dq") even with ``rshunt``; at ff_cold the deck of code 63 stopped on the time step at 0.58 ns ("trouble with node
 b0"). The boost and DAC sweeps ran at all three corners, and tt and ff_hot went on.
+The whole run of commit 19166c0 stopped in the same decks at the same three corners (at ss_hot
+the node named was ``xrx.xdl.n2``, inside the delay line).
 Cause: not isolated yet. The decks hold the whole ``rx_slice`` with its latches at power-up, and
 the divider and demultiplexer benches met the same two failures (see the clock divider entries).
 Fix: open. The clock benches' cure is the first to try: ramp the supplies from zero with ``uic``
