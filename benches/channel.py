@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "budget"))
-from spice_run import SimulationError, read_table, run  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "budget"))
+sys.path.insert(0, str(ROOT))
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.waves import cpu_seconds  # noqa: E402
+from spice_run import SimulationError, read_table, run  # noqa: E402
 
 LOSS_FREQUENCY = 8e9
 EDGE = 25e-12  # linear ramp, 15 ps from 20% to 80%

@@ -306,7 +306,7 @@ def main():
     print(f"delay_code = {delay}")
     for slicer in ll.SLICERS:
         print(f"threshold_code_{slicer} = {thresholds[slicer]}")
-    print(f"cpu_s = {ll.cpu_seconds():.0f}")
+    print(f"cpu_s = {waves.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
@@ -314,5 +314,5 @@ if __name__ == "__main__":
         main()
     except (RuntimeError, ValueError, OSError) as failure:
         say(f"lane: FAILED: {failure}")
-        say(f"lane: {ll.cpu_seconds():.0f} CPU s at the stop")
+        say(f"lane: {waves.cpu_seconds():.0f} CPU s at the stop")
         sys.exit(1)

@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import waves  # noqa: E402
-from meas.waves import cpu_seconds  # noqa: E402,F401
 
 UI = 62.5e-12
 STROBE_PERIOD = 2 * UI

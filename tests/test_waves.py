@@ -113,13 +113,22 @@ def test_other_failure_lines(line):
     assert log_errors("Note: ok\n" + line + "\n") == [line]
 
 
-def test_cpu_counts_a_finished_child():
-    # a child that spins a fixed count of loops must add to the total once waited for
+SPIN = """
+import resource
+sum(i * i for i in range(6_000_000))
+own = resource.getrusage(resource.RUSAGE_SELF)
+print(own.ru_utime + own.ru_stime)
+"""
+
+
+def test_cpu_counts_a_finished_child_once():
+    # the child reports its own CPU; the total must grow by that, not by twice it
     before = cpu_seconds()
-    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
-    after = cpu_seconds()
-    assert after > before
-    assert after - before < 60
+    done = subprocess.run([sys.executable, "-c", SPIN], check=True, capture_output=True, text=True)
+    grown = cpu_seconds() - before
+    child = float(done.stdout)
+    assert child > 0.1
+    assert 0.9 * child <= grown <= 1.4 * child + 0.05
 
 
 def test_cpu_never_falls():
