@@ -71,3 +71,9 @@ so the whole run is well past the 45 minutes planned on 8 cores. A run pinned to
 above it would need at least 122 minutes (243 CPU-minutes on 2 cores), which is past the
 120-minute limit of a CI run, so the lane and strobe benches must be made cheaper before anything
 is added to the configuration.
+
+A second whole ``.ci/run`` on a clean clone, of commit 310873d (the same circuits and benches,
+with the CPU accounting tidied), ran from 11:27:57 to 12:38:14 UTC (70.3 minutes, exit 0,
+``SIGNOFF OPEN``) and gave the same row figures. Its lane benches took 4155 CPU-s at tt and
+4168 CPU-s at ff_hot, and stopped after 908, 667 and 671 CPU-s at ss_hot, ss_cold and ff_cold. Its
+strobe benches took 930 to 1087 CPU-s a corner and its amplifier benches 149 and 159 CPU-s.
