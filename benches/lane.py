@@ -16,7 +16,7 @@ STEADY_EACH = 8
 COMPARED = 528
 TAIL = 48
 BOOST_SYMBOLS = 96
-RESET_RELEASE = 1.0e-9
+RESET_RELEASE = 0.4e-9
 SAMPLE_AFTER_CK2 = 250e-12
 
 
@@ -53,10 +53,11 @@ def channel_sources(corner, symbols, skew):
     for name, near, far in (("aggressor_a", "agg_a_near", "agg_a_far"), ("aggressor_b", "agg_b_near", "agg_b_far")):
         levels = ll.level_volts(aggressor_symbols(name, len(symbols)), vdd)
         lines += ll.pwl(name, near, levels, UI, ll.AGGRESSOR_EDGE, start=skew, rout=40)
-        lines += [f"Rterm_{name} {far} vdd_rx {{40*rscale}}"]
+        lines += [f"Rterm_{name} {far} vdd_term {{40*rscale}}"]
     lines += ["", "Xch dq_near dq agg_a_near agg_a_far agg_b_near agg_b_far dqs_near dqs channel"]
-    lines += ["Vtx vdd_tx 0 {vdd}", "Vrx vdd_rx 0 {vdd}"]
-    lines += ll.driver_pins(vdd)
+    lines += ["", "* slice supplies, and the neighbours' far-end terminations on their own",
+              ll.supply("tx", "vdd_tx", vdd), ll.supply("rx", "vdd_rx", vdd), ll.supply("term", "vdd_term", vdd)]
+    lines += ll.driver_pins(vdd, ramped=True)
     lines += [f"Xtx {ll.TX_PORTS} tx_slice"]
     return lines
 
@@ -67,16 +68,13 @@ def boost_deck(corner, symbols, code, skew):
     lines = [corner.preamble(f"boost sweep code {code}")]
     lines += channel_sources(corner, symbols, skew)
     lines += ["", "* receiver front end"]
-    lines += ll.static_pins("rx", [("en", 1)] + [(f"b{k}", x) for k, x in enumerate(ll.bits(code, 3))], vdd)
+    lines += ll.static_pins("rx", [("en", 1)] + [(f"b{k}", x) for k, x in enumerate(ll.bits(code, 3))], vdd, True)
     lines += ["Xterm dq en vdd_rx 0 rx_term", "Xamp dq amp_out vbias b0 b1 b2 vdd_rx 0 eq_amp",
               "Cw_amp amp_out 0 {1f*wscale}", "Cw_vb vbias 0 {1f*wscale}", "Rclk clk 0 1k"]
     for slicer in ll.SLICERS:
         lines += [f"Rinn_{slicer} vbias inn_{slicer} 10k", f"Cinn_{slicer} inn_{slicer} 0 100f",
                   f"Xsl_{slicer} amp_out inn_{slicer} clk q_{slicer} qb_{slicer} vdd_rx 0 slicer"]
-    stop = len(symbols) * UI
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 0.5p {stop:.4e} 0 2p", "linearize v(amp_out)",
-              f"wrdata boost{code}.txt v(amp_out)", ".endc", ".end", ""]
+    lines += ll.control(f"boost{code}", len(symbols) * UI, ["v(amp_out)"])
     return "\n".join(lines)
 
 
@@ -113,8 +111,8 @@ def eye_centres(t, v, symbols, t0, opening):
     return out
 
 
-def dac_deck(corner):
-    """Every DAC code against the amplifier's own vbias, the pad at the middle level."""
+def dac_deck(corner, codes):
+    """DAC codes against the amplifier's own vbias, the pad at the middle level."""
     vdd = corner.vdd
     lines = [corner.preamble("threshold DAC sweep"), "Vrx vdd_rx 0 {vdd}",
              f"Vpad pad_src 0 {vdd / 2}", "Rpad pad_src dq 40"]
@@ -123,7 +121,7 @@ def dac_deck(corner):
     lines += [f"Vd{k} d{k}_src 0 0" for k in range(7)] + [f"Rd{k} d{k}_src d{k} 1k" for k in range(7)]
     lines += ["Xdac d0 d1 d2 d3 d4 d5 d6 vbias thr vdd_rx 0 trim_dac",
               "Xsl amp_out thr clk q qb vdd_rx 0 slicer", ".control", "set num_threads=1"]
-    for code in range(128):
+    for code in codes:
         for k, x in enumerate(ll.bits(code, 7)):
             lines.append(f"alter vd{k} {vdd if x else 0}")
         lines += ["op", "let thr_now = v(thr)", f"echo dac {code} $&thr_now"]
@@ -131,34 +129,50 @@ def dac_deck(corner):
     return "\n".join(lines)
 
 
-def dac_codes(corner, targets):
-    log = ll.run(corner, "dac", dac_deck(corner))
+def dac_table(corner, name, codes):
+    log = ll.run(corner, name, dac_deck(corner, codes))
     # ngspice notes can land on the same line as an echo
     table = {int(code): float(volts) for code, volts in re.findall(r"\bdac (\d+) (-?[0-9.]+(?:e[-+]?\d+)?)", log)}
-    if sorted(table) != list(range(128)):
-        raise RuntimeError("DAC sweep did not report every code")
-    volts = np.array([table[c] for c in range(128)])
-    codes = {}
+    if sorted(table) != sorted(set(codes)):
+        raise RuntimeError(f"DAC run {name} did not report every code")
+    return table
+
+
+def dac_codes(corner, targets):
+    """Nearest DAC code to each target: a coarse table, then every code near each guess."""
+    coarse = dac_table(corner, "dac_coarse", list(range(0, 128, 16)) + [127])
+    codes = sorted(coarse)
+    volts = np.array([coarse[c] for c in codes])
+    if np.any(np.diff(volts) <= 0):
+        raise RuntimeError("DAC threshold does not rise with its code")
+    near = set()
+    guesses = {}
+    for which, target in targets.items():
+        guess = int(round(np.interp(target, volts, codes)))
+        guesses[which] = guess
+        near.update(range(max(0, guess - 3), min(127, guess + 3) + 1))
+    fine = dac_table(corner, "dac_fine", sorted(near))
+    chosen = {}
     for slicer in ll.SLICERS:
-        target = targets["upper" if slicer.startswith("u") else "lower"]
-        codes[slicer] = int(np.argmin(np.abs(volts - target)))
-    return codes, volts
+        which = "upper" if slicer.startswith("u") else "lower"
+        window = [c for c in fine if abs(c - guesses[which]) <= 3]
+        chosen[slicer] = min(window, key=lambda c: abs(fine[c] - targets[which]))
+    return chosen, fine
 
 
 def strobe_deck(corner, code, stop):
     vdd = corner.vdd
-    lines = [corner.preamble(f"strobe path code {code}"), "Vrx vdd_rx 0 {vdd}",
-             f"Vquiet quiet 0 {vdd / 2}", "Rv quiet dq_near 40", "Ra quiet agg_a_near 40", "Rb quiet agg_b_near 40",
-             "Rterm_a agg_a_far vdd_rx {40*rscale}", "Rterm_b agg_b_far vdd_rx {40*rscale}",
+    lines = [corner.preamble(f"strobe path code {code}"), ll.supply("rx", "vdd_rx", vdd),
+             ll.supply("term", "vdd_term", vdd), f"Vquiet quiet 0 {ll.ramp(vdd / 2)}",
+             "Rv quiet dq_near 40", "Ra quiet agg_a_near 40", "Rb quiet agg_b_near 40",
+             "Rterm_a agg_a_far vdd_term {40*rscale}", "Rterm_b agg_b_far vdd_term {40*rscale}",
              "Xch dq_near dq agg_a_near agg_a_far agg_b_near agg_b_far dqs_near dqs channel"]
     lines += ll.strobe_source(vdd, stop)
     thresholds = {slicer: 64 for slicer in ll.SLICERS}
-    lines += ll.rx_pins(vdd, 0, code, thresholds)
+    lines += ll.rx_pins(vdd, 0, code, thresholds, ramped=True)
     lines += ["Vrst rstn 0 0"]
     lines += [f"Xrx {ll.RX_PORTS} rx_slice"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 0.5p {stop:.4e} 0 2p", "linearize v(xrx.ck)", f"wrdata strobe{code}.txt v(xrx.ck)",
-              ".endc", ".end", ""]
+    lines += ll.control(f"strobe{code}", stop, ["v(xrx.ck)"])
     return "\n".join(lines)
 
 
@@ -213,14 +227,12 @@ def lane_deck(corner, symbols, boost, delay, thresholds, skew):
     lines += channel_sources(corner, symbols, skew)
     lines += ["", "* forwarded strobe on its own line"]
     lines += ll.strobe_source(vdd, stop)
-    lines += ll.rx_pins(vdd, boost, delay, thresholds)
+    lines += ll.rx_pins(vdd, boost, delay, thresholds, ramped=True)
     lines += [f"Vrst rstn 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd})"]
     lines += [f"Xrx {ll.RX_PORTS} rx_slice"]
-    outputs = ["v(xrx.amp_out)", "v(ck2)", "i(vtx)", "i(vrx)"] + \
-              [f"v(q{n}{k})" for n in ll.SLICERS for k in range(4)]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 0.5p {stop:.4e} 0 2p", f"linearize {' '.join(outputs)}",
-              f"wrdata lane.txt {' '.join(outputs)}", ".endc", ".end", ""]
+    outputs = ["v(xrx.amp_out)", "v(ck2)", "v(xrx.ck)", "v(xrx.ckb)", "i(vtx)", "i(vrx)", "i(vterm)"] + \
+              [f"v(xrx.thr_{n})" for n in ll.SLICERS] + [f"v(q{n}{k})" for n in ll.SLICERS for k in range(4)]
+    lines += ll.control("lane", stop, outputs)
     return "\n".join(lines), outputs
 
 
@@ -248,13 +260,23 @@ def decisions(corner, data):
     return orders
 
 
-def energy(corner, data, t_from, t_to):
-    total = 0.0
-    for source in ("i(vtx)", "i(vrx)"):
-        t, i = data[source]
-        keep = (t >= t_from) & (t <= t_to)
-        total += -corner.vdd * np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0])
-    return total / 24e9 * 1e12
+def energy(corner, data, source, t_from, t_to):
+    """Energy per bit in pJ drawn from one supply over a window, at 24 Gb/s."""
+    t, i = data[source]
+    keep = (t >= t_from) & (t <= t_to)
+    return -corner.vdd * np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0]) / 24e9 * 1e12
+
+
+def instant_eyes(corner, data, window, t_start):
+    """Each slicer's eye at its own clock edges against its own DAC output."""
+    t, v = data["v(xrx.amp_out)"]
+    result = {}
+    for slicer in ll.SLICERS:
+        clock = "v(xrx.ck)" if slicer.endswith("e") else "v(xrx.ckb)"
+        edges = ll.rising_edges(*data[clock], corner.vdd / 2)
+        which = "upper" if slicer.startswith("u") else "lower"
+        result[slicer] = eye.instant_eye(t, v, window, UI, t_start, edges, data[f"v(xrx.thr_{slicer})"], which)
+    return result
 
 
 def main():
@@ -291,7 +313,11 @@ def main():
     if args.start == "prbs":
         levels = eye.level_means(t, v, t0 + SETTLE * UI, UI, n_each=STEADY_EACH, settle=4)
         rlm = eye.rlm(*levels)
-    energy_pj = energy(corner, data, t0 + first * UI, t0 + (first + COMPARED) * UI)
+    t_from, t_to = t0 + first * UI, t0 + (first + COMPARED) * UI
+    energy_tx = energy(corner, data, "i(vtx)", t_from, t_to)
+    energy_rx = energy(corner, data, "i(vrx)", t_from, t_to)
+    energy_term = energy(corner, data, "i(vterm)", t_from, t_to)
+    instants = instant_eyes(corner, data, window, t0 + first * UI)
 
     print(f"symbols = {best['compared']}")
     print(f"symbol_errors = {best['errors']}")
@@ -301,7 +327,14 @@ def main():
     print(f"eye_lower_ui = {opening['lower_ui']:.3f}")
     if args.start == "prbs":
         print(f"rlm = {rlm:.3f}")
-    print(f"energy_pj_per_bit = {energy_pj:.3f}")
+    print(f"energy_pj_per_bit = {energy_tx + energy_rx:.3f}")
+    print(f"energy_tx_pj_per_bit = {energy_tx:.3f}")
+    print(f"energy_rx_pj_per_bit = {energy_rx:.3f}")
+    print(f"energy_neighbour_terminations_pj_per_bit = {energy_term:.3f}")
+    for slicer, found in instants.items():
+        print(f"instant_eye_{slicer}_mv = {found['height_mv']:.2f}")
+        print(f"instant_eye_{slicer}_ui = {found['width_ui']:.3f}")
+        print(f"instant_margin_{slicer}_mv = {found['margin_mv']:.2f}")
     print(f"boost_code = {boost}")
     print(f"delay_code = {delay}")
     for slicer in ll.SLICERS:

@@ -18,6 +18,7 @@ STROBE_PERIOD = 2 * UI
 DATA_EDGE = 12e-12
 AGGRESSOR_EDGE = 25e-12
 STROBE_EDGE = 20e-12
+SUPPLY_RAMP = 100e-12
 SLICERS = ["ue", "le", "uo", "lo"]
 
 # ZQ code held until the calibration loop exists
@@ -51,13 +52,24 @@ class Corner:
             f'.include "{self.netlist}"',
             f'.include "{ROOT / "spice" / "tx_slice.sp"}"',
             f'.include "{ROOT / "spice" / "rx_slice.sp"}"',
-            "* 1 Gohm from every node to ground so that the operating point of the latches converges",
+            "* 1 Gohm from every node to ground keeps nodes isolated by off devices defined",
             ".option rshunt=1e9",
             ""])
 
 
 def run(corner, name, deck):
     """Run one deck in the corner's folder; fail on any ngspice error."""
+    try:
+        return run_once(corner, name, deck)
+    except RuntimeError as failure:
+        # retry a time-step failure once with Gear integration
+        if "timestep too small" not in str(failure).lower() or "method=gear" in deck:
+            raise
+        say(f"lane: {name} stopped on the time step, running it again with Gear integration")
+        return run_once(corner, name, deck.replace(".control", ".option method=gear\n.control", 1))
+
+
+def run_once(corner, name, deck):
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
@@ -81,26 +93,51 @@ def gray(value):
     return value ^ (value >> 1)
 
 
-def static_pins(prefix, nets_levels, vdd):
-    """Static code pins, each from a DC level through 1 kohm."""
+def ramp(vdd):
+    return f"pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})"
+
+
+def supply(name, node, vdd):
+    """A supply that ramps from zero, so that reset and not the operating point sets every latch."""
+    return f"V{name} {node} 0 {ramp(vdd)}"
+
+
+def static_pins(prefix, nets_levels, vdd, ramped=False):
+    """Static code pins, each through 1 kohm; in a transient from zero high pins ramp with the supply."""
+    high = ramp(vdd) if ramped else vdd
     lines = []
     for net, level in nets_levels:
-        lines.append(f"V{prefix}_{net} {net}_src 0 {vdd if level else 0}")
+        lines.append(f"V{prefix}_{net} {net}_src 0 {high if level else 0}")
         lines.append(f"R{prefix}_{net} {net}_src {net} 1k")
     return lines
 
 
+def control(name, stop, vectors):
+    """Transient from zero with uic, saving and writing only the vectors that the bench reads."""
+    return [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"save {' '.join(vectors)}", f"tran 0.5p {stop:.4e} 0 2p uic", "rusage all",
+            f"linearize {' '.join(vectors)}", f"wrdata {name}.txt {' '.join(vectors)}",
+            ".endc", ".end", ""]
+
+
 def pwl(name, node, levels, step, edge, start=0.0, rout=None, ref="0"):
-    """A PWL source through rout that steps between levels every `step` with linear edges."""
-    points = [(0.0, levels[0])]
+    """A source through rout that steps between levels every `step` with linear edges.
+
+    It is a behavioural source of time rather than a PWL voltage source, because every corner of
+    a PWL source is a breakpoint after which ngspice restarts with a tiny step, and sources whose
+    edges fall at different offsets within a UI multiplied the time points of the lane.
+    """
+    points = []
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
             t = start + k * step
             points.append((t - edge / 2, levels[k - 1]))
             points.append((t + edge / 2, levels[k]))
-    body = " ".join(f"{t:.4e} {v:.5g}" for t, v in points)
+    first = min([0.0] + [t for t, _ in points[:1]]) - step
+    points = [(first, levels[0])] + points + [(max([0.0] + [t for t, _ in points[-1:]]) + step, levels[-1])]
+    body = ", ".join(f"{t:.4e}, {v:.5g}" for t, v in points)
     src = f"{node}_src" if rout else node
-    lines = [f"V{name} {src} {ref} pwl({body})"]
+    lines = [f"B{name} {src} {ref} v = pwl(time, {body})"]
     if rout:
         lines.append(f"R{name} {src} {node} {rout}")
     return lines
@@ -108,24 +145,24 @@ def pwl(name, node, levels, step, edge, start=0.0, rout=None, ref="0"):
 
 def strobe_source(vdd, stop, start=0.0):
     """8 GHz forwarded strobe, rising at every even symbol boundary, 40 ohm source."""
-    half = STROBE_PERIOD / 2
-    return [f"Vstrobe dqs_src 0 pulse(0 {vdd} {start - STROBE_EDGE / 2:.4e} {STROBE_EDGE:.4e} "
-            f"{STROBE_EDGE:.4e} {half - STROBE_EDGE:.4e} {STROBE_PERIOD:.4e})",
-            "Rstrobe dqs_src dqs_near 40"]
+    cycles = int(np.ceil((stop - start) / STROBE_PERIOD)) + 1
+    levels = [vdd if k % 2 == 0 else 0.0 for k in range(2 * cycles)]
+    levels = [0.0] + levels
+    return pwl("strobe", "dqs_near", levels, UI, STROBE_EDGE, start=start - UI, rout=40)
 
 
-def driver_pins(vdd, zp=HELD_ZP, zn=HELD_ZN):
+def driver_pins(vdd, zp=HELD_ZP, zn=HELD_ZN, ramped=False):
     pins = [("oe", 1)] + [(f"zp{k}", b) for k, b in enumerate(bits(zp, 6))] + \
            [(f"zn{k}", b) for k, b in enumerate(bits(zn, 6))]
-    return static_pins("drv", pins, vdd)
+    return static_pins("drv", pins, vdd, ramped)
 
 
-def rx_pins(vdd, boost, delay, thresholds):
+def rx_pins(vdd, boost, delay, thresholds, ramped=False):
     pins = [("en", 1)] + [(f"b{k}", b) for k, b in enumerate(bits(boost, 3))] + \
            [(f"g{k}", b) for k, b in enumerate(bits(gray(delay), 6))]
     for slicer in SLICERS:
         pins += [(f"t{slicer}{k}", b) for k, b in enumerate(bits(thresholds[slicer], 7))]
-    return static_pins("rx", pins, vdd)
+    return static_pins("rx", pins, vdd, ramped)
 
 
 RX_PORTS = ("dq dqs en b0 b1 b2 g0 g1 g2 g3 g4 g5 rstn "

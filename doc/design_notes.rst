@@ -37,9 +37,12 @@ codes rise with the code (schematic, ``signoff sim ... amp --corner ss_hot``).
 Cause: not isolated yet. The likely one is that each R_h bank is binary weighted and the five
 loops peak at different frequencies, so that bit 2 alone moves the peak away from 8 GHz; this has
 not been simulated bit by bit.
-Fix: none yet. The lane's sweep walks down from code 7 and stops at the first code whose eye is
-smaller, so it does not rely on monotonic peaking. Read training will rank the codes by eye edges
-(DR-11), which also needs no monotonic code.
+Fix: the final sizing of ``eq_amp`` replaced that candidate. Its R_h segments place the MSB at the
+tap end, so the switch capacitance sits behind the larger resistance as the code grows, and its peaking rises with the code at both slow
+corners: -0.3, 1.6, 3.9, 5.0, 7.6, 8.1, 8.9 and 9.2 dB for codes 0 to 7 at ss_hot, and 0.0 to
+10.2 dB at ss_cold, with 3.8 and 3.3% compression (schematic, amplifier bench run outside
+signoff at both slow corners on the committed netlist). Read training still ranks the codes by
+eye edges (DR-11), which needs no monotonic code.
 
 Strobe-path sweep decks failed at ss_hot, ss_cold and ff_cold
 -------------------------------------------------------------

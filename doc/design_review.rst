@@ -5,7 +5,9 @@ The plan of the slice was reviewed before design work by reviewers who had only 
 and the plan. Each finding below came with a failing case, and the plan was changed to remove it.
 No limit of the specification was eased. DR-1 to DR-9 come from that review. DR-10 to DR-12 come
 from a second reading of the plan and the specification, in which nothing was simulated; each was
-checked against the plan before it was entered here.
+checked against the plan before it was entered here. DR-13 to DR-23 come from a review of the
+first transistor lane, its benches and a whole sign-off run of it, and of the parts of the plan
+that changed with them.
 
 The last column names the test or run that covers the finding. Where that test belongs to a part
 that is not built yet (the logic, the real-number model, the ZQ loop), the row says so, and the
@@ -126,3 +128,92 @@ part stands in ``signoff/pending``.
        as final.
      - ``make budget`` prints the per-code eye with both-sided ISI, and a line on the 30 mV rule
        at both slow corners; the lane's eye rows at the slow corners.
+   * - DR-13
+     - high
+     - The lane bench stopped in its strobe-path runs at ss_hot and ss_cold (no operating point)
+       and at ff_cold (time step too small), so three corners compared no symbol.
+     - Every transient deck of the lane starts from zero: the supplies and the high code pins
+       ramp up in 100 ps and the run uses ``uic``, so reset sets the latches and dividers. A deck
+       that stops on the time step runs once more with Gear integration.
+     - The lane bench at all five corners in the whole ``signoff run``.
+   * - DR-14
+     - high
+     - One lane bench cost about 71 CPU-minutes at tt, against 20 planned. The deck kept every
+       vector, its sources put about 6.5 breakpoints in each UI, reset lasted 1 ns and the DAC
+       table took 128 operating points.
+     - The deck saves only the vectors the bench reads. The bench sources are behavioural
+       functions of time with the same edges, so they set no breakpoints. KLU, reset released at
+       0.4 ns, and the DAC table from a coarse run and the codes near each target. No device,
+       wire load or block was removed.
+     - ngspice's own accounting (``rusage all``) in every lane deck log, and the CPU of every
+       bench at every corner in ``doc/ci_time.rst``, before and after. The target of 20
+       CPU-minutes for the transistor lane is not reached yet (``doc/attempts/``).
+   * - DR-15
+     - high
+     - Eyes were taken at the best phase with a free threshold, while the slicers decide at ck
+       and ckb against their DAC outputs. A few ps of phase error and the slicer's kickback offset
+       can leave less than 30 mV where the slicer decides, and no row would see it (estimate).
+     - The lane saves ck, ckb and the four DAC outputs, and prints each slicer's eye height,
+       width and threshold margin at its own clock edges, beside the best-phase figures.
+     - Lane bench figures ``instant_eye_*`` and ``instant_margin_*``, and the tests of
+       ``meas.eye.instant_eye``. The model's side of the comparison (model_error_pct) waits for
+       the model bench.
+   * - DR-16
+     - high
+     - All four demultiplexers captured on the same ck4 edges. The ckb slicers had about 6.7 ps of
+       setup slack at tt before skew, and the ck slicers a hold race at ff_hot (estimates).
+     - The first rank of each demultiplexer is clocked near the middle of its slicer's 125 ps
+       output window, for both phases.
+     - Clock bench rows of the project's configuration: setup and hold slack of both phases at
+       ss_cold and ff_hot, at least 15 ps, with the slicer's clock-to-q at a 5 mV input.
+   * - DR-17
+     - high
+     - The aggressors were launched edge-aligned at the bench sources, ahead of the victim's
+       predrivers, so their crosstalk landed at an uncontrolled phase at each corner, at tt on the
+       victim's transitions, the least harmful place.
+     - The aggressors are launched at the skew that the model finds worst within +-0.5 UI, referred
+       to the victim's transitions at the far pad.
+     - Model skew sweep at both slow corners and the skew printed by the lane. Not built yet: the
+       lane still launches the aggressors at the sources' edge (``aggressor_worst_skew`` pending).
+   * - DR-18
+     - high
+     - The lane held the driver at ZQ code 32/32, stronger than 40 ohm at tt, so every eye, level
+       and energy figure came from a larger swing than a calibrated driver gives.
+     - The driver runs at the code that the logic's ZQ loop finds on the model at that corner.
+     - Lane prints zp and zn. Not built yet: the ZQ loop runs on the model in the logic bench, but
+       the lane still holds 32/32 (``lane_zq_code`` pending).
+   * - DR-19
+     - medium
+     - The neighbours' far-end terminations returned to the receiver supply whose current was
+       integrated, so about 0.25 pJ/bit of the printed 0.63 pJ/bit was theirs (estimate).
+     - The neighbours' terminations have their own supply, and the lane prints energy per supply.
+     - Lane figures ``energy_tx_pj_per_bit``, ``energy_rx_pj_per_bit`` and
+       ``energy_neighbour_terminations_pj_per_bit``; the energy row takes the first two.
+   * - DR-20
+     - medium
+     - The committed amplifier was an intermediate candidate whose peaking fell from 9.1 dB at
+       code 3 to 6.7 dB at code 4 at ss_hot.
+     - The final sizing is committed. Its peaking rises with the code at both slow corners.
+     - Amplifier bench at both slow corners, which prints the peaking of every code.
+   * - DR-21
+     - high
+     - The CI sum left out the received-word FIFOs (about 20,000 cells more) and costed faults and
+       blocks low. Recomputed, CI needs about 300 CPU-minutes, about 150 minutes on 2 cores.
+     - FIFOs of 4 entries, the logic planned at 20,000 cells, faults on rows with two corners or
+       none, and CPU tracked per bench.
+     - ``doc/ci_time.rst`` from a timed whole run. The flow's cell count comes with the flow.
+   * - DR-22
+     - high
+     - A 640-symbol training point left no time for settling and the count handshake, moving one
+       threshold at a time needed about 43 us, and 640 symbols sample the joint worst case of ISI
+       and crosstalk too rarely to find a true edge.
+     - Error counts per slicer so that all thresholds move together, edge points of 2,560 symbols
+       for the three best codes only, and a training budget of 23 us.
+     - Logic bench on the model: training time, and the over-boost case.
+   * - DR-23
+     - medium
+     - A clocked latch has no DC trip point, so slicer offsets from operating points miss latch
+       mismatch and kickback, and 128 loaded operating points cost at least 8.5 CPU-minutes.
+     - Slicer offsets by clocked transients at three DAC codes and DACs by a few operating points
+       with their slicer load, within 8 CPU-minutes a corner.
+     - The characterisation CPU printed by the benches that run it.

@@ -150,3 +150,53 @@ def worst(values, key="min"):
         raise ValueError("values must be a non-empty list of finite numbers")
     index = int(np.argmin(values) if key == "min" else np.argmax(values))
     return index, float(values[index])
+
+
+def instant_eye(t, v, symbols, ui, t0, instants, threshold, which, steps=64):
+    """Measure one slicer's eye at its own sampling instants against its own threshold.
+
+    instants are the slicer's clock edges and threshold is (t, v) of its DAC output.
+    Symbol k occupies [t0 + k*ui, t0 + (k+1)*ui), and each instant decides the symbol it
+    falls in. which is "upper" (+1 against 0 and -1) or "lower" (+1 and 0 against -1).
+    Returns the height in mV, the margin in mV (the smaller distance of either side from the
+    threshold, negative when a symbol is on the wrong side), and the width in UI, the run of
+    offsets around the instant over which every symbol stays on its side of the threshold.
+    """
+    t, v = _check_wave(t, v)
+    symbols = _check_symbols(symbols)
+    if which not in ("upper", "lower"):
+        raise ValueError(f"which must be 'upper' or 'lower', got {which!r}")
+    if ui <= 0 or steps < 2:
+        raise ValueError("ui must be positive and steps at least 2")
+    t_thr, v_thr = _check_wave(*threshold)
+    instants = np.asarray(instants, dtype=float)
+
+    # keep the instants that decide a symbol of the list, with room for the width sweep
+    index = np.floor((instants - t0) / ui).astype(int)
+    keep = (index >= 0) & (index < len(symbols)) & (instants - ui / 2 >= t[0]) & (instants + ui / 2 <= t[-1])
+    instants, decided = instants[keep], symbols[index[keep]]
+    high = decided == 1 if which == "upper" else decided >= 0
+    if not high.any() or high.all():
+        raise ValueError("the instants do not decide both sides of the threshold")
+
+    # heights and margins at the instants
+    level = np.interp(instants, t_thr, v_thr)
+    values = np.interp(instants, t, v)
+    height = values[high].min() - values[~high].max()
+    margin = min((values[high] - level[high]).min(), (level[~high] - values[~high]).min())
+
+    # width: offsets around the instants over which every decision stays right
+    offsets = (np.arange(steps) - steps // 2) / steps * ui
+    right = np.empty(steps, dtype=bool)
+    for n, offset in enumerate(offsets):
+        shifted = np.interp(instants + offset, t, v) - np.interp(instants + offset, t_thr, v_thr)
+        right[n] = (shifted[high] > 0).all() and (shifted[~high] < 0).all()
+    width = 0
+    if right[steps // 2]:
+        width = 1
+        for direction in (1, -1):
+            n = steps // 2 + direction
+            while 0 <= n < steps and right[n]:
+                width += 1
+                n += direction
+    return {"height_mv": float(height * 1e3), "margin_mv": float(margin * 1e3), "width_ui": width / steps}

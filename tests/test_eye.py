@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from meas.eye import eye_openings, find_t0, level_means, rlm, worst
+from meas.eye import eye_openings, find_t0, instant_eye, level_means, rlm, worst
 from meas.pam3 import bits_to_symbols
 from meas.prbs import SEEDS, prbs15
 
@@ -172,3 +172,73 @@ def test_worst(values, key, expected):
 def test_worst_bad_input_raises(values, key):
     with pytest.raises(ValueError):
         worst(values, key)
+
+
+def flat(t, volts):
+    return t, np.full_like(t, volts)
+
+
+def centres(symbols, t0, shift=0.0):
+    return t0 + (np.arange(len(symbols)) + 0.5 + shift) * UI
+
+
+def test_instant_eye_known_answer():
+    # the upper eye against 0.60 V opens where 0.35 + 0.35 w > 0.60 and 0.70 - 0.20 w < 0.60
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    eye = instant_eye(t, v, symbols, UI, t0, centres(symbols, t0)[::2], flat(t, 0.60), "upper")
+    assert eye["height_mv"] == pytest.approx(200.0, abs=0.5)
+    assert eye["margin_mv"] == pytest.approx(100.0, abs=0.5)
+    w = 0.25 / 0.35
+    assert eye["width_ui"] == pytest.approx(2 * np.arccos(2 * w - 1) / np.pi, abs=2 / 64)
+
+
+def test_instant_eye_margin_follows_the_threshold():
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    instants = centres(symbols, t0)[1::2]
+    high = instant_eye(t, v, symbols, UI, t0, instants, flat(t, 0.62), "upper")
+    low = instant_eye(t, v, symbols, UI, t0, instants, flat(t, 0.58), "upper")
+    assert high["margin_mv"] == pytest.approx(80.0, abs=0.5)
+    assert low["margin_mv"] == pytest.approx(80.0, abs=0.5)
+    assert high["height_mv"] == pytest.approx(low["height_mv"])
+
+
+def test_instant_eye_lower():
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    eye = instant_eye(t, v, symbols, UI, t0, centres(symbols, t0), flat(t, 0.40), "lower")
+    assert eye["height_mv"] == pytest.approx(150.0, abs=0.5)
+    assert eye["margin_mv"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_instant_eye_late_instants_close_it():
+    # half a UI late every instant sits on a transition
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    eye = instant_eye(t, v, symbols, UI, t0, centres(symbols, t0, 0.49), flat(t, 0.60), "upper")
+    assert eye["margin_mv"] < 0
+    assert eye["width_ui"] == 0.0
+
+
+def test_instant_eye_threshold_outside_the_eye():
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    eye = instant_eye(t, v, symbols, UI, t0, centres(symbols, t0), flat(t, 0.75), "upper")
+    assert eye["margin_mv"] == pytest.approx(-50.0, abs=0.5)
+    assert eye["width_ui"] == 0.0
+
+
+def test_instant_eye_rejects_bad_input():
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    with pytest.raises(ValueError):
+        instant_eye(t, v, symbols, UI, t0, centres(symbols, t0), flat(t, 0.6), "middle")
+    with pytest.raises(ValueError):
+        instant_eye(t, v, symbols, UI, t0, centres(symbols, t0) + 1e-6, flat(t, 0.6), "upper")

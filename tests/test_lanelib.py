@@ -1,0 +1,50 @@
+"""Lane source tests"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import lanelib as ll  # noqa: E402
+
+
+def points_of(line):
+    body = re.search(r"pwl\(time, (.*)\)$", line).group(1)
+    values = [float(x) for x in body.split(",")]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_source_sits_on_each_level_at_the_symbol_centres():
+    levels = [0.0, 0.7, 0.7, 0.35, 0.0, 0.7]
+    t, v = points_of(ll.pwl("a", "a", levels, 62.5e-12, 12e-12, start=5e-12)[0])
+    assert np.all(np.diff(t) > 0)
+    centres = 5e-12 + (np.arange(len(levels)) + 0.5) * 62.5e-12
+    assert np.interp(centres, t, v) == pytest.approx(levels)
+
+
+def test_edges_are_centred_on_the_boundaries():
+    t, v = points_of(ll.pwl("a", "a", [0.0, 0.7], 62.5e-12, 12e-12)[0])
+    assert np.interp(62.5e-12, t, v) == pytest.approx(0.35)
+    assert np.interp(62.5e-12 - 6e-12, t, v) == pytest.approx(0.0)
+    assert np.interp(62.5e-12 + 6e-12, t, v) == pytest.approx(0.7)
+
+
+def test_ends_are_flat():
+    # ngspice extends a behavioural pwl with its end slopes
+    t, v = points_of(ll.pwl("a", "a", [0.0, 0.7, 0.0], 62.5e-12, 12e-12)[0])
+    assert v[0] == v[1] and v[-1] == v[-2]
+    t, v = points_of(ll.pwl("a", "a", [0.7, 0.7], 62.5e-12, 12e-12)[0])
+    assert list(v) == [0.7, 0.7]
+
+
+def test_strobe_rises_at_even_boundaries():
+    line = ll.strobe_source(0.7, 1e-9)[0]
+    t, v = points_of(line)
+    period = 125e-12
+    assert np.interp(np.arange(1, 7) * period + 31e-12, t, v) == pytest.approx([0.7] * 6)
+    assert np.interp(np.arange(1, 7) * period + 94e-12, t, v) == pytest.approx([0.0] * 6)
+    assert np.interp(np.arange(1, 7) * period, t, v) == pytest.approx([0.35] * 6)
