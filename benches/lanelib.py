@@ -65,8 +65,9 @@ def run(corner, name, deck):
         # retry a time-step failure once with Gear integration
         if "timestep too small" not in str(failure).lower() or "method=gear" in deck:
             raise
-        say(f"lane: {name} stopped on the time step, running it again with Gear integration")
-        return run_once(corner, name, deck.replace(".control", ".option method=gear\n.control", 1))
+        say(f"lane: {name} stopped on the time step, running it again with Gear integration as {name}_gear")
+        deck = deck.replace(".control", ".option method=gear\n.control", 1)
+        return run_once(corner, f"{name}_gear", deck.replace(f"wrdata {name}.txt", f"wrdata {name}_gear.txt"))
 
 
 def run_once(corner, name, deck):
@@ -178,7 +179,11 @@ def level_volts(symbols, vdd):
 
 
 def read(corner, name, vectors):
-    return waves.read_wrdata(corner.folder / f"{name}.txt", vectors)
+    """Waveforms of a run, from its Gear rerun where there was one."""
+    path = corner.folder / f"{name}_gear.txt"
+    if not path.exists():
+        path = corner.folder / f"{name}.txt"
+    return waves.read_wrdata(path, vectors)
 
 
 def rising_edges(t, v, level):

@@ -437,3 +437,33 @@ Fix: the MSB segment at the tap end and 1 fF of C_h at each feedback gate. Peaki
 every code at both slow corners (-0.5 to 9.2 dB at ss_cold, -0.8 to 8.3 dB at ss_hot, caps
 load). At ff_cold and ff_hot code 7 is still 0.2 dB below code 6, because the peak moves to 12 to
 15 GHz there.
+
+Received-word FIFO of 4 entries overflowed
+------------------------------------------
+With the planned 4-entry asynchronous FIFO per lane, every lane overflowed at the start of the
+aligned word stream and ``rx_valid`` dropped (Icarus, loopback testbench outside the project).
+Cause: each Gray pointer takes 2 to 3 core cycles to cross, and the earliest lane has to hold its
+words until the latest lane's marker arrives, up to five words before the first read.
+Fix: the FIFO has 8 entries. This adds about 4,100 flip-flops over 16 lanes against the plan.
+
+Logic far above its planned size
+--------------------------------
+Generic synthesis of ``dq_ctrl`` in Yosys (``make rtl``) gives 109,287 cells, of which 23,193 are
+flip-flops, against the 20,000 cells planned for the flow. The 16 lanes take about 53,000 cells and
+``read_train`` about 37,000.
+Cause: every lane carries its own four per-slicer error counters, checker and word assembly, and
+``read_train`` keeps per-lane edge and centre state for all four thresholds so that they move
+together.
+Fix: none yet. Sharing the slicer datapath of ``read_train`` across lanes would save an estimated
+12,000 to 15,000 cells, and reaching 20,000 needs a change of architecture. The flow's run time
+depends on this, so it is taken up with the flow.
+
+Training longer than planned
+----------------------------
+The logic's own sequence gives 36.6 us of planned training at 500 MHz, against the 23 us of the
+plan (limit 50 us). A run on an ideal loopback outside the project took 18,136 core cycles
+(36.3 us): ZQ 552, zero trim 227, coarse sweep 9,549, edge search 5,152, fine delay 2,357 and
+alignment 298 cycles.
+Cause: the plan's 60 ns coarse point left out the delay moves of one LSB each, with 4 words
+discarded after every move, and the count handshake.
+Fix: none needed against the limit. The training row is judged on the model.
