@@ -47,8 +47,8 @@ def channel_sources(corner, symbols, skew):
     vdd = corner.vdd
     a, b = pam3.driver_inputs(symbols)
     lines = ["* victim driver inputs, 50 ohm with 12 ps edges"]
-    lines += ll.pwl("a", "a", [vdd * x for x in a], UI, ll.DATA_EDGE, rout=50)
-    lines += ll.pwl("b", "b", [vdd * x for x in b], UI, ll.DATA_EDGE, rout=50)
+    lines += ll.pwl("a", "a", [vdd * x for x in a], UI, ll.DATA_EDGE, rout=50, breakpoints=True)
+    lines += ll.pwl("b", "b", [vdd * x for x in b], UI, ll.DATA_EDGE, rout=50, breakpoints=True)
     lines += ["", "* aggressors, 40 ohm with real edges, terminated at the far end"]
     for name, near, far in (("aggressor_a", "agg_a_near", "agg_a_far"), ("aggressor_b", "agg_b_near", "agg_b_far")):
         levels = ll.level_volts(aggressor_symbols(name, len(symbols)), vdd)

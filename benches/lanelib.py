@@ -121,12 +121,14 @@ def control(name, stop, vectors):
             ".endc", ".end", ""]
 
 
-def pwl(name, node, levels, step, edge, start=0.0, rout=None, ref="0"):
+def pwl(name, node, levels, step, edge, start=0.0, rout=None, ref="0", breakpoints=False):
     """A source through rout that steps between levels every `step` with linear edges.
 
-    It is a behavioural source of time rather than a PWL voltage source, because every corner of
-    a PWL source is a breakpoint after which ngspice restarts with a tiny step, and sources whose
-    edges fall at different offsets within a UI multiplied the time points of the lane.
+    By default it is a behavioural source of time, because every corner of a PWL voltage source is
+    a breakpoint after which ngspice restarts with a tiny step, and sources whose edges fall at
+    different offsets within a UI multiplied the time points of the lane. The victim's driver
+    inputs keep their breakpoints: at ff_cold the predriver turned an unmarked corner into a time
+    step failure at the far pad.
     """
     points = []
     for k in range(1, len(levels)):
@@ -135,10 +137,17 @@ def pwl(name, node, levels, step, edge, start=0.0, rout=None, ref="0"):
             points.append((t - edge / 2, levels[k - 1]))
             points.append((t + edge / 2, levels[k]))
     first = min([0.0] + [t for t, _ in points[:1]]) - step
+    if breakpoints:
+        first = 0.0
+        points = [(t, v) for t, v in points if t > 0]
     points = [(first, levels[0])] + points + [(max([0.0] + [t for t, _ in points[-1:]]) + step, levels[-1])]
-    body = ", ".join(f"{t:.4e}, {v:.5g}" for t, v in points)
     src = f"{node}_src" if rout else node
-    lines = [f"B{name} {src} {ref} v = pwl(time, {body})"]
+    if breakpoints:
+        body = " ".join(f"{t:.4e} {v:.5g}" for t, v in points)
+        lines = [f"V{name} {src} {ref} pwl({body})"]
+    else:
+        body = ", ".join(f"{t:.4e}, {v:.5g}" for t, v in points)
+        lines = [f"B{name} {src} {ref} v = pwl(time, {body})"]
     if rout:
         lines.append(f"R{name} {src} {node} {rout}")
     return lines

@@ -48,3 +48,12 @@ def test_strobe_rises_at_even_boundaries():
     assert np.interp(np.arange(1, 7) * period + 31e-12, t, v) == pytest.approx([0.7] * 6)
     assert np.interp(np.arange(1, 7) * period + 94e-12, t, v) == pytest.approx([0.0] * 6)
     assert np.interp(np.arange(1, 7) * period, t, v) == pytest.approx([0.35] * 6)
+
+
+def test_victim_source_keeps_its_breakpoints():
+    line = ll.pwl("a", "a", [0.0, 0.7, 0.7, 0.0], 62.5e-12, 12e-12, rout=50, breakpoints=True)[0]
+    assert line.startswith("Va a_src 0 pwl(")
+    values = [float(x) for x in re.search(r"pwl\((.*)\)$", line).group(1).split()]
+    t, v = np.array(values[0::2]), np.array(values[1::2])
+    assert t[0] == 0.0 and np.all(np.diff(t) > 0)
+    assert np.interp([31e-12, 94e-12, 156e-12, 219e-12], t, v) == pytest.approx([0.0, 0.7, 0.7, 0.0])
