@@ -17,9 +17,14 @@ from meas.mismatch import seed_number  # noqa: E402
 PERIOD = 125e-12
 EDGE = 12e-12
 RESET_RELEASE = 0.5e-9
-SLICER_CLK_FINS = 37        # gate load of about 4 fF, the heavier slicer clk pin
 LOGIC_INPUT_FINS = 9        # gate load of about 1 fF
-TCQ_CASES = (("ck", 15e-12), ("ck", 40e-12), ("ckb", 15e-12), ("ckb", 40e-12))
+# two slicers on each phase, one at 5 mV for the slow decision, one at 200 mV (beyond any overdrive the amplifier gives) for the fast one
+SLICER_CASES = (("ck", "5mv", 5e-3), ("ck", "fast", 200e-3), ("ckb", "5mv", 5e-3), ("ckb", "fast", 200e-3))
+# slicer inputs change this long after a strobe source edge, clear of every corner's evaluation window
+INPUT_CHANGE = {"ck": 20e-12, "ckb": 82.5e-12}
+INPUT_EDGE = 10e-12
+AMP_OHM = 700
+AMP_CAP = "4f"
 PATTERN_BITS = 84
 FIRST_WORD_AFTER = 1.0e-9   # words launched earlier than this after reset release are not compared
 
@@ -32,7 +37,10 @@ CORNERS = {
     "ff_hot": ("FF", 0.735, 110, 0.85),
 }
 
-# flops of one demux: instance, data net, clock pin
+# the first rank of a ck slicer's demux runs on the quadrature divided clock
+DEMUX_CLOCKS = {"ck": {"ck4": "ck4q", "ck4b": "ck4qb"}, "ckb": {"ck4": "ck4", "ck4b": "ck4b"}}
+
+# flops of one demux: instance, data net, clock port
 DEMUX_FLOPS = (
     ("e1", "d", "ck4"), ("o1", "d", "ck4b"), ("o2", "o1", "ck4"),
     ("ef", "e1", "ck2b"), ("of", "o2", "ck2b"),
@@ -197,7 +205,7 @@ class Corner:
         init.mkdir(parents=True, exist_ok=True)
         (init / ".spiceinit").write_text("osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
         os.environ["SPICE_USERINIT_DIR"] = str(init)
-        self.includes = [header, ROOT / "spice" / "clk_div.sp", ROOT / "spice" / "demux_1to4.sp"]
+        self.includes = [header] + [ROOT / "spice" / f"{cell}.sp" for cell in ("clk_div", "demux_1to4", "slicer")]
 
     def preamble(self, title):
         return [f"* {title}"] + [f'.include "{path}"' for path in self.includes]
@@ -254,8 +262,37 @@ Np x a vdd vdd pmos_rvt l=20n nfin={n}
 """
 
 
-def clock_source(corner):
-    """Supplies, the strobe through a delay-line stand-in, reset and the divider with its slicer loads."""
+def input_times(phase, count):
+    """Times at which a slicer's input takes bit m: the strobe source's m-th rising edge plus INPUT_CHANGE."""
+    return PERIOD * (np.arange(count) + 1) + INPUT_CHANGE[phase]
+
+
+def alternating(count):
+    return np.arange(count) % 2
+
+
+def step_points(bits, amplitude, times):
+    """PWL points of +amplitude for a 1 and -amplitude for a 0, bit m from times[m], with INPUT_EDGE ramps."""
+    bits = np.asarray(bits, dtype=int)
+    if len(bits) == 0 or len(bits) != len(times):
+        raise ValueError("need one time for every bit")
+    level = amplitude if bits[0] else -amplitude
+    points = [(0.0, level)]
+    for bit, t in zip(bits[1:], times[1:]):
+        new = amplitude if bit else -amplitude
+        if new != level:
+            points += [(t - INPUT_EDGE / 2, level), (t + INPUT_EDGE / 2, new)]
+            level = new
+    return points
+
+
+def pwl_line(name, node, points, reference="0"):
+    body = " ".join(f"{t:.5e} {v:.5g}" for t, v in points)
+    return f"V{name} {node} {reference} pwl({body})"
+
+
+def clock_source(corner, patterns):
+    """Supplies, the strobe, reset, the divider and its four slicers, which take patterns[k] from time zero."""
     lines = [STANDINS,
              "* supplies ramp up from zero",
              "Vbench vdd 0 pwl(0 0 20p {vdd})",
@@ -274,20 +311,31 @@ def clock_source(corner):
              f"Vrst rstn_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})",
              "Rrst rstn_src rstn 1k",
              "",
-             "Xdiv in rstn ck ckb ck4 ck4b ck2 ck2b vdd_div 0 clk_div"]
-    for net in ("ck", "ckb", "ck4", "ck4b", "ck2", "ck2b"):
+             "Xdiv in rstn ck ckb ck4 ck4b ck4q ck4qb ck2 ck2b vdd_div 0 clk_div"]
+    for net in ("ck", "ckb", "ck4", "ck4b", "ck4q", "ck4qb", "ck2", "ck2b"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wscale}}")
-    lines.append("* two slicer clk pins on each phase, and the logic on ck2")
-    for net in ("ck", "ckb"):
-        for k in range(2):
-            lines.append(f"Xslk_{net}{k} {net} vdd 0 bench_gate_load n={SLICER_CLK_FINS}")
     lines.append(f"Xlogic_ck2 ck2 vdd 0 bench_gate_load n={LOGIC_INPUT_FINS}")
+
+    # Both slicer inputs are driven alike, so that kickback leaves no offset and the input is counted from the
+    # trip point. In the slice the DAC's hold capacitor keeps its kickback, and training cancels that offset.
+    lines += ["", "* slicer inputs step around a replica of the amplifier's trip point",
+              "Nrefn ref ref 0 0 nmos_lvt l=20n nfin=8",
+              "Nrefp ref ref vdd vdd pmos_lvt l=20n nfin=10",
+              "Cw_ref ref 0 {1f*wscale}"]
+    for index, (phase, kind, amplitude) in enumerate(SLICER_CASES):
+        bits = patterns[index]
+        lines += [f"* slicer {index}: {phase}, {kind}",
+                  f"Ebase{index} base{index} 0 ref 0 1",
+                  pwl_line(f"in{index}", f"insrc{index}", step_points(bits, amplitude, input_times(phase, len(bits))),
+                           f"base{index}"),
+                  f"Rin{index} insrc{index} inp{index} {AMP_OHM}",
+                  f"Cin{index} inp{index} 0 {AMP_CAP}",
+                  f"Rinn{index} ref inn{index} {AMP_OHM}",
+                  f"Cinn{index} inn{index} 0 {AMP_CAP}",
+                  f"Xsl{index} inp{index} inn{index} {phase} d{index} db{index} vdd 0 slicer"]
+        for net in (f"inp{index}", f"inn{index}", f"d{index}", f"db{index}"):
+            lines.append(f"Cw_{net} {net} 0 {{1f*wscale}}")
     return lines
-
-
-def pwl_line(name, node, points):
-    body = " ".join(f"{t:.5e} {v:.5g}" for t, v in points)
-    return f"V{name} {node} 0 pwl({body})"
 
 
 def toggle_points(vdd, start_level, times):
@@ -301,32 +349,40 @@ def toggle_points(vdd, start_level, times):
     return points
 
 
-def demux_block(index, pattern_points):
-    """One slicer stand-in (an inverter from a pattern source) and one demux with the logic load."""
-    lines = [pwl_line(f"pat{index}", f"pat{index}_src", pattern_points),
-             f"Rpat{index} pat{index}_src pat{index} 100",
-             f"Xslicer{index} pat{index} d{index} vdd 0 bench_inv",
-             f"Cw_d{index} d{index} 0 {{1f*wscale}}",
-             f"Xdm{index} d{index} ck4 ck4b ck2 ck2b q{index}0 q{index}1 q{index}2 q{index}3 vdd_dmx 0 demux_1to4"]
+def demux_block(index):
+    """The demux of one slicer, its first rank on the divided clock of the slicer's phase, with the logic load."""
+    clocks = DEMUX_CLOCKS[SLICER_CASES[index][0]]
+    lines = [f"Xdm{index} d{index} {clocks['ck4']} {clocks['ck4b']} ck2 ck2b q{index}0 q{index}1 q{index}2 q{index}3 "
+             f"vdd_dmx 0 demux_1to4"]
     for j in range(4):
         lines += [f"Cw_q{index}{j} q{index}{j} 0 {{1f*wscale}}",
                   f"Xlogic{index}{j} q{index}{j} vdd 0 bench_gate_load n={LOGIC_INPUT_FINS}"]
     return lines
 
 
-CLOCK_VECTORS = ["v(in)", "v(ck)", "v(ckb)", "v(ck4)", "v(ck4b)", "v(ck2)", "v(ck2b)", "i(vdiv)", "i(vdmx)"]
+CLOCK_VECTORS = ["v(in)", "v(ck)", "v(ckb)", "v(ck4)", "v(ck4b)", "v(ck4q)", "v(ck4qb)", "v(ck2)", "v(ck2b)",
+                 "i(vdiv)", "i(vdmx)"]
 
 
 def calibration(corner):
-    """Clock timing with the full load, and the slicer stand-in's delay."""
+    """Clock timing with the full load, and the delay of the inverter that feeds the flop sweeps."""
     vdd = corner.vdd
     stop = RESET_RELEASE + 1.6e-9
-    lines = corner.preamble("clock calibration") + clock_source(corner)
-    # stand-in inputs toggle every 250 ps, away from any clock edge that matters here
+    count = int(stop / PERIOD) + 2
+    lines = corner.preamble("clock calibration") + clock_source(corner, [alternating(count)] * len(SLICER_CASES))
+    for index in range(len(SLICER_CASES)):
+        lines += demux_block(index)
+
+    # the stand-in drives an open flop input, as in the sweeps; it toggles every 250 ps
     times = np.arange(2 * PERIOD + 30e-12, stop - PERIOD, 2 * PERIOD)
-    for index in range(len(TCQ_CASES)):
-        lines += demux_block(index, toggle_points(vdd, vdd, times))
-    vectors = CLOCK_VECTORS + ["v(d0)"]
+    lines += ["* stand-in of the flop sweeps",
+              pwl_line("cal", "cal_src", toggle_points(vdd, vdd, times)),
+              "Rcal cal_src cal 100",
+              "Xcal_drv cal d_cal vdd 0 bench_inv",
+              "Cw_d_cal d_cal 0 {1f*wscale}",
+              "Xcal_ff d_cal 0 vdd q_cal vdd 0 demux_1to4_dff",
+              "Cw_q_cal q_cal 0 {0.15f*wscale}"]
+    vectors = CLOCK_VECTORS + ["v(d_cal)"]
     data = run(corner, "calibration", "\n".join(lines + control("calibration", stop, vectors)), vectors)
     return data, times
 
@@ -345,9 +401,11 @@ def clock_figures(corner, data, t_from):
     in_r = edges("in", "rise")
     ck4_r, ck4_f = edges("ck4", "rise"), edges("ck4", "fall")
     ck4b_r, ck4b_f = edges("ck4b", "rise"), edges("ck4b", "fall")
+    ck4q_r, ck4q_f = edges("ck4q", "rise"), edges("ck4q", "fall")
+    ck4qb_r, ck4qb_f = edges("ck4qb", "rise"), edges("ck4qb", "fall")
     ck2_r, ck2_f = edges("ck2", "rise"), edges("ck2", "fall")
     ck2b_r, ck2b_f = edges("ck2b", "rise"), edges("ck2b", "fall")
-    for name, found in (("ck", ck_r), ("ck4", ck4_r), ("ck2", ck2_r)):
+    for name, found in (("ck", ck_r), ("ck4", ck4_r), ("ck4q", ck4q_r), ("ck2", ck2_r)):
         if len(found) < 2:
             raise RuntimeError(f"{name} does not toggle after reset release")
 
@@ -365,13 +423,17 @@ def clock_figures(corner, data, t_from):
         "ck_high_ps": np.median(edge_after(ck_f, ck_r[ck_r < ck_f[-1]]) - ck_r[ck_r < ck_f[-1]]) * 1e12,
         "ck_rise_20_80_ps": rise_20_80 * 1e12,
         "ck4_skew_ps": worst_abs(np.r_[pair_offsets(ck4_r, ck4b_f), pair_offsets(ck4_f, ck4b_r)]) * 1e12,
+        "ck4q_skew_ps": worst_abs(np.r_[pair_offsets(ck4q_r, ck4qb_f), pair_offsets(ck4q_f, ck4qb_r)]) * 1e12,
         "ck2_skew_ps": worst_abs(np.r_[pair_offsets(ck2_r, ck2b_f), pair_offsets(ck2_f, ck2b_r)]) * 1e12,
         "ck_to_ck4_ps": -np.median(pair_offsets(ck4_r, ck_r)) * 1e12,
         "ck_to_ck4b_ps": -np.median(pair_offsets(ck4b_r, ck_r)) * 1e12,
+        "ckb_to_ck4q_ps": -np.median(pair_offsets(ck4q_r, ckb_r)) * 1e12,
+        "ckb_to_ck4qb_ps": -np.median(pair_offsets(ck4qb_r, ckb_r)) * 1e12,
         "ck_to_ck2_ps": np.median(ck2_r - ck_r[np.searchsorted(ck_r, ck2_r) - 1]) * 1e12,
         "ck4_fall_to_ck2_ps": np.median(ck2_r - ck4_f[np.searchsorted(ck4_f, ck2_r) - 1]) * 1e12,
     }
-    rising = {"ck": ck_r, "ckb": ckb_r, "ck4": ck4_r, "ck4b": ck4b_r, "ck2": ck2_r, "ck2b": ck2b_r}
+    rising = {"ck": ck_r, "ckb": ckb_r, "ck4": ck4_r, "ck4b": ck4b_r, "ck4q": ck4q_r, "ck4qb": ck4qb_r,
+              "ck2": ck2_r, "ck2b": ck2b_r}
     return figures, rising
 
 
@@ -383,11 +445,11 @@ def extend(edges, period, until):
 
 
 def standin_delay(corner, data, times):
-    """Delay of the slicer stand-in from its source's mid-edge to d, for d rising and d falling."""
-    t, v = data["v(d0)"]
+    """Delay of the flop sweeps' inverter from its source's mid-edge to its output, rising and falling."""
+    t, v = data["v(d_cal)"]
     rise = crossings(t, v, corner.vdd / 2, "rise")
     fall = crossings(t, v, corner.vdd / 2, "fall")
-    # the source starts high, so d rises at even toggles and falls at odd ones
+    # the source starts high, so the output rises at even toggles and falls at odd ones
     d_rise = np.median(edge_after(rise, times[0::2]) - times[0::2])
     d_fall = np.median(edge_after(fall, times[1::2]) - times[1::2])
     return d_rise, d_fall
@@ -395,9 +457,10 @@ def standin_delay(corner, data, times):
 
 # flop setup and hold
 
-# Every flop loads clk and clkb alike, so the 12 flops of four demuxes on the ck4 pair and
+# Every flop loads clk and clkb alike, so the 6 first-rank flops of two demuxes on each divided pair and
 # the 24 on the ck2 pair are split evenly between the two pins here.
-SWEEP_PINS = (("ck4", "ck4b", 6), ("ck4b", "ck4", 6), ("ck2", "ck2b", 12), ("ck2b", "ck2", 12))
+SWEEP_PINS = (("ck4", "ck4b", 3), ("ck4b", "ck4", 3), ("ck4q", "ck4qb", 3), ("ck4qb", "ck4q", 3),
+              ("ck2", "ck2b", 12), ("ck2b", "ck2", 12))
 SWEEP_SPAN = (-32e-12, 6e-12)
 SWEEP_STEP = 2e-12
 
@@ -409,8 +472,8 @@ def characterisation(corner, rising, standin):
     """
     d_rise, d_fall = standin
     vdd = corner.vdd
-    lines = corner.preamble("demux flop setup and hold") + clock_source(corner)
     plan = []
+    body = []
     grid = np.arange(SWEEP_SPAN[0], SWEEP_SPAN[1] + SWEEP_STEP / 2, SWEEP_STEP)
     for clk, clkb, count in SWEEP_PINS:
         for k in range(count):
@@ -424,16 +487,19 @@ def characterisation(corner, rising, standin):
             name = f"{clk}_{k}"
             # the stand-in inverts: d rises on even toggles
             delay = np.where(np.arange(len(used)) % 2 == 0, d_rise, d_fall)
-            lines += [pwl_line(f"dat_{name}", f"dat_{name}_src", toggle_points(vdd, vdd, used + sweep - delay)),
-                      f"Rdat_{name} dat_{name}_src dat_{name} 100",
-                      f"Xdrv_{name} dat_{name} d_{name} vdd 0 bench_inv",
-                      f"Cw_d_{name} d_{name} 0 {{1f*wscale}}",
-                      f"Xff_{name} d_{name} {clk} {clkb} q_{name} vdd_dmx 0 demux_1to4_dff",
-                      f"Cw_q_{name} q_{name} 0 {{0.15f*wscale}}",
-                      f"Xld_{name} q_{name} vdd 0 bench_gate_load n=2"]
+            body += [pwl_line(f"dat_{name}", f"dat_{name}_src", toggle_points(vdd, vdd, used + sweep - delay)),
+                     f"Rdat_{name} dat_{name}_src dat_{name} 100",
+                     f"Xdrv_{name} dat_{name} d_{name} vdd 0 bench_inv",
+                     f"Cw_d_{name} d_{name} 0 {{1f*wscale}}",
+                     f"Xff_{name} d_{name} {clk} {clkb} q_{name} vdd_dmx 0 demux_1to4_dff",
+                     f"Cw_q_{name} q_{name} 0 {{0.15f*wscale}}",
+                     f"Xld_{name} q_{name} vdd 0 bench_gate_load n=2"]
             plan.append((name, clk, used))
     stop = max(p[2][-1] for p in plan) + 550e-12
-    vectors = [f"v({n})" for n in ("ck4", "ck4b", "ck2", "ck2b")] + \
+    count = int(stop / PERIOD) + 2
+    lines = corner.preamble("demux flop setup and hold") + \
+        clock_source(corner, [alternating(count)] * len(SLICER_CASES)) + body
+    vectors = [f"v({n})" for n in ("ck4", "ck4b", "ck4q", "ck4qb", "ck2", "ck2b")] + \
               [f"v(d_{p[0]})" for p in plan] + [f"v(q_{p[0]})" for p in plan]
     data = run(corner, "flops", "\n".join(lines + control("flops", stop, vectors)), vectors)
     rows = {pin[0]: [] for pin in SWEEP_PINS}
@@ -502,112 +568,128 @@ def judge_captures(vdd, rows):
 # full demux run
 
 def pattern_bits(case):
-    phase, tcq = case
-    rng = np.random.default_rng(seed_number(f"demux_{phase}_tcq{round(tcq * 1e12)}"))
+    phase, kind, _ = case
+    rng = np.random.default_rng(seed_number(f"demux_{phase}_{kind}"))
     return rng.integers(0, 2, PATTERN_BITS)
 
 
-def system(corner, rising, standin, corrections=None, name="system"):
-    """Four demuxes on one divider, fed by slicer stand-ins at both phases and both clock-to-q ends."""
-    vdd = corner.vdd
-    d_rise, d_fall = standin
-    lines = corner.preamble("divider and four demuxes") + clock_source(corner)
-    launches = {}
-    for index, case in enumerate(TCQ_CASES):
-        phase, tcq = case
-        bits = pattern_bits(case)
-        edges = extend(rising[phase], PERIOD, PATTERN_BITS * PERIOD + 2e-9)
-        # bit k is launched at the phase's k-th rising edge from time zero on
-        first = edges[0] - PERIOD * np.ceil(edges[0] / PERIOD)
-        launch = first + PERIOD * np.arange(PATTERN_BITS) + tcq
-        launches[index] = launch
-        change = np.nonzero(np.diff(bits))[0] + 1
-        # the stand-in inverts, so its source is the complement of d
-        times = launch[change] - np.where(bits[change] == 1, d_rise, d_fall)
-        if corrections:
-            times = times - corrections[index]
-        lines += demux_block(index, toggle_points(vdd, vdd * (1 - bits[0]), times))
-    stop = launches[0][-1] + 1.0e-9
-    vectors = CLOCK_VECTORS + [f"v(d{i})" for i in range(len(TCQ_CASES))] + \
-        [f"v(q{i}{j})" for i in range(len(TCQ_CASES)) for j in range(4)] + \
-        [f"v(xdm{i}.{net})" for i in range(len(TCQ_CASES)) for net in ("e1", "o1", "o2", "ef", "of")]
-    data = run(corner, name, "\n".join(lines + control(name, stop, vectors)), vectors)
-    return data, launches
+def system(corner):
+    """The divider and its four slicers, each into its own demux, with pseudo-random inputs."""
+    lines = corner.preamble("divider, slicers and four demuxes") + \
+        clock_source(corner, [pattern_bits(case) for case in SLICER_CASES])
+    for index in range(len(SLICER_CASES)):
+        lines += demux_block(index)
+    stop = input_times("ckb", PATTERN_BITS)[-1] + 0.4e-9
+    vectors = CLOCK_VECTORS + [f"v(d{i})" for i in range(len(SLICER_CASES))] + \
+        [f"v(q{i}{j})" for i in range(len(SLICER_CASES)) for j in range(4)] + \
+        [f"v(xdm{i}.{net})" for i in range(len(SLICER_CASES)) for net in ("e1", "o1", "o2", "ef", "of")]
+    return run(corner, "system", "\n".join(lines + control("system", stop, vectors)), vectors)
 
 
 def demux_net(index, net):
     return f"v(d{index})" if net == "d" else f"v(xdm{index}.{net})"
 
 
-def judge_system(corner, data, launches, windows):
-    """Bits, latency, output timing and every flop's slack for each demux."""
+def clock_to_q(clock_edges, times, d_edges, t_from):
+    """Each slicer decision's launch edge, and the clock to q of every d edge after t_from.
+
+    Bit m is on the input from times[m] and is taken by the first clock edge after it. The
+    input must settle 20 ps ahead of that edge and hold until the decision has reached d.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    launch = edge_after(clock_edges, times)
+    d_edges = np.asarray(d_edges, dtype=float)
+    d_edges = d_edges[(d_edges > t_from) & (d_edges > clock_edges[0])]
+    if d_edges.size == 0:
+        raise RuntimeError("the slicer output never moves")
+    delay = d_edges - clock_edges[np.searchsorted(clock_edges, d_edges) - 1]
+    lead = launch - times
+    if lead.min() < 20e-12:
+        raise RuntimeError(f"a slicer input settles only {lead.min() * 1e12:.1f} ps before its clock edge")
+    held = times[1:] - launch[:-1]
+    if held.min() <= delay.max():
+        raise RuntimeError(f"a slicer input moves {held.min() * 1e12:.1f} ps after its clock edge, "
+                           f"before the decision ({delay.max() * 1e12:.1f} ps)")
+    return launch, delay
+
+
+def judge_system(corner, data, windows):
+    """Bits, latency, clock to q and every flop's slack for each demux."""
     half = corner.vdd / 2
     t, v = data["v(ck2)"]
     ck2 = crossings(t, v, half, "rise")
     start = RESET_RELEASE + FIRST_WORD_AFTER
-    words_at = ck2[(ck2 > start) & (ck2 + 500e-12 < t[-1])]
+    # a word sampled before the last bit goes in holds sent bits only
+    last = min(input_times(phase, PATTERN_BITS)[-1] for phase in ("ck", "ckb"))
+    words_at = ck2[(ck2 > start) & (ck2 < last) & (ck2 + 250e-12 < t[-1])]
     if len(words_at) < 16:
         raise RuntimeError(f"only {len(words_at)} ck2 words to compare")
     figures = {}
-    misplaced = {}
     slicer_edge = {}
     report = []
     compared = 0
     errors = 0
     out_early, out_late = np.inf, -np.inf
-    for index, case in enumerate(TCQ_CASES):
-        tag = f"{case[0]}_tcq{round(case[1] * 1e12)}"
+    for index, case in enumerate(SLICER_CASES):
+        phase, kind, _ = case
+        tag = f"{phase}_{kind}"
         bits = pattern_bits(case)
-        launch = launches[index]
 
-        # realised clock-to-q of the stand-in
-        t_d, v_d = data[f"v(d{index})"]
-        d_edges = crossings(t_d, v_d, half, "both")
-        d_edges = d_edges[d_edges > 0.2e-9]
-        realised = np.median(d_edges - launch[np.argmin(np.abs(launch[None, :] - d_edges[:, None]), axis=1)])
-        figures[f"tcq_error_{tag}_ps"] = realised * 1e12
-        misplaced[index] = realised
+        # clock to q of the slicer
+        clock = crossings(*data[f"v({phase})"], half, "rise")
+        d_edges = crossings(*data[f"v(d{index})"], half, "both")
+        launch, delay = clock_to_q(clock, input_times(phase, PATTERN_BITS), d_edges, RESET_RELEASE)
+        figures[f"tcq_{tag}_ps"] = (delay.max() if kind == "5mv" else delay.min()) * 1e12
 
         # words at ck2 rise plus half a ck2 cycle
         samples = np.array([waves.sample(*data[f"v(q{index}{j})"], words_at + 250e-12) > half
                             for j in range(4)]).T.astype(int)
         offset, wrong = align_words(samples, bits, 24)
-        last = offset + 4 * len(samples)
         compared += 4 * len(samples)
         errors += wrong
-        first_bit = offset
-        latency_q0 = (words_at[0] - launch[first_bit]) / 500e-12
-        latency_q3 = (words_at[0] - launch[first_bit + 3]) / 500e-12
-        slicer_edge[tag] = launch[first_bit] - case[1]
-        figures[f"latency_q0_{tag}_ck2"] = latency_q0
-        figures[f"latency_q3_{tag}_ck2"] = latency_q3
-        say(f"clocks: {tag} bits {offset}..{last - 1} compared, {wrong} wrong, "
-            f"q0 latency {latency_q0:.2f} ck2 cycles")
+        latency = (words_at[0] - launch[offset]) / 500e-12
+        slicer_edge[tag] = launch[offset]
+        figures[f"latency_q0_{tag}_ck2"] = latency
+        say(f"clocks: {tag} bits {offset}..{offset + 4 * len(samples) - 1} compared, {wrong} wrong, "
+            f"q0 latency {latency:.2f} ck2 cycles, clock to q {delay.min() * 1e12:.1f}..{delay.max() * 1e12:.1f} ps")
 
         # output change after ck2 rise
         for j in range(4):
             q_edges = crossings(*data[f"v(q{index}{j})"], half, "both")
             q_edges = q_edges[q_edges > start]
-            delay = q_edges - ck2[np.searchsorted(ck2, q_edges) - 1]
-            if delay.size:
-                out_early = min(out_early, delay.min())
-                out_late = max(out_late, delay.max())
+            after = q_edges - ck2[np.searchsorted(ck2, q_edges) - 1]
+            if after.size:
+                out_early = min(out_early, after.min())
+                out_late = max(out_late, after.max())
 
         # slack at every flop
-        for flop, net, pin in DEMUX_FLOPS:
+        for flop, net, port in DEMUX_FLOPS:
+            pin = DEMUX_CLOCKS[phase].get(port, port)
             t_c, v_c = data[f"v({pin})"]
-            clock = crossings(t_c, v_c, half, "rise")
+            edges = crossings(t_c, v_c, half, "rise")
             moves = crossings(*data[demux_net(index, net)], half, "both")
             window = windows[pin]
-            setup, hold = slacks(clock, moves, window["setup"], window["hold"], start, words_at[-1], t[-1])
+            setup, hold = slacks(edges, moves, window["setup"], window["hold"], start, words_at[-1], t[-1])
             report.append((tag, flop, pin, setup, hold))
     # slicer clock edge of the ckb demux's q0 less that of the ck demux's q0, in one ck2 word
-    figures["ckb_q0_after_ck_q0_ps"] = (slicer_edge["ckb_tcq15"] - slicer_edge["ck_tcq15"]) * 1e12
+    figures["ckb_q0_after_ck_q0_ps"] = (slicer_edge["ckb_5mv"] - slicer_edge["ck_5mv"]) * 1e12
     figures["bits_compared"] = compared
     figures["bit_errors"] = errors
     figures["q_after_ck2_min_ps"] = out_early * 1e12
     figures["q_after_ck2_max_ps"] = out_late * 1e12
-    return figures, report, misplaced
+    return figures, report
+
+
+def phase_slacks(report):
+    """Least setup and hold slack of each slicer phase over its demuxes and flops, in ps."""
+    figures = {}
+    for phase in ("ck", "ckb"):
+        rows = [r for r in report if r[0].split("_")[0] == phase]
+        if not rows:
+            raise ValueError(f"no slack for the {phase} phase")
+        figures[f"setup_slack_{phase}_ps"] = min(r[3] for r in rows) * 1e12
+        figures[f"hold_slack_{phase}_ps"] = min(r[4] for r in rows) * 1e12
+    return figures
 
 
 def power(corner, data, t_from, t_to):
@@ -616,7 +698,7 @@ def power(corner, data, t_from, t_to):
         t, i = data[source]
         keep = (t >= t_from) & (t <= t_to)
         watts = -corner.vdd * np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0])
-        result[name] = watts * 1e6 / (len(TCQ_CASES) if "demux" in name else 1)
+        result[name] = watts * 1e6 / (len(SLICER_CASES) if "demux" in name else 1)
     return result
 
 
@@ -635,13 +717,15 @@ def main():
     standin = standin_delay(corner, data, times)
     say(f"clocks: stand-in delay {standin[0] * 1e12:.1f} ps rising, {standin[1] * 1e12:.1f} ps falling")
     if args.clocks_only:
+        figures["cpu_s"] = waves.cpu_seconds()
         for key, value in figures.items():
             print(f"{key} = {value:.3f}")
         return
 
-    until = RESET_RELEASE + 5e-9
-    periods = {"ck": PERIOD, "ckb": PERIOD, "ck4": 2 * PERIOD, "ck4b": 2 * PERIOD, "ck2": 4 * PERIOD, "ck2b": 4 * PERIOD}
-    rising = {pin: extend(edges, periods[pin], until + PATTERN_BITS * PERIOD) for pin, edges in rising.items()}
+    until = RESET_RELEASE + 12e-9
+    periods = {"ck": PERIOD, "ckb": PERIOD, "ck4": 2 * PERIOD, "ck4b": 2 * PERIOD, "ck4q": 2 * PERIOD,
+               "ck4qb": 2 * PERIOD, "ck2": 4 * PERIOD, "ck2b": 4 * PERIOD}
+    rising = {pin: extend(edges, periods[pin], until) for pin, edges in rising.items()}
     windows = characterisation(corner, rising, standin)
     for pin, window in windows.items():
         say(f"clocks: flop on {pin}: setup {window['setup'] * 1e12:.1f} ps, hold {window['hold'] * 1e12:.1f} ps, "
@@ -649,14 +733,10 @@ def main():
         figures[f"flop_setup_{pin}_ps"] = window["setup"] * 1e12
         figures[f"flop_hold_{pin}_ps"] = window["hold"] * 1e12
 
-    data, launches = system(corner, rising, standin)
-    found, report, misplaced = judge_system(corner, data, launches, windows)
-    # The demux's switched input load moves d's edges near the ck4 edges, so place them once more.
-    if max(abs(x) for x in misplaced.values()) > 1e-12:
-        say("clocks: d edges off by " + ", ".join(f"{x * 1e12:+.1f}" for x in misplaced.values()) + " ps, placing again")
-        data, launches = system(corner, rising, standin, misplaced, "system_placed")
-        found, report, misplaced = judge_system(corner, data, launches, windows)
+    data = system(corner)
+    found, report = judge_system(corner, data, windows)
     figures.update(found)
+    figures["tcq_5mv_ps"] = max(found["tcq_ck_5mv_ps"], found["tcq_ckb_5mv_ps"])
     t = data["v(ck2)"][0]
     figures.update(power(corner, data, RESET_RELEASE + FIRST_WORD_AFTER, t[-1]))
 
@@ -669,8 +749,8 @@ def main():
         rows = [r for r in report if r[0] == tag]
         figures[f"setup_slack_{tag}_ps"] = min(r[3] for r in rows) * 1e12
         figures[f"hold_slack_{tag}_ps"] = min(r[4] for r in rows) * 1e12
-    figures["setup_slack_ps"] = min(r[3] for r in report) * 1e12
-    figures["hold_slack_ps"] = min(r[4] for r in report) * 1e12
+    figures.update(phase_slacks(report))
+    figures["cpu_s"] = waves.cpu_seconds()
 
     for key, value in figures.items():
         print(f"{key} = {value:.3f}")

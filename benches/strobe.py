@@ -353,8 +353,8 @@ def sweep_deck(setting, amplitude, windows, stop):
     if setting.defines("clk_div"):
         lines += [f"Vrst rstsrc 0 pwl(0 0 {SETTLE / 2:.4e} 0 {SETTLE / 2 + CODE_EDGE:.4e} {vdd})",
                   f"Rrst rstsrc rstn {CODE_OHM}",
-                  "Xdiv dlo rstn ck ckb ck4 ck4b ck2 ck2b vdd_ld 0 clk_div"]
-        lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in ("ck", "ckb", "ck4", "ck4b", "ck2", "ck2b")]
+                  "Xdiv dlo rstn ck ckb ck4 ck4b ck4q ck4qb ck2 ck2b vdd_ld 0 clk_div"]
+        lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in ("ck", "ckb", "ck4", "ck4b", "ck4q", "ck4qb", "ck2", "ck2b")]
     else:
         lines += [".subckt strobe_standin a y vdd vss",
                   f"Nn y a vss vss nmos_slvt l=20n nfin={STANDIN_FINS}",

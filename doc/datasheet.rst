@@ -87,8 +87,12 @@ the kit has no resistor or capacitor device.
      - Inverter chain with MOS-varactor loads switched by a thermometer decode of a 6-bit Gray
        code.
    * - clk_div
-     - in rstn ck ckb ck4 ck4b ck2 ck2b vdd vss
-     - Phase splitter to ck and ckb, and static CMOS divide-by-2 (ck4) and divide-by-4 (ck2).
+     - in rstn ck ckb ck4 ck4b ck4q ck4qb ck2 ck2b vdd vss
+     - Phase splitter to ck and ckb, and static CMOS divide-by-2 (ck4) and divide-by-4 (ck2). The
+       divider branch runs four inverters behind the slicer clock, and a second divide-by-2 flop
+       on the opposite strobe edge gives ck4q, half a strobe period after ck4. The demultiplexers
+       of the ckb slicers run on ck4 and those of the ck slicers on ck4q, so that each first rank
+       samples near the middle of its slicer's 125 ps output window.
    * - demux_1to4
      - d ck4 ck4b ck2 ck2b q0..q3 vdd vss
      - One slicer's 8 Gb/s decisions to four 2 Gb/s bits, q0 the oldest, retimed on ck2.
@@ -110,25 +114,55 @@ Lane bench
 ----------
 
 The ``lane`` bench runs the slice's own driver through the channel into its own receiver. Until
-the logic and the model exist, it takes its codes from short block sweeps at the same corner:
+the lane takes its codes from the logic trained on the model, it takes them from short block
+sweeps at the same corner:
 
 1. Boost code: driver, channel, termination and amplifier with its four slicers as load, 96
    PRBS symbols with both aggressors switching; the code is walked down from 7 while the smaller
    of the two eyes at the amplifier output grows.
-2. Thresholds: the middle of each eye at its best phase, turned into DAC codes by a sweep of all
-   128 codes of a DAC whose reference is the amplifier's own vbias.
+2. Thresholds: the middle of each eye at its best phase, turned into DAC codes by operating
+   points of a DAC whose reference is the amplifier's own vbias, first at every sixteenth code
+   and then at the seven codes around each target.
 3. Delay code: the strobe path at four codes, interpolated, and corrected by at most two runs so
    that a ck or ckb edge lands on the eye centre.
 
-Every lane deck sets ``.option rshunt=1e9`` so that the operating point of the latches converges.
-The aggressors are launched edge-aligned with the victim until the model finds their worst skew.
-It then runs 32 settling symbols, 8 steady symbols of each level and at least 512 compared
-symbols with both aggressors switching, samples the sixteen demux outputs 250 ps after each
-rising ck2, rebuilds the symbols, and compares them with those sent over a latency search. The
-pair order (whether the ck or the ckb slicer holds the earlier symbol of a pair) is taken from the
-comparison, as the logic's bit-slip will. Eyes are measured at the slicer input (the amplifier's
-output) from the compared symbols, the level-mismatch ratio from the steady symbols, and the
-energy from the mean power of both supplies over the compared symbols divided by 24 Gb/s.
+Every transient deck starts from zero. The supplies and the high code pins ramp up in 100 ps and
+the run uses ``uic``, so that reset (released at 0.4 ns) and not an operating point sets the
+latches and dividers, and the PRBS runs from time zero. A deck that stops on the time step runs
+once more with Gear integration, under its own name. Each deck saves only the vectors that the
+bench reads and prints ngspice's own accounting (``rusage all``) in its log. The aggressors and the
+strobe are behavioural functions of time with the same linear edges as a PWL source, so they add
+no breakpoints; the victim's driver inputs are PWL sources (see the design notes). The aggressors
+are launched edge-aligned with the victim until the model finds their worst skew, and their
+far-end terminations have a supply of their own.
+
+The lane then runs 32 settling symbols, 8 steady symbols of each level and 528 compared symbols
+with both aggressors switching, samples the sixteen demux outputs 250 ps after each rising ck2,
+rebuilds the symbols, and compares them with those sent over a latency search. The pair order
+(whether the ck or the ckb slicer holds the earlier symbol of a pair) is taken from the
+comparison, as the logic's bit-slip does. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``symbols``, ``symbol_errors``
+     - symbols compared and symbol errors, in the better pair order
+   * - ``eye_upper_mv``, ``eye_lower_mv``, ``eye_upper_ui``, ``eye_lower_ui``
+     - eyes at the slicer input (the amplifier's output) at the best phase, from the compared symbols
+   * - ``instant_eye_S_mv``, ``instant_eye_S_ui``, ``instant_margin_S_mv``
+     - for each slicer S (ue, le, uo, lo): eye height and width at its own clock edges (ck for the
+       even slicers, ckb for the odd ones) and the smaller distance of either side from its DAC
+       output at those instants
+   * - ``rlm``
+     - level-mismatch ratio of the steady symbols at the amplifier output
+   * - ``energy_pj_per_bit``
+     - energy of the slice's own supplies (driver and receiver) over the compared symbols, at 24 Gb/s
+   * - ``energy_tx_pj_per_bit``, ``energy_rx_pj_per_bit``, ``energy_neighbour_terminations_pj_per_bit``
+     - the same per supply; the neighbours' terminations are not the slice's and are not counted
+   * - ``cpu_s``
+     - CPU of the bench and of every ngspice run it waited for
 
 Results
 -------

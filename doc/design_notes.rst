@@ -54,9 +54,24 @@ The whole run of commit 19166c0 stopped in the same decks at the same three corn
 the node named was ``xrx.xdl.n2``, inside the delay line).
 Cause: not isolated yet. The decks hold the whole ``rx_slice`` with its latches at power-up, and
 the divider and demultiplexer benches met the same two failures (see the clock divider entries).
-Fix: open. The clock benches' cure is the first to try: ramp the supplies from zero with ``uic``
-so that the reset sets every latch, and rerun a deck that stops on the time step once with Gear
-integration.
+Fix: every transient deck of the lane now starts from zero. The supplies and the high code pins
+ramp up in 100 ps and the run uses ``uic``, so no operating point is solved and reset sets the
+latches. The strobe-path decks then ran at ss_cold, ss_hot and ff_cold (lane bench runs outside
+signoff, 14:55 to 15:31 UTC), and the ss_cold and ss_hot lanes compared 528 symbols with no error.
+
+Lane stopped on the time step at the far pad at ff_cold
+-------------------------------------------------------
+With the bench sources turned into behavioural functions of time (to drop their breakpoints), the
+ff_cold lane deck stopped at 11.62 ns with "timestep too small, trouble with node dq", with
+trapezoidal and with Gear integration (lane bench outside signoff, and a 200-symbol copy of its
+deck). The failure time is 6 ps before a symbol boundary, where a 12 ps edge of the victim's
+driver inputs begins.
+Cause: a corner of the driver's input waveform that the solver does not know about. The fast
+predriver at ff_cold turns it into a sharp edge at the pad, and the step control at the channel's
+far end collapses. A larger maximum step (3 or 4 ps) fails the same way at tt.
+Fix: the victim's driver inputs are PWL voltage sources again, so their corners are breakpoints.
+The aggressors and the strobe stay behavioural. The 200-symbol ff_cold deck then ran to its end,
+and at tt the change cost 4% more time points and no more CPU.
 
 Channel and budget
 ------------------

@@ -58,7 +58,7 @@ Cm m vss {0.15f*wscale}
 Cmb mb vss {0.15f*wscale}
 .ends
 
-.subckt clk_div in rstn ck ckb ck4 ck4b ck2 ck2b vdd vss
+.subckt clk_div in rstn ck ckb ck4 ck4b ck4q ck4qb ck2 ck2b vdd vss
 * input and slicer clock delay chain
 Xin in n0 vdd vss clk_div_inv n=2 p=2
 Xd1 n0 d1 vdd vss clk_div_inv n=4 p=3 $ 4n/3p cancels the rise-fall skew of the chain and splitter
@@ -72,8 +72,15 @@ Xp1 e1 e1b e2b e2 vdd vss clk_div_pair n=8 nx=2 $ fan-out of 3 into the drivers
 Xp2 e2b e2 ckb ck vdd vss clk_div_pair n=24 nx=4 $ 24 fins drive two 4 fF slicer clk pins and wire
 
 * divider clock, a branch of its own so that the divider state does not load the slicer chain
-Xc1 in c1 vdd vss clk_div_inv n=2 p=2
+* Four extra inverters put the divided clocks 39 ps (ss_cold) to 26 ps (ff_hot) behind the slicer clock edge,
+* so that each demux first rank samples near the middle of its slicer's output window. Gate delay tracks the slicer.
+Xcd1 in cd1 vdd vss clk_div_inv n=2 p=2 $ same 2 fins as the rest of the branch, so in keeps its load
+Xcd2 cd1 cd2 vdd vss clk_div_inv n=2 p=2 $ 2 fins
+Xcd3 cd2 cd3 vdd vss clk_div_inv n=2 p=2 $ 2 fins
+Xcd4 cd3 cd4 vdd vss clk_div_inv n=2 p=2 $ 2 fins
+Xc1 cd4 c1 vdd vss clk_div_inv n=2 p=2
 Xc2 c1 c2 vdd vss clk_div_inv n=2 p=2
+Xc3 c2 c3 vdd vss clk_div_inv n=2 p=2 $ mirrors Xc2, so c3 rises half a strobe period after c2
 
 * synchronise the reset release to c2 falling
 Xr0 rstn r0 vdd vss clk_div_inv n=1 p=1
@@ -86,7 +93,12 @@ Xr3 rb rsn vdd vss clk_div_inv n=2 p=2
 * divide by 2 on c2 rising
 Xf4 s4 c2 c1 rsn rb q4 s4 vdd vss clk_div_dffr
 Xp4a s4 q4 a4 a4b vdd vss clk_div_pair n=2 nx=1 $ the flop's s and q are one gate apart
-Xp4b a4 a4b ck4b ck4 vdd vss clk_div_pair n=6 nx=2 $ 6 fins drive 12 demux flops and wire
+Xp4b a4 a4b ck4b ck4 vdd vss clk_div_pair n=6 nx=2 $ 6 fins drive 6 demux flops, the divide-by-4 flop and wire
+
+* quadrature copy for the demuxes of the ck slicers: q4 taken on c3 rising, half a strobe period later
+Xf4q q4 c3 c2 rsn rb q4q s4q vdd vss clk_div_dffr $ the flop of Xf4, reset with it
+Xp4qa s4q q4q a4q a4qb vdd vss clk_div_pair n=2 nx=1 $ matches Xp4a
+Xp4qb a4q a4qb ck4qb ck4q vdd vss clk_div_pair n=6 nx=2 $ matches Xp4b, so both first ranks see the same edge
 
 * divide by 4 on ck4 falling
 Xf2 s2 ck4b ck4 rsn rb q2 s2 vdd vss clk_div_dffr
@@ -99,8 +111,13 @@ Cd1 d1 vss {0.15f*wscale}
 Cd2 d2 vss {0.15f*wscale}
 Cd3 d3 vss {0.15f*wscale}
 Cd4 d4 vss {0.15f*wscale}
+Ccd1 cd1 vss {0.15f*wscale}
+Ccd2 cd2 vss {0.15f*wscale}
+Ccd3 cd3 vss {0.15f*wscale}
+Ccd4 cd4 vss {0.15f*wscale}
 Cc1 c1 vss {0.15f*wscale}
 Cc2 c2 vss {0.15f*wscale}
+Cc3 c3 vss {0.15f*wscale}
 Ce1 e1 vss {0.15f*wscale}
 Ce1b e1b vss {0.15f*wscale}
 Ce2 e2 vss {0.15f*wscale}
@@ -117,6 +134,10 @@ Cq4 q4 vss {0.15f*wscale}
 Cs4 s4 vss {0.15f*wscale}
 Ca4 a4 vss {0.15f*wscale}
 Ca4b a4b vss {0.15f*wscale}
+Cq4q q4q vss {0.15f*wscale}
+Cs4q s4q vss {0.15f*wscale}
+Ca4q a4q vss {0.15f*wscale}
+Ca4qb a4qb vss {0.15f*wscale}
 Cq2 q2 vss {0.15f*wscale}
 Cs2 s2 vss {0.15f*wscale}
 Ca2 a2 vss {0.15f*wscale}

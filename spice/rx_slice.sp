@@ -26,11 +26,11 @@ Xsl_lo amp_out thr_lo ckb d_lo db_lo vdd vss slicer
 * strobe path
 Xsrx dqs srx_out vdd vss strobe_rx
 Xdl srx_out dl_out g0 g1 g2 g3 g4 g5 vdd vss delay_line
-Xdiv dl_out rstn ck ckb ck4 ck4b ck2 ck2b vdd vss clk_div
+Xdiv dl_out rstn ck ckb ck4 ck4b ck4q ck4qb ck2 ck2b vdd vss clk_div
 
-* demultiplexers to 2 GHz
-Xdm_ue d_ue ck4 ck4b ck2 ck2b que0 que1 que2 que3 vdd vss demux_1to4
-Xdm_le d_le ck4 ck4b ck2 ck2b qle0 qle1 qle2 qle3 vdd vss demux_1to4
+* demultiplexers to 2 GHz, the first rank of the even ones on the quadrature clock
+Xdm_ue d_ue ck4q ck4qb ck2 ck2b que0 que1 que2 que3 vdd vss demux_1to4
+Xdm_le d_le ck4q ck4qb ck2 ck2b qle0 qle1 qle2 qle3 vdd vss demux_1to4
 Xdm_uo d_uo ck4 ck4b ck2 ck2b quo0 quo1 quo2 quo3 vdd vss demux_1to4
 Xdm_lo d_lo ck4 ck4b ck2 ck2b qlo0 qlo1 qlo2 qlo3 vdd vss demux_1to4
 
@@ -55,6 +55,8 @@ Cw_ck ck vss {1f*wscale}
 Cw_ckb ckb vss {1f*wscale}
 Cw_ck4 ck4 vss {1f*wscale}
 Cw_ck4b ck4b vss {1f*wscale}
+Cw_ck4q ck4q vss {1f*wscale}
+Cw_ck4qb ck4qb vss {1f*wscale}
 Cw_ck2 ck2 vss {1f*wscale}
 Cw_ck2b ck2b vss {1f*wscale}
 .ends rx_slice

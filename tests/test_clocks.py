@@ -81,6 +81,9 @@ def test_clock_figures_on_known_clocks():
     waves["v(ckb)"] = (t, v)
     waves["v(ck4)"] = square(250 * PS, 125 * PS, 154 * PS, 10 * PS, stop)
     waves["v(ck4b)"] = square(250 * PS, 125 * PS, 279 * PS, 10 * PS, stop)
+    # the quadrature pair follows ckb (rising at 216) by 30 ps, ck4qb 2 ps later than its complement
+    waves["v(ck4q)"] = square(250 * PS, 125 * PS, 246 * PS, 10 * PS, stop)
+    waves["v(ck4qb)"] = square(250 * PS, 125 * PS, 373 * PS, 10 * PS, stop)
     waves["v(ck2)"] = square(500 * PS, 250 * PS, 340 * PS, 10 * PS, stop)
     waves["v(ck2b)"] = square(500 * PS, 250 * PS, 590 * PS, 10 * PS, stop)
     figures, rising = clocks.clock_figures(Corner(), waves, 500 * PS)
@@ -91,6 +94,10 @@ def test_clock_figures_on_known_clocks():
     assert figures["ck_to_ck4_ps"] == pytest.approx(4.0, abs=0.05)
     assert figures["ck_to_ck2_ps"] == pytest.approx(65.0, abs=0.05)
     assert figures["ck_period_ps"] == pytest.approx(125.0, abs=0.05)
+    assert figures["ckb_to_ck4q_ps"] == pytest.approx(30.0, abs=0.05)
+    assert figures["ckb_to_ck4qb_ps"] == pytest.approx(32.0, abs=0.05)
+    assert figures["ck4q_skew_ps"] == pytest.approx(2.0, abs=0.05)
+    assert set(rising) == {"ck", "ckb", "ck4", "ck4b", "ck4q", "ck4qb", "ck2", "ck2b"}
 
 
 # setup and hold
@@ -189,3 +196,75 @@ def test_toggle_points_ramps():
     assert points[1] == pytest.approx((94 * PS, 1.0))
     assert points[2] == pytest.approx((106 * PS, 0.0))
     assert points[-1] == pytest.approx((306 * PS, 1.0))
+
+
+# slicer stimulus and clock to q
+
+def test_step_points_move_only_on_changes():
+    points = clocks.step_points([1, 1, 0, 1], 5e-3, np.array([100, 225, 350, 475]) * PS)
+    assert points[0] == (0.0, 5e-3)
+    expected = [(345 * PS, 5e-3), (355 * PS, -5e-3), (470 * PS, -5e-3), (480 * PS, 5e-3)]
+    assert np.ravel(points[1:]) == pytest.approx(np.ravel(expected))
+    with pytest.raises(ValueError):
+        clocks.step_points([1, 0], 5e-3, [100 * PS])
+    with pytest.raises(ValueError):
+        clocks.step_points([], 5e-3, [])
+
+
+def test_input_times_keep_the_phases_half_a_period_apart():
+    ck = clocks.input_times("ck", 4)
+    ckb = clocks.input_times("ckb", 4)
+    assert np.diff(ck) == pytest.approx([125 * PS] * 3)
+    assert ckb - ck == pytest.approx([62.5 * PS] * 4)
+
+
+def test_clock_to_q_known_delays():
+    clock = 100 * PS + 125 * PS * np.arange(12)
+    times = clock[:10] - 60 * PS
+    # d moves 30 ps after some edges and 45 ps after others
+    d_edges = np.r_[clock[2] + 30 * PS, clock[3] + 45 * PS, clock[6] + 30 * PS]
+    launch, delay = clocks.clock_to_q(clock, times, d_edges, 0.0)
+    assert launch == pytest.approx(clock[:10])
+    assert sorted(delay) == pytest.approx([30 * PS, 30 * PS, 45 * PS])
+    # edges before t_from are left out
+    _, delay = clocks.clock_to_q(clock, times, d_edges, clock[3])
+    assert sorted(delay) == pytest.approx([30 * PS, 45 * PS])
+
+
+def test_clock_to_q_refuses_a_bad_stimulus():
+    clock = 100 * PS + 125 * PS * np.arange(12)
+    d_edges = np.r_[clock[2] + 30 * PS, clock[3] + 45 * PS]
+    # input settling 10 ps before the edge
+    with pytest.raises(RuntimeError):
+        clocks.clock_to_q(clock, clock[:10] - 10 * PS, d_edges, 0.0)
+    # input moving 40 ps after the edge, ahead of a 45 ps decision
+    with pytest.raises(RuntimeError):
+        clocks.clock_to_q(clock, clock[:10] - 85 * PS, d_edges, 0.0)
+    # no decision at all
+    with pytest.raises(RuntimeError):
+        clocks.clock_to_q(clock, clock[:10] - 60 * PS, [], 0.0)
+    # a bit with no clock edge after it
+    with pytest.raises(ValueError):
+        clocks.clock_to_q(clock[:5], clock[:10] - 60 * PS, d_edges, 0.0)
+
+
+# demux clocks and slack per phase
+
+def test_demux_first_rank_clock_follows_the_slicer_phase():
+    for index, (phase, _, _) in enumerate(clocks.SLICER_CASES):
+        line = clocks.demux_block(index)[0].split()
+        expected = ["ck4q", "ck4qb"] if phase == "ck" else ["ck4", "ck4b"]
+        assert line[1] == f"d{index}" and line[2:4] == expected and line[4:6] == ["ck2", "ck2b"]
+
+
+def test_phase_slacks_least_of_each_phase_in_both_orders():
+    report = [("ck_5mv", "e1", "ck4q", 30 * PS, 50 * PS), ("ck_fast", "e1", "ck4q", 45 * PS, 20 * PS),
+              ("ckb_5mv", "o1", "ck4b", 25 * PS, 60 * PS), ("ckb_fast", "o1", "ck4b", 40 * PS, 35 * PS)]
+    for rows in (report, report[::-1]):
+        found = clocks.phase_slacks(rows)
+        assert found["setup_slack_ck_ps"] == pytest.approx(30)
+        assert found["hold_slack_ck_ps"] == pytest.approx(20)
+        assert found["setup_slack_ckb_ps"] == pytest.approx(25)
+        assert found["hold_slack_ckb_ps"] == pytest.approx(35)
+    with pytest.raises(ValueError):
+        clocks.phase_slacks(report[:2])

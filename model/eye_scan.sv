@@ -1,0 +1,222 @@
+// Eye and margins of one lane at its slicers' sampling instants
+module eye_scan;
+
+  import model_pkg::*;
+
+  localparam int SYMBOLS = 3072;
+  localparam int SETTLE = 256;
+  localparam string NAMES [4] = '{"ue", "le", "uo", "lo"};
+
+  real pattern_victim [SYMBOLS];
+  int pattern_symbol [SYMBOLS];
+  real pattern_a [SYMBOLS];
+  real pattern_b [SYMBOLS];
+  real_array dc_in;
+  real_array dc_out;
+  real pattern_middle;
+
+  // Sum one response over a pattern at a position in steps after the first symbol
+  function automatic real pattern_sum(int code, int which, real position);
+    real total = 0.0;
+    int whole = $rtoi($floor(position));
+    real frac = position - real'(whole);
+    int newest = whole >>> 6;
+    int oldest = (whole - response_length + 2 + 63) >>> 6;
+    if (oldest < 0) oldest = 0;
+    if (newest > SYMBOLS - 1) newest = SYMBOLS - 1;
+    for (int k = oldest; k <= newest; k++) begin
+      int index = whole - 64 * k;
+      real level, low, high;
+      case (which)
+        0: begin level = pattern_victim[k]; low = response_victim[code][index]; high = response_victim[code][index + 1]; end
+        1: begin level = pattern_a[k]; low = response_fext_a[code][index]; high = response_fext_a[code][index + 1]; end
+        default: begin level = pattern_b[k]; low = response_fext_b[code][index]; high = response_fext_b[code][index + 1]; end
+      endcase
+      total += level * (low + (high - low) * frac);
+    end
+    return total;
+  endfunction
+
+  // Draw the victim and aggressor patterns and take the amplifier transfer of the boost code
+  task automatic prepare(int zp, int zn, int boost);
+    longint unsigned victim_state = seed_of("eye_victim");
+    longint unsigned a_state = seed_of("eye_aggressor_a");
+    longint unsigned b_state = seed_of("eye_aggressor_b");
+    real high, middle, low;
+    int symbols [3][SYMBOLS];
+    driver_levels(zp, zn, scalar("term_ohm"), high, middle, low);
+    for (int k = 0; k < SYMBOLS; k += 2) begin
+      random_pair(victim_state, symbols[0][k], symbols[0][k + 1]);
+      random_pair(a_state, symbols[1][k], symbols[1][k + 1]);
+      random_pair(b_state, symbols[2][k], symbols[2][k + 1]);
+    end
+    for (int k = 0; k < SYMBOLS; k++) begin
+      pattern_symbol[k] = symbols[0][k];
+      pattern_victim[k] = ((symbols[0][k] > 0 ? high : symbols[0][k] < 0 ? low : middle) - middle) / pulse_dc_gain;
+      pattern_a[k] = ((symbols[1][k] > 0 ? high : symbols[1][k] < 0 ? low : middle) - middle) / pulse_dc_gain;
+      pattern_b[k] = ((symbols[2][k] > 0 ? high : symbols[2][k] < 0 ? low : middle) - middle) / pulse_dc_gain;
+    end
+    dc_in = vector("amp_dc_in");
+    dc_out = vector($sformatf("amp_dc_out_c%0d", boost), dc_in.size());
+    pattern_middle = middle;
+  endtask
+
+  // Levels of the three symbol groups at one sampling position, noiseless
+  task automatic groups(int boost, real position, real skew, bit aggressors,
+                        output real plus_low, output real zero_high, output real zero_low,
+                        output real minus_high);
+    plus_low = 1.0e9;
+    zero_high = -1.0e9;
+    zero_low = 1.0e9;
+    minus_high = -1.0e9;
+    for (int k = SETTLE; k < SYMBOLS - 8; k++) begin
+      real at = 64.0 * k + position;
+      real linear = pattern_middle + pattern_sum(boost, 0, at);
+      real value;
+      if (aggressors)
+        linear += pattern_sum(boost, 1, at - skew / step) + pattern_sum(boost, 2, at - skew / step);
+      value = interpolate(dc_in, dc_out, linear);
+      if (pattern_symbol[k] > 0) plus_low = value < plus_low ? value : plus_low;
+      else if (pattern_symbol[k] == 0) begin
+        zero_high = value > zero_high ? value : zero_high;
+        zero_low = value < zero_low ? value : zero_low;
+      end
+      else minus_high = value > minus_high ? value : minus_high;
+    end
+  endtask
+
+  // Inner eye heights: +1 against the rest, and the rest against -1
+  task automatic heights(int boost, real position, real skew, bit aggressors,
+                         output real upper, output real lower);
+    real plus_low, zero_high, zero_low, minus_high;
+    groups(boost, position, skew, aggressors, plus_low, zero_high, zero_low, minus_high);
+    upper = plus_low - (zero_high > minus_high ? zero_high : minus_high);
+    lower = (zero_low < plus_low ? zero_low : plus_low) - minus_high;
+  endtask
+
+  // Sampling position of each phase in steps after its symbol's launch
+  function automatic real sampling_position(int delay_binary, int boost, bit odd);
+    real_array delay = vector("delay_ck", 64);
+    real instant = delay[delay_binary] + scalar("slicer_aperture") - scalar("driver_delay");
+    real position;
+    if (odd) instant += ui + scalar("ckb_skew");
+    position = instant / step;
+    return position - 64.0 * $floor((position - cursor_index[boost]) / 64.0 + 0.5);
+  endfunction
+
+  // Open span around a position, in UI, for the upper or lower eye
+  task automatic width(int boost, real position, real skew, bit upper_eye, output real span);
+    int right = 0, left = 0;
+    real upper, lower;
+    heights(boost, position, skew, 1, upper, lower);
+    if ((upper_eye ? upper : lower) <= 0.0) begin
+      span = 0.0;
+      return;
+    end
+    for (int d = 1; d <= 64; d++) begin
+      heights(boost, position + d, skew, 1, upper, lower);
+      if ((upper_eye ? upper : lower) <= 0.0) break;
+      right = d;
+    end
+    for (int d = 1; d <= 64; d++) begin
+      heights(boost, position - d, skew, 1, upper, lower);
+      if ((upper_eye ? upper : lower) <= 0.0) break;
+      left = d;
+    end
+    span = real'(left + right + 1) / 64.0;
+  endtask
+
+  // Print every figure of one lane's codes
+  task automatic report(int lane, int zp, int zn, int delay_binary, int boost, int thresholds [4]);
+    real position [2];
+    real upper [2], lower [2];
+    real margin [4];
+    real skew = scalar("aggressor_skew");
+    real worst_height = 1.0e9, worst_skew = 0.0;
+    real clean_upper, clean_lower, clean_height, span;
+    real span_upper = 1.0e9, span_lower = 1.0e9;
+    real all_plus_low = 1.0e9, all_zero_high = -1.0e9, all_zero_low = 1.0e9, all_minus_high = -1.0e9;
+
+    prepare(zp, zn, boost);
+    position[0] = sampling_position(delay_binary, boost, 0);
+    position[1] = sampling_position(delay_binary, boost, 1);
+
+    // Margins of each slicer against its own threshold at its own phase, and the code that
+    // would centre it
+    for (int s = 0; s < 4; s++) begin
+      real plus_low, zero_high, zero_low, minus_high, shift = 0.0;
+      real best = -1.0e9;
+      int best_code = 0;
+      real_array levels = vector({"dac_", NAMES[s]}, 128);
+      void'($value$plusargs($sformatf("shift_%s_lane%0d=%%f", NAMES[s], lane), shift));
+      groups(boost, position[s / 2], skew, 1, plus_low, zero_high, zero_low, minus_high);
+      for (int code = 0; code < 128; code++) begin
+        real threshold = levels[code] + scalar({"slicer_offset_", NAMES[s]}) + shift;
+        real distance;
+        if (s % 2 == 0)
+          distance = smaller(plus_low - threshold, threshold - larger(zero_high, minus_high));
+        else
+          distance = smaller(smaller(zero_low, plus_low) - threshold, threshold - minus_high);
+        if (code == thresholds[s]) margin[s] = distance;
+        if (distance > best) begin
+          best = distance;
+          best_code = code;
+        end
+      end
+      $display("figure margin_%s_mv %.3f", NAMES[s], 1.0e3 * margin[s]);
+      $display("figure best_%s %0d", NAMES[s], best_code);
+      all_plus_low = smaller(all_plus_low, plus_low);
+      all_zero_high = larger(all_zero_high, zero_high);
+      all_zero_low = smaller(all_zero_low, zero_low);
+      all_minus_high = larger(all_minus_high, minus_high);
+    end
+    $display("figure plus_low_mv %.3f", 1.0e3 * all_plus_low);
+    $display("figure zero_high_mv %.3f", 1.0e3 * all_zero_high);
+    $display("figure zero_low_mv %.3f", 1.0e3 * all_zero_low);
+    $display("figure minus_high_mv %.3f", 1.0e3 * all_minus_high);
+
+    // Heights and widths at the sampling instants, aggressors at the file's skew
+    for (int p = 0; p < 2; p++) begin
+      heights(boost, position[p], skew, 1, upper[p], lower[p]);
+      width(boost, position[p], skew, 1, span);
+      span_upper = smaller(span_upper, span);
+      width(boost, position[p], skew, 0, span);
+      span_lower = smaller(span_lower, span);
+    end
+    $display("figure eye_upper_mv %.3f", 1.0e3 * smaller(upper[0], upper[1]));
+    $display("figure eye_lower_mv %.3f", 1.0e3 * smaller(lower[0], lower[1]));
+    $display("figure eye_upper_ui %.4f", span_upper);
+    $display("figure eye_lower_ui %.4f", span_lower);
+    $display("figure eye_even_upper_mv %.3f", 1.0e3 * upper[0]);
+    $display("figure eye_even_lower_mv %.3f", 1.0e3 * lower[0]);
+    $display("figure eye_odd_upper_mv %.3f", 1.0e3 * upper[1]);
+    $display("figure eye_odd_lower_mv %.3f", 1.0e3 * lower[1]);
+
+    // Sweep the aggressor skew over +-0.5 UI in 1/16 UI steps
+    for (int s = -8; s <= 8; s++) begin
+      real height = 1.0e9;
+      for (int p = 0; p < 2; p++) begin
+        heights(boost, position[p], s * ui / 16.0, 1, upper[p], lower[p]);
+        height = smaller(height, smaller(upper[p], lower[p]));
+      end
+      $display("figure skew_%0d_eye_mv %.3f", s, 1.0e3 * height);
+      if (height < worst_height) begin
+        worst_height = height;
+        worst_skew = s * ui / 16.0;
+      end
+    end
+
+    // Compare with the aggressors quiet
+    clean_height = 1.0e9;
+    for (int p = 0; p < 2; p++) begin
+      heights(boost, position[p], 0.0, 0, clean_upper, clean_lower);
+      clean_height = smaller(clean_height, smaller(clean_upper, clean_lower));
+    end
+    $display("figure eye_quiet_mv %.3f", 1.0e3 * clean_height);
+    $display("figure eye_worst_skew_mv %.3f", 1.0e3 * worst_height);
+    $display("figure worst_skew_s %.6g", worst_skew);
+    $display("figure worst_skew_ui %.4f", worst_skew / ui);
+    $display("figure xtalk_loss_pct %.3f", 100.0 * (clean_height - worst_height) / clean_height);
+  endtask
+
+endmodule

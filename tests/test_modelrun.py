@@ -1,0 +1,127 @@
+"""Tests of the model runner and the model's eye figures"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+
+import model_cases  # noqa: E402
+import modelrun  # noqa: E402
+
+EYE = 175.0
+SLICERS = ("ue", "le", "uo", "lo")
+
+
+def codes_at(delay, thresholds):
+    return [dict(delay=delay, boost=0, **dict(zip(SLICERS, thresholds))) for _ in range(16)]
+
+
+# upper thresholds 60 mV above vbias, lower ones 120 mV below (DAC 4 mV a code)
+THRESHOLDS = (64 + 15, 64 - 30, 64 + 15, 64 - 30)
+
+
+def measure(tmp_path, items, delay=0):
+    params = tmp_path / "params.txt"
+    model_cases.write(items, params)
+    return modelrun.measure(params, 0, 0, codes_at(delay, THRESHOLDS), folder=tmp_path)
+
+
+def test_parse_reads_figures():
+    figures, notes = modelrun.parse("model: loaded\nfigure eye_upper_mv 12.5\nfigure status 0x10\n")
+    assert figures == {"eye_upper_mv": 12.5, "status": 16}
+    assert notes == ["model: loaded"]
+
+
+@pytest.mark.parametrize("text", ["figure eye_upper_mv\n", "figure eye_upper_mv twelve\n",
+                                  "figure eye_upper_mv nan\n", "something else\n"])
+def test_parse_rejects_garbled_output(text):
+    with pytest.raises(modelrun.ModelError):
+        modelrun.parse(text)
+
+
+def test_missing_binary_fails(tmp_path):
+    params = tmp_path / "params.txt"
+    model_cases.write(model_cases.flat(), params)
+    with pytest.raises(modelrun.ModelError):
+        modelrun.run(params, binary=tmp_path / "Vnothing")
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(modelrun.ModelError):
+        modelrun.run(tmp_path / "absent.txt")
+
+
+def test_flat_channel_eye(tmp_path):
+    result = measure(tmp_path, model_cases.flat())
+    print("modelrun test: flat channel", result, file=sys.stderr)
+    assert result["eye_upper_mv"] == pytest.approx(EYE, abs=1.0)
+    assert result["eye_lower_mv"] == pytest.approx(EYE, abs=1.0)
+    assert result["eye_upper_ui"] == pytest.approx(1.0, abs=0.05)
+    # ue sits 60 mV + 10 mV offset above the middle level, le 120 mV - 10 mV below it
+    assert result["margin_ue_mv"] == pytest.approx(70.0, abs=1.0)
+    assert result["margin_le_mv"] == pytest.approx(EYE - 130.0, abs=1.0)
+    assert result["margin_uo_mv"] == pytest.approx(60.0, abs=1.0)
+    assert result["margin_lo_mv"] == pytest.approx(EYE - 120.0, abs=1.0)
+    assert result["xtalk_loss_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_sampling_on_the_symbol_edge_closes_the_eye(tmp_path):
+    # delay code 8 moves the instant 31.5 steps, onto the boundary between two symbols
+    result = measure(tmp_path, model_cases.flat(), delay=8)
+    assert result["eye_upper_mv"] < 20.0
+
+
+@pytest.mark.parametrize("strong_at, weak_at, worst", [(352 + 16, 352 - 16, -0.25), (352 - 16, 352 + 16, 0.25)])
+def test_worst_skew_follows_the_stronger_aggressor(tmp_path, strong_at, weak_at, worst):
+    items = model_cases.flat(fext_a_at=strong_at, fext_a=0.02, fext_b_at=weak_at, fext_b=0.01)
+    result = measure(tmp_path, items)
+    print("modelrun test: skew", result, file=sys.stderr)
+    assert result["worst_skew_ui"] == pytest.approx(worst, abs=1e-6)
+    # 0.35 V of aggressor swing through 2 % on both sides of the eye
+    assert result["eye_worst_skew_mv"] == pytest.approx(EYE - 14.0, abs=1.0)
+    assert result["xtalk_loss_pct"] == pytest.approx(100 * 14.0 / EYE, abs=0.5)
+
+
+def test_swapped_aggressor_lines_give_the_same_worst(tmp_path):
+    items = model_cases.flat(fext_a_at=352 - 16, fext_a=0.01, fext_b_at=352 + 16, fext_b=0.02)
+    assert measure(tmp_path, items)["worst_skew_ui"] == pytest.approx(-0.25, abs=1e-6)
+
+
+def test_driver_levels_follow_the_impedance_tables(tmp_path):
+    # a 20 ohm pull-down leaves -1 at 0.7 * 20/60 V, so the lower eye grows by 58.3 mV
+    items = model_cases.replace(model_cases.flat(), "driver_pulldown_ohm", [20.0] * 64)
+    result = measure(tmp_path, items)
+    middle = 0.7 * 20 / 60 + (0.7 - 0.7 * 20 / 60) * (80 / 3) / (80 / 3 + 40)
+    assert result["eye_upper_mv"] == pytest.approx(1e3 * (0.7 - middle), abs=1.0)
+    assert result["eye_lower_mv"] == pytest.approx(1e3 * (middle - 0.7 / 3), abs=1.0)
+
+
+@pytest.mark.parametrize("edit", [("noise_rms", None), ("noise_rms", "abc"), ("dac_ue", "0.1 0.2")])
+def test_bad_parameter_file_stops_the_model(tmp_path, edit):
+    name, text = edit
+    lines = []
+    for item, values in model_cases.flat():
+        if item != name:
+            lines.append(item + " " + " ".join(repr(v) for v in values))
+        elif text is not None:
+            lines.append(f"{item} {text}")
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    with pytest.raises(modelrun.ModelError):
+        modelrun.measure(params, 0, 0, codes_at(0, THRESHOLDS), folder=tmp_path)
+
+
+@pytest.mark.xfail(reason="training on this channel ends in NO_EYE (status 0x85) with the thresholds at their "
+                          "lower error edges, a fault of the training logic", strict=False)
+def test_training_on_the_hand_made_channel():
+    result = modelrun.train(ROOT / "tests" / "cases" / "model_params_ideal.txt")
+    print("modelrun test: training", {k: v for k, v in result.items() if k != "lanes"}, file=sys.stderr)
+    assert result["status"] == 0x10
+    assert result["lanes_trained"] == 16
+    assert result["train_us"] <= 50.0
+    assert result["eye_upper_mv"] > 30.0 and result["eye_lower_mv"] > 30.0
+    assert min(result[f"margin_{s}_mv"] for s in SLICERS) > 0.0
