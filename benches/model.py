@@ -8,19 +8,26 @@ import modelrun
 from lanelib import say
 from meas import waves
 
+TRAINED = 0x10
+
 
 def main():
     corner = ll.Corner()
     params = characterise.characterise(corner)
     result = modelrun.train(params)
 
-    # figures of the rows
-    print(f"train_us = {result['train_us']:.3f}")
+    # figures of the rows; a training that ends in a failure status has no training time
+    if result["status"] == TRAINED:
+        print(f"train_us = {result['train_us']:.3f}")
+    else:
+        say(f"model: training ended in status 0x{result['status']:02x} after {result['train_us']:.2f} us, "
+            "so no training time is printed")
     print(f"lanes_trained = {result['lanes_trained']}")
     print(f"xtalk_loss_pct = {result['xtalk_loss_pct']:.2f}")
 
     # training outcome and lane 0 at its trained codes
     print(f"status = {result['status']}")
+    print(f"train_end_us = {result['train_us']:.3f}")
     print(f"zp = {result['zp']}")
     print(f"zn = {result['zn']}")
     lane = result["lanes"][0]

@@ -229,6 +229,46 @@ The strobe path, from the same run:
 The delay is monotonic in the code at every corner. The channel gives 7.26 dB of trace loss at
 8 GHz and 2.25% far-end crosstalk from each neighbour (tt).
 
+Controller logic
+----------------
+
+The controller ``dq_ctrl`` is synthesisable SystemVerilog under ``rtl/`` for 16 lanes. Its ports,
+register map, status codes and training sequence are given in ``doc/logic.rst``, which is part of
+this datasheet. You start training by writing 0x11 to CTRL (address 0x00), poll STATUS (0x01)
+until its busy bit clears, and expect status 0x10 and the training time in cycles in TRAIN_TIME
+(0x02). Every state of the sequencer has a time-out register, and a time-out or a search that
+reaches the end of its code ends in a failure status, never a hang.
+
+``make rtl`` reads the sources into Yosys with ``read_slang`` and synthesises ``dq_ctrl`` with the
+generic library, and ``make reset-test`` runs the reset test in Icarus, which counts output bits
+that are unknown after reset.
+
+Model
+-----
+
+The real-number model under ``model/`` has one module for each SPICE block, with the same name,
+and a slice top that runs 16 lanes, each with its two neighbours as aggressors, around the real
+``dq_ctrl``. ``make model`` builds it once with Verilator, and every run reads its parameters from
+a file at run time (``+params=FILE``), so no bench rebuilds it. The parameters come from
+``benches/characterise.py``, which runs short ngspice decks of the blocks at the corner: the
+channel's victim and crosstalk pulse responses at 1/64 UI, the driver's resistance against its
+ZQ codes, its delay and edge, the amplifier's step response for every boost code and its DC
+transfer, each DAC from operating points with its slicer as load, each slicer's offset from
+clocked transients at three DAC codes, and the strobe path's delay against the delay code. The
+ZQ front end is taken from the driver tables until its transistor block exists.
+
+The model works at symbol rate: each decision is the convolution of the symbol history with the
+responses at the sampling instant. Noise of 1 mV rms at the slicer input and jitter of 0.3 ps rms
+on the strobe are parameters of the file, drawn from named seeds, so any error rate the model
+gives is an estimate with that noise and jitter. ``tb/params_tt.txt`` is a parameter set generated
+at tt and committed with its generator (its first line names the command).
+
+The ``model`` bench characterises the blocks at its corner, trains all 16 lanes on the model with
+the real logic and prints the training time, the lanes trained and error-free afterwards, and the
+eye-height loss from the aggressors at their worst skew within +-0.5 UI. The ``logic`` bench
+closes both loops of the logic around the model on ``tb/params_tt.txt`` and prints its failures,
+its cases and the reset test's unknown outputs.
+
 Wire loads doubled
 ------------------
 
