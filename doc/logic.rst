@@ -145,10 +145,10 @@ sources whose status register has lost its reset, and fails unless the test sees
      - Value
      - Note
    * - Generic cells
-     - 109,287
+     - 115,118
      - Plan 20,000
    * - Flip-flops among them
-     - 23,193
+     - 24,928
      - 8,192 in the FIFOs
    * - Yosys warnings
      - 0
@@ -390,9 +390,13 @@ out.
      - ZQ
      - Trims the comparator with ``zq_null`` asserted by bisection between trim codes 0 and 127,
        then bisects ``zn_code`` for the flip with ``zq_sel_pu`` = 0, then ``zp_code`` with
-       ``zq_sel_pu`` = 1. Each comparison waits 16 cycles for the replica to settle, pulses
-       ``zq_clk`` and reads ``zq_cmp`` through a synchroniser. The code kept is the lowest one
-       that is not weaker than its reference.
+       ``zq_sel_pu`` = 1. Each code waits 16 cycles for the replica to settle, then pulses
+       ``zq_clk`` and reads ``zq_cmp`` through a synchroniser until one answer has 3 readings,
+       at most 5 times, because a single reading near the trip point is upset by the
+       comparator's noise. For ``zn_code`` and ``zp_code`` the code kept is the lowest one that
+       is not weaker than its reference. For the trim, of the two codes around the trip point
+       the one with more readings against its answer is kept, because it lies nearer the trip
+       point.
      - ``TO_ZQ``
    * - 2
      - ZERO
@@ -405,24 +409,29 @@ out.
        from ones density (6/16 of the symbols above the upper threshold, 10/16 above the lower
        one) by bisection of their distance from the zero-trim code, then sweeps the delay over
        the 16 coarse codes 2, 6, ... 62 and counts the error-free points of each lane. The three
-       codes with the largest error-free area are kept for every lane, the lower code first on a
-       tie.
+       codes with the largest error-free area are kept for every lane with the thresholds
+       they were swept with, the lower code first on a tie.
      - ``TO_COARSE``
    * - 4
      - EDGE
-     - For each of a lane's three codes: moves to the centre of its error-free run, repeats the
-       density search there and bisects every threshold to its upper and lower error edge over
-       ``WINDOW[15:8]`` words. A slicer with errors at its starting threshold gets no height.
-       The code with the largest eye height (the smallest height of its four slicers) is
-       chosen, and a tie goes to the larger coarse area.
+     - For each of a lane's three codes: moves to the centre of its error-free run, sets the
+       thresholds that the coarse sweep kept for that code and bisects every threshold to its
+       upper and lower error edge over ``WINDOW[15:8]`` words. The density search is not
+       repeated here, because inside the eye every threshold gives the same ones count, so the
+       search can end on an eye edge, while the kept thresholds were error-free along the run.
+       A slicer's height is the distance between the two edges it finds, so a start that lies
+       just outside the eye still gives a height, while a start at which the checker cannot
+       synchronise gives none. The code with the largest eye height (the
+       smallest height of its four slicers) is chosen, a tie goes to the larger coarse area, and
+       the middle between the edges of every slicer at that code is kept.
      - ``TO_EDGE``
    * - 5
      - FINE
-     - At the chosen code, steps the delay one code at a time outward from both ends of the
-       error-free run to its error edges, at most five points on each side, and moves to their
-       middle. It then repeats the density
-       and edge searches and sets every threshold to the middle between its edges, which removes
-       the slicer offset.
+     - At the chosen code and the thresholds kept from EDGE, steps the delay one code at a time
+       outward from both ends of the error-free run to its error edges, at most five points on
+       each side, and moves to their middle. It then repeats the edge search from the kept
+       thresholds and sets every threshold to the middle between its edges, which removes the
+       slicer offset.
      - ``TO_FINE``
    * - 6
      - ALIGN
@@ -483,9 +492,9 @@ the checker does not verify costs up to 15 more cycles for the other pair phase 
      - Cycles
      - Time
    * - ZQ
-     - 25 comparisons of 22 cycles
-     - 550
-     - 1.1 us
+     - 25 codes of 3 to 5 comparisons, 34 to 46 cycles
+     - 1,150
+     - 2.3 us
    * - ZERO
      - 7 points of 20 words
      - 230
@@ -495,22 +504,22 @@ the checker does not verify costs up to 15 more cycles for the other pair phase 
      - 9,600
      - 19.2 us
    * - EDGE
-     - 3 codes × (delay move, 6 density points, 15 edge points of 80 words)
-     - 5,200
-     - 10.4 us
+     - 3 codes × (delay move, 15 edge points of 80 words)
+     - 4,700
+     - 9.4 us
    * - FINE
-     - density at the run centre, up to 10 fine points, moves, density, 15 edge points
-     - 2,400
-     - 4.8 us
+     - up to 10 fine points, moves, 15 edge points
+     - 2,000
+     - 4.0 us
    * - ALIGN
      - marker search, 32 cycles of middle symbol, arming, one marker
      - 300
      - 0.6 us
    * - Total
      -
-     - 18,300
-     - 36.6 us
+     - 18,000
+     - 36.0 us
 
-The total is planned against the 50 us limit of the specification and leaves 13 us for points
+The total is planned against the 50 us limit of the specification and leaves 14 us for points
 that need the full alignment search. ``TRAIN_TIME`` gives the measured figure of every run, and
 the time-out registers bound each state at about 1.5 to 3 times its planned time.

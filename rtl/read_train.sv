@@ -75,7 +75,6 @@ module read_train #(
     logic [6:0] start_thr [LANES][4];
     logic [6:0] span      [LANES][4];
     logic [6:0] span_up   [LANES][4];
-    logic       good      [LANES][4];
     logic       clamped   [LANES][4];
     logic [7:0] height_r  [LANES];
 
@@ -93,11 +92,15 @@ module read_train #(
     logic [2:0] top_code  [LANES][3];
     logic [3:0] top_low   [LANES][3];
     logic [3:0] top_high  [LANES][3];
+    logic [27:0] top_thr  [LANES][3];
+    logic [1:0] rank_slot [LANES];
 
     // chosen code after the edge search
     logic [2:0] pick_code [LANES];
     logic [7:0] pick_h    [LANES];
     logic [4:0] pick_area [LANES];
+    logic [6:0] pick_thr  [LANES][4];
+    logic       take      [LANES];
     logic [3:0] pick_low  [LANES];
     logic [3:0] pick_high [LANES];
 
@@ -169,6 +172,27 @@ module read_train #(
     end
 
     logic all_acked, all_at_target, all_near_target, all_stopped;
+
+    // slot of the current code among the three best, 3 for none
+    always_comb begin
+        for (int l = 0; l < LANES; l++)
+            if (area[l] > top_area[l][0])
+                rank_slot[l] = 2'd0;
+            else if (area[l] > top_area[l][1])
+                rank_slot[l] = 2'd1;
+            else if (area[l] > top_area[l][2])
+                rank_slot[l] = 2'd2;
+            else
+                rank_slot[l] = 2'd3;
+    end
+
+    // rank by the smaller eye height, then by coarse area
+    always_comb begin
+        for (int l = 0; l < LANES; l++)
+            take[l] = state == R_EDGE_NEXT && top_area[l][candidate] != 5'd0 && height_r[l] != 8'd0
+                      && (height_r[l] > pick_h[l]
+                          || (height_r[l] == pick_h[l] && top_area[l][candidate] > pick_area[l]));
+    end
 
     always_comb begin
         all_acked     = 1'b1;
@@ -272,13 +296,15 @@ module read_train #(
             goal_lower <= '0;
             for (int l = 0; l < LANES; l++) begin
                 height_r[l] <= '0;
+                for (int k = 0; k < 3; k++)
+                    top_thr[l][k] <= {4{7'd64}};
                 for (int s = 0; s < 4; s++) begin
                     thr_r[l][s]     <= 7'd64;
                     zero_r[l][s]    <= 7'd64;
                     start_thr[l][s] <= 7'd64;
                     span[l][s]      <= '0;
                     span_up[l][s]   <= '0;
-                    good[l][s]      <= 1'b0;
+                    pick_thr[l][s]  <= 7'd64;
                     clamped[l][s]   <= 1'b0;
                 end
             end
@@ -289,6 +315,24 @@ module read_train #(
             goal_lower <= {1'b0, coarse_words, 3'b000} + {3'b000, coarse_words, 1'b0} - 12'd1;
 
             for (int l = 0; l < LANES; l++) begin
+                // Keep the thresholds of each of the three best codes. The error-free run
+                // of the code was counted with them, so the edge search starts in the eye.
+                if (state == R_COARSE_RANK) begin
+                    case (rank_slot[l])
+                        2'd0: begin
+                            top_thr[l][0] <= {thr_r[l][3], thr_r[l][2], thr_r[l][1], thr_r[l][0]};
+                            top_thr[l][1] <= top_thr[l][0];
+                            top_thr[l][2] <= top_thr[l][1];
+                        end
+                        2'd1: begin
+                            top_thr[l][1] <= {thr_r[l][3], thr_r[l][2], thr_r[l][1], thr_r[l][0]};
+                            top_thr[l][2] <= top_thr[l][1];
+                        end
+                        2'd2: top_thr[l][2] <= {thr_r[l][3], thr_r[l][2], thr_r[l][1], thr_r[l][0]};
+                        default: ;
+                    endcase
+                end
+
                 lane_min = 8'hFF;
                 for (int s = 0; s < 4; s++) begin
                     upper = (s == 0 || s == 2);
@@ -318,7 +362,7 @@ module read_train #(
                     clamped_now = sum[7];
                     result = !sum[7] ? sum[6:0] : (subtract ? 7'd0 : 7'd127);
 
-                    height = good[l][s] ? {1'b0, span_up[l][s]} + {1'b0, span_dec} : 8'd0;
+                    height = {1'b0, span_up[l][s]} + {1'b0, span_dec};
                     if (height < lane_min)
                         lane_min = height;
 
@@ -331,8 +375,13 @@ module read_train #(
                         span[l][s]    <= span_next;
                     end
 
-                    if (sl_mode == SL_UP && sl_init)
-                        good[l][s] <= (count == 12'd0);
+                    // Keep the centre of the chosen code, where fine centring starts.
+                    if (take[l])
+                        pick_thr[l][s] <= start_thr[l][s] + span[l][s];
+                    if (state == R_IDLE && start && phase == PH_FINE)
+                        thr_r[l][s] <= pick_thr[l][s];
+                    if (state == R_EDGE_CAND)
+                        thr_r[l][s] <= top_thr[l][candidate][7*s +: 7];
                     if (sl_mode == SL_ZERO && sl_final)
                         zero_r[l][s] <= result;
                     if (sl_mode == SL_UP && sl_final)
@@ -353,14 +402,10 @@ module read_train #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         logic [3:0] next_point;
-        logic [7:0] h;
-        logic [4:0] a;
         logic [3:0] low, high;
 
         if (!rst_n) begin
             next_point = '0;
-            h = '0;
-            a = '0;
             low = '0;
             high = '0;
             state       <= R_IDLE;
@@ -465,19 +510,14 @@ module read_train #(
                                     state <= R_EDGE_CAND;
                                 end
 
-                                // density at the centre of the chosen run first
+                                // Start from the centre that the edge search found for the
+                                // chosen code. A density start can land on an eye edge.
                                 PH_FINE: begin
                                     rx_lock <= 1'b0;
                                     tx_sel  <= TX_PRBS;
-                                    for (int l = 0; l < LANES; l++) begin
+                                    for (int l = 0; l < LANES; l++)
                                         boost_r[l] <= pick_code[l];
-                                        target[l]  <= run_centre(pick_low[l], pick_high[l]);
-                                    end
-                                    move_timer <= 3'd1;
-                                    sub_ret    <= R_FINE_TO_LOW;
-                                    ret        <= R_DENS_STEP;
-                                    state      <= R_MOVE;
-                                    sar        <= 3'd6;
+                                    state <= R_FINE_TO_LOW;
                                 end
 
                                 // marker frame, slip every lane onto it
@@ -652,22 +692,16 @@ module read_train #(
                             target[l]  <= run_centre(top_low[l][candidate], top_high[l][candidate]);
                         end
                         move_timer <= 3'd1;
-                        sar        <= 3'd6;
-                        sub_ret    <= R_EDGE_START;
-                        ret        <= R_DENS_STEP;
+                        ret        <= R_EDGE_START;
                         state      <= R_MOVE;
                     end
 
-                    // rank by the smaller eye height, then by coarse area
                     R_EDGE_NEXT: begin
                         for (int l = 0; l < LANES; l++) begin
-                            h = height_r[l];
-                            a = top_area[l][candidate];
-                            if (a != 5'd0 && h != 8'd0 &&
-                                (h > pick_h[l] || (h == pick_h[l] && a > pick_area[l]))) begin
+                            if (take[l]) begin
                                 pick_code[l] <= top_code[l][candidate];
-                                pick_h[l]    <= h;
-                                pick_area[l] <= a;
+                                pick_h[l]    <= height_r[l];
+                                pick_area[l] <= top_area[l][candidate];
                                 pick_low[l]  <= top_low[l][candidate];
                                 pick_high[l] <= top_high[l][candidate];
                             end
@@ -773,9 +807,7 @@ module read_train #(
                         for (int l = 0; l < LANES; l++)
                             target[l] <= 6'(({1'b0, fine_low[l]} + {1'b0, fine_high[l]}) >> 1);
                         move_timer <= 3'd1;
-                        sar        <= 3'd6;
-                        sub_ret    <= R_EDGE_START;
-                        ret        <= R_DENS_STEP;
+                        ret        <= R_EDGE_START;
                         state      <= R_MOVE;
                     end
 

@@ -18,6 +18,9 @@ module zq_loop (
 
     localparam int SETTLE = 16;
 
+    // Every code is read until one answer has VOTES readings, at most 2 VOTES - 1.
+    localparam logic [2:0] VOTES = 3'd3;
+
     typedef enum logic [2:0] {
         Z_IDLE, Z_SETTLE, Z_STROBE, Z_READ, Z_DECIDE
     } zq_state_t;
@@ -29,6 +32,8 @@ module zq_loop (
     logic [4:0] timer;
     logic [6:0] code, low, high;
     logic       cmp_sync, cmp_at_low;
+    logic [2:0] ones, zeros;
+    logic [1:0] minority_low, minority_high;
 
     sync_bits u_cmp_sync (.clk(clk), .rst_n(rst_n), .d(zq_cmp), .q(cmp_sync));
 
@@ -39,29 +44,39 @@ module zq_loop (
 
     always_ff @(posedge clk or negedge rst_n) begin
         logic [6:0] low_next, high_next, pick;
-        logic       finished;
+        logic [2:0] ones_next, zeros_next;
+        logic [1:0] minority;
+        logic       vote, finished;
 
         if (!rst_n) begin
             low_next = '0;
             high_next = '0;
             pick = '0;
+            ones_next = '0;
+            zeros_next = '0;
+            minority = '0;
+            vote = 1'b0;
             finished = 1'b0;
-            state      <= Z_IDLE;
-            leg        <= '0;
-            step       <= '0;
-            timer      <= '0;
-            code       <= '0;
-            low        <= '0;
-            high       <= '0;
-            cmp_at_low <= 1'b0;
-            zq_clk     <= 1'b0;
-            zq_null    <= 1'b0;
-            zq_sel_pu  <= 1'b0;
-            zq_trim    <= 7'd64;
-            zp_code    <= 6'd32;
-            zn_code    <= 6'd32;
-            done       <= 1'b0;
-            fail       <= '0;
+            state         <= Z_IDLE;
+            leg           <= '0;
+            step          <= '0;
+            timer         <= '0;
+            code          <= '0;
+            low           <= '0;
+            high          <= '0;
+            cmp_at_low    <= 1'b0;
+            ones          <= '0;
+            zeros         <= '0;
+            minority_low  <= '0;
+            minority_high <= '0;
+            zq_clk        <= 1'b0;
+            zq_null       <= 1'b0;
+            zq_sel_pu     <= 1'b0;
+            zq_trim       <= 7'd64;
+            zp_code       <= 6'd32;
+            zn_code       <= 6'd32;
+            done          <= 1'b0;
+            fail          <= '0;
         end else begin
             done <= 1'b0;
 
@@ -76,6 +91,8 @@ module zq_loop (
                             leg       <= 2'd0;
                             step      <= '0;
                             code      <= '0;
+                            ones      <= '0;
+                            zeros     <= '0;
                             zq_null   <= 1'b1;
                             zq_sel_pu <= 1'b0;
                             zq_trim   <= '0;
@@ -110,72 +127,101 @@ module zq_loop (
                             state <= Z_DECIDE;
                     end
 
-                    // Bisect between the code ends, keeping the lowest code whose reading
-                    // differs from the reading at code 0.
+                    // Count the reading and strobe again until one answer has its votes.
+                    // Then bisect between the code ends, keeping the lowest code whose
+                    // answer differs from the answer at code 0.
                     Z_DECIDE: begin
-                        low_next  = low;
-                        high_next = high;
-                        finished  = 1'b0;
-                        pick      = code;
+                        ones_next  = ones + {2'b00, cmp_sync};
+                        zeros_next = zeros + {2'b00, !cmp_sync};
+                        vote       = (ones_next == VOTES);
+                        minority   = vote ? zeros_next[1:0] : ones_next[1:0];
+                        low_next   = low;
+                        high_next  = high;
+                        finished   = 1'b0;
+                        pick       = code;
 
-                        if (step == 4'd0) begin
-                            cmp_at_low <= cmp_sync;
-                            low_next  = '0;
-                            high_next = top_code(leg);
-                            pick      = top_code(leg);
-                        end else if (step == 4'd1 && cmp_sync == cmp_at_low) begin
-                            fail  <= leg + 2'd1;
-                            done  <= 1'b1;
-                            state <= Z_IDLE;
+                        if (ones_next != VOTES && zeros_next != VOTES) begin
+                            ones   <= ones_next;
+                            zeros  <= zeros_next;
+                            zq_clk <= 1'b1;
+                            timer  <= 5'd2;
+                            state  <= Z_STROBE;
                         end else begin
-                            if (step != 4'd1) begin
-                                if (cmp_sync == cmp_at_low)
-                                    low_next = code;
-                                else
-                                    high_next = code;
-                            end
-                            if (high_next - low_next == 7'd1) begin
-                                finished = 1'b1;
-                                pick     = high_next;
+                            ones  <= '0;
+                            zeros <= '0;
+
+                            if (step == 4'd0) begin
+                                cmp_at_low   <= vote;
+                                minority_low <= minority;
+                                low_next  = '0;
+                                high_next = top_code(leg);
+                                pick      = top_code(leg);
+                            end else if (step == 4'd1 && vote == cmp_at_low) begin
+                                fail  <= leg + 2'd1;
+                                done  <= 1'b1;
+                                state <= Z_IDLE;
                             end else begin
-                                pick = 7'(({1'b0, low_next} + {1'b0, high_next}) >> 1);
+                                if (step == 4'd1) begin
+                                    minority_high <= minority;
+                                end else if (vote == cmp_at_low) begin
+                                    low_next     = code;
+                                    minority_low <= minority;
+                                end else begin
+                                    high_next     = code;
+                                    minority_high <= minority;
+                                end
+                                if (high_next - low_next == 7'd1) begin
+                                    finished = 1'b1;
+                                    pick     = high_next;
+                                end else begin
+                                    pick = 7'(({1'b0, low_next} + {1'b0, high_next}) >> 1);
+                                end
                             end
-                        end
 
-                        low  <= low_next;
-                        high <= high_next;
+                            // The comparator is trimmed to whichever of the two codes around
+                            // its trip point drew more dissenting readings, which is the one
+                            // nearer the trip point, so the residual stays within LSB/2.
+                            if (finished && leg == 2'd0) begin
+                                if (high_next == code ? minority_low > minority
+                                                      : minority > minority_high)
+                                    pick = low_next;
+                            end
 
-                        if (!(step == 4'd1 && cmp_sync == cmp_at_low)) begin
-                            step  <= step + 4'd1;
-                            code  <= pick;
-                            timer <= SETTLE[4:0];
-                            state <= Z_SETTLE;
-                            case (leg)
-                                2'd0:    zq_trim <= pick;
-                                2'd1:    zn_code <= pick[5:0];
-                                default: zp_code <= pick[5:0];
-                            endcase
+                            low  <= low_next;
+                            high <= high_next;
 
-                            // next leg starts at code 0
-                            if (finished) begin
-                                step <= '0;
-                                code <= '0;
-                                leg  <= leg + 2'd1;
+                            if (!(step == 4'd1 && vote == cmp_at_low)) begin
+                                step  <= step + 4'd1;
+                                code  <= pick;
+                                timer <= SETTLE[4:0];
+                                state <= Z_SETTLE;
                                 case (leg)
-                                    2'd0: begin
-                                        zq_null <= 1'b0;
-                                        zn_code <= '0;
-                                    end
-                                    2'd1: begin
-                                        zq_sel_pu <= 1'b1;
-                                        zp_code   <= '0;
-                                    end
-                                    default: begin
-                                        zq_sel_pu <= 1'b0;
-                                        done      <= 1'b1;
-                                        state     <= Z_IDLE;
-                                    end
+                                    2'd0:    zq_trim <= pick;
+                                    2'd1:    zn_code <= pick[5:0];
+                                    default: zp_code <= pick[5:0];
                                 endcase
+
+                                // next leg starts at code 0
+                                if (finished) begin
+                                    step <= '0;
+                                    code <= '0;
+                                    leg  <= leg + 2'd1;
+                                    case (leg)
+                                        2'd0: begin
+                                            zq_null <= 1'b0;
+                                            zn_code <= '0;
+                                        end
+                                        2'd1: begin
+                                            zq_sel_pu <= 1'b1;
+                                            zp_code   <= '0;
+                                        end
+                                        default: begin
+                                            zq_sel_pu <= 1'b0;
+                                            done      <= 1'b1;
+                                            state     <= Z_IDLE;
+                                        end
+                                    endcase
+                                end
                             end
                         end
                     end
