@@ -521,7 +521,9 @@ def amp_deck(corner, boost_codes=range(AMP_CODES)):
         lines += [f"Rinn_{name} vbias inn_{name} 10k", f"Cinn_{name} inn_{name} 0 100f",
                   f"Xsl_{name} amp_out inn_{name} clk q_{name} qb_{name} vdd_rx 0 slicer"]
     body = []
-    low_source, high_source = (2 * DC_LOW - 1) * vdd - 0.05, vdd + 0.05
+    # The termination is 34 ohm at the fast corners, so the source must go further below the pad's
+    # lowest level than 40 ohm against 40 ohm would need.
+    low_source, high_source = (2 * DC_LOW - 1) * vdd - 0.2, vdd + 0.05
     for code in boost_codes:
         for k, bit in enumerate(ll.bits(code, 3)):
             body.append(f"alter vrx_b{k} {vdd if bit else 0}")

@@ -58,16 +58,39 @@ class Corner:
 
 
 def run(corner, name, deck):
-    """Run one deck in the corner's folder; fail on any ngspice error."""
+    """Run one deck in the corner's folder; fail on any ngspice error.
+
+    A deck that stops on the time step runs again with Gear integration, and then once more with
+    trapezoidal integration and half the maximum step. Each rerun keeps its own deck and log, and
+    writes the same waveform files as the first run.
+    """
     try:
         return run_once(corner, name, deck)
     except RuntimeError as failure:
-        # retry a time-step failure once with Gear integration
-        if "timestep too small" not in str(failure).lower() or "method=gear" in deck:
+        if not stopped_on_step(failure) or "method=gear" in deck:
             raise
-        say(f"lane: {name} stopped on the time step, running it again with Gear integration as {name}_gear")
-        deck = deck.replace(".control", ".option method=gear\n.control", 1)
-        return run_once(corner, f"{name}_gear", deck.replace(f"wrdata {name}.txt", f"wrdata {name}_gear.txt"))
+    say(f"lane: {name} stopped on the time step, running it again with Gear integration as {name}_gear")
+    try:
+        return run_once(corner, f"{name}_gear", deck.replace(".control", ".option method=gear\n.control", 1))
+    except RuntimeError as failure:
+        if not stopped_on_step(failure):
+            raise
+    say(f"lane: {name}_gear stopped on the time step too, running {name}_fine with half the maximum step")
+    return run_once(corner, f"{name}_fine", halve_step(deck))
+
+
+def stopped_on_step(failure):
+    return "timestep too small" in str(failure).lower()
+
+
+def halve_step(deck):
+    """The deck with the maximum step of its transient halved."""
+    def half(match):
+        return f"{match.group(1)}{float(match.group(2).replace('p', 'e-12')) / 2:.3e}"
+    changed, count = re.subn(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\d[\d.e+-]*p?)", half, deck, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise RuntimeError("the deck has no transient with a maximum step to halve")
+    return changed
 
 
 def run_once(corner, name, deck):
@@ -188,11 +211,7 @@ def level_volts(symbols, vdd):
 
 
 def read(corner, name, vectors):
-    """Waveforms of a run, from its Gear rerun where there was one."""
-    path = corner.folder / f"{name}_gear.txt"
-    if not path.exists():
-        path = corner.folder / f"{name}.txt"
-    return waves.read_wrdata(path, vectors)
+    return waves.read_wrdata(corner.folder / f"{name}.txt", vectors)
 
 
 def rising_edges(t, v, level):

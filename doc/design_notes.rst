@@ -463,9 +463,10 @@ Fix: the FIFO has 8 entries. This adds about 4,100 flip-flops over 16 lanes agai
 
 Logic far above its planned size
 --------------------------------
-Generic synthesis of ``dq_ctrl`` in Yosys (``make rtl``) gives 109,287 cells, of which 23,193 are
+Generic synthesis of ``dq_ctrl`` in Yosys (``make rtl``) gives 115,118 cells, of which 24,928 are
 flip-flops, against the 20,000 cells planned for the flow. The 16 lanes take about 53,000 cells and
-``read_train`` about 37,000.
+``read_train`` about 37,000 before the repair below, which added the 1,792 flip-flops that hold the
+thresholds of the three best codes and of the chosen one.
 Cause: every lane carries its own four per-slicer error counters, checker and word assembly, and
 ``read_train`` keeps per-lane edge and centre state for all four thresholds so that they move
 together.
@@ -482,3 +483,28 @@ alignment 298 cycles.
 Cause: the plan's 60 ns coarse point left out the delay moves of one LSB each, with 4 words
 discarded after every move, and the count handshake.
 Fix: none needed against the limit. The training row is judged on the model.
+
+Read training ended with no eye on an open eye
+----------------------------------------------
+On the model at tt, training ended in status 0x85 (no eye) after 32 us with 0 of 16 lanes
+error-free, while at centred thresholds the logic's own checker counted no error on any lane
+(``make logic`` on ``tb/params_tt.txt``).
+Cause: the edge search and the fine centring each began with a fresh ones-density search. Inside
+the eye every threshold gives the same ones count within about +-9 of the goal over a 20-word
+window, so the bisection landed at a random point, often on an error edge. A slicer with errors at
+its start point got no height, and a lane whose checker could not synchronise got none either.
+Fix: the coarse ranking keeps the density thresholds with which each of the three best codes
+counted its error-free run, and the edge search starts from those. The chosen code's middle
+thresholds carry over to the fine delay sweep, which repeats the edge search and centres each
+threshold between its edges. Training then ends done in 36.16 us with 16 lanes error-free, and
+every bench case passes (logic bench, tt parameter set).
+
+ZQ trim one code past its toggle
+--------------------------------
+With the ZQ comparator offset at +45 mV, the trim ended at code 52 with 4.4 mV left, where code 51
+leaves 1.1 mV (logic bench, tt parameter set; budget 3 mV).
+Cause: one comparison per code against 1 mV rms of comparator noise misread a code 1.1 mV from
+the trip point. The pull-down and pull-up searches had the same weakness.
+Fix: every code is compared until one answer has three readings, at most five. Of the two trim
+codes around the trip point, the one with more dissenting readings is kept, because it lies
+nearer the trip point. ZQ now takes about 1.75 us.

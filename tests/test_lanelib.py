@@ -57,3 +57,10 @@ def test_victim_source_keeps_its_breakpoints():
     t, v = np.array(values[0::2]), np.array(values[1::2])
     assert t[0] == 0.0 and np.all(np.diff(t) > 0)
     assert np.interp([31e-12, 94e-12, 156e-12, 219e-12], t, v) == pytest.approx([0.0, 0.7, 0.7, 0.0])
+
+
+def test_halve_step():
+    assert "tran 0.5p 1.0e-09 0 1.000e-12 uic" in ll.halve_step("x\ntran 0.5p 1.0e-09 0 2p uic\n")
+    assert "tran 0.5p 2.26875e-09 0 1.000e-12\n" in ll.halve_step("tran 0.5p 2.26875e-09 0 2.0e-12\n")
+    with pytest.raises(RuntimeError):
+        ll.halve_step("op\n")
