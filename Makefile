@@ -36,7 +36,7 @@ unit: setup
 signoff:
 	signoff run signoff/lane.toml
 
-test: unit model signoff
+test: unit rtl model signoff
 
 clean:
 	rm -rf build spec

@@ -165,7 +165,9 @@ part stands in ``signoff/pending``.
      - The first rank of each demultiplexer is clocked near the middle of its slicer's 125 ps
        output window, for both phases.
      - Clock bench rows of the project's configuration: setup and hold slack of both phases at
-       ss_cold and ff_hot, at least 15 ps, with the slicer's clock-to-q at a 5 mV input.
+       ss_cold and ff_hot, at least 15 ps, with the slicer's clock-to-q at a 5 mV input, and no
+       bit error through the demultiplexers. The divider now gives ck4q, half a strobe period
+       after ck4, for the demultiplexers of the ck slicers.
    * - DR-17
      - high
      - The aggressors were launched edge-aligned at the bench sources, ahead of the victim's
@@ -173,15 +175,17 @@ part stands in ``signoff/pending``.
        victim's transitions, the least harmful place.
      - The aggressors are launched at the skew that the model finds worst within +-0.5 UI, referred
        to the victim's transitions at the far pad.
-     - Model skew sweep at both slow corners and the skew printed by the lane. Not built yet: the
-       lane still launches the aggressors at the sources' edge (``aggressor_worst_skew`` pending).
+     - The model bench sweeps the skew in 1/16 UI steps at every corner and prints the worst
+       (``worst_skew_ui``) with the eye there. The lane does not take it yet and still launches the
+       aggressors at the sources' edge (``aggressor_worst_skew`` pending).
    * - DR-18
      - high
      - The lane held the driver at ZQ code 32/32, stronger than 40 ohm at tt, so every eye, level
        and energy figure came from a larger swing than a calibrated driver gives.
      - The driver runs at the code that the logic's ZQ loop finds on the model at that corner.
-     - Lane prints zp and zn. Not built yet: the ZQ loop runs on the model in the logic bench, but
-       the lane still holds 32/32 (``lane_zq_code`` pending).
+     - The model bench prints the zp and zn that the logic's ZQ loop finds on the model at every
+       corner, and the logic bench's ZQ cases check them against 40 ohm. The lane does not take
+       them yet and still holds 32/32 (``lane_zq_code`` pending).
    * - DR-19
      - medium
      - The neighbours' far-end terminations returned to the receiver supply whose current was
@@ -201,7 +205,9 @@ part stands in ``signoff/pending``.
        blocks low. Recomputed, CI needs about 300 CPU-minutes, about 150 minutes on 2 cores.
      - FIFOs of 4 entries, the logic planned at 20,000 cells, faults on rows with two corners or
        none, and CPU tracked per bench.
-     - ``doc/ci_time.rst`` from a timed whole run. The flow's cell count comes with the flow.
+     - ``doc/ci_time.rst`` from a timed whole run. The received-word FIFOs have 8 entries, not 4,
+       because 4 overflowed (design notes), and generic synthesis gives 115,118 cells
+       (``logic_size`` pending). The flow's own cell count comes with the flow.
    * - DR-22
      - high
      - A 640-symbol training point left no time for settling and the count handshake, moving one
@@ -209,11 +215,14 @@ part stands in ``signoff/pending``.
        and crosstalk too rarely to find a true edge.
      - Error counts per slicer so that all thresholds move together, edge points of 2,560 symbols
        for the three best codes only, and a training budget of 23 us.
-     - Logic bench on the model: training time, and the over-boost case.
+     - The model bench's training time at every corner (row at both slow corners), and the logic
+       bench's over-boost case. The logic's own sequence comes to about 36 us, not 23 us, because
+       each delay move discards 4 words (see the design notes).
    * - DR-23
      - medium
      - A clocked latch has no DC trip point, so slicer offsets from operating points miss latch
        mismatch and kickback, and 128 loaded operating points cost at least 8.5 CPU-minutes.
      - Slicer offsets by clocked transients at three DAC codes and DACs by a few operating points
        with their slicer load, within 8 CPU-minutes a corner.
-     - The characterisation CPU printed by the benches that run it.
+     - ``char_cpu_s`` printed by the model bench at every corner (about 7.5 CPU-minutes at
+       ss_cold). The lane bench does not run the characterisation yet.
