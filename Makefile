@@ -30,13 +30,13 @@ budget: setup
 plots: setup
 	$(PYTHON) budget/plot_channel.py doc/img/channel_loss.png
 
-unit: setup
+unit: setup model
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run signoff/lane.toml
 
-test: unit rtl model signoff
+test: unit rtl signoff
 
 clean:
 	rm -rf build spec
