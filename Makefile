@@ -44,7 +44,7 @@ clean:
 # real-number model around the logic, built once by Verilator
 MODEL_DIR = build/model
 MODEL_SOURCES = model/model_pkg.sv $(filter-out model/model_pkg.sv,$(wildcard model/*.sv)) $(wildcard rtl/*.sv) tb/bench_top.sv
-VERILATOR_FLAGS = --binary --timing --assert -O2 -CFLAGS -O2 -j 2 --timescale 1ps/1fs \
+VERILATOR_FLAGS = --binary --timing --assert -O2 -CFLAGS -O2 -j 8 --timescale 1ps/1fs \
 	--x-assign unique --x-initial unique -Wno-fatal --top-module bench_top
 
 .PHONY: model logic
@@ -53,6 +53,7 @@ model: $(MODEL_DIR)/Vbench_top
 
 $(MODEL_DIR)/Vbench_top: $(MODEL_SOURCES)
 	@command -v verilator >/dev/null || { echo "model: verilator is not installed" >&2; exit 1; }
+	mkdir -p $(MODEL_DIR)
 	verilator $(VERILATOR_FLAGS) --Mdir $(MODEL_DIR) -o Vbench_top $(MODEL_SOURCES)
 
 # self-checking logic bench on the model
