@@ -1,6 +1,114 @@
 CI time
 =======
 
+The figures below come from the whole ``.ci/run`` of commit 33c0521 on a clean clone with an empty
+HOME, on a machine with 8 cores and nothing else running, started at 16:56:48 UTC. Each bench prints
+``cpu_s``, the CPU time of its own process and of every ngspice or model run it waited for; a bench
+that stops prints the same figure in its log. Before the sign-off, the run took about 2 minutes to
+build the model with Verilator, 55 s for the unit tests and 3 minutes for the Yosys read of the
+logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU (s)
+     - Outcome
+   * - lane
+     - tt, ss_hot, ss_cold
+     - 2952, 3037, 3004
+     - finished, 528 symbols compared, no error
+   * - lane
+     - ff_hot
+     - 3231
+     - finished, 528 symbols compared, no error
+CI_LANE_FFC
+   * - strobe
+     - tt, ss_hot, ss_cold, ff_cold, ff_hot
+     - 1080, 1065, 1111, 1165, 1156
+     - finished at every corner
+   * - model
+     - tt, ss_hot, ss_cold, ff_cold, ff_hot
+     - 476, 472, 474, 661, 470
+     - finished; characterisation 413 to 605 CPU-s, training on the model 53 to 59 CPU-s
+   * - clocks
+     - ss_cold, ff_hot
+CI_CLOCKS
+   * - amp
+     - ss_hot, ss_cold
+     - 137, 143
+     - finished
+   * - logic
+     - no corner
+     - not printed
+     - finished: 0 failures in 12 cases, no unknown output after reset
+   * - channel
+     - tt
+     - 2
+     - finished
+
+Transistor lane before and after
+--------------------------------
+
+ngspice's own accounting (``rusage all``) of the transistor lane deck, 632 symbols:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Accepted points
+     - Newton iterations
+     - Analysis CPU (s)
+   * - commit 310873d (before), whole ``.ci/run``
+     - tt
+     - about 28,800
+     - not recorded
+     - about 3,400 (the lane deck's share of 4155 CPU-s)
+   * - commit 33c0521 (after), this run
+     - tt
+     - 21,640
+     - 89,583
+     - 2,442
+   * - commit 33c0521, this run
+     - ss_hot
+     - 21,649
+     - 84,898
+     - 2,378
+   * - commit 33c0521, this run
+     - ss_cold
+     - 21,643
+     - 88,676
+     - 2,435
+   * - commit 33c0521, this run
+     - ff_hot
+     - 21,641
+     - 89,965
+     - 2,479
+   * - commit 33c0521, this run, first attempt
+     - ff_cold
+     - 8,500 (stopped at 15.87 ns on the time step at the pad)
+     - 73,510
+     - 1,006
+CI_FFC_GEAR
+
+The lane deck now steps at its 2 ps maximum nearly everywhere (about 34 points a UI), so its cost
+is the evaluation of about 2,200 devices at every point. It is still above the 20 CPU-minutes of the
+plan (``lane_cpu_budget`` in ``signoff/pending``, ``doc/attempts/lane_cost_1.rst``).
+
+Against the plan
+----------------
+
+The plan gives 5 lane benches 145 CPU-minutes, 5 model benches 50 and the blocks 33. In this run
+the lane benches took about 50 CPU-minutes each at tt and the slow corners, the model benches about
+8, the strobe benches about 19 and the clock benches about 11. On 8 cores the wall clock is set by
+the lanes. A run pinned to 2 cores has not been made, and with about 420 CPU-minutes in all it
+would need about 210 minutes, past the 120-minute limit of a CI run.
+
+Earlier runs
+------------
+
 The figures below come from one whole ``.ci/run`` of commit 19166c0 on a clean clone with an
 empty HOME, on a machine with 8 cores and nothing else running. It started at 10:14:21 UTC and
 ended at 11:19:02 UTC (64.7 minutes, exit 0, verdict ``SIGNOFF OPEN``). The measurement tests took

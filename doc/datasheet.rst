@@ -167,8 +167,9 @@ comparison, as the logic's bit-slip does. The bench prints:
 Results
 -------
 
-The README's table holds the rows from the whole ``signoff run`` of commit 19166c0 (schematic,
-through ``.ci/run`` on a clean clone). Block figures from the same run:
+The README's tables hold the rows from the whole ``signoff run`` of commit 33c0521 (schematic and
+model, through ``.ci/run`` on a clean clone, started 16:56 UTC). Amplifier figures from the same
+run:
 
 .. list-table::
    :header-rows: 1
@@ -177,24 +178,24 @@ through ``.ci/run`` on a clean clone). Block figures from the same run:
      - ss_hot
      - ss_cold
    * - Amplifier peaking at 8 GHz over DC, code 7 (dB)
-     - 10.53
-     - 11.79
+     - 9.18
+     - 10.21
    * - Amplifier DC gain, pad to out (dB)
-     - -3.99
-     - -2.61
+     - -2.66
+     - -1.28
    * - Compression of the outer levels, worst code (%)
-     - 2.47
-     - 3.13
+     - 3.77
+     - 3.31
    * - Output middle level minus vbias (mV)
-     - -2.84
-     - 0.90
+     - -1.36
+     - -0.66
    * - Amplifier power (mW)
-     - 0.38
-     - 0.25
+     - 0.37
+     - 0.24
 
-Peaking by code at ss_hot (dB) is 1.16, 5.34, 7.26, 9.07, 6.67, 8.70, 9.44 and 10.53 for codes
-0 to 7 (same run), so the code is not
-monotonic between 3 and 4 (see the design notes).
+Peaking rises with the code at both slow corners: -0.29, 1.61, 3.94, 5.01, 7.58, 8.06, 8.94 and
+9.18 dB for codes 0 to 7 at ss_hot, and 0.02, 2.06, 4.55, 5.72, 8.44, 8.97, 9.93 and 10.21 dB at
+ss_cold (same run).
 
 The strobe path, from the same run:
 

@@ -39,6 +39,23 @@ def main(folder, out, start="prbs", label=""):
     wraps = np.nonzero(np.diff(phase) < 0)[0] + 1
     for piece_t, piece_v in zip(np.split(phase, wraps), np.split(v[keep], wraps)):
         axes.plot(piece_t, 1e3 * piece_v, color="tab:blue", lw=0.4, alpha=0.35)
+    # mark the slicers' own sampling instants and thresholds, where the run saved them
+    header = (folder / "lane.txt").open().readline().lower().split()
+    if {"v(xrx.ck)", "v(xrx.ckb)"} <= set(header):
+        clocks = waves.read_wrdata(folder / "lane.txt", ["v(xrx.ck)", "v(xrx.ckb)"]
+                                   + [f"v(xrx.thr_{s})" for s in lane.ll.SLICERS])
+        vdd = float(np.max(clocks["v(xrx.ck)"][1]))
+        for name, colour in (("ck", "tab:red"), ("ckb", "tab:green")):
+            edges = lane.ll.rising_edges(*clocks[f"v(xrx.{name})"], vdd / 2)
+            edges = edges[(edges >= start_time) & (edges < stop_time)]
+            at = float(np.median(((edges - start_time) % (2 * UI)) / UI))
+            axes.axvline(at, color=colour, lw=1.2, label=f"{name} rising at the slicers")
+            slicers = ("ue", "le") if name == "ck" else ("uo", "lo")
+            for slicer in slicers:
+                tt, level = clocks[f"v(xrx.thr_{slicer})"]
+                mean = float(np.mean(level[(tt >= start_time) & (tt < stop_time)]))
+                axes.plot([at - 0.15, at + 0.15], [1e3 * mean] * 2, color=colour, lw=2.5)
+        axes.legend(loc="lower right", fontsize=7)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("slicer input (mV)")
     corner = folder.name
