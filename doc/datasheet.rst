@@ -230,6 +230,31 @@ The strobe path, from the same run:
 The delay is monotonic in the code at every corner. The channel gives 7.26 dB of trace loss at
 8 GHz and 2.25% far-end crosstalk from each neighbour (tt).
 
+Demultiplexer capture
+---------------------
+
+The clock bench drives two slicers on each clock phase, one at +-5 mV and one at +-200 mV, into
+their own demultiplexers from the transistor divider, and measures the setup and hold slack of
+every demultiplexer flop against its clock (same run as above, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack, ck / ckb (ps)
+     - Hold slack, ck / ckb (ps)
+     - Bit errors
+   * - ss_cold
+     - 55.3 / 47.9
+     - 33.2 / 37.9
+     - 0
+   * - ff_hot
+     - 57.5 / 53.9
+     - 44.4 / 46.2
+     - 0
+
+The project's rows ask for at least 15 ps of each at both corners.
+
 Controller logic
 ----------------
 

@@ -508,3 +508,16 @@ the trip point. The pull-down and pull-up searches had the same weakness.
 Fix: every code is compared until one answer has three readings, at most five. Of the two trim
 codes around the trip point, the one with more dissenting readings is kept, because it lies
 nearer the trip point. ZQ now takes about 1.75 us.
+
+Lane sampled early in its eye at ss_hot
+---------------------------------------
+In the clean-clone run of commit 33c0521 the ss_hot lane compared 528 symbols with no error and
+its eyes at the best phase were 81.0 and 82.4 mV, but at the slicers' own clock edges the eyes were
+29.5 to 46.6 mV and the least threshold margin 3.7 mV (lower odd slicer). The delay sweep ended at
+code 0.
+Cause: not isolated yet. The bench's delay sweep aims a ck or ckb edge at the centre found in the
+boost deck, whose timing differs from the whole lane's, and since the demultiplexer change the
+divider branch loads the strobe path differently. The ss_cold eye plot shows the same offset
+smaller (``doc/img/eye_ss_cold.png``).
+Fix: open. The lane is to take its delay and thresholds from training on the model, whose margins
+at the sampling instant are computed from the same strobe-path characterisation.
