@@ -2,7 +2,9 @@ CI time
 =======
 
 The figures below come from the whole ``.ci/run`` of commit 33c0521 on a clean clone with an empty
-HOME, on a machine with 8 cores and nothing else running, started at 16:56:48 UTC. Each bench prints
+HOME, on a machine with 8 cores and nothing else running. It ran from 16:56:48 to 18:18:54 UTC
+(82.1 minutes, exit 0, verdict ``SIGNOFF OPEN``, 22 of 32 spec items passed, ``spec`` check
+4495 s). Each bench prints
 ``cpu_s``, the CPU time of its own process and of every ngspice or model run it waited for; a bench
 that stops prints the same figure in its log. Before the sign-off, the run took about 2 minutes to
 build the model with Verilator, 55 s for the unit tests and 3 minutes for the Yosys read of the
@@ -23,7 +25,11 @@ logic.
      - ff_hot
      - 3231
      - finished, 528 symbols compared, no error
-CI_LANE_FFC
+   * - lane
+     - ff_cold
+     - 4369
+     - finished, 528 symbols compared, no error; the lane deck stopped on the time step at
+       15.87 ns and its Gear rerun finished, which set the run's wall clock
    * - strobe
      - tt, ss_hot, ss_cold, ff_cold, ff_hot
      - 1080, 1065, 1111, 1165, 1156
@@ -34,7 +40,8 @@ CI_LANE_FFC
      - finished; characterisation 413 to 605 CPU-s, training on the model 53 to 59 CPU-s
    * - clocks
      - ss_cold, ff_hot
-CI_CLOCKS
+     - 750, 773
+     - finished; least setup and hold slack 47.9 and 33.2 ps at ss_cold, no bit error
    * - amp
      - ss_hot, ss_cold
      - 137, 143
@@ -91,7 +98,11 @@ ngspice's own accounting (``rusage all``) of the transistor lane deck, 632 symbo
      - 8,500 (stopped at 15.87 ns on the time step at the pad)
      - 73,510
      - 1,006
-CI_FFC_GEAR
+   * - commit 33c0521, this run, Gear rerun
+     - ff_cold
+     - 21,862
+     - 96,228
+     - 2,594
 
 The lane deck now steps at its 2 ps maximum nearly everywhere (about 34 points a UI), so its cost
 is the evaluation of about 2,200 devices at every point. It is still above the 20 CPU-minutes of the
@@ -103,8 +114,8 @@ Against the plan
 The plan gives 5 lane benches 145 CPU-minutes, 5 model benches 50 and the blocks 33. In this run
 the lane benches took about 50 CPU-minutes each at tt and the slow corners, the model benches about
 8, the strobe benches about 19 and the clock benches about 11. On 8 cores the wall clock is set by
-the lanes. A run pinned to 2 cores has not been made, and with about 420 CPU-minutes in all it
-would need about 210 minutes, past the 120-minute limit of a CI run.
+the ff_cold lane with its rerun. A run pinned to 2 cores has not been made, and it
+would need about 225 minutes (about 450 CPU-minutes in all), past the 120-minute limit of a CI run.
 
 Earlier runs
 ------------

@@ -135,7 +135,8 @@ part stands in ``signoff/pending``.
      - Every transient deck of the lane starts from zero: the supplies and the high code pins
        ramp up in 100 ps and the run uses ``uic``, so reset sets the latches and dividers. A deck
        that stops on the time step runs once more with Gear integration.
-     - The lane bench at all five corners in the whole ``signoff run``.
+     - The lane bench at all five corners in the whole ``signoff run`` (commit 33c0521: 528
+       symbols compared with no error at every corner; at ff_cold after a Gear rerun).
    * - DR-14
      - high
      - One lane bench cost about 71 CPU-minutes at tt, against 20 planned. The deck kept every

@@ -49,7 +49,10 @@ Figure
 Lane bench at ss_cold, run outside signoff on the committed decks (8 cores shared with other runs,
 15:00 to 15:31 UTC): the transistor lane deck took 2,186 CPU-s (36 CPU-minutes, 19,775 accepted
 points for 632 symbols, 4.1 iterations a point) and the whole bench 2,548 CPU-s (42 CPU-minutes).
-At ss_hot the deck took 2,065 CPU-s and the bench 2,513 CPU-s.
+At ss_hot the deck took 2,065 CPU-s and the bench 2,513 CPU-s. In the whole ``.ci/run`` of commit
+33c0521 (8 cores, all benches at once) the ss_cold deck took 2,435 CPU-s (21,643 points) and the
+bench 3,004 CPU-s, and at ff_cold the deck stopped on the time step and its Gear rerun took
+2,594 CPU-s more (``doc/ci_time.rst``).
 
 Why it fell short
 -----------------
