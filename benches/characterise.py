@@ -171,27 +171,6 @@ def read_params(path):
 
 # Mismatch
 
-def split_cells(text):
-    """{name: text} of every .subckt block in a netlist."""
-    cells = {}
-    block = None
-    for line in text.splitlines():
-        word = line.strip().lower()
-        if word.startswith(".subckt"):
-            if block is not None:
-                raise ValueError("nested .subckt in the netlist")
-            block = [line]
-        elif block is not None:
-            block.append(line)
-            if word.startswith(".ends"):
-                name = mismatch.parse_subckt("\n".join(block))[0]
-                cells[name.lower()] = "\n".join(block) + "\n"
-                block = None
-    if block is not None:
-        raise ValueError("a .subckt block has no .ends")
-    return cells
-
-
 def draw_instances(netlist_text, seed, names):
     """Threshold shifts of the slicer and the trim DAC of each named position.
 
@@ -199,7 +178,7 @@ def draw_instances(netlist_text, seed, names):
     gets its own draw, and the same position always gets the same one. Returns
     {(cell, name): [(device, nfin, delvtrand)]}.
     """
-    cells = split_cells(netlist_text)
+    cells = mismatch.split_cells(netlist_text)
     draws = {}
     for cell in ("slicer", "trim_dac"):
         if cell not in cells:

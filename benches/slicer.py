@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas.mismatch import draw, parse_subckt  # noqa: E402
+from meas.mismatch import draw, split_cells  # noqa: E402
 
 SEEDS = [f"slicer_sample_{n:02d}" for n in range(8)]
 
@@ -48,27 +48,6 @@ FAILURE = re.compile(r"error|timestep too small|aborted|no convergence|fatal", r
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def split_cells(text):
-    """Return {name: text} for every .subckt block of a netlist."""
-    cells = {}
-    block = None
-    for line in text.splitlines():
-        word = line.strip().lower()
-        if word.startswith(".subckt"):
-            if block is not None:
-                raise ValueError("nested .subckt in the netlist")
-            block = [line]
-        elif block is not None:
-            block.append(line)
-            if word.startswith(".ends"):
-                name = parse_subckt("\n".join(block))[0]
-                cells[name.lower()] = "\n".join(block) + "\n"
-                block = None
-    if block is not None:
-        raise ValueError("a .subckt block has no .ends")
-    return cells
 
 
 def code_bits(code):

@@ -127,3 +127,24 @@ def draw(text: str, seed_name: str, new_name: str = None, sigma_one_fin: float =
     head = header[0].split(None, 2)
     header = [" ".join([head[0], copy_name] + head[2:])] + header[1:]
     return "\n".join(header + out + [f".ends {copy_name}"]) + "\n", draws
+
+
+def split_cells(text):
+    """Return {name: text} for every .subckt block of a netlist."""
+    cells = {}
+    block = None
+    for line in text.splitlines():
+        word = line.strip().lower()
+        if word.startswith(".subckt"):
+            if block is not None:
+                raise ValueError("nested .subckt in the netlist")
+            block = [line]
+        elif block is not None:
+            block.append(line)
+            if word.startswith(".ends"):
+                name = parse_subckt("\n".join(block))[0]
+                cells[name.lower()] = "\n".join(block) + "\n"
+                block = None
+    if block is not None:
+        raise ValueError("a .subckt block has no .ends")
+    return cells
