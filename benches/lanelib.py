@@ -153,17 +153,20 @@ def pwl(name, node, levels, step, edge, start=0.0, rout=None, ref="0", breakpoin
     inputs keep their breakpoints: at ff_cold the predriver turned an unmarked corner into a time
     step failure at the far pad.
     """
-    points = []
+    edges = []
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
             t = start + k * step
-            points.append((t - edge / 2, levels[k - 1]))
-            points.append((t + edge / 2, levels[k]))
-    first = min([0.0] + [t for t, _ in points[:1]]) - step
+            edges += [(t - edge / 2, levels[k - 1]), (t + edge / 2, levels[k])]
+
+    # flat ends, because ngspice extends a behavioural pwl along its end slopes
     if breakpoints:
+        edges = [(t, v) for t, v in edges if t > 0]
         first = 0.0
-        points = [(t, v) for t, v in points if t > 0]
-    points = [(first, levels[0])] + points + [(max([0.0] + [t for t, _ in points[-1:]]) + step, levels[-1])]
+    else:
+        first = min(0.0, edges[0][0] if edges else 0.0) - step
+    last = max(0.0, edges[-1][0] if edges else 0.0) + step
+    points = [(first, levels[0])] + edges + [(last, levels[-1])]
     src = f"{node}_src" if rout else node
     if breakpoints:
         body = " ".join(f"{t:.4e} {v:.5g}" for t, v in points)
