@@ -48,8 +48,9 @@ logic.
      - finished
    * - logic
      - no corner
-     - not printed
-     - finished: 0 failures in 12 cases, no unknown output after reset
+     - 461 (the sum of its 17 model runs from its log; the bench prints no cpu_s, and the Icarus
+       reset test is not counted)
+     - finished: 0 failures in 12 cases, no unknown output after reset, 17:49 to 17:55 UTC
    * - channel
      - tt
      - 2
