@@ -521,3 +521,30 @@ divider branch loads the strobe path differently. The ss_cold eye plot shows the
 smaller (``doc/img/eye_ss_cold.png``).
 Fix: open. The lane is to take its delay and thresholds from training on the model, whose margins
 at the sampling instant are computed from the same strobe-path characterisation.
+
+Amplifier DC sweep fell short at the fast corners
+-------------------------------------------------
+The model bench stopped in its characterisation at ff_cold and ff_hot with "the sweep 0.3446..0.7533
+V does not span 0.3307..0.7350 V" (``signoff sim ... model``, 16:23 UTC).
+Cause: the pad is swept through 40 ohm against the termination, which is 34 ohm at the fast
+corners, so the source's low end did not pull the pad down to 0.45 vdd.
+Fix: the source now starts 0.2 V below the level that 40 ohm against 40 ohm would need. Both fast
+corners then characterised and trained.
+
+Slicer offset deck stopped on the time step at ff_cold
+------------------------------------------------------
+The first offset deck of the characterisation stopped at 63 ps with "timestep too small, trouble
+with node vbias", with trapezoidal and with Gear integration and with KLU (copies of the deck run
+by hand at ff_cold).
+Cause: not isolated. The failure sits at the first clock edge after the operating point, at the
+amplifier's replica bias, which all the DACs load.
+Fix: a deck that stops on the time step after its Gear rerun runs once more with half the maximum
+step (1 ps), which passed. The characterisation at ff_cold cost 605 CPU-s against about 420 at the
+other corners.
+
+Model build failed on a clean clone
+-----------------------------------
+The first two ``.ci/run`` starts of this change stopped within minutes: the unit tests ran before
+the model existed, and Verilator could not write into ``build/model``, which a clean clone lacks.
+Cause: the work tree had a model binary from earlier builds, so neither showed there.
+Fix: ``make unit`` builds the model first, and the model rule makes its folder.
