@@ -21,10 +21,6 @@ STROBE_EDGE = 20e-12
 SUPPLY_RAMP = 100e-12
 SLICERS = ["ue", "le", "uo", "lo"]
 
-# ZQ code held until the calibration loop exists
-HELD_ZP = 32
-HELD_ZN = 32
-
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
@@ -136,9 +132,12 @@ def static_pins(prefix, nets_levels, vdd, ramped=False):
     return lines
 
 
-def control(name, stop, vectors):
-    """Transient from zero with uic, saving and writing only the vectors that the bench reads."""
-    return [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+def control(name, stop, vectors, alters=()):
+    """Transient from zero with uic, saving and writing only the vectors that the bench reads.
+
+    alters are control lines, such as a mismatch draw, that go in before the transient.
+    """
+    return [".option klu", ".control", "set num_threads=1", *alters, "set wr_singlescale", "set wr_vecnames",
             f"save {' '.join(vectors)}", f"tran 0.5p {stop:.4e} 0 2p uic", "rusage all",
             f"linearize {' '.join(vectors)}", f"wrdata {name}.txt {' '.join(vectors)}",
             ".endc", ".end", ""]
@@ -187,7 +186,7 @@ def strobe_source(vdd, stop, start=0.0):
     return pwl("strobe", "dqs_near", levels, UI, STROBE_EDGE, start=start - UI, rout=40)
 
 
-def driver_pins(vdd, zp=HELD_ZP, zn=HELD_ZN, ramped=False):
+def driver_pins(vdd, zp, zn, ramped=False):
     pins = [("oe", 1)] + [(f"zp{k}", b) for k, b in enumerate(bits(zp, 6))] + \
            [(f"zn{k}", b) for k, b in enumerate(bits(zn, 6))]
     return static_pins("drv", pins, vdd, ramped)

@@ -54,3 +54,35 @@ def align_and_count(sent, received, min_latency, max_latency, bubbles=None,
         raise ValueError(f"no latency in {min_latency}..{max_latency} leaves "
                          f"{min_compared} compared symbols")
     return best
+
+
+def model_error_pct(model, transistor):
+    """Error of the model against the transistor lane at the slicers' own sampling instants.
+
+    Both map each slicer to (eye height, threshold margin) in mV at the same codes. A height
+    error is taken against the transistor eye's height, and a margin error against half of it,
+    the largest margin that eye allows. Returns the worse of the two in percent, which slicer
+    and figure set it, and both worst errors.
+    """
+    if not transistor or set(model) != set(transistor):
+        raise ValueError("model and transistor figures must name the same slicers")
+    height_pct = margin_pct = -1.0
+    worst = None
+    for slicer in sorted(transistor):
+        values = [float(x) for x in (*model[slicer], *transistor[slicer])]
+        if len(values) != 4 or not np.isfinite(values).all():
+            raise ValueError(f"slicer {slicer} needs a finite height and margin on both sides")
+        model_height, model_margin, height, margin = values
+        if height <= 0:
+            raise ValueError(f"the transistor eye of slicer {slicer} is closed at its sampling instant")
+
+        # height against the eye, margin against half the eye
+        errors = (("height", 100 * abs(model_height - height) / height),
+                  ("margin", 100 * abs(model_margin - margin) / (height / 2)))
+        height_pct = max(height_pct, errors[0][1])
+        margin_pct = max(margin_pct, errors[1][1])
+        for figure, error in errors:
+            if worst is None or error > worst[0]:
+                worst = (error, slicer, figure)
+    return {"error_pct": worst[0], "slicer": worst[1], "figure": worst[2],
+            "height_pct": height_pct, "margin_pct": margin_pct}

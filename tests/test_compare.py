@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from meas.compare import align_and_count
+from meas.compare import align_and_count, model_error_pct
 from meas.pam3 import bits_to_symbols
 from meas.prbs import SEEDS, prbs15
 
@@ -109,3 +109,45 @@ def test_bad_arguments_raise():
         align_and_count(sent, sent, 3, 2)
     with pytest.raises(ValueError):
         align_and_count(sent, sent, 0, 2, bubbles=np.zeros(19, dtype=bool))
+
+
+def test_model_error_of_equal_figures_is_zero():
+    same = {"ue": (80.0, 30.0), "lo": (60.0, 25.0)}
+    assert model_error_pct(same, same)["error_pct"] == 0.0
+
+
+def test_model_error_height_and_margin_scales():
+    # a model height of half the transistor's is 50%, a margin 10 mV off on a 40 mV eye is 50%
+    found = model_error_pct({"ue": (40.0, 20.0)}, {"ue": (80.0, 20.0)})
+    assert found["error_pct"] == pytest.approx(50.0)
+    assert found["figure"] == "height"
+    found = model_error_pct({"ue": (40.0, 10.0)}, {"ue": (40.0, 20.0)})
+    assert found["error_pct"] == pytest.approx(50.0)
+    assert found["figure"] == "margin"
+    assert found["height_pct"] == 0.0
+
+
+def test_model_error_of_a_wrong_sign_margin():
+    found = model_error_pct({"le": (50.0, -5.0)}, {"le": (50.0, 5.0)})
+    assert found["margin_pct"] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("order", [("ue", "uo"), ("uo", "ue")])
+def test_model_error_picks_the_worst_slicer_in_either_order(order):
+    model = {order[0]: (90.0, 30.0), order[1]: (60.0, 30.0)}
+    transistor = {order[0]: (100.0, 30.0), order[1]: (100.0, 30.0)}
+    found = model_error_pct(model, transistor)
+    assert found["slicer"] == order[1]
+    assert found["error_pct"] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ({"ue": (80.0, 30.0)}, {"le": (80.0, 30.0)}),
+    ({}, {}),
+    ({"ue": (80.0,)}, {"ue": (80.0, 30.0)}),
+    ({"ue": (80.0, float("nan"))}, {"ue": (80.0, 30.0)}),
+    ({"ue": (80.0, 30.0)}, {"ue": (0.0, -3.0)}),
+])
+def test_model_error_refuses_bad_figures(model, transistor):
+    with pytest.raises(ValueError):
+        model_error_pct(model, transistor)
