@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import characterise
 import lanelib as ll
 import modelrun
 from lanelib import UI, say
-from meas import compare, eye, pam3, prbs, waves
+from meas import compare, eye, mismatch, pam3, prbs, waves
 
 SETTLE = 32
 STEADY_EACH = 8
@@ -64,7 +65,65 @@ def channel_sources(corner, symbols, launch, zp, zn):
     return lines
 
 
-def lane_deck(corner, symbols, codes, launch, draw):
+def dac_bias_deck(corner, codes, draw):
+    """Operating point of the threshold DACs at the lane's codes: pad at the middle level, clocks low."""
+    vdd = corner.vdd
+    pins = [("en", 1)] + [(f"b{k}", b) for k, b in enumerate(ll.bits(codes["boost"], 3))]
+    for slicer in ll.SLICERS:
+        pins += [(f"t{slicer}{k}", b) for k, b in enumerate(ll.bits(codes[slicer], 7))]
+    lines = [corner.preamble("threshold DACs at their operating point"), "Vrx vdd_rx 0 {vdd}",
+             f"Vpad pad_src 0 {vdd / 2}", "Rpad pad_src dq 40", "Cpad dq 0 180f", "Rclk clk 0 1k"]
+    lines += characterise.dc_pins("rx", pins, vdd)
+    lines += ["Xterm dq en vdd_rx 0 rx_term", "Xamp dq amp_out vbias b0 b1 b2 vdd_rx 0 eq_amp"]
+    for slicer in ll.SLICERS:
+        lines += [f"Xdac_{slicer} {' '.join(f't{slicer}{k}' for k in range(7))} vbias thr_{slicer} vdd_rx 0 trim_dac",
+                  f"Xsl_{slicer} amp_out thr_{slicer} clk q_{slicer} qb_{slicer} vdd_rx 0 slicer"]
+    lines += [".control", "set num_threads=1", *draw, "op", "print all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def supply_coupled_nodes(netlist, cell="trim_dac", supply="vdd"):
+    """Nodes of a subcircuit that have a capacitor to its supply port."""
+    cells = mismatch.split_cells(netlist)
+    if cell not in cells:
+        raise RuntimeError(f"the netlist holds no subcircuit {cell}")
+    nodes = set()
+    for line in cells[cell].splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "cC":
+            first, second = fields[1].lower(), fields[2].lower()
+            if supply in (first, second):
+                nodes.add(second if first == supply else first)
+    return nodes
+
+
+def dac_initial_conditions(corner, codes, draw, netlist):
+    """.ic lines that start the lane's four DACs, inside and at their outputs, at their operating point.
+
+    The DACs' centring loops settle in 10 to 40 ns from a cold start, longer than the whole lane
+    run, while a receiver's thresholds are settled long before read data. Every other node still
+    starts from zero. A node with a capacitor to the supply starts a supply below its operating
+    point, because the supply's 100 ps ramp carries it up by that much.
+    """
+    lifted = supply_coupled_nodes(netlist)
+    log = ll.run(corner, "dac_bias", dac_bias_deck(corner, codes, draw))
+    volts = {name.lower(): float(value) for name, value in
+             re.findall(r"^\s*(?:v\()?([a-z0-9_.]+)\)?\s*=\s*([-+0-9.e]+)\s*$", log, re.MULTILINE | re.IGNORECASE)}
+    lines = []
+    for slicer in ll.SLICERS:
+        inside = {name: value for name, value in volts.items() if name.startswith(f"xdac_{slicer}.")}
+        if not inside or f"thr_{slicer}" not in volts:
+            raise RuntimeError(f"the DAC operating point lacks the nodes of xdac_{slicer}")
+        for name in inside:
+            if name.split(".", 1)[1] in lifted:
+                inside[name] -= corner.vdd
+        inside[f"thr_{slicer}"] = volts[f"thr_{slicer}"]
+        lines += [f".ic v(xrx.{name})={value:.6g}" for name, value in sorted(inside.items())]
+    say(f"lane: DACs start at " + ", ".join(f"{n} {volts[f'thr_{n}'] * 1e3:.1f} mV" for n in ll.SLICERS))
+    return lines
+
+
+def lane_deck(corner, symbols, codes, launch, draw, initial=()):
     vdd = corner.vdd
     stop = len(symbols) * UI
     lines = [corner.preamble("PAM3 lane")]
@@ -74,6 +133,8 @@ def lane_deck(corner, symbols, codes, launch, draw):
     lines += ll.rx_pins(vdd, codes["boost"], codes["delay"], {n: codes[n] for n in ll.SLICERS}, ramped=True)
     lines += [f"Vrst rstn 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd})"]
     lines += [f"Xrx {ll.RX_PORTS} rx_slice"]
+    if initial:
+        lines += ["", "* threshold DACs start at their operating point"] + list(initial)
     outputs = ["v(xrx.amp_out)", "v(ck2)", "v(xrx.ck)", "v(xrx.ckb)", "i(vtx)", "i(vrx)", "i(vterm)"] + \
               [f"v(xrx.thr_{n})" for n in ll.SLICERS] + [f"v(q{n}{k})" for n in ll.SLICERS for k in range(4)]
     lines += ll.control("lane", stop, outputs, alters=["* the lane's mismatch draw on its slicers and DACs"] + draw)
@@ -111,13 +172,16 @@ def energy(corner, data, source, t_from, t_to):
     return -corner.vdd * np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0]) / 24e9 * 1e12
 
 
-def instant_eyes(corner, data, window, t_start, offsets):
-    """Each slicer's eye at its own clock edges against its own trip point, its DAC output plus its offset."""
+def instant_eyes(corner, data, window, t_start, offsets, aperture):
+    """Each slicer's eye at its sampling instants against its own trip point, its DAC output plus its offset.
+
+    A slicer samples its input `aperture` after its clock's mid-rail crossing.
+    """
     t, v = data["v(xrx.amp_out)"]
     result = {}
     for slicer in ll.SLICERS:
         clock = "v(xrx.ck)" if slicer.endswith("e") else "v(xrx.ckb)"
-        edges = ll.rising_edges(*data[clock], corner.vdd / 2)
+        edges = ll.rising_edges(*data[clock], corner.vdd / 2) + aperture
         which = "upper" if slicer.startswith("u") else "lower"
         t_thr, v_thr = data[f"v(xrx.thr_{slicer})"]
         result[slicer] = eye.instant_eye(t, v, window, UI, t_start, edges, (t_thr, v_thr + offsets[slicer]), which)
@@ -141,8 +205,7 @@ def trained_codes(corner):
     predicted = modelrun.measure(skewed, trained["zp"], trained["zn"], trained["lanes"], folder=corner.folder)
 
     codes = {"zp": trained["zp"], "zn": trained["zn"], **trained["lanes"][0]}
-    offsets = {n: float(items[f"slicer_offset_{n}"][0]) for n in ll.SLICERS}
-    return codes, skew, float(items["driver_delay"][0]), offsets, predicted, trained
+    return codes, skew, items, predicted, trained
 
 
 def main():
@@ -152,15 +215,17 @@ def main():
     corner = ll.Corner()
 
     # codes, ZQ code and worst skew from training on the model
-    codes, skew, driver_delay, offsets, predicted, trained = trained_codes(corner)
-    launch = skew + driver_delay
+    codes, skew, items, predicted, trained = trained_codes(corner)
+    launch = skew + float(items["driver_delay"][0])
     say(f"lane: trained codes {codes}, aggressors {skew / UI:+.4f} UI from the victim at the far pad, "
         f"launched {launch * 1e12:.1f} ps after the victim's driver inputs")
 
     # transistor lane with the lane's mismatch draw
-    draw = characterise.lane_overrides(Path(corner.netlist).read_text())
+    netlist = Path(corner.netlist).read_text()
+    draw = characterise.lane_overrides(netlist)
+    initial = dac_initial_conditions(corner, codes, characterise.lane_overrides(netlist, prefix=""), netlist)
     symbols, first = victim_symbols(args.start)
-    deck, outputs = lane_deck(corner, symbols, codes, launch, draw)
+    deck, outputs = lane_deck(corner, symbols, codes, launch, draw, initial)
     ll.run(corner, "lane", deck)
     data = ll.read(corner, "lane", outputs)
 
@@ -183,7 +248,8 @@ def main():
     energy_tx = energy(corner, data, "i(vtx)", t_from, t_to)
     energy_rx = energy(corner, data, "i(vrx)", t_from, t_to)
     energy_term = energy(corner, data, "i(vterm)", t_from, t_to)
-    instants = instant_eyes(corner, data, window, t0 + first * UI, offsets)
+    offsets = {n: float(items[f"slicer_offset_{n}"][0]) for n in ll.SLICERS}
+    instants = instant_eyes(corner, data, window, t0 + first * UI, offsets, float(items["slicer_aperture"][0]))
 
     # model against transistors at the sampling instants
     model = {n: (predicted[f"eye_{'even' if n.endswith('e') else 'odd'}_{'upper' if n.startswith('u') else 'lower'}_mv"],

@@ -64,3 +64,21 @@ def test_halve_step():
     assert "tran 0.5p 2.26875e-09 0 1.000e-12\n" in ll.halve_step("tran 0.5p 2.26875e-09 0 2.0e-12\n")
     with pytest.raises(RuntimeError):
         ll.halve_step("op\n")
+
+
+def test_supply_coupled_nodes_in_either_order():
+    import lane
+    text = """.subckt trim_dac a out vdd vss
+Cone tb vdd 200f
+Ctwo vdd hold 10f
+Cthree out vss 150f
+Rfour tb vdd 1k
+.ends trim_dac
+"""
+    assert lane.supply_coupled_nodes(text) == {"tb", "hold"}
+
+
+def test_supply_coupled_nodes_needs_the_cell():
+    import lane
+    with pytest.raises(RuntimeError):
+        lane.supply_coupled_nodes(".subckt other a vdd\nC1 a vdd 1f\n.ends other\n")
