@@ -14,10 +14,13 @@ import modelrun
 from lanelib import UI, say
 from meas import compare, eye, mismatch, pam3, prbs, waves
 
+# The DACs are disturbed by the slicers' kickback once the clocks start and take up to 8 ns to
+# recover, so the PRBS runs 104 symbols (6.5 ns) before the steady and compared symbols
+RUN_IN = 104
 SETTLE = 32
 STEADY_EACH = 8
 COMPARED = 528
-TAIL = 48
+TAIL = 32
 TRAINED = 0x10
 RESET_RELEASE = 0.4e-9
 SAMPLE_AFTER_CK2 = 250e-12
@@ -27,9 +30,9 @@ def victim_symbols(start):
     """Settling, steady and compared symbols of the victim, and the index of the first compared one."""
     if start == "prbs":
         seq = pam3.bits_to_symbols(prbs.prbs15(prbs.SEEDS["victim"], 3 * 400))
-        body = list(seq[:SETTLE]) + list(pam3.steady_block(STEADY_EACH))
+        body = list(seq[:RUN_IN]) + list(pam3.steady_block(STEADY_EACH))
         first = len(body)
-        body += list(seq[SETTLE:SETTLE + COMPARED + TAIL])
+        body += list(seq[RUN_IN:RUN_IN + COMPARED + TAIL])
     else:
         level = 1 if start == "plus" else -1
         seed = prbs.SEEDS["start_plus" if start == "plus" else "start_minus"]
@@ -242,7 +245,7 @@ def main():
     t0 = eye.find_t0(t, v, symbols, UI, 0.0, 40 * UI)
     opening = eye.eye_openings(t, v, window, UI, t0 + first * UI)
     if args.start == "prbs":
-        levels = eye.level_means(t, v, t0 + SETTLE * UI, UI, n_each=STEADY_EACH, settle=4)
+        levels = eye.level_means(t, v, t0 + RUN_IN * UI, UI, n_each=STEADY_EACH, settle=4)
         rlm = eye.rlm(*levels)
     t_from, t_to = t0 + first * UI, t0 + (first + COMPARED) * UI
     energy_tx = energy(corner, data, "i(vtx)", t_from, t_to)
