@@ -11,13 +11,13 @@ all: test
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# typical-corner lane and its eye plot
-lane: setup
+# lane at CORNER, trained on the model, and its eye plot
+lane: setup model
 	$(SIM) lane --corner $(CORNER)
 	$(PYTHON) scripts/plot_eye.py $(LANE_RUN) doc/img/eye_$(CORNER).png
 
 # lanes that start on a long run of +1 and of -1
-dr1: setup
+dr1: setup model
 	LANE_START=plus $(SIM) lane --corner tt
 	LANE_START=minus $(SIM) lane --corner tt
 

@@ -191,8 +191,21 @@ def instant_eyes(corner, data, window, t_start, offsets, aperture):
     return result
 
 
-def trained_codes(corner):
-    """Characterise the blocks, train on the model, and measure the model at lane 0's codes and worst skew."""
+def write_pattern(path, symbols, first):
+    """The lane's victim and aggressor symbols and its compared window, for the model's eye scan."""
+    aggressors = [aggressor_symbols(name, len(symbols)) for name in ("aggressor_a", "aggressor_b")]
+    lines = [f"window {first} {first + COMPARED - 1}"]
+    lines += [f"{v} {a} {b}" for v, a, b in zip(symbols, *aggressors)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def trained_codes(corner, pattern):
+    """Characterise the blocks, train on the model, and measure the model at lane 0's codes and worst skew.
+
+    The measurement runs the lane's own symbols (pattern file) over its compared window, so that
+    the model and the transistors are compared on the same stimulus.
+    """
     params = characterise.characterise(corner)
     trained = modelrun.train(params)
     if trained["status"] != TRAINED:
@@ -205,7 +218,10 @@ def trained_codes(corner):
     skewed = corner.folder / f"params_{corner.name or 'corner'}_worst_skew.txt"
     characterise.write_params(skewed, items, f"{params.name} with aggressor_skew at the model's worst skew, "
                               "written by benches/lane.py; do not edit")
-    predicted = modelrun.measure(skewed, trained["zp"], trained["zn"], trained["lanes"], folder=corner.folder)
+    predicted = modelrun.measure(skewed, trained["zp"], trained["zn"], trained["lanes"], options=(f"+pattern={pattern}",),
+                                 folder=corner.folder)
+    if predicted.get("eye_window_symbols") != COMPARED:
+        raise RuntimeError("the model's eye scan did not run the lane's compared symbols")
 
     codes = {"zp": trained["zp"], "zn": trained["zn"], **trained["lanes"][0]}
     return codes, skew, items, predicted, trained
@@ -218,7 +234,9 @@ def main():
     corner = ll.Corner()
 
     # codes, ZQ code and worst skew from training on the model
-    codes, skew, items, predicted, trained = trained_codes(corner)
+    symbols, first = victim_symbols(args.start)
+    pattern = write_pattern(corner.folder / "lane_pattern.txt", symbols, first)
+    codes, skew, items, predicted, trained = trained_codes(corner, pattern)
     launch = skew + float(items["driver_delay"][0])
     say(f"lane: trained codes {codes}, aggressors {skew / UI:+.4f} UI from the victim at the far pad, "
         f"launched {launch * 1e12:.1f} ps after the victim's driver inputs")
@@ -227,7 +245,6 @@ def main():
     netlist = Path(corner.netlist).read_text()
     draw = characterise.lane_overrides(netlist)
     initial = dac_initial_conditions(corner, codes, characterise.lane_overrides(netlist, prefix=""), netlist)
-    symbols, first = victim_symbols(args.start)
     deck, outputs = lane_deck(corner, symbols, codes, launch, draw, initial)
     ll.run(corner, "lane", deck)
     data = ll.read(corner, "lane", outputs)

@@ -149,6 +149,8 @@ def measure(params, zp, zn, lane_codes, options=(), limit_us=LIMIT_US, folder=No
     finally:
         path.unlink()
     result = require(figures, EYE_FIGURES)
+    if "eye_window_symbols" in figures:
+        result["eye_window_symbols"] = int(figures["eye_window_symbols"])
     result["cpu_seconds"] = cpu
     return result
 

@@ -449,6 +449,115 @@ The X3b DAC step and reach are from the bench's progress log, printed before it 
 offset sigma at X2 is 16.4 mV from eight draws, above the 15 mV planned for the slicer. No limit of
 the specification applies to it, and eight draws give the sigma only to about 27% (one standard error).
 
+Strobe path and clocks
+----------------------
+
+The strobe and clock benches are in ``signoff/lane.toml``, so they ran as configured, each with the
+corner changed by ``--at``, three at a time, on the working tree of commit 5cea1e4 (both benches
+and every circuit are unchanged since commit 6d6a68e). Runs T1, T2, T3a, T3b and T4 are the strobe bench at the crossing of the same
+number, K1 to K4 the clock bench (``signoff sim signoff/lane.toml strobe --corner ss_cold --at rscale=0.85 --at
+cscale=0.85 -j 1`` and so on), all on 2026-12-20 between 20:48 and 21:34 UTC. The limit held for the
+strobe path is the specification's 125 ps of delay span, with a monotonic delay. The clock bench's
+limits are the project's own: at least 15 ps of setup and hold slack for both phases, and no bit
+error through the demultiplexers.
+
+.. list-table:: Strobe path, schematic of strobe_rx, delay_line, clk_div and rx_term
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - Span (ps)
+     - Largest step (ps)
+     - Monotonic
+     - Duty-cycle error at strobe_rx (ps)
+     - Duty-cycle error after the line (ps)
+     - Limits
+   * - X1
+     - T1
+     - 146.5
+     - 3.54
+     - yes
+     - 0.44
+     - 1.74
+     - met
+   * - X2
+     - T2
+     - 157.3
+     - 3.56
+     - yes
+     - 0.16
+     - 1.62
+     - met
+   * - X3a
+     - T3a
+     - 145.0
+     - 3.45
+     - yes
+     - 0.20
+     - 1.75
+     - met
+   * - X3b
+     - T3b
+     - 144.4
+     - 3.37
+     - yes
+     - 0.58
+     - 2.26
+     - met
+   * - X4
+     - T4
+     - 138.9
+     - 3.43
+     - yes
+     - 0.21
+     - 1.64
+     - met
+
+.. list-table:: Demultiplexer capture, schematic of clk_div, demux_1to4 and slicer
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - Setup slack, ck / ckb (ps)
+     - Hold slack, ck / ckb (ps)
+     - Bit errors
+     - Limits
+   * - X1
+     - K1
+     - 55.3 / 47.9
+     - 33.2 / 37.9
+     - 0
+     - met
+   * - X2
+     - K2
+     - 57.6 / 51.4
+     - 41.2 / 43.5
+     - 0
+     - met
+   * - X3a
+     - K3a
+     - 57.7 / 51.7
+     - 41.0 / 42.9
+     - 0
+     - met
+   * - X3b
+     - K3b
+     - 57.7 / 51.7
+     - 41.0 / 42.9
+     - 0
+     - met
+   * - X4
+     - K4
+     - not measured
+     - not measured
+     - not measured
+     - bench stopped
+
+rscale and cscale reach no element of the clock bench (its blocks have no IP resistors or
+capacitors), so K1 repeats the locked ss_cold figures and K3a and K3b give the same figures as each
+other. K4 stopped on the time step in its flop deck at 1.18 ns, also after its Gear rerun, as the
+clock bench does at the locked ff_cold corner (``clocks_bench_ff_cold`` in ``signoff/pending``).
+
 Misses and their causes
 -----------------------
 
@@ -498,9 +607,9 @@ figure, and the other seven draws and the clock to q are not known at X3b.
 What was not run
 ----------------
 
-The lane, strobe, clocks, channel and characterisation benches were not run at any crossing, so
-the eyes, symbol errors, level-mismatch ratio, strobe delay span and model parameters are not known
-there. The locked corners themselves were not rerun. The driver's symbol stream (``--stream``), and
+The lane, channel and characterisation benches were not run at any crossing, so the eyes, symbol
+errors, level-mismatch ratio and model parameters are not known there. The clock bench has no
+figures at X4. The locked corners themselves were not rerun. The driver's symbol stream (``--stream``), and
 with it edges, delay and supply current, was not run, nor the driver at its held codes. Each bench
 ran once at each crossing, with no second mismatch draw. The slicer at X3b has no figures besides
 its DAC step and reach. The wire loads stayed at wscale = 1, and no crossing of temperature against

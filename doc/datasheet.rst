@@ -113,27 +113,32 @@ the code.
 Lane bench
 ----------
 
-The ``lane`` bench runs the slice's own driver through the channel into its own receiver. Until
-the lane takes its codes from the logic trained on the model, it takes them from short block
-sweeps at the same corner:
+The ``lane`` bench runs the slice's own driver through the channel into its own receiver, at the
+codes that the real logic finds on the model at the same corner:
 
-1. Boost code: driver, channel, termination and amplifier with its four slicers as load, 96
-   PRBS symbols with both aggressors switching; the code is walked down from 7 while the smaller
-   of the two eyes at the amplifier output grows.
-2. Thresholds: the middle of each eye at its best phase, turned into DAC codes by operating
-   points of a DAC whose reference is the amplifier's own vbias, first at every sixteenth code
-   and then at the seven codes around each target.
-3. Delay code: the strobe path at four codes, interpolated, and corrected by at most two runs so
-   that a ck or ckb edge lands on the eye centre.
+1. It characterises the blocks as the ``model`` bench does (``benches/characterise.py``) and
+   trains all 16 lanes on the model. Training must end in status 0x10.
+2. It takes lane 0's boost, delay and threshold codes and the ZQ codes (zp, zn) that the logic's
+   loops found, and the aggressor skew within +-0.5 UI (1/16 UI steps) that the model finds worst
+   for lane 0's eye. Both lines have the victim's delay, so the skew at the far pads is the skew
+   at the channel's near end. The aggressor sources are launched that skew plus the driver's
+   characterised delay after the victim's driver inputs, and the bench prints both.
+3. It runs the model once more at those codes with the aggressors at that skew, for the
+   figures that the transistor lane is compared with.
+4. It puts the lane's mismatch draw (named seed ``lane_draw``, the same draw that the
+   characterisation measured) on every device of the four slicers and their trim DACs, by
+   ``alter`` lines ahead of the transient.
+5. It starts the four threshold DACs at their operating point at those codes and that draw, from
+   an ``op`` of the front end with the pad at the middle level, because their centring loops take
+   10 to 40 ns to settle from a cold start (design notes).
 
-Every transient deck starts from zero. The supplies and the high code pins ramp up in 100 ps and
-the run uses ``uic``, so that reset (released at 0.4 ns) and not an operating point sets the
-latches and dividers, and the PRBS runs from time zero. A deck that stops on the time step runs
+Apart from the DACs, every node of the lane deck starts from zero. The supplies and the high code
+pins ramp up in 100 ps and the run uses ``uic``, so that reset (released at 0.4 ns) and not an
+operating point sets the latches and dividers, and the PRBS runs from time zero. A deck that stops on the time step runs
 once more with Gear integration, under its own name. Each deck saves only the vectors that the
 bench reads and prints ngspice's own accounting (``rusage all``) in its log. The aggressors and the
 strobe are behavioural functions of time with the same linear edges as a PWL source, so they add
-no breakpoints; the victim's driver inputs are PWL sources (see the design notes). The aggressors
-are launched edge-aligned with the victim until the model finds their worst skew, and their
+no breakpoints; the victim's driver inputs are PWL sources (see the design notes). The aggressors'
 far-end terminations have a supply of their own.
 
 The lane then runs 32 settling symbols, 8 steady symbols of each level and 528 compared symbols
@@ -153,16 +158,29 @@ comparison, as the logic's bit-slip does. The bench prints:
      - eyes at the slicer input (the amplifier's output) at the best phase, from the compared symbols
    * - ``instant_eye_S_mv``, ``instant_eye_S_ui``, ``instant_margin_S_mv``
      - for each slicer S (ue, le, uo, lo): eye height and width at its own clock edges (ck for the
-       even slicers, ckb for the odd ones) and the smaller distance of either side from its DAC
-       output at those instants
+       even slicers, ckb for the odd ones), and the smaller distance of either side from its trip
+       point (its DAC output plus its characterised offset) at those instants
+   * - ``model_eye_S_mv``, ``model_margin_S_mv``
+     - the same height and margin from the model, at the same codes and skew
+   * - ``model_error_pct``
+     - the worse of the height error (against the transistor eye's height) and the margin error
+       (against half of that height, the largest margin the eye allows), over the four slicers;
+       ``model_height_error_pct`` and ``model_margin_error_pct`` give each
+   * - ``zp``, ``zn``, ``boost_code``, ``delay_code``, ``threshold_code_S``
+     - the codes trained on the model and run on transistors
+   * - ``aggressor_skew_ui``, ``aggressor_launch_ps``
+     - the model's worst skew at the far pads, and the launch of the aggressor sources after the
+       victim's driver inputs
+   * - ``train_us``, ``lanes_trained``
+     - the training on the model that gave the codes
    * - ``rlm``
      - level-mismatch ratio of the steady symbols at the amplifier output
    * - ``energy_pj_per_bit``
      - energy of the slice's own supplies (driver and receiver) over the compared symbols, at 24 Gb/s
    * - ``energy_tx_pj_per_bit``, ``energy_rx_pj_per_bit``, ``energy_neighbour_terminations_pj_per_bit``
      - the same per supply; the neighbours' terminations are not the slice's and are not counted
-   * - ``cpu_s``
-     - CPU of the bench and of every ngspice run it waited for
+   * - ``cpu_s``, ``model_cpu_s``
+     - CPU of the bench and of every ngspice and model run it waited for, and of the model runs alone
 
 Results
 -------

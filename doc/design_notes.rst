@@ -522,6 +522,25 @@ smaller (``doc/img/eye_ss_cold.png``).
 Fix: open. The lane is to take its delay and thresholds from training on the model, whose margins
 at the sampling instant are computed from the same strobe-path characterisation.
 
+Thresholds still settling through the lane run
+----------------------------------------------
+The first lane runs at the codes trained on the model made 1 error at tt, 3 at ss_cold and 2 at
+ff_hot in 528 symbols (``signoff sim ... lane`` at each corner, 19:52 UTC, schematic). Every error
+was a -1 read as 0 by a lower slicer, all in the first 12 ns at tt and ss_cold and the first 5 ns
+at ff_hot.
+Cause: the four DAC outputs rose by 11 to 17 mV during the run. Each DAC's centring loop has a
+200 fF dominant pole, and from the deck's cold start it took about 25 ns to settle at tt, about
+10 ns at ff_hot, and longer than the 39.5 ns run at ss_cold. The characterisation and the model
+use the settled DAC tables, so the thresholds in the first part of the run were that much lower
+than the codes meant. The amplifier output matched a steady-state replica of the model to within
+2 to 4 mV in every 4 ns window, so only the DACs were still settling.
+Fix: a receiver's thresholds settle long before read data, so the lane deck now starts the four
+DACs at their operating point at the lane's codes and draw (an ``op`` of the front end, DACs and
+slicers with the pad at the middle level, turned into ``.ic`` lines). The DAC's compensation
+capacitor goes to the supply, whose ramp lifts its node by vdd, so that node starts vdd below its
+operating point. In a 3 ns check at tt the DAC outputs then came within 1.5 mV of their tables after
+2 ns instead of 16 mV. Every other node still starts from zero, and reset sets the latches.
+
 Amplifier DC sweep fell short at the fast corners
 -------------------------------------------------
 The model bench stopped in its characterisation at ff_cold and ff_hot with "the sweep 0.3446..0.7533

@@ -10,8 +10,9 @@ first transistor lane, its benches and a whole sign-off run of it, and of the pa
 that changed with them.
 
 The last column names the test or run that covers the finding. Where that test belongs to a part
-that is not built yet (the logic, the real-number model, the ZQ loop), the row says so, and the
-part stands in ``signoff/pending``.
+that is not built yet (the transistor ZQ front end, the delay-step bench), the row says so, and the
+part stands in ``signoff/pending``. The logic bench's cases are named as ``benches/logic.py``
+prints them.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,8 @@ part stands in ``signoff/pending``.
      - DC-coupled receiver. A resistive divider with a feed-forward capacitor maps the middle pad
        level onto the first stage's trip point in ``eq_amp`` and in ``strobe_rx``.
      - Two lane runs at tt (``make dr1``) that start on 32 symbols of +1 and of -1 and compare from
-       the first symbol after them. The model case with long runs comes with the model (not built).
+       the first symbol after them, and the logic bench's case ``long_runs_dr1`` (words of long
+       runs of one symbol through the trained lanes to rx_word).
    * - DR-2
      - high
      - With default thresholds, a slicer 2 sigma off lies outside a 60 mV eye at every delay and
@@ -38,15 +40,17 @@ part stands in ``signoff/pending``.
        probability.
      - Zero trim of every slicer first, with the far end on the middle symbol, then the delay and
        boost search, then fine centring of each threshold.
-     - Logic and model cases with slicer offsets of +-45 mV on a slicer pair and a slicer forced
-       out of its eye. Not built yet: the logic and the model are pending.
+     - Logic bench cases ``slicer_offset_pairs_dr2`` (+-45 mV on two slicer pairs, training must
+       still succeed) and ``slicer_out_of_eye`` (a slicer 300 mV off, training must end in a
+       failure status naming its lane).
    * - DR-3
      - high
      - A 4-entry FIFO of 16-bit entries written at 2 GHz and read at 500 MHz overflows every
        cycle, so the checker never locks.
      - Each lane assembles 64-bit words and runs its checker in its own clock domain; only checker
        results cross to the core, by handshake.
-     - Logic bench case with the core clock at 8 phase offsets over 10,000 words. Not built yet.
+     - Logic bench case ``core_phase_dr3``: the core clock at 8 phase offsets against the lane
+       clocks, at least 10,000 words each, with no error and no lost result.
    * - DR-4
      - high
      - Crosstalk was counted once at DC gain. Far-end crosstalk closes both edges of each eye and
@@ -54,16 +58,16 @@ part stands in ``signoff/pending``.
        toward the limit. Edge-aligned aggressors can hide this.
      - The budget script computes the eye with both aggressors at their worst phase through the
        amplifier's response at each boost code; the amplifier rolls off above 10 GHz.
-     - ``make budget`` (per-code eye table at tt, ss_hot and ss_cold). The model's aggressor phase
-       sweep comes with the model (not built); until then the lane runs the aggressors at the
-       skew given in the datasheet.
+     - ``make budget`` (per-code eye table at tt, ss_hot and ss_cold), the model's skew sweep in
+       1/16 UI steps at every corner, and the lane run at the model's worst skew (DR-17).
    * - DR-5
      - medium
      - A +-150 mV DAC about vdd/2 cannot reach the outer edge of an eye plus a 36 mV slicer offset,
        so the edge search clips.
      - 7-bit DAC centred on the amplifier's replica bias, range at least +-200 mV, LSB at most 3.5 mV.
-     - The DAC sweep inside the lane bench at each corner, and the slicer bench's reach figures.
-       The logic case with an eye edge beyond the DAC's end comes with the logic (not built).
+     - The DAC tables of the characterisation at every corner, the slicer bench's reach figures,
+       and the logic bench case ``eye_edge_beyond_dac_dr5`` (DAC ends inside the outer eyes;
+       training must still succeed).
    * - DR-6
      - high
      - A 30 mV comparator offset moves each ZQ flip point by about 18%, and the pull-up,
@@ -71,9 +75,11 @@ part stands in ``signoff/pending``.
        across the FET spread of the corners.
      - Comparator trimmed with its inputs nulled before the search. 6-bit code on always-on base
        fins with a step of at most 3% at ff_cold. Reaching a code end without a flip is a failure.
-     - Driver bench at every corner with comparator draws and a forced +-45 mV, and logic cases.
-       Not built yet: ``zq_front`` and the ZQ loop are pending. The driver's code step is measured
-       by ``benches/driver.py``.
+     - Logic bench cases ``zq_no_flip`` (failure status within the ZQ time-out) and
+       ``zq_comparator_plus45`` and ``zq_comparator_minus45`` (trim residual within 3 mV and both
+       legs within 7% of 40 ohm). The driver bench with comparator draws on a transistor
+       ``zq_front`` is not built yet (``zq_front`` pending). The driver's code step is measured by
+       ``benches/driver.py``.
    * - DR-7
      - medium
      - Steady levels of +-166 mV times the DC gain exceed the amplifier's linear range at ss, and
@@ -88,8 +94,10 @@ part stands in ``signoff/pending``.
        slicers' 40 ps, and a binary carry with skewed bits does the same.
      - Gray-coded delay code moved one LSB per update, thermometer-decoded loads, four words
        discarded after each change.
-     - ``strobe`` bench (range, step and monotonicity at every corner). The bench that steps the
-       code during the strobe and the logic assertion come later and are pending.
+     - ``strobe`` bench (range, step and monotonicity at every corner) and the logic bench case
+       ``delay_jump_assertion_dr8`` (a delay code moved by more than one LSB must fire the
+       model's assertion). The bench that steps the code during the strobe on transistors is not
+       built yet (``delay_step_bench`` pending).
    * - DR-9
      - high
      - The plan counted only five lane runs, while the benches, the model and the flow need at
@@ -105,8 +113,8 @@ part stands in ``signoff/pending``.
        words up to 15 symbol pairs apart, and the self-synchronising checker hides the offset.
      - A received-word output with a valid flag, fed through a FIFO per lane into the core clock,
        and word starts aligned across lanes on a training marker.
-     - A logic case that sends non-PRBS words and compares them at the new port. Not built yet:
-       the logic is pending, and the rule is part of its description in ``doc/datasheet.rst``.
+     - Logic bench case ``aligned_words_dr10``: random words sent on all 16 lanes after training
+       must arrive at rx_word unchanged and aligned across the lanes.
    * - DR-11
      - high
      - A 40 ns training point gives each half-rate slicer 320 decisions. With the upper threshold
@@ -115,8 +123,8 @@ part stands in ``signoff/pending``.
        hardly sees ISI and can rank an over-boosted code with a small eye above a good one.
      - Ones density only sets the starting thresholds. Boost codes are ranked by eye edges taken
        from checker symbol errors, one threshold moved at a time, over a longer window.
-     - Model case with an over-boosted code that has the wider level spacing and the smaller eye.
-       Not built yet: the logic and the model are pending.
+     - Logic bench case ``over_boost_dr11``: boost code 7 given 2.5 times its peaking, which
+       widens the level spacing and shrinks the eye; training must not pick it on any lane.
    * - DR-12
      - high
      - The eye-height budget subtracted ISI from one side of each eye only. With ISI on both sides
@@ -144,11 +152,12 @@ part stands in ``signoff/pending``.
        table took 128 operating points.
      - The deck saves only the vectors the bench reads. The bench sources are behavioural
        functions of time with the same edges, so they set no breakpoints. KLU, reset released at
-       0.4 ns, and the DAC table from a coarse run and the codes near each target. No device,
+       0.4 ns, and the codes from training on the model instead of transistor sweeps. No device,
        wire load or block was removed.
      - ngspice's own accounting (``rusage all``) in every lane deck log, and the CPU of every
        bench at every corner in ``doc/ci_time.rst``, before and after. The target of 20
-       CPU-minutes for the transistor lane is not reached yet (``doc/attempts/``).
+       CPU-minutes for the transistor lane is not reached: attempts 1 and 2 in ``doc/attempts/``
+       (a larger maximum step stops Newton on the receiver's clock edges).
    * - DR-15
      - high
      - Eyes were taken at the best phase with a free threshold, while the slicers decide at ck
@@ -156,9 +165,10 @@ part stands in ``signoff/pending``.
        can leave less than 30 mV where the slicer decides, and no row would see it (estimate).
      - The lane saves ck, ckb and the four DAC outputs, and prints each slicer's eye height,
        width and threshold margin at its own clock edges, beside the best-phase figures.
-     - Lane bench figures ``instant_eye_*`` and ``instant_margin_*``, and the tests of
-       ``meas.eye.instant_eye``. The model's side of the comparison (model_error_pct) waits for
-       the model bench.
+     - Lane bench figures ``instant_eye_*`` and ``instant_margin_*`` (margins against each
+       slicer's DAC output plus its characterised offset), the model's ``model_eye_*`` and
+       ``model_margin_*`` at the same codes and skew, and ``model_error_pct`` (row at every
+       corner); tests of ``meas.eye.instant_eye`` and ``meas.compare.model_error_pct``.
    * - DR-16
      - high
      - All four demultiplexers captured on the same ck4 edges. The ckb slicers had about 6.7 ps of
@@ -177,16 +187,18 @@ part stands in ``signoff/pending``.
      - The aggressors are launched at the skew that the model finds worst within +-0.5 UI, referred
        to the victim's transitions at the far pad.
      - The model bench sweeps the skew in 1/16 UI steps at every corner and prints the worst
-       (``worst_skew_ui``) with the eye there. The lane does not take it yet and still launches the
-       aggressors at the sources' edge (``aggressor_worst_skew`` pending).
+       (``worst_skew_ui``) with the eye there. The lane bench trains on the model at its corner,
+       launches the aggressor sources that skew plus the driver's characterised delay after the
+       victim's inputs, and prints ``aggressor_skew_ui`` and ``aggressor_launch_ps``.
    * - DR-18
      - high
      - The lane held the driver at ZQ code 32/32, stronger than 40 ohm at tt, so every eye, level
        and energy figure came from a larger swing than a calibrated driver gives.
      - The driver runs at the code that the logic's ZQ loop finds on the model at that corner.
-     - The model bench prints the zp and zn that the logic's ZQ loop finds on the model at every
-       corner, and the logic bench's ZQ cases check them against 40 ohm. The lane does not take
-       them yet and still holds 32/32 (``lane_zq_code`` pending).
+     - The model bench and the lane bench print the zp and zn that the logic's ZQ loop finds on
+       the model at every corner, and the lane runs its transistor driver at them. The logic
+       bench's ZQ cases check the loop against 40 ohm. The ZQ front end is still taken from the
+       driver tables (``zq_front`` pending).
    * - DR-19
      - medium
      - The neighbours' far-end terminations returned to the receiver supply whose current was
@@ -225,5 +237,5 @@ part stands in ``signoff/pending``.
        mismatch and kickback, and 128 loaded operating points cost at least 8.5 CPU-minutes.
      - Slicer offsets by clocked transients at three DAC codes and DACs by a few operating points
        with their slicer load, within 8 CPU-minutes a corner.
-     - ``char_cpu_s`` printed by the model bench at every corner (about 7.5 CPU-minutes at
-       ss_cold). The lane bench does not run the characterisation yet.
+     - ``char_cpu_s`` printed by the model and lane benches at every corner (about 7.5
+       CPU-minutes at ss_cold).

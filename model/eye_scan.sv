@@ -11,6 +11,8 @@ module eye_scan;
   int pattern_symbol [SYMBOLS];
   real pattern_a [SYMBOLS];
   real pattern_b [SYMBOLS];
+  int window_first = SETTLE;
+  int window_last = SYMBOLS - 9;
   real_array dc_in;
   real_array dc_out;
   real pattern_middle;
@@ -37,19 +39,62 @@ module eye_scan;
     return total;
   endfunction
 
-  // Draw the victim and aggressor patterns and take the amplifier transfer of the boost code
+  // True for a line of signed decimal numbers only ($sscanf's %d also takes x and z)
+  function automatic bit numeric(string line);
+    for (int i = 0; i < line.len(); i++)
+      if (!(line[i] inside {" ", "\t", "\r", "\n", "-", "+"} || (line[i] >= "0" && line[i] <= "9"))) return 0;
+    return 1;
+  endfunction
+
+  // Read a bench's own symbols: a line "window FIRST LAST", then one line "victim a b" a symbol
+  task automatic read_pattern(string path, ref int symbols [3][SYMBOLS]);
+    int fd = $fopen(path, "r");
+    int count = 0, first = -1, last = -1;
+    string line;
+    if (fd == 0) $fatal(1, "eye_scan: cannot open pattern file %s", path);
+    while ($fgets(line, fd) > 0) begin
+      int victim, a, b;
+      if (line.len() <= 1) continue;
+      if (first < 0) begin
+        if ($sscanf(line, "window %d %d", first, last) != 2)
+          $fatal(1, "eye_scan: pattern file %s does not start with its window", path);
+      end
+      else if (numeric(line) && $sscanf(line, "%d %d %d", victim, a, b) == 3) begin
+        if (count >= SYMBOLS) $fatal(1, "eye_scan: pattern file %s is longer than %0d symbols", path, SYMBOLS);
+        if (victim < -1 || victim > 1 || a < -1 || a > 1 || b < -1 || b > 1)
+          $fatal(1, "eye_scan: pattern file %s holds a symbol other than -1, 0 and +1", path);
+        symbols[0][count] = victim;
+        symbols[1][count] = a;
+        symbols[2][count] = b;
+        count++;
+      end
+      else $fatal(1, "eye_scan: pattern file %s has a garbled line: %s", path, line);
+    end
+    $fclose(fd);
+    if (first < 0 || last < first || last > count - 1)
+      $fatal(1, "eye_scan: window %0d..%0d of pattern file %s lies outside its %0d symbols", first, last, path, count);
+    for (int k = count; k < SYMBOLS; k++) for (int r = 0; r < 3; r++) symbols[r][k] = 0;
+    window_first = first;
+    window_last = last;
+    $display("figure eye_window_symbols %0d", last - first + 1);
+  endtask
+
+  // Draw the victim and aggressor patterns, or read the bench's, and take the amplifier transfer of the boost code
   task automatic prepare(int zp, int zn, int boost);
     longint unsigned victim_state = seed_of("eye_victim");
     longint unsigned a_state = seed_of("eye_aggressor_a");
     longint unsigned b_state = seed_of("eye_aggressor_b");
     real high, middle, low;
     int symbols [3][SYMBOLS];
+    string path;
     driver_levels(zp, zn, scalar("term_ohm"), high, middle, low);
-    for (int k = 0; k < SYMBOLS; k += 2) begin
-      random_pair(victim_state, symbols[0][k], symbols[0][k + 1]);
-      random_pair(a_state, symbols[1][k], symbols[1][k + 1]);
-      random_pair(b_state, symbols[2][k], symbols[2][k + 1]);
-    end
+    if ($value$plusargs("pattern=%s", path)) read_pattern(path, symbols);
+    else
+      for (int k = 0; k < SYMBOLS; k += 2) begin
+        random_pair(victim_state, symbols[0][k], symbols[0][k + 1]);
+        random_pair(a_state, symbols[1][k], symbols[1][k + 1]);
+        random_pair(b_state, symbols[2][k], symbols[2][k + 1]);
+      end
     for (int k = 0; k < SYMBOLS; k++) begin
       pattern_symbol[k] = symbols[0][k];
       pattern_victim[k] = ((symbols[0][k] > 0 ? high : symbols[0][k] < 0 ? low : middle) - middle) / pulse_dc_gain;
@@ -69,7 +114,7 @@ module eye_scan;
     zero_high = -1.0e9;
     zero_low = 1.0e9;
     minus_high = -1.0e9;
-    for (int k = SETTLE; k < SYMBOLS - 8; k++) begin
+    for (int k = window_first; k <= window_last; k++) begin
       real at = 64.0 * k + position;
       real linear = pattern_middle + pattern_sum(boost, 0, at);
       real value;

@@ -82,3 +82,13 @@ def test_supply_coupled_nodes_needs_the_cell():
     import lane
     with pytest.raises(RuntimeError):
         lane.supply_coupled_nodes(".subckt other a vdd\nC1 a vdd 1f\n.ends other\n")
+
+
+def test_lane_pattern_holds_every_symbol_and_the_window(tmp_path):
+    import lane
+    symbols, first = lane.victim_symbols("prbs")
+    lines = lane.write_pattern(tmp_path / "pattern.txt", symbols, first).read_text().splitlines()
+    assert lines[0] == f"window {first} {first + lane.COMPARED - 1}"
+    assert len(lines) == 1 + len(symbols)
+    assert [int(line.split()[0]) for line in lines[1:]] == list(symbols)
+    assert lines[1].split()[1:] != lines[2].split()[1:] or lines[3].split()[1:] != lines[4].split()[1:]

@@ -125,3 +125,44 @@ def test_training_on_the_hand_made_channel():
     assert result["train_us"] <= 50.0
     assert result["eye_upper_mv"] > 30.0 and result["eye_lower_mv"] > 30.0
     assert min(result[f"margin_{s}_mv"] for s in SLICERS) > 0.0
+
+
+def pattern_file(path, victim, first, last):
+    lines = [f"window {first} {last}"] + [f"{v} 0 0" for v in victim]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def measure_pattern(tmp_path, pattern):
+    params = tmp_path / "params.txt"
+    model_cases.write(model_cases.flat(), params)
+    return modelrun.measure(params, 0, 0, codes_at(0, THRESHOLDS), options=(f"+pattern={pattern}",), folder=tmp_path)
+
+
+def test_pattern_eye_on_the_flat_channel(tmp_path):
+    victim = [(-1, 0, 1)[k % 3] for k in range(300)]
+    result = measure_pattern(tmp_path, pattern_file(tmp_path / "pattern.txt", victim, 100, 299))
+    assert result["eye_window_symbols"] == 200
+    assert result["eye_upper_mv"] == pytest.approx(EYE, abs=1.0)
+    assert result["eye_lower_mv"] == pytest.approx(EYE, abs=1.0)
+
+
+def test_pattern_window_without_a_middle_symbol(tmp_path):
+    # only +1 and -1 inside the window: both eyes span the whole swing, twice the flat eye
+    victim = [0] * 100 + [(-1, 1)[k % 2] for k in range(200)]
+    result = measure_pattern(tmp_path, pattern_file(tmp_path / "pattern.txt", victim, 110, 299))
+    assert result["eye_upper_mv"] == pytest.approx(2 * EYE, abs=2.0)
+
+
+@pytest.mark.parametrize("text", ["window 10 20\n1 0 0\n", "1 0 0\n" * 30, "window 0 5\n" + "1 0 x\n" * 10,
+                                  "window 0 5\n" + "2 0 0\n" * 10])
+def test_bad_pattern_stops_the_model(tmp_path, text):
+    pattern = tmp_path / "pattern.txt"
+    pattern.write_text(text)
+    with pytest.raises(modelrun.ModelError):
+        measure_pattern(tmp_path, pattern)
+
+
+def test_missing_pattern_stops_the_model(tmp_path):
+    with pytest.raises(modelrun.ModelError):
+        measure_pattern(tmp_path, tmp_path / "absent.txt")

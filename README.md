@@ -96,7 +96,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI mode
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages, runs the transistor lane at `CORNER` (default tt) with its code sweeps, and draws `doc/img/eye_CORNER.png` |
+| `make lane` | installs the Python packages, builds the model, characterises the blocks and trains on the model at `CORNER` (default tt), runs the transistor lane at the trained codes, and draws `doc/img/eye_CORNER.png` |
 | `make test` | installs the Python packages, builds the model, runs the unit tests, reads the logic into Yosys, then the whole `signoff run signoff/lane.toml` |
 | `make model` | builds the real-number model around the logic with Verilator, once, into `build/model` |
 | `make logic` | the self-checking logic bench on the model and the Icarus reset test |
