@@ -1,7 +1,111 @@
 CI time
 =======
 
-The figures below come from the whole ``.ci/run`` of commit 33c0521 on a clean clone with an empty
+The figures below come from the whole ``.ci/run`` of commit 90fdffc on a clean clone with an
+empty HOME, on a machine with 8 cores. It ran from 22:08:57 to 23:48:38 UTC (99.7 minutes, exit 0,
+verdict ``SIGNOFF OPEN``, 22 of 32 spec items passed, ``spec`` check 5542 s). For its first 25
+minutes two lane runs outside CI (ff_hot and ff_cold) shared the machine. Each bench prints
+``cpu_s``, the CPU time of its own process and of every ngspice or model run it waited for. Before
+the sign-off, the run took about 3.5 minutes to build the model with Verilator, 65 s for the unit
+tests and about 3 minutes for the Yosys read of the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU (s)
+     - Outcome
+   * - lane
+     - tt, ss_hot, ss_cold, ff_hot
+     - 2799, 2687, 2800, 2792
+     - finished, 528 symbols compared, no error; characterisation 410 to 430 CPU-s and the model
+       runs about 58 CPU-s of each
+   * - lane
+     - ff_cold
+     - 5151
+     - finished, 528 symbols compared, no error; two offset decks of the characterisation and the
+       lane deck stopped on the time step and reran (the lane deck with Gear), which set the run's
+       wall clock
+   * - strobe
+     - tt, ss_hot, ss_cold, ff_cold, ff_hot
+     - 1069, 1020, 1061, 1080, 1038
+     - finished at every corner
+   * - model
+     - tt, ss_hot, ss_cold, ff_cold, ff_hot
+     - 375, 425, 450, 534, 367
+     - finished; characterisation 326 to 489 CPU-s, training on the model 37 to 56 CPU-s
+   * - clocks
+     - ss_cold, ff_hot
+     - 642, 691
+     - finished; least setup and hold slack 47.9 and 33.2 ps at ss_cold, no bit error
+   * - amp
+     - ss_hot, ss_cold
+     - 144, 147
+     - finished
+   * - logic
+     - no corner
+     - 360 (the sum of its 17 model runs from its log; the Icarus reset test is not counted)
+     - finished: 0 failures in 12 cases, no unknown output after reset
+   * - channel
+     - tt
+     - 1
+     - finished
+
+The lane bench now characterises the blocks and trains on the model before its transistor run, in
+place of its own boost, threshold and delay sweeps, and its deck runs 688 symbols instead of 632
+(104 run-in symbols while the DACs recover from the clocks' start).
+
+Transistor lane deck
+--------------------
+
+ngspice's own accounting (``rusage all``) of the transistor lane deck in this run, 688 symbols:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Accepted points
+     - Analysis CPU (s)
+   * - tt
+     - 23,623
+     - 2,550
+   * - ss_hot
+     - 23,649
+     - 2,453
+   * - ss_cold
+     - 23,626
+     - 2,559
+   * - ff_hot
+     - 23,624
+     - 2,540
+   * - ff_cold, first attempt
+     - 17,514 (stopped at 32.1 ns on the time step)
+     - 1,979
+   * - ff_cold, Gear rerun
+     - 23,882
+     - 2,706
+
+The same decks cost about 1,660 CPU-s each at 632 symbols when five of them ran alone on the
+machine (20:48 to 21:34 UTC, 21,640 points each), so about a third of each figure above comes from
+the load of a whole sign-off on 8 cores. Both are above the 20 CPU-minutes of the plan
+(``lane_cpu_budget`` in ``signoff/pending``, ``doc/attempts/lane_cost_1.rst`` and
+``lane_cost_2.rst``).
+
+Against the plan
+----------------
+
+The plan gives 5 lane benches 145 CPU-minutes, 5 model benches 50 and the blocks 33. In this run
+the lane benches took about 46 CPU-minutes each, and 86 at ff_cold with its reruns, the model
+benches about 7, the strobe benches about 18 and the clock benches about 11. On 8 cores the wall
+clock is set by the ff_cold lane with its reruns. A run pinned to 2 cores has not been made, and
+it would need about 215 minutes (about 430 CPU-minutes in all), past the 120-minute limit of a CI
+run.
+
+Earlier runs
+------------
+
+In the run of commit 33c0521 the lane took its codes from its own sweeps. Its figures come from the whole ``.ci/run`` of commit 33c0521 on a clean clone with an empty
 HOME, on a machine with 8 cores and nothing else running. It ran from 16:56:48 to 18:18:54 UTC
 (82.1 minutes, exit 0, verdict ``SIGNOFF OPEN``, 22 of 32 spec items passed, ``spec`` check
 4495 s). Each bench prints
@@ -56,8 +160,8 @@ logic.
      - 2
      - finished
 
-Transistor lane before and after
---------------------------------
+Transistor lane before and after, commit 33c0521
+------------------------------------------------
 
 ngspice's own accounting (``rusage all``) of the transistor lane deck, 632 symbols:
 
@@ -109,17 +213,8 @@ The lane deck now steps at its 2 ps maximum nearly everywhere (about 34 points a
 is the evaluation of about 2,200 devices at every point. It is still above the 20 CPU-minutes of the
 plan (``lane_cpu_budget`` in ``signoff/pending``, ``doc/attempts/lane_cost_1.rst``).
 
-Against the plan
-----------------
-
-The plan gives 5 lane benches 145 CPU-minutes, 5 model benches 50 and the blocks 33. In this run
-the lane benches took about 50 CPU-minutes each at tt and the slow corners, the model benches about
-8, the strobe benches about 19 and the clock benches about 11. On 8 cores the wall clock is set by
-the ff_cold lane with its rerun. A run pinned to 2 cores has not been made, and it
-would need about 225 minutes (about 450 CPU-minutes in all), past the 120-minute limit of a CI run.
-
-Earlier runs
-------------
+Run of commit 19166c0
+---------------------
 
 The figures below come from one whole ``.ci/run`` of commit 19166c0 on a clean clone with an
 empty HOME, on a machine with 8 cores and nothing else running. It started at 10:14:21 UTC and

@@ -185,9 +185,10 @@ comparison, as the logic's bit-slip does. The bench prints:
 Results
 -------
 
-The README's tables hold the rows from the whole ``signoff run`` of commit 33c0521 (schematic and
-model, through ``.ci/run`` on a clean clone, started 16:56 UTC). Amplifier figures from the same
-run:
+The README's tables hold the rows from the whole ``signoff run`` of commit 90fdffc (schematic and
+model, through ``.ci/run`` on a clean clone, started 22:09 UTC), with the lane at the codes trained
+on the model. Amplifier figures from the same run (the amplifier is unchanged since commit 33c0521,
+whose run gave the peaking of every code below):
 
 .. list-table::
    :header-rows: 1

@@ -519,8 +519,11 @@ Cause: not isolated yet. The bench's delay sweep aims a ck or ckb edge at the ce
 boost deck, whose timing differs from the whole lane's, and since the demultiplexer change the
 divider branch loads the strobe path differently. The ss_cold eye plot shows the same offset
 smaller (``doc/img/eye_ss_cold.png``).
-Fix: open. The lane is to take its delay and thresholds from training on the model, whose margins
-at the sampling instant are computed from the same strobe-path characterisation.
+Fix: the lane takes its delay and thresholds from training on the model, and its DACs start settled
+(next note). In the clean-clone run of commit 90fdffc the ss_hot lane ran at delay
+code 52, and its least threshold margin at the sampling instants was 17.5 mV (lower even slicer),
+with no error in 528 symbols. Part of the earlier 3.7 mV was the DACs' own drift during that run,
+which those figures did not separate.
 
 Thresholds still settling through the lane run
 ----------------------------------------------

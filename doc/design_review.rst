@@ -104,8 +104,9 @@ prints them.
        least 260 CPU-minutes, past the CI time on two cores.
      - CPU budget per bench and corner, faults planted on short rows only, the model built once.
      - A timed whole ``signoff run`` with the CPU time of each bench at every corner, recorded in
-       ``doc/ci_time.rst`` (run of commit 19166c0 on 8 cores: 243 CPU-minutes, 64.7 minutes). The
-       run pinned to 2 cores has not been made, and the figures show it would pass 120 minutes.
+       ``doc/ci_time.rst`` (run of commit 90fdffc on 8 cores: 99.7 minutes, about 430
+       CPU-minutes). The run pinned to 2 cores has not been made, and the figures show it would
+       pass 120 minutes.
    * - DR-10
      - high
      - After training, ordinary memory data has no way out of ``dq_ctrl``: only checker results

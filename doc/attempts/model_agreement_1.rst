@@ -24,10 +24,9 @@ same codes and skew. Four faults of the first comparison were mended:
 
 Figure
 ------
-Transistor lane: ``signoff sim signoff/lane.toml lane`` at each corner, 20:48 UTC, schematic, DACs
-started at their operating point, compared window from symbol 56. Model: the built model at the
-same codes on that run's parameter file with the worst skew, with the lane's symbols (``+pattern``),
-run afterwards on the same files. Heights and margins in mV, transistor against model:
+Whole ``signoff run`` of commit 90fdffc through ``.ci/run`` on a clean clone (22:09 to 23:49 UTC),
+schematic against the model at the same codes, skew and symbols. Heights and margins in mV,
+transistor against model:
 
 .. list-table::
    :header-rows: 1
@@ -40,43 +39,54 @@ run afterwards on the same files. Heights and margins in mV, transistor against 
      - Height error (%)
      - Margin error (%)
    * - tt
-     - 49.2 / 18.6 against 50.4 / 21.1
-     - 54.5 / 13.2 against 41.9 / 18.7
-     - 59.0 / 27.8 against 50.4 / 18.5
-     - 48.7 / 20.2 against 41.9 / 16.0
-     - 23.2
-     - 31.2
+     - 49.2 / 18.6 against 52.2 / 22.9
+     - 54.5 / 13.2 against 52.1 / 23.2
+     - 59.0 / 27.8 against 52.3 / 20.4
+     - 58.2 / 27.2 against 52.2 / 25.9
+     - 11.5
+     - 36.5
    * - ss_hot
-     - 63.4 / 28.5 against 61.4 / 25.9
-     - 52.9 / 17.5 against 59.3 / 29.4
-     - 61.5 / 28.3 against 62.5 / 28.9
-     - 57.1 / 19.3 against 60.6 / 30.0
+     - 61.3 / 28.4 against 60.8 / 25.9
+     - 52.6 / 17.5 against 58.8 / 29.0
+     - 61.5 / 28.3 against 61.8 / 28.9
+     - 54.3 / 19.3 against 60.2 / 30.0
      - 11.9
-     - 45.0
+     - 43.7
    * - ss_cold
-     - 70.9 / 32.6 against 74.4 / 34.0
-     - 69.9 / 17.5 against 74.2 / 35.9
+     - 70.8 / 32.6 against 74.5 / 34.0
+     - 62.3 / 17.5 against 66.7 / 28.4
      - 75.8 / 37.3 against 74.0 / 36.8
-     - 61.6 / 21.8 against 73.7 / 34.6
+     - 57.1 / 17.1 against 66.2 / 27.1
+     - 15.8
+     - 35.0
+   * - ff_cold
+     - 42.5 / 11.3 against 33.7 / 14.3
+     - 40.7 / 13.5 against 31.2 / 14.5
+     - 31.3 / 11.3 against 33.6 / 11.1
+     - 49.1 / 19.2 against 31.2 / 14.3
+     - 36.5
      - 19.6
-     - 52.6
    * - ff_hot
-     - 35.6 / 6.2 against 39.2 / 18.6
-     - 43.8 / 4.0 against 29.3 / 14.4
-     - 34.6 / 6.3 against 39.0 / 19.1
-     - 31.0 / 7.0 against 29.1 / 13.9
-     - 33.0
+     - 35.6 / 6.2 against 38.5 / 18.4
+     - 39.8 / 5.2 against 26.1 / 11.5
+     - 33.7 / 6.3 against 38.4 / 18.8
+     - 27.9 / 4.4 against 25.8 / 11.0
+     - 34.5
      - 74.3
 
-The same model on its own 2,808 random symbols gave 22.4, 30.1, 26.9 and 59.2% in those runs, all
-set by heights, because its eyes were smaller. The whole ``signoff run`` figures are in
-``doc/ci_time.rst`` and the README.
+model_error_pct is therefore 36.5 (tt), 43.7 (ss_hot), 35.0 (ss_cold), 36.5 (ff_cold) and 74.3%
+(ff_hot). The ff_cold transistor figures come from a Gear rerun of its lane deck. In the earlier
+runs of 20:48 UTC, where the model still took its worst case over 2,808 random symbols, the figure
+was 22.4, 30.1, 26.9 and 59.2% at tt, ss_hot, ss_cold and ff_hot, all set by heights, because the
+model's eyes were smaller over the longer pattern.
 
 Why it fell short
 -----------------
 On the same symbols the model's waveform at the amplifier output matches the transistor one to
-5 to 14 mV rms over the run (a Python replica of the model's sum on the lane's symbols against
-v(xrx.amp_out)), and its timing to within 4 ps. The errors come from the sampling instant:
+5 to 14 mV rms over the run, and its timing to within 4 ps. These figures and the kickback below come
+from a Python replica of the model's sum, run on the lane's symbols against v(xrx.amp_out) of the
+first trained-code lane runs (19:52 UTC at tt, ss_hot, ss_cold and ff_hot); the replica is a
+diagnostic and is not part of the project. The errors come from the sampling instant:
 
 - The slicers kick the amplifier output back when they fire. At the clock's crossing plus the
   aperture, v(xrx.amp_out) sits 6 to 11 mV above a line through its values 6 ps before and 20 ps

@@ -24,8 +24,8 @@ both loops around it. It is a pre-layout design on predictive models.
 ## Results
 
 Figures come from the schematics (transistors in ngspice, no layout) and from the model, from the
-whole `signoff run signoff/lane.toml` of commit 33c0521, run through `.ci/run` on a clean clone
-with an empty HOME (8 cores, 16:56 to 18:19 UTC, exit 0, verdict `SIGNOFF OPEN`, 22 of 32
+whole `signoff run signoff/lane.toml` of commit 90fdffc, run through `.ci/run` on a clean clone
+with an empty HOME (8 cores, 22:09 to 23:49 UTC, exit 0, verdict `SIGNOFF OPEN`, 22 of 32
 spec items passed), unless a row names another run. A short run proves
 no low error rate: the lane compares 528 symbols at each corner, so a count of zero errors bounds
 nothing below about 1e-3. Rates from the model are estimates with its 1 mV rms noise and 0.3 ps
@@ -36,10 +36,10 @@ rms jitter.
 | Symbol errors, aggressors switching, typical | 0 | tt | 0 of 528 | yes |
 | Symbol errors, aggressors switching | 0 | every corner | 0 of 528 at tt, ss_hot, ss_cold, ff_cold and ff_hot | yes |
 | Symbols compared | >= 512 | every corner | 528 at every corner | yes |
-| Eye height, upper and lower, at the best phase | >= 30 mV | ss_hot, ss_cold | 80.98 / 82.44 mV, 91.17 / 72.92 mV | yes |
-| Eye width, upper and lower | >= 0.30 UI | ss_hot, ss_cold | 0.656 / 0.625 UI, 0.594 / 0.594 UI | yes |
-| Level-mismatch ratio | >= 0.90 | ss_hot, ss_cold | 0.972, 0.988 | yes |
-| Model against transistors | <= 20% | every corner | no figure: the lane does not run the model at its codes yet | no |
+| Eye height, upper and lower, at the best phase | >= 30 mV | ss_hot, ss_cold | 83.84 / 86.48 mV, 77.12 / 78.95 mV | yes |
+| Eye width, upper and lower | >= 0.30 UI | ss_hot, ss_cold | 0.656 / 0.641 UI, 0.609 / 0.609 UI | yes |
+| Level-mismatch ratio | >= 0.90 | ss_hot, ss_cold | 0.958, 0.971 | yes |
+| Model against transistors | <= 20% | every corner | 36.5% (tt), 43.7% (ss_hot), 35.0% (ss_cold), 36.5% (ff_cold), 74.3% (ff_hot) | no |
 | Amplifier peaking at 8 GHz over DC, code 7 | >= 6 dB | ss_hot, ss_cold | 9.18 dB, 10.21 dB | yes |
 | Strobe delay span | >= 125 ps | every corner | 139.5 ps (ff_cold) to 160.7 ps (ss_hot) | yes |
 | Channel loss at 8 GHz, trace alone | 7.0 to 7.5 dB | tt | 7.26 dB | yes |
@@ -50,41 +50,48 @@ rms jitter.
 | Slicer offset after trim | <= 10 mV | ss_hot, ss_cold | no bench in the configuration yet | no |
 | Driver impedance after calibration | 36 to 44 ohm | every corner | no transistor ZQ front end yet | no |
 | Flow violations and slack | 0, >= 0 ns | tt | the flow is not built yet | no |
-| Energy (stretch) | <= 1.0 pJ/bit | tt | 0.399 pJ/bit (driver 0.039, receiver 0.361) | stretch |
+| Energy (stretch) | <= 1.0 pJ/bit | tt | 0.374 pJ/bit (driver 0.033, receiver 0.341) | stretch |
 | Eye-height loss from the aggressors (stretch, model) | <= 20% | ss_hot, ss_cold | 48.4%, 44.3% at the worst skew | stretch, missed |
 
-The lane runs the driver at the held ZQ code 32/32 and the aggressors edge-aligned at their
-sources, with codes from the bench's own block sweeps (not yet from training on the model):
+The lane runs on transistors at the codes that the logic trains on the model at the same corner:
+the ZQ codes zp and zn, lane 0's boost, delay and threshold codes (ue/le/uo/lo), and the aggressors
+at the model's worst skew at the far pads. The eyes at the slicers' own instants are read at the
+clock edge plus the slicer's aperture, and the margin is the least over the four slicers, against
+each one's DAC output plus its characterised offset. The model's eyes come from the same codes and
+symbols. The model error is given as height and margin error; the row takes the worse.
 
-| Corner | Errors | Upper eye | Lower eye | RLM | Boost, delay, DAC codes (upper/lower) | Eyes at the slicers' own instants, ue / le / uo / lo | Least threshold margin there | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 of 528 | 92.3 mV, 0.594 UI | 84.9 mV, 0.594 UI | 0.999 | 6, 28, 83/40 | 101.6 / 86.0 / 92.4 / 85.0 mV | 30.0 mV | 2952 s |
-| ss_hot | 0 of 528 | 81.0 mV, 0.656 UI | 82.4 mV, 0.625 UI | 0.972 | 4, 0, 79/40 | 37.2 / 29.5 / 46.6 / 30.8 mV | 3.7 mV | 3037 s |
-| ss_cold | 0 of 528 | 91.2 mV, 0.594 UI | 72.9 mV, 0.594 UI | 0.988 | 6, 39, 86/34 | 92.5 / 74.6 / 83.8 / 64.5 mV | 18.1 mV | 3004 s |
-| ff_hot | 0 of 528 | 72.1 mV, 0.641 UI | 66.0 mV, 0.625 UI | 0.974 | 4, 40, 76/47 | 77.3 / 70.2 / 72.8 / 69.1 mV | 28.1 mV | 3231 s |
-| ff_cold | 0 of 528 | 93.3 mV, 0.609 UI | 83.7 mV, 0.609 UI | 0.993 | 4, 22, 82/42 | 73.1 / 68.0 / 83.6 / 63.4 mV | 23.0 mV | 4369 s |
-At ff_cold the lane deck stopped on the time step at the receiver pad at 15.87 ns and ran again
-with Gear integration, which finished; the CPU figure counts both. At ss_hot the delay sweep ends at code 0, and the eyes at the slicers' own clock edges are far
-smaller than at the best phase: the least threshold margin there is 3.7 mV. This is the case that
-the sampling-instant figures were added to show (DR-15); it is taken up with the trained codes.
+| Corner | Errors | Upper eye | Lower eye | RLM | zp, zn | Boost, delay, DAC codes | Skew (UI) | Eyes at the instants, ue / le / uo / lo | Least margin there | Model's eyes | Model error | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 of 528 | 56.8 mV, 0.656 UI | 58.6 mV, 0.625 UI | 0.958 | 19, 15 | 2, 36, 76/44/81/49 | +0.5000 | 49.2 / 54.5 / 59.0 / 58.2 mV | 13.2 mV | 52.2 / 52.1 / 52.3 / 52.2 mV | 11.5%, 36.5% | 2799 s |
+| ss_hot | 0 of 528 | 83.8 mV, 0.656 UI | 86.5 mV, 0.641 UI | 0.958 | 58, 47 | 5, 52, 77/33/81/38 | -0.5000 | 61.3 / 52.6 / 61.5 / 54.3 mV | 17.5 mV | 60.8 / 58.8 / 61.8 / 60.2 mV | 11.9%, 43.7% | 2687 s |
+| ss_cold | 0 of 528 | 77.1 mV, 0.609 UI | 79.0 mV, 0.609 UI | 0.971 | 39, 36 | 4, 11, 82/31/85/35 | +0.3125 | 70.8 / 62.3 / 75.8 / 57.1 mV | 17.1 mV | 74.5 / 66.7 / 74.0 / 66.2 mV | 15.8%, 35.0% | 2800 s |
+| ff_hot | 0 of 528 | 59.0 mV, 0.625 UI | 70.1 mV, 0.609 UI | 0.947 | 9, 6 | 6, 17, 77/45/82/49 | -0.5000 | 35.6 / 39.8 / 33.7 / 27.9 mV | 4.4 mV | 38.5 / 26.1 / 38.4 / 25.8 mV | 34.5%, 74.3% | 2792 s |
+| ff_cold | 0 of 528 | 37.6 mV, 0.625 UI | 40.1 mV, 0.656 UI | 0.997 | 8, 4 | 2, 32, 76/50/81/53 | -0.4375 | 42.5 / 40.7 / 31.3 / 49.1 mV | 11.3 mV | 33.7 / 31.2 / 33.6 / 31.2 mV | 36.5%, 19.6% | 5151 s |
+
+At ff_cold the lane deck stopped on the time step at 32.1 ns and ran again with Gear integration,
+which finished; the CPU figure counts both, and the Gear run's eyes are a few mV smaller than a
+trapezoidal run would give (`doc/attempts/lane_cost_2.rst`). At ff_hot the margins at the
+sampling instants are only 4.4 to 6.3 mV, with the aggressors at the worst skew: the model's eye
+there is 26 to 39 mV.
 
 Training on the model with the real logic (model bench, same run; eye of lane 0 at its trained
-codes and the aggressors' worst skew, from the model):
+codes, from the model on its own random symbols with the aggressors at zero skew, and the loss at the
+worst skew):
 
 | Corner | Training | Lanes trained | zp, zn | Lane 0 boost, delay | Eye upper / lower | Loss from the aggressors | Characterisation CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 36.16 us | 16 | 19, 15 | 2, 36 | 73.8 / 68.8 mV | 42.1% | 419 s |
-| ss_hot | 35.51 us | 16 | 58, 47 | 5, 52 | 81.0 / 78.2 mV | 48.4% | 413 s |
-| ss_cold | 35.41 us | 16 | 39, 36 | 4, 11 | 102.0 / 92.2 mV | 44.3% | 421 s |
-| ff_cold | 35.75 us | 16 | 8, 4 | 2, 32 | 56.9 / 52.0 mV | 42.6% | 605 s |
-| ff_hot | 35.30 us | 16 | 9, 6 | 6, 17 | 55.5 / 53.9 mV | 69.6% | 415 s |
+| tt | 36.16 us | 16 | 19, 15 | 2, 36 | 73.8 / 68.8 mV | 42.1% | 338 s |
+| ss_hot | 35.51 us | 16 | 58, 47 | 5, 52 | 81.0 / 78.2 mV | 48.4% | 369 s |
+| ss_cold | 35.41 us | 16 | 39, 36 | 4, 11 | 102.0 / 92.2 mV | 44.3% | 405 s |
+| ff_cold | 35.75 us | 16 | 8, 4 | 2, 32 | 56.9 / 52.0 mV | 42.6% | 489 s |
+| ff_hot | 35.30 us | 16 | 9, 6 | 6, 17 | 55.5 / 53.9 mV | 69.6% | 326 s |
 
 The eye at the slicer input of the PRBS lane at ss_cold, with the slicers' sampling instants and
 thresholds marked, is `doc/img/eye_ss_cold.png`, drawn by `scripts/plot_eye.py` from that corner's
 run folder. Lane 0's codes through training on the model at ss_cold are `doc/img/training_trace.png`,
 drawn by `scripts/plot_training.py` from the parameter file that a model bench run at ss_cold wrote
 (`signoff sim ... model --corner ss_cold`, 16:23 UTC). `doc/crossed_corners.rst` gives the
-amplifier, driver and slicer at the crossings of the corners' ranges, outside CI. The rows not met
+amplifier, driver, slicer, strobe path and clocks at the crossings of the corners' ranges, outside CI. The rows not met
 stand in `signoff/pending`, as do the cells, runs and faults that do not exist yet.
 
 ## Using it
