@@ -71,17 +71,14 @@ def channel_sources(corner, symbols, launch, zp, zn):
 def dac_bias_deck(corner, codes, draw):
     """Operating point of the threshold DACs at the lane's codes: pad at the middle level, clocks low."""
     vdd = corner.vdd
-    pins = [("en", 1)] + [(f"b{k}", b) for k, b in enumerate(ll.bits(codes["boost"], 3))]
-    for slicer in ll.SLICERS:
-        pins += [(f"t{slicer}{k}", b) for k, b in enumerate(ll.bits(codes[slicer], 7))]
-    lines = [corner.preamble("threshold DACs at their operating point"), "Vrx vdd_rx 0 {vdd}",
-             f"Vpad pad_src 0 {vdd / 2}", "Rpad pad_src dq 40", "Cpad dq 0 180f", "Rclk clk 0 1k"]
-    lines += characterise.dc_pins("rx", pins, vdd)
-    lines += ["Xterm dq en vdd_rx 0 rx_term", "Xamp dq amp_out vbias b0 b1 b2 vdd_rx 0 eq_amp"]
+    pins = [(f"t{slicer}{k}", b) for slicer in ll.SLICERS for k, b in enumerate(ll.bits(codes[slicer], 7))]
+    lines = [corner.preamble("threshold DACs at their operating point")] + characterise.front_end(corner, vdd / 2)
+    lines += characterise.dc_pins("rx", pins, vdd) + ["Rclk clk 0 1k"]
     for slicer in ll.SLICERS:
         lines += [f"Xdac_{slicer} {' '.join(f't{slicer}{k}' for k in range(7))} vbias thr_{slicer} vdd_rx 0 trim_dac",
                   f"Xsl_{slicer} amp_out thr_{slicer} clk q_{slicer} qb_{slicer} vdd_rx 0 slicer"]
-    lines += [".control", "set num_threads=1", *draw, "op", "print all", ".endc", ".end", ""]
+    boost = [f"alter vrx_b{k} {vdd if bit else 0}" for k, bit in enumerate(ll.bits(codes["boost"], 3))]
+    lines += [".control", "set num_threads=1", *draw, *boost, "op", "print all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -243,8 +240,9 @@ def main():
 
     # transistor lane with the lane's mismatch draw
     netlist = Path(corner.netlist).read_text()
-    draw = characterise.lane_overrides(netlist)
-    initial = dac_initial_conditions(corner, codes, characterise.lane_overrides(netlist, prefix=""), netlist)
+    draws = characterise.lane_draw(netlist)
+    draw = characterise.overrides(draws, characterise.lane_paths("xrx."))
+    initial = dac_initial_conditions(corner, codes, characterise.overrides(draws, characterise.lane_paths()), netlist)
     deck, outputs = lane_deck(corner, symbols, codes, launch, draw, initial)
     ll.run(corner, "lane", deck)
     data = ll.read(corner, "lane", outputs)
