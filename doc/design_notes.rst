@@ -520,7 +520,7 @@ boost deck, whose timing differs from the whole lane's, and since the demultiple
 divider branch loads the strobe path differently. The ss_cold eye plot shows the same offset
 smaller (``doc/img/eye_ss_cold.png``).
 Fix: the lane takes its delay and thresholds from training on the model, and its DACs start settled
-(next note). In the clean-clone run of commit 90fdffc the ss_hot lane ran at delay
+(next note). In the clean-clone run of commit 90fdffc (schematic) the ss_hot lane ran at delay
 code 52, and its least threshold margin at the sampling instants was 17.5 mV (lower even slicer),
 with no error in 528 symbols. Part of the earlier 3.7 mV was the DACs' own drift during that run,
 which those figures did not separate.
@@ -543,6 +543,14 @@ slicers with the pad at the middle level, turned into ``.ic`` lines). The DAC's 
 capacitor goes to the supply, whose ramp lifts its node by vdd, so that node starts vdd below its
 operating point. In a 3 ns check at tt the DAC outputs then came within 1.5 mV of their tables after
 2 ns instead of 16 mV. Every other node still starts from zero, and reset sets the latches.
+
+Model pattern reader took x as a digit
+--------------------------------------
+The model's test of a garbled pattern file (``1 0 x`` on a symbol line) ran to the end instead of
+stopping (``tests/test_modelrun.py``, built model).
+Cause: ``$sscanf`` with ``%d`` takes x and z as four-state digits, so the line parsed as three
+numbers.
+Fix: a symbol line must hold only signs, decimal digits and white space before it is scanned.
 
 Amplifier DC sweep fell short at the fast corners
 -------------------------------------------------
