@@ -10,7 +10,7 @@ that keeps the deck and its accuracy.
 
 What was tried
 --------------
-Every run here is a short deck: the first 100 symbols (6.25 ns) of a lane deck from the CI run of
+Every run here is a short transistor deck (schematic): the first 100 symbols (6.25 ns) of a lane deck from the CI run of
 commit 33c0521, with the same blocks, codes, sources, KLU and reltol 1e-3. The decks were run outside
 signoff with one ngspice thread while other runs shared the machine. A waveform is compared at
 v(xrx.amp_out) on a 0.25 ps grid after 0.5 ns, and its eye is taken over the 38 compared symbols
