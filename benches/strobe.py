@@ -20,6 +20,12 @@ from meas import waves  # noqa: E402
 CODES = 64
 PERIOD = 125e-12
 
+# Without --sweep the bench measures the first and last delay positions alone. Position 63 is
+# the Gray word 100000; the word 111111 decodes to position 42.
+ENDS = (0, CODES - 1)
+
+CELLS = ("strobe_rx", "delay_line", "rx_term", "clk_div")
+
 # Strobe source: 40 ohm and linear 40 ps ramps, which give the pad the crossing slope of a
 # 150 mV sine at 8 GHz, the least that the channel leaves
 SOURCE_OHM = 40
@@ -46,6 +52,11 @@ LATENCY_FIRST = 260e-12
 LATENCY_SLOPE = 2.8e-12
 HOLD_MARGIN = 20e-12
 
+# Each end position is held from the start of a run of its own, because a step from 0 to 63
+# moves the delay by about one period and the edge pairing would take it for a lost edge. It
+# holds this many periods more than a sweep code, so that several edges pass the settling check.
+END_PERIODS = 2
+
 # Edges of one code that disagree by more than this mean the decode had not settled.
 PURE_SPREAD = 0.3e-12
 # A jump this large between neighbouring edges means an edge was lost or added.
@@ -53,7 +64,9 @@ PAIR_JUMP = 30e-12
 
 # A 4 ps time step moved the code steps by 0.7 ps; 2 ps agrees with 1 ps within 0.05 ps.
 STEP_MAX = 2e-12
-STANDIN_FINS = 4
+
+# delay_line requirements checked by the sweep
+STEP_LIMIT = 5e-12
 
 CORNERS = {
     "tt": ("TT", 0.70, 25, 1.0),
@@ -133,10 +146,10 @@ def pair_edges(edges_in, edges_out, start_in, start_out):
     return a, b
 
 
-def hold_times(first_codes=CODES):
-    """Hold time of every code in the sweep."""
-    return np.array([DECODE_BOUND + LATENCY_FIRST + LATENCY_SLOPE * k + PERIOD + HOLD_MARGIN
-                     for k in range(first_codes)])
+def hold_times(positions, extra_periods=0, decode=DECODE_BOUND):
+    """Hold time of every delay position in the run."""
+    return np.array([decode + LATENCY_FIRST + LATENCY_SLOPE * k + (1 + extra_periods) * PERIOD
+                     + HOLD_MARGIN for k in positions])
 
 
 def code_windows(start, holds):
@@ -171,17 +184,28 @@ def code_table(rise_pairs, fall_pairs, windows, decode=DECODE_BOUND):
     return np.array(rise), np.array(fall)
 
 
-def sweep_figures(rise, fall):
-    """Range, largest step and monotonicity from the per-code delays of both edges."""
+def delay_rows(rise, fall):
     rise = np.asarray(rise, dtype=float)
     fall = np.asarray(fall, dtype=float)
     if rise.shape != fall.shape or rise.ndim != 1 or rise.size < 2:
         raise BenchError("the code table needs two equal rows of at least two codes")
     if not (np.isfinite(rise).all() and np.isfinite(fall).all()):
         raise BenchError("the code table holds a value that is not finite")
+    return rise, fall
+
+
+def span(rise, fall):
+    """Delay span from the first to the last position, the lesser of the two edges."""
+    rise, fall = delay_rows(rise, fall)
+    return float(min(rise[-1] - rise[0], fall[-1] - fall[0]))
+
+
+def sweep_figures(rise, fall):
+    """Range, largest step and monotonicity from the per-code delays of both edges."""
+    rise, fall = delay_rows(rise, fall)
     steps = np.concatenate((np.diff(rise), np.diff(fall)))
     return {
-        "range": min(rise[-1] - rise[0], fall[-1] - fall[0]),
+        "range": span(rise, fall),
         "step_max": float(np.max(np.abs(steps))),
         "monotonic": int(bool(np.all(steps > 0))),
     }
@@ -221,37 +245,52 @@ def window_mean(t, v, begin, end):
 # decks
 
 class Setting:
-    def __init__(self, corner):
+    def __init__(self, name, vdd, folder, header, netlist):
+        self.name = name
+        self.vdd = vdd
+        self.folder = Path(folder).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+
+    @classmethod
+    def from_environment(cls, corner):
         if "SIGNOFF_DIR" in os.environ:
-            self.name = os.environ.get("SIGNOFF_CORNER", "unknown")
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            return
+            return cls(os.environ.get("SIGNOFF_CORNER", "unknown"), float(os.environ["SIGNOFF_VDD"]),
+                       os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         if corner not in CORNERS:
             raise BenchError(f"unknown corner {corner}")
+
+        # write a header and netlist of the committed cells
         process, vdd, temp, scale = CORNERS[corner]
-        self.name = corner
-        self.vdd = vdd
-        self.folder = ROOT / "build" / "strobe" / "bench" / corner
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.header = self.folder / "header.sp"
-        self.header.write_text(f"* {corner}\n.include /opt/pdk/asap7/models/ngspice/7nm_{process}.pm\n"
-                               f".option reltol=1e-3\n.temp {temp}\n.param vdd={vdd}\n"
-                               f".param rscale={scale}\n.param cscale={scale}\n.param wscale=1.0\n")
-        self.netlist = self.folder / "cells.sp"
-        self.netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n"
-                                        for cell in ("rx_term", "strobe_rx", "delay_line", "clk_div")
-                                        if (ROOT / "spice" / f"{cell}.sp").exists()))
+        folder = ROOT / "build" / "strobe" / "bench" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.sp"
+        header.write_text(f"* {corner}\n.include /opt/pdk/asap7/models/ngspice/7nm_{process}.pm\n"
+                          f".option reltol=1e-3\n.temp {temp}\n.param vdd={vdd}\n"
+                          f".param rscale={scale}\n.param cscale={scale}\n.param wscale=1.0\n")
+        sources = [ROOT / "spice" / f"{cell}.sp" for cell in CELLS]
+        missing = [path.stem for path in sources if not path.exists()]
+        if missing:
+            raise BenchError(f"no schematic of {', '.join(missing)} under spice/")
+        netlist = folder / "cells.sp"
+        netlist.write_text("".join(path.read_text() + "\n" for path in sources))
+
+        # load the BSIM-CMG model, one thread
         init = ROOT / "build" / "strobe" / "init"
         init.mkdir(parents=True, exist_ok=True)
         (init / ".spiceinit").write_text("osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
         os.environ["SPICE_USERINIT_DIR"] = str(init)
+        return cls(corner, vdd, folder, header, netlist)
 
     def defines(self, cell):
         pattern = re.compile(rf"^\s*\.subckt\s+{cell}\s", re.IGNORECASE | re.MULTILINE)
         return bool(pattern.search(self.netlist.read_text()))
+
+    def require(self, cells):
+        """Stop on any cell the netlist does not define; the bench has no stand-in for one."""
+        missing = [cell for cell in cells if not self.defines(cell)]
+        if missing:
+            raise BenchError(f"the netlist {self.netlist} defines no {', '.join(missing)}")
 
 
 def run_deck(setting, name, deck):
@@ -273,26 +312,34 @@ def run_deck(setting, name, deck):
 
 
 def termination(setting, pad, supply, tag):
-    if setting.defines("rx_term"):
-        return [f"Xterm{tag} {pad} en{tag} {supply} 0 rx_term",
-                f"Ven{tag} en{tag}_src 0 {setting.vdd}", f"Ren{tag} en{tag}_src en{tag} {CODE_OHM}"]
-    return [f"Rterm{tag} {pad} {supply} {{40*rscale}}"]
+    setting.require(["rx_term"])
+    return [f"Xterm{tag} {pad} en{tag} {supply} 0 rx_term",
+            f"Ven{tag} en{tag}_src 0 {setting.vdd}", f"Ren{tag} en{tag}_src en{tag} {CODE_OHM}"]
 
 
-def pad_gain(setting):
-    """Pad swing for one volt of source swing, from an operating point at both source levels."""
+def pad_levels(vdd):
+    return 0.5 * vdd - 0.1, 0.5 * vdd + 0.1
+
+
+def pad_deck(setting):
+    """Operating point of the pad at both source levels, through rx_term."""
     vdd = setting.vdd
-    low, high = 0.5 * vdd - 0.1, 0.5 * vdd + 0.1
     lines = ["* strobe pad calibration", f'.include "{setting.header}"', f'.include "{setting.netlist}"',
              f"Vterm vterm 0 {vdd}"]
-    for tag, level in (("lo", low), ("hi", high)):
+    for tag, level in zip(("lo", "hi"), pad_levels(vdd)):
         lines += [f"Vs{tag} s{tag} 0 {level}", f"Rs{tag} s{tag} pad{tag} {SOURCE_OHM}"]
         lines += termination(setting, f"pad{tag}", "vterm", tag)
     lines += [".control", "op", "echo pad_lo $&v(padlo)", "echo pad_hi $&v(padhi)", ".endc", ".end", ""]
-    text, _ = run_deck(setting, "pad", "\n".join(lines))
+    return "\n".join(lines)
+
+
+def pad_gain(setting):
+    """Pad swing for one volt of source swing."""
+    text, _ = run_deck(setting, "pad", pad_deck(setting))
     found = dict(re.findall(r"^(pad_lo|pad_hi) (\S+)\s*$", text, re.MULTILINE))
     if set(found) != {"pad_lo", "pad_hi"}:
         raise BenchError("pad calibration printed no pad levels")
+    low, high = pad_levels(setting.vdd)
     gain = (float(found["pad_hi"]) - float(found["pad_lo"])) / (high - low)
     if not 0.3 < gain < 0.7:
         raise BenchError(f"pad gain {gain:.3f}: the termination is not near 40 ohm")
@@ -317,15 +364,22 @@ def strobe_source(vdd, amplitude, stop):
     return points
 
 
-def code_sources(vdd, windows):
-    """PWL points of each Gray pin: code 0 until the first step, one bit a step."""
-    pins = [[(0.0, 0.0)] for _ in range(6)]
+def code_sources(vdd, windows, positions):
+    """PWL points of each Gray pin: the first position from the start, then each bit that changes."""
+    if len(positions) != len(windows):
+        raise BenchError(f"{len(positions)} positions for {len(windows)} windows")
+    for position in positions:
+        if not 0 <= position < CODES:
+            raise BenchError(f"delay position {position} lies outside 0..{CODES - 1}")
+    pins = [[(0.0, vdd * ((gray(positions[0]) >> bit) & 1))] for bit in range(6)]
     for k in range(1, len(windows)):
         begin = windows[k][0]
-        changed = gray(k) ^ gray(k - 1)
-        bit = changed.bit_length() - 1
-        level = vdd if (gray(k) >> bit) & 1 else 0.0
-        pins[bit] += [(begin, vdd - level), (begin + CODE_EDGE, level)]
+        word = gray(positions[k])
+        changed = word ^ gray(positions[k - 1])
+        for bit in range(6):
+            if (changed >> bit) & 1:
+                level = vdd if (word >> bit) & 1 else 0.0
+                pins[bit] += [(begin, vdd - level), (begin + CODE_EDGE, level)]
     return pins
 
 
@@ -333,10 +387,10 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def sweep_deck(setting, amplitude, windows, stop):
+def sweep_deck(setting, amplitude, windows, positions, stop, data="sweep.txt"):
+    setting.require(CELLS)
     vdd = setting.vdd
-    data = "sweep.txt"
-    lines = ["* strobe receiver and delay line code sweep", f'.include "{setting.header}"',
+    lines = ["* strobe receiver and delay line over delay positions", f'.include "{setting.header}"',
              f'.include "{setting.netlist}"', "",
              "* supplies, one a block",
              f"Vrx vdd_rx 0 {vdd}", f"Vdl vdd_dl 0 {vdd}", f"Vterm vdd_term 0 {vdd}", f"Vld vdd_ld 0 {vdd}", "",
@@ -346,20 +400,14 @@ def sweep_deck(setting, amplitude, windows, stop):
     lines += termination(setting, "pad", "vdd_term", "")
     lines += ["", "* blocks under test", "Xrx pad rxo vdd_rx 0 strobe_rx", "Cw_rxo rxo 0 {1f*wscale}",
               "Xdl rxo dlo g0 g1 g2 g3 g4 g5 vdd_dl 0 delay_line", "Cw_dlo dlo 0 {1f*wscale}", "",
-              "* delay code, one Gray LSB a step"]
-    for bit, points in enumerate(code_sources(vdd, windows)):
+              "* delay code, Gray"]
+    for bit, points in enumerate(code_sources(vdd, windows, positions)):
         lines += [f"Vg{bit} gsrc{bit} 0 {pwl(points)}", f"Rg{bit} gsrc{bit} g{bit} {CODE_OHM}"]
-    lines += ["", "* next stage"]
-    if setting.defines("clk_div"):
-        lines += [f"Vrst rstsrc 0 pwl(0 0 {SETTLE / 2:.4e} 0 {SETTLE / 2 + CODE_EDGE:.4e} {vdd})",
-                  f"Rrst rstsrc rstn {CODE_OHM}",
-                  "Xdiv dlo rstn ck ckb ck4 ck4b ck4q ck4qb ck2 ck2b vdd_ld 0 clk_div"]
-        lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in ("ck", "ckb", "ck4", "ck4b", "ck4q", "ck4qb", "ck2", "ck2b")]
-    else:
-        lines += [".subckt strobe_standin a y vdd vss",
-                  f"Nn y a vss vss nmos_slvt l=20n nfin={STANDIN_FINS}",
-                  f"Np y a vdd vdd pmos_slvt l=20n nfin={STANDIN_FINS}", ".ends strobe_standin"]
-        lines += [f"Xld{k} dlo ld{k} vdd_ld 0 strobe_standin" for k in range(3)]
+    lines += ["", "* next stage",
+              f"Vrst rstsrc 0 pwl(0 0 {SETTLE / 2:.4e} 0 {SETTLE / 2 + CODE_EDGE:.4e} {vdd})",
+              f"Rrst rstsrc rstn {CODE_OHM}",
+              "Xdiv dlo rstn ck ckb ck4 ck4b ck4q ck4qb ck2 ck2b vdd_ld 0 clk_div"]
+    lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in ("ck", "ckb", "ck4", "ck4b", "ck4q", "ck4qb", "ck2", "ck2b")]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"tran 0.5p {stop:.6e} 0 {STEP_MAX:.2e} uic",
               f"wrdata {data} v(pad) v(rxo) v(dlo) i(vrx) i(vdl)", ".endc", ".end", ""]
@@ -368,37 +416,53 @@ def sweep_deck(setting, amplitude, windows, stop):
 
 # bench
 
-def measure(setting, codes):
-    say(f"strobe: {setting.name}, {codes} codes, {'rx_term' if setting.defines('rx_term') else 'ideal 40 ohm'}"
-        f" termination, {'clk_div' if setting.defines('clk_div') else 'three-inverter'} load")
-    for cell in ("strobe_rx", "delay_line"):
-        if not setting.defines(cell):
-            raise BenchError(f"the netlist defines no {cell}")
-    vdd = setting.vdd
+def measure(setting, positions, sweep):
+    say(f"strobe: {setting.name}, {'sweep of positions' if sweep else 'positions'} {positions[0]} to "
+        f"{positions[-1]}, Gray words {gray(positions[0]):06b} to {gray(positions[-1]):06b}")
+    setting.require(CELLS)
     gain = pad_gain(setting)
     amplitude = PAD_SWING * SWING_MARGIN / gain / 2
 
-    windows = code_windows(SETTLE, hold_times(codes))
-    stop = windows[-1][1]
-    deck, data = sweep_deck(setting, amplitude, windows, stop)
-    _, cpu = run_deck(setting, "sweep", deck)
-    table = waves.read_wrdata(setting.folder / data, VECTORS)
-    result = analyse(table, windows, vdd)
-    write_table(setting.folder / "strobe_codes.csv", result.pop("table"))
-    if result["pad_pp_mv"] < PAD_SWING * 1e3:
-        raise BenchError(f"pad swing {result['pad_pp_mv']:.1f} mV is below {PAD_SWING * 1e3:.0f} mV")
-    result["sweep_cpu_s"] = cpu
+    # step through every position in one run
+    if sweep:
+        windows = code_windows(SETTLE, hold_times(positions))
+        run, cpu = simulate(setting, "sweep", amplitude, windows, positions, DECODE_BOUND)
+        result = sweep_result(run)
+        result["tran_cpu_s"] = cpu
+        return result
+
+    # hold each end position from the start, one run each
+    runs = []
+    cpu = 0.0
+    for position in positions:
+        windows = code_windows(SETTLE, hold_times([position], END_PERIODS, decode=0.0))
+        run, seconds = simulate(setting, f"position{position}", amplitude, windows, [position], 0.0)
+        runs.append(run)
+        cpu += seconds
+    result = ends_result(*runs)
+    result["tran_cpu_s"] = cpu
     return result
+
+
+def simulate(setting, name, amplitude, windows, positions, decode):
+    stop = windows[-1][1]
+    deck, data = sweep_deck(setting, amplitude, windows, positions, stop, data=f"{name}.txt")
+    _, cpu = run_deck(setting, name, deck)
+    run = run_figures(waves.read_wrdata(setting.folder / data, VECTORS), windows, setting.vdd, decode)
+    write_table(setting.folder / f"{name}.csv", positions, run)
+    if run["pad_pp"] < PAD_SWING:
+        raise BenchError(f"{name}: pad swing {run['pad_pp'] * 1e3:.1f} mV is below {PAD_SWING * 1e3:.0f} mV")
+    return run, cpu
 
 
 VECTORS = ["v(pad)", "v(rxo)", "v(dlo)", "i(vrx)", "i(vdl)"]
 
 
-def analyse(table, windows, vdd, decode=DECODE_BOUND):
-    """Figures of one code sweep from its waveforms (name -> (t, v) as read_wrdata gives them)."""
+def run_figures(table, windows, vdd, decode=DECODE_BOUND):
+    """Delays of every window and the figures of one run, in SI units, from its waveforms."""
     missing = [name for name in VECTORS if name not in table]
     if missing:
-        raise BenchError(f"the sweep lacks {', '.join(missing)}")
+        raise BenchError(f"the run lacks {', '.join(missing)}")
     t = np.asarray(table["v(pad)"][0], dtype=float)
     pad, rxo, dlo = (np.asarray(table[name][1], dtype=float) for name in ("v(pad)", "v(rxo)", "v(dlo)"))
     i_rx, i_dl = (np.asarray(table[name][1], dtype=float) for name in ("i(vrx)", "i(vdl)"))
@@ -407,8 +471,8 @@ def analyse(table, windows, vdd, decode=DECODE_BOUND):
         raise BenchError(f"the transient ended at {t[-1]:.4g} s, before {stop:.4g} s")
 
     # crossings: the pad at its own mean, the clocks at vdd/2
-    sweep = (windows[0][0], windows[-1][1])
-    pad_level = window_mean(t, pad, *sweep)
+    measured = (windows[0][0], windows[-1][1])
+    pad_level = window_mean(t, pad, *measured)
     pad_in = crossings(t, pad, pad_level)
     rx_edges = crossings(t, rxo, vdd / 2)
     dl_edges = crossings(t, dlo, vdd / 2)
@@ -427,54 +491,121 @@ def analyse(table, windows, vdd, decode=DECODE_BOUND):
         _, ro, fo = marks["dl"]
         pairs[source] = (pair_edges(rise, dl_edges[0], ri, ro), pair_edges(fall, dl_edges[1], fi, fo))
 
-    # delays at every code
+    # delays at every position
     rise, fall = code_table(*pairs["rx"], windows, decode)
     pad_rise, pad_fall = code_table(*pairs["pad"], windows, decode)
-    figures = sweep_figures(rise, fall)
-    highs, lows = high_low(*dl_edges, *sweep)
-    steady = pad[(t >= sweep[0]) & (t <= sweep[1])]
-    result = {
-        "range_ps": figures["range"] * 1e12,
-        "step_max_ps": figures["step_max"] * 1e12,
-        "monotonic": figures["monotonic"],
-        "duty_error_ps": duty_error(*rx_edges, windows) * 1e12,
-        "min_half_period_ps": min(highs.min(), lows.min()) * 1e12,
-        "dl_duty_error_ps": duty_error(*dl_edges, windows) * 1e12,
-        "delay_code0_ps": (rise[0] + fall[0]) / 2 * 1e12,
-        "delay_top_ps": (rise[-1] + fall[-1]) / 2 * 1e12,
-        "pad_delay_code0_ps": (pad_rise[0] + pad_fall[0]) / 2 * 1e12,
-        "pad_delay_top_ps": (pad_rise[-1] + pad_fall[-1]) / 2 * 1e12,
-        "pad_pp_mv": (steady.max() - steady.min()) * 1e3,
-        "pad_mean_mv": pad_level * 1e3,
-        "power_rx_uw": -window_mean(t, i_rx, *sweep) * vdd * 1e6,
-        "power_dl_code0_uw": -window_mean(t, i_dl, *windows[0]) * vdd * 1e6,
-        "power_dl_top_uw": -window_mean(t, i_dl, *windows[-1]) * vdd * 1e6,
-        "codes": len(windows),
+    highs, lows = high_low(*dl_edges, *measured)
+    steady = pad[(t >= measured[0]) & (t <= measured[1])]
+    return {
+        "rise": rise, "fall": fall, "pad_rise": pad_rise, "pad_fall": pad_fall,
+        "duty_error": duty_error(*rx_edges, windows),
+        "dl_duty_error": duty_error(*dl_edges, windows),
+        "min_half_period": min(highs.min(), lows.min()),
+        "pad_pp": steady.max() - steady.min(),
+        "pad_mean": pad_level,
+        "power_rx": -window_mean(t, i_rx, *measured) * vdd,
+        "power_dl": np.array([-window_mean(t, i_dl, *window) * vdd for window in windows]),
     }
+
+
+def finite(result):
     for name, value in result.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
-    result["table"] = np.column_stack((rise, fall, pad_rise, pad_fall))
     return result
 
 
-def write_table(path, table):
+def sweep_result(run):
+    """Printed figures of a sweep run."""
+    figures = sweep_figures(run["rise"], run["fall"])
+    return finite({
+        "range_ps": figures["range"] * 1e12,
+        "step_max_ps": figures["step_max"] * 1e12,
+        "monotonic": figures["monotonic"],
+        "duty_error_ps": run["duty_error"] * 1e12,
+        "min_half_period_ps": run["min_half_period"] * 1e12,
+        "dl_duty_error_ps": run["dl_duty_error"] * 1e12,
+        "delay_code0_ps": (run["rise"][0] + run["fall"][0]) / 2 * 1e12,
+        "delay_top_ps": (run["rise"][-1] + run["fall"][-1]) / 2 * 1e12,
+        "pad_delay_code0_ps": (run["pad_rise"][0] + run["pad_fall"][0]) / 2 * 1e12,
+        "pad_delay_top_ps": (run["pad_rise"][-1] + run["pad_fall"][-1]) / 2 * 1e12,
+        "pad_pp_mv": run["pad_pp"] * 1e3,
+        "pad_mean_mv": run["pad_mean"] * 1e3,
+        "power_rx_uw": run["power_rx"] * 1e6,
+        "power_dl_code0_uw": run["power_dl"][0] * 1e6,
+        "power_dl_top_uw": run["power_dl"][-1] * 1e6,
+        "codes": len(run["rise"]),
+    })
+
+
+def analyse(table, windows, vdd, decode=DECODE_BOUND):
+    """Printed figures of a sweep from its waveforms (name -> (t, v) as read_wrdata gives them)."""
+    return sweep_result(run_figures(table, windows, vdd, decode))
+
+
+def ends_result(first, last):
+    """Printed figures of the first and last positions, each from a run of its own."""
+    for run in (first, last):
+        if len(run["rise"]) != 1:
+            raise BenchError(f"an end run holds {len(run['rise'])} positions, not one")
+    rise = [first["rise"][0], last["rise"][0]]
+    fall = [first["fall"][0], last["fall"][0]]
+    pad_rise = [first["pad_rise"][0], last["pad_rise"][0]]
+    pad_fall = [first["pad_fall"][0], last["pad_fall"][0]]
+    return finite({
+        "range_ps": span(rise, fall) * 1e12,
+        "duty_error_ps": max(first["duty_error"], last["duty_error"]) * 1e12,
+        "min_half_period_ps": min(first["min_half_period"], last["min_half_period"]) * 1e12,
+        "dl_duty_error_ps": max(first["dl_duty_error"], last["dl_duty_error"]) * 1e12,
+        "delay_code0_ps": (rise[0] + fall[0]) / 2 * 1e12,
+        "delay_top_ps": (rise[1] + fall[1]) / 2 * 1e12,
+        "pad_delay_code0_ps": (pad_rise[0] + pad_fall[0]) / 2 * 1e12,
+        "pad_delay_top_ps": (pad_rise[1] + pad_fall[1]) / 2 * 1e12,
+        "pad_pp_mv": min(first["pad_pp"], last["pad_pp"]) * 1e3,
+        "pad_mean_mv": (first["pad_mean"] + last["pad_mean"]) / 2 * 1e3,
+        "power_rx_uw": max(first["power_rx"], last["power_rx"]) * 1e6,
+        "power_dl_code0_uw": first["power_dl"][0] * 1e6,
+        "power_dl_top_uw": last["power_dl"][0] * 1e6,
+        "codes": 2,
+    })
+
+
+def sweep_failures(result):
+    """delay_line requirements that a full sweep misses."""
+    failures = []
+    if result["step_max_ps"] > STEP_LIMIT * 1e12:
+        failures.append(f"largest step {result['step_max_ps']:.2f} ps exceeds {STEP_LIMIT * 1e12:.0f} ps")
+    if result["monotonic"] != 1:
+        failures.append("the delay is not monotonic in the position")
+    return failures
+
+
+def write_table(path, positions, run):
+    table = np.column_stack([run[name] for name in ("rise", "fall", "pad_rise", "pad_fall")])
     with open(path, "w") as out:
         out.write("code,gray,rise_ps,fall_ps,pad_rise_ps,pad_fall_ps\n")
-        for k, row in enumerate(table):
-            out.write(f"{k},{gray(k)}," + ",".join(f"{x * 1e12:.3f}" for x in row) + "\n")
+        for position, row in zip(positions, table):
+            out.write(f"{position},{gray(position):06b}," + ",".join(f"{x * 1e12:.3f}" for x in row) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
-    parser.add_argument("--codes", type=int, default=CODES, help="codes to sweep from 0, for a short trial")
+    parser.add_argument("--sweep", action="store_true",
+                        help="step through every position and check the step size and monotonicity")
+    parser.add_argument("--codes", type=int, help="with --sweep, positions to sweep from 0, for a short trial")
     args = parser.parse_args(argv)
-    if not 2 <= args.codes <= CODES:
+    if args.codes is not None and not args.sweep:
+        raise SystemExit("strobe: --codes needs --sweep")
+    codes = CODES if args.codes is None else args.codes
+    if not 2 <= codes <= CODES:
         raise SystemExit(f"strobe: --codes must lie in 2..{CODES}")
+    positions = list(range(codes)) if args.sweep else list(ENDS)
+
+    # simulate and measure
     try:
-        setting = Setting(args.corner)
-        result = measure(setting, args.codes)
+        setting = Setting.from_environment(args.corner)
+        result = measure(setting, positions, args.sweep)
     except (BenchError, OSError, ValueError) as error:
         say(f"strobe: FAILED: {error}")
         say(f"strobe: {waves.cpu_seconds():.0f} CPU s at the stop")
@@ -482,6 +613,16 @@ def main(argv=None):
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {waves.cpu_seconds():.0f}")
+
+    # check the sweep
+    if args.sweep:
+        failures = sweep_failures(result)
+        for failure in failures:
+            say(f"strobe: FAILED: {failure}")
+        if failures:
+            return 1
+        say(f"strobe: {setting.name} sweep of {codes} positions is monotonic with steps within "
+            f"{STEP_LIMIT * 1e12:.0f} ps")
     return 0
 
 

@@ -189,3 +189,150 @@ def test_analyse_rejects_a_short_run():
 def test_bad_sweep_file_fails(name):
     with pytest.raises((ValueError, OSError)):
         read_wrdata(CASES / name, strobe.VECTORS)
+
+
+def test_end_positions_and_their_gray_words():
+    assert strobe.ENDS == (0, 63)
+    assert [strobe.gray(position) for position in strobe.ENDS] == [0b000000, 0b100000]
+    assert [k for k in range(strobe.CODES) if strobe.gray(k) == 0b111111] == [42]
+
+
+def test_code_sources_hold_an_end_position_from_the_start():
+    pins = strobe.code_sources(VDD, [(1.5e-9, 2.2e-9)], [63])
+    assert pins == [[(0.0, 0.0)]] * 5 + [[(0.0, VDD)]]
+    with pytest.raises(strobe.BenchError):
+        strobe.code_sources(VDD, [(1.5e-9, 2.2e-9)], [64])
+    with pytest.raises(strobe.BenchError):
+        strobe.code_sources(VDD, [(1.5e-9, 2.2e-9)], [0, 63])
+
+
+def test_code_sources_sweep_moves_one_pin_a_step():
+    windows = strobe.code_windows(1.5e-9, strobe.hold_times(range(strobe.CODES)))
+    pins = strobe.code_sources(VDD, windows, list(range(strobe.CODES)))
+    moves = sorted(t for points in pins for t, _ in points[1::2])
+    assert moves == pytest.approx([begin for begin, _ in windows[1:]])
+    finals = [points[-1][1] for points in pins]
+    assert finals == [0.0] * 5 + [VDD]
+
+
+def test_span_of_two_positions_takes_the_lesser_edge_in_either_order():
+    rise = np.array([150.0, 290.0]) * 1e-12
+    fall = np.array([151.0, 281.0]) * 1e-12
+    assert strobe.span(rise, fall) == pytest.approx(130e-12)
+    assert strobe.span(fall, rise) == pytest.approx(130e-12)
+    assert strobe.span(rise[::-1], fall[::-1]) == pytest.approx(-140e-12)
+
+
+def test_span_rejects_garbled_and_missing_positions():
+    rise = np.array([150.0, 290.0]) * 1e-12
+    for bad_rise, bad_fall in ((rise, rise[:1]), (rise[:1], rise[:1]), ([], []),
+                               (rise, np.array([150e-12, np.nan])), (rise, np.array([np.inf, 290e-12]))):
+        with pytest.raises(strobe.BenchError):
+            strobe.span(bad_rise, bad_fall)
+
+
+def end_run(rise, fall, duty=1e-12, dl_duty=2e-12, half=55e-12, pad_pp=0.155, power_rx=100e-6):
+    return {"rise": np.array([rise]), "fall": np.array([fall]),
+            "pad_rise": np.array([rise + 10e-12]), "pad_fall": np.array([fall + 10e-12]),
+            "duty_error": duty, "dl_duty_error": dl_duty, "min_half_period": half,
+            "pad_pp": pad_pp, "pad_mean": 0.5, "power_rx": power_rx, "power_dl": np.array([200e-6])}
+
+
+def test_ends_result_known_answer():
+    result = strobe.ends_result(end_run(150e-12, 152e-12), end_run(290e-12, 300e-12))
+    assert result["range_ps"] == pytest.approx(140.0)
+    assert result["delay_code0_ps"] == pytest.approx(151.0)
+    assert result["delay_top_ps"] == pytest.approx(295.0)
+    assert result["pad_delay_top_ps"] == pytest.approx(305.0)
+    assert result["codes"] == 2
+    assert "step_max_ps" not in result and "monotonic" not in result
+
+
+@pytest.mark.parametrize("worse", ["first", "last"])
+def test_ends_result_picks_the_worse_run(worse):
+    bad = dict(duty=3e-12, dl_duty=5e-12, half=50e-12, pad_pp=0.151, power_rx=130e-6)
+    runs = {"first": end_run(150e-12, 152e-12), "last": end_run(290e-12, 300e-12)}
+    runs[worse] = end_run(*(runs[worse][name][0] for name in ("rise", "fall")), **bad)
+    result = strobe.ends_result(runs["first"], runs["last"])
+    assert result["duty_error_ps"] == pytest.approx(3.0)
+    assert result["dl_duty_error_ps"] == pytest.approx(5.0)
+    assert result["min_half_period_ps"] == pytest.approx(50.0)
+    assert result["pad_pp_mv"] == pytest.approx(151.0)
+    assert result["power_rx_uw"] == pytest.approx(130.0)
+
+
+def test_ends_result_rejects_garbled_runs():
+    first = end_run(150e-12, 152e-12)
+    with pytest.raises(strobe.BenchError):
+        strobe.ends_result(first, end_run(np.nan, 300e-12))
+    two = end_run(290e-12, 300e-12)
+    two["rise"] = np.array([290e-12, 291e-12])
+    with pytest.raises(strobe.BenchError):
+        strobe.ends_result(first, two)
+    short = {key: value for key, value in end_run(290e-12, 300e-12).items() if key != "duty_error"}
+    with pytest.raises(KeyError):
+        strobe.ends_result(first, short)
+
+
+def test_end_runs_from_waveforms():
+    runs = []
+    for rise, fall, high in ((150e-12, 151e-12, 64e-12), (290e-12, 282e-12, 60.5e-12)):
+        table, windows = sweep([rise], [fall], rx_high=high, hold=0.7e-9)
+        runs.append(strobe.run_figures(table, windows, VDD, decode=0.0))
+    result = strobe.ends_result(*runs)
+    assert result["range_ps"] == pytest.approx(131.0, abs=0.05)
+    assert result["delay_top_ps"] == pytest.approx(286.0, abs=0.05)
+    assert result["duty_error_ps"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_sweep_failures_step_and_monotonic():
+    assert strobe.sweep_failures({"step_max_ps": 4.9, "monotonic": 1}) == []
+    assert len(strobe.sweep_failures({"step_max_ps": 5.2, "monotonic": 1})) == 1
+    assert len(strobe.sweep_failures({"step_max_ps": 3.0, "monotonic": 0})) == 1
+
+
+def test_codes_needs_sweep():
+    with pytest.raises(SystemExit):
+        strobe.main(["--codes", "4"])
+
+
+STUBS = {
+    "strobe_rx": ".subckt strobe_rx in out vdd vss\n.ends strobe_rx\n",
+    "delay_line": ".subckt delay_line in out g0 g1 g2 g3 g4 g5 vdd vss\n.ends delay_line\n",
+    "rx_term": ".subckt rx_term pad en vdd vss\n.ends rx_term\n",
+    "clk_div": ".subckt clk_div_inv a y vdd vss\n.ends clk_div_inv\n"
+               ".subckt clk_div in rstn ck ckb ck4 ck4b ck4q ck4qb ck2 ck2b vdd vss\n.ends clk_div\n",
+}
+
+
+def stub_setting(folder, cells):
+    netlist = folder / "cells.sp"
+    netlist.write_text("".join(STUBS[cell] for cell in cells))
+    header = folder / "header.sp"
+    header.write_text("* header\n")
+    return strobe.Setting("tt", VDD, folder, header, netlist)
+
+
+def end_deck(setting):
+    windows = strobe.code_windows(strobe.SETTLE, strobe.hold_times([63], strobe.END_PERIODS, decode=0.0))
+    return strobe.sweep_deck(setting, 0.2, windows, [63], windows[-1][1])[0]
+
+
+def test_deck_holds_every_cell_and_no_stand_in(tmp_path):
+    deck = end_deck(stub_setting(tmp_path, strobe.CELLS))
+    for instance in ("Xrx pad rxo", "Xdl rxo dlo", "Xterm pad en", "Xdiv dlo rstn"):
+        assert instance in deck
+    assert "standin" not in deck and "Rterm" not in deck
+    assert "rx_term" in strobe.pad_deck(stub_setting(tmp_path, strobe.CELLS))
+
+
+@pytest.mark.parametrize("missing", strobe.CELLS)
+def test_deck_without_a_cell_names_it(tmp_path, missing):
+    setting = stub_setting(tmp_path, [cell for cell in strobe.CELLS if cell != missing])
+    with pytest.raises(strobe.BenchError, match=rf"defines no {missing}$"):
+        end_deck(setting)
+    with pytest.raises(strobe.BenchError, match=missing):
+        strobe.measure(setting, list(strobe.ENDS), sweep=False)
+    if missing == "rx_term":
+        with pytest.raises(strobe.BenchError, match="rx_term"):
+            strobe.pad_deck(setting)
