@@ -26,6 +26,7 @@ SLICERS = ["ue", "le", "uo", "lo"]
 DAC_MIDDLE_CODE = 64
 DAC_STEP = 3.2e-3
 THRESHOLD_OFFSET = 0.055
+CELLS = ("eq_amp", "rx_term", "trim_dac", "slicer")
 
 
 def say(text):
@@ -187,8 +188,16 @@ def code_pins(prefix, nodes, values):
     return lines
 
 
-def deck(corner, code, source_volts, analysis, load, evaluate=False):
+def require_cells(cells):
+    """Fail, naming them, when cells of the bench are not transistor subcircuits of the netlist."""
+    missing = [name for name in CELLS if name not in cells]
+    if missing:
+        raise ValueError(f"the netlist holds no transistor {', '.join(missing)}; the bench has no stand-in")
+
+
+def deck(corner, code, source_volts, analysis, evaluate=False):
     """One deck at one boost code; analysis is 'dc' (transfer sweep) or 'ac'."""
+    require_cells(corner.cells)
     vdd = corner.vdd
     lines = [
         f"* eq_amp bench, code {code}, {analysis}",
@@ -206,10 +215,7 @@ def deck(corner, code, source_volts, analysis, load, evaluate=False):
         f"Cpad pad vss {{{PAD_FARADS * 1e15:g}f*cscale}}",
         "Cw_pad pad vss {1f*wscale}",
     ]
-    if "rx_term" in corner.cells:
-        lines += ["Xterm pad term_en vdd vss rx_term"] + code_pins("t", ["term_en"], [1])
-    else:
-        lines += [f"Rterm pad vdd {{{SOURCE_OHMS:g}*rscale}}"]
+    lines += ["Xterm pad term_en vdd vss rx_term"] + code_pins("t", ["term_en"], [1])
     lines += [
         "",
         "* amplifier",
@@ -219,33 +225,27 @@ def deck(corner, code, source_volts, analysis, load, evaluate=False):
     ]
     lines += code_pins("c", ["b0", "b1", "b2"], bits(code, 3))
     lines += ["", "* slicer load"]
-    if load == "slicer":
-        # evaluate phase: the ck slicers hold their inputs, the ckb slicers precharge
-        ck = vdd if evaluate else 0
-        lines += [
-            f"Vck ck_src 0 {ck}",
-            "Rck ck_src ck 50",
-            "Vckb ckb_src 0 0",
-            "Rckb ckb_src ckb 50",
-            "Cw_ck ck vss {1f*wscale}",
-            "Cw_ckb ckb vss {1f*wscale}",
-        ]
-        for slicer in SLICERS:
-            clock = "ck" if slicer.endswith("e") else "ckb"
-            lines.append(f"Xsl_{slicer} out thr_{slicer} {clock} q_{slicer} qb_{slicer} vdd vss slicer")
-            lines.append(f"Cw_q_{slicer} q_{slicer} vss {{1f*wscale}}")
-            lines.append(f"Cw_qb_{slicer} qb_{slicer} vss {{1f*wscale}}")
-            lines.append(f"Cw_thr_{slicer} thr_{slicer} vss {{1f*wscale}}")
-            offset = THRESHOLD_OFFSET if slicer.startswith("u") else -THRESHOLD_OFFSET
-            if "trim_dac" in corner.cells:
-                pins = [f"d{k}_{slicer}" for k in range(7)]
-                lines.append(f"Xdac_{slicer} {' '.join(pins)} vbias thr_{slicer} vdd vss trim_dac")
-                lines += code_pins("d", pins, bits(DAC_MIDDLE_CODE + round(offset / DAC_STEP), 7))
-            else:
-                lines.append(f"Vthr_{slicer} thr_{slicer}_src 0 {{vdd/2 + {offset}}}")
-                lines.append(f"Rthr_{slicer} thr_{slicer}_src thr_{slicer} 1k")
-    else:
-        lines += ["Cslicers out vss 6f"]
+
+    # evaluate phase: the ck slicers hold their inputs, the ckb slicers precharge
+    ck = vdd if evaluate else 0
+    lines += [
+        f"Vck ck_src 0 {ck}",
+        "Rck ck_src ck 50",
+        "Vckb ckb_src 0 0",
+        "Rckb ckb_src ckb 50",
+        "Cw_ck ck vss {1f*wscale}",
+        "Cw_ckb ckb vss {1f*wscale}",
+    ]
+    for slicer in SLICERS:
+        clock = "ck" if slicer.endswith("e") else "ckb"
+        lines.append(f"Xsl_{slicer} out thr_{slicer} {clock} q_{slicer} qb_{slicer} vdd vss slicer")
+        lines.append(f"Cw_q_{slicer} q_{slicer} vss {{1f*wscale}}")
+        lines.append(f"Cw_qb_{slicer} qb_{slicer} vss {{1f*wscale}}")
+        lines.append(f"Cw_thr_{slicer} thr_{slicer} vss {{1f*wscale}}")
+        offset = THRESHOLD_OFFSET if slicer.startswith("u") else -THRESHOLD_OFFSET
+        pins = [f"d{k}_{slicer}" for k in range(7)]
+        lines.append(f"Xdac_{slicer} {' '.join(pins)} vbias thr_{slicer} vdd vss trim_dac")
+        lines += code_pins("d", pins, bits(DAC_MIDDLE_CODE + round(offset / DAC_STEP), 7))
 
     data = corner.folder / f"amp_code{code}_{analysis}{'_evaluate' if evaluate else ''}.txt"
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
@@ -275,13 +275,13 @@ def run(corner, name, text):
         raise RuntimeError(f"ngspice {name} failed (exit {done.returncode}): {' | '.join(bad[:3])}")
 
 
-def measure_code(corner, code, load):
+def measure_code(corner, code):
     """DC transfer and ac response at one code."""
     vdd = corner.vdd
     middle_pad = 0.75 * vdd
 
     # sweep the far-end source so that the pad spans the middle level +-250 mV and more
-    text, data = deck(corner, code, 0.5 * vdd, "dc", load)
+    text, data = deck(corner, code, 0.5 * vdd, "dc")
     run(corner, f"amp_code{code}_dc", text)
     source, columns = read_table(data, ["v(pad)", "v(out)", "v(vbias)", "supply"])
     pad = columns["v(pad)"]
@@ -292,11 +292,10 @@ def measure_code(corner, code, load):
     supply = np.interp(middle_pad, pad, columns["supply"])
     source_middle = np.interp(middle_pad, pad, source)
 
-    # ac from the pad at the middle level; with slicers, in precharge and in evaluation
-    phases = [False, True] if load == "slicer" else [False]
+    # ac from the pad at the middle level, slicers in precharge and in evaluation
     responses = []
-    for evaluate in phases:
-        text, data = deck(corner, code, source_middle, "ac", load, evaluate)
+    for evaluate in (False, True):
+        text, data = deck(corner, code, source_middle, "ac", evaluate)
         run(corner, f"amp_code{code}_ac{'_evaluate' if evaluate else ''}", text)
         frequency, columns = read_table(data, ["gain_db"])
         responses.append(response(frequency, columns["gain_db"]))
@@ -311,30 +310,16 @@ def measure_code(corner, code, load):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--load", choices=["auto", "slicer", "caps"], default="auto",
-                        help="slicer: four transistor slicers; caps: 4 x 1.5 fF; auto: slicers when the "
-                             "netlist holds a transistor slicer")
-    arguments = parser.parse_args()
+    argparse.ArgumentParser(description="Equalising amplifier bench").parse_args()
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
-
-    # choose the load
-    load = arguments.load
-    if load == "auto":
-        load = "slicer" if "slicer" in corner.cells else "caps"
-    if load == "slicer" and "slicer" not in corner.cells:
-        raise SystemExit("amp: --load slicer, but the netlist holds no transistor slicer")
-    thresholds = ""
-    if load == "slicer":
-        thresholds = f", thresholds from {'trim_dac' if 'trim_dac' in corner.cells else 'ideal sources'}"
-    say(f"corner {corner.name}, vdd {corner.vdd} V, load {load}, termination "
-        f"{'rx_term' if 'rx_term' in corner.cells else 'ideal 40 ohm'}{thresholds}")
+    require_cells(corner.cells)
+    say(f"corner {corner.name}, vdd {corner.vdd} V, rx_term, four slicers with trim_dac thresholds")
 
     results = {}
     for code in CODES:
         say(f"code {code}")
-        results[code] = measure_code(corner, code, load)
+        results[code] = measure_code(corner, code)
         item = results[code]
         say(f"  dc {item['ac']['dc_db']:.2f} dB, peaking {item['ac']['peaking_db']:.2f} dB, "
             f"compression {100 * item['transfer']['compression_upper']:.2f} / "
@@ -357,7 +342,6 @@ def main():
     figures["bandwidth_ghz"] = top["ac"]["bandwidth_hz"] / 1e9
     figures["peak_db"] = top["ac"]["peak_db"]
     figures["peak_ghz"] = top["ac"]["peak_hz"] / 1e9
-    figures["slicer_load"] = 1 if load == "slicer" else 0
     for name, value in figures.items():
         if not np.isfinite(value):
             raise ValueError(f"figure {name} is not finite")

@@ -11,13 +11,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "budget"))
 sys.path.insert(0, str(ROOT))
 
-from meas.waves import cpu_seconds  # noqa: E402
-from spice_run import SimulationError, read_table, run  # noqa: E402
+from meas.waves import cpu_seconds, read_wrdata  # noqa: E402
+from spice_run import SimulationError, run  # noqa: E402
 
 LOSS_FREQUENCY = 8e9
 EDGE = 25e-12  # linear ramp, 15 ps from 20% to 80%
 STEP_AT = 20e-12
 STOP = 3e-9
+LOSS_HEADER = ["frequency", "v(v_far)", "v(v_far)"]
+# victim and aggressor far pads of the run that steps each aggressor
+FEXT_PADS = {"a": ("v(av_far)", "v(aa_far)"), "b": ("v(bv_far)", "v(bb_far)")}
 
 
 def log(text):
@@ -70,7 +73,7 @@ def fext_deck(header, netlist, swing):
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran 0.25p {STOP:g} 0 0.5p",
-        "wrdata fext.txt v(av_far) v(aa_far) v(bv_far) v(bb_far)",
+        f"wrdata fext.txt {' '.join(name for pads in FEXT_PADS.values() for name in pads)}",
         ".endc",
         ".end",
     ]
@@ -89,6 +92,44 @@ def fext_percent(time, victim, aggressor):
     return 100 * np.max(np.abs(victim)) / step
 
 
+def read_loss(path):
+    """Trace loss in dB from the one-point ac file of the loss deck.
+
+    The source is 1 V behind 40 ohm into a 40 ohm load, so S21 is twice the far voltage.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows or [name.lower() for name in rows[0]] != LOSS_HEADER:
+        raise SimulationError(f"{path}: header is not {' '.join(LOSS_HEADER)}")
+    if len(rows) != 2 or len(rows[1]) != 3:
+        raise SimulationError(f"{path}: expected one point of three numbers")
+    try:
+        frequency, real, imaginary = (float(field) for field in rows[1])
+    except ValueError:
+        raise SimulationError(f"{path}: a value is not a number") from None
+    if not np.isfinite([frequency, real, imaginary]).all():
+        raise SimulationError(f"{path}: value not finite")
+    if abs(frequency - LOSS_FREQUENCY) > 1:
+        raise SimulationError(f"{path}: the point is at {frequency:.6g} Hz, not {LOSS_FREQUENCY:.6g} Hz")
+    s21 = 2 * abs(complex(real, imaginary))
+    if not 0 < s21 <= 1:
+        raise SimulationError(f"{path}: |S21| of {s21:.4g} is not a passive trace's")
+    return -20 * np.log10(s21)
+
+
+def read_fext(path):
+    """Peak far-end crosstalk in percent from each aggressor, by its name."""
+    names = [name for pads in FEXT_PADS.values() for name in pads]
+    try:
+        waves = read_wrdata(path, names)
+    except (FileNotFoundError, ValueError) as failure:
+        raise SimulationError(str(failure)) from None
+    return {aggressor: fext_percent(waves[victim][0], waves[victim][1], waves[pad][1])
+            for aggressor, (victim, pad) in FEXT_PADS.items()}
+
+
 def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -101,24 +142,18 @@ def main():
     deck = folder / "channel_loss.cir"
     deck.write_text(loss_deck(header, netlist))
     run(deck)
-    data = read_table(folder / "loss.txt", 3)
-    if len(data) != 1 or abs(data[0, 0] - LOSS_FREQUENCY) > 1:
-        raise SimulationError("loss.txt: expected one point at 8 GHz")
-    s21 = 2 * complex(data[0, 1], data[0, 2])
-    loss_db = -20 * np.log10(abs(s21))
+    loss_db = read_loss(folder / "loss.txt")
 
     # Step each aggressor
     log("channel: transient of one step on each neighbour")
     deck = folder / "channel_fext.cir"
     deck.write_text(fext_deck(header, netlist, swing))
     run(deck)
-    data = read_table(folder / "fext.txt", 5, min_rows=100)
-    time = data[:, 0]
-    fext = [fext_percent(time, data[:, 1], data[:, 2]),
-            fext_percent(time, data[:, 3], data[:, 4])]
+    fext = read_fext(folder / "fext.txt")
 
     print(f"loss_db = {loss_db:.4f}")
-    for value in fext:
+    for aggressor, value in fext.items():
+        log(f"channel: far-end crosstalk from {aggressor} {value:.4f} %")
         print(f"fext_pct = {value:.4f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
 

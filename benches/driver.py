@@ -16,10 +16,6 @@ sys.path.insert(0, str(ROOT))
 
 from meas import pam3, prbs, waves  # noqa: E402
 
-# Code pair held by the lane until the ZQ loop exists: 40 ohm at tt
-HELD_ZP = 17
-HELD_ZN = 18
-
 CODES = 64
 TARGET_OHM = 40.0
 UI = 62.5e-12
@@ -570,7 +566,8 @@ def termination(corner):
             "term_ss_min_ohm": min(small), "term_ss_max_ohm": max(small)}
 
 
-def code_from(option, env_name, default):
+def code_from(option, env_name):
+    """A code from its option, else from the environment; None when neither gives one."""
     if option is not None:
         value = option
     elif os.environ.get(env_name) is not None:
@@ -579,24 +576,44 @@ def code_from(option, env_name, default):
             raise SystemExit(f"driver: {env_name}={text!r} is not a code")
         value = int(text)
     else:
-        value = default
+        return None
     if not 0 <= value < CODES:
         raise SystemExit(f"driver: code {value} is outside 0..{CODES - 1}")
     return value
 
 
-def main(argv=None):
+def given_codes(args):
+    """The explicit code pair, or None with --calibrated; anything else stops the bench.
+
+    The rows judge calibrated codes, so no code pair is assumed.
+    """
+    zp, zn = code_from(args.zp, "DRIVER_ZP"), code_from(args.zn, "DRIVER_ZN")
+    if args.calibrated:
+        if zp is not None or zn is not None:
+            raise SystemExit("driver: --calibrated takes the searched codes; "
+                             "drop --zp, --zn, DRIVER_ZP and DRIVER_ZN")
+        return None
+    if zp is None or zn is None:
+        raise SystemExit("driver: no code pair; give --calibrated, or both --zp and --zn "
+                         "(or DRIVER_ZP and DRIVER_ZN)")
+    return zp, zn
+
+
+def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--zp", type=int, help="pull-up code (default DRIVER_ZP or the held code)")
-    parser.add_argument("--zn", type=int, help="pull-down code (default DRIVER_ZN or the held code)")
+    parser.add_argument("--zp", type=int, help="pull-up code (default DRIVER_ZP)")
+    parser.add_argument("--zn", type=int, help="pull-down code (default DRIVER_ZN)")
     parser.add_argument("--calibrated", action="store_true",
                         help="measure at the code pair that the search finds at this corner")
     parser.add_argument("--stream", action="store_true",
                         help="also run a PRBS symbol stream for edges and supply current")
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = arguments(argv)
+    given = given_codes(args)
     corner = Corner()
-    zp = code_from(args.zp, "DRIVER_ZP", HELD_ZP)
-    zn = code_from(args.zn, "DRIVER_ZN", HELD_ZN)
 
     # The code nearest 40 ohm by bisection stands in for the ZQ loop, which does not exist yet.
     up, down = search_codes(lambda code_up, code_down: code_point(corner, code_up, code_down))
@@ -604,8 +621,7 @@ def main(argv=None):
     found_zp, found_zn = calibration["zq_pullup_code"], calibration["zq_pulldown_code"]
     say(f"driver: nearest 40 ohm at zp {found_zp} ({up.z[found_zp]:.2f} ohm), "
         f"zn {found_zn} ({down.z[found_zn]:.2f} ohm)")
-    if args.calibrated:
-        zp, zn = found_zp, found_zn
+    zp, zn = (found_zp, found_zn) if given is None else given
 
     # impedance in each state with real edges
     static = states(corner, zp, zn)

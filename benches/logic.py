@@ -189,16 +189,19 @@ class Bench:
                                                         f"+measures={MEASURES}", f"+window={WINDOW}"),
                                           limit_us=60)
             return phase, figures
-        errors = lost = words = 0
+        errors = lost = 0
+        words = []
         with ThreadPoolExecutor(self.jobs) as pool:
             for phase, figures in pool.map(one, range(PHASES)):
                 errors += int(figures.get("measure_errors", 1))
                 lost += int(figures.get("measure_lost", 1))
-                words = int(figures.get("measure_words", 0))
-                say(f"logic: core phase {phase:.0f} ps: {figures.get('measure_errors')} errors, "
-                    f"{figures.get('measure_lost')} lost")
-        self.record("core_phase_dr3", errors == 0 and lost == 0 and words >= 10000,
-                    f"{PHASES} phases of {words} words: {errors} errors, {lost} lost results")
+                words.append(int(figures.get("measure_words", 0)))
+                say(f"logic: core phase {phase:.0f} ps: {figures.get('measure_words')} words, "
+                    f"{figures.get('measure_errors')} errors, {figures.get('measure_lost')} lost")
+        # every phase must count its own words, so the fewest decides
+        fewest = min(words, default=0)
+        self.record("core_phase_dr3", errors == 0 and lost == 0 and len(words) == PHASES and fewest >= 10000,
+                    f"{len(words)} phases of at least {fewest} words: {errors} errors, {lost} lost results")
 
     def delay_jump_case(self, codes):
         figures, notes, code, _ = self.model(self.params, (f"+codes={codes}", "+delay_jump_lane=3"),

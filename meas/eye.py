@@ -200,3 +200,36 @@ def instant_eye(t, v, symbols, ui, t0, instants, threshold, which, steps=64):
                 width += 1
                 n += direction
     return {"height_mv": float(height * 1e3), "margin_mv": float(margin * 1e3), "width_ui": width / steps}
+
+
+# Clock and side of each slicer of rx_slice: the even slicers sample on ck, the odd ones on ckb
+SLICER_CLOCKS = {"ue": "ck", "le": "ck", "uo": "ckb", "lo": "ckb"}
+SLICER_SIDES = {"ue": "upper", "le": "lower", "uo": "upper", "lo": "lower"}
+
+
+def rising_crossings(t, v, level):
+    """Times where v rises through level, interpolated."""
+    t, v = _check_wave(t, v)
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def slicer_eyes(amp_out, clocks, thresholds, offsets, symbols, ui, t0, aperture, vdd):
+    """Each slicer's eye at its own sampling instants against its own trip point.
+
+    amp_out is (t, v) of the slicers' input, clocks maps "ck" and "ckb" to (t, v), and thresholds
+    maps each slicer to (t, v) of its DAC output. A slicer samples aperture after its clock rises
+    through vdd/2, and trips at its DAC output plus its offset. Returns slicer -> instant_eye().
+    """
+    result = {}
+    for slicer, clock in SLICER_CLOCKS.items():
+        if clock not in clocks or slicer not in thresholds or slicer not in offsets:
+            raise ValueError(f"slicer {slicer} lacks its clock {clock}, its threshold or its offset")
+        edges = rising_crossings(*clocks[clock], vdd / 2)
+        if edges.size == 0:
+            raise ValueError(f"clock {clock} never rises through {vdd / 2:.3g} V")
+        t_thr, v_thr = thresholds[slicer]
+        trip = (np.asarray(t_thr, dtype=float), np.asarray(v_thr, dtype=float) + offsets[slicer])
+        result[slicer] = instant_eye(*amp_out, symbols, ui, t0, edges + aperture, trip, SLICER_SIDES[slicer])
+    return result

@@ -185,3 +185,41 @@ def test_bench_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit, match="not set"):
         amp.Corner()
+
+
+# deck cells
+
+class DeckCorner:
+    def __init__(self, folder, cells):
+        self.header = folder / "header.sp"
+        self.netlist = folder / "netlist.sp"
+        self.folder = folder
+        self.name = "tt"
+        self.vdd = VDD
+        self.cells = set(cells)
+
+
+def test_deck_with_every_cell_uses_them_all(tmp_path):
+    text, _ = amp.deck(DeckCorner(tmp_path, amp.CELLS), 3, 0.35, "ac", evaluate=True)
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    used = [words[-1] for words in lines if words[0].lower().startswith("x")]
+    assert used.count("rx_term") == 1
+    assert used.count("eq_amp") == 1
+    assert used.count("slicer") == 4
+    assert used.count("trim_dac") == 4
+    assert not any(words[0].lower() in ("rterm", "cslicers") or words[0].lower().startswith("vthr")
+                   for words in lines)
+
+
+@pytest.mark.parametrize("missing", ["rx_term", "trim_dac", "slicer", "eq_amp"])
+def test_deck_without_a_cell_names_it(tmp_path, missing):
+    cells = [name for name in amp.CELLS if name != missing]
+    with pytest.raises(ValueError, match=rf"no transistor {missing};"):
+        amp.deck(DeckCorner(tmp_path, cells), 3, 0.35, "dc")
+
+
+def test_deck_without_three_cells_names_them_all(tmp_path):
+    # the case netlist holds one transistor cell, eq_amp
+    cells = amp.transistor_cells(CASES / "amp_cells.spice")
+    with pytest.raises(ValueError, match="no transistor rx_term, trim_dac, slicer;"):
+        amp.deck(DeckCorner(tmp_path, cells), 0, 0.35, "ac")

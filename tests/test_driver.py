@@ -272,15 +272,56 @@ def test_read_meas_fails_on_a_window_that_is_not_the_one_asked_for():
 
 def test_code_from_environment(monkeypatch):
     monkeypatch.setenv("DRIVER_ZP", "41")
-    assert driver.code_from(None, "DRIVER_ZP", 16) == 41
-    assert driver.code_from(7, "DRIVER_ZP", 16) == 7
+    assert driver.code_from(None, "DRIVER_ZP") == 41
+    assert driver.code_from(7, "DRIVER_ZP") == 7
+
+
+def test_code_from_nothing_is_none(monkeypatch):
+    monkeypatch.delenv("DRIVER_ZP", raising=False)
+    assert driver.code_from(None, "DRIVER_ZP") is None
 
 
 @pytest.mark.parametrize("text", ["4x", "", "-3", "64"])
 def test_code_from_environment_rejects_garbled_codes(monkeypatch, text):
     monkeypatch.setenv("DRIVER_ZP", text)
     with pytest.raises(SystemExit):
-        driver.code_from(None, "DRIVER_ZP", 16)
+        driver.code_from(None, "DRIVER_ZP")
+
+
+def codes(monkeypatch, argv, env=None):
+    for name in ("DRIVER_ZP", "DRIVER_ZN"):
+        monkeypatch.delenv(name, raising=False)
+    for name, text in (env or {}).items():
+        monkeypatch.setenv(name, text)
+    return driver.given_codes(driver.arguments(argv))
+
+
+def test_without_codes_the_bench_stops_before_any_run(monkeypatch):
+    for name in ("DRIVER_ZP", "DRIVER_ZN", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit, match="give --calibrated, or both --zp and --zn"):
+        driver.main([])
+
+
+@pytest.mark.parametrize("argv, env", [(["--zp", "20"], {}), (["--zn", "20"], {}), ([], {"DRIVER_ZP": "20"})])
+def test_one_code_alone_is_not_enough(monkeypatch, argv, env):
+    with pytest.raises(SystemExit, match="no code pair"):
+        codes(monkeypatch, argv, env)
+
+
+def test_calibrated_takes_the_searched_codes(monkeypatch):
+    assert codes(monkeypatch, ["--calibrated"]) is None
+
+
+@pytest.mark.parametrize("argv, env", [(["--calibrated", "--zp", "20"], {}), (["--calibrated"], {"DRIVER_ZN": "20"})])
+def test_calibrated_with_an_explicit_code_fails(monkeypatch, argv, env):
+    with pytest.raises(SystemExit, match="drop --zp"):
+        codes(monkeypatch, argv, env)
+
+
+def test_explicit_codes_keep_their_order(monkeypatch):
+    assert codes(monkeypatch, ["--zp", "21", "--zn", "34"]) == (21, 34)
+    assert codes(monkeypatch, [], {"DRIVER_ZP": "34", "DRIVER_ZN": "21"}) == (34, 21)
 
 
 # termination

@@ -115,8 +115,6 @@ def test_bad_parameter_file_stops_the_model(tmp_path, edit):
         modelrun.measure(params, 0, 0, codes_at(0, THRESHOLDS), folder=tmp_path)
 
 
-@pytest.mark.xfail(reason="training on this channel ends in NO_EYE (status 0x85) with the thresholds at their "
-                          "lower error edges, a fault of the training logic", strict=False)
 def test_training_on_the_hand_made_channel():
     result = modelrun.train(ROOT / "tests" / "cases" / "model_params_ideal.txt")
     print("modelrun test: training", {k: v for k, v in result.items() if k != "lanes"}, file=sys.stderr)
