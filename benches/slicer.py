@@ -247,9 +247,16 @@ class Bench:
     def trip(self, codes, low, high):
         """Input level at which each slicer toggles with its DAC held at its code, by bisection."""
         n = len(self.samples)
-        edges = list(zip(low, high))
         low = list(low)
         high = list(high)
+
+        # check that the window holds every trip point before bisecting inside it
+        at_low = self.decide(codes, low, "trip_low")
+        at_high = self.decide(codes, high, "trip_high")
+        for k in range(n):
+            if at_low[k] or not at_high[k]:
+                raise RuntimeError(f"instance {k}: the trip point lies outside {low[k]:.5f}..{high[k]:.5f} V")
+
         for step in range(RESIDUAL_STEPS):
             middle = [(a + b) / 2 for a, b in zip(low, high)]
             ones = self.decide(codes, middle, f"trip{step}")
@@ -258,9 +265,6 @@ class Bench:
                     high[k] = middle[k]
                 else:
                     low[k] = middle[k]
-        for k in range(n):
-            if low[k] == edges[k][0] or high[k] == edges[k][1]:
-                raise RuntimeError(f"instance {k}: the trip point lies outside {edges[k][0]:.5f}..{edges[k][1]:.5f} V")
         return [(a + b) / 2 for a, b in zip(low, high)], [b - a for a, b in zip(low, high)]
 
     def resolve(self, codes, trips):

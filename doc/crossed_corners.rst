@@ -163,6 +163,11 @@ fixed.
      - 15:14:53
      - 15:16:42
      - 1 (bench stopped)
+   * - S3b'
+     - the same command as S3b, on 2026-12-21 with the mended trip search
+     - 05:18:26
+     - 05:20:30
+     - 0
    * - D4
      - ``signoff sim /tmp/crossed/crossed.toml driver --corner ff_cold --at rscale=1.15 --at cscale=1.15 -j 1``
      - 15:16:42
@@ -427,14 +432,14 @@ the eight draws and both signs). The offset after trim is also judged against th
      - 1.409
      - met
    * - X3b
-     - S3b
-     - not measured
-     - not measured
-     - not measured
+     - S3b'
+     - 22.93
+     - 3.861
+     - 13.87
      - 3.332
      - 206.7
-     - not measured
-     - bench stopped
+     - 1.104
+     - met
    * - X4
      - S4
      - 19.00
@@ -445,7 +450,7 @@ the eight draws and both signs). The offset after trim is also judged against th
      - 1.299
      - met
 
-The X3b DAC step and reach are from the bench's progress log, printed before it stopped. The raw
+The X3b figures come from run S3b', made after the bench's window check was mended (see below). The raw
 offset sigma at X2 is 16.4 mV from eight draws, above the 15 mV planned for the slicer. No limit of
 the specification applies to it, and eight draws give the sigma only to about 27% (one standard error).
 
@@ -600,9 +605,9 @@ midpoint fell below it, so the upper end never moved and the bench stopped. The 
 end test, which can't tell a trip point in the last interval from one outside the window. The trip
 point is near that end because it moves by more than 3.79 mV from code 58 to code 59, while the
 DAC's output moves by 3.33 mV at the operating point (0.32410 to 0.32743 V). The DAC output moves by
-about 1 mV of kickback during each decision, which may account for the difference. The offset after
-trim of that instance would be about 3.8 mV, inside the 10 mV limit, but the bench printed no
-figure, and the other seven draws and the clock to q are not known at X3b.
+about 1 mV of kickback during each decision, which may account for the difference. The bench now decides once at each end of the window before it bisects and stops only when an end
+does not bracket the trip point (``tests/test_slicer.py``). Run S3b' repeated S3b with that change
+and no other: every figure is met, and the worst offset after trim is 3.861 mV.
 
 What was not run
 ----------------
@@ -611,6 +616,5 @@ The lane, channel and characterisation benches were not run at any crossing, so 
 errors, level-mismatch ratio and model parameters are not known there. The clock bench has no
 figures at X4. The locked corners themselves were not rerun. The driver's symbol stream (``--stream``), and
 with it edges, delay and supply current, was not run, nor the driver at its held codes. Each bench
-ran once at each crossing, with no second mismatch draw. The slicer at X3b has no figures besides
-its DAC step and reach. The wire loads stayed at wscale = 1, and no crossing of temperature against
+ran once at each crossing, with no second mismatch draw. The wire loads stayed at wscale = 1, and no crossing of temperature against
 process (slow transistors hot at high supply, for example) was run.
