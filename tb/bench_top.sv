@@ -55,6 +55,20 @@ module bench_top;
                u_slice.thr_code[6:0], u_slice.thr_code[13:7], u_slice.thr_code[20:14], u_slice.thr_code[27:21]);
     end
 
+  // Print lane 0's error or ones counts at the end of every measurement when asked with +trace
+  logic last_acked = 1;
+  always @(posedge clk)
+    if ($test$plusargs("trace")) begin
+      last_acked <= u_slice.u_ctrl.u_train.all_acked;
+      if (u_slice.u_ctrl.u_train.all_acked && !last_acked)
+        $display("bench: %t counts op %0d lane 0 %0d %0d %0d %0d delay %0d boost %0d thresholds %0d %0d %0d %0d",
+                 $realtime, u_slice.u_ctrl.lane_op,
+                 u_slice.u_ctrl.lane_counts[11:0], u_slice.u_ctrl.lane_counts[23:12],
+                 u_slice.u_ctrl.lane_counts[35:24], u_slice.u_ctrl.lane_counts[47:36],
+                 gray_to_binary(u_slice.delay_code[5:0]), u_slice.boost_code[2:0], u_slice.thr_code[6:0],
+                 u_slice.thr_code[13:7], u_slice.thr_code[20:14], u_slice.thr_code[27:21]);
+    end
+
   task automatic write_reg(int address, logic [31:0] data);
     @(negedge clk);
     reg_addr = 8'(address);
