@@ -67,7 +67,6 @@ CLOCK_START = 50e-12
 CLOCK_OHM = 100
 AMP_OHM = 700
 AMP_CAP = "4f"
-OFFSET_MAX_STEP = 2e-12
 LEAD_SWING = 0.030
 COARSE_HALF = 0.048
 INPUT_RAMP = 10e-12
@@ -243,7 +242,7 @@ class Runner:
         self.cpu = {}
 
     def run(self, name, deck):
-        """Run one deck; ll.run reruns a deck once with Gear when it stops on the time step."""
+        """Run one deck; a deck that stops on the time step fails the characterisation."""
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         text = ll.run(self.corner, name, deck)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -780,7 +779,8 @@ def offset_deck(corner, draws, stage, centres, half, aperture_centre=None):
     vectors = [f"v(q_{name}_{j})" for name, j in instances] + [f"v(thr_{name}_{j})" for name, j in instances]
     if aperture_centre is not None:
         vectors += ["v(inp_ap_1)", "v(clk_ap_1)"]
-    body = overrides(draws, paths) + [f"tran 0.5p {stop:.5e} 0 {OFFSET_MAX_STEP:.1e}", f"wrdata offset{stage}.txt {' '.join(vectors)}"]
+    body = overrides(draws, paths) + [f"tran 0.5p {stop:.5e} 0 {ll.max_step(corner.name):.3e}",
+                                      f"wrdata offset{stage}.txt {' '.join(vectors)}"]
     lines += control(body)
     return "\n".join(lines), instances, vectors
 
@@ -1010,7 +1010,7 @@ def strobe_deck(corner, codes=DELAY_CODES):
                   f"Cw_d_{name} d_{name} 0 {{1f*wscale}}", f"Cw_db_{name} db_{name} 0 {{1f*wscale}}"]
     outputs = [port for port in subckt_ports(corner, "clk_div") if port not in ("in", "rstn", "vdd", "vss")]
     lines += [f"Cw_{net} {net} 0 {{1f*wscale}}" for net in ["srx_out", "dl_out"] + outputs]
-    lines += control([f"tran 0.5p {stop:.5e} 0 2p uic", "wrdata strobe.txt v(ck) v(ckb)"])
+    lines += control([f"tran 0.5p {stop:.5e} 0 {ll.max_step(corner.name):.3e} uic", "wrdata strobe.txt v(ck) v(ckb)"])
     return "\n".join(lines), starts, stop
 
 

@@ -10,7 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import lanelib  # noqa: E402
 from meas import waves  # noqa: E402
 from meas.mismatch import seed_number  # noqa: E402
 
@@ -211,17 +213,10 @@ class Corner:
         return [f"* {title}"] + [f'.include "{path}"' for path in self.includes]
 
 
-REUSE = False
-
-
 def run(corner, name, deck, vectors):
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     data = corner.folder / f"{name}.txt"
-    # reuse a finished run of the same deck, outside signoff only
-    if REUSE and data.exists() and path.exists() and path.read_text() == deck:
-        say(f"clocks: {corner.name} reusing {name}")
-        return waves.read_wrdata(data, vectors)
     if data.exists():
         data.unlink()
     path.write_text(deck)
@@ -231,21 +226,15 @@ def run(corner, name, deck, vectors):
                               stderr=subprocess.STDOUT)
     bad = [line for line in waves.log_errors(log.read_text(errors="replace"))
            if "Reference value" not in line]
-    # retry a time-step failure once with Gear integration
-    if any("timestep too small" in line.lower() for line in bad) and ".option method=gear" not in deck:
-        say(f"clocks: {corner.name} {name} stopped on the time step, running it again with Gear integration")
-        return run(corner, name, deck.replace(".control", ".option method=gear\n.control", 1), vectors)
     if done.returncode != 0 or bad:
-        # a failed run may leave a partial waveform, which must never be reused
-        if data.exists():
-            data.unlink()
-        raise RuntimeError(f"ngspice {name} failed (exit {done.returncode}): {' | '.join(bad[:3])}")
+        raise RuntimeError(lanelib.deck_failure(name, corner.name, deck, done.returncode, bad))
     return waves.read_wrdata(data, vectors)
 
 
-def control(name, stop, vectors):
+def control(corner, name, stop, vectors):
+    step = lanelib.max_step(corner.name)
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"tran 1p {stop:.4e} 0 2p uic", f"wrdata {name}.txt {' '.join(vectors)}", ".endc", ".end", ""]
+            f"tran 1p {stop:.4e} 0 {step:.3e} uic", f"wrdata {name}.txt {' '.join(vectors)}", ".endc", ".end", ""]
 
 
 # bench circuits
@@ -383,7 +372,7 @@ def calibration(corner):
               "Xcal_ff d_cal 0 vdd q_cal vdd 0 demux_1to4_dff",
               "Cw_q_cal q_cal 0 {0.15f*wscale}"]
     vectors = CLOCK_VECTORS + ["v(d_cal)"]
-    data = run(corner, "calibration", "\n".join(lines + control("calibration", stop, vectors)), vectors)
+    data = run(corner, "calibration", "\n".join(lines + control(corner, "calibration", stop, vectors)), vectors)
     return data, times
 
 
@@ -501,7 +490,7 @@ def characterisation(corner, rising, standin):
         clock_source(corner, [alternating(count)] * len(SLICER_CASES)) + body
     vectors = [f"v({n})" for n in ("ck4", "ck4b", "ck4q", "ck4qb", "ck2", "ck2b")] + \
               [f"v(d_{p[0]})" for p in plan] + [f"v(q_{p[0]})" for p in plan]
-    data = run(corner, "flops", "\n".join(lines + control("flops", stop, vectors)), vectors)
+    data = run(corner, "flops", "\n".join(lines + control(corner, "flops", stop, vectors)), vectors)
     rows = {pin[0]: [] for pin in SWEEP_PINS}
     for name, clk, used in plan:
         rows[clk] += capture_rows(corner.vdd, data[f"v({clk})"], data[f"v(d_{name})"], data[f"v(q_{name})"], used)
@@ -537,32 +526,38 @@ def judge_captures(vdd, rows):
 
     Before each test edge q holds d's level from before the toggle. A row with
     the toggle ahead of the edge passes when q moves once to the new level
-    within 10% of the clock-to-q delay seen far ahead of the edge; a row with
-    the toggle after the edge passes when q stays within 10% of the supply.
+    within 10% of the clock-to-q delay of the same data edge seen far ahead of
+    the clock edge; a row with the toggle after the edge passes when q stays
+    within 10% of the supply. Returns the worse window of the two data edges
+    and the slower of their clock-to-q delays.
     """
     for r in rows:
         old = r["expected"] if r["offset"] >= 0 else not r["expected"]
         if r["q_before"] != old:
             raise RuntimeError(f"q did not settle before the test edge at offset {r['offset'] * 1e12:.1f} ps")
-    far = [r["moves"][0] for r in rows if r["offset"] <= -26e-12 and len(r["moves"]) == 1]
-    if len(far) < 2:
-        raise RuntimeError("too few clean captures to set the clock-to-q delay")
-    nominal = float(np.median(far))
-    passed = []
-    for r in rows:
-        if r["q_end"] != r["expected"]:
-            passed.append(False)
-        elif r["offset"] < 0:
-            passed.append(len(r["moves"]) == 1 and r["moves"][0] <= 1.1 * nominal)
-        else:
-            passed.append(len(r["moves"]) == 0 and r["excursion"] < 0.1 * vdd)
-    # each data edge has its own window; the flop's is the worse of the two
-    setup, hold = -np.inf, -np.inf
+
+    # Judge each data edge against its own clock-to-q, because a falling d can leave the flop 10% later
+    # than a rising one (ff_hot), which a shared reference counts as a push-out far from the clock edge.
+    setup, hold, nominals = -np.inf, -np.inf, []
     for direction in (True, False):
-        pick = [k for k, r in enumerate(rows) if r["rising"] == direction]
-        edge_setup, edge_hold = window_from_sweep([rows[k]["offset"] for k in pick], [passed[k] for k in pick])
+        picked = [r for r in rows if r["rising"] == direction]
+        far = [r["moves"][0] for r in picked if r["offset"] <= -26e-12 and len(r["moves"]) == 1]
+        if len(far) < 2:
+            raise RuntimeError(f"too few clean captures of {'rising' if direction else 'falling'} data "
+                               "to set the clock-to-q delay")
+        nominal = float(np.median(far))
+        nominals.append(nominal)
+        passed = []
+        for r in picked:
+            if r["q_end"] != r["expected"]:
+                passed.append(False)
+            elif r["offset"] < 0:
+                passed.append(len(r["moves"]) == 1 and r["moves"][0] <= 1.1 * nominal)
+            else:
+                passed.append(len(r["moves"]) == 0 and r["excursion"] < 0.1 * vdd)
+        edge_setup, edge_hold = window_from_sweep([r["offset"] for r in picked], passed)
         setup, hold = max(setup, edge_setup), max(hold, edge_hold)
-    return dict(setup=setup, hold=hold, clock_to_q=nominal)
+    return dict(setup=setup, hold=hold, clock_to_q=max(nominals))
 
 
 # full demux run
@@ -583,7 +578,7 @@ def system(corner):
     vectors = CLOCK_VECTORS + [f"v(d{i})" for i in range(len(SLICER_CASES))] + \
         [f"v(q{i}{j})" for i in range(len(SLICER_CASES)) for j in range(4)] + \
         [f"v(xdm{i}.{net})" for i in range(len(SLICER_CASES)) for net in ("e1", "o1", "o2", "ef", "of")]
-    return run(corner, "system", "\n".join(lines + control("system", stop, vectors)), vectors)
+    return run(corner, "system", "\n".join(lines + control(corner, "system", stop, vectors)), vectors)
 
 
 def demux_net(index, net):
@@ -706,11 +701,8 @@ def main():
     parser = argparse.ArgumentParser(description="clock divider and demux bench")
     parser.add_argument("--corner", help="run outside signoff at this corner of the locked limits")
     parser.add_argument("--clocks-only", action="store_true", help="stop after the clock calibration run")
-    parser.add_argument("--reuse", action="store_true", help="reuse finished runs of unchanged decks")
     args = parser.parse_args()
     corner = Corner(args.corner)
-    global REUSE
-    REUSE = bool(args.reuse and args.corner)
 
     data, times = calibration(corner)
     figures, rising = clock_figures(corner, data, RESET_RELEASE + 0.4e-9)

@@ -12,7 +12,7 @@ import characterise
 import lanelib as ll
 import modelrun
 from lanelib import UI, say
-from meas import compare, eye, mismatch, pam3, prbs, waves
+from meas import compare, eye, mismatch, pam3, prbs, supply, waves
 
 # The DACs are disturbed by the slicers' kickback once the clocks start and take up to 8 ns to
 # recover, so the PRBS runs 104 symbols (6.5 ns) before the steady and compared symbols
@@ -137,7 +137,8 @@ def lane_deck(corner, symbols, codes, launch, draw, initial=()):
         lines += ["", "* threshold DACs start at their operating point"] + list(initial)
     outputs = ["v(xrx.amp_out)", "v(ck2)", "v(xrx.ck)", "v(xrx.ckb)", "i(vtx)", "i(vrx)", "i(vterm)"] + \
               [f"v(xrx.thr_{n})" for n in ll.SLICERS] + [f"v(q{n}{k})" for n in ll.SLICERS for k in range(4)]
-    lines += ll.control("lane", stop, outputs, alters=["* the lane's mismatch draw on its slicers and DACs"] + draw)
+    lines += ll.control("lane", stop, outputs, ll.max_step(corner.name),
+                        alters=["* the lane's mismatch draw on its slicers and DACs"] + draw)
     return "\n".join(lines), outputs
 
 
@@ -166,10 +167,8 @@ def decisions(corner, data):
 
 
 def energy(corner, data, source, t_from, t_to):
-    """Energy per bit in pJ drawn from one supply over a window, at 24 Gb/s."""
-    t, i = data[source]
-    keep = (t >= t_from) & (t <= t_to)
-    return -corner.vdd * np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0]) / 24e9 * 1e12
+    """Energy per bit in pJ drawn from one supply over a window, at 1.5 bits a symbol (24 Gb/s)."""
+    return supply.energy_per_bit(*data[source], corner.vdd, t_from, t_to, 1.5 / UI) * 1e12
 
 
 def instant_eyes(corner, data, window, t_start, offsets, aperture):
@@ -177,15 +176,10 @@ def instant_eyes(corner, data, window, t_start, offsets, aperture):
 
     A slicer samples its input `aperture` after its clock's mid-rail crossing.
     """
-    t, v = data["v(xrx.amp_out)"]
-    result = {}
-    for slicer in ll.SLICERS:
-        clock = "v(xrx.ck)" if slicer.endswith("e") else "v(xrx.ckb)"
-        edges = ll.rising_edges(*data[clock], corner.vdd / 2) + aperture
-        which = "upper" if slicer.startswith("u") else "lower"
-        t_thr, v_thr = data[f"v(xrx.thr_{slicer})"]
-        result[slicer] = eye.instant_eye(t, v, window, UI, t_start, edges, (t_thr, v_thr + offsets[slicer]), which)
-    return result
+    clocks = {"ck": data["v(xrx.ck)"], "ckb": data["v(xrx.ckb)"]}
+    thresholds = {slicer: data[f"v(xrx.thr_{slicer})"] for slicer in ll.SLICERS}
+    return eye.slicer_eyes(data["v(xrx.amp_out)"], clocks, thresholds, offsets, window, UI, t_start, aperture,
+                           corner.vdd)
 
 
 def write_pattern(path, symbols, first):

@@ -21,6 +21,15 @@ STROBE_EDGE = 20e-12
 SUPPLY_RAMP = 100e-12
 SLICERS = ["ue", "le", "uo", "lo"]
 
+# Maximum time step of every clocked deck: a third of the corner's fastest clock edge, at most 2 ps.
+# BSIM-CMG runs through OSDI without voltage limiting, so a longer step across a clock edge can send
+# Newton's iterates away, and ngspice then stops on the time step. The edges are the fastest 10-90%
+# edges of ckb at the slicers' clock pins (falling), from short lane decks of the schematic at a
+# 0.5 ps step; ck is about 0.2 ps slower, the divided clocks at least 2.9 ps slower, and the clock bench's
+# ckb agrees within 0.02 ps.
+FASTEST_CLOCK_EDGE = {"tt": 5.3e-12, "ss_hot": 7.3e-12, "ss_cold": 6.2e-12, "ff_cold": 4.3e-12, "ff_hot": 5.1e-12}
+STEP_CAP = 2e-12
+
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
@@ -53,43 +62,18 @@ class Corner:
             ""])
 
 
+def max_step(corner_name):
+    """Maximum time step of a clocked deck at the corner, in seconds."""
+    if corner_name not in FASTEST_CLOCK_EDGE:
+        raise RuntimeError(f"no fastest clock edge is known at corner {corner_name!r}, so no maximum step")
+    return min(STEP_CAP, FASTEST_CLOCK_EDGE[corner_name] / 3)
+
+
 def run(corner, name, deck):
     """Run one deck in the corner's folder; fail on any ngspice error.
 
-    A deck that stops on the time step runs again with Gear integration, and then once more with
-    trapezoidal integration and half the maximum step. Each rerun keeps its own deck and log, and
-    writes the same waveform files as the first run.
+    A deck that stops on the time step fails with its corner and maximum step, and is not run again.
     """
-    try:
-        return run_once(corner, name, deck)
-    except RuntimeError as failure:
-        if not stopped_on_step(failure) or "method=gear" in deck:
-            raise
-    say(f"lane: {name} stopped on the time step, running it again with Gear integration as {name}_gear")
-    try:
-        return run_once(corner, f"{name}_gear", deck.replace(".control", ".option method=gear\n.control", 1))
-    except RuntimeError as failure:
-        if not stopped_on_step(failure):
-            raise
-    say(f"lane: {name}_gear stopped on the time step too, running {name}_fine with half the maximum step")
-    return run_once(corner, f"{name}_fine", halve_step(deck))
-
-
-def stopped_on_step(failure):
-    return "timestep too small" in str(failure).lower()
-
-
-def halve_step(deck):
-    """The deck with the maximum step of its transient halved."""
-    def half(match):
-        return f"{match.group(1)}{float(match.group(2).replace('p', 'e-12')) / 2:.3e}"
-    changed, count = re.subn(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\d[\d.e+-]*p?)", half, deck, count=1, flags=re.MULTILINE)
-    if count != 1:
-        raise RuntimeError("the deck has no transient with a maximum step to halve")
-    return changed
-
-
-def run_once(corner, name, deck):
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
@@ -101,8 +85,31 @@ def run_once(corner, name, deck):
     text = log.read_text(errors="replace")
     bad = waves.log_errors(text + "\n" + notes.read_text(errors="replace"))
     if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice {name} failed (exit {done.returncode}): {' | '.join(bad[:3])}")
+        raise RuntimeError(deck_failure(name, corner.name, deck, done.returncode, bad))
     return text
+
+
+def deck_failure(name, corner_name, deck, code, bad):
+    """The error of a failed deck; a stop on the time step names the corner and the deck's maximum step."""
+    stopped = [line.strip() for line in bad if "timestep too small" in line.lower()]
+    if not stopped:
+        return f"ngspice {name} failed (exit {code}): {' | '.join(bad[:3])}"
+    step = deck_step(deck)
+    limit = f"a maximum step of {step * 1e12:.3g} ps" if step else "no maximum step"
+    return f"ngspice {name} stopped on the time step at {corner_name or 'an unnamed corner'} with {limit}: {stopped[0]}"
+
+
+def deck_step(deck):
+    """Maximum step in seconds of the deck's first transient, or None when it sets none."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    found = re.search(r"^[ \t]*\.?tran[ \t]+(\S+[ \t]+){3}(\S+)", deck, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        return None
+    text = found.group(2).lower()
+    number = re.match(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?", text)
+    if not number or text == "uic":
+        return None
+    return float(number.group(0)) * scale.get(text[number.end():number.end() + 1], 1.0)
 
 
 def bits(value, width):
@@ -132,13 +139,13 @@ def static_pins(prefix, nets_levels, vdd, ramped=False):
     return lines
 
 
-def control(name, stop, vectors, alters=()):
-    """Transient from zero with uic, saving and writing only the vectors that the bench reads.
+def control(name, stop, vectors, step, alters=()):
+    """Transient from zero with uic and a maximum step, saving and writing only the vectors that the bench reads.
 
     alters are control lines, such as a mismatch draw, that go in before the transient.
     """
     return [".option klu", ".control", "set num_threads=1", *alters, "set wr_singlescale", "set wr_vecnames",
-            f"save {' '.join(vectors)}", f"tran 0.5p {stop:.4e} 0 2p uic", "rusage all",
+            f"save {' '.join(vectors)}", f"tran 0.5p {stop:.4e} 0 {step:.3e} uic", "rusage all",
             f"linearize {' '.join(vectors)}", f"wrdata {name}.txt {' '.join(vectors)}",
             ".endc", ".end", ""]
 

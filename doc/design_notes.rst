@@ -578,3 +578,66 @@ The first two ``.ci/run`` starts of this change stopped within minutes: the unit
 the model existed, and Verilator could not write into ``build/model``, which a clean clone lacks.
 Cause: the work tree had a model binary from earlier builds, so neither showed there.
 Fix: ``make unit`` builds the model first, and the model rule makes its folder.
+
+Clocked decks stopped on the time step at ff_cold
+-------------------------------------------------
+At ff_cold and a 2 ps maximum step, the lane deck stopped on the time step at 15.87 ns and at
+32.1 ns in the whole runs of commits 33c0521 and 90fdffc, two offset decks of the characterisation
+stopped in the run of 90fdffc, and the clock bench stopped at its strobe buffer. The benches ran
+such a deck again with Gear integration and then with half the step, so the ff_cold lane bench of
+90fdffc cost 5151 CPU-s against about 2800 at the other corners.
+Cause: BSIM-CMG runs through OSDI without voltage limiting, so a step that is long against a clock
+edge can send Newton's iterates away, and ngspice retries from the runaway iterate
+(``doc/attempts/lane_cost_2.rst``). The fastest clock edge is the falling edge of ckb at the
+slicers' clock pins. At ff_cold it spans 2.15 steps of 2 ps, while at tt a 3 ps step (1.8 steps)
+stopped and 2 ps (2.65 steps) ran.
+Fix: every clocked deck (the lane deck, the offset and strobe decks of the characterisation, and
+the three decks of the clock bench) takes its maximum step from ``lanelib.max_step``: a third of
+the corner's fastest clock edge, at most 2 ps. A deck that still stops on the time step fails its
+bench with the deck, the corner and the step, and no deck is run again. This replaces the Gear and
+half-step reruns of the entries above. The channel and driver decks hold no clock and keep their
+steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fastest ckb edge, 10-90% (ps)
+     - 20-80% (ps)
+     - Maximum step (ps)
+   * - tt
+     - 5.31
+     - 3.59
+     - 1.77
+   * - ss_hot
+     - 7.28
+     - 4.91
+     - 2.00
+   * - ss_cold
+     - 6.16
+     - 4.19
+     - 2.00
+   * - ff_cold
+     - 4.30
+     - 2.89
+     - 1.43
+   * - ff_hot
+     - 5.07
+     - 3.39
+     - 1.70
+
+The edges come from short copies of the lane deck (schematic, 48 symbols at the codes of the run of
+90fdffc, every node saved, 0.5 ps maximum step, run outside signoff on 2026-12-21 from 05:19 to
+05:37 UTC). Copies at 0.25 ps gave the same edges within 0.03 ps at tt and ff_cold, and the clock
+bench's calibration deck gave the same ckb edges within 0.02 ps at every corner. Outside signoff,
+the first offset deck at ff_cold stopped at 0.188 ns with a 2 ps step and ran at 1.72 and 1.43 ps,
+and the clock bench at ff_cold stopped at 0.49 ns with a 2 ps step. With the new steps no deck
+stopped in ``signoff sim signoff/lane.toml BENCH --corner CORNER`` runs of the lane at tt, ff_hot
+and ff_cold, the model at ff_cold and the clock bench at every corner but ss_hot (06:09 to
+07:31 UTC, schematic). The ff_cold lane compared 528 symbols with no error in 2857 CPU-s, and its
+least margin at the sampling instants was 10.6 mV.
+
+At 1.70 ps the clock bench's flop sweep at ff_hot found a passing offset inside its failing window,
+because falling data leaves the flop 10% later than rising data (17.8 against 16.2 ps) and both
+were judged against one clock-to-q. Each data edge is now judged against its own clock-to-q. The
+ss_cold figures did not move (least setup and hold slack 47.9 and 33.2 ps).

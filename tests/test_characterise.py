@@ -3,6 +3,7 @@
 import importlib.util
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -481,3 +482,31 @@ def test_read_columns_refuses_a_garbled_table(tmp_path, text):
 def test_read_columns_needs_the_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         ch.read_columns(tmp_path / "absent.txt", ["h_real"])
+
+
+# time step of the clocked decks
+
+def clocked_corner(tmp_path, name):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text((ROOT / "spice" / "clk_div.sp").read_text() + SLICER + DAC)
+    return SimpleNamespace(name=name, vdd=0.735, netlist=netlist, preamble=lambda title: f"* {title}")
+
+
+@pytest.mark.parametrize("name", ["tt", "ff_cold", "ff_hot"])
+def test_clocked_decks_take_the_corner_step(tmp_path, name):
+    say(f"the offset and strobe decks at {name} step at most {ch.ll.max_step(name) * 1e12:.3g} ps")
+    corner = clocked_corner(tmp_path, name)
+    netlist = SLICER + DAC
+    draws = {**ch.lane_draw(netlist), **ch.zq_draw(netlist)}
+    centres = {(slicer, j): 0.35 for slicer in ch.ll.SLICERS + [ch.ZQ] for j in range(len(ch.OFFSET_CODES))}
+    for stage in (1, 2):
+        deck, _, _ = ch.offset_deck(corner, draws, stage, centres, 0.02, 0.35 if stage == 2 else None)
+        assert ch.ll.deck_step(deck) == pytest.approx(ch.ll.max_step(name))
+    deck, _, _ = ch.strobe_deck(corner, (0, 63))
+    assert ch.ll.deck_step(deck) == pytest.approx(ch.ll.max_step(name))
+
+
+def test_clocked_decks_refuse_an_unknown_corner(tmp_path):
+    corner = clocked_corner(tmp_path, "nokit_corner")
+    with pytest.raises(RuntimeError):
+        ch.strobe_deck(corner, (0, 63))

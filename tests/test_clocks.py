@@ -1,7 +1,9 @@
 """Clock and demux bench measurements"""
 
+import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -153,6 +155,56 @@ def test_judge_captures_push_out_and_worst_edge():
     assert found["clock_to_q"] == pytest.approx(20 * PS)
 
 
+def sweep_rows(delays, setups, late=1.5):
+    """Capture rows of both data edges; each edge has its own clock-to-q and setup need, and captures
+    within 3 ps of its need come `late` times its clock-to-q."""
+    rows = []
+    for k in range(-30, 6, 2):
+        offset = k * PS
+        for rising in (True, False):
+            delay, setup_needed = delays[rising], setups[rising]
+            if offset <= -setup_needed:
+                rows.append(capture(offset, rising, [delay]))
+            elif offset < -setup_needed + 3 * PS:
+                rows.append(capture(offset, rising, [late * delay]))
+            elif offset < 1 * PS:
+                rows.append(capture(offset, rising, [], q_end=not rising if offset < 0 else rising))
+            else:
+                rows.append(capture(offset, rising, []))
+    return rows
+
+
+@pytest.mark.parametrize("slow", [True, False])
+def test_judge_captures_each_data_edge_against_its_own_clock_to_q(slow):
+    print("a data edge whose clock-to-q is 29% longer still passes far from the clock edge, in both orders")
+    delays = {slow: 18 * PS, not slow: 14 * PS}
+    setups = {slow: 8 * PS, not slow: 12 * PS}
+    found = clocks.judge_captures(1.0, sweep_rows(delays, setups))
+    assert found["setup"] == pytest.approx(12 * PS)
+    assert found["hold"] == pytest.approx(2 * PS)
+    assert found["clock_to_q"] == pytest.approx(18 * PS)
+
+    # the slow edge needing more setup sets the flop's window
+    setups = {slow: 16 * PS, not slow: 12 * PS}
+    found = clocks.judge_captures(1.0, sweep_rows(delays, setups))
+    assert found["setup"] == pytest.approx(16 * PS)
+
+
+def test_judge_captures_catches_a_push_out_of_its_own_edge():
+    print("a 15% push-out against the edge's own clock-to-q fails, a 5% one passes")
+    delays = {True: 14 * PS, False: 18 * PS}
+    setups = {True: 12 * PS, False: 14 * PS}
+    assert clocks.judge_captures(1.0, sweep_rows(delays, setups, late=1.15))["setup"] == pytest.approx(14 * PS)
+    assert clocks.judge_captures(1.0, sweep_rows(delays, setups, late=1.05))["setup"] == pytest.approx(12 * PS)
+
+
+def test_judge_captures_needs_far_captures_of_both_edges():
+    rows = [r for r in sweep_rows({True: 14 * PS, False: 18 * PS}, {True: 12 * PS, False: 8 * PS})
+            if r["rising"] or r["offset"] > -26 * PS]
+    with pytest.raises(RuntimeError):
+        clocks.judge_captures(1.0, rows)
+
+
 def test_judge_captures_refuses_unsettled_q():
     rows = [capture(k * PS, True, [20 * PS]) for k in range(-30, -20, 2)]
     rows[2]["q_before"] = rows[2]["expected"]
@@ -268,3 +320,65 @@ def test_phase_slacks_least_of_each_phase_in_both_orders():
         assert found["hold_slack_ckb_ps"] == pytest.approx(35)
     with pytest.raises(ValueError):
         clocks.phase_slacks(report[:2])
+
+
+# runs and time step
+
+STOP_LOG = """doAnalyses: TRAN:  Timestep too small; time = 6.3e-11, timestep = 1.25e-23: trouble with node "in"
+tran simulation(s) aborted
+"""
+
+
+def fake_ngspice(monkeypatch, log, table=None):
+    """ngspice stand-in that writes `log`, and the deck's waveform file when a table is given, and exits 0."""
+    calls = []
+
+    def fake(command, cwd, stdout, stderr):
+        calls.append(command)
+        stdout.write(log)
+        if table is not None:
+            (Path(cwd) / Path(command[-1]).with_suffix(".txt").name).write_text(table)
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(clocks.subprocess, "run", fake)
+    return calls
+
+
+def test_a_stop_on_the_time_step_fails_once_naming_deck_corner_and_step(tmp_path, monkeypatch):
+    calls = fake_ngspice(monkeypatch, STOP_LOG, "time v(ck)\n0 0\n1e-12 0.7\n")
+    corner = SimpleNamespace(folder=tmp_path, name="ff_cold")
+    deck = "\n".join(["* flops"] + clocks.control(corner, "flops", 2e-9, ["v(ck)"]))
+    with pytest.raises(RuntimeError) as failure:
+        clocks.run(corner, "flops", deck, ["v(ck)"])
+    text = str(failure.value)
+    step = clocks.lanelib.max_step("ff_cold")
+    assert "flops" in text and "ff_cold" in text and f"{step * 1e12:.3g} ps" in text and "time step" in text
+    assert len(calls) == 1
+    assert "gear" not in (tmp_path / "flops.sp").read_text().lower()
+
+
+def test_a_clean_log_passes(tmp_path, monkeypatch):
+    calls = fake_ngspice(monkeypatch, "Total analysis time (seconds) = 2.5\n", "time v(ck)\n0 0\n1e-12 0.7\n")
+    corner = SimpleNamespace(folder=tmp_path, name="tt")
+    data = clocks.run(corner, "calibration", "\n".join(clocks.control(corner, "calibration", 2e-9, ["v(ck)"])),
+                      ["v(ck)"])
+    assert list(data["v(ck)"][1]) == [0.0, 0.7]
+    assert len(calls) == 1
+
+
+def test_a_stale_waveform_is_never_read(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "Total analysis time (seconds) = 2.5\n")
+    corner = SimpleNamespace(folder=tmp_path, name="tt")
+    deck = "\n".join(clocks.control(corner, "system", 2e-9, ["v(ck)"]))
+    (tmp_path / "system.sp").write_text(deck)
+    (tmp_path / "system.txt").write_text("time v(ck)\n0 0\n1e-12 0.7\n")
+    with pytest.raises(FileNotFoundError):
+        clocks.run(corner, "system", deck, ["v(ck)"])
+
+
+def test_every_deck_takes_the_corner_step():
+    for name in ("tt", "ff_cold", "ff_hot"):
+        lines = clocks.control(SimpleNamespace(name=name), "flops", 2e-9, ["v(ck)"])
+        tran = next(line for line in lines if line.startswith("tran "))
+        assert clocks.lanelib.deck_step(tran) == pytest.approx(clocks.lanelib.max_step(name))
+    with pytest.raises(RuntimeError):
+        clocks.control(SimpleNamespace(name="nokit_corner"), "flops", 2e-9, ["v(ck)"])

@@ -1,8 +1,10 @@
 """Lane source tests"""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -59,11 +61,83 @@ def test_victim_source_keeps_its_breakpoints():
     assert np.interp([31e-12, 94e-12, 156e-12, 219e-12], t, v) == pytest.approx([0.0, 0.7, 0.7, 0.0])
 
 
-def test_halve_step():
-    assert "tran 0.5p 1.0e-09 0 1.000e-12 uic" in ll.halve_step("x\ntran 0.5p 1.0e-09 0 2p uic\n")
-    assert "tran 0.5p 2.26875e-09 0 1.000e-12\n" in ll.halve_step("tran 0.5p 2.26875e-09 0 2.0e-12\n")
+# time step
+
+STOP_LOG = """Using KLU as Direct Linear Solver
+doAnalyses: TRAN:  Timestep too small; time = 3.21e-08, timestep = 2.5e-24: trouble with node "xrx.xdl.n2"
+tran simulation(s) aborted
+"""
+CLEAN_LOG = """Using KLU as Direct Linear Solver
+Total analysis time (seconds) = 2.5
+"""
+
+
+def fake_ngspice(monkeypatch, log):
+    """ngspice stand-in that writes `log` and exits 0, as ngspice does after a stop on the time step."""
+    calls = []
+
+    def fake(command, cwd, stdout, stderr):
+        calls.append(command)
+        stdout.write(log)
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(ll.subprocess, "run", fake)
+    return calls
+
+
+def test_a_stop_on_the_time_step_fails_once_naming_deck_corner_and_step(tmp_path, monkeypatch):
+    calls = fake_ngspice(monkeypatch, STOP_LOG)
+    corner = SimpleNamespace(folder=tmp_path, name="ff_cold")
+    deck = "* lane\n.control\ntran 0.5p 4.3e-08 0 1.500e-12 uic\n.endc\n.end\n"
+    with pytest.raises(RuntimeError) as failure:
+        ll.run(corner, "lane", deck)
+    text = str(failure.value)
+    assert "lane" in text and "ff_cold" in text and "1.5 ps" in text and "time step" in text
+    assert len(calls) == 1
+    assert sorted(path.name for path in tmp_path.glob("*.sp")) == ["lane.sp"]
+
+
+def test_a_clean_log_passes(tmp_path, monkeypatch):
+    calls = fake_ngspice(monkeypatch, CLEAN_LOG)
+    corner = SimpleNamespace(folder=tmp_path, name="tt")
+    assert "Total analysis time" in ll.run(corner, "lane", "tran 0.5p 1e-9 0 2p uic\n")
+    assert len(calls) == 1
+
+
+def test_other_failures_keep_their_own_message():
+    text = ll.deck_failure("dac", "tt", "op\n", 1, ["Error: no such vector thr_ue"])
+    assert "exit 1" in text and "no such vector" in text and "time step" not in text
+
+
+def test_deck_step_reads_the_maximum_step():
+    assert ll.deck_step("x\ntran 0.5p 1.0e-09 0 2p uic\n") == pytest.approx(2e-12)
+    assert ll.deck_step("tran 1p 2.26875e-09 0 1.500e-12\n") == pytest.approx(1.5e-12)
+    assert ll.deck_step(".tran 1e-12 1e-9 0 4e-13\n") == pytest.approx(0.4e-12)
+    assert ll.deck_step("tran 1p 1e-9\n.end\n") is None
+    assert ll.deck_step("tran 1p 1e-9 0 uic\n") is None
+    assert ll.deck_step("op\n") is None
+
+
+def test_max_step_is_a_third_of_the_fastest_edge_and_never_above_the_cap():
+    for name, edge in ll.FASTEST_CLOCK_EDGE.items():
+        step = ll.max_step(name)
+        assert 0 < step <= ll.STEP_CAP
+        assert step == pytest.approx(min(ll.STEP_CAP, edge / 3))
+    assert set(ll.FASTEST_CLOCK_EDGE) == {"tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"}
+    assert ll.max_step("ff_cold") < ll.max_step("tt")
+    assert ll.max_step("ss_cold") == ll.STEP_CAP
+
+
+@pytest.mark.parametrize("name", ["", "nokit_corner", "FF_COLD"])
+def test_max_step_refuses_an_unknown_corner(name):
     with pytest.raises(RuntimeError):
-        ll.halve_step("op\n")
+        ll.max_step(name)
+
+
+def test_control_sets_the_maximum_step():
+    lines = ll.control("lane", 4.3e-8, ["v(ck2)"], ll.max_step("ff_cold"))
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert ll.deck_step(tran) == pytest.approx(ll.max_step("ff_cold"))
+    assert tran.endswith(" uic")
 
 
 def test_supply_coupled_nodes_in_either_order():
