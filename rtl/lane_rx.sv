@@ -243,7 +243,9 @@ module lane_rx (
                 // aligning count moves to the next of the four pair phase and slicer
                 // order choices; when none verifies, the first is kept and counted.
                 // The slicer order is fixed by the divider, so once a choice has
-                // verified only the pair phase is tried again.
+                // verified only the pair phase is tried again. A synchronising count
+                // searches the same way until an order has verified, because after a
+                // code override no aligning count has run.
                 L_SYNC: begin
                     timer <= 8'd2;
                     state <= L_VERIFY;
@@ -253,9 +255,8 @@ module lane_rx (
                     timer <= timer - 8'd1;
                     if (timer == 8'd1) begin
                         if (!mismatch) begin
-                            flag <= 1'b1;
-                            if (op == OP_ERR_ALIGN)
-                                order_known <= 1'b1;
+                            flag        <= 1'b1;
+                            order_known <= 1'b1;
                         end
                         if (!mismatch || last_try) begin
                             timer <= words;
@@ -263,7 +264,7 @@ module lane_rx (
                                 state <= L_DONE;
                             else
                                 state <= L_COUNT;
-                        end else if (op != OP_ERR_ALIGN || attempt == 2'd3
+                        end else if ((op != OP_ERR_ALIGN && order_known) || attempt == 2'd3
                                      || (order_known && attempt == 2'd1)) begin
                             slip     <= base_slip;
                             order    <= base_order;
