@@ -12,9 +12,19 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # lane at CORNER, trained on the model, and its eye plot
+# The eye is drawn whenever the deck wrote its waveform, so a run that misses a row still shows
+# its eye; the target then exits with the run's own status.
 lane: setup model
-	$(SIM) lane --corner $(CORNER)
-	$(PYTHON) scripts/plot_eye.py $(LANE_RUN) doc/img/eye_$(CORNER).png
+	@status=0; $(SIM) lane --corner $(CORNER) || status=$$?; \
+	if [ -f $(LANE_RUN)/lane.txt ]; then \
+		$(PYTHON) scripts/plot_eye.py $(LANE_RUN) doc/img/eye_$(CORNER).png || exit 1; \
+	else \
+		echo "lane: no waveform in $(LANE_RUN), so no eye was drawn" >&2; \
+	fi; \
+	if [ $$status -ne 0 ]; then \
+		echo "lane: signoff sim exited $$status; its last lines name each row that was missed" >&2; \
+	fi; \
+	exit $$status
 
 # lanes that start on a long run of +1 and of -1
 dr1: setup model
@@ -23,6 +33,21 @@ dr1: setup model
 
 amp strobe channel: setup
 	$(SIM) $@ --corner $(CORNER)
+
+# full delay-code sweep with its step and monotonic checks at every corner, three at a time
+# The sweep bench is written to a configuration of its own under build/, so CI never runs it.
+STROBE_SWEEP = build/strobe_sweep
+STROBE_CORNERS ?= tt ss_hot ss_cold ff_cold ff_hot
+SWEEP_JOBS ?= 3
+.PHONY: strobe-sweep
+strobe-sweep: setup
+	mkdir -p $(STROBE_SWEEP)
+	printf '%s\n' 'include = "signoff/lane.toml"' '' '[[bench]]' 'name = "strobe_sweep"' \
+		'command = "python3 benches/strobe.py --sweep"' \
+		'cell = ["strobe_rx", "delay_line", "clk_div", "rx_term"]' 'minutes = 60' \
+		> $(STROBE_SWEEP)/strobe_sweep.toml
+	printf '%s\n' $(STROBE_CORNERS) | xargs -P $(SWEEP_JOBS) -I{} \
+		signoff sim $(STROBE_SWEEP)/strobe_sweep.toml strobe_sweep --corner {} -j 1 --out $(STROBE_SWEEP)/{}
 
 budget: setup
 	$(PYTHON) budget/budget.py
@@ -36,7 +61,10 @@ unit: setup model
 signoff:
 	signoff run signoff/lane.toml
 
-test: unit rtl signoff
+# unit tests and the Yosys read run side by side, then the whole sign-off
+test:
+	$(MAKE) -j 2 unit rtl
+	$(MAKE) signoff
 
 clean:
 	rm -rf build spec
@@ -68,3 +96,13 @@ rtl:
 
 reset-test:
 	@scripts/reset_test.sh
+
+# parameter set of the logic bench, from the characterisation at tt under a digest of its sources
+PARAMS_RUN = build/params/model_tt
+.PHONY: params
+
+params: model
+	mkdir -p $(dir $(PARAMS_RUN))
+	$(PYTHON) -m meas.provenance digest > $(PARAMS_RUN).sha256
+	$(SIM) model --corner tt -j 1 --out $(PARAMS_RUN) || echo "params: the model bench failed; its parameter file is checked next"
+	$(PYTHON) -m meas.provenance stamp $(PARAMS_RUN) tb/params_tt.txt --before $$(cat $(PARAMS_RUN).sha256)

@@ -552,16 +552,19 @@ error through the demultiplexers.
      - 0
      - met
    * - X4
-     - K4
-     - not measured
-     - not measured
-     - not measured
-     - bench stopped
+     - K4'
+     - 56.8 / 53.8
+     - 46.4 / 47.6
+     - 0
+     - met
 
 rscale and cscale reach no element of the clock bench (its blocks have no IP resistors or
 capacitors), so K1 repeats the locked ss_cold figures and K3a and K3b give the same figures as each
 other. K4 stopped on the time step in its flop deck at 1.18 ns, also after its Gear rerun, as the
-clock bench does at the locked ff_cold corner (``clocks_bench_ff_cold`` in ``signoff/pending``).
+clock bench did at the locked ff_cold corner. Every clocked deck now takes its maximum step from the
+corner's fastest clock edge (1.43 ps at ff_cold, see the design notes), and run K4' repeated K4 with
+that change on 2026-12-21 from 07:21 to 07:31 UTC (exit 0). Its figures equal those of the locked
+ff_cold corner in a run made just before it, because rscale and cscale reach no element of the bench.
 
 Misses and their causes
 -----------------------
@@ -613,8 +616,7 @@ What was not run
 ----------------
 
 The lane, channel and characterisation benches were not run at any crossing, so the eyes, symbol
-errors, level-mismatch ratio and model parameters are not known there. The clock bench has no
-figures at X4. The locked corners themselves were not rerun. The driver's symbol stream (``--stream``), and
+errors, level-mismatch ratio and model parameters are not known there. The locked corners themselves were not rerun. The driver's symbol stream (``--stream``), and
 with it edges, delay and supply current, was not run, nor the driver at its held codes. Each bench
 ran once at each crossing, with no second mismatch draw. The wire loads stayed at wscale = 1, and no crossing of temperature against
 process (slow transistors hot at high supply, for example) was run.

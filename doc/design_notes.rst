@@ -641,3 +641,28 @@ At 1.70 ps the clock bench's flop sweep at ff_hot found a passing offset inside 
 because falling data leaves the flop 10% later than rising data (17.8 against 16.2 ps) and both
 were judged against one clock-to-q. Each data edge is now judged against its own clock-to-q. The
 ss_cold figures did not move (least setup and hold slack 47.9 and 33.2 ps).
+
+Slicer bench stopped on a trip point in its last bisection step
+----------------------------------------------------------------
+At tt with rscale = cscale = 1.15 the slicer bench stopped with "the trip point lies outside" its
+window, although the trip point lay inside it, in the top bisection interval.
+Cause: the bench took an end of the bisection that never moved as proof that the trip point was
+outside the window.
+Fix: the bench decides once at each end of the window before it bisects and stops only when the
+ends do not bracket the trip point (``tests/test_slicer.py``). The crossing then met every figure
+(``doc/crossed_corners.rst``, run S3b').
+
+MEASURE after a code override counted every symbol as an error
+--------------------------------------------------------------
+With the tt parameter set regenerated at the 1.77 ps step, nominal training chose delay code 58
+instead of 36, and the logic bench's ``core_phase_dr3`` case, which writes those codes through the
+override registers and then runs MEASURE, counted 1.53 million errors in 10,000 words at every core
+phase. The model's own decisions at the same codes had no error in 2,000 words.
+Cause: a synchronising count (``OP_ERR_SYNC``) kept the lane's slip and slicer order from reset and
+never searched, so at a delay where the odd slicer's decision leads, every word was compared in
+the wrong order. Training always runs aligning counts first, so it never showed there.
+Fix: ``lane_rx`` lets a synchronising count search the four slip and order choices until an order
+has verified, as an aligning count does. At delay code 58 the case then counted no error in 10,000
+words at phase 0 (model, ``build/model/Vbench_top`` run by hand), and the whole logic bench gave
+0 failures in 12 cases and reset_x = 0 (``benches/logic.py``, 2026-12-21 07:39 to 07:41 UTC). Relearning the order at each training (the review's DR-30 and DR-31) comes with the lean
+controller.

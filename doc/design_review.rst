@@ -7,7 +7,8 @@ No limit of the specification was eased. DR-1 to DR-9 come from that review. DR-
 from a second reading of the plan and the specification, in which nothing was simulated; each was
 checked against the plan before it was entered here. DR-13 to DR-23 come from a review of the
 first transistor lane, its benches and a whole sign-off run of it, and of the parts of the plan
-that changed with them.
+that changed with them. DR-24 to DR-39 come from a review of the trained lane at five corners and
+of a whole sign-off run of it.
 
 The last column names the test or run that covers the finding. Where that test belongs to a part
 that is not built yet (the transistor ZQ front end, the delay-step bench), the row says so, and the
@@ -240,3 +241,137 @@ prints them.
        with their slicer load, within 8 CPU-minutes a corner.
      - ``char_cpu_s`` printed by the model and lane benches at every corner (about 7.5
        CPU-minutes at ss_cold).
+   * - DR-24
+     - high
+     - The four slicers kick the amplifier output that they share. At tt with all four clocked,
+       amp_out moves by -19.6 mV 3 ps after each clock edge and by +15 mV 9 ps after it, so the
+       kick acts as a threshold error that depends on the pattern. The least margin at ff_hot was
+       4.4 mV where the slicers decide.
+     - The slicer is changed so that its kick on amp_out stays within 5 mV from 5 ps before to
+       10 ps after each edge at every corner, with all four clocked.
+     - Comes with the receiver front end, which is not built yet: an in-situ front-end bench that
+       prints ``kick_mv`` at every corner, with a row of the project's own (``frontend_bench``
+       pending).
+   * - DR-25
+     - high
+     - ``model_error_pct`` read amp_out 7.4 ps after the clock crossing, inside the kick, and
+       added the model's own slicer offsets to the transistor thresholds, so a wrong slicer model
+       cancelled out of the figure.
+     - The model and the transistor reading both use the crossing plus each slicer's measured
+       decision delay, and the transistor trip points come from the in-situ bench.
+     - Comes with the receiver front end: a unit test in which moving one model offset or one
+       transistor trip point by 10 mV moves the figure. ``model_agreement`` stays pending until
+       then.
+   * - DR-26
+     - medium
+     - The model used one slicer offset averaged over DAC codes 32, 64 and 96, while the offset
+       moves with the code by up to 17 mV, so it was 3 to 6 mV wrong at the trained codes.
+     - Offsets against the threshold, interpolated, from the in-situ bench.
+     - Comes with the receiver front end: model agreement per slicer in the lane bench.
+   * - DR-27
+     - medium
+     - The slicers' decision instant was never measured on transistors. The model assumed a
+       sample 7 ps after the crossing, while the amp_out eye at ss_cold is open from 5 ps before
+       to 37 ps after it.
+     - Each slicer's decision delay from the in-situ bench at the corner, used by the model and
+       by the lane's reading.
+     - Comes with the receiver front end: the front-end bench's decision delays and the lane's
+       margins at the decision instants.
+   * - DR-28
+     - high
+     - A whole CI run took 99.7 of its 120 minutes before the driver, slicer-offset, flow and
+       fault benches exist. The strobe bench spent about 18 CPU-minutes a corner on 64 codes for a
+       row that needs two, and the ff_cold lane deck reran with Gear, which doubled the critical
+       path.
+     - The strobe bench in CI measures the first and last delay positions, and ``make
+       strobe-sweep`` runs the whole sweep outside CI. Every transient deck of the lane, the
+       characterisation and the clock bench takes its maximum step from the fastest clock edge at
+       its corner, and a deck that stops on the time step fails instead of rerunning.
+     - The strobe bench at every corner in the whole ``signoff run``, ``doc/strobe_sweep.rst``,
+       the design note on the maximum step, and ``doc/ci_time.rst`` from a timed whole run with
+       no rerun in its logs.
+   * - DR-29
+     - high
+     - The logic maps to about 140,000 ASAP7 cells (115,118 generic), so the flow can't route it
+       inside a CI run.
+     - A counted budget of about 25,000 ASAP7 cells: 4-entry elastic buffers without flow
+       control, tx_word from the generators' state, one update datapath a lane stepped over the
+       16 lanes, and a lane-select window in the register map.
+     - Comes with the lean controller: ``make cells`` and ``doc/logic.rst``. ``logic_size``
+       stays pending until then.
+   * - DR-30
+     - high
+     - Leaving RX_OVR moved the delay code from 10 to 32 in one update, which can glitch the
+       strobe.
+     - The delay walks one step per update in every mode, and training starts only when the
+       applied code equals its own.
+     - Comes with the lean controller: a logic bench case that leaves RX_OVR with the model's
+       delay-step assertion armed.
+   * - DR-31
+     - high
+     - Alignment in RX_OVR never tried the other slicer order, and the model always gave order 0,
+       so no case ran it.
+     - Alignment tries both orders inside its time-out, and a model option gives order 1.
+     - Comes with the lean controller: logic bench cases with order 1 in both modes. A
+       synchronising count already searches the slicer order until one has verified, which the
+       logic bench's ``core_phase_dr3`` case needed at delay code 58 (design notes).
+   * - DR-32
+     - medium
+     - ``core_phase_dr3`` released reset on a core edge, so its 8 offsets gave only 2 lane-to-core
+       phases, and it counted 3,200 words a phase without checking rx_word.
+     - Reset is released apart from the core clock, the core clock is shifted in 8 steps after
+       it, and each phase counts 10,000 words and checks rx_word.
+     - Comes with the lean controller: the case, printing the phases it measured. The word count
+       now takes the least over the phases, with a unit test (DR-37).
+   * - DR-33
+     - medium
+     - The Icarus reset test passed with the reset removed from a lane flip-flop, because it
+       checked the outputs only from 8 cycles after release, with no register write or START.
+     - Every output is checked from the first edge after release, and a short START and MEASURE
+       runs through the register bus.
+     - Comes with the lean controller: the reset test, and a planted patch on a copy that
+       removes one lane flip-flop's reset, which the test must report.
+   * - DR-34
+     - medium
+     - The default state time-outs add up to 64.6 us, so a training slower than the 50 us limit
+       still ended DONE.
+     - A whole-training time-out of 50 us, set in a register, ends in a failure status.
+     - Comes with the lean controller: a logic bench case with a slow model.
+   * - DR-35
+     - high
+     - The logic bench ran on a parameter set whose header named a bench that does not exist and
+       which predated changes to clk_div, rx_slice and the characterisation.
+     - ``make params`` generates the set from the characterisation at tt, and its header names
+       the target and a digest of the files it came from.
+     - A unit test that fails when those files no longer match the digest.
+   * - DR-36
+     - high
+     - The amplifier bench put an ideal resistor, ideal sources or a capacitor in place of a
+       missing rx_term, trim_dac or slicer and still printed its peaking, and the strobe bench did
+       the same with its termination and clock.
+     - Both benches stop with an error that names the missing cell. The clock bench lost its
+       reuse cache, and the driver bench its held default codes.
+     - Unit tests that build each deck without a cell.
+   * - DR-37
+     - medium
+     - Row figures came from untested code: the channel's loss and crosstalk, the lane's energy,
+       the ck and ckb mapping of the instant eyes, and the logic bench's word count, which kept
+       the last phase's count.
+     - Known-answer tests, both orders where a worst is picked, and a garbled input for each.
+     - Those unit tests.
+   * - DR-38
+     - low
+     - A test marked xfail with strict=False passed, so the mark hid nothing and could hide a
+       training fault.
+     - The test passes on the committed logic (training ends DONE on that channel), so its mark
+       is removed and a training fault there fails the unit tests.
+     - ``tests/test_modelrun.py::test_training_on_the_hand_made_channel``.
+   * - DR-39
+     - medium
+     - The fast corners have the least eye and margin (37.6 / 40.1 mV at ff_cold against
+       77.1 / 79.0 mV at ss_cold), and the amplifier's DC gain falls to -4.3 dB at ff_hot
+       against the plan's -3 to 0 dB.
+     - Find the cause of the ff_cold eye, and hold the DC gain within -3 to 0 dB at every corner
+       by setting it from ratios that track.
+     - Comes with the receiver front end: the amplifier bench's DC gain at every corner with a
+       row of the project's own, and the lane's least margin at every corner in the README.

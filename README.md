@@ -88,9 +88,10 @@ worst skew):
 
 The eye at the slicer input of the PRBS lane at ss_cold, with the slicers' sampling instants and
 thresholds marked, is `doc/img/eye_ss_cold.png`, drawn by `scripts/plot_eye.py` from that corner's
-run folder. Lane 0's codes through training on the model at ss_cold are `doc/img/training_trace.png`,
-drawn by `scripts/plot_training.py` from the parameter file that a model bench run at ss_cold wrote
-(`signoff sim ... model --corner ss_cold`, 16:23 UTC). `doc/crossed_corners.rst` gives the
+run folder. Lane 0's codes through training on the model at ss_cold, with the error counts that each
+decision was made on, are `doc/img/training_trace.png`, drawn by `scripts/plot_training.py` from the
+parameter file that a model bench run at ss_cold wrote (`signoff sim ... model --corner ss_cold`,
+2026-12-21 06:10 to 06:15 UTC, training done in 35.41 us on the model). `doc/crossed_corners.rst` gives the
 amplifier, driver, slicer, strobe path and clocks at the crossings of the corners' ranges, outside CI. The rows not met
 stand in `signoff/pending`, as do the cells, runs and faults that do not exist yet.
 
@@ -103,7 +104,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI mode
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages, builds the model, characterises the blocks and trains on the model at `CORNER` (default tt), runs the transistor lane at the trained codes, and draws `doc/img/eye_CORNER.png` |
+| `make lane` | installs the Python packages, builds the model, characterises the blocks and trains on the model at `CORNER` (default tt), runs the transistor lane at the trained codes, and draws `doc/img/eye_CORNER.png` whenever the deck wrote its waveform. It exits with the status of `signoff sim`: 0 when every row at that corner is met, 1 when a row is missed (the last lines of the run name it, and a missed row that stands in `signoff/pending` still exits 1 here) |
 | `make test` | installs the Python packages, builds the model, runs the unit tests, reads the logic into Yosys, then the whole `signoff run signoff/lane.toml` |
 | `make model` | builds the real-number model around the logic with Verilator, once, into `build/model` |
 | `make logic` | the self-checking logic bench on the model and the Icarus reset test |
@@ -111,7 +112,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI mode
 | `make dr1` | the two lanes at tt that start on a long run of +1 and of -1 |
 | `make budget` | the loss and crosstalk budget with the amplifier's response at tt, ss_hot and ss_cold |
 | `make amp`, `make strobe`, `make channel` | one block bench at `CORNER` (default tt) |
-| `python3 scripts/plot_training.py PARAMS OUT.png CORNER` | lane 0's codes through training on the model, from a parameter file that the model bench wrote |
+| `python3 scripts/plot_training.py PARAMS OUT.png CORNER` | lane 0's codes and the error counts behind each decision through training on the model, from a parameter file that the model bench wrote |
 
 CI runs `.ci/run`, which installs what it uses, checks that every tool is there, and runs
 `make test`.
