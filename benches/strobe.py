@@ -57,6 +57,14 @@ HOLD_MARGIN = 20e-12
 # holds this many periods more than a sweep code, so that several edges pass the settling check.
 END_PERIODS = 2
 
+# The end runs send their marker after the receiver has settled and stretch its low phase as much
+# as its high one, and they measure from a few periods after it. A marker that stretched only the
+# high phase left the AC-coupled receiver a short high phase after it (58 ps at ss_hot), which the
+# line at position 63 swallowed, so the pairing slipped by one period.
+END_MARKER_PERIOD = 12
+END_MARKER = (25e-12, 25e-12)
+END_START = 2.4e-9
+
 # Edges of one code that disagree by more than this mean the decode had not settled.
 PURE_SPREAD = 0.3e-12
 # A jump this large between neighbouring edges means an edge was lost or added.
@@ -346,19 +354,19 @@ def pad_gain(setting):
     return gain
 
 
-def strobe_source(vdd, amplitude, stop):
-    """PWL points of the strobe source, centred on vdd/2, with the stretched marker phase."""
+def strobe_source(vdd, amplitude, stop, marker=MARKER_PERIOD, stretch=(MARKER_STRETCH, 0.0)):
+    """PWL points of the strobe source, centred on vdd/2, with the marker's high and low phases stretched."""
     low, high = 0.5 * vdd - amplitude, 0.5 * vdd + amplitude
     points = [(0.0, low)]
     shift = 0.0
     start = PERIOD / 2
     k = 0
     while start < stop:
-        flat = PERIOD / 2 - STROBE_EDGE + (MARKER_STRETCH if k == MARKER_PERIOD else 0.0)
+        flat = PERIOD / 2 - STROBE_EDGE + (stretch[0] if k == marker else 0.0)
         points += [(start, low), (start + STROBE_EDGE, high), (start + STROBE_EDGE + flat, high),
                    (start + 2 * STROBE_EDGE + flat, low)]
-        if k == MARKER_PERIOD:
-            shift = MARKER_STRETCH
+        if k == marker:
+            shift = stretch[0] + stretch[1]
         start = (k + 1) * PERIOD + PERIOD / 2 + shift
         k += 1
     return points
@@ -387,7 +395,8 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def sweep_deck(setting, amplitude, windows, positions, stop, data="sweep.txt"):
+def sweep_deck(setting, amplitude, windows, positions, stop, data="sweep.txt", marker=MARKER_PERIOD,
+               stretch=(MARKER_STRETCH, 0.0)):
     setting.require(CELLS)
     vdd = setting.vdd
     lines = ["* strobe receiver and delay line over delay positions", f'.include "{setting.header}"',
@@ -395,7 +404,7 @@ def sweep_deck(setting, amplitude, windows, positions, stop, data="sweep.txt"):
              "* supplies, one a block",
              f"Vrx vdd_rx 0 {vdd}", f"Vdl vdd_dl 0 {vdd}", f"Vterm vdd_term 0 {vdd}", f"Vld vdd_ld 0 {vdd}", "",
              "* strobe through the source impedance onto the pad",
-             f"Vsrc src 0 {pwl(strobe_source(vdd, amplitude, stop))}",
+             f"Vsrc src 0 {pwl(strobe_source(vdd, amplitude, stop, marker, stretch))}",
              f"Rsrc src pad {SOURCE_OHM}", f"Cpad pad 0 {PAD_CAP}"]
     lines += termination(setting, "pad", "vdd_term", "")
     lines += ["", "* blocks under test", "Xrx pad rxo vdd_rx 0 strobe_rx", "Cw_rxo rxo 0 {1f*wscale}",
@@ -435,8 +444,9 @@ def measure(setting, positions, sweep):
     runs = []
     cpu = 0.0
     for position in positions:
-        windows = code_windows(SETTLE, hold_times([position], END_PERIODS, decode=0.0))
-        run, seconds = simulate(setting, f"position{position}", amplitude, windows, [position], 0.0)
+        windows = code_windows(END_START, hold_times([position], END_PERIODS, decode=0.0))
+        run, seconds = simulate(setting, f"position{position}", amplitude, windows, [position], 0.0,
+                                END_MARKER_PERIOD, END_MARKER)
         runs.append(run)
         cpu += seconds
     result = ends_result(*runs)
@@ -444,11 +454,14 @@ def measure(setting, positions, sweep):
     return result
 
 
-def simulate(setting, name, amplitude, windows, positions, decode):
+def simulate(setting, name, amplitude, windows, positions, decode, marker=MARKER_PERIOD,
+             stretch=(MARKER_STRETCH, 0.0)):
     stop = windows[-1][1]
-    deck, data = sweep_deck(setting, amplitude, windows, positions, stop, data=f"{name}.txt")
+    deck, data = sweep_deck(setting, amplitude, windows, positions, stop, data=f"{name}.txt", marker=marker,
+                            stretch=stretch)
     _, cpu = run_deck(setting, name, deck)
-    run = run_figures(waves.read_wrdata(setting.folder / data, VECTORS), windows, setting.vdd, decode)
+    run = run_figures(waves.read_wrdata(setting.folder / data, VECTORS), windows, setting.vdd, decode, marker,
+                      stretch[0])
     write_table(setting.folder / f"{name}.csv", positions, run)
     if run["pad_pp"] < PAD_SWING:
         raise BenchError(f"{name}: pad swing {run['pad_pp'] * 1e3:.1f} mV is below {PAD_SWING * 1e3:.0f} mV")
@@ -458,7 +471,7 @@ def simulate(setting, name, amplitude, windows, positions, decode):
 VECTORS = ["v(pad)", "v(rxo)", "v(dlo)", "i(vrx)", "i(vdl)"]
 
 
-def run_figures(table, windows, vdd, decode=DECODE_BOUND):
+def run_figures(table, windows, vdd, decode=DECODE_BOUND, marker=MARKER_PERIOD, high_stretch=MARKER_STRETCH):
     """Delays of every window and the figures of one run, in SI units, from its waveforms."""
     missing = [name for name in VECTORS if name not in table]
     if missing:
@@ -478,11 +491,11 @@ def run_figures(table, windows, vdd, decode=DECODE_BOUND):
     dl_edges = crossings(t, dlo, vdd / 2)
 
     # pair edges through the marker
-    marker_source = PERIOD / 2 + MARKER_PERIOD * PERIOD
+    marker_source = PERIOD / 2 + marker * PERIOD
     marks = {}
     for name, (rise, fall) in (("pad", pad_in), ("rx", rx_edges), ("dl", dl_edges)):
         after = marker_source - PERIOD / 4 if name != "dl" else marks["rx"][0]
-        i = find_marker(rise, fall, after)
+        i = find_marker(rise, fall, after, stretch=high_stretch)
         j = int(np.searchsorted(fall, rise[i]))
         marks[name] = (rise[i], i, j)
     pairs = {}

@@ -666,3 +666,17 @@ has verified, as an aligning count does. At delay code 58 the case then counted 
 words at phase 0 (model, ``build/model/Vbench_top`` run by hand), and the whole logic bench gave
 0 failures in 12 cases and reset_x = 0 (``benches/logic.py``, 2026-12-21 07:39 to 07:41 UTC). Relearning the order at each training (the review's DR-30 and DR-31) comes with the lean
 controller.
+
+Strobe end run at ss_hot lost an edge after its marker
+------------------------------------------------------
+In the whole CI run of commit f4f4255 the strobe bench stopped at ss_hot with "delay jumps 130.9 ps,
+an edge was lost or added" in its run at position 63. The two-position form had been run only at tt
+and ff_cold before.
+Cause: the marker stretched one high phase by 30 ps. The AC-coupled strobe_rx followed it with a
+high phase of only 58 ps, and the delay line at position 63 at ss_hot swallowed that pulse, so every
+later edge was paired one period off. A marker sent before the receiver settled did the same.
+Fix: the end runs send their marker after the receiver has settled (period 12, 1.56 ns), stretch its
+high and low phases by 25 ps each so that its mean stays at the clock's, and measure from 2.4 ns.
+The span at ss_hot is then 160.69 ps, within 0.04 ps of the full sweep. Note that the line at
+position 63 at ss_hot did not pass a 58 ps high phase, so a strobe whose duty-cycle error reaches
+about 4 ps may lose edges there (an estimate from this one run, against the 2 ps of the budget).

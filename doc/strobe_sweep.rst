@@ -10,8 +10,11 @@ a step of at most 5 ps and a delay that rises with every position.
 Only the span is a row of the specification (``strobe_delay_range``, figure ``strobe.range_ps``).
 In CI, ``benches/strobe.py`` therefore measures the first and last positions alone, each held from
 the start of its own transient. A step from 0 to 63 inside one transient would move the delay by
-about one strobe period, so the edge pairing could not tell it from a lost edge. The step and
-monotonic requirements are checked by the full sweep, which you run with ``make strobe-sweep``.
+about one strobe period, so the edge pairing could not tell it from a lost edge. The end runs send
+their marker period at 1.56 ns, after the receiver's coupling capacitors have settled, with both its
+high and its low phase 25 ps long, and measure from 2.4 ns. The sweep keeps its marker at 0.81 ns
+with only the high phase stretched by 30 ps. The step and monotonic requirements are checked by the
+full sweep, which you run with ``make strobe-sweep``.
 
 Running the sweep
 -----------------
@@ -91,9 +94,10 @@ the script and its ngspice runs.
 
 Every corner met the span, step and monotonic requirements, and no run failed.
 
-The CI form of the bench was run once at two corners with
-``signoff sim signoff/lane.toml strobe --corner CORNER -j 1`` on the same work tree. Its span
-agrees with the sweep's within 0.01 ps.
+The CI form of the bench, with its end runs as described above, was run once at every corner with
+``signoff sim signoff/lane.toml strobe --corner CORNER -j 1`` on 21 December 2026 (schematic, exit 0
+each), while a whole CI run was still using five cores. Its span agrees with the sweep's within
+0.04 ps.
 
 .. list-table:: First and last positions only (CI form)
    :header-rows: 1
@@ -104,11 +108,21 @@ agrees with the sweep's within 0.01 ps.
      - Run (UTC)
    * - tt
      - 144.80
-     - 82
-     - 05:44:22 to 05:45:45
+     - 126
+     - 08:31:36 to 08:33:43
+   * - ss_hot
+     - 160.69
+     - 101
+     - 08:29:10 to 08:30:51
+   * - ss_cold
+     - 146.05
+     - 108
+     - 08:31:36 to 08:33:24
    * - ff_cold
      - 139.51
-     - 78
-     - 05:45:45 to 05:47:05
-
-The CI form was not run at ss_hot, ss_cold or ff_hot.
+     - 124
+     - 08:31:36 to 08:33:40
+   * - ff_hot
+     - 153.82
+     - 137
+     - 08:31:36 to 08:33:54

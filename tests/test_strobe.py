@@ -38,28 +38,29 @@ def clock(t, rises, falls, low=0.0, high=VDD):
     return v
 
 
-def source_edges(stop, high=strobe.PERIOD / 2):
+def source_edges(stop, high=strobe.PERIOD / 2, marker=strobe.MARKER_PERIOD, stretch=(strobe.MARKER_STRETCH, 0.0)):
     """Rising and falling mid-swing times of a 8 GHz clock with the bench's stretched marker phase."""
     rises, falls = [], []
     shift = 0.0
     k = 0
     start = strobe.PERIOD / 2
     while start < stop:
-        stretch = strobe.MARKER_STRETCH if k == strobe.MARKER_PERIOD else 0.0
+        high_stretch, low_stretch = stretch if k == marker else (0.0, 0.0)
         rises.append(start)
-        falls.append(start + high + stretch)
-        shift += stretch
+        falls.append(start + high + high_stretch)
+        shift += high_stretch + low_stretch
         k += 1
         start = strobe.PERIOD / 2 + k * strobe.PERIOD + shift
     return np.array(rises), np.array(falls)
 
 
-def sweep(rise_delays, fall_delays, rx_high=strobe.PERIOD / 2, hold=0.6e-9, settle=1.5e-9):
+def sweep(rise_delays, fall_delays, rx_high=strobe.PERIOD / 2, hold=0.6e-9, settle=1.5e-9,
+          marker=strobe.MARKER_PERIOD, stretch=(strobe.MARKER_STRETCH, 0.0)):
     """Waveforms of a code sweep whose delay line adds the given delay to each edge of each code."""
     windows = strobe.code_windows(settle, np.full(len(rise_delays), hold))
     stop = windows[-1][1] + 0.1e-9
     t = np.arange(0.0, stop, STEP)
-    rises, falls = source_edges(stop + 1e-9, rx_high)
+    rises, falls = source_edges(stop + 1e-9, rx_high, marker, stretch)
     starts = np.array([w[0] for w in windows])
 
     def delayed(edges, delays):
@@ -275,14 +276,22 @@ def test_ends_result_rejects_garbled_runs():
 
 
 def test_end_runs_from_waveforms():
+    print("strobe: end runs with their late marker, 150 and 290 ps lines")
     runs = []
     for rise, fall, high in ((150e-12, 151e-12, 64e-12), (290e-12, 282e-12, 60.5e-12)):
-        table, windows = sweep([rise], [fall], rx_high=high, hold=0.7e-9)
-        runs.append(strobe.run_figures(table, windows, VDD, decode=0.0))
+        table, windows = sweep([rise], [fall], rx_high=high, hold=0.7e-9, settle=strobe.END_START,
+                               marker=strobe.END_MARKER_PERIOD, stretch=strobe.END_MARKER)
+        runs.append(strobe.run_figures(table, windows, VDD, decode=0.0, marker=strobe.END_MARKER_PERIOD,
+                                       high_stretch=strobe.END_MARKER[0]))
     result = strobe.ends_result(*runs)
     assert result["range_ps"] == pytest.approx(131.0, abs=0.05)
     assert result["delay_top_ps"] == pytest.approx(286.0, abs=0.05)
     assert result["duty_error_ps"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_end_marker_after_settling_and_before_the_window():
+    marker = strobe.PERIOD / 2 + strobe.END_MARKER_PERIOD * strobe.PERIOD
+    assert strobe.SETTLE < marker < strobe.END_START - 3 * strobe.PERIOD
 
 
 def test_sweep_failures_step_and_monotonic():
@@ -314,8 +323,9 @@ def stub_setting(folder, cells):
 
 
 def end_deck(setting):
-    windows = strobe.code_windows(strobe.SETTLE, strobe.hold_times([63], strobe.END_PERIODS, decode=0.0))
-    return strobe.sweep_deck(setting, 0.2, windows, [63], windows[-1][1])[0]
+    windows = strobe.code_windows(strobe.END_START, strobe.hold_times([63], strobe.END_PERIODS, decode=0.0))
+    return strobe.sweep_deck(setting, 0.2, windows, [63], windows[-1][1], marker=strobe.END_MARKER_PERIOD,
+                             stretch=strobe.END_MARKER)[0]
 
 
 def test_deck_holds_every_cell_and_no_stand_in(tmp_path):
