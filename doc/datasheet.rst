@@ -134,8 +134,9 @@ codes that the real logic finds on the model at the same corner:
 
 Apart from the DACs, every node of the lane deck starts from zero. The supplies and the high code
 pins ramp up in 100 ps and the run uses ``uic``, so that reset (released at 0.4 ns) and not an
-operating point sets the latches and dividers, and the PRBS runs from time zero. A deck that stops on the time step runs
-once more with Gear integration, under its own name. Each deck saves only the vectors that the
+operating point sets the latches and dividers, and the PRBS runs from time zero. The maximum step
+is a third of the corner's fastest clock edge, at most 2 ps (1.77 ps at tt, 1.43 ps at ff_cold and
+1.70 ps at ff_hot), and a deck that stops on the time step fails the bench. Each deck saves only the vectors that the
 bench reads and prints ngspice's own accounting (``rusage all``) in its log. The aggressors and the
 strobe are behavioural functions of time with the same linear edges as a PWL source, so they add
 no breakpoints; the victim's driver inputs are PWL sources (see the design notes). The aggressors'
@@ -185,9 +186,9 @@ comparison, as the logic's bit-slip does. The bench prints:
 Results
 -------
 
-The README's tables hold the rows from the whole ``signoff run`` of commit 90fdffc (schematic and
-model, through ``.ci/run`` on a clean clone, started 22:09 UTC), with the lane at the codes trained
-on the model. Amplifier figures from the same run (the amplifier is unchanged since commit 33c0521,
+The README's tables hold the rows from the whole ``signoff run`` of commit 07d4f62 (schematic
+and model, through ``.ci/run`` on a clean clone, started 08:35:10 UTC), with the lane at the codes
+trained on the model. Amplifier figures from the same run (the amplifier is unchanged since commit 33c0521,
 whose run gave the peaking of every code below):
 
 .. list-table::
@@ -216,37 +217,33 @@ Peaking rises with the code at both slow corners: -0.29, 1.61, 3.94, 5.01, 7.58,
 9.18 dB for codes 0 to 7 at ss_hot, and 0.02, 2.06, 4.55, 5.72, 8.44, 8.97, 9.93 and 10.21 dB at
 ss_cold (same run).
 
-The strobe path, from the same run:
+The strobe path: the span from the same run, which measures the first and last delay positions
+only, and the largest step from the full 64-position sweep of
+``make strobe-sweep`` (``doc/strobe_sweep.rst``, 2026-12-21 05:23 to 05:53 UTC):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Span, codes 0 to 63 (ps)
+     - Span, positions 0 to 63 (ps)
      - Largest step (ps)
-     - Duty-cycle error at strobe_rx (ps)
    * - tt
      - 144.8
      - 3.40
-     - 0.32
    * - ss_hot
      - 160.7
      - 3.71
-     - 0.40
    * - ss_cold
      - 146.0
      - 3.51
-     - 0.49
    * - ff_cold
      - 139.5
      - 3.44
-     - 0.06
    * - ff_hot
      - 153.8
      - 3.50
-     - 0.19
 
-The delay is monotonic in the code at every corner. The channel gives 7.26 dB of trace loss at
+The delay rises with every position at every corner in the sweep. The channel gives 7.26 dB of trace loss at
 8 GHz and 2.25% far-end crosstalk from each neighbour (tt).
 
 Demultiplexer capture

@@ -144,7 +144,8 @@ prints them.
        and at ff_cold (time step too small), so three corners compared no symbol.
      - Every transient deck of the lane starts from zero: the supplies and the high code pins
        ramp up in 100 ps and the run uses ``uic``, so reset sets the latches and dividers. A deck
-       that stops on the time step runs once more with Gear integration.
+       that stops on the time step ran once more with Gear integration, until DR-28 replaced the
+       rerun with a maximum step for each corner.
      - The lane bench at all five corners in the whole ``signoff run`` (commit 33c0521: 528
        symbols compared with no error at every corner; at ff_cold after a Gear rerun).
    * - DR-14

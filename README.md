@@ -24,8 +24,8 @@ both loops around it. It is a pre-layout design on predictive models.
 ## Results
 
 Figures come from the schematics (transistors in ngspice, no layout) and from the model, from the
-whole `signoff run signoff/lane.toml` of commit 90fdffc, run through `.ci/run` on a clean clone
-with an empty HOME (8 cores, 22:09 to 23:49 UTC, exit 0, verdict `SIGNOFF OPEN`, 22 of 32
+whole `signoff run signoff/lane.toml` of commit 07d4f62, run through `.ci/run` on a clean clone
+with an empty HOME (8 cores, 08:35:10 to 09:47:53 UTC, exit 0, verdict `SIGNOFF OPEN`, 22 of 32
 spec items passed), unless a row names another run. A short run proves
 no low error rate: the lane compares 528 symbols at each corner, so a count of zero errors bounds
 nothing below about 1e-3. Rates from the model are estimates with its 1 mV rms noise and 0.3 ps
@@ -39,7 +39,7 @@ rms jitter.
 | Eye height, upper and lower, at the best phase | >= 30 mV | ss_hot, ss_cold | 83.84 / 86.48 mV, 77.12 / 78.95 mV | yes |
 | Eye width, upper and lower | >= 0.30 UI | ss_hot, ss_cold | 0.656 / 0.641 UI, 0.609 / 0.609 UI | yes |
 | Level-mismatch ratio | >= 0.90 | ss_hot, ss_cold | 0.958, 0.971 | yes |
-| Model against transistors | <= 20% | every corner | 36.5% (tt), 43.7% (ss_hot), 35.0% (ss_cold), 36.5% (ff_cold), 74.3% (ff_hot) | no |
+| Model against transistors | <= 20% | every corner | 64.2% (tt), 43.7% (ss_hot), 35.0% (ss_cold), 38.2% (ff_cold), 71.4% (ff_hot) | no |
 | Amplifier peaking at 8 GHz over DC, code 7 | >= 6 dB | ss_hot, ss_cold | 9.18 dB, 10.21 dB | yes |
 | Strobe delay span | >= 125 ps | every corner | 139.5 ps (ff_cold) to 160.7 ps (ss_hot) | yes |
 | Channel loss at 8 GHz, trace alone | 7.0 to 7.5 dB | tt | 7.26 dB | yes |
@@ -50,7 +50,7 @@ rms jitter.
 | Slicer offset after trim | <= 10 mV | ss_hot, ss_cold | no bench in the configuration yet | no |
 | Driver impedance after calibration | 36 to 44 ohm | every corner | no transistor ZQ front end yet | no |
 | Flow violations and slack | 0, >= 0 ns | tt | the flow is not built yet | no |
-| Energy (stretch) | <= 1.0 pJ/bit | tt | 0.374 pJ/bit (driver 0.033, receiver 0.341) | stretch |
+| Energy (stretch) | <= 1.0 pJ/bit | tt | 0.376 pJ/bit (driver 0.033, receiver 0.343) | stretch |
 | Eye-height loss from the aggressors (stretch, model) | <= 20% | ss_hot, ss_cold | 48.4%, 44.3% at the worst skew | stretch, missed |
 
 The lane runs on transistors at the codes that the logic trains on the model at the same corner:
@@ -62,17 +62,20 @@ symbols. The model error is given as height and margin error; the row takes the 
 
 | Corner | Errors | Upper eye | Lower eye | RLM | zp, zn | Boost, delay, DAC codes | Skew (UI) | Eyes at the instants, ue / le / uo / lo | Least margin there | Model's eyes | Model error | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 of 528 | 56.8 mV, 0.656 UI | 58.6 mV, 0.625 UI | 0.958 | 19, 15 | 2, 36, 76/44/81/49 | +0.5000 | 49.2 / 54.5 / 59.0 / 58.2 mV | 13.2 mV | 52.2 / 52.1 / 52.3 / 52.2 mV | 11.5%, 36.5% | 2799 s |
-| ss_hot | 0 of 528 | 83.8 mV, 0.656 UI | 86.5 mV, 0.641 UI | 0.958 | 58, 47 | 5, 52, 77/33/81/38 | -0.5000 | 61.3 / 52.6 / 61.5 / 54.3 mV | 17.5 mV | 60.8 / 58.8 / 61.8 / 60.2 mV | 11.9%, 43.7% | 2687 s |
-| ss_cold | 0 of 528 | 77.1 mV, 0.609 UI | 79.0 mV, 0.609 UI | 0.971 | 39, 36 | 4, 11, 82/31/85/35 | +0.3125 | 70.8 / 62.3 / 75.8 / 57.1 mV | 17.1 mV | 74.5 / 66.7 / 74.0 / 66.2 mV | 15.8%, 35.0% | 2800 s |
-| ff_hot | 0 of 528 | 59.0 mV, 0.625 UI | 70.1 mV, 0.609 UI | 0.947 | 9, 6 | 6, 17, 77/45/82/49 | -0.5000 | 35.6 / 39.8 / 33.7 / 27.9 mV | 4.4 mV | 38.5 / 26.1 / 38.4 / 25.8 mV | 34.5%, 74.3% | 2792 s |
-| ff_cold | 0 of 528 | 37.6 mV, 0.625 UI | 40.1 mV, 0.656 UI | 0.997 | 8, 4 | 2, 32, 76/50/81/53 | -0.4375 | 42.5 / 40.7 / 31.3 / 49.1 mV | 11.3 mV | 33.7 / 31.2 / 33.6 / 31.2 mV | 36.5%, 19.6% | 5151 s |
+| tt | 0 of 528 | 69.6 mV, 0.594 UI | 75.0 mV, 0.609 UI | 0.946 | 19, 15 | 5, 58, 82/39/87/43 | +0.3750 | 44.3 / 27.4 / 33.7 / 41.3 mV | 4.35 mV | 36.9 / 27.1 / 36.7 / 27.0 mV | 34.7%, 64.2% | 3136 s |
+| ss_hot | 0 of 528 | 83.8 mV, 0.656 UI | 86.5 mV, 0.641 UI | 0.958 | 58, 47 | 5, 52, 77/33/81/38 | -0.5000 | 61.3 / 52.6 / 61.5 / 54.3 mV | 17.47 mV | 60.8 / 58.8 / 61.8 / 60.2 mV | 11.9%, 43.7% | 2803 s |
+| ss_cold | 0 of 528 | 77.1 mV, 0.609 UI | 79.0 mV, 0.609 UI | 0.971 | 39, 36 | 4, 11, 82/31/85/35 | +0.3125 | 70.8 / 62.3 / 75.8 / 57.1 mV | 17.11 mV | 74.5 / 66.7 / 74.0 / 66.2 mV | 15.8%, 35.0% | 2898 s |
+| ff_hot | 0 of 528 | 59.6 mV, 0.609 UI | 72.2 mV, 0.594 UI | 0.943 | 11, 7 | 6, 17, 78/45/82/49 | -0.5000 | 37.1 / 40.8 / 33.5 / 30.3 mV | 6.84 mV | 38.5 / 27.2 / 38.3 / 26.9 mV | 33.3%, 71.4% | 3213 s |
+| ff_cold | 0 of 528 | 35.7 mV, 0.641 UI | 40.3 mV, 0.656 UI | 0.991 | 8, 4 | 2, 32, 76/50/81/54 | -0.4375 | 41.5 / 41.0 / 34.0 / 49.7 mV | 10.64 mV | 33.9 / 31.4 / 33.8 / 31.3 mV | 37.0%, 38.2% | 3709 s |
 
-At ff_cold the lane deck stopped on the time step at 32.1 ns and ran again with Gear integration,
-which finished; the CPU figure counts both, and the Gear run's eyes are a few mV smaller than a
-trapezoidal run would give (`doc/attempts/lane_cost_2.rst`). At ff_hot the margins at the
-sampling instants are only 4.4 to 6.3 mV, with the aggressors at the worst skew: the model's eye
-there is 26 to 39 mV.
+No lane deck ran twice: each took the maximum step of its corner (1.43 ps at ff_cold to 2 ps at the
+slow corners, see the design notes), so the ff_cold figures no longer come from a Gear rerun. At tt
+the smaller step (1.77 ps) changed the characterisation enough that training chose boost 5 and
+delay 58, where the previous run chose boost 2 and delay 36. The least margin at the sampling
+instants is 4.35 mV at tt and 6.84 mV at ff_hot, below the 10 mV that the plan sets at the decision
+instants (`lane_decision_margin` in `signoff/pending`). The slicers' kick on amp_out, which the
+model does not hold, is the known cause of those margins and of the model error (design review,
+DR-24 and DR-25).
 
 Training on the model with the real logic (model bench, same run; eye of lane 0 at its trained
 codes, from the model on its own random symbols with the aggressors at zero skew, and the loss at the
@@ -80,11 +83,11 @@ worst skew):
 
 | Corner | Training | Lanes trained | zp, zn | Lane 0 boost, delay | Eye upper / lower | Loss from the aggressors | Characterisation CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 36.16 us | 16 | 19, 15 | 2, 36 | 73.8 / 68.8 mV | 42.1% | 338 s |
-| ss_hot | 35.51 us | 16 | 58, 47 | 5, 52 | 81.0 / 78.2 mV | 48.4% | 369 s |
-| ss_cold | 35.41 us | 16 | 39, 36 | 4, 11 | 102.0 / 92.2 mV | 44.3% | 405 s |
-| ff_cold | 35.75 us | 16 | 8, 4 | 2, 32 | 56.9 / 52.0 mV | 42.6% | 489 s |
-| ff_hot | 35.30 us | 16 | 9, 6 | 6, 17 | 55.5 / 53.9 mV | 69.6% | 326 s |
+| tt | 36.38 us | 16 | 19, 15 | 5, 58 | 73.1 / 68.6 mV | 67.5% | 375 s |
+| ss_hot | 35.51 us | 16 | 58, 47 | 5, 52 | 81.0 / 78.2 mV | 48.4% | 345 s |
+| ss_cold | 35.41 us | 16 | 39, 36 | 4, 11 | 102.0 / 92.2 mV | 44.3% | 360 s |
+| ff_cold | 35.77 us | 16 | 8, 4 | 2, 32 | 57.8 / 52.2 mV | 42.2% | 476 s |
+| ff_hot | 36.05 us | 16 | 11, 7 | 6, 17 | 55.9 / 55.4 mV | 68.3% | 428 s |
 
 The eye at the slicer input of the PRBS lane at ss_cold, with the slicers' sampling instants and
 thresholds marked, is `doc/img/eye_ss_cold.png`, drawn by `scripts/plot_eye.py` from that corner's
@@ -104,7 +107,7 @@ You need the tools of this machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI mode
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages, builds the model, characterises the blocks and trains on the model at `CORNER` (default tt), runs the transistor lane at the trained codes, and draws `doc/img/eye_CORNER.png` whenever the deck wrote its waveform. It exits with the status of `signoff sim`: 0 when every row at that corner is met, 1 when a row is missed (the last lines of the run name it, and a missed row that stands in `signoff/pending` still exits 1 here) |
+| `make lane` | installs the Python packages, builds the model, characterises the blocks and trains on the model at `CORNER` (default tt), runs the transistor lane at the trained codes, and draws `doc/img/eye_CORNER.png` whenever the deck wrote its waveform. It ends with the status of `signoff sim`: 0 when every row at that corner is met, and 1 (make reports `Error 1`) when a row is missed. The last lines of the run name the missed row, and a row that stands in `signoff/pending`, such as the model agreement, still counts as missed here |
 | `make test` | installs the Python packages, builds the model, runs the unit tests, reads the logic into Yosys, then the whole `signoff run signoff/lane.toml` |
 | `make model` | builds the real-number model around the logic with Verilator, once, into `build/model` |
 | `make logic` | the self-checking logic bench on the model and the Icarus reset test |
