@@ -3,7 +3,8 @@
 import numpy as np
 
 
-def _check_wave(t, v):
+def check_wave(t, v):
+    """t and v as float arrays, after checking that they form one waveform."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
@@ -45,7 +46,7 @@ def eye_openings(t, v, symbols, ui, t0, phases=64):
     Symbol k occupies [t0 + k*ui, t0 + (k+1)*ui). Heights are in mV from v
     in volts and are negative for a closed eye. Widths and phases are in UI.
     """
-    t, v = _check_wave(t, v)
+    t, v = check_wave(t, v)
     symbols = _check_symbols(symbols)
     if ui <= 0 or phases < 2:
         raise ValueError("ui must be positive and phases at least 2")
@@ -82,7 +83,7 @@ def find_t0(t, v, symbols, ui, t_min, t_max):
     about the three level means wins. Candidates whose means are not in the
     order +1 > 0 > -1 are rejected, so an inverted fit cannot win.
     """
-    t, v = _check_wave(t, v)
+    t, v = check_wave(t, v)
     symbols = _check_symbols(symbols)
     if ui <= 0 or t_max < t_min:
         raise ValueError("ui must be positive and t_min <= t_max")
@@ -116,7 +117,7 @@ def level_means(t, v, t_start, ui, n_each=8, settle=4):
     The block is n_each symbols of +1, 0 and -1 from t_start; the first
     settle symbols of each level are skipped.
     """
-    t, v = _check_wave(t, v)
+    t, v = check_wave(t, v)
     if ui <= 0 or not 0 <= settle < n_each:
         raise ValueError("ui must be positive and 0 <= settle < n_each")
     if t_start < t[0] or t_start + 3 * n_each * ui > t[-1]:
@@ -162,13 +163,13 @@ def instant_eye(t, v, symbols, ui, t0, instants, threshold, which, steps=64):
     threshold, negative when a symbol is on the wrong side), and the width in UI, the run of
     offsets around the instant over which every symbol stays on its side of the threshold.
     """
-    t, v = _check_wave(t, v)
+    t, v = check_wave(t, v)
     symbols = _check_symbols(symbols)
     if which not in ("upper", "lower"):
         raise ValueError(f"which must be 'upper' or 'lower', got {which!r}")
     if ui <= 0 or steps < 2:
         raise ValueError("ui must be positive and steps at least 2")
-    t_thr, v_thr = _check_wave(*threshold)
+    t_thr, v_thr = check_wave(*threshold)
     instants = np.asarray(instants, dtype=float)
 
     # keep the instants that decide a symbol of the list, with room for the width sweep
@@ -209,7 +210,7 @@ SLICER_SIDES = {"ue": "upper", "le": "lower", "uo": "upper", "lo": "lower"}
 
 def rising_crossings(t, v, level):
     """Times where v rises through level, interpolated."""
-    t, v = _check_wave(t, v)
+    t, v = check_wave(t, v)
     above = v > level
     index = np.nonzero(~above[:-1] & above[1:])[0]
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from meas.eye import check_wave
+
 
 def energy_per_bit(t, i, vdd, t_from, t_to, bit_rate):
     """Energy per bit in J drawn from a supply over [t_from, t_to].
@@ -10,14 +12,7 @@ def energy_per_bit(t, i, vdd, t_from, t_to, bit_rate):
     supply delivers, so a supply that delivers gives a positive energy. The window ends are
     interpolated, so the result does not depend on where the time points fall.
     """
-    t = np.asarray(t, dtype=float)
-    i = np.asarray(i, dtype=float)
-    if t.ndim != 1 or t.shape != i.shape or len(t) < 2:
-        raise ValueError("t and i must be one-dimensional, equal and at least 2 long")
-    if not (np.isfinite(t).all() and np.isfinite(i).all()):
-        raise ValueError("the current holds NaN or infinite values")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("time is not increasing")
+    t, i = check_wave(t, i)
     if not (np.isfinite([vdd, t_from, t_to, bit_rate]).all() and vdd > 0 and bit_rate > 0):
         raise ValueError("vdd and the bit rate must be positive and the window finite")
     if not t[0] <= t_from < t_to <= t[-1]:
