@@ -16,7 +16,7 @@ setup:
 # its eye; the target then exits with the run's own status.
 lane: setup model
 	@status=0; $(SIM) lane --corner $(CORNER) || status=$$?; \
-	if [ -f $(LANE_RUN)/lane.txt ]; then \
+	if [ -f $(LANE_RUN)/lane_0.txt ] && [ -f $(LANE_RUN)/lane_1.txt ]; then \
 		$(PYTHON) scripts/plot_eye.py $(LANE_RUN) doc/img/eye_$(CORNER).png || exit 1; \
 	else \
 		echo "lane: no waveform in $(LANE_RUN), so no eye was drawn" >&2; \

@@ -14,13 +14,16 @@ import modelrun
 from lanelib import UI, say
 from meas import compare, eye, mismatch, pam3, prbs, supply, waves
 
-# The DACs are disturbed by the slicers' kickback once the clocks start and take up to 8 ns to
-# recover, so the PRBS runs 104 symbols (6.5 ns) before the steady and compared symbols
-RUN_IN = 104
+# The thresholds move when the slicers' clocks start and come within about 2 mV of their settled
+# value in 3 ns, so each deck runs 48 symbols of the PRBS before what it measures.
+RUN_IN = 48
 SETTLE = 32
 STEADY_EACH = 8
-COMPARED = 528
-TAIL = 32
+COMPARED = 512
+TAIL = 16
+
+# The compared symbols are split over decks that run side by side, each from power-up.
+SEGMENTS = 2
 TRAINED = 0x10
 RESET_RELEASE = 0.4e-9
 SAMPLE_AFTER_CK2 = 250e-12
@@ -43,12 +46,31 @@ def victim_symbols(start):
     return np.array(body, dtype=int), first
 
 
+def segments(first, length):
+    """Spans of the lane's symbols that its decks run: (begin, end, window start, window end).
+
+    Every deck after the first starts RUN_IN symbols ahead of its share of the compared window, so
+    that the channel and the thresholds have settled and the symbols before its window are those of
+    the whole stream. A deck starts on an even symbol, so that the strobe rises on the same symbols.
+    """
+    share = COMPARED // SEGMENTS
+    spans = []
+    for k in range(SEGMENTS):
+        start = first + k * share
+        begin = 0 if k == 0 else start - RUN_IN
+        end = start + share + TAIL
+        if begin % 2 or end > length:
+            raise ValueError(f"deck {k} spans symbols {begin} to {end} of {length}")
+        spans.append((begin, end, start, start + share))
+    return spans
+
+
 def aggressor_symbols(name, count):
     seq = pam3.bits_to_symbols(prbs.prbs15(prbs.SEEDS[name], 3 * (count // 2 + 2)))
     return np.array(seq[:count], dtype=int)
 
 
-def channel_sources(corner, symbols, launch, zp, zn):
+def channel_sources(corner, symbols, aggressors, launch, zp, zn):
     """Victim driver at its ZQ code, both aggressors launched `launch` after the victim's inputs, and the channel."""
     vdd = corner.vdd
     a, b = pam3.driver_inputs(symbols)
@@ -57,7 +79,7 @@ def channel_sources(corner, symbols, launch, zp, zn):
     lines += ll.pwl("b", "b", [vdd * x for x in b], UI, ll.DATA_EDGE, rout=50, breakpoints=True)
     lines += ["", "* aggressors, 40 ohm with real edges, terminated at the far end"]
     for name, near, far in (("aggressor_a", "agg_a_near", "agg_a_far"), ("aggressor_b", "agg_b_near", "agg_b_far")):
-        levels = ll.level_volts(aggressor_symbols(name, len(symbols)), vdd)
+        levels = ll.level_volts(aggressors[name], vdd)
         lines += ll.pwl(name, near, levels, UI, ll.AGGRESSOR_EDGE, start=launch, rout=40)
         lines += [f"Rterm_{name} {far} vdd_term {{40*rscale}}"]
     lines += ["", "Xch dq_near dq agg_a_near agg_a_far agg_b_near agg_b_far dqs_near dqs channel"]
@@ -123,11 +145,11 @@ def dac_initial_conditions(corner, codes, draw, netlist):
     return lines
 
 
-def lane_deck(corner, symbols, codes, launch, draw, initial=()):
+def lane_deck(corner, name, symbols, aggressors, codes, launch, draw, initial=()):
     vdd = corner.vdd
     stop = len(symbols) * UI
     lines = [corner.preamble("PAM3 lane")]
-    lines += channel_sources(corner, symbols, launch, codes["zp"], codes["zn"])
+    lines += channel_sources(corner, symbols, aggressors, launch, codes["zp"], codes["zn"])
     lines += ["", "* forwarded strobe on its own line"]
     lines += ll.strobe_source(vdd, stop)
     lines += ll.rx_pins(vdd, codes["boost"], codes["delay"], {n: codes[n] for n in ll.SLICERS}, ramped=True)
@@ -137,7 +159,7 @@ def lane_deck(corner, symbols, codes, launch, draw, initial=()):
         lines += ["", "* threshold DACs start at their operating point"] + list(initial)
     outputs = ["v(xrx.amp_out)", "v(ck2)", "v(xrx.ck)", "v(xrx.ckb)", "i(vtx)", "i(vrx)", "i(vterm)"] + \
               [f"v(xrx.thr_{n})" for n in ll.SLICERS] + [f"v(q{n}{k})" for n in ll.SLICERS for k in range(4)]
-    lines += ll.control("lane", stop, outputs, ll.max_step(corner.name),
+    lines += ll.control(name, stop, outputs, ll.max_step(corner.name),
                         alters=["* the lane's mismatch draw on its slicers and DACs"] + draw)
     return "\n".join(lines), outputs
 
@@ -171,15 +193,20 @@ def energy(corner, data, source, t_from, t_to):
     return supply.energy_per_bit(*data[source], corner.vdd, t_from, t_to, 1.5 / UI) * 1e12
 
 
-def instant_eyes(corner, data, window, t_start, offsets, aperture):
+def instant_eyes(corner, runs, offsets, aperture):
     """Each slicer's eye at its sampling instants against its own trip point, its DAC output plus its offset.
 
-    A slicer samples its input `aperture` after its clock's mid-rail crossing.
+    A slicer samples its input `aperture` after its clock's mid-rail crossing. The eye is taken over
+    the compared symbols of every deck together.
     """
-    clocks = {"ck": data["v(xrx.ck)"], "ckb": data["v(xrx.ckb)"]}
-    thresholds = {slicer: data[f"v(xrx.thr_{slicer})"] for slicer in ll.SLICERS}
-    return eye.slicer_eyes(data["v(xrx.amp_out)"], clocks, thresholds, offsets, window, UI, t_start, aperture,
-                           corner.vdd)
+    pieces = []
+    for run in runs:
+        data = run["data"]
+        pieces.append({"amp_out": data["v(xrx.amp_out)"],
+                       "clocks": {"ck": data["v(xrx.ck)"], "ckb": data["v(xrx.ckb)"]},
+                       "thresholds": {slicer: data[f"v(xrx.thr_{slicer})"] for slicer in ll.SLICERS},
+                       "symbols": run["window"], "t0": run["t_from"]})
+    return eye.slicer_eyes_over(pieces, offsets, UI, aperture, corner.vdd)
 
 
 def write_pattern(path, symbols, first):
@@ -232,36 +259,50 @@ def main():
     say(f"lane: trained codes {codes}, aggressors {skew / UI:+.4f} UI from the victim at the far pad, "
         f"launched {launch * 1e12:.1f} ps after the victim's driver inputs")
 
-    # transistor lane with the lane's mismatch draw
+    # transistor lane with the lane's mismatch draw, its compared symbols split over decks run side by side
     netlist = Path(corner.netlist).read_text()
     draws = characterise.lane_draw(netlist)
     draw = characterise.overrides(draws, characterise.lane_paths("xrx."))
     initial = dac_initial_conditions(corner, codes, characterise.overrides(draws, characterise.lane_paths()), netlist)
-    deck, outputs = lane_deck(corner, symbols, codes, launch, draw, initial)
-    ll.run(corner, "lane", deck)
-    data = ll.read(corner, "lane", outputs)
+    aggressors = {name: aggressor_symbols(name, len(symbols)) for name in ("aggressor_a", "aggressor_b")}
+    spans = segments(first, len(symbols))
+    decks, outputs = {}, None
+    for k, (begin, end, _, _) in enumerate(spans):
+        part = {name: levels[begin:end] for name, levels in aggressors.items()}
+        decks[f"lane_{k}"], outputs = lane_deck(corner, f"lane_{k}", symbols[begin:end], part, codes, launch, draw,
+                                                initial)
+    ll.run_together(corner, decks)
+    runs = []
+    for k, (begin, end, start, stop) in enumerate(spans):
+        data = ll.read(corner, f"lane_{k}", outputs)
+        t, v = data["v(xrx.amp_out)"]
+        t0 = eye.find_t0(t, v, symbols[begin:end], UI, 0.0, 40 * UI)
+        runs.append({"data": data, "t0": t0, "begin": begin, "window": symbols[start:stop],
+                     "t_from": t0 + (start - begin) * UI, "t_to": t0 + (stop - begin) * UI})
 
-    window = symbols[first:first + COMPARED]
-    best = None
-    for name, (stream, bubbles) in decisions(corner, data).items():
-        found = compare.align_and_count(window, stream, -len(stream), len(stream), bubbles=bubbles,
-                                        min_compared=512)
-        say(f"lane: {name}: latency {found['latency']}, {found['errors']} errors in {found['compared']}")
-        if best is None or found["errors"] < best["errors"]:
-            best = found
+    # decisions of each deck against its share of the window
+    best = {"errors": 0, "compared": 0}
+    for k, run in enumerate(runs):
+        chosen = None
+        for name, (stream, bubbles) in decisions(corner, run["data"]).items():
+            found = compare.align_and_count(run["window"], stream, -len(stream), len(stream), bubbles=bubbles,
+                                            min_compared=len(run["window"]))
+            say(f"lane: deck {k} {name}: latency {found['latency']}, {found['errors']} errors in {found['compared']}")
+            if chosen is None or found["errors"] < chosen["errors"]:
+                chosen = found
+        best["errors"] += chosen["errors"]
+        best["compared"] += chosen["compared"]
 
-    t, v = data["v(xrx.amp_out)"]
-    t0 = eye.find_t0(t, v, symbols, UI, 0.0, 40 * UI)
-    opening = eye.eye_openings(t, v, window, UI, t0 + first * UI)
+    opening = eye.eye_openings_over([(*run["data"]["v(xrx.amp_out)"], run["window"], run["t_from"]) for run in runs], UI)
     if args.start == "prbs":
-        levels = eye.level_means(t, v, t0 + RUN_IN * UI, UI, n_each=STEADY_EACH, settle=4)
+        t, v = runs[0]["data"]["v(xrx.amp_out)"]
+        levels = eye.level_means(t, v, runs[0]["t0"] + RUN_IN * UI, UI, n_each=STEADY_EACH, settle=4)
         rlm = eye.rlm(*levels)
-    t_from, t_to = t0 + first * UI, t0 + (first + COMPARED) * UI
-    energy_tx = energy(corner, data, "i(vtx)", t_from, t_to)
-    energy_rx = energy(corner, data, "i(vrx)", t_from, t_to)
-    energy_term = energy(corner, data, "i(vterm)", t_from, t_to)
+    energy_tx, energy_rx, energy_term = (
+        float(np.mean([energy(corner, run["data"], source, run["t_from"], run["t_to"]) for run in runs]))
+        for source in ("i(vtx)", "i(vrx)", "i(vterm)"))
     offsets = {n: float(items[f"slicer_offset_{n}"][0]) for n in ll.SLICERS}
-    instants = instant_eyes(corner, data, window, t0 + first * UI, offsets, float(items["slicer_aperture"][0]))
+    instants = instant_eyes(corner, runs, offsets, float(items["slicer_aperture"][0]))
 
     # model against transistors at the sampling instants
     model = {n: (predicted[f"eye_{'even' if n.endswith('e') else 'odd'}_{'upper' if n.startswith('u') else 'lower'}_mv"],

@@ -74,19 +74,38 @@ def run(corner, name, deck):
 
     A deck that stops on the time step fails with its corner and maximum step, and is not run again.
     """
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    path.write_text(deck)
-    say(f"lane: ngspice {name}")
-    notes = corner.folder / f"{name}.err"
-    # stderr apart, so that notes never split an echoed line
-    with open(log, "w") as out, open(notes, "w") as err:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=out, stderr=err)
-    text = log.read_text(errors="replace")
-    bad = waves.log_errors(text + "\n" + notes.read_text(errors="replace"))
-    if done.returncode != 0 or bad:
-        raise RuntimeError(deck_failure(name, corner.name, deck, done.returncode, bad))
-    return text
+    return run_together(corner, {name: deck})[name]
+
+
+def run_together(corner, decks):
+    """Run decks side by side, one ngspice process of one thread each; fail if any of them fails.
+
+    Returns each deck's log. Every deck runs to its end before a failure is raised.
+    """
+    started = []
+    for name, deck in decks.items():
+        path = corner.folder / f"{name}.sp"
+        path.write_text(deck)
+        say(f"lane: ngspice {name}")
+        # stderr apart, so that notes never split an echoed line
+        out = open(corner.folder / f"{name}.log", "w")
+        err = open(corner.folder / f"{name}.err", "w")
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=out, stderr=err)
+        started.append((name, deck, process, out, err))
+
+    logs, failures = {}, []
+    for name, deck, process, out, err in started:
+        code = process.wait()
+        out.close()
+        err.close()
+        text = (corner.folder / f"{name}.log").read_text(errors="replace")
+        bad = waves.log_errors(text + "\n" + (corner.folder / f"{name}.err").read_text(errors="replace"))
+        if code != 0 or bad:
+            failures.append(deck_failure(name, corner.name, deck, code, bad))
+        logs[name] = text
+    if failures:
+        raise RuntimeError("; ".join(failures))
+    return logs
 
 
 def deck_failure(name, corner_name, deck, code, bad):

@@ -680,3 +680,18 @@ high and low phases by 25 ps each so that its mean stays at the clock's, and mea
 The span at ss_hot is then 160.69 ps, within 0.04 ps of the full sweep. Note that the line at
 position 63 at ss_hot did not pass a 58 ps high phase, so a strobe whose duty-cycle error reaches
 about 4 ps may lose edges there (an estimate from this one run, against the 2 ps of the budget).
+
+Transistor lane set the length of the whole CI run
+--------------------------------------------------
+A clean-clone CI run of commit 2edfc40 took 65 minutes against 60, and the one lane deck at ff_cold
+(688 symbols at a 1.43 ps step, 3,337 CPU-s) alone set its wall clock, while the other cores stood
+idle for its last 25 minutes.
+Cause: the deck's cost is fixed by its time points (every point sits at the maximum step, and 92% of
+the time is the evaluation of about 2,200 BSIM-CMG devices). Looser Newton tolerances (vntol 1e-4 V,
+abstol 1e-9 A) saved only 6% of the iterations of a short tt deck, so they were not taken.
+Fix: the lane bench splits its 512 compared symbols over two decks that run side by side, each from
+power-up, and the eyes, margins and errors are taken over both windows together
+(``eye.eye_openings_over``, ``eye.slicer_eyes_over``). The second deck starts 48 symbols ahead of its
+window on the same stream, so the symbols before each window are those of the whole stream. The
+run-in fell from 104 to 48 symbols and the tail from 32 to 16: in a short tt deck the thresholds came
+within 2 mV of their value at 8 ns by 2.5 ns and then crept by about 0.2 mV a nanosecond.

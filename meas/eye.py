@@ -46,23 +46,39 @@ def eye_openings(t, v, symbols, ui, t0, phases=64):
     Symbol k occupies [t0 + k*ui, t0 + (k+1)*ui). Heights are in mV from v
     in volts and are negative for a closed eye. Widths and phases are in UI.
     """
-    t, v = check_wave(t, v)
-    symbols = _check_symbols(symbols)
+    return eye_openings_over([(t, v, symbols, t0)], ui, phases)
+
+
+def eye_openings_over(segments, ui, phases=64):
+    """Measure one eye over the symbols of several waveforms, each given as (t, v, symbols, t0).
+
+    Every segment's t0 must fall on the same phase of the sampling clock, so that a phase means the
+    same instant in each of them.
+    """
     if ui <= 0 or phases < 2:
         raise ValueError("ui must be positive and phases at least 2")
+    if not segments:
+        raise ValueError("no waveform to measure")
 
-    # keep the symbols that lie wholly inside the waveform
-    k = np.arange(len(symbols))
-    inside = (t0 + k * ui >= t[0]) & (t0 + (k + 1) * ui <= t[-1])
-    k, symbols = k[inside], symbols[inside]
+    # sample every symbol of every segment at each phase
+    fraction = np.arange(phases) / phases
+    columns, kept = [], []
+    for t, v, symbols, t0 in segments:
+        t, v = check_wave(t, v)
+        symbols = _check_symbols(symbols)
+
+        # keep the symbols that lie wholly inside the waveform
+        k = np.arange(len(symbols))
+        inside = (t0 + k * ui >= t[0]) & (t0 + (k + 1) * ui <= t[-1])
+        times = t0 + (k[inside][None, :] + fraction[:, None]) * ui
+        columns.append(np.interp(times, t, v))
+        kept.append(symbols[inside])
+    samples = np.concatenate(columns, axis=1)
+    symbols = np.concatenate(kept)
     plus, zero, minus = (symbols == 1), (symbols == 0), (symbols == -1)
     if not (plus.any() and zero.any() and minus.any()):
         raise ValueError("the waveform does not hold all three levels")
 
-    # sample every symbol at each phase
-    fraction = np.arange(phases) / phases
-    times = t0 + (k[None, :] + fraction[:, None]) * ui
-    samples = np.interp(times, t, v)
     upper = samples[:, plus].min(axis=1) - samples[:, ~plus].max(axis=1)
     lower = samples[:, ~minus].min(axis=1) - samples[:, minus].max(axis=1)
 
@@ -163,35 +179,47 @@ def instant_eye(t, v, symbols, ui, t0, instants, threshold, which, steps=64):
     threshold, negative when a symbol is on the wrong side), and the width in UI, the run of
     offsets around the instant over which every symbol stays on its side of the threshold.
     """
-    t, v = check_wave(t, v)
-    symbols = _check_symbols(symbols)
+    return instant_eye_over([(t, v, symbols, t0, instants, threshold)], ui, which, steps)
+
+
+def instant_eye_over(segments, ui, which, steps=64):
+    """instant_eye() over several waveforms together, each given as (t, v, symbols, t0, instants, threshold)."""
     if which not in ("upper", "lower"):
         raise ValueError(f"which must be 'upper' or 'lower', got {which!r}")
     if ui <= 0 or steps < 2:
         raise ValueError("ui must be positive and steps at least 2")
-    t_thr, v_thr = check_wave(*threshold)
-    instants = np.asarray(instants, dtype=float)
+    if not segments:
+        raise ValueError("no waveform to measure")
+    offsets = (np.arange(steps) - steps // 2) / steps * ui
 
-    # keep the instants that decide a symbol of the list, with room for the width sweep
-    index = np.floor((instants - t0) / ui).astype(int)
-    keep = (index >= 0) & (index < len(symbols)) & (instants - ui / 2 >= t[0]) & (instants + ui / 2 <= t[-1])
-    instants, decided = instants[keep], symbols[index[keep]]
-    high = decided == 1 if which == "upper" else decided >= 0
+    # the input and the threshold at every kept instant, and at each offset from it
+    highs, values, levels, shifted = [], [], [], []
+    for t, v, symbols, t0, instants, threshold in segments:
+        t, v = check_wave(t, v)
+        symbols = _check_symbols(symbols)
+        t_thr, v_thr = check_wave(*threshold)
+        instants = np.asarray(instants, dtype=float)
+
+        # keep the instants that decide a symbol of the list, with room for the width sweep
+        index = np.floor((instants - t0) / ui).astype(int)
+        keep = (index >= 0) & (index < len(symbols)) & (instants - ui / 2 >= t[0]) & (instants + ui / 2 <= t[-1])
+        instants, decided = instants[keep], symbols[index[keep]]
+        highs.append(decided == 1 if which == "upper" else decided >= 0)
+        levels.append(np.interp(instants, t_thr, v_thr))
+        values.append(np.interp(instants, t, v))
+        shifted.append(np.array([np.interp(instants + offset, t, v) - np.interp(instants + offset, t_thr, v_thr)
+                                 for offset in offsets]).reshape(steps, len(instants)))
+    high = np.concatenate(highs)
     if not high.any() or high.all():
         raise ValueError("the instants do not decide both sides of the threshold")
+    level, values, shifted = np.concatenate(levels), np.concatenate(values), np.concatenate(shifted, axis=1)
 
     # heights and margins at the instants
-    level = np.interp(instants, t_thr, v_thr)
-    values = np.interp(instants, t, v)
     height = values[high].min() - values[~high].max()
     margin = min((values[high] - level[high]).min(), (level[~high] - values[~high]).min())
 
     # width: offsets around the instants over which every decision stays right
-    offsets = (np.arange(steps) - steps // 2) / steps * ui
-    right = np.empty(steps, dtype=bool)
-    for n, offset in enumerate(offsets):
-        shifted = np.interp(instants + offset, t, v) - np.interp(instants + offset, t_thr, v_thr)
-        right[n] = (shifted[high] > 0).all() and (shifted[~high] < 0).all()
+    right = (shifted[:, high] > 0).all(axis=1) & (shifted[:, ~high] < 0).all(axis=1)
     width = 0
     if right[steps // 2]:
         width = 1
@@ -223,14 +251,28 @@ def slicer_eyes(amp_out, clocks, thresholds, offsets, symbols, ui, t0, aperture,
     maps each slicer to (t, v) of its DAC output. A slicer samples aperture after its clock rises
     through vdd/2, and trips at its DAC output plus its offset. Returns slicer -> instant_eye().
     """
+    segment = {"amp_out": amp_out, "clocks": clocks, "thresholds": thresholds, "symbols": symbols, "t0": t0}
+    return slicer_eyes_over([segment], offsets, ui, aperture, vdd)
+
+
+def slicer_eyes_over(segments, offsets, ui, aperture, vdd):
+    """slicer_eyes() over several runs together, each a dict of amp_out, clocks, thresholds, symbols and t0."""
+    if not segments:
+        raise ValueError("no run to measure")
     result = {}
     for slicer, clock in SLICER_CLOCKS.items():
-        if clock not in clocks or slicer not in thresholds or slicer not in offsets:
-            raise ValueError(f"slicer {slicer} lacks its clock {clock}, its threshold or its offset")
-        edges = rising_crossings(*clocks[clock], vdd / 2)
-        if edges.size == 0:
-            raise ValueError(f"clock {clock} never rises through {vdd / 2:.3g} V")
-        t_thr, v_thr = thresholds[slicer]
-        trip = (np.asarray(t_thr, dtype=float), np.asarray(v_thr, dtype=float) + offsets[slicer])
-        result[slicer] = instant_eye(*amp_out, symbols, ui, t0, edges + aperture, trip, SLICER_SIDES[slicer])
+        if slicer not in offsets:
+            raise ValueError(f"slicer {slicer} lacks its offset")
+        pieces = []
+        for segment in segments:
+            clocks, thresholds = segment["clocks"], segment["thresholds"]
+            if clock not in clocks or slicer not in thresholds:
+                raise ValueError(f"slicer {slicer} lacks its clock {clock} or its threshold")
+            edges = rising_crossings(*clocks[clock], vdd / 2)
+            if edges.size == 0:
+                raise ValueError(f"clock {clock} never rises through {vdd / 2:.3g} V")
+            t_thr, v_thr = thresholds[slicer]
+            trip = (np.asarray(t_thr, dtype=float), np.asarray(v_thr, dtype=float) + offsets[slicer])
+            pieces.append((*segment["amp_out"], segment["symbols"], segment["t0"], edges + aperture, trip))
+        result[slicer] = instant_eye_over(pieces, ui, SLICER_SIDES[slicer])
     return result

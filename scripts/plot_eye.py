@@ -1,5 +1,5 @@
 """Eye plot of a lane run"""
-# Generates doc/img/eye_<corner>.png from a lane run folder (lane.sp, lane.txt, lane.log).
+# Generates doc/img/eye_<corner>.png from a lane run folder (lane_<k>.sp, lane_<k>.txt, lane_<k>.log).
 
 import sys
 from pathlib import Path
@@ -22,45 +22,55 @@ UI = lane.UI
 
 def main(folder, out, start="prbs", label=""):
     folder = Path(folder)
-    data = waves.read_wrdata(folder / "lane.txt", ["v(xrx.amp_out)"])
-    t, v = data["v(xrx.amp_out)"]
     symbols, first = lane.victim_symbols(start)
-    window = symbols[first:first + lane.COMPARED]
-    print(f"plot_eye: {folder / 'lane.txt'}", file=sys.stderr)
-
-    # fold the compared window on two UI
-    t0 = eye.find_t0(t, v, symbols, UI, 0.0, 40 * UI)
-    opening = eye.eye_openings(t, v, window, UI, t0 + first * UI)
-    start_time = t0 + first * UI
-    stop_time = start_time + len(window) * UI
-    keep = (t >= start_time) & (t < stop_time)
-    phase = ((t[keep] - start_time) % (2 * UI)) / UI
+    spans = lane.segments(first, len(symbols))
     figure, axes = plt.subplots(figsize=(7, 4.2), dpi=80)
-    wraps = np.nonzero(np.diff(phase) < 0)[0] + 1
-    for piece_t, piece_v in zip(np.split(phase, wraps), np.split(v[keep], wraps)):
-        axes.plot(piece_t, 1e3 * piece_v, color="tab:blue", lw=0.4, alpha=0.35)
-    # mark the slicers' own sampling instants and thresholds, where the run saved them
-    header = (folder / "lane.txt").open().readline().lower().split()
-    if {"v(xrx.ck)", "v(xrx.ckb)"} <= set(header):
-        clocks = waves.read_wrdata(folder / "lane.txt", ["v(xrx.ck)", "v(xrx.ckb)"]
-                                   + [f"v(xrx.thr_{s})" for s in lane.ll.SLICERS])
-        vdd = float(np.max(clocks["v(xrx.ck)"][1]))
-        for name, colour in (("ck", "tab:red"), ("ckb", "tab:green")):
-            edges = lane.ll.rising_edges(*clocks[f"v(xrx.{name})"], vdd / 2)
-            edges = edges[(edges >= start_time) & (edges < stop_time)]
-            at = float(np.median(((edges - start_time) % (2 * UI)) / UI))
-            axes.axvline(at, color=colour, lw=1.2, label=f"{name} rising at the slicers")
-            slicers = ("ue", "le") if name == "ck" else ("uo", "lo")
-            for slicer in slicers:
-                tt, level = clocks[f"v(xrx.thr_{slicer})"]
-                mean = float(np.mean(level[(tt >= start_time) & (tt < stop_time)]))
-                axes.plot([at - 0.15, at + 0.15], [1e3 * mean] * 2, color=colour, lw=2.5)
+
+    # fold each deck's share of the compared window on two UI
+    pieces, marks = [], {}
+    for k, (begin, end, start_symbol, stop_symbol) in enumerate(spans):
+        path = folder / f"lane_{k}.txt"
+        print(f"plot_eye: {path}", file=sys.stderr)
+        data = waves.read_wrdata(path, ["v(xrx.amp_out)"])
+        t, v = data["v(xrx.amp_out)"]
+        t0 = eye.find_t0(t, v, symbols[begin:end], UI, 0.0, 40 * UI)
+        start_time = t0 + (start_symbol - begin) * UI
+        stop_time = start_time + (stop_symbol - start_symbol) * UI
+        pieces.append((t, v, symbols[start_symbol:stop_symbol], start_time))
+        keep = (t >= start_time) & (t < stop_time)
+        phase = ((t[keep] - start_time) % (2 * UI)) / UI
+        wraps = np.nonzero(np.diff(phase) < 0)[0] + 1
+        for piece_t, piece_v in zip(np.split(phase, wraps), np.split(v[keep], wraps)):
+            axes.plot(piece_t, 1e3 * piece_v, color="tab:blue", lw=0.4, alpha=0.35)
+
+        # the slicers' own sampling instants and thresholds, where the run saved them
+        header = path.open().readline().lower().split()
+        if {"v(xrx.ck)", "v(xrx.ckb)"} <= set(header):
+            clocks = waves.read_wrdata(path, ["v(xrx.ck)", "v(xrx.ckb)"] + [f"v(xrx.thr_{s})" for s in lane.ll.SLICERS])
+            vdd = float(np.max(clocks["v(xrx.ck)"][1]))
+            for name in ("ck", "ckb"):
+                edges = lane.ll.rising_edges(*clocks[f"v(xrx.{name})"], vdd / 2)
+                edges = edges[(edges >= start_time) & (edges < stop_time)]
+                marks.setdefault(name, []).extend(((edges - start_time) % (2 * UI)) / UI)
+                for slicer in (("ue", "le") if name == "ck" else ("uo", "lo")):
+                    tt, level = clocks[f"v(xrx.thr_{slicer})"]
+                    marks.setdefault(slicer, []).extend(level[(tt >= start_time) & (tt < stop_time)])
+    opening = eye.eye_openings_over(pieces, UI)
+    for name, colour in (("ck", "tab:red"), ("ckb", "tab:green")):
+        if name not in marks:
+            continue
+        at = float(np.median(marks[name]))
+        axes.axvline(at, color=colour, lw=1.2, label=f"{name} rising at the slicers")
+        for slicer in (("ue", "le") if name == "ck" else ("uo", "lo")):
+            axes.plot([at - 0.15, at + 0.15], [1e3 * float(np.mean(marks[slicer]))] * 2, color=colour, lw=2.5)
+    if marks:
         axes.legend(loc="lower right", fontsize=7)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("slicer input (mV)")
     corner = folder.name
-    axes.set_title(f"Lane at {corner}{label}, transistors: {len(window)} symbols, aggressors switching\n"
-                   f"upper eye {opening['upper_mv']:.0f} mV / {opening['upper_ui']:.2f} UI, "
+    compared = sum(len(piece[2]) for piece in pieces)
+    axes.set_title(f"Lane at {corner}{label}, transistors: {compared} symbols in {len(pieces)} decks, "
+                   f"aggressors switching\nupper eye {opening['upper_mv']:.0f} mV / {opening['upper_ui']:.2f} UI, "
                    f"lower eye {opening['lower_mv']:.0f} mV / {opening['lower_ui']:.2f} UI", fontsize=9)
     axes.set_xlim(0, 2)
     axes.grid(alpha=0.3)

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from meas.eye import eye_openings, find_t0, instant_eye, level_means, rlm, worst
+from meas.eye import (eye_openings, eye_openings_over, find_t0, instant_eye, instant_eye_over, level_means,
+                      rlm, worst)
 from meas.pam3 import bits_to_symbols
 from meas.prbs import SEEDS, prbs15
 
@@ -242,3 +243,60 @@ def test_instant_eye_rejects_bad_input():
         instant_eye(t, v, symbols, UI, t0, centres(symbols, t0), flat(t, 0.6), "middle")
     with pytest.raises(ValueError):
         instant_eye(t, v, symbols, UI, t0, centres(symbols, t0) + 1e-6, flat(t, 0.6), "upper")
+
+
+def squeezed(t, v, factor):
+    """The waveform with its swing about the middle level scaled by factor."""
+    return t, LEVELS[0] + (v - LEVELS[0]) * factor
+
+
+def test_eye_over_segments_takes_the_worse_one_in_either_order():
+    symbols = prbs_symbols()
+    first, second = symbols[:150], symbols[150:]
+    t0 = 37.3e-12
+    wide = pam3_wave(first, t0)
+    narrow = squeezed(*pam3_wave(second, t0), 0.5)
+    alone = eye_openings(*narrow, second, UI, t0)
+    for pair in ((wide, first), (narrow, second)), ((narrow, second), (wide, first)):
+        eye = eye_openings_over([(*wave, part, t0) for wave, part in pair], UI)
+        assert eye["upper_mv"] == pytest.approx(alone["upper_mv"], abs=0.5)
+        assert eye["lower_mv"] == pytest.approx(alone["lower_mv"], abs=0.5)
+    # half the swing gives half of the 200 and 150 mV eyes
+    assert alone["upper_mv"] == pytest.approx(100.0, abs=0.5)
+    assert alone["lower_mv"] == pytest.approx(75.0, abs=0.5)
+
+
+def test_eye_over_segments_matches_one_waveform():
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    whole = eye_openings(t, v, symbols, UI, t0)
+    split = eye_openings_over([(t, v, symbols[:150], t0), (t, v, symbols[150:], t0 + 150 * UI)], UI)
+    assert split == pytest.approx(whole)
+
+
+def test_eye_over_segments_rejects_bad_input():
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    with pytest.raises(ValueError):
+        eye_openings_over([], UI)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        eye_openings_over([(t, v, symbols, t0), (t, bad, symbols, t0)], UI)
+
+
+def test_instant_eye_over_segments_takes_the_worse_margin_in_either_order():
+    symbols = prbs_symbols()
+    t0 = 37.3e-12
+    t, v = pam3_wave(symbols, t0)
+    instants = centres(symbols, t0)[::2]
+    near = (t, v, symbols, t0, instants, flat(t, 0.66))
+    far = (t, v, symbols, t0, instants, flat(t, 0.60))
+    for pair in ([near, far], [far, near]):
+        eye = instant_eye_over(pair, UI, "upper")
+        assert eye["margin_mv"] == pytest.approx(40.0, abs=0.5)
+        assert eye["height_mv"] == pytest.approx(200.0, abs=0.5)
+    with pytest.raises(ValueError):
+        instant_eye_over([], UI, "upper")

@@ -126,20 +126,36 @@ def lane_data(window):
     return data
 
 
+def one_run(data, window):
+    return [{"data": data, "window": window, "t_from": T0}]
+
+
 def test_instant_eyes_known_answer():
     window = symbols()
-    found = lane.instant_eyes(CORNER, lane_data(window), window, T0, OFFSETS, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), OFFSETS, APERTURE)
     assert list(found) == ["ue", "le", "uo", "lo"]
     for slicer in found:
         assert found[slicer]["height_mv"] == pytest.approx(HEIGHT[slicer], abs=0.5), slicer
         assert found[slicer]["margin_mv"] == pytest.approx(MARGIN[slicer], abs=0.5), slicer
 
 
+def test_instant_eyes_over_two_decks_match_one():
+    window = symbols()
+    data = lane_data(window)
+    whole = lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)
+    half = len(window) // 2
+    runs = [{"data": data, "window": window[:half], "t_from": T0},
+            {"data": data, "window": window[half:], "t_from": T0 + half * UI}]
+    split = lane.instant_eyes(CORNER, runs, OFFSETS, APERTURE)
+    for slicer in whole:
+        assert split[slicer] == pytest.approx(whole[slicer]), slicer
+
+
 def test_swapped_clocks_move_every_margin():
     window = symbols()
     data = lane_data(window)
     data["v(xrx.ck)"], data["v(xrx.ckb)"] = data["v(xrx.ckb)"], data["v(xrx.ck)"]
-    found = lane.instant_eyes(CORNER, data, window, T0, OFFSETS, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)
     for slicer in found:
         assert found[slicer]["margin_mv"] == pytest.approx(MARGIN[slicer] - 20.0, abs=0.5), slicer
 
@@ -150,7 +166,7 @@ def test_falling_clock_edges_are_not_instants():
     data = lane_data(window)
     t, ck = data["v(xrx.ck)"]
     data["v(xrx.ck)"] = (t, VDD - ck)
-    found = lane.instant_eyes(CORNER, data, window, T0, OFFSETS, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)
     assert found["ue"]["margin_mv"] == pytest.approx(MARGIN["ue"] - 20.0, abs=0.5)
     assert found["uo"]["margin_mv"] == pytest.approx(MARGIN["uo"], abs=0.5)
 
@@ -159,14 +175,14 @@ def test_falling_clock_edges_are_not_instants():
 def test_instants_follow_the_aperture(aperture):
     # the clocks are built for a 7 ps aperture, so any other one samples off the symbol centres
     window = symbols()
-    found = lane.instant_eyes(CORNER, lane_data(window), window, T0, OFFSETS, aperture)
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), OFFSETS, aperture)
     assert found["ue"]["margin_mv"] < MARGIN["ue"] - 2.0
 
 
 def test_offsets_add_to_the_dac_output():
     window = symbols()
     swapped = {slicer: -offset for slicer, offset in OFFSETS.items()}
-    found = lane.instant_eyes(CORNER, lane_data(window), window, T0, swapped, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), swapped, APERTURE)
     assert found["ue"]["margin_mv"] == pytest.approx(MARGIN["ue"] - 20.0, abs=0.5)
     assert found["le"]["margin_mv"] == pytest.approx(MARGIN["le"] - 10.0, abs=0.5)
     assert found["lo"]["margin_mv"] == pytest.approx(MARGIN["lo"] - 10.0, abs=0.5)
@@ -177,7 +193,7 @@ def test_margin_takes_the_nearer_side_in_either_order(offset):
     # ue's trip point 10 mV above or below the centre of its eye
     window = symbols()
     offsets = dict(OFFSETS, ue=offset)
-    found = lane.instant_eyes(CORNER, lane_data(window), window, T0, offsets, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), offsets, APERTURE)
     assert found["ue"]["margin_mv"] == pytest.approx(90.0, abs=0.5)
     assert found["ue"]["height_mv"] == pytest.approx(200.0, abs=0.5)
 
@@ -186,7 +202,7 @@ def test_each_slicer_reads_its_own_threshold():
     window = symbols()
     data = lane_data(window)
     data["v(xrx.thr_ue)"], data["v(xrx.thr_uo)"] = data["v(xrx.thr_uo)"], data["v(xrx.thr_ue)"]
-    found = lane.instant_eyes(CORNER, data, window, T0, OFFSETS, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)
     # ue trips at 0.62 + 0.010 V and uo at 0.59 V, each 30 mV off its own eye's centre
     assert found["ue"]["margin_mv"] == pytest.approx(MARGIN["ue"] - 30.0, abs=0.5)
     assert found["uo"]["margin_mv"] == pytest.approx(MARGIN["uo"] - 30.0, abs=0.5)
@@ -198,7 +214,7 @@ def test_clock_that_never_rises_fails():
     t, _ = data["v(xrx.ckb)"]
     data["v(xrx.ckb)"] = (t, np.zeros_like(t))
     with pytest.raises(ValueError, match="ckb never rises"):
-        lane.instant_eyes(CORNER, data, window, T0, OFFSETS, APERTURE)
+        lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)
 
 
 def test_missing_clock_or_offset_fails():
@@ -210,7 +226,7 @@ def test_missing_clock_or_offset_fails():
         eye.slicer_eyes(data["v(xrx.amp_out)"], clocks, thresholds, OFFSETS, window, UI, T0, APERTURE, VDD)
     offsets = {slicer: OFFSETS[slicer] for slicer in ("ue", "le", "uo")}
     with pytest.raises(ValueError, match="lo lacks"):
-        lane.instant_eyes(CORNER, data, window, T0, offsets, APERTURE)
+        lane.instant_eyes(CORNER, one_run(data, window), offsets, APERTURE)
 
 
 def test_garbled_amplifier_output_fails():
@@ -221,4 +237,4 @@ def test_garbled_amplifier_output_fails():
     v[500] = np.nan
     data["v(xrx.amp_out)"] = (t, v)
     with pytest.raises(ValueError, match="NaN"):
-        lane.instant_eyes(CORNER, data, window, T0, OFFSETS, APERTURE)
+        lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)

@@ -72,15 +72,18 @@ Total analysis time (seconds) = 2.5
 """
 
 
-def fake_ngspice(monkeypatch, log):
-    """ngspice stand-in that writes `log` and exits 0, as ngspice does after a stop on the time step."""
+def fake_ngspice(monkeypatch, log, logs=None):
+    """ngspice stand-in that writes `log` (or logs[deck file name]) and exits 0, as ngspice does after a stop on the time step."""
     calls = []
 
-    def fake(command, cwd, stdout, stderr):
-        calls.append(command)
-        stdout.write(log)
-        return subprocess.CompletedProcess(command, 0)
-    monkeypatch.setattr(ll.subprocess, "run", fake)
+    class Fake:
+        def __init__(self, command, cwd, stdout, stderr):
+            calls.append(command)
+            stdout.write((logs or {}).get(Path(command[-1]).name, log))
+
+        def wait(self):
+            return 0
+    monkeypatch.setattr(ll.subprocess, "Popen", Fake)
     return calls
 
 
@@ -101,6 +104,23 @@ def test_a_clean_log_passes(tmp_path, monkeypatch):
     corner = SimpleNamespace(folder=tmp_path, name="tt")
     assert "Total analysis time" in ll.run(corner, "lane", "tran 0.5p 1e-9 0 2p uic\n")
     assert len(calls) == 1
+
+
+def test_decks_run_together_and_one_stop_fails_naming_it(tmp_path, monkeypatch):
+    calls = fake_ngspice(monkeypatch, CLEAN_LOG, {"lane_1.sp": STOP_LOG})
+    corner = SimpleNamespace(folder=tmp_path, name="ss_cold")
+    decks = {f"lane_{k}": "tran 0.5p 1e-9 0 2p uic\n" for k in range(2)}
+    with pytest.raises(RuntimeError) as failure:
+        ll.run_together(corner, decks)
+    assert "lane_1" in str(failure.value) and "lane_0" not in str(failure.value)
+    assert len(calls) == 2
+
+
+def test_decks_run_together_return_each_log(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, CLEAN_LOG)
+    corner = SimpleNamespace(folder=tmp_path, name="tt")
+    logs = ll.run_together(corner, {"lane_0": "tran 1p 1e-9\n", "lane_1": "tran 1p 1e-9\n"})
+    assert set(logs) == {"lane_0", "lane_1"} and all("Total analysis time" in text for text in logs.values())
 
 
 def test_other_failures_keep_their_own_message():
@@ -166,3 +186,24 @@ def test_lane_pattern_holds_every_symbol_and_the_window(tmp_path):
     assert len(lines) == 1 + len(symbols)
     assert [int(line.split()[0]) for line in lines[1:]] == list(symbols)
     assert lines[1].split()[1:] != lines[2].split()[1:] or lines[3].split()[1:] != lines[4].split()[1:]
+
+
+@pytest.mark.parametrize("start", ["prbs", "plus"])
+def test_lane_segments_cover_the_window_once_with_the_stream_before_each(start):
+    import lane
+    symbols, first = lane.victim_symbols(start)
+    spans = lane.segments(first, len(symbols))
+    assert len(spans) == lane.SEGMENTS
+    windows = [range(start_, stop) for _, _, start_, stop in spans]
+    covered = [k for window in windows for k in window]
+    assert covered == list(range(first, first + lane.COMPARED))
+    for k, (begin, end, start_, stop) in enumerate(spans):
+        assert begin % 2 == 0 and end == stop + lane.TAIL and end <= len(symbols)
+        assert start_ - begin >= (lane.RUN_IN if k else first)
+
+
+def test_lane_segments_refuse_a_short_stream():
+    import lane
+    symbols, first = lane.victim_symbols("prbs")
+    with pytest.raises(ValueError):
+        lane.segments(first, first + lane.COMPARED)
