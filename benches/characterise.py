@@ -101,7 +101,7 @@ class CharacterisationError(RuntimeError):
 
 # Parameter file
 
-def expected_counts(channel_points, dc_points, step_points):
+def expected_counts(channel_points, dc_points, step_points, trip_points=len(OFFSET_CODES)):
     """Items of the model's parameter file and how many numbers each holds."""
     counts = {"vdd": 1, "ui": 1, "step": 1,
               "driver_pullup_ohm": DRIVER_CODES, "driver_pulldown_ohm": DRIVER_CODES,
@@ -112,8 +112,9 @@ def expected_counts(channel_points, dc_points, step_points):
     counts.update({f"amp_dc_out_c{code}": dc_points for code in range(AMP_CODES)})
     counts.update({f"amp_step_c{code}": step_points for code in range(AMP_CODES)})
     counts.update({f"dac_{name}": DAC_CODES for name in ll.SLICERS})
-    counts.update({f"slicer_offset_{name}": 1 for name in ll.SLICERS})
-    counts.update({"slicer_aperture": 1, "delay_ck": 64, "ckb_skew": 1,
+    counts.update({f"slicer_{item}_{name}": trip_points for item in ("threshold", "offset") for name in ll.SLICERS})
+    counts.update({f"slicer_delay_{name}": 1 for name in ll.SLICERS})
+    counts.update({"delay_ck": 64, "ckb_skew": 1,
                    "zq_ref_ohm": 1, "zq_offset": 1, "zq_trim_dac": DAC_CODES,
                    "noise_rms": 1, "jitter_rms": 1, "aggressor_skew": 1})
     return counts
@@ -123,7 +124,11 @@ def check_items(items):
     """Every item present with the right count of finite numbers, and nothing else."""
     if "channel_pulse" not in items or "amp_dc_in" not in items or "amp_step_c0" not in items:
         raise ValueError("channel_pulse, amp_dc_in and amp_step_c0 set the lengths and must be present")
-    counts = expected_counts(len(items["channel_pulse"]), len(items["amp_dc_in"]), len(items["amp_step_c0"]))
+    trip_points = np.asarray(items.get("slicer_threshold_ue", [])).size
+    if trip_points < 2:
+        raise ValueError("slicer_threshold_ue must hold at least two thresholds")
+    counts = expected_counts(len(items["channel_pulse"]), len(items["amp_dc_in"]), len(items["amp_step_c0"]),
+                             trip_points)
     missing = [name for name in counts if name not in items]
     extra = [name for name in items if name not in counts]
     if missing or extra:
@@ -890,7 +895,11 @@ def characterise_slicers(corner, runner, draws, dac_tables):
         mean, spread, offsets = offset_from_codes([brackets[name, j][0] for j in range(len(OFFSET_CODES))],
                                                   [thresholds[name, j] for j in range(len(OFFSET_CODES))])
         spreads.append(spread)
-        items["zq_offset" if name == ZQ else f"slicer_offset_{name}"] = [mean]
+        if name == ZQ:
+            items["zq_offset"] = [mean]
+        else:
+            items[f"slicer_threshold_{name}"] = [thresholds[name, j] for j in range(len(OFFSET_CODES))]
+            items[f"slicer_offset_{name}"] = list(offsets)
         notes.append(f"offset of {name} at codes {', '.join(map(str, OFFSET_CODES))}: "
                      f"{', '.join(f'{x * 1e3:+.2f}' for x in offsets)} mV")
         say(f"characterise: slicer {name} offset {mean * 1e3:+.2f} mV "
@@ -913,7 +922,7 @@ def characterise_slicers(corner, runner, draws, dac_tables):
         aperture = aperture_from_decisions(delays, ones)
     except ValueError as failure:
         raise CharacterisationError(f"aperture: {failure}") from None
-    items["slicer_aperture"] = [aperture]
+    items.update({f"slicer_delay_{name}": [aperture] for name in ll.SLICERS})
     say(f"characterise: slicer aperture {aperture * 1e12:+.1f} ps after the clock's mid-rail crossing, "
         f"largest offset spread over the codes {max(spreads) * 1e3:.2f} mV")
     return items, notes
@@ -1118,8 +1127,8 @@ def characterise(corner, folder=None, out=None):
     dac_tables[ZQ] = receiver["zq_trim_dac"] + receiver["amp_vbias"][0]
     items.update({f"dac_{name}": receiver[f"dac_{name}"] for name in ll.SLICERS})
     slicers, offset_notes = characterise_slicers(corner, runner, draws, dac_tables)
-    items.update({f"slicer_offset_{name}": slicers[f"slicer_offset_{name}"] for name in ll.SLICERS})
-    items["slicer_aperture"] = slicers["slicer_aperture"]
+    items.update({f"slicer_{item}_{name}": slicers[f"slicer_{item}_{name}"]
+                  for item in ("threshold", "offset", "delay") for name in ll.SLICERS})
     items.update(characterise_strobe(corner, runner))
 
     # The ZQ front end is taken from the driver tables until spice/zq_front.sp exists: its comparator
@@ -1152,9 +1161,9 @@ def characterise(corner, folder=None, out=None):
         f"load, the other codes by superposition of the bits; worst error at codes "
         f"{', '.join(map(str, DAC_OP_CODES[8:]))} {receiver['dac_check_error'] * 1e3:.3f} mV; "
         f"mismatch seed {LANE_SEED}",
-        f"slicer_offset: trip point less the DAC threshold, mean of clocked staircases at codes "
-        f"{', '.join(map(str, OFFSET_CODES))}; q is 1 when the input exceeds dac + offset; "
-        "slicer_aperture from a step swept past the clock edge in 2.5 ps steps",
+        f"slicer_offset: trip point less the DAC threshold (slicer_threshold) from clocked staircases at codes "
+        f"{', '.join(map(str, OFFSET_CODES))}, interpolated between them; q is 1 when the input exceeds the "
+        "trip point; slicer_delay from a step swept past the clock edge in 2.5 ps steps",
         f"delay_ck: codes {', '.join(map(str, DELAY_CODES))} simulated in one transient, the rest "
         "interpolated linearly",
         f"zq: the ZQ front end is taken from the driver tables until spice/zq_front.sp exists; "

@@ -193,11 +193,11 @@ def energy(corner, data, source, t_from, t_to):
     return supply.energy_per_bit(*data[source], corner.vdd, t_from, t_to, 1.5 / UI) * 1e12
 
 
-def instant_eyes(corner, runs, offsets, aperture):
-    """Each slicer's eye at its sampling instants against its own trip point, its DAC output plus its offset.
+def instant_eyes(corner, runs, trips, delays):
+    """Each slicer's eye at its decision instants against its own trip point, over every deck's window.
 
-    A slicer samples its input `aperture` after its clock's mid-rail crossing. The eye is taken over
-    the compared symbols of every deck together.
+    A slicer decides its decision delay after its clock's mid-rail crossing, and trips at its DAC
+    output plus the offset that the in-situ characterisation found at that threshold.
     """
     pieces = []
     for run in runs:
@@ -206,7 +206,13 @@ def instant_eyes(corner, runs, offsets, aperture):
                        "clocks": {"ck": data["v(xrx.ck)"], "ckb": data["v(xrx.ckb)"]},
                        "thresholds": {slicer: data[f"v(xrx.thr_{slicer})"] for slicer in ll.SLICERS},
                        "symbols": run["window"], "t0": run["t_from"]})
-    return eye.slicer_eyes_over(pieces, offsets, UI, aperture, corner.vdd)
+    return eye.slicer_eyes_over(pieces, trips, UI, delays, corner.vdd)
+
+
+def model_figures(predicted):
+    """Each slicer's eye height and threshold margin from the model's figures, in mV."""
+    return {n: (predicted[f"eye_{'even' if n.endswith('e') else 'odd'}_{'upper' if n.startswith('u') else 'lower'}_mv"],
+                predicted[f"margin_{n}_mv"]) for n in ll.SLICERS}
 
 
 def write_pattern(path, symbols, first):
@@ -301,12 +307,12 @@ def main():
     energy_tx, energy_rx, energy_term = (
         float(np.mean([energy(corner, run["data"], source, run["t_from"], run["t_to"]) for run in runs]))
         for source in ("i(vtx)", "i(vrx)", "i(vterm)"))
-    offsets = {n: float(items[f"slicer_offset_{n}"][0]) for n in ll.SLICERS}
-    instants = instant_eyes(corner, runs, offsets, float(items["slicer_aperture"][0]))
+    trips = {n: (items[f"slicer_threshold_{n}"], items[f"slicer_offset_{n}"]) for n in ll.SLICERS}
+    delays = {n: float(items[f"slicer_delay_{n}"][0]) for n in ll.SLICERS}
+    instants = instant_eyes(corner, runs, trips, delays)
 
     # model against transistors at the sampling instants
-    model = {n: (predicted[f"eye_{'even' if n.endswith('e') else 'odd'}_{'upper' if n.startswith('u') else 'lower'}_mv"],
-                 predicted[f"margin_{n}_mv"]) for n in ll.SLICERS}
+    model = model_figures(predicted)
     agreement = compare.model_error_pct(model, {n: (instants[n]["height_mv"], instants[n]["margin_mv"])
                                                 for n in ll.SLICERS})
     say(f"lane: model error {agreement['error_pct']:.1f}% on the {agreement['figure']} of slicer {agreement['slicer']}")

@@ -163,7 +163,8 @@ class Bench:
         edits = {}
         for s in SLICERS:
             table = value(self.items, f"dac_{s}")
-            offset = value(self.items, f"slicer_offset_{s}")[0]
+            offsets = value(self.items, f"slicer_offset_{s}")
+            offset = sum(offsets) / len(offsets)
             edits[f"dac_{s}"] = [bottom - offset + (v - table[0]) * (top - bottom) / (table[-1] - table[0])
                                  for v in table]
         params = write_params(changed(self.items, edits), WORK / "dac_edge.txt",

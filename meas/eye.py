@@ -244,25 +244,41 @@ def rising_crossings(t, v, level):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def slicer_eyes(amp_out, clocks, thresholds, offsets, symbols, ui, t0, aperture, vdd):
-    """Each slicer's eye at its own sampling instants against its own trip point.
+def trip_levels(threshold, trip):
+    """A slicer's trip point on its input for each value of its DAC output.
+
+    trip is (thresholds, offsets) from the in-situ characterisation: the offset is interpolated
+    between the characterised thresholds and held beyond them, never averaged.
+    """
+    at, offset = (np.asarray(x, dtype=float) for x in trip)
+    if at.ndim != 1 or at.shape != offset.shape or at.size < 1 or not np.isfinite(np.concatenate((at, offset))).all():
+        raise ValueError("a trip table needs equal, finite lists of thresholds and offsets")
+    if np.any(np.diff(at) <= 0):
+        raise ValueError("the thresholds of a trip table must rise")
+    threshold = np.asarray(threshold, dtype=float)
+    return threshold + np.interp(threshold, at, offset)
+
+
+def slicer_eyes(amp_out, clocks, thresholds, trips, symbols, ui, t0, delays, vdd):
+    """Each slicer's eye at its own decision instants against its own trip point.
 
     amp_out is (t, v) of the slicers' input, clocks maps "ck" and "ckb" to (t, v), and thresholds
-    maps each slicer to (t, v) of its DAC output. A slicer samples aperture after its clock rises
-    through vdd/2, and trips at its DAC output plus its offset. Returns slicer -> instant_eye().
+    maps each slicer to (t, v) of its DAC output. A slicer decides its decision delay after its
+    clock rises through vdd/2, and trips at trip_levels() of its DAC output. Returns slicer ->
+    instant_eye().
     """
     segment = {"amp_out": amp_out, "clocks": clocks, "thresholds": thresholds, "symbols": symbols, "t0": t0}
-    return slicer_eyes_over([segment], offsets, ui, aperture, vdd)
+    return slicer_eyes_over([segment], trips, ui, delays, vdd)
 
 
-def slicer_eyes_over(segments, offsets, ui, aperture, vdd):
+def slicer_eyes_over(segments, trips, ui, delays, vdd):
     """slicer_eyes() over several runs together, each a dict of amp_out, clocks, thresholds, symbols and t0."""
     if not segments:
         raise ValueError("no run to measure")
     result = {}
     for slicer, clock in SLICER_CLOCKS.items():
-        if slicer not in offsets:
-            raise ValueError(f"slicer {slicer} lacks its offset")
+        if slicer not in trips or slicer not in delays:
+            raise ValueError(f"slicer {slicer} lacks its trip table or its decision delay")
         pieces = []
         for segment in segments:
             clocks, thresholds = segment["clocks"], segment["thresholds"]
@@ -272,7 +288,7 @@ def slicer_eyes_over(segments, offsets, ui, aperture, vdd):
             if edges.size == 0:
                 raise ValueError(f"clock {clock} never rises through {vdd / 2:.3g} V")
             t_thr, v_thr = thresholds[slicer]
-            trip = (np.asarray(t_thr, dtype=float), np.asarray(v_thr, dtype=float) + offsets[slicer])
-            pieces.append((*segment["amp_out"], segment["symbols"], segment["t0"], edges + aperture, trip))
+            trip = (np.asarray(t_thr, dtype=float), trip_levels(v_thr, trips[slicer]))
+            pieces.append((*segment["amp_out"], segment["symbols"], segment["t0"], edges + delays[slicer], trip))
         result[slicer] = instant_eye_over(pieces, ui, SLICER_SIDES[slicer])
     return result

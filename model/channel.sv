@@ -9,10 +9,10 @@ module channel (
   input  longint     first_symbol,
   input  real        middle,
   input  logic       clk,
-  input  real        sample_time [8],
+  input  real        sample_time [16],
   input  logic [2:0] boost,
-  output real        amp_input [8],
-  output int         expected [8],
+  output real        amp_input [16],
+  output int         expected [16],
   output logic [2:0] boost_used
 );
 
@@ -80,7 +80,7 @@ module channel (
 
   always @(posedge clk) begin
     automatic int code = int'(boost);
-    for (int j = 0; j < 8; j++) begin
+    for (int j = 0; j < 16; j++) begin
       automatic real position = (sample_time[j] - launch_delay) / step;
       automatic longint decided = longint'($floor((position - cursor_index[code]) / 64.0 + 0.5));
       assert (written < 0 || sample_time[j] < (written + 1) * ui + launch_delay)

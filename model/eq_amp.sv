@@ -2,11 +2,11 @@
 module eq_amp (
   input  int         lane,
   input  logic       clk,
-  input  real        amp_input [8],
-  input  int         expected_in [8],
+  input  real        amp_input [16],
+  input  int         expected_in [16],
   input  logic [2:0] boost,
-  output real        amp_out [8],
-  output int         expected [8],
+  output real        amp_out [16],
+  output int         expected [16],
   output real        vbias
 );
 
@@ -30,7 +30,7 @@ module eq_amp (
   end
 
   always @(posedge clk)
-    for (int j = 0; j < 8; j++) begin
+    for (int j = 0; j < 16; j++) begin
       amp_out[j] <= interpolate(dc_in, dc_out[boost], amp_input[j]) + noise * gaussian(state);
       expected[j] <= expected_in[j];
     end

@@ -139,12 +139,13 @@ module eye_scan;
     lower = (zero_low < plus_low ? zero_low : plus_low) - minus_high;
   endtask
 
-  // Sampling position of each phase in steps after its symbol's launch
-  function automatic real sampling_position(int delay_binary, int boost, bit odd);
+  // Sampling position of a slicer in steps after its symbol's launch: its clock crossing plus its
+  // decision delay, ue and le on ck, uo and lo on ckb
+  function automatic real sampling_position(int delay_binary, int boost, int slicer);
     real_array delay = vector("delay_ck", 64);
-    real instant = delay[delay_binary] + scalar("slicer_aperture") - scalar("driver_delay");
+    real instant = delay[delay_binary] + scalar({"slicer_delay_", NAMES[slicer]}) - scalar("driver_delay");
     real position;
-    if (odd) instant += ui + scalar("ckb_skew");
+    if (slicer >= 2) instant += ui + scalar("ckb_skew");
     position = instant / step;
     return position - 64.0 * $floor((position - cursor_index[boost]) / 64.0 + 0.5);
   endfunction
@@ -173,8 +174,9 @@ module eye_scan;
 
   // Print every figure of one lane's codes
   task automatic report(int lane, int zp, int zn, int delay_binary, int boost, int thresholds [4]);
-    real position [2];
+    real position [4];
     real upper [2], lower [2];
+    real ignored;
     real margin [4];
     real skew = scalar("aggressor_skew");
     real worst_height = 1.0e9, worst_skew = 0.0;
@@ -183,8 +185,7 @@ module eye_scan;
     real all_plus_low = 1.0e9, all_zero_high = -1.0e9, all_zero_low = 1.0e9, all_minus_high = -1.0e9;
 
     prepare(zp, zn, boost);
-    position[0] = sampling_position(delay_binary, boost, 0);
-    position[1] = sampling_position(delay_binary, boost, 1);
+    for (int s = 0; s < 4; s++) position[s] = sampling_position(delay_binary, boost, s);
 
     // Margins of each slicer against its own threshold at its own phase, and the code that
     // would centre it
@@ -194,9 +195,9 @@ module eye_scan;
       int best_code = 0;
       real_array levels = vector({"dac_", NAMES[s]}, 128);
       void'($value$plusargs($sformatf("shift_%s_lane%0d=%%f", NAMES[s], lane), shift));
-      groups(boost, position[s / 2], skew, 1, plus_low, zero_high, zero_low, minus_high);
+      groups(boost, position[s], skew, 1, plus_low, zero_high, zero_low, minus_high);
       for (int code = 0; code < 128; code++) begin
-        real threshold = levels[code] + scalar({"slicer_offset_", NAMES[s]}) + shift;
+        real threshold = trip_point(NAMES[s], levels[code]) + shift;
         real distance;
         if (s % 2 == 0)
           distance = smaller(plus_low - threshold, threshold - larger(zero_high, minus_high));
@@ -220,12 +221,14 @@ module eye_scan;
     $display("figure zero_low_mv %.3f", 1.0e3 * all_zero_low);
     $display("figure minus_high_mv %.3f", 1.0e3 * all_minus_high);
 
-    // Heights and widths at the sampling instants, aggressors at the file's skew
+    // Heights and widths at the sampling instants, aggressors at the file's skew: each phase's upper
+    // eye at its upper slicer's instant and its lower eye at its lower slicer's
     for (int p = 0; p < 2; p++) begin
-      heights(boost, position[p], skew, 1, upper[p], lower[p]);
-      width(boost, position[p], skew, 1, span);
+      heights(boost, position[2 * p], skew, 1, upper[p], ignored);
+      heights(boost, position[2 * p + 1], skew, 1, ignored, lower[p]);
+      width(boost, position[2 * p], skew, 1, span);
       span_upper = smaller(span_upper, span);
-      width(boost, position[p], skew, 0, span);
+      width(boost, position[2 * p + 1], skew, 0, span);
       span_lower = smaller(span_lower, span);
     end
     $display("figure eye_upper_mv %.3f", 1.0e3 * smaller(upper[0], upper[1]));
@@ -241,7 +244,8 @@ module eye_scan;
     for (int s = -8; s <= 8; s++) begin
       real height = 1.0e9;
       for (int p = 0; p < 2; p++) begin
-        heights(boost, position[p], s * ui / 16.0, 1, upper[p], lower[p]);
+        heights(boost, position[2 * p], s * ui / 16.0, 1, upper[p], ignored);
+        heights(boost, position[2 * p + 1], s * ui / 16.0, 1, ignored, lower[p]);
         height = smaller(height, smaller(upper[p], lower[p]));
       end
       $display("figure skew_%0d_eye_mv %.3f", s, 1.0e3 * height);
@@ -254,7 +258,8 @@ module eye_scan;
     // Compare with the aggressors quiet
     clean_height = 1.0e9;
     for (int p = 0; p < 2; p++) begin
-      heights(boost, position[p], 0.0, 0, clean_upper, clean_lower);
+      heights(boost, position[2 * p], 0.0, 0, clean_upper, ignored);
+      heights(boost, position[2 * p + 1], 0.0, 0, ignored, clean_lower);
       clean_height = smaller(clean_height, smaller(clean_upper, clean_lower));
     end
     $display("figure eye_quiet_mv %.3f", 1.0e3 * clean_height);

@@ -21,13 +21,13 @@ module lane_model (
   real rise [4], fall [4];
   real rise_delayed [4], fall_delayed [4];
   real ck [4], ckb [4];
-  real sample_time [8];
-  real amp_input [8], amp_out [8];
-  int channel_expected [8], expected [8];
+  real sample_time [16];
+  real amp_input [16], amp_out [16];
+  int channel_expected [16], expected [16];
   logic [2:0] boost_used;
   real vbias;
   real threshold [4];
-  real aperture [4];
+  real decision_delay [4];
   logic [3:0] decision [4];
 
   strobe_rx u_strobe_rx (.lane, .clk(clk2g), .phase_ps, .rise, .fall);
@@ -39,12 +39,11 @@ module lane_model (
   clk_div u_clk_div (
     .lane, .phase_ps, .rise(rise_delayed), .fall(fall_delayed), .clk2g, .ck, .ckb);
 
-  // Sample each phase at its slicers' aperture
+  // Sample amp_out for each slicer at its own decision instant: ue and le on ck, uo and lo on ckb
   always_comb
-    for (int j = 0; j < 4; j++) begin
-      sample_time[j] = ck[j] + aperture[0];
-      sample_time[4 + j] = ckb[j] + aperture[2];
-    end
+    for (int s = 0; s < 4; s++)
+      for (int j = 0; j < 4; j++)
+        sample_time[4 * s + j] = (s < 2 ? ck[j] : ckb[j]) + decision_delay[s];
 
   channel u_channel (
     .lane, .word_clk, .victim_level, .victim_symbol, .aggressor_a_level, .aggressor_b_level,
@@ -62,8 +61,8 @@ module lane_model (
 
     always_comb
       for (int j = 0; j < 4; j++) begin
-        slicer_in[j] = amp_out[(s >= 2 ? 4 : 0) + j];
-        slicer_expected[j] = expected[(s >= 2 ? 4 : 0) + j];
+        slicer_in[j] = amp_out[4 * s + j];
+        slicer_expected[j] = expected[4 * s + j];
       end
 
     trim_dac #(.NAME(NAMES[s])) u_trim_dac (
@@ -71,7 +70,7 @@ module lane_model (
 
     slicer #(.NAME(NAMES[s]), .INDEX(s)) u_slicer (
       .lane, .clk(clk2g), .in(slicer_in), .expected(slicer_expected), .threshold(threshold[s]),
-      .q(decision[s]), .aperture(aperture[s]));
+      .q(decision[s]), .decision_delay(decision_delay[s]));
 
     demux_1to4 u_demux (.clk(clk2g), .d(decision[s]), .q(demux_out));
 

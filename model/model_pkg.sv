@@ -3,6 +3,7 @@ package model_pkg;
 
   localparam int LANES = 16;
   localparam int BOOSTS = 8;
+  localparam string SLICER_NAMES [4] = '{"ue", "le", "uo", "lo"};
   localparam int MAX_RESPONSE = 16384;
   localparam int STEPS_PER_UI = 64;
   localparam real UI_NOMINAL = 62.5e-12;
@@ -135,6 +136,14 @@ package model_pkg;
       else high = middle;
     end
     return y[low] + (y[high] - y[low]) * (at - x[low]) / (x[high] - x[low]);
+  endfunction
+
+  // Trip point of a slicer on amp_out at a DAC output, its in-situ offset interpolated between the
+  // characterised thresholds and held beyond them
+  function automatic real trip_point(string name, real threshold);
+    real_array at = vector({"slicer_threshold_", name});
+    real_array offset = vector({"slicer_offset_", name}, at.size());
+    return threshold + interpolate(at, offset, threshold);
   endfunction
 
   function automatic real smaller(real a, real b);
@@ -304,8 +313,10 @@ package model_pkg;
   function automatic void set_sample_lag();
     real_array delay = vector("delay_ck", 64);
     real latest = 0.0;
+    real slowest = 0.0;
     foreach (delay[i]) if (delay[i] > latest) latest = delay[i];
-    latest += scalar("slicer_aperture") + (scalar("ckb_skew") > 0.0 ? scalar("ckb_skew") : 0.0);
+    foreach (SLICER_NAMES[s]) slowest = larger(slowest, scalar({"slicer_delay_", SLICER_NAMES[s]}));
+    latest += slowest + (scalar("ckb_skew") > 0.0 ? scalar("ckb_skew") : 0.0);
     latest += 10.0 * scalar("jitter_rms") + 500.0e-12;
     sample_lag = longint'($ceil(latest / 500.0e-12)) + 1;
   endfunction

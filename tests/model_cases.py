@@ -51,8 +51,9 @@ def ideal():
     for name, gain, shift in (("ue", 1.00, 0.0), ("le", 1.02, 0.002), ("uo", 0.98, -0.003), ("lo", 1.01, 0.001)):
         items.append((f"dac_{name}", [VBIAS + shift + gain * 3.3e-3 * (code - 64) for code in range(128)]))
     for name, offset in (("ue", 0.012), ("le", -0.008), ("uo", 0.005), ("lo", -0.015)):
-        items.append((f"slicer_offset_{name}", [offset]))
-    items += [("slicer_aperture", [5e-12]), ("delay_ck", [250e-12 + 2.4e-12 * code for code in range(64)]),
+        items += [(f"slicer_threshold_{name}", [0.0, 1.0]), (f"slicer_offset_{name}", [offset, offset]),
+                  (f"slicer_delay_{name}", [5e-12])]
+    items += [("delay_ck", [250e-12 + 2.4e-12 * code for code in range(64)]),
               ("ckb_skew", [1e-12]), ("zq_ref_ohm", [320.0]), ("zq_offset", [0.02]),
               ("zq_trim_dac", [1.0e-3 * (code - 64) for code in range(128)]),
               ("noise_rms", [1e-3]), ("jitter_rms", [0.3e-12]), ("aggressor_skew", [0.0])]
@@ -98,8 +99,9 @@ def flat(fext_a_at=None, fext_b_at=None, fext_a=0.0, fext_b=0.0):
     for name in ("ue", "le", "uo", "lo"):
         items.append((f"dac_{name}", [VBIAS + 4e-3 * (code - 64) for code in range(128)]))
     for name, offset in (("ue", 0.010), ("le", -0.010), ("uo", 0.0), ("lo", 0.0)):
-        items.append((f"slicer_offset_{name}", [offset]))
-    items += [("slicer_aperture", [0.0]), ("delay_ck", [(352 + code * 31.5 / 8) * STEP for code in range(64)]),
+        items += [(f"slicer_threshold_{name}", [0.0, 1.0]), (f"slicer_offset_{name}", [offset, offset]),
+                  (f"slicer_delay_{name}", [0.0])]
+    items += [("delay_ck", [(352 + code * 31.5 / 8) * STEP for code in range(64)]),
               ("ckb_skew", [0.0]), ("zq_ref_ohm", [320.0]), ("zq_offset", [0.0]),
               ("zq_trim_dac", [1.0e-3 * (code - 64) for code in range(128)]),
               ("noise_rms", [0.0]), ("jitter_rms", [0.0]), ("aggressor_skew", [0.0])]

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
-from meas import eye, supply  # noqa: E402
+from meas import compare, eye, supply  # noqa: E402
 from meas.pam3 import bits_to_symbols  # noqa: E402
 from meas.prbs import SEEDS, prbs15  # noqa: E402
 
@@ -126,13 +126,22 @@ def lane_data(window):
     return data
 
 
+def trips(offsets):
+    """Trip tables that hold each slicer's offset flat over every threshold."""
+    return {slicer: ([0.0, 1.0], [offset, offset]) for slicer, offset in offsets.items()}
+
+
+def delays(delay):
+    return {slicer: delay for slicer in DAC}
+
+
 def one_run(data, window):
     return [{"data": data, "window": window, "t_from": T0}]
 
 
 def test_instant_eyes_known_answer():
     window = symbols()
-    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), OFFSETS, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), trips(OFFSETS), delays(APERTURE))
     assert list(found) == ["ue", "le", "uo", "lo"]
     for slicer in found:
         assert found[slicer]["height_mv"] == pytest.approx(HEIGHT[slicer], abs=0.5), slicer
@@ -142,11 +151,11 @@ def test_instant_eyes_known_answer():
 def test_instant_eyes_over_two_decks_match_one():
     window = symbols()
     data = lane_data(window)
-    whole = lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)
+    whole = lane.instant_eyes(CORNER, one_run(data, window), trips(OFFSETS), delays(APERTURE))
     half = len(window) // 2
     runs = [{"data": data, "window": window[:half], "t_from": T0},
             {"data": data, "window": window[half:], "t_from": T0 + half * UI}]
-    split = lane.instant_eyes(CORNER, runs, OFFSETS, APERTURE)
+    split = lane.instant_eyes(CORNER, runs, trips(OFFSETS), delays(APERTURE))
     for slicer in whole:
         assert split[slicer] == pytest.approx(whole[slicer]), slicer
 
@@ -155,7 +164,7 @@ def test_swapped_clocks_move_every_margin():
     window = symbols()
     data = lane_data(window)
     data["v(xrx.ck)"], data["v(xrx.ckb)"] = data["v(xrx.ckb)"], data["v(xrx.ck)"]
-    found = lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(data, window), trips(OFFSETS), delays(APERTURE))
     for slicer in found:
         assert found[slicer]["margin_mv"] == pytest.approx(MARGIN[slicer] - 20.0, abs=0.5), slicer
 
@@ -166,7 +175,7 @@ def test_falling_clock_edges_are_not_instants():
     data = lane_data(window)
     t, ck = data["v(xrx.ck)"]
     data["v(xrx.ck)"] = (t, VDD - ck)
-    found = lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(data, window), trips(OFFSETS), delays(APERTURE))
     assert found["ue"]["margin_mv"] == pytest.approx(MARGIN["ue"] - 20.0, abs=0.5)
     assert found["uo"]["margin_mv"] == pytest.approx(MARGIN["uo"], abs=0.5)
 
@@ -175,14 +184,14 @@ def test_falling_clock_edges_are_not_instants():
 def test_instants_follow_the_aperture(aperture):
     # the clocks are built for a 7 ps aperture, so any other one samples off the symbol centres
     window = symbols()
-    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), OFFSETS, aperture)
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), trips(OFFSETS), delays(aperture))
     assert found["ue"]["margin_mv"] < MARGIN["ue"] - 2.0
 
 
 def test_offsets_add_to_the_dac_output():
     window = symbols()
     swapped = {slicer: -offset for slicer, offset in OFFSETS.items()}
-    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), swapped, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), trips(swapped), delays(APERTURE))
     assert found["ue"]["margin_mv"] == pytest.approx(MARGIN["ue"] - 20.0, abs=0.5)
     assert found["le"]["margin_mv"] == pytest.approx(MARGIN["le"] - 10.0, abs=0.5)
     assert found["lo"]["margin_mv"] == pytest.approx(MARGIN["lo"] - 10.0, abs=0.5)
@@ -193,7 +202,7 @@ def test_margin_takes_the_nearer_side_in_either_order(offset):
     # ue's trip point 10 mV above or below the centre of its eye
     window = symbols()
     offsets = dict(OFFSETS, ue=offset)
-    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), offsets, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), trips(offsets), delays(APERTURE))
     assert found["ue"]["margin_mv"] == pytest.approx(90.0, abs=0.5)
     assert found["ue"]["height_mv"] == pytest.approx(200.0, abs=0.5)
 
@@ -202,7 +211,7 @@ def test_each_slicer_reads_its_own_threshold():
     window = symbols()
     data = lane_data(window)
     data["v(xrx.thr_ue)"], data["v(xrx.thr_uo)"] = data["v(xrx.thr_uo)"], data["v(xrx.thr_ue)"]
-    found = lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)
+    found = lane.instant_eyes(CORNER, one_run(data, window), trips(OFFSETS), delays(APERTURE))
     # ue trips at 0.62 + 0.010 V and uo at 0.59 V, each 30 mV off its own eye's centre
     assert found["ue"]["margin_mv"] == pytest.approx(MARGIN["ue"] - 30.0, abs=0.5)
     assert found["uo"]["margin_mv"] == pytest.approx(MARGIN["uo"] - 30.0, abs=0.5)
@@ -214,7 +223,7 @@ def test_clock_that_never_rises_fails():
     t, _ = data["v(xrx.ckb)"]
     data["v(xrx.ckb)"] = (t, np.zeros_like(t))
     with pytest.raises(ValueError, match="ckb never rises"):
-        lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)
+        lane.instant_eyes(CORNER, one_run(data, window), trips(OFFSETS), delays(APERTURE))
 
 
 def test_missing_clock_or_offset_fails():
@@ -223,10 +232,11 @@ def test_missing_clock_or_offset_fails():
     clocks = {"ck": data["v(xrx.ck)"]}
     thresholds = {slicer: data[f"v(xrx.thr_{slicer})"] for slicer in DAC}
     with pytest.raises(ValueError, match="uo lacks its clock ckb"):
-        eye.slicer_eyes(data["v(xrx.amp_out)"], clocks, thresholds, OFFSETS, window, UI, T0, APERTURE, VDD)
+        eye.slicer_eyes(data["v(xrx.amp_out)"], clocks, thresholds, trips(OFFSETS), window, UI, T0, delays(APERTURE),
+                        VDD)
     offsets = {slicer: OFFSETS[slicer] for slicer in ("ue", "le", "uo")}
     with pytest.raises(ValueError, match="lo lacks"):
-        lane.instant_eyes(CORNER, one_run(data, window), offsets, APERTURE)
+        lane.instant_eyes(CORNER, one_run(data, window), trips(offsets), delays(APERTURE))
 
 
 def test_garbled_amplifier_output_fails():
@@ -237,4 +247,46 @@ def test_garbled_amplifier_output_fails():
     v[500] = np.nan
     data["v(xrx.amp_out)"] = (t, v)
     with pytest.raises(ValueError, match="NaN"):
-        lane.instant_eyes(CORNER, one_run(data, window), OFFSETS, APERTURE)
+        lane.instant_eyes(CORNER, one_run(data, window), trips(OFFSETS), delays(APERTURE))
+
+
+def test_each_slicer_decides_at_its_own_delay():
+    # half a UI late, ue decides on a transition while le keeps its centre
+    window = symbols()
+    late = dict(delays(APERTURE), ue=APERTURE + 0.49 * UI)
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), trips(OFFSETS), late)
+    assert found["ue"]["margin_mv"] < 0
+    assert found["le"]["margin_mv"] == pytest.approx(MARGIN["le"], abs=0.5)
+
+
+def test_offset_is_interpolated_at_the_threshold():
+    # ue's DAC sits at 0.59 V, halfway between two thresholds whose offsets are 0 and 20 mV
+    window = symbols()
+    table = dict(trips(OFFSETS), ue=([0.55, 0.63], [0.0, 0.020]))
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), table, delays(APERTURE))
+    assert found["ue"]["margin_mv"] == pytest.approx(MARGIN["ue"], abs=0.5)
+    reverse = dict(trips(OFFSETS), ue=([0.55, 0.63], [0.020, 0.0]))
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), reverse, delays(APERTURE))
+    assert found["ue"]["margin_mv"] == pytest.approx(MARGIN["ue"], abs=0.5)
+    shifted = dict(trips(OFFSETS), ue=([0.55, 0.63], [0.020, 0.040]))
+    found = lane.instant_eyes(CORNER, one_run(lane_data(window), window), shifted, delays(APERTURE))
+    assert found["ue"]["margin_mv"] == pytest.approx(MARGIN["ue"] - 20.0, abs=0.5)
+
+
+def test_trip_table_must_rise():
+    window = symbols()
+    table = dict(trips(OFFSETS), ue=([0.63, 0.55], [0.0, 0.020]))
+    with pytest.raises(ValueError, match="must rise"):
+        lane.instant_eyes(CORNER, one_run(lane_data(window), window), table, delays(APERTURE))
+
+
+def test_a_transistor_trip_point_moved_10_mv_moves_the_model_error():
+    window = symbols()
+    base = lane.instant_eyes(CORNER, one_run(lane_data(window), window), trips(OFFSETS), delays(APERTURE))
+    moved = lane.instant_eyes(CORNER, one_run(lane_data(window), window), trips(dict(OFFSETS, lo=OFFSETS["lo"] + 0.010)),
+                              delays(APERTURE))
+    model = {slicer: (found["height_mv"], found["margin_mv"]) for slicer, found in base.items()}
+    assert compare.model_error_pct(model, model)["error_pct"] == pytest.approx(0.0)
+    found = compare.model_error_pct(model, {slicer: (f["height_mv"], f["margin_mv"]) for slicer, f in moved.items()})
+    assert (found["slicer"], found["figure"]) == ("lo", "margin")
+    assert found["error_pct"] == pytest.approx(100 * 10.0 / (HEIGHT["lo"] / 2), abs=1.0)

@@ -164,3 +164,47 @@ def test_bad_pattern_stops_the_model(tmp_path, text):
 def test_missing_pattern_stops_the_model(tmp_path):
     with pytest.raises(modelrun.ModelError):
         measure_pattern(tmp_path, tmp_path / "absent.txt")
+
+
+def with_slicer(items, name, threshold=None, offset=None, delay=None):
+    """The items with one slicer's trip table or decision delay replaced."""
+    if threshold is not None:
+        items = model_cases.replace(items, f"slicer_threshold_{name}", threshold)
+        items = model_cases.replace(items, f"slicer_offset_{name}", offset)
+    if delay is not None:
+        items = model_cases.replace(items, f"slicer_delay_{name}", [delay])
+    return items
+
+
+@pytest.mark.parametrize("offsets, margin", [((0.0, 0.020), 70.0), ((0.020, 0.0), 70.0), ((-0.020, 0.0), 50.0)])
+def test_offset_is_interpolated_at_the_dac_output(tmp_path, offsets, margin):
+    # ue's DAC sits 60 mV above vbias, halfway between thresholds 40 and 80 mV above it
+    base = model_cases.VBIAS
+    items = with_slicer(model_cases.flat(), "ue", [base + 0.040, base + 0.080], list(offsets))
+    result = measure(tmp_path, items)
+    assert result["margin_ue_mv"] == pytest.approx(margin, abs=1.0)
+    assert result["margin_le_mv"] == pytest.approx(EYE - 130.0, abs=1.0)
+
+
+def test_each_slicer_samples_at_its_own_delay(tmp_path):
+    # 31.5 steps later ue samples on the boundary between two symbols, le keeps the box's middle
+    items = with_slicer(model_cases.flat(), "ue", delay=31.5 * model_cases.STEP)
+    result = measure(tmp_path, items)
+    assert result["margin_ue_mv"] < 20.0
+    assert result["margin_le_mv"] == pytest.approx(EYE - 130.0, abs=1.0)
+    assert result["eye_even_upper_mv"] < 20.0
+    assert result["eye_even_lower_mv"] == pytest.approx(EYE, abs=1.0)
+
+
+def test_a_model_offset_moved_10_mv_moves_the_model_error(tmp_path):
+    import lane
+    from meas import compare
+    base = measure(tmp_path, model_cases.flat())
+    moved = measure(tmp_path, with_slicer(model_cases.flat(), "ue", [0.0, 1.0], [0.020, 0.020]))
+    # ue's trip point rises from 70 to 80 mV above the middle level, away from the nearer side
+    assert moved["margin_ue_mv"] == pytest.approx(base["margin_ue_mv"] + 10.0, abs=1.0)
+    transistor = lane.model_figures(base)
+    assert compare.model_error_pct(lane.model_figures(base), transistor)["error_pct"] == pytest.approx(0.0, abs=0.1)
+    found = compare.model_error_pct(lane.model_figures(moved), transistor)
+    assert (found["slicer"], found["figure"]) == ("ue", "margin")
+    assert found["error_pct"] == pytest.approx(100 * 10.0 / (EYE / 2), abs=1.5)
