@@ -25,6 +25,8 @@ TAIL = 16
 # The compared symbols are split over decks that run side by side, each from power-up.
 SEGMENTS = 2
 TRAINED = 0x10
+# the quiet point, printed as a diagnostic only: this long before each clock crossing
+QUIET_BEFORE = 5e-12
 RESET_RELEASE = 0.4e-9
 SAMPLE_AFTER_CK2 = 250e-12
 
@@ -310,6 +312,7 @@ def main():
     trips = {n: (items[f"slicer_threshold_{n}"], items[f"slicer_offset_{n}"]) for n in ll.SLICERS}
     delays = {n: float(items[f"slicer_delay_{n}"][0]) for n in ll.SLICERS}
     instants = instant_eyes(corner, runs, trips, delays)
+    quiet = instant_eyes(corner, runs, trips, {n: -QUIET_BEFORE for n in ll.SLICERS})
 
     # model against transistors at the sampling instants
     model = model_figures(predicted)
@@ -335,6 +338,14 @@ def main():
         print(f"instant_margin_{slicer}_mv = {found['margin_mv']:.2f}")
         print(f"model_eye_{slicer}_mv = {model[slicer][0]:.2f}")
         print(f"model_margin_{slicer}_mv = {model[slicer][1]:.2f}")
+    for slicer, found in compare.slicer_errors(model, {n: (instants[n]["height_mv"], instants[n]["margin_mv"])
+                                                        for n in ll.SLICERS}).items():
+        print(f"model_height_error_{slicer}_pct = {found['height']:.2f}")
+        print(f"model_margin_error_{slicer}_pct = {found['margin']:.2f}")
+    for slicer, found in quiet.items():
+        print(f"quiet_eye_{slicer}_mv = {found['height_mv']:.2f}")
+        print(f"quiet_margin_{slicer}_mv = {found['margin_mv']:.2f}")
+    print(f"margin_least_mv = {min(found['margin_mv'] for found in instants.values()):.2f}")
     print(f"model_error_pct = {agreement['error_pct']:.2f}")
     print(f"model_height_error_pct = {agreement['height_pct']:.2f}")
     print(f"model_margin_error_pct = {agreement['margin_pct']:.2f}")

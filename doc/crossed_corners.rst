@@ -244,6 +244,13 @@ output middle level within 5.1 mV of vbias.
 The compression is the same at every code to within 0.001%, because the code only switches the
 feedback resistors that set the peaking.
 
+The table above is for the amplifier before its DC gain was made to track (design notes). With the
+stacked transconductors, X2 reads -2.12 dB and X4 -2.25 dB, so both now meet -3 to 0 dB, and the
+worst outer levels move by 4.62% at X2 (lower level) and 7.26% at X4 (upper level, an expansion)
+(schematic, ``signoff sim signoff/lane.toml amp --corner ff_hot --at vdd=0.665`` and ``--corner
+ff_cold --at rscale=1.15 --at cscale=1.15``, 2026-12-21 12:27 to 12:32 UTC). X1 was not rerun on the
+bench.
+
 .. list-table:: Amplifier peaking at 8 GHz over DC by boost code (dB), schematic, same runs
    :header-rows: 1
 

@@ -695,3 +695,23 @@ power-up, and the eyes, margins and errors are taken over both windows together
 window on the same stream, so the symbols before each window are those of the whole stream. The
 run-in fell from 104 to 48 symbols and the tail from 32 to 16: in a short tt deck the thresholds came
 within 2 mV of their value at 8 ns by 2.5 ns and then crept by about 0.2 mV a nanosecond.
+
+Amplifier DC gain moved 3.1 dB over the corners
+-----------------------------------------------
+The amplifier bench read a DC gain of -1.28 dB at ss_cold and -4.36 dB at ff_hot, and -3.51 and
+-3.65 dB at the crossings X2 and X4, against -3 to 0 dB (schematic, commit 9e0b366).
+Cause: the loop 0 transconductor was meant to take its transconductance from its 556 ohm source
+resistors, but they carried only 39 to 52% of its resistance, so its loop gain rose from 1.6 at
+ss_hot to 2.0 at ff_cold and widened the spread. Beside that, the gm/gds of one lvt fin halves from
+ss_cold to ff_hot, and each diode-loaded stage lost about 5% of its gain, the output stage 11%.
+Fix: the loop 0 transconductor is slvt, 32:41 fins on 900 ohm, so the resistors carry 54 to 66% and
+its loop gain stays within 1.4 to 1.6. The transconductors of stages 1, 4 and 5 are stacks of two
+devices with twice the fins, which raises their output resistance and keeps their gm. The amplifier
+bench then read -1.52 (tt), -1.37 (ss_hot), -1.07 (ss_cold), -1.93 (ff_cold) and -2.42 dB (ff_hot),
+-2.12 dB at X2 and -2.25 dB at X4, with peaking at code 7 of 8.72 dB or more and compression of
+4.26% or less at the slow corners (schematic, 2026-12-21 12:27 to 12:32 UTC).
+Stacking stages 2 and 3 as well held the gain within 1 dB but cut the budget's eye at ss_cold with
+2.5% crosstalk from 24.5 to 17.5 mV, and a stacked output stage cost 3 dB of peaking at ss_cold.
+Note that the stacks roll the response off harder above 8 GHz (8 to 10 dB less at 30 GHz at code
+7), so the budget's peak-distortion eye with 2.5% crosstalk rose at the slow corners (27.7 to 30.5
+mV at ss_hot, 24.5 to 27.1 mV at ss_cold) and fell at tt (28.0 to 20.2 mV).

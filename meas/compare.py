@@ -56,18 +56,16 @@ def align_and_count(sent, received, min_latency, max_latency, bubbles=None,
     return best
 
 
-def model_error_pct(model, transistor):
-    """Error of the model against the transistor lane at the slicers' own sampling instants.
+def slicer_errors(model, transistor):
+    """Each slicer's height and margin error of the model against the transistor lane, in percent.
 
-    Both map each slicer to (eye height, threshold margin) in mV at the same codes. A height
-    error is taken against the transistor eye's height, and a margin error against half of it,
-    the largest margin that eye allows. Returns the worse of the two in percent, which slicer
-    and figure set it, and both worst errors.
+    Both map each slicer to (eye height, threshold margin) in mV at the same codes. A height error
+    is taken against the transistor eye's height, and a margin error against half of it, the
+    largest margin that eye allows.
     """
     if not transistor or set(model) != set(transistor):
         raise ValueError("model and transistor figures must name the same slicers")
-    height_pct = margin_pct = -1.0
-    worst = None
+    errors = {}
     for slicer in sorted(transistor):
         values = [float(x) for x in (*model[slicer], *transistor[slicer])]
         if len(values) != 4 or not np.isfinite(values).all():
@@ -75,14 +73,20 @@ def model_error_pct(model, transistor):
         model_height, model_margin, height, margin = values
         if height <= 0:
             raise ValueError(f"the transistor eye of slicer {slicer} is closed at its sampling instant")
+        errors[slicer] = {"height": 100 * abs(model_height - height) / height,
+                          "margin": 100 * abs(model_margin - margin) / (height / 2)}
+    return errors
 
-        # height against the eye, margin against half the eye
-        errors = (("height", 100 * abs(model_height - height) / height),
-                  ("margin", 100 * abs(model_margin - margin) / (height / 2)))
-        height_pct = max(height_pct, errors[0][1])
-        margin_pct = max(margin_pct, errors[1][1])
-        for figure, error in errors:
-            if worst is None or error > worst[0]:
-                worst = (error, slicer, figure)
+
+def model_error_pct(model, transistor):
+    """Error of the model against the transistor lane at the slicers' own decision instants.
+
+    Returns the worse of every slicer's height and margin errors (slicer_errors()) in percent,
+    which slicer and figure set it, and the worst height and margin errors.
+    """
+    errors = slicer_errors(model, transistor)
+    worst = max(((error, slicer, figure) for slicer, pair in errors.items() for figure, error in pair.items()),
+                key=lambda entry: entry[0])
     return {"error_pct": worst[0], "slicer": worst[1], "figure": worst[2],
-            "height_pct": height_pct, "margin_pct": margin_pct}
+            "height_pct": max(pair["height"] for pair in errors.values()),
+            "margin_pct": max(pair["margin"] for pair in errors.values())}

@@ -9,15 +9,27 @@ R2 n0 vss {3.4k*rscale}
 C1 in n0 {2f*cscale} $ zero near 30 GHz cancels the pole of the n0 node
 
 * fin ratio
-* Every inverter is lvt. ASAP7 PMOS fins drive almost as much as NMOS fins, so the 2.5 width
-* ratio of the 65 nm design becomes p:n = 5:4 (1.25), which puts the trip point at 0.49 to
+* The chain's inverters are lvt. ASAP7 PMOS fins drive almost as much as NMOS fins, so the 2.5
+* width ratio of the 65 nm design becomes p:n = 5:4 (1.25), which puts the trip point at 0.49 to
 * 0.50 vdd at every corner. The output stage uses about 3:2 because its PMOS works at a small
 * source-drain voltage when out is high; the extra fins even out the compression of the upper
 * and lower levels. One-fin feedback inverters are 1:1, the smallest step there is.
 
+* stacked transconductors
+* A single 20 nm fin loses half its intrinsic gain from ss_cold to ff_hot (gm/gds of 30 to 45
+* against 14 to 22), and with a diode load that costs each stage about 5% of its gain. The
+* transconductors of stages 1, 4 and 5 are therefore two devices in series with twice the fins,
+* which keeps gm and raises the output resistance, so that their gain moves by less than 0.3 dB
+* from ss_cold to ff_hot. Stages 2 and 3 stay single because stacks there lowered the budget's
+* ss_cold eye by 3 to 5 mV, and stage 6 because a stack puts four times the gate capacitance on
+* n5 and costs 3 dB of peaking at ss_cold. The middle node of each stack is shared diffusion and
+* carries no wire load.
+
 * stage 1: attenuates the pad swing before the chain
-Ntn1 n1 n0 vss vss nmos_lvt l=20n nfin=14 $ 14:18 against a 16:20 load, gain about 0.9
-Ntp1 n1 n0 vdd vdd pmos_lvt l=20n nfin=18
+Ntn1a n1 n0 s1n vss nmos_lvt l=20n nfin=28 $ 28:36 in stacks of two against a 16:20 load: gain about 0.8
+Ntn1b s1n n0 vss vss nmos_lvt l=20n nfin=28
+Ntp1a n1 n0 s1p vdd pmos_lvt l=20n nfin=36
+Ntp1b s1p n0 vdd vdd pmos_lvt l=20n nfin=36
 Nln1 n1 n1 vss vss nmos_lvt l=20n nfin=16 $ large load keeps n1 within +-35 mV
 Nlp1 n1 n1 vdd vdd pmos_lvt l=20n nfin=20
 
@@ -30,12 +42,16 @@ Ntn3 n3 n2 vss vss nmos_lvt l=20n nfin=6 $ as stage 2
 Ntp3 n3 n2 vdd vdd pmos_lvt l=20n nfin=8
 Nln3 n3 n3 vss vss nmos_lvt l=20n nfin=4
 Nlp3 n3 n3 vdd vdd pmos_lvt l=20n nfin=5
-Ntn4 n4 n3 vss vss nmos_lvt l=20n nfin=6 $ as stage 2
-Ntp4 n4 n3 vdd vdd pmos_lvt l=20n nfin=8
+Ntn4a n4 n3 s4n vss nmos_lvt l=20n nfin=12 $ 12:16 in stacks of two over 4:5
+Ntn4b s4n n3 vss vss nmos_lvt l=20n nfin=12
+Ntp4a n4 n3 s4p vdd pmos_lvt l=20n nfin=16
+Ntp4b s4p n3 vdd vdd pmos_lvt l=20n nfin=16
 Nln4 n4 n4 vss vss nmos_lvt l=20n nfin=4
 Nlp4 n4 n4 vdd vdd pmos_lvt l=20n nfin=5
-Ntn5 n5 n4 vss vss nmos_lvt l=20n nfin=6 $ as stage 2
-Ntp5 n5 n4 vdd vdd pmos_lvt l=20n nfin=8
+Ntn5a n5 n4 s5n vss nmos_lvt l=20n nfin=12 $ as stage 4
+Ntn5b s5n n4 vss vss nmos_lvt l=20n nfin=12
+Ntp5a n5 n4 s5p vdd pmos_lvt l=20n nfin=16
+Ntp5b s5p n4 vdd vdd pmos_lvt l=20n nfin=16
 Nln5 n5 n5 vss vss nmos_lvt l=20n nfin=4
 Nlp5 n5 n5 vdd vdd pmos_lvt l=20n nfin=5
 
@@ -75,12 +91,14 @@ Rh0a r0c g0 {1k*rscale}
 Nsn0a r0c b0n g0 vss nmos_slvt l=20n nfin=8
 Nsp0a r0c b0 g0 vdd pmos_slvt l=20n nfin=8
 Ch0 g0 vss {1f*cscale}
-* Degeneration makes this transconductance about 1/556 ohm at every corner, which tracks the
-* divider's resistance, so the loop gain and the DC gain hold from ss to ff.
-Nfn0 n0 g0 f0n vss nmos_lvt l=20n nfin=32 $ 32:40, three times wider than its 1/R limit needs
-Nfp0 n0 g0 f0p vdd pmos_lvt l=20n nfin=40
-Rf0n f0n vss {556*rscale} $ equal on both sides, so the trip point stays put
-Rf0p vdd f0p {556*rscale}
+* The loop gain is this transconductance times the divider's 1.19 kohm, so it tracks the divider
+* only as far as Rf0 outweighs 1/gm. With slvt fins and 900 ohm, Rf0 is 54 to 66% of the
+* transconductor's resistance over the corners and the loop gain stays between 1.4 and 1.6.
+* lvt fins at 556 ohm gave 39 to 52% and a loop gain from 1.6 to 2.0.
+Nfn0 n0 g0 f0n vss nmos_slvt l=20n nfin=32 $ slvt leaves headroom for the 70 to 130 mV drop on Rf0
+Nfp0 n0 g0 f0p vdd pmos_slvt l=20n nfin=41 $ 41 fins put its trip on the chain's: out within 7 mV of vbias
+Rf0n f0n vss {900*rscale} $ equal on both sides, so the trip point stays put
+Rf0p vdd f0p {900*rscale}
 
 * loop 1: n3 into n1
 Rh1 n3 r1a {350*rscale}

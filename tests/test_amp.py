@@ -129,6 +129,15 @@ def test_zero_below_two_poles_peaks_at_eight_gigahertz():
     assert 25e9 < result["bandwidth_hz"] < 100e9
 
 
+@pytest.mark.parametrize("dc", [-2.6, -0.4, 1.5])
+def test_dc_gain_comes_from_the_low_end_with_its_sign(dc):
+    # the amp_dc_gain row reads dc_db; a 9 dB peak near 8 GHz must not move it
+    gain = one_pole_zero(FREQUENCY, zero=2e9, poles=[12e9, 14e9, 20e9]) + dc
+    result = amp.response(FREQUENCY, gain)
+    assert result["dc_db"] == pytest.approx(dc, abs=0.01)
+    assert result["peak_db"] > 8
+
+
 def test_response_that_never_rolls_off_fails():
     gain = one_pole_zero(FREQUENCY, zero=2e9, poles=[1e12])
     with pytest.raises(ValueError, match="never falls"):
