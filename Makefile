@@ -88,11 +88,14 @@ $(MODEL_DIR)/Vbench_top: $(MODEL_SOURCES)
 logic: model
 	@$(PYTHON) benches/logic.py
 
-# controller logic: generic synthesis and the Icarus reset test
-.PHONY: rtl reset-test
+# controller logic: generic synthesis, the ASAP7 cell count and the Icarus reset test
+.PHONY: rtl cells reset-test
 
 rtl:
 	@scripts/rtl_check.sh
+
+cells:
+	@scripts/rtl_check.sh --cells
 
 reset-test:
 	@scripts/reset_test.sh

@@ -16,13 +16,34 @@ import modelrun  # noqa: E402
 PARAMS = ROOT / "tb" / "params_tt.txt"
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
 DONE = 0x10
+ZQ_PD_END = 0x82
+NO_EYE = 0x85
+EDGE_TIMEOUT = 0x94
+TRAIN_TIMEOUT = 0x98
 LIMIT_US = 50.0
 TO_ZQ_US = 1500 * 2e-3
 ZQ_RESIDUAL = 3e-3
 ZQ_ERROR = 0.07
 PHASES = 8
+CORE_PERIOD_PS = 2000.0
+PHASE_SEPARATION_PS = 100.0
 MEASURES = 40
 WINDOW = 250
+PHASE_WORDS = 1000
+OVERRIDE_DELAY = 10
+RESIDUAL_MV = 10.0
+SHIFTED = {5: ("ue", "le"), 10: ("uo", "lo")}
+STATE_TIMEOUTS = range(0x08, 0x0F)
+STATE_TIMEOUT_MAX = 0xFFFFF
+# slow model: the far end stops its strobe for 2 us of every 4 us from 4 us on
+SLOW_STROBE = ("+strobe_first_gap_ns=4000", "+strobe_period_ns=4000", "+strobe_gap_ns=2000")
+# a strobe with 30 ps rms of jitter, about half a UI, closes every eye
+NO_EYE_JITTER = 30e-12
+TRACE = re.compile(r"^bench:\s+([0-9.]+) us status 0x([0-9a-f]+) lane 0 ")
+COUNTS = re.compile(r"^bench:\s+([0-9.]+) us counts op (\d+) lane 0 \d+ \d+ \d+ \d+ delay \d+ boost (\d+) "
+                    r"thresholds (\d+) (\d+) (\d+) (\d+)$")
+OP_ERR_ALIGN = 1
+EDGE_STATE = 0x04
 SLICERS = modelrun.SLICERS
 
 
@@ -67,14 +88,59 @@ def expected_zq(items):
     return zp, zn
 
 
-def centred_codes(figures, path):
+def centred_codes(figures, path, delay=None):
     """Lane 0's delay and boost on every lane, thresholds centred in the model's eye."""
-    delay, boost = int(figures["lane0_delay"]), int(figures["lane0_boost"])
+    delay = int(figures["lane0_delay"]) if delay is None else delay
+    boost = int(figures["lane0_boost"])
     thresholds = " ".join(str(int(figures[f"best_{s}"])) for s in SLICERS)
     lines = [f"zq {int(figures['zp'])} {int(figures['zn'])} {int(figures['zq_trim'])}"]
     lines += [f"lane {lane} {delay} {boost} {thresholds}" for lane in range(16)]
     Path(path).write_text("\n".join(lines) + "\n")
     return path
+
+
+def density_picks(notes):
+    """Lane 0's thresholds at the end of each boost code's density search, from a +trace run.
+
+    The first count of the coarse sweep of each code is taken with the thresholds that its
+    density search ended on; the trace shows them with the op of that count.
+    """
+    edge_start = None
+    found = {}
+    for note in notes:
+        state = TRACE.match(note)
+        if state and int(state.group(2), 16) == EDGE_STATE and edge_start is None:
+            edge_start = float(state.group(1))
+    if edge_start is None:
+        raise ValueError("the trace never reached the edge search")
+    for note in notes:
+        match = COUNTS.match(note)
+        if not match or float(match.group(1)) >= edge_start or int(match.group(2)) != OP_ERR_ALIGN:
+            continue
+        boost = int(match.group(3))
+        if boost not in found:
+            found[boost] = [int(x) for x in match.groups()[3:]]
+    if sorted(found) != list(range(8)):
+        raise ValueError(f"density thresholds found for boost codes {sorted(found)} only")
+    return found
+
+
+def density_choice(found):
+    """The boost code whose density thresholds lie furthest apart, upper against lower."""
+    spans = {boost: (ue - le) + (uo - lo) for boost, (ue, le, uo, lo) in found.items()}
+    return max(sorted(spans), key=lambda boost: spans[boost]), spans
+
+
+def separated(phases, period=CORE_PERIOD_PS, apart=PHASE_SEPARATION_PS):
+    """True when every two phases differ by at least `apart`, modulo the period."""
+    if any(phase != phase for phase in phases):
+        return False
+    for i, first in enumerate(phases):
+        for second in phases[i + 1:]:
+            gap = abs(first - second) % period
+            if min(gap, period - gap) < apart:
+                return False
+    return True
 
 
 class Bench:
@@ -110,7 +176,7 @@ class Bench:
                         f"{checked} words, {misaligned} misaligned, {unmatched} unmatched")
 
     def trained(self, name, params, options=(), check=None):
-        figures, _, _, cpu = self.model(params, ("+train", "+check_words=2000", *options))
+        figures, notes, _, cpu = self.model(params, ("+train", "+check_words=2000", *options))
         status = int(figures.get("status", -1))
         trained = int(figures.get("lanes_trained", -1))
         train_us = figures.get("train_us", 1e9)
@@ -121,6 +187,7 @@ class Bench:
             passed = passed and extra_pass
             detail += ", " + extra
         self.record(name, passed, detail)
+        return notes
 
     def zq_case(self, name, edits, want_fail):
         params = write_params(changed(self.items, edits), WORK / f"{name}.txt", name)
@@ -128,7 +195,7 @@ class Bench:
         status = int(figures.get("zq_status", -1))
         zq_us = figures.get("zq_us", 1e9)
         if want_fail:
-            self.record(name, status == 0x82 and zq_us <= TO_ZQ_US,
+            self.record(name, status == ZQ_PD_END and zq_us <= TO_ZQ_US,
                         f"status 0x{status:02x} after {zq_us:.2f} us, ZQ time-out {TO_ZQ_US:.1f} us")
             return
         # The trimmed comparator must be within its 3 mV budget, and both legs within the 7 %
@@ -171,6 +238,24 @@ class Bench:
                               "DAC ends halfway between the outer eyes' centres and their outer edges")
         self.trained("eye_edge_beyond_dac_dr5", params)
 
+    def slicer_offset_case(self):
+        # After training, every shifted slicer must sit at the centre of its eye: the residual
+        # is the DAC distance between its trained code and the model's centred code.
+        def check(figures):
+            residuals = []
+            for lane, slicers in SHIFTED.items():
+                for slicer in slicers:
+                    table = value(self.items, f"dac_{slicer}")
+                    trained = int(figures[f"lane{lane}_{slicer}"])
+                    best = int(figures[f"lane{lane}_best_{slicer}"])
+                    residuals.append((f"lane {lane} {slicer}", 1e3 * abs(table[trained] - table[best])))
+            worst = max(mv for _, mv in residuals)
+            detail = ", ".join(f"{name} {mv:.1f} mV" for name, mv in residuals)
+            return worst <= RESIDUAL_MV, f"residual offsets {detail} (limit {RESIDUAL_MV:.0f} mV)"
+        self.trained("slicer_offset_pairs_dr2", self.params,
+                     ("+shift_ue_lane5=0.045", "+shift_le_lane5=-0.045", "+shift_uo_lane10=-0.045",
+                      "+shift_lo_lane10=0.045", "+eye_lanes=5,10"), check=check)
+
     def over_boost_case(self):
         low = value(self.items, "amp_step_c0")
         top = value(self.items, "amp_step_c7")
@@ -181,28 +266,97 @@ class Bench:
         def check(figures):
             boosts = [int(figures.get(f"lane{lane}_boost", 7)) for lane in range(16)]
             return all(b != 7 for b in boosts), f"boost codes {sorted(set(boosts))}"
-        self.trained("over_boost_dr11", params, check=check)
+        notes = self.trained("over_boost_dr11", params, ("+trace",), check=check)
+
+        # Control: the same run's density thresholds, ranked by their spread, pick the
+        # over-boosted code, which the edge search rejects
+        try:
+            choice, spans = density_choice(density_picks(notes))
+        except ValueError as error:
+            self.record("density_control_dr11", False, f"no density thresholds: {error}")
+            return
+        listing = ", ".join(f"{boost}: {span}" for boost, span in sorted(spans.items()))
+        self.record("density_control_dr11", choice == 7,
+                    f"density spread of lane 0 by boost code {listing}; density alone would pick {choice}")
+
+    def leave_override_case(self):
+        # RX_OVR walks every delay to the override, then one write clears RX_OVR and starts
+        # a training, whose first count waits until the delay has walked to its own code
+        codes = centred_codes(self.nominal, WORK / "override_codes.txt", delay=OVERRIDE_DELAY)
+
+        def check(figures):
+            start = int(figures.get("delay_override_lane0", -1))
+            return start == OVERRIDE_DELAY, f"lane 0 left RX_OVR at delay {start}"
+        self.trained("leave_override_dr30", self.params, (f"+codes={codes}", "+leave_override"), check=check)
+
+    def order_cases(self, codes):
+        self.trained("slicer_order1_training_dr31", self.params, ("+slicer_order=1",))
+        figures, _, _, cpu = self.model(self.params, ("+slicer_order=1", f"+codes={codes}", "+align",
+                                                      f"+bench_random={PHASE_WORDS}"))
+        status = int(figures.get("status", -1))
+        checked = int(figures.get("random_words_checked", 0))
+        wrong = int(figures.get("random_words_misaligned", -1)) + int(figures.get("random_words_unmatched", -1))
+        self.record("slicer_order1_override_dr31", status == DONE and checked > 0 and wrong == 0,
+                    f"status 0x{status:02x}, {checked} words at rx_word, {wrong} wrong, {cpu:.0f} CPU-s")
+
+    def status_case(self, name, params, options, want, detail_note):
+        figures, _, _, cpu = self.model(params, ("+train", *options), limit_us=LIMIT_US + 40)
+        status = int(figures.get("status", -1))
+        lanes = int(figures.get("status_lanes", 0))
+        train_us = figures.get("train_us", 1e9)
+        self.record(name, status == want,
+                    f"status 0x{status:02x} (want 0x{want:02x}), lanes 0x{lanes:04x}, after {train_us:.2f} us, "
+                    f"{detail_note}, {cpu:.0f} CPU-s")
+
+    def timeout_cases(self):
+        # Every state's own time-out at its maximum, so only the whole training's ends it
+        widest = tuple(f"+reg_{address:02x}={STATE_TIMEOUT_MAX}" for address in STATE_TIMEOUTS)
+        self.status_case("training_timeout_dr34", self.params, (*SLOW_STROBE, *widest), TRAIN_TIMEOUT,
+                         "strobe stopped 2 us of every 4 us, state time-outs at their maximum")
+        self.status_case("state_timeout", self.params, ("+reg_0b=300",), EDGE_TIMEOUT,
+                         "edge search time-out of 300 cycles")
+
+    def no_eye_case(self):
+        params = write_params(changed(self.items, {"jitter_rms": [NO_EYE_JITTER]}), WORK / "no_eye.txt",
+                              "strobe jitter of 30 ps rms, which closes every eye")
+        self.status_case("no_eye_status", params, (), NO_EYE, "strobe jitter 30 ps rms")
 
     def phase_cases(self, codes):
+        # Reset is released apart from the core clock, which is then shifted by 1/8 of its
+        # period a run; every run aligns the words, counts 10,000 words and checks rx_word.
         def one(index):
-            phase = index * 2000 / PHASES
-            figures, _, _, _ = self.model(self.params, (f"+codes={codes}", f"+core_phase_ps={phase}",
-                                                        f"+measures={MEASURES}", f"+window={WINDOW}"),
-                                          limit_us=60)
-            return phase, figures
-        errors = lost = 0
-        words = []
+            shift = index * CORE_PERIOD_PS / PHASES
+            figures, _, _, _ = self.model(self.params, (f"+codes={codes}", f"+core_shift_ps={shift}", "+align",
+                                                        f"+measures={MEASURES}", f"+window={WINDOW}",
+                                                        f"+bench_random={PHASE_WORDS}"),
+                                          limit_us=80)
+            return shift, figures
+        errors = lost = wrong = 0
+        words, checked, phases = [], [], []
         with ThreadPoolExecutor(self.jobs) as pool:
-            for phase, figures in pool.map(one, range(PHASES)):
+            for shift, figures in pool.map(one, range(PHASES)):
                 errors += int(figures.get("measure_errors", 1))
                 lost += int(figures.get("measure_lost", 1))
+                wrong += int(figures.get("random_words_misaligned", 1)) + int(figures.get("random_words_unmatched", 1))
+                if int(figures.get("status", -1)) != DONE:
+                    wrong += 1
                 words.append(int(figures.get("measure_words", 0)))
-                say(f"logic: core phase {phase:.0f} ps: {figures.get('measure_words')} words, "
-                    f"{figures.get('measure_errors')} errors, {figures.get('measure_lost')} lost")
-        # every phase must count its own words, so the fewest decides
+                checked.append(int(figures.get("random_words_checked", 0)))
+                phases.append(figures.get("lane_core_phase_ps", float("nan")))
+                say(f"logic: core shifted {shift:.0f} ps: lane 0 to core {phases[-1]:.0f} ps, "
+                    f"{figures.get('measure_words')} words counted, {figures.get('measure_errors')} errors, "
+                    f"{figures.get('measure_lost')} lost, {checked[-1]} words checked at rx_word")
+        # every phase must count its own words and check its own rx_word, so the fewest decides
         fewest = min(words, default=0)
-        self.record("core_phase_dr3", errors == 0 and lost == 0 and len(words) == PHASES and fewest >= 10000,
-                    f"{len(words)} phases of at least {fewest} words: {errors} errors, {lost} lost results")
+        fewest_checked = min(checked, default=0)
+        distinct = len(phases) == PHASES and separated(phases)
+        listing = ", ".join(f"{p:.0f}" for p in phases)
+        self.record("core_phase_dr3",
+                    errors == 0 and lost == 0 and wrong == 0 and len(words) == PHASES and fewest >= 10000
+                    and fewest_checked >= PHASE_WORDS and distinct,
+                    f"lane 0 to core phases {listing} ps; each phase at least {fewest} words counted and "
+                    f"{fewest_checked} checked at rx_word: {errors} errors, {lost} lost results, "
+                    f"{wrong} wrong words or statuses")
 
     def delay_jump_case(self, codes):
         figures, notes, code, _ = self.model(self.params, (f"+codes={codes}", "+delay_jump_lane=3"),
@@ -234,23 +388,31 @@ class Bench:
         cases = [
             ("zq_no_flip", self.zq_case, "zq_no_flip",
              {"driver_pulldown_ohm": [4 * ohm for ohm in pulldown]}, True),
+            ("zq_no_flip_bottom", self.zq_case, "zq_no_flip_bottom",
+             {"driver_pulldown_ohm": [ohm / 4 for ohm in pulldown]}, True),
             ("zq_comparator_plus45", self.zq_case, "zq_comparator_plus45", {"zq_offset": [0.045]}, False),
             ("zq_comparator_minus45", self.zq_case, "zq_comparator_minus45", {"zq_offset": [-0.045]}, False),
-            ("slicer_offset_pairs_dr2", self.trained, "slicer_offset_pairs_dr2", self.params,
-             ("+shift_ue_lane5=0.045", "+shift_le_lane5=-0.045", "+shift_uo_lane10=-0.045", "+shift_lo_lane10=0.045")),
+            ("slicer_offset_pairs_dr2", self.slicer_offset_case),
             ("slicer_out_of_eye", self.out_of_eye_case),
             ("eye_edge_beyond_dac_dr5", self.dac_edge_case),
             ("over_boost_dr11", self.over_boost_case),
+            ("training_timeout_dr34", self.timeout_cases),
+            ("no_eye_status", self.no_eye_case),
         ]
         with ThreadPoolExecutor(self.jobs) as pool:
             list(pool.map(lambda case: self.guarded(case[0], *case[1:]), cases))
 
         if codes is None:
-            self.record("core_phase_dr3", False, "no centred codes")
-            self.record("delay_jump_assertion_dr8", False, "no centred codes")
+            for name in ("core_phase_dr3", "delay_jump_assertion_dr8", "leave_override_dr30",
+                         "slicer_order1_override_dr31"):
+                self.record(name, False, "no centred codes")
         else:
             self.guarded("core_phase_dr3", self.phase_cases, codes)
-            self.guarded("delay_jump_assertion_dr8", self.delay_jump_case, codes)
+            later = [("delay_jump_assertion_dr8", self.delay_jump_case, codes),
+                     ("leave_override_dr30", self.leave_override_case),
+                     ("slicer_order1_override_dr31", self.order_cases, codes)]
+            with ThreadPoolExecutor(self.jobs) as pool:
+                list(pool.map(lambda case: self.guarded(case[0], *case[1:]), later))
 
 
 def reset_unknowns():

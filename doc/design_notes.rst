@@ -715,3 +715,38 @@ Stacking stages 2 and 3 as well held the gain within 1 dB but cut the budget's e
 Note that the stacks roll the response off harder above 8 GHz (8 to 10 dB less at 30 GHz at code
 7), so the budget's peak-distortion eye with 2.5% crosstalk rose at the slow corners (27.7 to 30.5
 mV at ss_hot, 24.5 to 27.1 mV at ss_cold) and fell at tt (28.0 to 20.2 mV).
+
+Training marker read the same under both slicer orders
+------------------------------------------------------
+With the model option that delivers slicer order 1, alignment locked on the wrong order whenever the
+marker started on an odd symbol.
+Cause: the marker's symbols were symmetric under a swap of the even and odd decisions from that
+phase, so both orders matched it.
+Fix: symbol 15 of the marker is the middle symbol, which breaks the symmetry. The logic bench trains
+with order 1 in both modes (``slicer_order1_*`` cases).
+
+Core changed a request while a lane was still counting
+------------------------------------------------------
+With one update datapath stepping over the lanes, the core could change a request's operation and
+goals while a lane was still counting its last window.
+Cause: the next request was issued when the stepped lane finished, not when every lane was idle.
+Fix: a visit waits until every lane is idle before the request changes.
+
+Zero trim overran its state time-out
+------------------------------------
+With the one-step delay walk, the zero trim plus the walk overran the TO_ZERO default of 800 core
+cycles. Fix: the default is 1,600 cycles; the whole-training time-out (TO_TRAIN, 50 µs) still bounds
+training.
+
+Gated flip-flops missed their reset in the model
+------------------------------------------------
+In Verilator, flip-flops behind the elastic buffer's clock gates kept unknown values through reset.
+Cause: the gates were closed during reset, so no clock edge reached the flops.
+Fix: the gates stay open while reset is asserted.
+
+First read of the elastic buffer came too late
+----------------------------------------------
+The read pointer's fixed lag left the first word unread for one extra cycle, so the lanes did not
+deliver the marker in the same core cycle.
+Fix: the started flag rises on the marker's second chunk and the first read does not wait an extra
+cycle.

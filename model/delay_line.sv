@@ -14,6 +14,7 @@ module delay_line (
   real delay[];
   logic [5:0] last_code;
   bit started = 0;
+  realtime last_edge = 0;
 
   initial begin
     #1;
@@ -25,10 +26,12 @@ module delay_line (
     automatic logic [5:0] last_binary = gray_to_binary(last_code);
     if (out_of_reset)
       assert (!$isunknown(code)) else $error("lane %0d: delay code unknown", lane);
-    if (started && code != last_code)
+    // Across a stopped strobe no edge is in flight, so only consecutive edges are compared
+    if (started && code != last_code && $realtime - last_edge < 600.0)
       assert (binary == last_binary + 6'd1 || binary == last_binary - 6'd1)
         else $error("lane %0d: delay code moved from %0d to %0d in one update", lane, last_binary, binary);
     last_code <= code;
+    last_edge = $realtime;
     started <= out_of_reset;
     for (int j = 0; j < 4; j++) begin
       rise_out[j] <= rise[j] + delay[binary];

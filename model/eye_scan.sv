@@ -173,7 +173,9 @@ module eye_scan;
   endtask
 
   // Print every figure of one lane's codes
-  task automatic report(int lane, int zp, int zn, int delay_binary, int boost, int thresholds [4]);
+  // A bench can ask for the margins alone, with a prefix on their names, for a further lane
+  task automatic report(int lane, int zp, int zn, int delay_binary, int boost, int thresholds [4],
+                        string prefix = "", bit margins_only = 0);
     real position [4];
     real upper [2], lower [2];
     real ignored;
@@ -209,13 +211,14 @@ module eye_scan;
           best_code = code;
         end
       end
-      $display("figure margin_%s_mv %.3f", NAMES[s], 1.0e3 * margin[s]);
-      $display("figure best_%s %0d", NAMES[s], best_code);
+      $display("figure %smargin_%s_mv %.3f", prefix, NAMES[s], 1.0e3 * margin[s]);
+      $display("figure %sbest_%s %0d", prefix, NAMES[s], best_code);
       all_plus_low = smaller(all_plus_low, plus_low);
       all_zero_high = larger(all_zero_high, zero_high);
       all_zero_low = smaller(all_zero_low, zero_low);
       all_minus_high = larger(all_minus_high, minus_high);
     end
+    if (margins_only) return;
     $display("figure plus_low_mv %.3f", 1.0e3 * all_plus_low);
     $display("figure zero_high_mv %.3f", 1.0e3 * all_zero_high);
     $display("figure zero_low_mv %.3f", 1.0e3 * all_zero_low);

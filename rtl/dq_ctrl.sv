@@ -32,7 +32,10 @@ module dq_ctrl #(
 );
 
     localparam logic [63:0] MIDDLE = {32{2'b01}};
-    localparam logic [63:0] MARKER = {32'h0000_0000, 32'hFFFF_FFFF};
+    // +1 in symbols 0 to 14, 0 in symbol 15, -1 in symbols 16 to 31. The single middle
+    // symbol makes the marker differ under the other slicer order, whichever symbol it
+    // starts on, so the marker search cannot settle on the wrong order.
+    localparam logic [63:0] MARKER = {32'h0000_0000, 32'h7FFF_FFFF};
 
     logic core_rst_n;
 
@@ -45,17 +48,20 @@ module dq_ctrl #(
     logic [6:0]  trim_override;
     logic [31:0] tx_pattern;
     logic [7:0]  coarse_words, edge_words;
+    logic [3:0]  measure_mask;
     logic [19:0] timeout_zq, timeout_zero, timeout_coarse, timeout_edge;
-    logic [19:0] timeout_fine, timeout_align, timeout_measure;
-    logic [6*LANES-1:0]  delay_override, delay_use;
+    logic [19:0] timeout_fine, timeout_align, timeout_measure, timeout_train;
+    logic [3:0]  lane_select;
+    logic [6*LANES-1:0]  delay_override;
     logic [3*LANES-1:0]  boost_override;
     logic [28*LANES-1:0] thr_override;
-    logic [8*LANES-1:0]  eye_height;
-    logic [28*LANES-1:0] zero_code;
-    logic [48*LANES-1:0] lane_counts;
     logic [19:0]         train_time;
-    logic                busy, passed, failed, overflow_any;
+    logic                busy, passed, failed;
     logic [LANES-1:0]    lane_mask;
+    logic [5:0]          lane_delay;
+    logic [7:0]          lane_height;
+    logic [27:0]         lane_thr, lane_zero;
+    logic [13:0]         lane_count;
 
     dq_regs #(.LANES(LANES)) u_regs (
         .clk(clk), .rst_n(core_rst_n),
@@ -63,17 +69,19 @@ module dq_ctrl #(
         .start(start), .measure(measure), .zq_override(zq_override), .rx_override(rx_override),
         .tx_mode(tx_mode), .zn_override(zn_override), .zp_override(zp_override),
         .trim_override(trim_override), .tx_pattern(tx_pattern),
-        .coarse_words(coarse_words), .edge_words(edge_words),
+        .coarse_words(coarse_words), .edge_words(edge_words), .measure_mask(measure_mask),
         .timeout_zq(timeout_zq), .timeout_zero(timeout_zero), .timeout_coarse(timeout_coarse),
         .timeout_edge(timeout_edge), .timeout_fine(timeout_fine),
         .timeout_align(timeout_align), .timeout_measure(timeout_measure),
+        .timeout_train(timeout_train), .lane_select(lane_select),
         .delay_override(delay_override), .boost_override(boost_override),
         .thr_override(thr_override),
         .status(status), .busy(busy), .passed(passed), .failed(failed),
-        .overflow(overflow_any), .lane_mask(lane_mask), .train_time(train_time),
+        .lane_mask(lane_mask), .train_time(train_time),
         .zn_code(zn_code), .zp_code(zp_code), .zq_trim(zq_trim),
-        .delay_use(delay_use), .boost_use(boost_code), .eye_height(eye_height),
-        .thr_use(thr_code), .zero_code(zero_code), .counts(lane_counts)
+        .lane_delay(lane_delay), .lane_boost(boost_code[3*lane_select +: 3]),
+        .lane_height(lane_height), .lane_thr(lane_thr), .lane_zero(lane_zero),
+        .lane_count(lane_count)
     );
 
     // sequencer
@@ -88,6 +96,7 @@ module dq_ctrl #(
         .timeout_zq(timeout_zq), .timeout_zero(timeout_zero), .timeout_coarse(timeout_coarse),
         .timeout_edge(timeout_edge), .timeout_fine(timeout_fine),
         .timeout_align(timeout_align), .timeout_measure(timeout_measure),
+        .timeout_train(timeout_train),
         .zq_start(zq_start), .zq_done(zq_done), .zq_fail(zq_fail),
         .rt_start(rt_start), .rt_phase(rt_phase), .rt_done(rt_done), .rt_fail(rt_fail),
         .rt_fail_mask(rt_fail_mask),
@@ -110,137 +119,146 @@ module dq_ctrl #(
     assign zn_code = zq_override ? zn_override : loop_zn;
 
     // read training
-    logic                lane_req;
+    logic [LANES-1:0]    lane_req, lane_ack, lane_flag, lane_started;
     logic [2:0]          lane_op;
     logic [7:0]          lane_words;
-    logic [LANES-1:0]    lane_ack, lane_flag, lane_overflow;
-    logic [6*LANES-1:0]  train_delay;
+    logic [12:0]         lane_goal_a, lane_goal_b;
+    logic [4*LANES-1:0]  lane_decision;
+    logic [14*LANES-1:0] lane_counts;
     logic [3*LANES-1:0]  train_boost;
     logic [28*LANES-1:0] train_thr;
     logic [1:0]          tx_sel;
-    logic                rx_lock;
+    logic                arm_done;
 
     read_train #(.LANES(LANES)) u_train (
         .clk(clk), .rst_n(core_rst_n), .start(rt_start), .phase(rt_phase), .abort(abort),
         .coarse_words(coarse_words), .edge_words(edge_words),
         .done(rt_done), .fail(rt_fail), .fail_mask(rt_fail_mask),
         .lane_req(lane_req), .lane_op(lane_op), .lane_words(lane_words),
-        .lane_ack(lane_ack), .lane_counts(lane_counts), .lane_flag(lane_flag),
-        .delay(train_delay), .boost(train_boost), .thr(train_thr), .zero_code(zero_code),
-        .eye_height(eye_height), .tx_sel(tx_sel), .rx_lock(rx_lock)
+        .lane_goal_a(lane_goal_a), .lane_goal_b(lane_goal_b),
+        .lane_ack(lane_ack), .lane_decision(lane_decision), .lane_count(lane_counts),
+        .lane_flag(lane_flag),
+        .rx_override(rx_override), .delay_override(delay_override),
+        .delay_code(delay_code), .boost(train_boost), .thr(train_thr),
+        .read_lane(lane_select), .read_zero(lane_zero), .read_thr(lane_thr),
+        .read_height(lane_height), .read_count(lane_count),
+        .tx_sel(tx_sel), .arm_done(arm_done)
     );
 
-    // Codes to the analog side, registered. An override delay is walked one code
-    // every four cycles, so the strobe never sees a jump.
-    logic [1:0] walk;
+    // The override codes replace the trained ones while RX_OVR is set. The delay
+    // is not among them: it walks to its override in read_train.
+    assign boost_code = rx_override ? boost_override : train_boost;
+    assign thr_code   = rx_override ? thr_override : train_thr;
 
-    always_ff @(posedge clk or negedge core_rst_n) begin
-        logic [5:0] now, next;
-
-        if (!core_rst_n) begin
-            walk <= '0;
-            now = '0;
-            next = '0;
-            for (int l = 0; l < LANES; l++) begin
-                delay_use[6*l +: 6]  <= 6'd32;
-                delay_code[6*l +: 6] <= 6'd32 ^ 6'd16;
-                boost_code[3*l +: 3] <= '0;
-                thr_code[28*l +: 28] <= {4{7'd64}};
-            end
-        end else begin
-            walk <= walk + 2'd1;
-            for (int l = 0; l < LANES; l++) begin
-                now  = delay_use[6*l +: 6];
-                next = now;
-                if (!rx_override)
-                    next = train_delay[6*l +: 6];
-                else if (walk == 2'd0 && now < delay_override[6*l +: 6])
-                    next = now + 6'd1;
-                else if (walk == 2'd0 && now > delay_override[6*l +: 6])
-                    next = now - 6'd1;
-                delay_use[6*l +: 6]  <= next;
-                delay_code[6*l +: 6] <= next ^ (next >> 1);
-                boost_code[3*l +: 3] <= rx_override ? boost_override[3*l +: 3]
-                                                    : train_boost[3*l +: 3];
-                thr_code[28*l +: 28] <= rx_override ? thr_override[28*l +: 28]
-                                                    : train_thr[28*l +: 28];
-            end
-        end
+    always_comb begin
+        lane_delay = '0;
+        for (int b = 5; b >= 0; b--)
+            lane_delay[b] = (b == 5) ? delay_code[6*lane_select + 5]
+                                     : lane_delay[b + 1] ^ delay_code[6*lane_select + b];
     end
 
     // lanes
-    logic [LANES-1:0]    fifo_empty, fifo_read;
-    logic [64*LANES-1:0] fifo_data;
+    logic [3:0]          rd_select;
+    logic [64*LANES-1:0] lane_words_out;
 
     for (genvar l = 0; l < LANES; l++) begin : g_lane
         lane_rx u_lane (
             .rst_n(rst_n), .clk2g(rx_clk2g[l]), .bits(rx_bits[16*l +: 16]),
-            .cmd_req(lane_req), .cmd_op(lane_op), .cmd_words(lane_words),
-            .ack(lane_ack[l]), .counts(lane_counts[48*l +: 48]), .flag(lane_flag[l]),
-            .overflow(lane_overflow[l]),
-            .core_clk(clk), .core_rst_n(core_rst_n), .rd_en(fifo_read[l]),
-            .rd_data(fifo_data[64*l +: 64]), .rd_empty(fifo_empty[l])
+            .cmd_req(lane_req[l]), .cmd_op(lane_op), .cmd_words(lane_words),
+            .cmd_goal_a(lane_goal_a), .cmd_goal_b(lane_goal_b), .cmd_mask(measure_mask),
+            .ack(lane_ack[l]), .decision(lane_decision[4*l +: 4]), .count(lane_counts[14*l +: 14]),
+            .flag(lane_flag[l]),
+            .started(lane_started[l]),
+            .rd_select(rd_select), .rd_data(rx_word[64*l +: 64])
         );
     end
 
-    logic [LANES-1:0] overflow_sync;
+    // Received words: once every lane has started on the marker, all lanes are
+    // read from entry 0 on, one entry a cycle, at a fixed lag behind the writes.
+    // The first read follows the synchroniser in the same cycle, because a cycle
+    // more would leave the read too close to the entry's next write.
+    logic [LANES-1:0] started_sync;
+    logic [3:0]       rd_next;
+    logic             reading, first_read;
 
-    sync_bits #(.WIDTH(LANES)) u_overflow_sync (
-        .clk(clk), .rst_n(core_rst_n), .d(lane_overflow), .q(overflow_sync)
+    sync_bits #(.WIDTH(LANES)) u_started_sync (
+        .clk(clk), .rst_n(core_rst_n), .d(lane_started), .q(started_sync)
     );
 
-    assign overflow_any = |overflow_sync;
-
-    // Before the lanes lock, each FIFO is drained on its own. After it, all lanes
-    // are read together, so a word leaves every lane in the same cycle.
-    logic all_ready;
-
-    assign all_ready = (fifo_empty == '0);
-    assign fifo_read = rx_lock ? {LANES{all_ready}} : ~fifo_empty;
+    assign first_read = arm_done && !reading && started_sync == '1;
+    assign rd_select  = reading ? rd_next : {3'b000, first_read};
+    assign rx_valid   = reading || first_read;
 
     always_ff @(posedge clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
-            rx_word  <= '0;
-            rx_valid <= 1'b0;
-        end else begin
-            rx_valid <= rx_lock && all_ready;
-            if (rx_lock && all_ready)
-                rx_word <= fifo_data;
+            reading <= 1'b0;
+            rd_next <= '0;
+        end else if (!arm_done) begin
+            reading <= 1'b0;
+            rd_next <= '0;
+        end else if (reading) begin
+            rd_next <= {rd_next[2:0], rd_next[3]};
+        end else if (first_read) begin
+            reading <= 1'b1;
+            rd_next <= 4'b0010;
         end
     end
 
-    // transmit words
-    logic [64*LANES-1:0] prbs_word;
-    logic [1:0]          frame_count;
+    // ------------------------------------------------------------------
+    // Transmit words. Every lane's word is mapped straight from its generator's
+    // state; a generator stands at zero, which maps to no symbol bit, while another
+    // pattern is sent, and starts from its seed when the PRBS begins.
+    logic [2:0]  mode;
+    logic [1:0]  frame_count;
+    logic        prbs_on, prbs_was_on;
+    logic [63:0] common, common_q;
 
-    for (genvar l = 0; l < LANES; l++) begin : g_tx
-        pam3_prbs_gen #(.SEED(15'h7FFF ^ (15'(l) << 11))) u_gen (
-            .clk(clk), .rst_n(core_rst_n), .restart(start), .word(prbs_word[64*l +: 64])
-        );
+    always_comb begin
+        if (training)
+            mode = (tx_sel == 2'd3) ? 3'd7 : {1'b0, tx_sel};
+        else
+            mode = tx_mode;
+        prbs_on = mode == 3'd1;
+        case (mode)
+            3'd1:    common = '0;
+            3'd2:    common = (frame_count == 2'd0) ? MARKER : MIDDLE;
+            3'd3:    common = {tx_pattern, tx_pattern};
+            3'd7:    common = MARKER;
+            default: common = MIDDLE;
+        endcase
     end
 
     always_ff @(posedge clk or negedge core_rst_n) begin
-        logic [2:0] mode;
-
         if (!core_rst_n) begin
-            mode = '0;
             frame_count <= '0;
-            tx_word     <= {LANES{MIDDLE}};
+            prbs_was_on <= 1'b0;
+            common_q    <= MIDDLE;
         end else begin
             frame_count <= frame_count + 2'd1;
-            // training picks middle, PRBS, frame or one marker
-            if (training)
-                mode = {1'b0, tx_sel} == 3'd3 ? 3'd7 : {1'b0, tx_sel};
-            else
-                mode = tx_mode;
-            case (mode)
-                3'd1:    tx_word <= prbs_word;
-                3'd2:    tx_word <= {LANES{(frame_count == 2'd0) ? MARKER : MIDDLE}};
-                3'd3:    tx_word <= {LANES{tx_pattern, tx_pattern}};
-                3'd7:    tx_word <= training ? {LANES{MARKER}} : {LANES{MIDDLE}};
-                default: tx_word <= {LANES{MIDDLE}};
-            endcase
+            prbs_was_on <= prbs_on;
+            common_q    <= common;
         end
+    end
+
+    for (genvar l = 0; l < LANES; l++) begin : g_tx
+        logic [14:0] state, state_next;
+        logic [47:0] bits;
+        logic [63:0] mapped;
+
+        prbs15_ext #(.BITS(48)) u_ext (.state(state), .bits(bits), .state_next(state_next));
+        pam3_map #(.PAIRS(16)) u_map (.bits(bits), .word(mapped));
+
+        // No reset: the core clock runs in reset, where the pattern is the middle symbol.
+        always_ff @(posedge clk) begin
+            if (!prbs_on)
+                state <= '0;
+            else if (!prbs_was_on)
+                state <= 15'h7FFF ^ (15'(l) << 11);
+            else
+                state <= state_next;
+        end
+
+        assign tx_word[64*l +: 64] = mapped | common_q;
     end
 
 endmodule

@@ -21,6 +21,7 @@ module dq_regs #(
     output logic [31:0]         tx_pattern,
     output logic [7:0]          coarse_words,
     output logic [7:0]          edge_words,
+    output logic [3:0]          measure_mask,
     output logic [19:0]         timeout_zq,
     output logic [19:0]         timeout_zero,
     output logic [19:0]         timeout_coarse,
@@ -28,6 +29,8 @@ module dq_regs #(
     output logic [19:0]         timeout_fine,
     output logic [19:0]         timeout_align,
     output logic [19:0]         timeout_measure,
+    output logic [19:0]         timeout_train,
+    output logic [3:0]          lane_select,
     output logic [6*LANES-1:0]  delay_override,
     output logic [3*LANES-1:0]  boost_override,
     output logic [28*LANES-1:0] thr_override,
@@ -36,18 +39,17 @@ module dq_regs #(
     input  logic                busy,
     input  logic                passed,
     input  logic                failed,
-    input  logic                overflow,
     input  logic [LANES-1:0]    lane_mask,
     input  logic [19:0]         train_time,
     input  logic [5:0]          zn_code,
     input  logic [5:0]          zp_code,
     input  logic [6:0]          zq_trim,
-    input  logic [6*LANES-1:0]  delay_use,
-    input  logic [3*LANES-1:0]  boost_use,
-    input  logic [8*LANES-1:0]  eye_height,
-    input  logic [28*LANES-1:0] thr_use,
-    input  logic [28*LANES-1:0] zero_code,
-    input  logic [48*LANES-1:0] counts
+    input  logic [5:0]          lane_delay,
+    input  logic [2:0]          lane_boost,
+    input  logic [7:0]          lane_height,
+    input  logic [27:0]         lane_thr,
+    input  logic [27:0]         lane_zero,
+    input  logic [13:0]         lane_count
 );
 
     localparam logic [7:0] A_CTRL       = 8'h00;
@@ -57,8 +59,15 @@ module dq_regs #(
     localparam logic [7:0] A_ZQ_OVR     = 8'h04;
     localparam logic [7:0] A_TX_PATTERN = 8'h05;
     localparam logic [7:0] A_WINDOW     = 8'h06;
+    localparam logic [7:0] A_LANE_SEL   = 8'h07;
+    localparam logic [7:0] A_LANE_CODE  = 8'h10;
+    localparam logic [7:0] A_LANE_THR   = 8'h11;
+    localparam logic [7:0] A_LANE_OVR   = 8'h12;
+    localparam logic [7:0] A_THR_OVR    = 8'h13;
+    localparam logic [7:0] A_ZERO_CODE  = 8'h14;
+    localparam logic [7:0] A_COUNT      = 8'h15;
 
-    logic [19:0] timeouts [7];
+    logic [19:0] timeouts [8];
 
     assign timeout_zq      = timeouts[0];
     assign timeout_zero    = timeouts[1];
@@ -67,6 +76,7 @@ module dq_regs #(
     assign timeout_fine    = timeouts[4];
     assign timeout_align   = timeouts[5];
     assign timeout_measure = timeouts[6];
+    assign timeout_train   = timeouts[7];
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -82,18 +92,16 @@ module dq_regs #(
             tx_pattern     <= 32'h5555_5555;
             coarse_words   <= 8'd20;
             edge_words     <= 8'd80;
+            measure_mask   <= 4'hF;
+            lane_select    <= '0;
             timeouts[0]    <= 20'd1500;
-            timeouts[1]    <= 20'd800;
+            timeouts[1]    <= 20'd1600;
             timeouts[2]    <= 20'd16000;
             timeouts[3]    <= 20'd9000;
             timeouts[4]    <= 20'd4000;
             timeouts[5]    <= 20'd1000;
             timeouts[6]    <= 20'd600;
-            for (int l = 0; l < LANES; l++) begin
-                delay_override[6*l +: 6] <= 6'd32;
-                boost_override[3*l +: 3] <= 3'd0;
-                thr_override[28*l +: 28] <= {4{7'd64}};
-            end
+            timeouts[7]    <= 20'd25000;
         end else begin
             start   <= 1'b0;
             measure <= 1'b0;
@@ -115,65 +123,90 @@ module dq_regs #(
                     A_WINDOW: begin
                         coarse_words <= reg_wdata[7:0];
                         edge_words   <= reg_wdata[15:8];
+                        measure_mask <= reg_wdata[19:16];
                     end
+                    A_LANE_SEL: lane_select <= reg_wdata[3:0];
                     default: begin
-                        if (reg_addr >= 8'h08 && reg_addr <= 8'h0E)
+                        if (reg_addr[7:3] == 5'b00001)
                             timeouts[reg_addr[2:0]] <= reg_wdata[19:0];
-                        for (int l = 0; l < LANES; l++) begin
-                            if (reg_addr[7:4] == 4'h4 && reg_addr[3:0] == 4'(l)) begin
-                                delay_override[6*l +: 6] <= reg_wdata[5:0];
-                                boost_override[3*l +: 3] <= reg_wdata[10:8];
-                            end
-                            if (reg_addr[7:4] == 4'h5 && reg_addr[3:0] == 4'(l))
-                                thr_override[28*l +: 28] <= {reg_wdata[30:24], reg_wdata[22:16],
-                                                             reg_wdata[14:8], reg_wdata[6:0]};
-                        end
                     end
                 endcase
             end
         end
     end
 
-    // Reads come one cycle after the address. The lane codes and counts are held
-    // while no measurement runs, which is when they are meant to be read.
+    // Override codes of every lane, written through the lane window, each
+    // register loaded through a clock gate of its own
+    for (genvar l = 0; l < LANES; l++) begin : g_override
+        logic        code_clock, thr_clock;
+        logic [5:0]  delay_l;
+        logic [2:0]  boost_l;
+        logic [27:0] thr_l;
+
+        clock_gate u_code_gate (
+            .clk(clk), .enable(!rst_n || (reg_we && reg_addr == A_LANE_OVR && lane_select == 4'(l))),
+            .gated(code_clock)
+        );
+        clock_gate u_thr_gate (
+            .clk(clk), .enable(!rst_n || (reg_we && reg_addr == A_THR_OVR && lane_select == 4'(l))),
+            .gated(thr_clock)
+        );
+
+        always_ff @(posedge code_clock or negedge rst_n) begin
+            if (!rst_n) begin
+                delay_l <= 6'd32;
+                boost_l <= 3'd0;
+            end else begin
+                delay_l <= reg_wdata[5:0];
+                boost_l <= reg_wdata[10:8];
+            end
+        end
+
+        always_ff @(posedge thr_clock or negedge rst_n) begin
+            if (!rst_n)
+                thr_l <= {4{7'd64}};
+            else
+                thr_l <= {reg_wdata[30:24], reg_wdata[22:16], reg_wdata[14:8], reg_wdata[6:0]};
+        end
+
+        assign delay_override[6*l +: 6]  = delay_l;
+        assign boost_override[3*l +: 3]  = boost_l;
+        assign thr_override[28*l +: 28] = thr_l;
+    end
+
+    // Reads come one cycle after the address. The lane window shows the lane in
+    // LANE_SEL and is meant to be read while no training or measurement runs.
     function automatic logic [31:0] thr_word(input logic [27:0] codes);
         return {1'b0, codes[27:21], 1'b0, codes[20:14], 1'b0, codes[13:7], 1'b0, codes[6:0]};
     endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         logic [31:0] data;
-        logic [3:0]  lane;
 
         if (!rst_n) begin
             data = '0;
-            lane = '0;
             reg_rdata <= '0;
         end else begin
             data = '0;
             case (reg_addr)
                 A_CTRL:       data = {25'd0, tx_mode, rx_override, zq_override, 2'b00};
-                A_STATUS:     data = {lane_mask, 4'd0, overflow, failed, passed, busy, status};
+                A_STATUS:     data = {lane_mask, 5'd0, failed, passed, busy, status};
                 A_TRAIN_TIME: data = {12'd0, train_time};
                 A_ZQ_CODE:    data = {9'd0, zq_trim, 2'd0, zp_code, 2'd0, zn_code};
                 A_ZQ_OVR:     data = {9'd0, trim_override, 2'd0, zp_override, 2'd0, zn_override};
                 A_TX_PATTERN: data = tx_pattern;
-                A_WINDOW:     data = {16'd0, edge_words, coarse_words};
+                A_WINDOW:     data = {12'd0, measure_mask, edge_words, coarse_words};
+                A_LANE_SEL:   data = {28'd0, lane_select};
+                A_LANE_CODE:  data = {8'd0, lane_height, 5'd0, lane_boost, 2'd0, lane_delay};
+                A_LANE_THR:   data = thr_word(lane_thr);
+                A_LANE_OVR:   data = {21'd0, boost_override[3*lane_select +: 3], 2'd0,
+                                      delay_override[6*lane_select +: 6]};
+                A_THR_OVR:    data = thr_word(thr_override[28*lane_select +: 28]);
+                A_ZERO_CODE:  data = thr_word(lane_zero);
+                A_COUNT:      data = {18'd0, lane_count};
                 default: begin
-                    lane = reg_addr[3:0];
-                    case (reg_addr[7:4])
-                        4'h0: if (reg_addr[3] && reg_addr[2:0] != 3'd7)
-                                  data = {12'd0, timeouts[reg_addr[2:0]]};
-                        4'h2: data = {8'd0, eye_height[8*lane +: 8], 5'd0, boost_use[3*lane +: 3],
-                                      2'd0, delay_use[6*lane +: 6]};
-                        4'h3: data = thr_word(thr_use[28*lane +: 28]);
-                        4'h4: data = {21'd0, boost_override[3*lane +: 3], 2'd0,
-                                      delay_override[6*lane +: 6]};
-                        4'h5: data = thr_word(thr_override[28*lane +: 28]);
-                        4'h6: data = thr_word(zero_code[28*lane +: 28]);
-                        4'h8, 4'h9, 4'hA, 4'hB:
-                            data = {20'd0, counts[12*reg_addr[5:0] +: 12]};
-                        default: ;
-                    endcase
+                    if (reg_addr[7:3] == 5'b00001)
+                        data = {12'd0, timeouts[reg_addr[2:0]]};
                 end
             endcase
             reg_rdata <= data;

@@ -8,259 +8,269 @@ module lane_rx (
     input  logic        cmd_req,
     input  logic [2:0]  cmd_op,
     input  logic [7:0]  cmd_words,
+    input  logic [12:0] cmd_goal_a,
+    input  logic [12:0] cmd_goal_b,
+    input  logic [3:0]  cmd_mask,
     output logic        ack,
-    output logic [47:0] counts,
+    output logic [3:0]  decision,
+    output logic [13:0] count,
     output logic        flag,
-    output logic        overflow,
+    output logic        started,
 
-    input  logic        core_clk,
-    input  logic        core_rst_n,
-    input  logic        rd_en,
-    output logic [63:0] rd_data,
-    output logic        rd_empty
+    input  logic [3:0]  rd_select,
+    output logic [63:0] rd_data
 );
 
-    localparam logic [2:0] OP_ONES      = 3'd0;
-    localparam logic [2:0] OP_ERR_ALIGN = 3'd1;
-    localparam logic [2:0] OP_ERR_SYNC  = 3'd2;
-    localparam logic [2:0] OP_ERR_KEEP  = 3'd3;
-    localparam logic [2:0] OP_MARKER    = 3'd4;
-    localparam logic [2:0] OP_ARM       = 3'd5;
+    localparam logic [2:0] OP_ONES       = 3'd0;
+    localparam logic [2:0] OP_ERR_ALIGN  = 3'd1;
+    localparam logic [2:0] OP_ERR_SYNC   = 3'd2;
+    localparam logic [2:0] OP_MARKER     = 3'd4;
+    localparam logic [2:0] OP_ARM        = 3'd5;
+    localparam logic [2:0] OP_ONES_FIRST = 3'd6;
+    localparam logic [2:0] OP_DENS       = 3'd7;
 
-    localparam logic [63:0] MARKER = {32'h0000_0000, 32'hFFFF_FFFF};
+    // chunks of the marker word, the first in time first
+    localparam logic [15:0] MARKER_0 = 16'hFFFF;
+    localparam logic [15:0] MARKER_1 = 16'h7FFF;
+    localparam logic [15:0] MARKER_2 = 16'h0000;
 
-    // ------------------------------------------------------------------
-    // 2 GHz side
-    logic        rst2g_n;
-    logic [15:0] bits_q;
-    logic [1:0]  even_last;
-    logic [15:0] chunk, chunk_prev, slipped, ordered;
-    logic [47:0] gather;
-    logic [63:0] word_2g;
-    logic [1:0]  phase_count;
-    logic        swallow_sync, swallow_seen;
-
-    logic [2:0]  slip;
-    logic        order;
-    logic        swallow_toggle;
+    logic rst2g_n;
 
     reset_sync u_rst2g (.clk(clk2g), .rst_n(rst_n), .rst_out_n(rst2g_n));
 
-    // interleave even and odd decisions
+    // ------------------------------------------------------------------
+    // chunks of 8 symbols, interleaved from the even and odd slicers
+    logic [1:0]  even_last;
+    logic [15:0] ordered, chunk, chunk_prev, slipped;
+    logic [2:0]  slip;
+    logic        order;
+
     always_comb begin
         for (int k = 0; k < 4; k++) begin
-            ordered[4*k + 3 -: 2] = {bits_q[8 + k], bits_q[12 + k]};
+            ordered[4*k + 3 -: 2] = {bits[8 + k], bits[12 + k]};
             if (order)
-                ordered[4*k + 1 -: 2] = (k == 0) ? even_last : {bits_q[k - 1], bits_q[4 + k - 1]};
+                ordered[4*k + 1 -: 2] = (k == 0) ? even_last : {bits[k - 1], bits[4 + k - 1]};
             else
-                ordered[4*k + 1 -: 2] = {bits_q[k], bits_q[4 + k]};
+                ordered[4*k + 1 -: 2] = {bits[k], bits[4 + k]};
         end
+    end
+
+    always_ff @(posedge clk2g) begin
+        even_last  <= {bits[3], bits[7]};
+        chunk      <= ordered;
+        chunk_prev <= chunk;
     end
 
     assign slipped = 16'({chunk, chunk_prev} >> (2 * slip));
 
-    sync_bits u_swallow_sync (.clk(clk2g), .rst_n(rst2g_n), .d(swallow_toggle), .q(swallow_sync));
+    // chunk position in the word; holding it one cycle moves the word boundary by 8 symbols
+    logic [1:0] phase;
+    logic       swallow;
 
-    // Slip and order come from the word clock and change only while words are discarded.
     always_ff @(posedge clk2g or negedge rst2g_n) begin
-        if (!rst2g_n) begin
-            bits_q       <= '0;
-            even_last    <= '0;
-            chunk        <= '0;
-            chunk_prev   <= '0;
-            gather       <= '0;
-            word_2g      <= '0;
-            phase_count  <= '0;
-            swallow_seen <= 1'b0;
-        end else begin
-            bits_q     <= bits;
-            even_last  <= {bits_q[3], bits_q[7]};
-            chunk      <= ordered;
-            chunk_prev <= chunk;
-            gather     <= {slipped, gather[47:16]};
-            if (phase_count == 2'd3)
-                word_2g <= {slipped, gather};
-
-            // hold the divider one cycle to move the word boundary by 8 symbols
-            if (phase_count == 2'd0 && swallow_sync != swallow_seen)
-                swallow_seen <= swallow_sync;
-            else
-                phase_count <= phase_count + 2'd1;
-        end
+        if (!rst2g_n)
+            phase <= '0;
+        else if (!swallow)
+            phase <= phase + 2'd1;
     end
 
     // ------------------------------------------------------------------
-    // word clock side
-    logic        ck4, rst4_n;
-    logic [63:0] word_q;
-    logic        req_sync, req_seen;
-    logic [2:0]  op;
-    logic [7:0]  words;
-
-    assign ck4 = phase_count[1];
-
-    // The word clock stands still in reset, so its flops take the 2 GHz reset,
-    // which is released two fast cycles before the first word clock edge.
-    assign rst4_n = rst2g_n;
-
-    sync_bits u_req_sync (.clk(ck4), .rst_n(rst4_n), .d(cmd_req), .q(req_sync));
-
-    always_ff @(posedge ck4 or negedge rst4_n) begin
-        if (!rst4_n)
-            word_q <= '0;
-        else
-            word_q <= word_2g;
-    end
-
     // checker
-    logic       chk_sync, count_ones;
-    logic [4:0] inc_ue, inc_le, inc_uo, inc_lo;
-    logic       mismatch;
+    logic        chk_sync, chk_ones, chunk_mismatch;
+    logic [15:0] counted;
 
     pam3_prbs_chk u_chk (
-        .clk(ck4), .rst_n(rst4_n), .word(word_q), .sync(chk_sync), .phase(slip[0]),
-        .count_ones(count_ones), .count_ue(inc_ue), .count_le(inc_le), .count_uo(inc_uo),
-        .count_lo(inc_lo), .mismatch(mismatch)
+        .clk(clk2g), .chunk(slipped), .sync(chk_sync), .phase(slip[0]), .count_ones(chk_ones),
+        .mismatch(chunk_mismatch), .counted(counted)
     );
 
-    // sequencer
+    // marker word: 15 symbols of +1, one of 0, then 16 of -1
+    logic marker_run, marker_seen;
+
+    always_ff @(posedge clk2g or negedge rst2g_n) begin
+        if (!rst2g_n)
+            marker_run <= 1'b0;
+        else
+            case (phase)
+                2'd0:    marker_run <= slipped == MARKER_0;
+                2'd1:    marker_run <= marker_run && slipped == MARKER_1;
+                default: marker_run <= marker_run && slipped == MARKER_2;
+            endcase
+    end
+
+    assign marker_seen = phase == 2'd3 && marker_run && slipped == MARKER_2;
+
+    // ------------------------------------------------------------------
+    // sequencer, timers in chunks
     typedef enum logic [3:0] {
-        L_IDLE, L_DISCARD, L_SETTLE, L_SYNC, L_VERIFY,
-        L_COUNT, L_MARK_WAIT, L_MARK_LOOK, L_DONE
+        L_IDLE, L_DISCARD, L_SETTLE, L_SYNC, L_VERIFY, L_COUNT, L_MARK_WAIT, L_MARK_LOOK, L_DONE
     } lane_state_t;
 
     lane_state_t state;
-    logic [7:0]  timer;
+    logic        req_sync, req_seen;
+    logic [2:0]  op;
+    logic [9:0]  words4;
+
+    // The core holds the op, the window and the goals while any lane counts.
+    assign op     = cmd_op;
+    assign words4 = {cmd_words, 2'b00};
+    logic [9:0]  timer;
     logic [1:0]  attempt;
-    logic [4:0]  tries;
-    logic        last_try, order_known;
+    logic        last_try, order_known, differs;
     logic [2:0]  base_slip;
     logic        base_order;
-    logic [11:0] count_ue, count_le, count_uo, count_lo;
-    logic        armed, started, marker_seen;
-    logic        wr_en, wr_full;
+    logic [5:0]  tries;
+    logic        armed, writing;
 
-    function automatic logic [11:0] add_sat(input logic [11:0] a, input logic [4:0] b);
-        logic [12:0] sum;
-        sum = {1'b0, a} + {8'd0, b};
-        return sum[12] ? 12'hFFF : sum[11:0];
-    endfunction
+    sync_bits u_req_sync (.clk(clk2g), .rst_n(rst2g_n), .d(cmd_req), .q(req_sync));
 
-    assign count_ones = (op == OP_ONES);
-    assign chk_sync = (state == L_SYNC);
-    assign marker_seen = (word_q == MARKER);
-    assign counts = {count_lo, count_uo, count_le, count_ue};
+    logic starting;
 
-    always_ff @(posedge ck4 or negedge rst4_n) begin
-        if (!rst4_n) begin
-            state          <= L_IDLE;
-            req_seen       <= 1'b0;
-            op             <= OP_ONES;
-            words          <= '0;
-            timer          <= '0;
-            attempt        <= '0;
-            tries          <= '0;
-            last_try       <= 1'b0;
-            order_known    <= 1'b0;
-            base_slip      <= '0;
-            base_order     <= 1'b0;
-            slip           <= '0;
-            order          <= 1'b0;
-            swallow_toggle <= 1'b0;
-            count_ue       <= '0;
-            count_le       <= '0;
-            count_uo       <= '0;
-            count_lo       <= '0;
-            ack            <= 1'b0;
-            flag           <= 1'b0;
-            armed          <= 1'b0;
-            started        <= 1'b0;
-            overflow       <= 1'b0;
+    assign starting = state == L_IDLE && req_sync != req_seen;
+    assign chk_sync = state == L_SYNC;
+    assign chk_ones = op == OP_ONES || op == OP_ONES_FIRST || op == OP_DENS;
+
+    // One counter serves the slicers in turn. A ones count runs one window for
+    // each slicer (each pair of upper or lower slicers in a density count) and
+    // keeps whether it passed its goal; an error count keeps whether each slicer
+    // erred, and counts the errors of the slicers in the mask.
+    logic [1:0]  part;
+    logic        last_part, counting;
+    logic [15:0] selected;
+    logic [4:0]  increment;
+    logic [12:0] goal;
+
+    assign counting  = state == L_COUNT;
+    assign last_part = op == OP_DENS ? part == 2'd1 : (!chk_ones || part == 2'd3);
+    assign goal      = (op == OP_DENS && part == 2'd1) ? cmd_goal_b : cmd_goal_a;
+
+    always_comb begin
+        for (int s = 0; s < 4; s++) begin
+            logic on;
+            if (op == OP_DENS)
+                on = part[0] == s[0];
+            else if (chk_ones)
+                on = part == 2'(s);
+            else
+                on = cmd_mask[s];
+            selected[4*s +: 4] = on ? counted[4*s +: 4] : 4'b0000;
+        end
+        increment = '0;
+        for (int b = 0; b < 16; b++)
+            increment = increment + 5'(selected[b]);
+    end
+
+    always_ff @(posedge clk2g) begin
+        if (!rst2g_n || starting) begin
+            count    <= '0;
+            decision <= '0;
+        end else if (counting) begin
+            count <= (timer == 10'd1 && chk_ones && !last_part) ? '0 : count + 14'(increment);
+            if (timer == 10'd1 && chk_ones && {1'b0, count} + 15'(increment) > {2'b00, goal})
+                decision[op == OP_DENS ? {1'b0, part[0]} : part] <= 1'b1;
+            if (!chk_ones)
+                for (int s = 0; s < 4; s++)
+                    if (counted[4*s +: 4] != 4'b0000)
+                        decision[s] <= 1'b1;
+        end
+    end
+
+    always_ff @(posedge clk2g or negedge rst2g_n) begin
+        if (!rst2g_n) begin
+            state       <= L_IDLE;
+            req_seen    <= 1'b0;
+            timer       <= '0;
+            attempt     <= '0;
+            last_try    <= 1'b0;
+            order_known <= 1'b0;
+            differs     <= 1'b0;
+            base_slip   <= '0;
+            base_order  <= 1'b0;
+            slip        <= '0;
+            order       <= 1'b0;
+            swallow     <= 1'b0;
+            tries       <= '0;
+            part        <= '0;
+            ack         <= 1'b0;
+            flag        <= 1'b0;
         end else begin
-            if (wr_en) begin
-                started <= 1'b1;
-                armed   <= 1'b0;
-            end
-            if (wr_en && wr_full)
-                overflow <= 1'b1;
+            swallow <= 1'b0;
 
             case (state)
                 L_IDLE: begin
                     if (req_sync != req_seen) begin
                         req_seen <= req_sync;
-                        op       <= cmd_op;
-                        words    <= cmd_words;
-                        timer    <= 8'd4;
-                        count_ue <= '0;
-                        count_le <= '0;
-                        count_uo <= '0;
-                        count_lo <= '0;
+                        timer    <= 10'd16;
                         flag     <= 1'b0;
+                        part     <= '0;
                         state    <= L_DISCARD;
                         if (cmd_op == OP_ARM) begin
-                            armed <= 1'b1;
                             flag  <= 1'b1;
                             state <= L_DONE;
                         end
-                        if (cmd_op == OP_MARKER) begin
-                            armed    <= 1'b0;
-                            started  <= 1'b0;
-                            overflow <= 1'b0;
-                            tries    <= '0;
-                        end
+                        if (cmd_op == OP_ONES_FIRST)
+                            order_known <= 1'b0;
+                        if (cmd_op == OP_MARKER)
+                            tries <= '0;
                     end
                 end
 
                 // drop the words in flight
                 L_DISCARD: begin
-                    timer <= timer - 8'd1;
-                    if (timer == 8'd1) begin
+                    timer <= timer - 10'd1;
+                    if (timer == 10'd1) begin
                         case (op)
                             OP_ERR_ALIGN, OP_ERR_SYNC: begin
                                 attempt    <= '0;
                                 base_slip  <= slip;
                                 base_order <= order;
                                 last_try   <= 1'b0;
+                                timer      <= 10'd2;
                                 state      <= L_SYNC;
                             end
                             OP_MARKER: begin
-                                timer <= 8'd4;
+                                timer <= 10'd4;
                                 state <= L_MARK_WAIT;
                             end
-                            OP_ONES, OP_ERR_KEEP: begin
-                                timer <= words;
-                                if (words == 8'd0)
+                            OP_ARM:  state <= L_DONE;
+                            default: begin
+                                timer <= words4;
+                                if (words4 == 10'd0)
                                     state <= L_DONE;
                                 else
                                     state <= L_COUNT;
                             end
-                            default: state <= L_DONE;
                         endcase
                     end
                 end
 
-                // Seed the checker and compare the next word with it. A mismatch on an
-                // aligning count moves to the next of the four pair phase and slicer
-                // order choices; when none verifies, the first is kept and counted.
-                // The slicer order is fixed by the divider, so once a choice has
-                // verified only the pair phase is tried again. A synchronising count
-                // searches the same way until an order has verified, because after a
-                // code override no aligning count has run.
+                // Seed the checker from two chunks and compare the next word with its
+                // prediction. A mismatch on an aligning count moves to the next of the
+                // four pair phase and slicer order choices; when none verifies, the
+                // first is kept and counted. Once a choice has verified in this
+                // training, the slicer order is known and only the pair phase is
+                // tried again. A synchronising count searches the same way until an
+                // order has verified.
                 L_SYNC: begin
-                    timer <= 8'd2;
-                    state <= L_VERIFY;
+                    timer <= timer - 10'd1;
+                    if (timer == 10'd1) begin
+                        differs <= 1'b0;
+                        timer   <= 10'd4;
+                        state   <= L_VERIFY;
+                    end
                 end
 
                 L_VERIFY: begin
-                    timer <= timer - 8'd1;
-                    if (timer == 8'd1) begin
-                        if (!mismatch) begin
+                    timer   <= timer - 10'd1;
+                    differs <= differs | chunk_mismatch;
+                    if (timer == 10'd1) begin
+                        if (!(differs || chunk_mismatch)) begin
                             flag        <= 1'b1;
                             order_known <= 1'b1;
                         end
-                        if (!mismatch || last_try) begin
-                            timer <= words;
-                            if (words == 8'd0)
+                        if (!(differs || chunk_mismatch) || last_try) begin
+                            timer <= words4;
+                            if (words4 == 10'd0)
                                 state <= L_DONE;
                             else
                                 state <= L_COUNT;
@@ -269,13 +279,13 @@ module lane_rx (
                             slip     <= base_slip;
                             order    <= base_order;
                             last_try <= 1'b1;
-                            timer    <= 8'd4;
+                            timer    <= 10'd2;
                             state    <= L_SETTLE;
                         end else begin
                             attempt <= attempt + 2'd1;
                             slip    <= {base_slip[2:1], base_slip[0] ^ ~attempt[0]};
                             order   <= base_order ^ (attempt[1] ^ attempt[0]);
-                            timer   <= 8'd4;
+                            timer   <= 10'd2;
                             state   <= L_SETTLE;
                         end
                     end
@@ -283,45 +293,50 @@ module lane_rx (
 
                 // let the new alignment reach the checker
                 L_SETTLE: begin
-                    timer <= timer - 8'd1;
-                    if (timer == 8'd1)
+                    timer <= timer - 10'd1;
+                    if (timer == 10'd1) begin
+                        timer <= 10'd2;
                         state <= L_SYNC;
+                    end
                 end
 
-                // checker outputs lag word_q by one word
                 L_COUNT: begin
-                    count_ue <= add_sat(count_ue, inc_ue);
-                    count_le <= add_sat(count_le, inc_le);
-                    count_uo <= add_sat(count_uo, inc_uo);
-                    count_lo <= add_sat(count_lo, inc_lo);
-                    timer    <= timer - 8'd1;
-                    if (timer == 8'd1)
-                        state <= L_DONE;
+                    timer <= timer - 10'd1;
+                    if (timer == 10'd1) begin
+                        part  <= part + 2'd1;
+                        timer <= words4;
+                        if (last_part)
+                            state <= L_DONE;
+                    end
                 end
 
-                // slip one symbol at a time over all 32 offsets
+                // Slip one symbol at a time over all 32 offsets of one slicer order,
+                // then of the other. The frame repeats every 4 words.
                 L_MARK_WAIT: begin
-                    timer <= timer - 8'd1;
-                    if (timer == 8'd1) begin
-                        timer <= 8'd5;
+                    timer <= timer - 10'd1;
+                    if (timer == 10'd1) begin
+                        timer <= 10'd20;
                         state <= L_MARK_LOOK;
                     end
                 end
 
                 L_MARK_LOOK: begin
-                    timer <= timer - 8'd1;
+                    timer <= timer - 10'd1;
                     if (marker_seen) begin
-                        flag  <= 1'b1;
-                        state <= L_DONE;
-                    end else if (timer == 8'd1) begin
-                        if (tries == 5'd31) begin
+                        flag        <= 1'b1;
+                        order_known <= 1'b1;
+                        state       <= L_DONE;
+                    end else if (timer == 10'd1) begin
+                        if (tries == 6'd63) begin
                             state <= L_DONE;
                         end else begin
-                            tries <= tries + 5'd1;
+                            tries <= tries + 6'd1;
                             slip  <= slip + 3'd1;
                             if (slip == 3'd7)
-                                swallow_toggle <= ~swallow_toggle;
-                            timer <= 8'd4;
+                                swallow <= 1'b1;
+                            if (tries[4:0] == 5'd31)
+                                order <= ~order;
+                            timer <= 10'd4;
                             state <= L_MARK_WAIT;
                         end
                     end
@@ -339,15 +354,75 @@ module lane_rx (
         end
     end
 
-    // Received words, from the marker on. The core starts reading when the last
-    // lane has a word, and each pointer takes two to three cycles to cross, so the
-    // earliest lane can hold five words at that moment: four entries overflow.
-    assign wr_en = started || (armed && marker_seen);
+    // ------------------------------------------------------------------
+    // Received words enter a 4-entry elastic buffer from the marker on, entry 0
+    // first. The core reads every lane's entry in the same cycle, a fixed lag after
+    // the last lane has started, so no pointer is synchronised back.
+    logic [1:0]  wr_entry;
+    logic        write_now, first_chunk;
+    logic [15:0] chunk_enable;
+    logic [15:0] chunk_clock;
 
-    async_fifo #(.WIDTH(64), .DEPTH_LOG2(3)) u_fifo (
-        .wr_clk(ck4), .wr_rst_n(rst4_n), .wr_en(wr_en), .wr_data(word_q), .wr_full(wr_full),
-        .rd_clk(core_clk), .rd_rst_n(core_rst_n), .rd_en(rd_en), .rd_data(rd_data),
-        .rd_empty(rd_empty)
-    );
+    assign first_chunk = armed && !writing && phase == 2'd0 && slipped == MARKER_0;
+    assign write_now   = writing || first_chunk;
+
+    always_ff @(posedge clk2g or negedge rst2g_n) begin
+        if (!rst2g_n) begin
+            armed    <= 1'b0;
+            writing  <= 1'b0;
+            started  <= 1'b0;
+            wr_entry <= '0;
+        end else if (starting && (cmd_op == OP_ARM || cmd_op == OP_MARKER)) begin
+            armed    <= cmd_op == OP_ARM;
+            writing  <= 1'b0;
+            started  <= 1'b0;
+            wr_entry <= '0;
+        end else begin
+            if (first_chunk)
+                writing <= 1'b1;
+
+            // Started goes to the core with the marker's second chunk, which puts the
+            // core's first read of entry 0 about the middle of the time that all
+            // lanes hold it. Writing goes on only when the first word was the whole
+            // marker.
+            if (writing && !started && phase == 2'd1 && slipped == MARKER_1)
+                started <= 1'b1;
+            if (write_now && phase == 2'd3) begin
+                if (writing && marker_seen) begin
+                    armed    <= 1'b0;
+                    wr_entry <= wr_entry + 2'd1;
+                end else if (!armed) begin
+                    wr_entry <= wr_entry + 2'd1;
+                end else begin
+                    writing <= 1'b0;
+                    started <= 1'b0;
+                end
+            end
+        end
+    end
+
+    logic [63:0] entry [4];
+
+    for (genvar e = 0; e < 4; e++) begin : g_entry
+        for (genvar p = 0; p < 4; p++) begin : g_chunk
+            logic [15:0] stored;
+
+            assign chunk_enable[4*e + p] = write_now && wr_entry == 2'(e) && phase == 2'(p);
+
+            clock_gate u_gate (.clk(clk2g), .enable(chunk_enable[4*e + p]), .gated(chunk_clock[4*e + p]));
+
+            // storage has no reset: an entry is selected only after it was written
+            always_ff @(posedge chunk_clock[4*e + p])
+                stored <= slipped;
+
+            assign entry[e][16*p +: 16] = stored;
+        end
+    end
+
+    always_comb begin
+        rd_data = '0;
+        for (int e = 0; e < 4; e++)
+            rd_data |= entry[e] & {64{rd_select[e]}};
+    end
 
 endmodule

@@ -1,29 +1,28 @@
 // Three bits to two symbols
 
-module pam3_map (
-    input  logic [47:0] bits,
-    output logic [63:0] word
+module pam3_map #(
+    parameter int PAIRS = 16
+) (
+    input  logic [3*PAIRS-1:0] bits,
+    output logic [4*PAIRS-1:0] word
 );
 
-    // symbols in thermometer code: +1 = 11, 0 = 01, -1 = 00
-    function automatic logic [3:0] pair(input logic [2:0] v);
-        case (v)
-            3'b000:  return {2'b00, 2'b00};
-            3'b001:  return {2'b01, 2'b00};
-            3'b010:  return {2'b11, 2'b00};
-            3'b011:  return {2'b00, 2'b01};
-            3'b100:  return {2'b11, 2'b01};
-            3'b101:  return {2'b00, 2'b11};
-            3'b110:  return {2'b01, 2'b11};
-            default: return {2'b11, 2'b11};
-        endcase
-    endfunction
-
+    // Symbols in thermometer code: +1 = 11, 0 = 01, -1 = 00. For the bits v = {a, b, c},
+    // a first, the first symbol is +1 for v >= 5 and at least 0 for v >= 3; the second is
+    // +1 for v = 2, 4, 7 and at least 0 for v = 1, 2, 4, 6, 7.
     // Bit 3p of bits is the first in time and the most significant of the three.
     // The first symbol of pair p is symbol 2p, in the low half of the nibble.
     always_comb begin
-        for (int p = 0; p < 16; p++)
-            word[4*p +: 4] = pair({bits[3*p], bits[3*p + 1], bits[3*p + 2]});
+        for (int p = 0; p < PAIRS; p++) begin
+            logic a, b, c;
+            a = bits[3*p];
+            b = bits[3*p + 1];
+            c = bits[3*p + 2];
+            word[4*p]     = a | (b & c);
+            word[4*p + 1] = a & (b | c);
+            word[4*p + 2] = c ? !(a ^ b) : (a | b);
+            word[4*p + 3] = a ? !(b ^ c) : (b & !c);
+        end
     end
 
 endmodule

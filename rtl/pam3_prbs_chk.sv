@@ -1,25 +1,23 @@
-// Ternary PRBS checker
+// Ternary PRBS checker, one chunk of 8 symbols a cycle
 
 module pam3_prbs_chk (
     input  logic        clk,
-    input  logic        rst_n,
-    input  logic [63:0] word,
+    input  logic [15:0] chunk,
     input  logic        sync,
     input  logic        phase,
     input  logic        count_ones,
-    output logic [4:0]  count_ue,
-    output logic [4:0]  count_le,
-    output logic [4:0]  count_uo,
-    output logic [4:0]  count_lo,
-    output logic        mismatch
+    output logic        mismatch,
+    output logic [15:0] counted
 );
 
-    logic [14:0] predict, predict_next, sync_state, sync_next;
-    logic [47:0] predict_bits, received_bits;
-    logic [63:0] expect_word, diff, counted;
+    // last 15 bits in time order, history[14] the oldest
+    logic [14:0] history;
+    logic [26:0] seq;
+    logic [11:0] predicted, received;
+    logic [15:0] expected, diff;
 
-    function automatic logic [1:0] level(input logic [1:0] sym);
-        case (sym)
+    function automatic logic [1:0] level(input logic [1:0] symbol);
+        case (symbol)
             2'b11:   return 2'd2;
             2'b01:   return 2'd1;
             2'b10:   return 2'd2;
@@ -27,78 +25,50 @@ module pam3_prbs_chk (
         endcase
     endfunction
 
-    function automatic logic [4:0] popcount16(input logic [15:0] v);
-        logic [4:0] sum;
-        sum = '0;
-        for (int i = 0; i < 16; i++)
-            sum = sum + v[i];
-        return sum;
-    endfunction
-
-    // decode received pairs to bits, (0, 0) is never sent and decodes as 100
+    // decode a received pair to bits, (0, 0) is never sent and decodes as 100
     function automatic logic [2:0] demap(input logic [3:0] pair);
         logic [3:0] v;
         v = 4'd3 * {2'b00, level(pair[1:0])} + {2'b00, level(pair[3:2])};
         return (v > 4'd4) ? v[2:0] - 3'd1 : v[2:0];
     endfunction
 
-    for (genvar p = 0; p < 16; p++) begin : g_pair
-        assign {received_bits[3*p], received_bits[3*p + 1], received_bits[3*p + 2]} =
-            demap(word[4*p +: 4]);
-    end
-
-    // Seed from the first 15 received bits: their extension past the word is the
-    // prediction of the next one.
+    // extend the history by the 12 bits of this chunk
     always_comb begin
         for (int n = 0; n < 15; n++)
-            sync_state[14 - n] = received_bits[n];
+            seq[n] = history[14 - n];
+        for (int n = 15; n < 27; n++)
+            seq[n] = seq[n - 14] ^ seq[n - 15];
+        for (int n = 0; n < 12; n++)
+            predicted[n] = seq[15 + n];
+        for (int p = 0; p < 4; p++)
+            {received[3*p], received[3*p + 1], received[3*p + 2]} = demap(chunk[4*p +: 4]);
     end
 
-    prbs15_ext u_sync (.state(sync_state), .bits(), .state_next(sync_next));
+    pam3_map #(.PAIRS(4)) u_map (.bits(predicted), .word(expected));
 
-    // predict the current word
-    prbs15_ext u_predict (.state(predict), .bits(predict_bits), .state_next(predict_next));
-    pam3_map   u_map (.bits(predict_bits), .word(expect_word));
-
-    assign diff = word ^ expect_word;
-    assign counted = count_ones ? word : diff;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            predict <= 15'h7FFF;
-        end else if (sync) begin
-            predict <= sync_next;
-        end else begin
-            predict <= predict_next;
-        end
+    // While synchronising, the history takes the received bits, so it runs free
+    // from the last chunk of the sync on.
+    always_ff @(posedge clk) begin
+        history[14:12] <= history[2:0];
+        for (int n = 0; n < 12; n++)
+            history[11 - n] <= sync ? received[n] : predicted[n];
     end
 
-    // count by slicer, registered
-    logic [15:0] upper_even, lower_even, upper_odd, lower_odd;
+    assign diff     = chunk ^ expected;
+    assign mismatch = |diff;
+
+    // Decisions to count, by slicer: ue, le, uo, lo in groups of four. Symbol 0
+    // comes from an odd slicer when phase is set.
+    logic [15:0] bits_in;
+
+    assign bits_in = count_ones ? chunk : diff;
 
     always_comb begin
-        for (int j = 0; j < 16; j++) begin
-            upper_even[j] = counted[4*j + 1];
-            lower_even[j] = counted[4*j];
-            upper_odd[j]  = counted[4*j + 3];
-            lower_odd[j]  = counted[4*j + 2];
-        end
-    end
-
-    // Symbol 0 comes from an odd slicer when phase is set.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            count_ue      <= '0;
-            count_le      <= '0;
-            count_uo      <= '0;
-            count_lo      <= '0;
-            mismatch      <= 1'b0;
-        end else begin
-            count_ue      <= popcount16(phase ? upper_odd : upper_even);
-            count_le      <= popcount16(phase ? lower_odd : lower_even);
-            count_uo      <= popcount16(phase ? upper_even : upper_odd);
-            count_lo      <= popcount16(phase ? lower_even : lower_odd);
-            mismatch      <= |diff;
+        for (int j = 0; j < 4; j++) begin
+            counted[j]      = bits_in[4*j + (phase ? 3 : 1)];
+            counted[4 + j]  = bits_in[4*j + (phase ? 2 : 0)];
+            counted[8 + j]  = bits_in[4*j + (phase ? 1 : 3)];
+            counted[12 + j] = bits_in[4*j + (phase ? 0 : 2)];
         end
     end
 

@@ -14,20 +14,30 @@ module read_train #(
     output logic [2:0]          fail,
     output logic [LANES-1:0]    fail_mask,
 
-    output logic                lane_req,
+    output logic [LANES-1:0]    lane_req,
     output logic [2:0]          lane_op,
     output logic [7:0]          lane_words,
+    output logic [12:0]         lane_goal_a,
+    output logic [12:0]         lane_goal_b,
     input  logic [LANES-1:0]    lane_ack,
-    input  logic [48*LANES-1:0] lane_counts,
+    input  logic [4*LANES-1:0]  lane_decision,
+    input  logic [14*LANES-1:0] lane_count,
     input  logic [LANES-1:0]    lane_flag,
 
-    output logic [6*LANES-1:0]  delay,
+    input  logic                rx_override,
+    input  logic [6*LANES-1:0]  delay_override,
+    output logic [6*LANES-1:0]  delay_code,
     output logic [3*LANES-1:0]  boost,
     output logic [28*LANES-1:0] thr,
-    output logic [28*LANES-1:0] zero_code,
-    output logic [8*LANES-1:0]  eye_height,
+
+    input  logic [3:0]          read_lane,
+    output logic [27:0]         read_zero,
+    output logic [27:0]         read_thr,
+    output logic [7:0]          read_height,
+    output logic [13:0]         read_count,
+
     output logic [1:0]          tx_sel,
-    output logic                rx_lock
+    output logic                arm_done
 );
 
     localparam logic [2:0] PH_ZERO    = 3'd2;
@@ -35,14 +45,15 @@ module read_train #(
     localparam logic [2:0] PH_EDGE    = 3'd4;
     localparam logic [2:0] PH_FINE    = 3'd5;
     localparam logic [2:0] PH_ALIGN   = 3'd6;
-    localparam logic [2:0] PH_MEASURE = 3'd7;
 
-    localparam logic [2:0] OP_ONES      = 3'd0;
-    localparam logic [2:0] OP_ERR_ALIGN = 3'd1;
-    localparam logic [2:0] OP_ERR_SYNC  = 3'd2;
-    localparam logic [2:0] OP_ERR_KEEP  = 3'd3;
-    localparam logic [2:0] OP_MARKER    = 3'd4;
-    localparam logic [2:0] OP_ARM       = 3'd5;
+    localparam logic [2:0] OP_ONES       = 3'd0;
+    localparam logic [2:0] OP_ERR_ALIGN  = 3'd1;
+    localparam logic [2:0] OP_ERR_SYNC   = 3'd2;
+    localparam logic [2:0] OP_ERR_KEEP   = 3'd3;
+    localparam logic [2:0] OP_MARKER     = 3'd4;
+    localparam logic [2:0] OP_ARM        = 3'd5;
+    localparam logic [2:0] OP_ONES_FIRST = 3'd6;
+    localparam logic [2:0] OP_DENS       = 3'd7;
 
     localparam logic [1:0] TX_MIDDLE = 2'd0;
     localparam logic [1:0] TX_PRBS   = 2'd1;
@@ -53,94 +64,111 @@ module read_train #(
     localparam logic [2:0] FAIL_NO_EYE    = 3'd5;
     localparam logic [2:0] FAIL_NO_MARKER = 3'd6;
 
+    // ------------------------------------------------------------------
+    // Per-lane state that only the update datapath uses sits in a ring of LANES
+    // records, which turns by one record a visit, so the record of the lane
+    // being visited is always at its head. A record holds the zero-trim codes,
+    // the three best codes of the coarse sweep (valid, boost code, first and last
+    // point of the error-free run, density distances of the upper and lower
+    // slicers), a region that each stage uses for its own work, the chosen code,
+    // its eye height and its centred thresholds.
+    localparam int ZERO     = 0;
+    localparam int TOPS     = 28;
+    localparam int REGION   = 100;
+    localparam int PICK     = 133;
+    localparam int HEIGHT   = 135;
+    localparam int PICK_THR = 143;
+    localparam int RECORD   = 171;
+
+    logic [RECORD-1:0] ring [LANES];
+    logic [RECORD-1:0] head, head_next;
+
+    // ------------------------------------------------------------------
+    // steps of the sequence; one step is one visit of every lane
     typedef enum logic [4:0] {
-        R_IDLE, R_MOVE, R_MEAS_ISSUE, R_MEAS_WAIT,
-        R_ZERO_STEP,
-        R_COARSE_CODE, R_COARSE_POINT, R_COARSE_EVAL, R_COARSE_RANK,
-        R_EDGE_CAND, R_EDGE_NEXT,
-        R_FINE_TO_LOW, R_FINE_LOW, R_FINE_LOW_EVAL, R_FINE_TO_HIGH, R_FINE_HIGH,
-        R_FINE_HIGH_EVAL, R_FINE_CENTRE, R_FINE_END,
-        R_DENS_STEP, R_EDGE_START, R_EDGE_GOOD, R_EDGE_UP, R_EDGE_TURN, R_EDGE_DOWN,
-        R_ALIGN_CHECK, R_ALIGN_FLUSH, R_ALIGN_SEND, R_DONE
-    } rt_state_t;
+        T_IDLE, T_ZERO_INIT, T_ZERO, T_COARSE_INIT, T_DENS, T_POINT,
+        T_EDGE_INIT, T_EDGE_START, T_EDGE_UP, T_EDGE_DOWN,
+        T_FINE_INIT, T_FINE, T_FINE_CENTRE,
+        T_ALIGN_MARK, T_ALIGN_CHECK, T_ALIGN_FLUSH, T_ALIGN_ARM, T_ALIGN_SEND,
+        T_MEASURE, T_MEASURE_DONE, T_UNWIND
+    } step_t;
 
-    rt_state_t state, ret, sub_ret;
-
-    // per-lane and per-slicer state, slicer s = 0 ue, 1 le, 2 uo, 3 lo
-    logic [5:0] delay_r   [LANES];
-    logic [5:0] target    [LANES];
-    logic [2:0] boost_r   [LANES];
-    logic [6:0] thr_r     [LANES][4];
-    logic [6:0] zero_r    [LANES][4];
-    logic [6:0] start_thr [LANES][4];
-    logic [6:0] span      [LANES][4];
-    logic [6:0] span_up   [LANES][4];
-    logic       clamped   [LANES][4];
-    logic [7:0] height_r  [LANES];
-
-    // coarse sweep: error-free area and longest error-free run of the current code
-    logic [4:0] area      [LANES];
-    logic       run_on    [LANES];
-    logic [3:0] run_low   [LANES];
-    logic [3:0] run_high  [LANES];
-    logic [3:0] best_low  [LANES];
-    logic [3:0] best_high [LANES];
-    logic       best_any  [LANES];
-
-    // three best codes by area, entry 0 the best
-    logic [4:0] top_area  [LANES][3];
-    logic [2:0] top_code  [LANES][3];
-    logic [3:0] top_low   [LANES][3];
-    logic [3:0] top_high  [LANES][3];
-    logic [27:0] top_thr  [LANES][3];
-    logic [1:0] rank_slot [LANES];
-
-    // chosen code after the edge search
-    logic [2:0] pick_code [LANES];
-    logic [7:0] pick_h    [LANES];
-    logic [4:0] pick_area [LANES];
-    logic [6:0] pick_thr  [LANES][4];
-    logic       take      [LANES];
-    logic [3:0] pick_low  [LANES];
-    logic [3:0] pick_high [LANES];
-
-    // fine sweep
-    logic [5:0] fine_low  [LANES];
-    logic [5:0] fine_high [LANES];
-    logic       stopped   [LANES];
-
+    step_t      step;
+    logic [3:0] lane;
     logic [2:0] sar;
     logic [2:0] code_index;
     logic [3:0] point;
-    logic [3:0] visited;
     logic       sweep_down;
     logic [1:0] candidate;
-    logic [2:0] fine_steps;
-    logic [2:0] move_timer;
+    logic       final_search;
+    logic [3:0] fine_sweeps;
+    logic       all_finished;
     logic [5:0] flush_timer;
-    logic [7:0] edge_window;
-    logic [LANES-1:0] ack_sync;
+
+    // lane handshakes: a request waits until the lane's delay has reached its target
+    logic [LANES-1:0] ack_sync, pending;
 
     sync_bits #(.WIDTH(LANES)) u_ack_sync (.clk(clk), .rst_n(rst_n), .d(lane_ack), .q(ack_sync));
 
-    // Counts and flags come from the lane clocks. They are read only after every
-    // acknowledge has crossed, and the lanes hold them until the next request.
-    function automatic logic [11:0] count_of(input int l, input int s);
-        return lane_counts[48*l + 12*s +: 12];
+    // per-lane codes
+    logic [5:0]  target  [LANES];
+    logic [27:0] thr_r   [LANES];
+
+    // ------------------------------------------------------------------
+    // the visited lane's inputs
+    logic [3:0]  decided_bits;
+    logic [27:0] thr_now;
+    logic [5:0]  target_now;
+    logic        outstanding;
+
+    // A register read shares the datapath's multiplexers while no step runs.
+    logic [3:0]        selected;
+    logic [RECORD-1:0] read_record;
+    logic              zero_known, height_known;
+
+    assign selected = (step == T_IDLE) ? read_lane : lane;
+
+    always_comb begin
+        decided_bits = lane_decision[4*selected +: 4];
+        thr_now      = thr_r[selected];
+        target_now   = target[selected];
+        outstanding  = pending[lane] || ack_sync[lane] != lane_req[lane];
+        read_count   = lane_count[14*selected +: 14];
+        read_thr     = thr_now;
+        read_record  = ring[read_lane];
+        read_zero    = zero_known ? read_record[ZERO +: 28] : {4{7'd64}};
+        read_height  = height_known ? read_record[HEIGHT +: 8] : 8'd0;
+    end
+
+    // Goals of the ones counts: half of the decisions of one slicer, 6/16 of both
+    // upper slicers' and just under 10/16 of both lower slicers'.
+    assign lane_goal_a = (lane_op == OP_DENS) ? {1'b0, coarse_words, 3'b000} + {2'b00, coarse_words, 2'b00}
+                                              : {2'b00, coarse_words, 3'b000};
+    assign lane_goal_b = {1'b0, coarse_words, 4'b0000} + {3'b000, coarse_words, 2'b00} - 13'd1;
+
+    // ------------------------------------------------------------------
+    // arithmetic of one slicer
+
+    // One step of a bisection: keep or drop the trial bit, then try the next one.
+    function automatic logic [6:0] bisect(input logic [6:0] decided, input logic [2:0] bit_at,
+                                          input logic keep);
+        logic [6:0] kept;
+        kept = keep ? decided | (7'd1 << bit_at) : decided;
+        return (bit_at == 3'd0) ? kept : kept | (7'd1 << (bit_at - 3'd1));
     endfunction
 
-    function automatic logic lane_clean(input int l);
-        return lane_counts[48*l +: 48] == 48'd0;
+    // Bits above the trial bit of a distance, from the code it gave. A code clamped
+    // at the DAC's end still yields them, and its trial bit reads 0.
+    function automatic logic [6:0] decided_of(input logic [6:0] distance, input logic [2:0] bit_at);
+        return distance & ~((7'd2 << bit_at) - 7'd1);
     endfunction
 
-    function automatic logic [6:0] clamp_add(input logic [6:0] base, input logic [6:0] step);
+    // a code moved up or down by a distance, clamped to the DAC
+    function automatic logic [6:0] moved(input logic [6:0] base, input logic [6:0] distance,
+                                         input logic up);
         logic [7:0] sum;
-        sum = base + step;
-        return sum[7] ? 7'd127 : sum[6:0];
-    endfunction
-
-    function automatic logic [6:0] clamp_sub(input logic [6:0] base, input logic [6:0] step);
-        return (step > base) ? 7'd0 : base - step;
+        sum = up ? {1'b0, base} + {1'b0, distance} : {1'b0, base} - {1'b0, distance};
+        return !sum[7] ? sum[6:0] : (up ? 7'd127 : 7'd0);
     endfunction
 
     function automatic logic [5:0] coarse_delay(input logic [3:0] index);
@@ -154,786 +182,694 @@ module read_train #(
         return {sum, 1'b0} + 6'd2;
     endfunction
 
-    function automatic logic [6:0] bit_of(input logic [2:0] position);
-        return 7'd1 << position;
+    function automatic logic [23:0] top_at(input logic [71:0] tops, input logic [1:0] index);
+        case (index)
+            2'd0:    return tops[23:0];
+            2'd1:    return tops[47:24];
+            default: return tops[71:48];
+        endcase
     endfunction
 
-    // outputs
+    // ------------------------------------------------------------------
+    // The update datapath: one lane a cycle, all four of its slicers at once
+    logic        visit, visit_done, visit_finished;
+    logic        request;
+    logic [2:0]  request_op;
+    logic [7:0]  request_words;
+    logic [27:0] thr_next;
+    logic [2:0]  boost_next;
+    logic [5:0]  target_next;
+    logic        lane_fails;
+
+    // A visit waits for the lane's last count. One that changes the request's op
+    // or window also waits until no lane has a count outstanding, because the lanes
+    // read the op, the window and the goals while they count.
+    logic all_idle, same_request;
+
+    assign all_idle     = pending == '0 && ack_sync == lane_req;
+    assign same_request = request_op == lane_op && request_words == lane_words;
+    assign visit = step != T_IDLE && step != T_ALIGN_FLUSH
+                   && (step == T_UNWIND || (!outstanding && (!request || same_request || all_idle)));
+
+    // fields of the head record and of the candidates
+    logic [27:0] zero, pick_thr, base, span_up;
+    logic [71:0] tops;
+    logic [32:0] region;
+    logic [1:0]  pick;
+    logic [7:0]  height_kept;
+    logic [23:0] chosen, picked, next_candidate;
+
+    // coarse region
+    logic [4:0] top_area [3];
+    logic [4:0] area;
+    logic       run_on;
+    logic [3:0] run_start, best_low, best_high;
+
+    // fine region
+    logic       side, finished;
+    logic [2:0] steps;
+    logic [5:0] fine_low, fine_high;
+
     always_comb begin
-        for (int l = 0; l < LANES; l++) begin
-            delay[6*l +: 6]       = delay_r[l];
-            boost[3*l +: 3]       = boost_r[l];
-            eye_height[8*l +: 8]  = height_r[l];
-            for (int s = 0; s < 4; s++) begin
-                thr[28*l + 7*s +: 7]       = thr_r[l][s];
-                zero_code[28*l + 7*s +: 7] = zero_r[l][s];
-            end
+        zero        = head[ZERO +: 28];
+        tops        = head[TOPS +: 72];
+        region      = head[REGION +: 33];
+        pick        = head[PICK +: 2];
+        height_kept = head[HEIGHT +: 8];
+        pick_thr    = head[PICK_THR +: 28];
+        chosen      = top_at(tops, candidate);
+        picked      = top_at(tops, pick);
+        next_candidate = top_at(tops, candidate + 2'd1);
+
+        top_area[0] = region[32:28];
+        top_area[1] = region[27:23];
+        top_area[2] = region[22:18];
+        area        = region[17:13];
+        run_on      = region[12];
+        run_start   = region[11:8];
+        best_low    = region[7:4];
+        best_high   = region[3:0];
+
+        side      = region[16];
+        steps     = region[15:13];
+        finished  = region[12];
+        fine_low  = region[11:6];
+        fine_high = region[5:0];
+
+        span_up = region[27:0];
+
+        // Starting thresholds of a candidate: its density distances from the zero-trim
+        // codes. The final search starts from the centred thresholds of the chosen code.
+        for (int s = 0; s < 4; s++)
+            base[7*s +: 7] = final_search ? pick_thr[7*s +: 7]
+                                          : moved(zero[7*s +: 7], {1'b0, s % 2 == 0 ? chosen[11:6] : chosen[5:0]},
+                                                  s % 2 == 0);
+    end
+
+    always_comb begin
+        logic [6:0]  distance, decided, kept, origin;
+        logic [7:0]  height, total;
+        logic        keep, up, clean, taken, last_point;
+        logic [3:0]  low, high;
+        logic [23:0] entry;
+        logic [32:0] region_next;
+        logic [27:0] span_next;
+        logic [6:0]  dens_kept [2];
+
+        head_next     = head;
+        region_next   = region;
+        span_next     = span_up;
+        request       = 1'b0;
+        request_op    = OP_ONES;
+        request_words = coarse_words;
+        boost_next    = boost[3*lane +: 3];
+        target_next   = target_now;
+        thr_next      = thr_now;
+        lane_fails    = 1'b0;
+        clean         = decided_bits == 4'b0000;
+        last_point    = point == (sweep_down ? 4'd0 : 4'd15);
+        height        = 8'hFF;
+        taken         = 1'b0;
+        low           = '0;
+        high          = '0;
+        entry         = '0;
+        distance      = '0;
+        decided       = '0;
+        kept          = '0;
+        origin        = '0;
+        keep          = 1'b0;
+        up            = 1'b0;
+        total         = '0;
+
+        // Density distances: one for both upper slicers, from ue, and one for both
+        // lower ones, from le
+        for (int p = 0; p < 2; p++) begin
+            distance     = p == 0 ? thr_now[6:0] - zero[6:0] : zero[13:7] - thr_now[13:7];
+            dens_kept[p] = bisect(decided_of(distance, sar), sar,
+                                  p == 0 ? decided_bits[0] : !decided_bits[1]);
         end
+
+        case (step)
+            // zero trim: bisect every threshold from 0 to half ones
+            T_ZERO_INIT: begin
+                thr_next   = {4{7'd64}};
+                request    = 1'b1;
+                request_op = OP_ONES_FIRST;
+            end
+
+            T_ZERO: begin
+                for (int s = 0; s < 4; s++)
+                    thr_next[7*s +: 7] = bisect(decided_of(thr_now[7*s +: 7], sar), sar, decided_bits[s]);
+                request = sar != 3'd0;
+                if (sar == 3'd0) begin
+                    head_next[ZERO +: 28] = thr_next;
+                    for (int s = 0; s < 4; s++)
+                        if (thr_next[7*s +: 7] == 7'd0 || thr_next[7*s +: 7] == 7'd127)
+                            lane_fails = 1'b1;
+                end
+            end
+
+            // Density search of each code: upper thresholds a distance above their
+            // zero-trim code and lower ones below it, one distance for the two
+            // phases, so that 6/16 of the decisions of both upper slicers are ones
+            // and 10/16 of both lower ones.
+            T_COARSE_INIT: begin
+                boost_next  = '0;
+                target_next = coarse_delay(4'd0);
+                for (int s = 0; s < 4; s++)
+                    thr_next[7*s +: 7] = moved(zero[7*s +: 7], 7'd32, s % 2 == 0);
+                head_next[TOPS + 23] = 1'b0;
+                head_next[TOPS + 47] = 1'b0;
+                head_next[TOPS + 71] = 1'b0;
+                region_next = '0;
+                request     = 1'b1;
+                request_op  = OP_DENS;
+            end
+
+            T_DENS: begin
+                for (int s = 0; s < 4; s++)
+                    thr_next[7*s +: 7] = moved(zero[7*s +: 7], dens_kept[s % 2], s % 2 == 0);
+                request    = 1'b1;
+                request_op = (sar == 3'd0) ? OP_ERR_ALIGN : OP_DENS;
+            end
+
+            // coarse point: track the error-free area and the longest error-free run
+            T_POINT: begin
+                if (clean) begin
+                    low  = run_on && run_start < point ? run_start : point;
+                    high = run_on && run_start > point ? run_start : point;
+                    if (area == 5'd0 || high - low > best_high - best_low) begin
+                        region_next[7:4] = low;
+                        region_next[3:0] = high;
+                    end
+                    if (!run_on)
+                        region_next[11:8] = point;
+                    region_next[17:13] = area + 5'd1;
+                    region_next[12]    = 1'b1;
+                end else begin
+                    region_next[12] = 1'b0;
+                end
+
+                if (!last_point) begin
+                    target_next = coarse_delay(sweep_down ? point - 4'd1 : point + 4'd1);
+                    request     = 1'b1;
+                    request_op  = OP_ERR_ALIGN;
+                end else begin
+                    // keep the three codes with the largest area, earlier codes first on ties
+                    entry = {region_next[17:13] != 5'd0, code_index, region_next[7:4], region_next[3:0],
+                             6'(thr_now[6:0] - zero[6:0]), 6'(zero[13:7] - thr_now[13:7])};
+                    if (region_next[17:13] > top_area[0]) begin
+                        head_next[TOPS +: 72] = {tops[47:0], entry};
+                        region_next[32:18]    = {region_next[17:13], top_area[0], top_area[1]};
+                    end else if (region_next[17:13] > top_area[1]) begin
+                        head_next[TOPS +: 72] = {tops[47:24], entry, tops[23:0]};
+                        region_next[27:18]    = {region_next[17:13], top_area[1]};
+                    end else if (region_next[17:13] > top_area[2]) begin
+                        head_next[TOPS +: 72] = {entry, tops[47:0]};
+                        region_next[22:18]    = region_next[17:13];
+                    end
+
+                    // the next code starts its density search where this one ended
+                    if (code_index == 3'd7) begin
+                        lane_fails = region_next[32:28] == 5'd0;
+                    end else begin
+                        boost_next = code_index + 3'd1;
+                        for (int s = 0; s < 4; s++)
+                            thr_next[7*s +: 7] = moved(zero[7*s +: 7], 7'd32, s % 2 == 0);
+                        request    = 1'b1;
+                        request_op = OP_DENS;
+                    end
+                    region_next[17:12] = '0;
+                end
+            end
+
+            // ----------------------------------------------------------
+            // edge search of the three best codes, and the final one in the fine stage
+            T_EDGE_INIT: begin
+                boost_next  = chosen[22:20];
+                target_next = run_centre(chosen[19:16], chosen[15:12]);
+                thr_next    = base;
+                head_next[PICK +: 2]   = '0;
+                head_next[HEIGHT +: 8] = '0;
+                request       = 1'b1;
+                request_op    = OP_ERR_ALIGN;
+                request_words = edge_words;
+            end
+
+            // The start point only resynchronises the checker; its counts are not used.
+            T_EDGE_START: begin
+                for (int s = 0; s < 4; s++)
+                    thr_next[7*s +: 7] = moved(base[7*s +: 7], 7'd64, 1'b1);
+                request       = 1'b1;
+                request_op    = OP_ERR_KEEP;
+                request_words = edge_words;
+            end
+
+            // Bisect the distance of every threshold from its start to its upper
+            // error edge, then to its lower one. The last step ranks the code by
+            // the smallest height of its four slicers and keeps the middle between
+            // the edges of every slicer.
+            T_EDGE_UP, T_EDGE_DOWN: begin
+                up = step == T_EDGE_UP;
+                for (int s = 0; s < 4; s++) begin
+                    origin   = base[7*s +: 7];
+                    distance = up ? thr_now[7*s +: 7] - origin : origin - thr_now[7*s +: 7];
+                    decided  = decided_of(distance, sar);
+                    keep     = !decided_bits[s] && distance[sar];
+                    kept     = bisect(decided, sar, keep);
+                    total    = {1'b0, span_up[7*s +: 7]} + {1'b0, kept};
+                    if (total < height)
+                        height = total;
+                    if (sar != 3'd0)
+                        thr_next[7*s +: 7] = moved(origin, kept, up);
+                    else if (up)
+                        thr_next[7*s +: 7] = moved(origin, 7'd64, 1'b0);
+                    else
+                        thr_next[7*s +: 7] = moved(moved(origin, kept, 1'b0), total[7:1], 1'b1);
+                    if (up && sar == 3'd0)
+                        span_next[7*s +: 7] = kept;
+                end
+                region_next = {5'd0, span_next};
+                taken = chosen[23] && height != 8'd0 && height > height_kept;
+
+                if (sar != 3'd0 || up) begin
+                    request       = 1'b1;
+                    request_op    = OP_ERR_KEEP;
+                    request_words = edge_words;
+                end else if (final_search) begin
+                    head_next[HEIGHT +: 8] = height;
+                    lane_fails = height == 8'd0;
+                end else begin
+                    if (taken) begin
+                        head_next[PICK +: 2]      = candidate;
+                        head_next[HEIGHT +: 8]    = height;
+                        head_next[PICK_THR +: 28] = thr_next;
+                    end
+                    if (candidate == 2'd2) begin
+                        lane_fails = !taken && height_kept == 8'd0;
+                    end else begin
+                        boost_next  = next_candidate[22:20];
+                        target_next = run_centre(next_candidate[19:16], next_candidate[15:12]);
+                        for (int s = 0; s < 4; s++)
+                            thr_next[7*s +: 7] = moved(zero[7*s +: 7],
+                                                       {1'b0, s % 2 == 0 ? next_candidate[11:6] : next_candidate[5:0]},
+                                                       s % 2 == 0);
+                        request       = 1'b1;
+                        request_op    = OP_ERR_ALIGN;
+                        request_words = edge_words;
+                    end
+                end
+            end
+
+            // ----------------------------------------------------------
+            // Fine sweep: from each end of the chosen code's run, step the delay
+            // outward to its error edge, at most five points a side.
+            T_FINE_INIT: begin
+                boost_next  = picked[22:20];
+                target_next = coarse_delay(picked[19:16]);
+                thr_next    = pick_thr;
+                region_next = {16'd0, 1'b0, 3'd0, 1'b0, coarse_delay(picked[19:16]),
+                               coarse_delay(picked[15:12])};
+                request     = 1'b1;
+                request_op  = OP_ERR_ALIGN;
+            end
+
+            T_FINE: begin
+                if (!finished) begin
+                    if (!side) begin
+                        if (clean)
+                            region_next[11:6] = target_now;
+                        if (clean && target_now != 6'd0 && steps != 3'd4) begin
+                            target_next        = target_now - 6'd1;
+                            region_next[15:13] = steps + 3'd1;
+                        end else begin
+                            target_next        = coarse_delay(picked[15:12]);
+                            region_next[16]    = 1'b1;
+                            region_next[15:13] = '0;
+                        end
+                        request    = 1'b1;
+                        request_op = OP_ERR_ALIGN;
+                    end else begin
+                        if (clean)
+                            region_next[5:0] = target_now;
+                        if (clean && target_now != 6'd63 && steps != 3'd4) begin
+                            target_next        = target_now + 6'd1;
+                            region_next[15:13] = steps + 3'd1;
+                            request            = 1'b1;
+                            request_op         = OP_ERR_ALIGN;
+                        end else begin
+                            region_next[12] = 1'b1;
+                        end
+                    end
+                end
+            end
+
+            // centre the delay, then search the edges again from the kept thresholds
+            T_FINE_CENTRE: begin
+                target_next   = 6'(({1'b0, fine_low} + {1'b0, fine_high}) >> 1);
+                request       = 1'b1;
+                request_op    = OP_ERR_ALIGN;
+                request_words = edge_words;
+            end
+
+            // ----------------------------------------------------------
+            T_ALIGN_MARK: begin
+                request       = 1'b1;
+                request_op    = OP_MARKER;
+                request_words = '0;
+            end
+
+            T_ALIGN_CHECK: lane_fails = !lane_flag[lane];
+
+            T_ALIGN_ARM: begin
+                request       = 1'b1;
+                request_op    = OP_ARM;
+                request_words = '0;
+            end
+
+            T_MEASURE: begin
+                request       = 1'b1;
+                request_op    = OP_ERR_SYNC;
+                request_words = edge_words;
+            end
+
+            default: ;
+        endcase
+
+        head_next[REGION +: 33] = region_next;
+        visit_finished = region_next[12];
     end
 
-    logic all_acked, all_at_target, all_near_target, all_stopped;
+    // ------------------------------------------------------------------
+    // sequence of steps
+    logic             last_lane, start_held;
 
-    // slot of the current code among the three best, 3 for none
-    always_comb begin
-        for (int l = 0; l < LANES; l++)
-            if (area[l] > top_area[l][0])
-                rank_slot[l] = 2'd0;
-            else if (area[l] > top_area[l][1])
-                rank_slot[l] = 2'd1;
-            else if (area[l] > top_area[l][2])
-                rank_slot[l] = 2'd2;
-            else
-                rank_slot[l] = 2'd3;
-    end
+    assign last_lane  = lane == 4'(LANES - 1);
+    assign visit_done = visit && last_lane;
 
-    // rank by the smaller eye height, then by coarse area
-    always_comb begin
-        for (int l = 0; l < LANES; l++)
-            take[l] = state == R_EDGE_NEXT && top_area[l][candidate] != 5'd0 && height_r[l] != 8'd0
-                      && (height_r[l] > pick_h[l]
-                          || (height_r[l] == pick_h[l] && top_area[l][candidate] > pick_area[l]));
-    end
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step         <= T_IDLE;
+            lane         <= '0;
+            sar          <= '0;
+            code_index   <= '0;
+            point        <= '0;
+            sweep_down   <= 1'b0;
+            candidate    <= '0;
+            final_search <= 1'b0;
+            fine_sweeps  <= '0;
+            all_finished <= 1'b1;
+            flush_timer  <= '0;
+            done         <= 1'b0;
+            fail         <= '0;
+            fail_mask    <= '0;
+            tx_sel       <= TX_MIDDLE;
+            arm_done     <= 1'b0;
+            lane_op      <= OP_ONES;
+            lane_words   <= '0;
+            start_held   <= 1'b0;
+            zero_known   <= 1'b0;
+            height_known <= 1'b0;
+        end else begin
+            done <= 1'b0;
 
-    always_comb begin
-        all_acked     = 1'b1;
-        all_at_target   = 1'b1;
-        all_near_target = 1'b1;
-        all_stopped     = 1'b1;
-        for (int l = 0; l < LANES; l++) begin
-            if (ack_sync[l] != lane_req)
-                all_acked = 1'b0;
-            if (delay_r[l] != target[l])
-                all_at_target = 1'b0;
-            if (delay_r[l] != target[l] && delay_r[l] + 6'd1 != target[l]
-                && delay_r[l] != target[l] + 6'd1)
-                all_near_target = 1'b0;
-            if (!stopped[l])
-                all_stopped = 1'b0;
+            if (visit) begin
+                lane <= lane + 4'd1;
+                if (lane_fails)
+                    fail_mask[lane] <= 1'b1;
+                if (request) begin
+                    lane_op    <= request_op;
+                    lane_words <= request_words;
+                end
+                if (step == T_FINE && !visit_finished)
+                    all_finished <= 1'b0;
+            end
+
+            // A start that comes while the ring turns on is kept for its end
+            if (start && step != T_IDLE)
+                start_held <= 1'b1;
+
+            // An aborted sequence turns the ring on to lane 0 before it stops.
+            if (abort) begin
+                if (lane == 4'd0 && !visit)
+                    step <= T_IDLE;
+                else
+                    step <= T_UNWIND;
+                tx_sel     <= TX_MIDDLE;
+                start_held <= 1'b0;
+            end else if (step == T_IDLE) begin
+                start_held <= 1'b0;
+                if (start || start_held) begin
+                    fail      <= '0;
+                    fail_mask <= '0;
+                    sar       <= 3'd6;
+                    case (phase)
+                        PH_ZERO: begin
+                            tx_sel   <= TX_MIDDLE;
+                            arm_done <= 1'b0;
+                            step     <= T_ZERO_INIT;
+                        end
+                        PH_COARSE: begin
+                            tx_sel     <= TX_PRBS;
+                            code_index <= '0;
+                            point      <= '0;
+                            sweep_down <= 1'b0;
+                            step       <= T_COARSE_INIT;
+                        end
+                        PH_EDGE: begin
+                            candidate    <= '0;
+                            final_search <= 1'b0;
+                            step         <= T_EDGE_INIT;
+                        end
+                        PH_FINE: begin
+                            fine_sweeps  <= '0;
+                            all_finished <= 1'b1;
+                            step         <= T_FINE_INIT;
+                        end
+                        PH_ALIGN: begin
+                            tx_sel   <= TX_FRAME;
+                            arm_done <= 1'b0;
+                            step     <= T_ALIGN_MARK;
+                        end
+                        default: step <= T_MEASURE;
+                    endcase
+                end
+            end else if (step == T_ALIGN_FLUSH) begin
+                // let the last frame markers drain before the lanes are armed
+                flush_timer <= flush_timer - 6'd1;
+                if (flush_timer == 6'd1)
+                    step <= T_ALIGN_ARM;
+            end else if (visit_done) begin
+                case (step)
+                    T_ZERO_INIT: step <= T_ZERO;
+                    T_ZERO: begin
+                        sar <= sar - 3'd1;
+                        if (sar == 3'd0) begin
+                            zero_known <= 1'b1;
+                            step       <= T_IDLE;
+                            done <= 1'b1;
+                            if (fail_mask != '0 || lane_fails)
+                                fail <= FAIL_ZERO_END;
+                        end
+                    end
+
+                    T_COARSE_INIT: begin
+                        sar  <= 3'd5;
+                        step <= T_DENS;
+                    end
+                    T_DENS: begin
+                        sar <= sar - 3'd1;
+                        if (sar == 3'd0)
+                            step <= T_POINT;
+                    end
+                    T_POINT: begin
+                        if (point == (sweep_down ? 4'd0 : 4'd15)) begin
+                            sar <= 3'd5;
+                            if (code_index == 3'd7) begin
+                                step <= T_IDLE;
+                                done <= 1'b1;
+                                if (fail_mask != '0 || lane_fails)
+                                    fail <= FAIL_NO_EYE;
+                            end else begin
+                                code_index <= code_index + 3'd1;
+                                sweep_down <= ~sweep_down;
+                                step       <= T_DENS;
+                            end
+                        end else begin
+                            point <= sweep_down ? point - 4'd1 : point + 4'd1;
+                        end
+                    end
+
+                    T_EDGE_INIT, T_FINE_CENTRE: begin
+                        height_known <= 1'b1;
+                        step         <= T_EDGE_START;
+                    end
+                    T_EDGE_START: begin
+                        sar  <= 3'd6;
+                        step <= T_EDGE_UP;
+                    end
+                    T_EDGE_UP: begin
+                        sar <= sar - 3'd1;
+                        if (sar == 3'd0) begin
+                            sar  <= 3'd6;
+                            step <= T_EDGE_DOWN;
+                        end
+                    end
+                    T_EDGE_DOWN: begin
+                        sar <= sar - 3'd1;
+                        if (sar == 3'd0) begin
+                            if (final_search || candidate == 2'd2) begin
+                                step <= T_IDLE;
+                                done <= 1'b1;
+                                if (fail_mask != '0 || lane_fails)
+                                    fail <= FAIL_NO_EYE;
+                            end else begin
+                                candidate <= candidate + 2'd1;
+                                step      <= T_EDGE_START;
+                            end
+                        end
+                    end
+
+                    T_FINE_INIT: step <= T_FINE;
+                    T_FINE: begin
+                        fine_sweeps  <= fine_sweeps + 4'd1;
+                        all_finished <= 1'b1;
+                        if ((all_finished && visit_finished) || fine_sweeps == 4'd11) begin
+                            final_search <= 1'b1;
+                            step         <= T_FINE_CENTRE;
+                        end
+                    end
+
+                    T_ALIGN_MARK: step <= T_ALIGN_CHECK;
+                    T_ALIGN_CHECK: begin
+                        if (fail_mask != '0 || lane_fails) begin
+                            fail   <= FAIL_NO_MARKER;
+                            done   <= 1'b1;
+                            tx_sel <= TX_MIDDLE;
+                            step   <= T_IDLE;
+                        end else begin
+                            tx_sel      <= TX_MIDDLE;
+                            flush_timer <= 6'd32;
+                            step        <= T_ALIGN_FLUSH;
+                        end
+                    end
+                    T_ALIGN_ARM: step <= T_ALIGN_SEND;
+                    T_ALIGN_SEND: begin
+                        tx_sel   <= TX_MARKER;
+                        arm_done <= 1'b1;
+                        done     <= 1'b1;
+                        step     <= T_IDLE;
+                    end
+
+                    T_MEASURE: step <= T_MEASURE_DONE;
+                    T_UNWIND:  step <= T_IDLE;
+                    default: begin
+                        step <= T_IDLE;
+                        done <= 1'b1;
+                    end
+                endcase
+            end
+
+            // one marker only
+            if (tx_sel == TX_MARKER)
+                tx_sel <= TX_MIDDLE;
+
         end
     end
 
     // ------------------------------------------------------------------
-    // Slicer datapath. Every search is a bisection of a distance (span) from a
-    // base code, so all 64 slicers share one step rule and one adder each.
-    localparam logic [2:0] SL_NONE   = 3'd0;
-    localparam logic [2:0] SL_ZERO   = 3'd1;
-    localparam logic [2:0] SL_DENS   = 3'd2;
-    localparam logic [2:0] SL_UP     = 3'd3;
-    localparam logic [2:0] SL_DOWN   = 3'd4;
-    localparam logic [2:0] SL_CENTRE = 3'd5;
+    // The ring turns once a visit. The records have no reset: every field is
+    // written in a stage before that stage reads it.
+    logic ring_clock;
 
-    logic [2:0]  sl_mode;
-    logic        sl_init, sl_capture, sl_final;
-    logic [6:0]  sl_init_span;
-    logic [11:0] goal_half, goal_upper, goal_lower;
-    logic [LANES-1:0] zero_end;
+    clock_gate u_ring_gate (.clk(clk), .enable(visit), .gated(ring_clock));
 
-    always_comb begin
-        sl_mode      = SL_NONE;
-        sl_init      = 1'b0;
-        sl_init_span = 7'd64;
-        sl_capture   = (state == R_EDGE_START);
-        case (state)
-            R_IDLE: begin
-                if (start && phase == PH_ZERO) begin
-                    sl_mode = SL_ZERO;
-                    sl_init = 1'b1;
-                end
-            end
-            R_ZERO_STEP: sl_mode = SL_ZERO;
-            R_DENS_STEP: begin
-                sl_mode      = SL_DENS;
-                sl_init      = (sar == 3'd6);
-                sl_init_span = 7'd32;
-            end
-            R_EDGE_GOOD: begin
-                sl_mode = SL_UP;
-                sl_init = 1'b1;
-            end
-            R_EDGE_UP:   sl_mode = SL_UP;
-            R_EDGE_TURN: begin
-                sl_mode = SL_DOWN;
-                sl_init = 1'b1;
-            end
-            R_EDGE_DOWN: sl_mode = SL_DOWN;
-            R_FINE_END:  sl_mode = (phase == PH_FINE) ? SL_CENTRE : SL_NONE;
-            default: ;
-        endcase
-        sl_final = !sl_init && sar == 3'd0;
+    assign head = ring[0];
+
+    always_ff @(posedge ring_clock) begin
+        for (int l = 0; l < LANES - 1; l++)
+            ring[l] <= ring[l + 1];
+        ring[LANES - 1] <= head_next;
     end
 
-    always_comb begin
-        for (int l = 0; l < LANES; l++) begin
-            zero_end[l] = 1'b0;
-            for (int s = 0; s < 4; s++)
-                if (zero_r[l][s] == 7'd0 || zero_r[l][s] == 7'd127)
-                    zero_end[l] = 1'b1;
-        end
-    end
+    // ------------------------------------------------------------------
+    // per-lane codes, written by the visit through one clock gate a lane
+    for (genvar l = 0; l < LANES; l++) begin : g_codes
+        logic        code_clock;
+        logic [5:0]  target_l;
+        logic [2:0]  boost_l;
+        logic [27:0] thr_l;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        logic [11:0] count, goal;
-        logic        upper, keep, subtract, clamped_now;
-        logic [6:0]  span_dec, span_next, base, result;
-        logic [7:0]  sum, height, lane_min;
+        // The gate stays open in reset, so the flops see a clock edge while they are reset.
+        clock_gate u_gate (.clk(clk), .enable((visit && lane == 4'(l)) || !rst_n), .gated(code_clock));
 
-        if (!rst_n) begin
-            count = '0;
-            goal = '0;
-            upper = 1'b0;
-            keep = 1'b0;
-            subtract = 1'b0;
-            clamped_now = 1'b0;
-            span_dec = '0;
-            span_next = '0;
-            base = '0;
-            result = '0;
-            sum = '0;
-            height = '0;
-            lane_min = '0;
-            goal_half  <= '0;
-            goal_upper <= '0;
-            goal_lower <= '0;
-            for (int l = 0; l < LANES; l++) begin
-                height_r[l] <= '0;
-                for (int k = 0; k < 3; k++)
-                    top_thr[l][k] <= {4{7'd64}};
-                for (int s = 0; s < 4; s++) begin
-                    thr_r[l][s]     <= 7'd64;
-                    zero_r[l][s]    <= 7'd64;
-                    start_thr[l][s] <= 7'd64;
-                    span[l][s]      <= '0;
-                    span_up[l][s]   <= '0;
-                    pick_thr[l][s]  <= 7'd64;
-                    clamped[l][s]   <= 1'b0;
-                end
-            end
-        end else begin
-            // half, 6/16 and 10/16 of the decisions in a coarse window
-            goal_half  <= {1'b0, coarse_words, 3'b000};
-            goal_upper <= {2'b00, coarse_words, 2'b00} + {3'b000, coarse_words, 1'b0};
-            goal_lower <= {1'b0, coarse_words, 3'b000} + {3'b000, coarse_words, 1'b0} - 12'd1;
-
-            for (int l = 0; l < LANES; l++) begin
-                // Keep the thresholds of each of the three best codes. The error-free run
-                // of the code was counted with them, so the edge search starts in the eye.
-                if (state == R_COARSE_RANK) begin
-                    case (rank_slot[l])
-                        2'd0: begin
-                            top_thr[l][0] <= {thr_r[l][3], thr_r[l][2], thr_r[l][1], thr_r[l][0]};
-                            top_thr[l][1] <= top_thr[l][0];
-                            top_thr[l][2] <= top_thr[l][1];
-                        end
-                        2'd1: begin
-                            top_thr[l][1] <= {thr_r[l][3], thr_r[l][2], thr_r[l][1], thr_r[l][0]};
-                            top_thr[l][2] <= top_thr[l][1];
-                        end
-                        2'd2: top_thr[l][2] <= {thr_r[l][3], thr_r[l][2], thr_r[l][1], thr_r[l][0]};
-                        default: ;
-                    endcase
-                end
-
-                lane_min = 8'hFF;
-                for (int s = 0; s < 4; s++) begin
-                    upper = (s == 0 || s == 2);
-                    count = count_of(l, s);
-
-                    // keep the trial bit or drop it
-                    goal = (sl_mode == SL_ZERO) ? goal_half : (upper ? goal_upper : goal_lower);
-                    case (sl_mode)
-                        SL_ZERO: keep = count > goal;
-                        SL_DENS: keep = upper ? count > goal : !(count > goal);
-                        default: keep = count == 12'd0 && !clamped[l][s];
-                    endcase
-                    span_dec = keep ? span[l][s] : span[l][s] & ~bit_of(sar);
-                    if (sl_init)
-                        span_next = sl_init_span;
-                    else if (sl_mode == SL_CENTRE || sar == 3'd0)
-                        span_next = (sl_mode == SL_CENTRE) ? span[l][s] : span_dec;
-                    else
-                        span_next = span_dec | bit_of(sar - 3'd1);
-
-                    // base plus or minus the span, clamped to the DAC
-                    base = (sl_mode == SL_ZERO) ? 7'd0 :
-                           (sl_mode == SL_DENS) ? zero_r[l][s] : start_thr[l][s];
-                    subtract = (sl_mode == SL_DOWN) || (sl_mode == SL_DENS && !upper);
-                    sum = subtract ? {1'b0, base} - {1'b0, span_next}
-                                   : {1'b0, base} + {1'b0, span_next};
-                    clamped_now = sum[7];
-                    result = !sum[7] ? sum[6:0] : (subtract ? 7'd0 : 7'd127);
-
-                    height = {1'b0, span_up[l][s]} + {1'b0, span_dec};
-                    if (height < lane_min)
-                        lane_min = height;
-
-                    if (sl_capture)
-                        start_thr[l][s] <= thr_r[l][s];
-
-                    if (sl_mode != SL_NONE) begin
-                        thr_r[l][s]   <= result;
-                        clamped[l][s] <= clamped_now;
-                        span[l][s]    <= span_next;
-                    end
-
-                    // Keep the centre of the chosen code, where fine centring starts.
-                    if (take[l])
-                        pick_thr[l][s] <= start_thr[l][s] + span[l][s];
-                    if (state == R_IDLE && start && phase == PH_FINE)
-                        thr_r[l][s] <= pick_thr[l][s];
-                    if (state == R_EDGE_CAND)
-                        thr_r[l][s] <= top_thr[l][candidate][7*s +: 7];
-                    if (sl_mode == SL_ZERO && sl_final)
-                        zero_r[l][s] <= result;
-                    if (sl_mode == SL_UP && sl_final)
-                        span_up[l][s] <= span_dec;
-
-                    // Keep the lower edge as the base and half the height as the span,
-                    // so that the centring step adds them.
-                    if (sl_mode == SL_DOWN && sl_final) begin
-                        start_thr[l][s] <= result;
-                        span[l][s]      <= height[7:1];
-                    end
-                end
-                if (sl_mode == SL_DOWN && sl_final)
-                    height_r[l] <= lane_min;
-            end
-        end
-    end
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        logic [3:0] next_point;
-        logic [3:0] low, high;
-
-        if (!rst_n) begin
-            next_point = '0;
-            low = '0;
-            high = '0;
-            state       <= R_IDLE;
-            ret         <= R_IDLE;
-            sub_ret     <= R_IDLE;
-            done        <= 1'b0;
-            fail        <= '0;
-            fail_mask   <= '0;
-            lane_req    <= 1'b0;
-            lane_op     <= OP_ONES;
-            lane_words  <= '0;
-            tx_sel      <= TX_MIDDLE;
-            rx_lock     <= 1'b0;
-            sar         <= '0;
-            code_index  <= '0;
-            point       <= '0;
-            visited     <= '0;
-            sweep_down  <= 1'b0;
-            candidate   <= '0;
-            fine_steps  <= '0;
-            move_timer  <= '0;
-            flush_timer <= '0;
-            edge_window <= '0;
-            for (int l = 0; l < LANES; l++) begin
-                delay_r[l]   <= 6'd32;
-                target[l]    <= 6'd32;
-                boost_r[l]   <= '0;
-                area[l]      <= '0;
-                run_on[l]    <= 1'b0;
-                run_low[l]   <= '0;
-                run_high[l]  <= '0;
-                best_low[l]  <= '0;
-                best_high[l] <= '0;
-                best_any[l]  <= 1'b0;
-                pick_code[l] <= '0;
-                pick_h[l]    <= '0;
-                pick_area[l] <= '0;
-                pick_low[l]  <= '0;
-                pick_high[l] <= '0;
-                fine_low[l]  <= '0;
-                fine_high[l] <= '0;
-                stopped[l]   <= 1'b0;
-                for (int k = 0; k < 3; k++) begin
-                    top_area[l][k] <= '0;
-                    top_code[l][k] <= '0;
-                    top_low[l][k]  <= '0;
-                    top_high[l][k] <= '0;
-                end
-            end
-        end else begin
-            done <= 1'b0;
-
-            if (abort) begin
-                state  <= R_IDLE;
-                tx_sel <= TX_MIDDLE;
+        always_ff @(posedge code_clock or negedge rst_n) begin
+            if (!rst_n) begin
+                target_l <= 6'd32;
+                boost_l  <= '0;
+                thr_l    <= {4{7'd64}};
             end else begin
-                case (state)
-                    R_IDLE: begin
-                        if (start) begin
-                            fail      <= '0;
-                            fail_mask <= '0;
-                            case (phase)
-                                // zero trim: bisect every threshold to half ones
-                                PH_ZERO: begin
-                                    rx_lock <= 1'b0;
-                                    tx_sel  <= TX_MIDDLE;
-                                    sar     <= 3'd6;
-                                    lane_op    <= OP_ONES;
-                                    lane_words <= coarse_words;
-                                    ret        <= R_ZERO_STEP;
-                                    state      <= R_MEAS_ISSUE;
-                                end
+                target_l <= target_next;
+                boost_l  <= boost_next;
+                thr_l    <= thr_next;
+            end
+        end
 
-                                PH_COARSE: begin
-                                    rx_lock    <= 1'b0;
-                                    tx_sel     <= TX_PRBS;
-                                    code_index <= '0;
-                                    point      <= '0;
-                                    sweep_down <= 1'b0;
-                                    for (int l = 0; l < LANES; l++) begin
-                                        target[l] <= coarse_delay(4'd0);
-                                        for (int k = 0; k < 3; k++) begin
-                                            top_area[l][k] <= '0;
-                                            top_code[l][k] <= '0;
-                                            top_low[l][k]  <= '0;
-                                            top_high[l][k] <= '0;
-                                        end
-                                    end
-                                    move_timer <= 3'd1;
-                                    ret        <= R_COARSE_CODE;
-                                    state      <= R_MOVE;
-                                end
+        assign target[l]          = target_l;
+        assign thr_r[l]           = thr_l;
+        assign boost[3*l +: 3]    = boost_l;
+        assign thr[28*l +: 28]    = thr_l;
+    end
 
-                                PH_EDGE: begin
-                                    rx_lock   <= 1'b0;
-                                    tx_sel    <= TX_PRBS;
-                                    candidate <= '0;
-                                    for (int l = 0; l < LANES; l++) begin
-                                        pick_h[l]    <= '0;
-                                        pick_area[l] <= '0;
-                                    end
-                                    state <= R_EDGE_CAND;
-                                end
+    // ------------------------------------------------------------------
+    // Delay walk: every lane moves one code toward its target every fourth cycle,
+    // in every mode, and its request goes out once it is there.
+    logic [1:0] walk;
 
-                                // Start from the centre that the edge search found for the
-                                // chosen code. A density start can land on an eye edge.
-                                PH_FINE: begin
-                                    rx_lock <= 1'b0;
-                                    tx_sel  <= TX_PRBS;
-                                    for (int l = 0; l < LANES; l++)
-                                        boost_r[l] <= pick_code[l];
-                                    state <= R_FINE_TO_LOW;
-                                end
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            walk <= '0;
+        else
+            walk <= walk + 2'd1;
+    end
 
-                                // marker frame, slip every lane onto it
-                                PH_ALIGN: begin
-                                    rx_lock    <= 1'b0;
-                                    tx_sel     <= TX_FRAME;
-                                    lane_op    <= OP_MARKER;
-                                    lane_words <= '0;
-                                    ret        <= R_ALIGN_CHECK;
-                                    state      <= R_MEAS_ISSUE;
-                                end
+    for (genvar l = 0; l < LANES; l++) begin : g_walk
+        logic [5:0] now, goal;
+        logic       there;
 
-                                PH_MEASURE: begin
-                                    lane_op    <= OP_ERR_SYNC;
-                                    lane_words <= edge_words;
-                                    ret        <= R_DONE;
-                                    state      <= R_MEAS_ISSUE;
-                                end
+        always_comb begin
+            now = '0;
+            for (int b = 5; b >= 0; b--)
+                now[b] = (b == 5) ? delay_code[6*l + 5] : now[b + 1] ^ delay_code[6*l + b];
+        end
 
-                                default: state <= R_DONE;
-                            endcase
-                        end
-                    end
+        assign goal  = rx_override ? delay_override[6*l +: 6] : target[l];
+        assign there = now == goal;
 
-                    // Move one delay code per update with four words between updates.
-                    // The lanes discard 4 words after the request that follows the
-                    // last update, so the move returns as soon as it is issued.
-                    R_MOVE: begin
-                        move_timer <= move_timer - 3'd1;
-                        if (move_timer == 3'd1) begin
-                            if (all_at_target) begin
-                                state <= ret;
-                            end else begin
-                                for (int l = 0; l < LANES; l++) begin
-                                    if (delay_r[l] < target[l])
-                                        delay_r[l] <= delay_r[l] + 6'd1;
-                                    else if (delay_r[l] > target[l])
-                                        delay_r[l] <= delay_r[l] - 6'd1;
-                                end
-                                move_timer <= 3'd4;
-                                if (all_near_target)
-                                    state <= ret;
-                            end
-                        end
-                    end
+        always_ff @(posedge clk or negedge rst_n) begin
+            logic [5:0] next;
 
-                    R_MEAS_ISSUE: begin
-                        lane_req <= ~lane_req;
-                        state    <= R_MEAS_WAIT;
-                    end
+            if (!rst_n) begin
+                next = '0;
+                delay_code[6*l +: 6] <= 6'd32 ^ 6'd16;
+                pending[l]  <= 1'b0;
+                lane_req[l] <= 1'b0;
+            end else begin
+                next = now;
+                if (walk == 2'd0 && now < goal)
+                    next = now + 6'd1;
+                else if (walk == 2'd0 && now > goal)
+                    next = now - 6'd1;
+                delay_code[6*l +: 6] <= next ^ (next >> 1);
 
-                    R_MEAS_WAIT: begin
-                        if (all_acked)
-                            state <= ret;
-                    end
-
-                    // ------------------------------------------------------------
-                    // zero trim
-                    R_ZERO_STEP: begin
-                        if (sar == 3'd0) begin
-                            state <= R_DONE;
-                        end else begin
-                            sar   <= sar - 3'd1;
-                            state <= R_MEAS_ISSUE;
-                        end
-                    end
-
-                    // ------------------------------------------------------------
-                    // coarse sweep of one boost code
-                    R_COARSE_CODE: begin
-                        for (int l = 0; l < LANES; l++) begin
-                            boost_r[l]  <= code_index;
-                            area[l]     <= '0;
-                            run_on[l]   <= 1'b0;
-                            best_any[l] <= 1'b0;
-                        end
-                        visited <= '0;
-                        sar     <= 3'd6;
-                        sub_ret <= R_COARSE_POINT;
-                        state   <= R_DENS_STEP;
-                    end
-
-                    R_COARSE_POINT: begin
-                        lane_op    <= OP_ERR_ALIGN;
-                        lane_words <= coarse_words;
-                        ret        <= R_COARSE_EVAL;
-                        state      <= R_MEAS_ISSUE;
-                    end
-
-                    R_COARSE_EVAL: begin
-                        for (int l = 0; l < LANES; l++) begin
-                            if (lane_clean(l)) begin
-                                low  = run_on[l] && run_low[l] < point ? run_low[l] : point;
-                                high = run_on[l] && run_high[l] > point ? run_high[l] : point;
-                                area[l]     <= area[l] + 5'd1;
-                                run_on[l]   <= 1'b1;
-                                run_low[l]  <= low;
-                                run_high[l] <= high;
-                                if (!best_any[l] || high - low > best_high[l] - best_low[l]) begin
-                                    best_any[l]  <= 1'b1;
-                                    best_low[l]  <= low;
-                                    best_high[l] <= high;
-                                end
-                            end else begin
-                                run_on[l] <= 1'b0;
-                            end
-                        end
-
-                        visited <= visited + 4'd1;
-                        if (visited == 4'd15) begin
-                            state <= R_COARSE_RANK;
-                        end else begin
-                            next_point = sweep_down ? point - 4'd1 : point + 4'd1;
-                            point <= next_point;
-                            for (int l = 0; l < LANES; l++)
-                                target[l] <= coarse_delay(next_point);
-                            move_timer <= 3'd1;
-                            ret        <= R_COARSE_POINT;
-                            state      <= R_MOVE;
-                        end
-                    end
-
-                    // keep the three codes with the largest area, earlier codes first on ties
-                    R_COARSE_RANK: begin
-                        for (int l = 0; l < LANES; l++) begin
-                            if (area[l] > top_area[l][0]) begin
-                                top_area[l][0] <= area[l];
-                                top_code[l][0] <= code_index;
-                                top_low[l][0]  <= best_low[l];
-                                top_high[l][0] <= best_high[l];
-                                for (int k = 1; k < 3; k++) begin
-                                    top_area[l][k] <= top_area[l][k-1];
-                                    top_code[l][k] <= top_code[l][k-1];
-                                    top_low[l][k]  <= top_low[l][k-1];
-                                    top_high[l][k] <= top_high[l][k-1];
-                                end
-                            end else if (area[l] > top_area[l][1]) begin
-                                top_area[l][1] <= area[l];
-                                top_code[l][1] <= code_index;
-                                top_low[l][1]  <= best_low[l];
-                                top_high[l][1] <= best_high[l];
-                                top_area[l][2] <= top_area[l][1];
-                                top_code[l][2] <= top_code[l][1];
-                                top_low[l][2]  <= top_low[l][1];
-                                top_high[l][2] <= top_high[l][1];
-                            end else if (area[l] > top_area[l][2]) begin
-                                top_area[l][2] <= area[l];
-                                top_code[l][2] <= code_index;
-                                top_low[l][2]  <= best_low[l];
-                                top_high[l][2] <= best_high[l];
-                            end
-                        end
-
-                        if (code_index == 3'd7) begin
-                            for (int l = 0; l < LANES; l++)
-                                if (top_area[l][0] == 5'd0 && area[l] == 5'd0)
-                                    fail_mask[l] <= 1'b1;
-                            state <= R_DONE;
-                        end else begin
-                            // serpentine: the next code sweeps back from here
-                            code_index <= code_index + 3'd1;
-                            sweep_down <= ~sweep_down;
-                            state      <= R_COARSE_CODE;
-                        end
-                    end
-
-                    // ------------------------------------------------------------
-                    // edge search of the three best codes
-                    R_EDGE_CAND: begin
-                        for (int l = 0; l < LANES; l++) begin
-                            boost_r[l] <= top_code[l][candidate];
-                            target[l]  <= run_centre(top_low[l][candidate], top_high[l][candidate]);
-                        end
-                        move_timer <= 3'd1;
-                        ret        <= R_EDGE_START;
-                        state      <= R_MOVE;
-                    end
-
-                    R_EDGE_NEXT: begin
-                        for (int l = 0; l < LANES; l++) begin
-                            if (take[l]) begin
-                                pick_code[l] <= top_code[l][candidate];
-                                pick_h[l]    <= height_r[l];
-                                pick_area[l] <= top_area[l][candidate];
-                                pick_low[l]  <= top_low[l][candidate];
-                                pick_high[l] <= top_high[l][candidate];
-                            end
-                        end
-                        if (candidate == 2'd2) begin
-                            state <= R_FINE_END;
-                        end else begin
-                            candidate <= candidate + 2'd1;
-                            state     <= R_EDGE_CAND;
-                        end
-                    end
-
-                    // ------------------------------------------------------------
-                    // fine sweep: step outward from both ends of the run
-                    R_FINE_TO_LOW: begin
-                        for (int l = 0; l < LANES; l++) begin
-                            target[l]   <= coarse_delay(pick_low[l]);
-                            fine_low[l] <= coarse_delay(pick_low[l]);
-                            stopped[l]  <= 1'b0;
-                        end
-                        fine_steps <= '0;
-                        move_timer <= 3'd1;
-                        ret        <= R_FINE_LOW;
-                        state      <= R_MOVE;
-                    end
-
-                    R_FINE_LOW: begin
-                        lane_op    <= OP_ERR_ALIGN;
-                        lane_words <= coarse_words;
-                        ret        <= R_FINE_LOW_EVAL;
-                        state      <= R_MEAS_ISSUE;
-                    end
-
-                    R_FINE_LOW_EVAL: begin
-                        for (int l = 0; l < LANES; l++) begin
-                            if (!stopped[l]) begin
-                                if (lane_clean(l)) begin
-                                    fine_low[l] <= delay_r[l];
-                                    if (delay_r[l] == 6'd0)
-                                        stopped[l] <= 1'b1;
-                                    else
-                                        target[l] <= delay_r[l] - 6'd1;
-                                end else begin
-                                    stopped[l] <= 1'b1;
-                                end
-                            end
-                        end
-                        fine_steps <= fine_steps + 3'd1;
-                        if (fine_steps == 3'd4 || all_stopped) begin
-                            state <= R_FINE_TO_HIGH;
-                        end else begin
-                            move_timer <= 3'd1;
-                            ret        <= R_FINE_LOW;
-                            state      <= R_MOVE;
-                        end
-                    end
-
-                    R_FINE_TO_HIGH: begin
-                        for (int l = 0; l < LANES; l++) begin
-                            target[l]    <= coarse_delay(pick_high[l]);
-                            fine_high[l] <= coarse_delay(pick_high[l]);
-                            stopped[l]   <= 1'b0;
-                        end
-                        fine_steps <= '0;
-                        move_timer <= 3'd1;
-                        ret        <= R_FINE_HIGH;
-                        state      <= R_MOVE;
-                    end
-
-                    R_FINE_HIGH: begin
-                        lane_op    <= OP_ERR_ALIGN;
-                        lane_words <= coarse_words;
-                        ret        <= R_FINE_HIGH_EVAL;
-                        state      <= R_MEAS_ISSUE;
-                    end
-
-                    R_FINE_HIGH_EVAL: begin
-                        for (int l = 0; l < LANES; l++) begin
-                            if (!stopped[l]) begin
-                                if (lane_clean(l)) begin
-                                    fine_high[l] <= delay_r[l];
-                                    if (delay_r[l] == 6'd63)
-                                        stopped[l] <= 1'b1;
-                                    else
-                                        target[l] <= delay_r[l] + 6'd1;
-                                end else begin
-                                    stopped[l] <= 1'b1;
-                                end
-                            end
-                        end
-                        fine_steps <= fine_steps + 3'd1;
-                        if (fine_steps == 3'd4 || all_stopped) begin
-                            state <= R_FINE_CENTRE;
-                        end else begin
-                            move_timer <= 3'd1;
-                            ret        <= R_FINE_HIGH;
-                            state      <= R_MOVE;
-                        end
-                    end
-
-                    // centre the delay, then the thresholds between their edges
-                    R_FINE_CENTRE: begin
-                        for (int l = 0; l < LANES; l++)
-                            target[l] <= 6'(({1'b0, fine_low[l]} + {1'b0, fine_high[l]}) >> 1);
-                        move_timer <= 3'd1;
-                        ret        <= R_EDGE_START;
-                        state      <= R_MOVE;
-                    end
-
-                    // the slicer datapath centres the thresholds in this state
-                    R_FINE_END: begin
-                        for (int l = 0; l < LANES; l++) begin
-                            if (phase == PH_FINE && height_r[l] == 8'd0)
-                                fail_mask[l] <= 1'b1;
-                            if (phase != PH_FINE && pick_h[l] == 8'd0)
-                                fail_mask[l] <= 1'b1;
-                        end
-                        state <= R_DONE;
-                    end
-
-                    // ------------------------------------------------------------
-                    // Density search, entered with sar = 6 to set up the first point.
-                    // Upper thresholds sit a distance above their zero-trim code and
-                    // lower ones below it; each distance is bisected so that 6/16 of
-                    // the decisions are ones on an upper slicer and 10/16 on a lower one.
-                    R_DENS_STEP: begin
-                        if (sar == 3'd0) begin
-                            state <= sub_ret;
-                        end else begin
-                            sar        <= sar - 3'd1;
-                            lane_op    <= OP_ONES;
-                            lane_words <= coarse_words;
-                            ret        <= R_DENS_STEP;
-                            state      <= R_MEAS_ISSUE;
-                        end
-                    end
-
-                    // ------------------------------------------------------------
-                    // Edge search: check the start point and resynchronise the
-                    // checker there, then bisect the distance to the upper and to the
-                    // lower error edge of every threshold.
-                    R_EDGE_START: begin
-                        edge_window <= edge_words;
-                        lane_op     <= OP_ERR_ALIGN;
-                        lane_words  <= edge_words;
-                        ret         <= R_EDGE_GOOD;
-                        state       <= R_MEAS_ISSUE;
-                    end
-
-                    R_EDGE_GOOD: begin
-                        sar        <= 3'd6;
-                        lane_op    <= OP_ERR_KEEP;
-                        lane_words <= edge_window;
-                        ret        <= R_EDGE_UP;
-                        state      <= R_MEAS_ISSUE;
-                    end
-
-                    R_EDGE_UP: begin
-                        if (sar == 3'd0) begin
-                            state <= R_EDGE_TURN;
-                        end else begin
-                            sar   <= sar - 3'd1;
-                            state <= R_MEAS_ISSUE;
-                        end
-                    end
-
-                    R_EDGE_TURN: begin
-                        sar   <= 3'd6;
-                        ret   <= R_EDGE_DOWN;
-                        state <= R_MEAS_ISSUE;
-                    end
-
-                    R_EDGE_DOWN: begin
-                        if (sar == 3'd0) begin
-                            if (phase == PH_FINE)
-                                state <= R_FINE_END;
-                            else
-                                state <= R_EDGE_NEXT;
-                        end else begin
-                            sar   <= sar - 3'd1;
-                            state <= R_MEAS_ISSUE;
-                        end
-                    end
-
-                    // ------------------------------------------------------------
-                    // marker alignment
-                    R_ALIGN_CHECK: begin
-                        if (lane_flag != {LANES{1'b1}}) begin
-                            fail_mask <= ~lane_flag;
-                            fail      <= FAIL_NO_MARKER;
-                            done      <= 1'b1;
-                            tx_sel    <= TX_MIDDLE;
-                            state     <= R_IDLE;
-                        end else begin
-                            tx_sel      <= TX_MIDDLE;
-                            flush_timer <= 6'd32;
-                            state       <= R_ALIGN_FLUSH;
-                        end
-                    end
-
-                    // let the last frame markers drain before the lanes are armed
-                    R_ALIGN_FLUSH: begin
-                        flush_timer <= flush_timer - 6'd1;
-                        if (flush_timer == 6'd1) begin
-                            lane_op <= OP_ARM;
-                            ret     <= R_ALIGN_SEND;
-                            state   <= R_MEAS_ISSUE;
-                        end
-                    end
-
-                    R_ALIGN_SEND: begin
-                        rx_lock <= 1'b1;
-                        tx_sel  <= TX_MARKER;
-                        state   <= R_DONE;
-                    end
-
-                    R_DONE: begin
-                        if (tx_sel == TX_MARKER)
-                            tx_sel <= TX_MIDDLE;
-                        if (phase == PH_ZERO) begin
-                            fail_mask <= zero_end;
-                            if (zero_end != '0)
-                                fail <= FAIL_ZERO_END;
-                        end else if (fail_mask != '0 && phase != PH_MEASURE && phase != PH_ALIGN) begin
-                            fail <= FAIL_NO_EYE;
-                        end
-                        done  <= 1'b1;
-                        state <= R_IDLE;
-                    end
-
-                    default: state <= R_IDLE;
-                endcase
+                if (abort) begin
+                    pending[l] <= 1'b0;
+                end else if (visit && lane == 4'(l) && request) begin
+                    pending[l] <= 1'b1;
+                end else if (pending[l] && there) begin
+                    pending[l]  <= 1'b0;
+                    lane_req[l] <= ~lane_req[l];
+                end
             end
         end
     end

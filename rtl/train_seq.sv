@@ -16,6 +16,7 @@ module train_seq #(
     input  logic [19:0]      timeout_fine,
     input  logic [19:0]      timeout_align,
     input  logic [19:0]      timeout_measure,
+    input  logic [19:0]      timeout_train,
 
     output logic             zq_start,
     input  logic             zq_done,
@@ -45,6 +46,7 @@ module train_seq #(
 
     localparam logic [7:0] STATUS_DONE     = 8'h10;
     localparam logic [7:0] STATUS_MEASURED = 8'h11;
+    localparam logic [7:0] STATUS_TRAIN_TO = 8'h98;
 
     logic [2:0]  state;
     logic [19:0] timer;
@@ -123,7 +125,13 @@ module train_seq #(
                 default: begin
                     timer <= timer - 20'd1;
 
-                    if (timer == 20'd0) begin
+                    // the whole training has its own time-out on top of the states' ones
+                    if (training && train_time >= timeout_train) begin
+                        abort  <= 1'b1;
+                        status <= STATUS_TRAIN_TO;
+                        failed <= 1'b1;
+                        state  <= S_IDLE;
+                    end else if (timer == 20'd0) begin
                         // time-out: stop the engines, keep the codes of this moment
                         abort  <= 1'b1;
                         status <= {5'b10010, state};

@@ -1,15 +1,128 @@
 #!/bin/sh
-# Synthesise the controller logic with the generic Yosys library
+# Synthesis checks of the controller logic
+#
+# Without an option: generic Yosys synthesis of dq_ctrl, which fails on any warning.
+# With --cells: mapping onto the ASAP7 cells in the steps of the stock flow's synthesis,
+# with the main modules kept apart, and the cell and flip-flop count of every module.
+# With --table FILE: the same count from a Yosys stat report made earlier.
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${RTL_BUILD:-$root/build/rtl}
 mkdir -p "$out"
 
+# Local counts of every module, excluding the modules kept apart below it, summed
+# over its instances. Flip-flops are the DFF cells, latches the DLL and DHL cells (one
+# in each clock gate). A report without module counts, or with unmapped cells, fails.
+cell_table() {
+    awk '
+        /^=== design hierarchy ===/ { section = 0; next }
+        /^=== .* ===$/ {
+            name = $2; sub(/\$.*/, "", name); section = 1
+            if (!(name in instances)) order[++modules] = name
+            instances[name]++
+            next
+        }
+        section && $NF == "cells" && $1 ~ /^[0-9]+$/ { cells[name] += $1; next }
+        section && $NF ~ /^DFF/ { flops[name] += $1; next }
+        section && $NF ~ /^(DLL|DHL)/ { latches[name] += $1; next }
+        section && $NF ~ /^\$/ { other[name] += $1 }
+        END {
+            if (modules == 0) { print "rtl_check: no module counts in the report" > "/dev/stderr"; exit 1 }
+            printf "%-16s %9s %9s %11s %8s\n", "module", "instances", "cells", "flip-flops", "latches"
+            for (i = 1; i <= modules; i++) {
+                m = order[i]
+                if (other[m] > 0) { print "rtl_check: " m " holds unmapped cells" > "/dev/stderr"; exit 1 }
+                printf "%-16s %9d %9d %11d %8d\n", m, instances[m], cells[m], flops[m], latches[m]
+                total += cells[m]; total_flops += flops[m]; total_latches += latches[m]
+            }
+            printf "cells = %d\nflip_flops = %d\nlatches = %d\n", total, total_flops, total_latches
+        }' "$1"
+}
+
+if [ "${1:-}" = "--table" ]; then
+    if [ ! -f "${2:-}" ]; then
+        echo "rtl_check: no report ${2:-} to count" >&2
+        exit 1
+    fi
+    cell_table "$2"
+    exit $?
+fi
+
 # check the tool
 if ! command -v yosys >/dev/null 2>&1; then
     echo "rtl_check: yosys not found" >&2
     exit 1
+fi
+
+if [ "${1:-}" = "--cells" ]; then
+    flow=${FLOW_HOME:-}
+    lib=$flow/platforms/asap7/lib/NLDM
+    maps=$flow/platforms/asap7/yoSys
+    scripts=$flow/scripts
+    seq=$lib/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib
+    libs="$lib/asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz $lib/asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz \
+          $lib/asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz $seq $lib/asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz"
+    for file in $libs $maps/cells_latch_R.v $maps/cells_adders_R.v $scripts/abc_area.script; do
+        if [ ! -f "$file" ]; then
+            echo "rtl_check: $file is missing; set FLOW_HOME to the ORFS flow folder" >&2
+            exit 1
+        fi
+    done
+
+    # The stock flow's worst-case corner (CORNER = WC) and its dont-use list
+    lib_args=""
+    for file in $libs; do
+        lib_args="$lib_args -liberty $file"
+    done
+    dont_use="-dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*"
+    printf '%s\n' 'set_driving_cell BUFx2_ASAP7_75t_R' 'set_load 3.898' > "$out/abc.constr"
+
+    # Map twice: flat, as the flow does, for the total, and with the main modules kept
+    # apart, for the count of each. Keeping them apart costs cells at their edges.
+    for run in flat modules; do
+        keep_cmds=""
+        if [ "$run" = modules ]; then
+            for module in lane_rx pam3_prbs_chk read_train dq_regs train_seq zq_loop; do
+                keep_cmds="$keep_cmds setattr -mod -set keep_hierarchy 1 $module*;"
+            done
+        fi
+        echo "rtl_check: mapping dq_ctrl onto ASAP7 cells ($run)" >&2
+        log=$out/cells_$run.log
+        if ! yosys -q -l "$log" -p "
+            read_slang $root/rtl/*.sv --top dq_ctrl --keep-hierarchy;
+            read_liberty -overwrite -setattr liberty_cell -lib $libs;
+            hierarchy -check -top dq_ctrl;
+            $keep_cmds
+            synth -run :fine;
+            flatten;
+            synth -top dq_ctrl -run fine:;
+            opt -purge;
+            extract_fa;
+            techmap -map $maps/cells_adders_R.v;
+            techmap;
+            opt -fast -purge;
+            techmap -map $maps/cells_latch_R.v;
+            dfflibmap -liberty $seq $dont_use;
+            opt;
+            setundef -zero;
+            abc -script $scripts/abc_area.script $lib_args $dont_use -constr $out/abc.constr;
+            splitnets;
+            opt_clean -purge;
+            hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L;
+            delete t:\$scopeinfo;
+            tee -q -o $out/cells_$run.txt stat $lib_args" >/dev/null 2>&1; then
+            echo "rtl_check: yosys failed, see $log" >&2
+            tail -20 "$log" >&2
+            exit 1
+        fi
+    done
+
+    cell_table "$out/cells_modules.txt" > "$out/cells_modules.table"
+    cell_table "$out/cells_flat.txt" > "$out/cells_flat.table"
+    sed 's/^\(cells\|flip_flops\|latches\) = /\1_by_module = /' "$out/cells_modules.table"
+    grep ' = ' "$out/cells_flat.table"
+    exit 0
 fi
 
 # read and synthesise

@@ -5,7 +5,7 @@ module bench_top;
   import model_pkg::*;
 
   localparam int CTRL = 8'h00, STATUS = 8'h01, TRAIN_TIME = 8'h02, ZQ_OVR = 8'h04, WINDOW = 8'h06;
-  localparam int LANE_OVR = 8'h40, THR_OVR = 8'h50, COUNT = 8'h80;
+  localparam int LANE_SEL = 8'h07, LANE_OVR = 8'h12, THR_OVR = 8'h13, COUNT = 8'h15;
   localparam int TX_PRBS = 1;
 
   logic clk = 0;
@@ -20,8 +20,12 @@ module bench_top;
   logic rx_valid;
   logic [7:0] status;
 
+  // reset is released at a time that no core edge shares, whatever the shift below
+  localparam real RELEASE_PS = 32777.0;
+
   logic [31:0] ctrl_value = 0;
-  real core_phase_ps = 0.0;
+  real core_shift_ps = 0.0;
+  bit shift_now = 0;
   real limit_us = 400.0;
 
   dq_slice u_slice (
@@ -30,11 +34,18 @@ module bench_top;
 
   eye_scan u_eye ();
 
-  // Run the core clock at the phase the case asks for
+  // Run the core clock, and stretch one low phase by core_shift_ps when asked, which shifts
+  // the core clock against every lane clock
   initial begin
-    void'($value$plusargs("core_phase_ps=%f", core_phase_ps));
-    #(20.0 + core_phase_ps);
-    forever #1000 clk = ~clk;
+    void'($value$plusargs("core_shift_ps=%f", core_shift_ps));
+    #20.0;
+    forever begin
+      #1000 clk = ~clk;
+      if (shift_now && !clk) begin
+        #(core_shift_ps);
+        shift_now = 0;
+      end
+    end
   end
 
   // Stop a run that outlives its limit
@@ -55,19 +66,29 @@ module bench_top;
                u_slice.thr_code[6:0], u_slice.thr_code[13:7], u_slice.thr_code[20:14], u_slice.thr_code[27:21]);
     end
 
-  // Print lane 0's error or ones counts at the end of every measurement when asked with +trace
-  logic last_acked = 1;
-  always @(posedge clk)
+  // Print lane 0's counts at every visit of the update datapath when asked with +trace: per slicer,
+  // the errors or the ones among the decisions that lane 0 counted for its last measurement,
+  // tallied here from the bits its checker counted. Every ones count shows as op 0.
+  int tally [4] = '{0, 0, 0, 0};
+  always @(posedge u_slice.rx_clk2g[0])
     if ($test$plusargs("trace")) begin
-      last_acked <= u_slice.u_ctrl.u_train.all_acked;
-      if (u_slice.u_ctrl.u_train.all_acked && !last_acked)
-        $display("bench: %t counts op %0d lane 0 %0d %0d %0d %0d delay %0d boost %0d thresholds %0d %0d %0d %0d",
-                 $realtime, u_slice.u_ctrl.lane_op,
-                 u_slice.u_ctrl.lane_counts[11:0], u_slice.u_ctrl.lane_counts[23:12],
-                 u_slice.u_ctrl.lane_counts[35:24], u_slice.u_ctrl.lane_counts[47:36],
-                 gray_to_binary(u_slice.delay_code[5:0]), u_slice.boost_code[2:0], u_slice.thr_code[6:0],
-                 u_slice.thr_code[13:7], u_slice.thr_code[20:14], u_slice.thr_code[27:21]);
+      if (u_slice.u_ctrl.g_lane[0].u_lane.starting)
+        tally = '{0, 0, 0, 0};
+      if (u_slice.u_ctrl.g_lane[0].u_lane.counting)
+        for (int s = 0; s < 4; s++)
+          for (int b = 0; b < 4; b++)
+            tally[s] += (u_slice.u_ctrl.g_lane[0].u_lane.chk_ones ? u_slice.u_ctrl.g_lane[0].u_lane.selected[4*s + b]
+                                                                  : u_slice.u_ctrl.g_lane[0].u_lane.counted[4*s + b]);
     end
+
+  always @(posedge clk)
+    if ($test$plusargs("trace") && u_slice.u_ctrl.u_train.visit && u_slice.u_ctrl.u_train.lane == 0
+        && u_slice.u_ctrl.u_train.step != 0)
+      $display("bench: %t counts op %0d lane 0 %0d %0d %0d %0d delay %0d boost %0d thresholds %0d %0d %0d %0d",
+               $realtime, u_slice.u_ctrl.g_lane[0].u_lane.chk_ones ? 0 : int'(u_slice.u_ctrl.lane_op),
+               tally[0], tally[1], tally[2], tally[3],
+               gray_to_binary(u_slice.delay_code[5:0]), u_slice.boost_code[2:0], u_slice.thr_code[6:0],
+               u_slice.thr_code[13:7], u_slice.thr_code[20:14], u_slice.thr_code[27:21]);
 
   task automatic write_reg(int address, logic [31:0] data);
     @(negedge clk);
@@ -165,8 +186,9 @@ module bench_top;
       if ($sscanf(line, "zq %d %d %d", zp, zn, trim) == 3)
         write_reg(ZQ_OVR, {9'd0, 7'(trim), 2'd0, 6'(zp), 2'd0, 6'(zn)});
       else if ($sscanf(line, "lane %d %d %d %d %d %d %d", lane, delay, boost, ue, le, uo, lo) == 7) begin
-        write_reg(LANE_OVR + lane, {21'd0, 3'(boost), 2'd0, 6'(delay)});
-        write_reg(THR_OVR + lane, {1'b0, 7'(lo), 1'b0, 7'(uo), 1'b0, 7'(le), 1'b0, 7'(ue)});
+        write_reg(LANE_SEL, 32'(lane));
+        write_reg(LANE_OVR, {21'd0, 3'(boost), 2'd0, 6'(delay)});
+        write_reg(THR_OVR, {1'b0, 7'(lo), 1'b0, 7'(uo), 1'b0, 7'(le), 1'b0, 7'(ue)});
       end
       else if (line.len() > 1) $fatal(1, "bench: code file %s has a garbled line: %s", path, line);
     end
@@ -174,6 +196,66 @@ module bench_top;
     // The delay walks one LSB every 4 cycles to its override
     set_ctrl((ctrl_value & ~32'h70) | 32'h0C | (TX_PRBS << 4));
     cycles(4 * 64 + 32);
+  endtask
+
+  // Clear RX_OVR and start a training in the same write, so the delay walks from its
+  // override to the training's own code while the first count waits for it
+  task automatic leave_override();
+    $display("figure delay_override_lane0 %0d", gray_to_binary(u_slice.delay_code[5:0]));
+    ctrl_value = ctrl_value & ~32'h8;
+    train();
+  endtask
+
+  // Time from a word boundary of a lane to the next core edge, averaged over 16 words
+  realtime lane_word_edge [LANES];
+
+  for (genvar l = 0; l < LANES; l++) begin : g_watch
+    always @(posedge u_slice.rx_clk2g[l]) begin
+      #1;
+      if (u_slice.u_ctrl.g_lane[l].u_lane.phase == 2'd0) lane_word_edge[l] = $realtime - 1.0;
+    end
+  end
+
+  task automatic lane_core_phase(int lane, output real phase);
+    real total = 0.0;
+    for (int n = 0; n < 16; n++) begin
+      @(posedge clk);
+      total += $realtime - lane_word_edge[lane];
+    end
+    phase = total / 16.0;
+  endtask
+
+  task automatic shift_core_clock();
+    real phase;
+    lane_core_phase(0, phase);
+    $display("model: lane 0 to core %.0f ps before the shift", phase);
+    shift_now = 1;
+    wait (!shift_now);
+    cycles(8);
+  endtask
+
+  // The phases that matter are those after the word alignment, which moves word boundaries
+  task automatic report_phases();
+    real phase, lowest = 1.0e9, highest = -1.0e9;
+    for (int l = 0; l < LANES; l++) begin
+      lane_core_phase(l, phase);
+      if (l == 0) $display("figure lane_core_phase_ps %.1f", phase);
+      lowest = phase < lowest ? phase : lowest;
+      highest = phase > highest ? phase : highest;
+    end
+    $display("figure lane_core_phase_min_ps %.1f", lowest);
+    $display("figure lane_core_phase_max_ps %.1f", highest);
+  endtask
+
+  // Write the registers that a case sets: +reg_ADDR=VALUE with a hex address
+  task automatic case_registers();
+    for (int address = 0; address < 256; address++) begin
+      int data;
+      if ($value$plusargs($sformatf("reg_%02x=%%d", address), data)) begin
+        $display("model: register 0x%02x set to %0d", address, data);
+        write_reg(address, 32'(data));
+      end
+    end
   endtask
 
   // Count the model's own decision errors on every lane over a window of words
@@ -209,7 +291,7 @@ module bench_top;
     int lost = 0;
     logic [31:0] value;
     int spent;
-    write_reg(WINDOW, {16'd0, 8'h50, 8'(window)});
+    write_reg(WINDOW, {12'd0, 4'hF, 8'(window), 8'd20});
     for (int i = 0; i < count; i++) begin
       write_reg(CTRL, ctrl_value | 32'h2);
       wait_final(4000, value, spent);
@@ -218,14 +300,15 @@ module bench_top;
         $display("model: MEASURE %0d ended with status 0x%02x", i, value[7:0]);
         continue;
       end
-      for (int a = 0; a < 4 * LANES; a++) begin
-        read_reg(COUNT + a, value);
-        errors += value[11:0];
+      for (int l = 0; l < LANES; l++) begin
+        write_reg(LANE_SEL, 32'(l));
+        read_reg(COUNT, value);
+        errors += value[13:0];
       end
     end
     $display("figure measure_errors %0d", errors);
     $display("figure measure_lost %0d", lost);
-    $display("figure measure_words %0d", count * window);
+    $display("figure measure_words %0d", (count - lost) * window);
   endtask
 
   // Send the bench's own words and check rx_word against them
@@ -309,13 +392,17 @@ module bench_top;
     $timeformat(-6, 3, " us", 10);
 
     // Hold reset with every clock running
+    #(RELEASE_PS) rst_n = 1;
     cycles(16);
-    rst_n = 1;
-    cycles(16);
+    if ($test$plusargs("core_shift_ps=")) shift_core_clock();
+    case_registers();
 
     if ($test$plusargs("stop_after_zq")) zq_only();
     else if ($test$plusargs("train")) train();
     if ($value$plusargs("codes=%s", path)) override(path);
+    if ($test$plusargs("align")) train();
+    if ($test$plusargs("core_shift_ps=")) report_phases();
+    if ($test$plusargs("leave_override")) leave_override();
     if ($test$plusargs("train") || $test$plusargs("codes=")) report_codes();
     if ($value$plusargs("delay_jump_lane=%d", number)) delay_jump(number);
     if ($value$plusargs("measures=%d", number)) begin
@@ -331,6 +418,20 @@ module bench_top;
       for (int s = 0; s < 4; s++) thresholds[s] = int'(u_slice.thr_code[7*s +: 7]);
       u_eye.report(0, int'(u_slice.zp_code), int'(u_slice.zn_code),
                    int'(gray_to_binary(u_slice.delay_code[5:0])), int'(u_slice.boost_code[2:0]), thresholds);
+    end
+    // Margins and centred codes of further lanes, prefixed with the lane: +eye_lanes=5,10
+    if ($value$plusargs("eye_lanes=%s", path)) begin
+      int start = 0;
+      for (int i = 0; i <= path.len(); i++)
+        if (i == path.len() || path.getc(i) == ",") begin
+          automatic int lane = path.substr(start, i - 1).atoi();
+          int thresholds [4];
+          for (int s = 0; s < 4; s++) thresholds[s] = int'(u_slice.thr_code[28*lane + 7*s +: 7]);
+          u_eye.report(lane, int'(u_slice.zp_code), int'(u_slice.zn_code),
+                       int'(gray_to_binary(u_slice.delay_code[6*lane +: 6])), int'(u_slice.boost_code[3*lane +: 3]),
+                       thresholds, $sformatf("lane%0d_", lane), 1);
+          start = i + 1;
+        end
     end
     $display("figure finished 1");
     $finish;
