@@ -4,7 +4,7 @@ CORNER ?= tt
 SIM = signoff sim signoff/lane.toml
 LANE_RUN = build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: all setup lane dr1 amp strobe channel budget plots test unit signoff clean
+.PHONY: all setup lane dr1 amp strobe channel frontend budget plots test unit signoff clean
 
 all: test
 
@@ -31,7 +31,7 @@ dr1: setup model
 	LANE_START=plus $(SIM) lane --corner tt
 	LANE_START=minus $(SIM) lane --corner tt
 
-amp strobe channel: setup
+amp strobe channel frontend: setup
 	$(SIM) $@ --corner $(CORNER)
 
 # full delay-code sweep with its step and monotonic checks at every corner, three at a time

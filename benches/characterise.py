@@ -743,8 +743,8 @@ def aperture_pwl(centre, count):
     return "pwl(" + " ".join(f"{t:.5e} {v:.6f}" for t, v in points) + ")"
 
 
-def offset_deck(corner, draws, stage, centres, half, aperture_centre=None):
-    """Every slicer at each offset code, clocked through a staircase around centres[(name, code)]."""
+def offset_deck(corner, draws, stage, centres, half, aperture_centre=None, names=tuple(ll.SLICERS) + (ZQ,)):
+    """Each named slicer at each offset code, clocked through a staircase around centres[(name, code)]."""
     vdd = corner.vdd
     lead, stairs = STAGES[stage - 1]
     cycles = lead + stairs
@@ -758,7 +758,7 @@ def offset_deck(corner, draws, stage, centres, half, aperture_centre=None):
               "Cw_amp amp_out 0 {1f*wscale}", "Cw_vb vbias 0 {1f*wscale}", f"Vclk clk_src 0 {pulse}"]
     for j, code in enumerate(OFFSET_CODES):
         lines += dc_pins(f"c{j}", [(f"c{j}d{k}", bit) for k, bit in enumerate(ll.bits(code, 7))], vdd)
-    instances = [(name, j) for name in ll.SLICERS + [ZQ] for j in range(len(OFFSET_CODES))]
+    instances = [(name, j) for name in names for j in range(len(OFFSET_CODES))]
     if aperture_centre is not None:
         instances.append(("ap", 1))
     paths = {}
@@ -857,9 +857,9 @@ def crossing_times(t, v, level, rising=True):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def characterise_slicers(corner, runner, draws, dac_tables):
+def characterise_slicers(corner, runner, draws, dac_tables, names=tuple(ll.SLICERS) + (ZQ,)):
+    """Offsets of the named slicers by clocked staircases on a stand-in input, and the aperture of ue if named."""
     vdd = corner.vdd
-    names = ll.SLICERS + [ZQ]
     centres = {(name, j): dac_tables[name][code] for name in names for j, code in enumerate(OFFSET_CODES)}
     half = COARSE_HALF
     brackets = {}
@@ -867,7 +867,7 @@ def characterise_slicers(corner, runner, draws, dac_tables):
     aperture_centre = None
     for stage, (lead, stairs) in enumerate(STAGES, start=1):
         swing_centre = aperture_centre
-        deck, instances, vectors = offset_deck(corner, draws, stage, centres, half, swing_centre)
+        deck, instances, vectors = offset_deck(corner, draws, stage, centres, half, swing_centre, names)
         runner.run(f"offset{stage}", deck)
         data = waves.read_wrdata(corner.folder / f"offset{stage}.txt", vectors)
         for name, j in instances:
@@ -887,7 +887,7 @@ def characterise_slicers(corner, runner, draws, dac_tables):
         spacing = 2 * half / (stairs - 1)
         centres = {key: value[0] for key, value in brackets.items()}
         half = 0.6 * spacing
-        aperture_centre = brackets["ue", 1][0]
+        aperture_centre = brackets["ue", 1][0] if "ue" in names else None
     items = {}
     notes = []
     spreads = []
@@ -904,6 +904,9 @@ def characterise_slicers(corner, runner, draws, dac_tables):
                      f"{', '.join(f'{x * 1e3:+.2f}' for x in offsets)} mV")
         say(f"characterise: slicer {name} offset {mean * 1e3:+.2f} mV "
             f"(codes {', '.join(f'{x * 1e3:+.2f}' for x in offsets)} mV, resolution +-{half / 0.6 / 2 * 1e3:.2f} mV)")
+
+    if "ue" not in names:
+        return items, notes
 
     # aperture from the fine stage's extra copy of ue at code 64
     cycles = sum(STAGES[-1])
@@ -1106,8 +1109,11 @@ def characterise_strobe(corner, runner, codes=DELAY_CODES):
 
 # All blocks
 
-def characterise(corner, folder=None, out=None):
-    """Run every block deck at the corner and write the model's parameter file; returns its path."""
+def characterise(corner, folder=None, out=None, found=None):
+    """Run every block deck at the corner and write the model's parameter file; returns its path.
+
+    found, where given, receives the in-situ front-end results under "insitu".
+    """
     if folder is not None:
         corner.folder = Path(folder).resolve()
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -1126,9 +1132,18 @@ def characterise(corner, folder=None, out=None):
     dac_tables = {name: receiver[f"dac_{name}"] for name in ll.SLICERS}
     dac_tables[ZQ] = receiver["zq_trim_dac"] + receiver["amp_vbias"][0]
     items.update({f"dac_{name}": receiver[f"dac_{name}"] for name in ll.SLICERS})
-    slicers, offset_notes = characterise_slicers(corner, runner, draws, dac_tables)
-    items.update({f"slicer_{item}_{name}": slicers[f"slicer_{item}_{name}"]
-                  for item in ("threshold", "offset", "delay") for name in ll.SLICERS})
+    slicers, offset_notes = characterise_slicers(corner, runner, draws, dac_tables, names=(ZQ,))
+
+    # the lane's slicers in place: the amplifier drives all four, each with its DAC, on the real clocks
+    import frontend
+    insitu = frontend.measure(corner, runner, draws)
+    for name in ll.SLICERS:
+        table = sorted(insitu["trips"][name], key=lambda item: item["threshold"])
+        items[f"slicer_threshold_{name}"] = [item["threshold"] for item in table]
+        items[f"slicer_offset_{name}"] = [item["trip"] - item["threshold"] for item in table]
+        items[f"slicer_delay_{name}"] = [insitu["delays"][name][0]]
+    if found is not None:
+        found["insitu"] = insitu
     items.update(characterise_strobe(corner, runner))
 
     # The ZQ front end is taken from the driver tables until spice/zq_front.sp exists: its comparator
@@ -1161,9 +1176,10 @@ def characterise(corner, folder=None, out=None):
         f"load, the other codes by superposition of the bits; worst error at codes "
         f"{', '.join(map(str, DAC_OP_CODES[8:]))} {receiver['dac_check_error'] * 1e3:.3f} mV; "
         f"mismatch seed {LANE_SEED}",
-        f"slicer_offset: trip point less the DAC threshold (slicer_threshold) from clocked staircases at codes "
-        f"{', '.join(map(str, OFFSET_CODES))}, interpolated between them; q is 1 when the input exceeds the "
-        "trip point; slicer_delay from a step swept past the clock edge in 2.5 ps steps",
+        "slicer_offset: trip point on amp_out less the DAC output (slicer_threshold) from benches/frontend.py, "
+        "the amplifier driving all four slicers with their DACs on the real clocks, interpolated between the "
+        "thresholds; q is 1 when amp_out exceeds the trip point; slicer_delay: decision delay after the "
+        "clock's mid-rail crossing from the same bench",
         f"delay_ck: codes {', '.join(map(str, DELAY_CODES))} simulated in one transient, the rest "
         "interpolated linearly",
         f"zq: the ZQ front end is taken from the driver tables until spice/zq_front.sp exists; "

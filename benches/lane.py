@@ -232,7 +232,8 @@ def trained_codes(corner, pattern):
     The measurement runs the lane's own symbols (pattern file) over its compared window, so that
     the model and the transistors are compared on the same stimulus.
     """
-    params = characterise.characterise(corner)
+    found = {}
+    params = characterise.characterise(corner, found=found)
     trained = modelrun.train(params)
     if trained["status"] != TRAINED:
         raise RuntimeError(f"training on the model ended in status 0x{trained['status']:02x}")
@@ -250,7 +251,7 @@ def trained_codes(corner, pattern):
         raise RuntimeError("the model's eye scan did not run the lane's compared symbols")
 
     codes = {"zp": trained["zp"], "zn": trained["zn"], **trained["lanes"][0]}
-    return codes, skew, items, predicted, trained
+    return codes, skew, items, predicted, trained, found["insitu"]
 
 
 def main():
@@ -262,7 +263,7 @@ def main():
     # codes, ZQ code and worst skew from training on the model
     symbols, first = victim_symbols(args.start)
     pattern = write_pattern(corner.folder / "lane_pattern.txt", symbols, first)
-    codes, skew, items, predicted, trained = trained_codes(corner, pattern)
+    codes, skew, items, predicted, trained, insitu = trained_codes(corner, pattern)
     launch = skew + float(items["driver_delay"][0])
     say(f"lane: trained codes {codes}, aggressors {skew / UI:+.4f} UI from the victim at the far pad, "
         f"launched {launch * 1e12:.1f} ps after the victim's driver inputs")
@@ -309,8 +310,12 @@ def main():
     energy_tx, energy_rx, energy_term = (
         float(np.mean([energy(corner, run["data"], source, run["t_from"], run["t_to"]) for run in runs]))
         for source in ("i(vtx)", "i(vrx)", "i(vterm)"))
-    trips = {n: (items[f"slicer_threshold_{n}"], items[f"slicer_offset_{n}"]) for n in ll.SLICERS}
-    delays = {n: float(items[f"slicer_delay_{n}"][0]) for n in ll.SLICERS}
+    # the transistor trip points and decision delays of the lane's own in-situ run
+    trips, delays = {}, {}
+    for n in ll.SLICERS:
+        table = sorted(insitu["trips"][n], key=lambda item: item["threshold"])
+        trips[n] = ([item["threshold"] for item in table], [item["trip"] - item["threshold"] for item in table])
+        delays[n] = insitu["delays"][n][0]
     instants = instant_eyes(corner, runs, trips, delays)
     quiet = instant_eyes(corner, runs, trips, {n: -QUIET_BEFORE for n in ll.SLICERS})
 

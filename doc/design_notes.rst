@@ -750,3 +750,58 @@ The read pointer's fixed lag left the first word unread for one extra cycle, so 
 deliver the marker in the same core cycle.
 Fix: the started flag rises on the marker's second chunk and the first read does not wait an extra
 cycle.
+
+Slicers kicked the shared amplifier output by 33 mV
+---------------------------------------------------
+With the amplifier driving all four slicers, each with its DAC, and the strobe path clocking them,
+the front-end bench (``benches/frontend.py``) read a kick of 33.4 mV at tt, 28.1 mV at ss_hot,
+33.7 mV at ss_cold, 34.6 mV at ff_cold and 29.5 mV at ff_hot, against 5 mV. The kick is amp_out
+with the slicers clocked less amp_out with the clocks held, on the same input and codes, from 5 ps
+before to 10 ps after each clock crossing (schematic, slicer and amplifier of commit 39c7083,
+``signoff sim`` of an early form of the bench at each corner, 2026-12-21 13:28 to 13:48 UTC, its
+kick window over 17 edges of PAM3 symbols and near-threshold levels). At ss_cold, ff_cold and ff_hot
+that bench stopped afterwards, on the trip points or the decision delays, and the kick was read
+from its decks with its own ``kick`` function. Near a trip point the decisions went back and forth
+with the pattern, so at ss_cold and ff_cold no trip point could be given.
+Cause: the input pair's channel charge switched with the clock. At the evaluation edge the tail
+pulled s down and p and r fell from vdd, and at the precharge edge p and r were pulled back to vdd,
+all through the gate on amp_out. At each edge one pair of slicers evaluates while the other
+precharges, but the precharge step is faster and larger, so the two do not cancel. A series
+resistor only delays that charge, because nothing holds it behind the resistor.
+Tried, on short decks of the amplifier (before commit 39c7083), DACs and slicers with ideal 5 ps
+clocks at tt, where the slicer of 39c7083 kicked by -36 to +19 mV and one pair alone by -12 mV at
+2 ps on evaluation and +29 mV at 4 ps on precharge (means over the edges): a 4-fin input pair
+(-4.5 to +11 mV, offset sigma near 18 mV), a slower precharge of p and r (-10.6 to +9.4 mV), the
+clock switch moved above the input pair (+6.6 mV; with a 2-fin switch the pair sat in triode and
+inputs 140 mV above the threshold were decided the wrong way), a bleeder that holds s low (no
+change), and no precharge of p and r (-55 mV).
+Fix: each slicer input drives a static inverter buffer (8:12 fins) with a diode-connected load
+(3:14), and the StrongARM (16-fin pair and tail, 12-fin latch pair) compares the two buffer outputs,
+each of which carries 2.5 fF. amp_out then sees a constant gate load of 1.0 to 1.4 fF a slicer over
+the corners, and the latch's kick stays on the slicer's own buffer outputs. Both inputs have the same
+buffer, so its level shift cancels and the DAC output still sets the trip point on amp_out. The load
+is PMOS-heavy, so at a threshold of +105 mV the latch pair still sits at 0.26 V at ss_cold. The
+kick then read 2.23 mV at tt, 1.79 mV at ss_hot, 1.90 mV at ss_cold, 2.65 mV at ff_cold and 2.55 mV
+at ff_hot (same configuration with this slicer, the bench as committed, 2026-12-21 14:42 to 14:53
+UTC). The slicer bench (``benches/slicer.py``, same time) resolves 5 mV in 20.5 ps at ss_cold and
+22.6 ps at ss_hot, and 5 mV on either side of thresholds of -105 and +105 mV in at most 35.6 ps at
+both slow corners (a short deck outside the project, one slicer without mismatch).
+Note that the buffers draw a static 161 uA a slicer at tt (0.45 mW for the four, 0.89 mW at ff_hot),
+and that a mismatch between the two buffers' gains moves the offset with the threshold (slicer uo:
++5, +15 and +28 mV at -100, 0 and +100 mV about vbias, tt), which the model takes from the bench's
+trip points, interpolated. The offset sigma was found from each device's effect on the trip (one
+10 mV threshold shift a device, an ideal clock, outside the project): 12.5 mV at the middle
+threshold at tt, and up to SIGMA_HI mV at +-70 mV, against 12.2 mV at the middle for the slicer it
+replaces. Those effects, applied to the slicer bench's own eight draws, give its raw offsets within
+1.7 mV.
+
+Front-end decks started with drifting thresholds
+------------------------------------------------
+The first front-end decks started the DACs from their operating point with ``.ic`` under the
+ramping supply, as the lane does, and their outputs then moved by 4 to 13 mV within the 1.5 ns of
+a deck, so the trip points were read against a moving threshold (tt, schematic).
+Cause: the supply ramp and the nodes left at zero inside the models disturbed the DACs at time
+zero, and their centring loops take nanoseconds to recover.
+Fix: the termination, amplifier and DACs run from their own supply, on from time zero, and the
+transient starts from the operating point that ngspice finds with the slicers' and strobe path's
+supply still at zero. The DAC outputs then moved by less than 0.5 mV through a deck.

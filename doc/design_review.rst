@@ -250,9 +250,9 @@ prints them.
        4.4 mV where the slicers decide.
      - The slicer is changed so that its kick on amp_out stays within 5 mV from 5 ps before to
        10 ps after each edge at every corner, with all four clocked.
-     - Comes with the receiver front end, which is not built yet: an in-situ front-end bench that
-       prints ``kick_mv`` at every corner, with a row of the project's own (``frontend_bench``
-       pending).
+     - The front-end bench (``benches/frontend.py``) prints ``kick_mv``, clocked against held
+       clocks at the same input, at every corner, with the row ``frontend_kick`` of the project's
+       own, and ``tests/test_frontend.py`` checks the measurement on waveforms with a known kick.
    * - DR-25
      - high
      - ``model_error_pct`` read amp_out 7.4 ps after the clock crossing, inside the kick, and
@@ -260,15 +260,18 @@ prints them.
        cancelled out of the figure.
      - The model and the transistor reading both use the crossing plus each slicer's measured
        decision delay, and the transistor trip points come from the in-situ bench.
-     - Comes with the receiver front end: a unit test in which moving one model offset or one
-       transistor trip point by 10 mV moves the figure. ``model_agreement`` stays pending until
-       then.
+     - ``test_a_model_offset_moved_10_mv_moves_the_model_error`` (``tests/test_modelrun.py``) and
+       ``test_a_transistor_trip_point_moved_10_mv_moves_the_model_error``
+       (``tests/test_lane_figures.py``). The lane bench prints each slicer's height and margin
+       errors and the quiet point 5 ps before the crossing as a diagnostic.
    * - DR-26
      - medium
      - The model used one slicer offset averaged over DAC codes 32, 64 and 96, while the offset
        moves with the code by up to 17 mV, so it was 3 to 6 mV wrong at the trained codes.
      - Offsets against the threshold, interpolated, from the in-situ bench.
-     - Comes with the receiver front end: model agreement per slicer in the lane bench.
+     - ``test_offset_is_interpolated_at_the_dac_output`` (model) and
+       ``test_offset_is_interpolated_at_the_threshold`` (lane reading), and the lane bench's
+       model errors per slicer.
    * - DR-27
      - medium
      - The slicers' decision instant was never measured on transistors. The model assumed a
@@ -276,7 +279,8 @@ prints them.
        to 37 ps after it.
      - Each slicer's decision delay from the in-situ bench at the corner, used by the model and
        by the lane's reading.
-     - Comes with the receiver front end: the front-end bench's decision delays and the lane's
+     - The front-end bench's ``delay_<slicer>_ps`` at every corner, ``test_each_slicer_samples_at_its_own_delay``
+       (model) and ``test_each_slicer_decides_at_its_own_delay`` (lane reading), and the lane's
        margins at the decision instants.
    * - DR-28
      - high
@@ -374,5 +378,6 @@ prints them.
        against the plan's -3 to 0 dB.
      - Find the cause of the ff_cold eye, and hold the DC gain within -3 to 0 dB at every corner
        by setting it from ratios that track.
-     - Comes with the receiver front end: the amplifier bench's DC gain at every corner with a
-       row of the project's own, and the lane's least margin at every corner in the README.
+     - The amplifier bench's DC gain at every corner with the row ``amp_dc_gain`` (design notes),
+       and the lane's least margin at the decision instants at every corner with the row
+       ``decision_margin``, given per corner in the README.

@@ -427,7 +427,7 @@ def test_lane_draw_is_repeatable_and_each_position_its_own():
     zq = ch.zq_draw(netlist)
     assert [x[2] for x in zq["slicer", "zq"]] != shifts["slicer", "ue"]
     nin1 = next(x for x in first["slicer", "ue"] if x[0].lower() == "nin1")
-    assert nin1[1] == 12
+    assert nin1[1] == 16
 
 
 def test_overrides_name_every_device_at_its_path():

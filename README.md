@@ -112,9 +112,10 @@ You need the tools of this machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI mode
 | `make model` | builds the real-number model around the logic with Verilator, once, into `build/model` |
 | `make logic` | the self-checking logic bench on the model and the Icarus reset test |
 | `make rtl`, `make reset-test` | generic synthesis of `dq_ctrl` in Yosys (prints the cell count), and the reset test alone |
+| `make cells` | maps `dq_ctrl` onto the ASAP7 cells with Yosys and prints the cell and flip-flop counts, flat and per module |
 | `make dr1` | the two lanes at tt that start on a long run of +1 and of -1 |
 | `make budget` | the loss and crosstalk budget with the amplifier's response at tt, ss_hot and ss_cold |
-| `make amp`, `make strobe`, `make channel` | one block bench at `CORNER` (default tt) |
+| `make amp`, `make strobe`, `make channel`, `make frontend` | one block bench at `CORNER` (default tt) |
 | `python3 scripts/plot_training.py PARAMS OUT.png CORNER` | lane 0's codes and the error counts behind each decision through training on the model, from a parameter file that the model bench wrote |
 
 CI runs `.ci/run`, which installs what it uses, checks that every tool is there, and runs
