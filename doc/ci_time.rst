@@ -90,6 +90,22 @@ The points follow the maximum step, so the deck's cost grows as the step shrinks
 corners. Every deck is above the 20 CPU-minutes of the plan at ss_cold (``lane_cpu_budget`` in
 ``signoff/pending``, ``doc/attempts/lane_cost_1.rst`` and ``lane_cost_2.rst``).
 
+Lane decks side by side
+-----------------------
+
+Since commit 37b8707 the lane bench splits its 512 compared symbols over two decks that run side by
+side from power-up (344 and 320 symbols with the 48-symbol run-in, the steady block and the 16-symbol
+tail), where one deck of 688 symbols ran before. Outside CI, with two other lane benches and two
+helpers' runs on the machine (2026-12-21 13:40 to 14:06 UTC), the lane bench took 2,248 CPU-s at
+ss_cold (characterisation 484 s, decks 902 and 832 s) and 2,528 CPU-s at ff_hot (511 s, 1,014 and
+974 s), against 2,898 and 3,213 CPU-s in the run of 07d4f62 above, and about 26 minutes of wall clock
+each. The characterisation now holds the in-situ front-end decks (about 190 CPU-s) in place of the
+stand-in offset decks, which only the ZQ comparator still uses.
+
+Note that CPU seconds grow with the load on this machine: the clock bench at ss_cold took 426 CPU-s
+alone (2026-12-21 12:38 to 12:46 UTC) and 794 CPU-s in the whole run of 07d4f62, so a whole run is
+bound by the machine's throughput and not by its longest bench once the lane decks are split.
+
 Against the plan
 ----------------
 

@@ -53,6 +53,21 @@ rms jitter.
 | Energy (stretch) | <= 1.0 pJ/bit | tt | 0.376 pJ/bit (driver 0.033, receiver 0.343) | stretch |
 | Eye-height loss from the aggressors (stretch, model) | <= 20% | ss_hot, ss_cold | 48.4%, 44.3% at the worst skew | stretch, missed |
 
+The table above and the per-corner tables below are from the slicer that kicked amp_out. The
+receiver front end has since changed: each slicer input drives its own buffer, so the kick stays off
+amp_out, and the model and the lane's reading take each slicer's trip points and decision delay from
+the in-situ front-end bench (design notes). The lane now compares its 512 symbols over two decks run
+side by side. The runs of the new front end so far, on the schematic and outside CI:
+
+| Run | Corner | Figure |
+|---|---|---|
+| front-end bench, final slicer, 2026-12-21 14:37 to 14:46 UTC | tt, ff_cold | kick 2.19 mV, 3.06 mV (limit 5 mV) |
+| front-end bench, slicer with 4:16 buffer loads, 13:54 to 14:03 UTC | tt, ss_hot, ss_cold, ff_cold, ff_hot | kick 3.49, 3.39, 3.72, 4.02, 3.50 mV |
+| lane bench, slicer with 4:16 buffer loads, 13:40 to 14:06 UTC | ss_cold | 0 errors in 512, eyes 109.5 / 95.8 mV, least margin at the decision instants 33.5 mV, model error 9.6%, 2,248 CPU-s |
+| the same | ff_hot | 0 errors in 512, eyes 63.6 / 74.3 mV, least margin 16.7 mV, model error 43.9% (le margin), 2,528 CPU-s |
+| amplifier bench, DC gain that tracks, 12:27 to 12:32 UTC | tt, ss_hot, ss_cold, ff_cold, ff_hot | DC gain -1.52, -1.37, -1.07, -1.93, -2.42 dB (row -3 to 0 dB) |
+| `make cells`, lean controller | no corner | 46,501 ASAP7 cells, 10,984 flip-flops (about 25,000 planned, `logic_size` in `signoff/pending`) |
+
 The lane runs on transistors at the codes that the logic trains on the model at the same corner:
 the ZQ codes zp and zn, lane 0's boost, delay and threshold codes (ue/le/uo/lo), and the aggressors
 at the model's worst skew at the far pads. The eyes at the slicers' own instants are read at the
