@@ -106,6 +106,11 @@ Note that CPU seconds grow with the load on this machine: the clock bench at ss_
 alone (2026-12-21 12:38 to 12:46 UTC) and 794 CPU-s in the whole run of 07d4f62, so a whole run is
 bound by the machine's throughput and not by its longest bench once the lane decks are split.
 
+No whole run of the split lane with the new front end has finished yet. The one started on commit
+58726c2 had its lane decks still running 41 minutes in, about half a core each among twelve or more
+processes, with the front-end and clock benches not yet started, so it will not meet the 60 minutes
+set for a whole run (``ci_time_aim`` in ``signoff/pending`` gives the 30-minute aim).
+
 Against the plan
 ----------------
 
