@@ -791,8 +791,9 @@ and that a mismatch between the two buffers' gains moves the offset with the thr
 +5, +15 and +28 mV at -100, 0 and +100 mV about vbias, tt), which the model takes from the bench's
 trip points, interpolated. The offset sigma was found from each device's effect on the trip (one
 10 mV threshold shift a device, an ideal clock, outside the project): 12.5 mV at the middle
-threshold at tt, and up to SIGMA_HI mV at +-70 mV, against 12.2 mV at the middle for the slicer it
-replaces. Those effects, applied to the slicer bench's own eight draws, give its raw offsets within
+threshold at tt, 11.7 to 17.9 mV at +-70 mV over the corners, 20.5 mV at +-100 mV at ss_cold and
+24.2 mV at -100 mV at ss_hot, against 12.2 mV at the middle for the slicer it replaces. The last two
+exceed the 20 mV that the DAC's reach allows for, so the reach check at ss_hot waits for a lane run. Those effects, applied to the slicer bench's own eight draws, give its raw offsets within
 1.7 mV.
 
 Front-end decks started with drifting thresholds
