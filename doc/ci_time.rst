@@ -106,10 +106,13 @@ Note that CPU seconds grow with the load on this machine: the clock bench at ss_
 alone (2026-12-21 12:38 to 12:46 UTC) and 794 CPU-s in the whole run of 07d4f62, so a whole run is
 bound by the machine's throughput and not by its longest bench once the lane decks are split.
 
-No whole run of the split lane with the new front end has finished yet. The one started on commit
-58726c2 had its lane decks still running 41 minutes in, about half a core each among twelve or more
-processes, with the front-end and clock benches not yet started, so it will not meet the 60 minutes
-set for a whole run (``ci_time_aim`` in ``signoff/pending`` gives the 30-minute aim).
+The whole ``.ci/run`` of commit 58726c2 on a clean clone with an empty HOME ran from 15:14:31 to
+16:14:43 UTC (3,612 s, 60.2 minutes), exit 0, verdict ``SIGNOFF OPEN``, 25 of 35 spec items passed.
+A helper's runs shared the machine during it until they were stopped, so it is not an idle timing,
+and it is 12 s over the 60 minutes set for a whole run. Bench CPU in it: lane 2,259 (ss_hot) to
+3,105 CPU-s (ff_cold), front end 215 to 284, clocks 534 and 575, amplifier 100 to 109, strobe 108
+to 128 CPU-s a corner. Every lane compared 512 symbols with no error, with a least margin at the
+decision instants of 16.9 mV (ff_hot) to 36.8 mV (ss_hot) and a kick of 1.79 to 2.65 mV.
 
 Against the plan
 ----------------
