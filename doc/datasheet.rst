@@ -76,8 +76,9 @@ the kit has no resistor or capacitor device.
      - 7-bit threshold centred on ref, held by a decoupling capacitor against kickback.
    * - slicer
      - inp inn clk q qb vdd vss
-     - StrongARM latch with an SR latch behind it; q is high when inp is above inn at the rising
-       clk edge.
+     - Each input drives its own inverter buffer with a diode-connected load, and a StrongARM
+       latch with an SR latch behind it compares the two buffer outputs, so the latch's kick stays
+       off the shared amplifier output; q is high when inp is above inn at the rising clk edge.
    * - strobe_rx
      - in out vdd vss
      - The same DC-coupled divider as the amplifier, then self-biased inverter stages to a
@@ -142,8 +143,10 @@ strobe are behavioural functions of time with the same linear edges as a PWL sou
 no breakpoints; the victim's driver inputs are PWL sources (see the design notes). The aggressors'
 far-end terminations have a supply of their own.
 
-The lane then runs 32 settling symbols, 8 steady symbols of each level and 528 compared symbols
-with both aggressors switching, samples the sixteen demux outputs 250 ps after each rising ck2,
+The lane's 512 compared symbols, with both aggressors switching, are split over two decks that
+run side by side, each from power-up with 48 symbols of the stream before its window and 16 after
+it; the first deck also carries 8 steady symbols of each level before its window. The bench
+samples the sixteen demux outputs 250 ps after each rising ck2,
 rebuilds the symbols, and compares them with those sent over a latency search. The pair order
 (whether the ck or the ckb slicer holds the earlier symbol of a pair) is taken from the
 comparison, as the logic's bit-slip does. The bench prints:
@@ -158,15 +161,21 @@ comparison, as the logic's bit-slip does. The bench prints:
    * - ``eye_upper_mv``, ``eye_lower_mv``, ``eye_upper_ui``, ``eye_lower_ui``
      - eyes at the slicer input (the amplifier's output) at the best phase, from the compared symbols
    * - ``instant_eye_S_mv``, ``instant_eye_S_ui``, ``instant_margin_S_mv``
-     - for each slicer S (ue, le, uo, lo): eye height and width at its own clock edges (ck for the
-       even slicers, ckb for the odd ones), and the smaller distance of either side from its trip
-       point (its DAC output plus its characterised offset) at those instants
+     - for each slicer S (ue, le, uo, lo): eye height and width at its decision instants (its
+       clock crossing, ck for the even slicers and ckb for the odd ones, plus its decision delay),
+       and the smaller distance of either side from its trip point at those instants; delays and
+       trip points come from the in-situ front-end run inside the bench
+   * - ``margin_least_mv``
+     - the least of the four margins at the decision instants
+   * - ``quiet_eye_S_mv``, ``quiet_margin_S_mv``
+     - the same 5 ps before the clock crossing, a diagnostic only
    * - ``model_eye_S_mv``, ``model_margin_S_mv``
      - the same height and margin from the model, at the same codes and skew
    * - ``model_error_pct``
      - the worse of the height error (against the transistor eye's height) and the margin error
        (against half of that height, the largest margin the eye allows), over the four slicers;
-       ``model_height_error_pct`` and ``model_margin_error_pct`` give each
+       ``model_height_error_pct`` and ``model_margin_error_pct`` give each, and
+       ``model_height_error_S_pct`` and ``model_margin_error_S_pct`` give them per slicer
    * - ``zp``, ``zn``, ``boost_code``, ``delay_code``, ``threshold_code_S``
      - the codes trained on the model and run on transistors
    * - ``aggressor_skew_ui``, ``aggressor_launch_ps``
@@ -186,10 +195,9 @@ comparison, as the logic's bit-slip does. The bench prints:
 Results
 -------
 
-The README's tables hold the rows from the whole ``signoff run`` of commit 07d4f62 (schematic
-and model, through ``.ci/run`` on a clean clone, started 08:35:10 UTC), with the lane at the codes
-trained on the model. Amplifier figures from the same run (the amplifier is unchanged since commit 33c0521,
-whose run gave the peaking of every code below):
+The README's tables hold the rows from the whole ``signoff run`` of commit 58726c2 (schematic
+and model, through ``.ci/run`` on a clean clone, started 15:14:31 UTC), with the lane at the codes
+trained on the model. Amplifier figures from the same run, with the four buffered slicers as load:
 
 .. list-table::
    :header-rows: 1
@@ -198,24 +206,15 @@ whose run gave the peaking of every code below):
      - ss_hot
      - ss_cold
    * - Amplifier peaking at 8 GHz over DC, code 7 (dB)
-     - 9.18
-     - 10.21
+     - 8.04
+     - 8.68
    * - Amplifier DC gain, pad to out (dB)
-     - -2.66
-     - -1.28
-   * - Compression of the outer levels, worst code (%)
-     - 3.77
-     - 3.31
-   * - Output middle level minus vbias (mV)
-     - -1.36
-     - -0.66
-   * - Amplifier power (mW)
-     - 0.37
-     - 0.24
+     - -1.37
+     - -1.07
 
-Peaking rises with the code at both slow corners: -0.29, 1.61, 3.94, 5.01, 7.58, 8.06, 8.94 and
-9.18 dB for codes 0 to 7 at ss_hot, and 0.02, 2.06, 4.55, 5.72, 8.44, 8.97, 9.93 and 10.21 dB at
-ss_cold (same run).
+The DC gain at tt, ff_hot and ff_cold is -1.52, -2.42 and -1.93 dB (same run). The front-end bench
+gives the slicers' kick on amp_out at every corner: 2.23 (tt), 1.79 (ss_hot), 1.90 (ss_cold), 2.55
+(ff_hot) and 2.65 mV (ff_cold), against 5 mV (same run).
 
 The strobe path: the span from the same run, which measures the first and last delay positions
 only, and the largest step from the full 64-position sweep of
@@ -261,12 +260,12 @@ every demultiplexer flop against its clock (same run as above, schematic):
      - Hold slack, ck / ckb (ps)
      - Bit errors
    * - ss_cold
-     - 55.3 / 47.9
-     - 33.2 / 37.9
+     - 62.0 / 52.9
+     - 32.6 / 37.6
      - 0
    * - ff_hot
-     - 57.5 / 53.9
-     - 44.4 / 46.2
+     - 61.3 / 55.9
+     - 44.1 / 45.8
      - 0
 
 The project's rows ask for at least 15 ps of each at both corners.
@@ -282,7 +281,7 @@ until its busy bit clears, and expect status 0x10 and the training time in cycle
 reaches the end of its code ends in a failure status, never a hang.
 
 ``make rtl`` reads the sources into Yosys with ``read_slang`` and synthesises ``dq_ctrl`` with the
-generic library, and ``make reset-test`` runs the reset test in Icarus, which counts output bits
+generic library, ``make cells`` maps it onto the ASAP7 cells (46,501 cells, 10,984 flip-flops), and ``make reset-test`` runs the reset test in Icarus, which counts output bits
 that are unknown after reset.
 
 Model
@@ -295,8 +294,11 @@ a file at run time (``+params=FILE``), so no bench rebuilds it. The parameters c
 ``benches/characterise.py``, which runs short ngspice decks of the blocks at the corner: the
 channel's victim and crosstalk pulse responses at 1/64 UI, the driver's resistance against its
 ZQ codes, its delay and edge, the amplifier's step response for every boost code and its DC
-transfer, each DAC from operating points with its slicer as load, each slicer's offset from
-clocked transients at three DAC codes, and the strobe path's delay against the delay code. The
+transfer, each DAC from operating points with its slicer as load, each slicer's trip points on
+amp_out at three thresholds and its decision delay from the in-situ front-end decks (the amplifier
+driving all four slicers with their DACs on the real clock path; ``benches/frontend.py``), and the
+strobe path's delay against the delay code. The model's slicers trip at their DAC output plus the
+offset interpolated at that threshold, and each samples amp_out at its own decision instant. The
 ZQ front end is taken from the driver tables until its transistor block exists.
 
 The model works at symbol rate: each decision is the convolution of the symbol history with the

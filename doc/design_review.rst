@@ -302,46 +302,50 @@ prints them.
      - A counted budget of about 25,000 ASAP7 cells: 4-entry elastic buffers without flow
        control, tx_word from the generators' state, one update datapath a lane stepped over the
        16 lanes, and a lane-select window in the register map.
-     - Comes with the lean controller: ``make cells`` and ``doc/logic.rst``. ``logic_size``
-       stays pending until then.
+     - ``make cells`` and its counts per module in ``doc/logic.rst`` (``tests/test_cells.py``
+       for the count's reader). It gives 46,501 cells, so ``logic_size`` stays pending
+       (``doc/attempts/logic_size_1.rst``).
    * - DR-30
      - high
      - Leaving RX_OVR moved the delay code from 10 to 32 in one update, which can glitch the
        strobe.
      - The delay walks one step per update in every mode, and training starts only when the
        applied code equals its own.
-     - Comes with the lean controller: a logic bench case that leaves RX_OVR with the model's
-       delay-step assertion armed.
+     - Logic bench case ``leave_override_dr30``, which leaves RX_OVR with the model's delay-step
+       assertion armed.
    * - DR-31
      - high
      - Alignment in RX_OVR never tried the other slicer order, and the model always gave order 0,
        so no case ran it.
      - Alignment tries both orders inside its time-out, and a model option gives order 1.
-     - Comes with the lean controller: logic bench cases with order 1 in both modes. A
-       synchronising count already searches the slicer order until one has verified, which the
-       logic bench's ``core_phase_dr3`` case needed at delay code 58 (design notes).
+     - Logic bench cases ``slicer_order1_training_dr31`` and ``slicer_order1_override_dr31``
+       (model option ``+slicer_order=1``), which found the marker that read the same under both
+       orders (design notes).
    * - DR-32
      - medium
      - ``core_phase_dr3`` released reset on a core edge, so its 8 offsets gave only 2 lane-to-core
        phases, and it counted 3,200 words a phase without checking rx_word.
      - Reset is released apart from the core clock, the core clock is shifted in 8 steps after
        it, and each phase counts 10,000 words and checks rx_word.
-     - Comes with the lean controller: the case, printing the phases it measured. The word count
-       now takes the least over the phases, with a unit test (DR-37).
+     - Logic bench case ``core_phase_dr3``, which prints the 8 phases it measured, counts 10,000
+       words at each and checks rx_word. The word count takes the least over the phases, with a
+       unit test (DR-37).
    * - DR-33
      - medium
      - The Icarus reset test passed with the reset removed from a lane flip-flop, because it
        checked the outputs only from 8 cycles after release, with no register write or START.
      - Every output is checked from the first edge after release, and a short START and MEASURE
        runs through the register bus.
-     - Comes with the lean controller: the reset test, and a planted patch on a copy that
-       removes one lane flip-flop's reset, which the test must report.
+     - The Icarus reset test (``make reset-test``, reset_x in the logic bench) and
+       ``tests/test_reset_fault.py``, which applies ``tests/faults/lane_count_reset.patch`` to a
+       copy and expects unknowns on the lane's count flops.
    * - DR-34
      - medium
      - The default state time-outs add up to 64.6 us, so a training slower than the 50 us limit
        still ended DONE.
      - A whole-training time-out of 50 us, set in a register, ends in a failure status.
-     - Comes with the lean controller: a logic bench case with a slow model.
+     - Logic bench case ``training_timeout_dr34``, with a model whose strobe stops 2 us of every
+       4 us, ending in status 0x98 at 50 us.
    * - DR-35
      - high
      - The logic bench ran on a parameter set whose header named a bench that does not exist and

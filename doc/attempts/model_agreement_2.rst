@@ -14,18 +14,19 @@ own in-situ run.
 
 Figure
 ------
-Lane bench at ss_cold and ff_hot on the schematic, outside CI (2026-12-21 13:40 to 14:06 UTC, the
-slicer with 4:16 buffer loads and a 6-fin latch pair, 512 compared symbols, 0 errors at both):
-ss_cold 9.6% (worst ue height, 93.4 mV on transistors against 84.4 mV in the model), ff_hot 43.9%
-(le margin, 27.5 mV against 13.4 mV; le height 64.1 mV against 38.2 mV). The whole sign-off run
-gives every corner with the final slicer (``doc/ci_time.rst``).
+Whole CI run of commit 58726c2 (schematic, 512 compared symbols at every corner, 0 errors):
+7.8% at ss_hot and 17.3% at ss_cold (met), 21.5% at tt (lo margin, 22.5 mV in the model against
+28.7 mV), 30.4% at ff_hot (le height, 47.3 against 68.0 mV) and 33.6% at ff_cold (lo height, 40.4
+against 60.9 mV). An earlier lane run outside CI with the slicer's 4:16 buffer loads (2026-12-21
+13:40 to 14:06 UTC) gave 9.6% at ss_cold and 43.9% at ff_hot.
 
 Why it fell short
 -----------------
-At ss_cold the model now agrees within 10% on every slicer. At ff_hot the model's lower eyes are
-20 to 26 mV smaller than the transistors', on both phases, while its upper eyes agree within 5 mV.
+At the slow corners the model now agrees within 18%. At the fast corners the model's lower eyes
+are 15 to 21 mV smaller than the transistors', on both phases, while its upper eyes agree within
+7 mV.
 The kick is gone, so that difference lies in the amplifier or the channel. The model's amplifier is
 its small-signal step at the middle level followed by the DC transfer, and at ff_hot the transistor
-amplifier compresses the lower level by 5% with 9 dB of peaking, so the large-signal edges of the
+amplifier compresses an outer level by 5% with 9 dB of peaking, so the large-signal edges of the
 lower eye are not those of a linear response followed by a static curve. That is not yet shown by a
 run.

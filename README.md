@@ -24,94 +24,70 @@ both loops around it. It is a pre-layout design on predictive models.
 ## Results
 
 Figures come from the schematics (transistors in ngspice, no layout) and from the model, from the
-whole `signoff run signoff/lane.toml` of commit 07d4f62, run through `.ci/run` on a clean clone
-with an empty HOME (8 cores, 08:35:10 to 09:47:53 UTC, exit 0, verdict `SIGNOFF OPEN`, 22 of 32
-spec items passed), unless a row names another run. A short run proves
-no low error rate: the lane compares 528 symbols at each corner, so a count of zero errors bounds
-nothing below about 1e-3. Rates from the model are estimates with its 1 mV rms noise and 0.3 ps
-rms jitter.
+whole `signoff run signoff/lane.toml` of commit 58726c2, run through `.ci/run` on a clean clone
+with an empty HOME (8 cores, 2026-12-21 15:14:31 to 16:14:43 UTC, exit 0, verdict `SIGNOFF OPEN`,
+25 of 35 spec items passed), unless a row names another run. A short run proves no low error rate:
+the lane compares 512 symbols at each corner, so a count of zero errors bounds nothing below about
+2e-3. Rates from the model are estimates with its 1 mV rms noise and 0.3 ps rms jitter.
 
 | Row | Limit | Corners | Figure | Met |
 |---|---|---|---|---|
-| Symbol errors, aggressors switching, typical | 0 | tt | 0 of 528 | yes |
-| Symbol errors, aggressors switching | 0 | every corner | 0 of 528 at tt, ss_hot, ss_cold, ff_cold and ff_hot | yes |
-| Symbols compared | >= 512 | every corner | 528 at every corner | yes |
-| Eye height, upper and lower, at the best phase | >= 30 mV | ss_hot, ss_cold | 83.84 / 86.48 mV, 77.12 / 78.95 mV | yes |
-| Eye width, upper and lower | >= 0.30 UI | ss_hot, ss_cold | 0.656 / 0.641 UI, 0.609 / 0.609 UI | yes |
-| Level-mismatch ratio | >= 0.90 | ss_hot, ss_cold | 0.958, 0.971 | yes |
-| Model against transistors | <= 20% | every corner | 64.2% (tt), 43.7% (ss_hot), 35.0% (ss_cold), 38.2% (ff_cold), 71.4% (ff_hot) | no |
-| Amplifier peaking at 8 GHz over DC, code 7 | >= 6 dB | ss_hot, ss_cold | 9.18 dB, 10.21 dB | yes |
+| Symbol errors, aggressors switching | 0 | every corner | 0 of 512 at tt, ss_hot, ss_cold, ff_hot and ff_cold | yes |
+| Symbols compared | >= 512 | every corner | 512 at every corner | yes |
+| Eye height, upper and lower, at the best phase | >= 30 mV | ss_hot, ss_cold | 102.0 / 91.4 mV, 103.4 / 91.0 mV | yes |
+| Eye width, upper and lower | >= 0.30 UI | ss_hot, ss_cold | 0.594 / 0.547 UI, 0.578 / 0.547 UI | yes |
+| Level-mismatch ratio | >= 0.90 | ss_hot, ss_cold | 0.960, 0.970 | yes |
+| Model against transistors | <= 20% | every corner | 21.5% (tt), 7.8% (ss_hot), 17.3% (ss_cold), 30.4% (ff_hot), 33.6% (ff_cold) | no |
+| Least margin at the decision instants (own row) | >= 10 mV | every corner | 27.4, 36.8, 26.0, 16.9, 19.5 mV | yes |
+| Slicer kick on amp_out (own row) | <= 5 mV | every corner | 2.23, 1.79, 1.90, 2.55, 2.65 mV | yes |
+| Amplifier DC gain (own row) | -3 to 0 dB | every corner | -1.52, -1.37, -1.07, -2.42, -1.93 dB | yes |
+| Amplifier peaking at 8 GHz over DC, code 7 | >= 6 dB | ss_hot, ss_cold | 8.04 dB, 8.68 dB | yes |
 | Strobe delay span | >= 125 ps | every corner | 139.5 ps (ff_cold) to 160.7 ps (ss_hot) | yes |
 | Channel loss at 8 GHz, trace alone | 7.0 to 7.5 dB | tt | 7.26 dB | yes |
 | Far-end crosstalk from each neighbour | 2.0 to 2.5% | tt | 2.25% | yes |
-| Read training of 16 bits, aggressors switching (model) | <= 50 us | ss_hot, ss_cold | 35.51 us, 35.41 us | yes |
+| Read training of 16 bits, aggressors switching (model) | <= 50 us | ss_hot, ss_cold | 34.36 us, 34.13 us | yes |
 | Bits trained and error-free after training (model) | 16 | every corner | 16 at every corner | yes |
-| Logic bench failures, cases, unknowns after reset | 0, >= 8, 0 | tt | 0, 12, 0 | yes |
+| Logic bench failures, cases, unknowns after reset | 0, >= 8, 0 | tt | 0, 20, 0 | yes |
 | Slicer offset after trim | <= 10 mV | ss_hot, ss_cold | no bench in the configuration yet | no |
 | Driver impedance after calibration | 36 to 44 ohm | every corner | no transistor ZQ front end yet | no |
 | Flow violations and slack | 0, >= 0 ns | tt | the flow is not built yet | no |
-| Energy (stretch) | <= 1.0 pJ/bit | tt | 0.376 pJ/bit (driver 0.033, receiver 0.343) | stretch |
-| Eye-height loss from the aggressors (stretch, model) | <= 20% | ss_hot, ss_cold | 48.4%, 44.3% at the worst skew | stretch, missed |
+| Energy (stretch) | <= 1.0 pJ/bit | tt | 0.401 pJ/bit (driver 0.030, receiver 0.370) | stretch |
+| Eye-height loss from the aggressors (stretch, model) | <= 20% | ss_hot, ss_cold | 35.0%, 48.0% at the worst skew | stretch, missed |
 
-The table above and the per-corner tables below are from the slicer that kicked amp_out. The
-receiver front end has since changed: each slicer input drives its own buffer, so the kick stays off
-amp_out, and the model and the lane's reading take each slicer's trip points and decision delay from
-the in-situ front-end bench (design notes). The lane now compares its 512 symbols over two decks run
-side by side. The runs of the new front end so far, on the schematic and outside CI:
-
-| Run | Corner | Figure |
-|---|---|---|
-| front-end bench, final slicer, 2026-12-21 14:37 to 14:46 UTC | tt, ff_cold | kick 2.19 mV, 3.06 mV (limit 5 mV) |
-| front-end bench, slicer with 4:16 buffer loads, 13:54 to 14:03 UTC | tt, ss_hot, ss_cold, ff_cold, ff_hot | kick 3.49, 3.39, 3.72, 4.02, 3.50 mV |
-| lane bench, slicer with 4:16 buffer loads, 13:40 to 14:06 UTC | ss_cold | 0 errors in 512, eyes 109.5 / 95.8 mV, least margin at the decision instants 33.5 mV, model error 9.6%, 2,248 CPU-s |
-| the same | ff_hot | 0 errors in 512, eyes 63.6 / 74.3 mV, least margin 16.7 mV, model error 43.9% (le margin), 2,528 CPU-s |
-| amplifier bench, DC gain that tracks, 12:27 to 12:32 UTC | tt, ss_hot, ss_cold, ff_cold, ff_hot | DC gain -1.52, -1.37, -1.07, -1.93, -2.42 dB (row -3 to 0 dB) |
-| `make cells`, lean controller | no corner | 46,501 ASAP7 cells, 10,984 flip-flops (about 25,000 planned, `logic_size` in `signoff/pending`) |
+Corners are in the order tt, ss_hot, ss_cold, ff_hot, ff_cold where a row lists five figures.
+`make cells` maps the controller to 46,501 ASAP7 cells and 10,984 flip-flops against about 25,000
+planned (`logic_size` in `signoff/pending`, `doc/logic.rst`).
 
 The lane runs on transistors at the codes that the logic trains on the model at the same corner:
 the ZQ codes zp and zn, lane 0's boost, delay and threshold codes (ue/le/uo/lo), and the aggressors
-at the model's worst skew at the far pads. The eyes at the slicers' own instants are read at the
-clock edge plus the slicer's aperture, and the margin is the least over the four slicers, against
-each one's DAC output plus its characterised offset. The model's eyes come from the same codes and
-symbols. The model error is given as height and margin error; the row takes the worse.
+at the model's worst skew at the far pads. Its 512 compared symbols are split over two decks that
+run side by side from power-up. Each slicer's eye and margin are read at its clock crossing plus its
+own decision delay, against its own trip points, both from the in-situ front-end run inside the
+lane bench; the model reads its eyes at the same instants from the same characterisation. The
+least margin is taken over the four slicers, and the model error is the worse of the height and
+margin errors.
 
-| Corner | Errors | Upper eye | Lower eye | RLM | zp, zn | Boost, delay, DAC codes | Skew (UI) | Eyes at the instants, ue / le / uo / lo | Least margin there | Model's eyes | Model error | CPU |
+| Corner | Errors | Upper eye | Lower eye | RLM | zp, zn | Boost, delay, DAC codes | Skew (UI) | Eyes at the decision instants, ue / le / uo / lo | Least margin | Model's eyes there | Model error (height, margin) | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 of 528 | 69.6 mV, 0.594 UI | 75.0 mV, 0.609 UI | 0.946 | 19, 15 | 5, 58, 82/39/87/43 | +0.3750 | 44.3 / 27.4 / 33.7 / 41.3 mV | 4.35 mV | 36.9 / 27.1 / 36.7 / 27.0 mV | 34.7%, 64.2% | 3136 s |
-| ss_hot | 0 of 528 | 83.8 mV, 0.656 UI | 86.5 mV, 0.641 UI | 0.958 | 58, 47 | 5, 52, 77/33/81/38 | -0.5000 | 61.3 / 52.6 / 61.5 / 54.3 mV | 17.47 mV | 60.8 / 58.8 / 61.8 / 60.2 mV | 11.9%, 43.7% | 2803 s |
-| ss_cold | 0 of 528 | 77.1 mV, 0.609 UI | 79.0 mV, 0.609 UI | 0.971 | 39, 36 | 4, 11, 82/31/85/35 | +0.3125 | 70.8 / 62.3 / 75.8 / 57.1 mV | 17.11 mV | 74.5 / 66.7 / 74.0 / 66.2 mV | 15.8%, 35.0% | 2898 s |
-| ff_hot | 0 of 528 | 59.6 mV, 0.609 UI | 72.2 mV, 0.594 UI | 0.943 | 11, 7 | 6, 17, 78/45/82/49 | -0.5000 | 37.1 / 40.8 / 33.5 / 30.3 mV | 6.84 mV | 38.5 / 27.2 / 38.3 / 26.9 mV | 33.3%, 71.4% | 3213 s |
-| ff_cold | 0 of 528 | 35.7 mV, 0.641 UI | 40.3 mV, 0.656 UI | 0.991 | 8, 4 | 2, 32, 76/50/81/54 | -0.4375 | 41.5 / 41.0 / 34.0 / 49.7 mV | 10.64 mV | 33.9 / 31.4 / 33.8 / 31.3 mV | 37.0%, 38.2% | 3709 s |
+| tt | 0 of 512 | 56.4 mV, 0.438 UI | 61.6 mV, 0.469 UI | 0.993 | 19, 15 | 2, 17, 87/44/77/50 | -0.4375 | 76.9 / 63.6 / 58.7 / 62.0 mV | 27.37 mV | 65.7 / 59.8 / 65.8 / 58.4 mV | 14.5%, 21.5% | 2625 s |
+| ss_hot | 0 of 512 | 102.0 mV, 0.594 UI | 91.4 mV, 0.547 UI | 0.960 | 52, 44 | 4, 13, 85/32/76/38 | -0.5000 | 100.5 / 96.3 / 94.8 / 83.8 mV | 36.76 mV | 94.4 / 89.2 / 94.9 / 90.2 mV | 7.6%, 7.8% | 2259 s |
+| ss_cold | 0 of 512 | 103.4 mV, 0.578 UI | 91.0 mV, 0.547 UI | 0.970 | 41, 36 | 5, 54, 91/31/80/36 | -0.5000 | 81.7 / 66.4 / 87.6 / 70.6 mV | 26.03 mV | 75.3 / 69.4 / 72.5 / 64.3 mV | 17.3%, 5.4% | 2343 s |
+| ff_hot | 0 of 512 | 74.1 mV, 0.656 UI | 82.2 mV, 0.641 UI | 0.905 | 10, 6 | 4, 25, 90/46/81/51 | -0.5000 | 54.9 / 68.0 / 52.5 / 54.2 mV | 16.92 mV | 57.1 / 47.3 / 57.2 / 46.7 mV | 30.4%, 21.8% | 2651 s |
+| ff_cold | 0 of 512 | 53.6 mV, 0.594 UI | 53.8 mV, 0.609 UI | 0.971 | 7, 3 | 2, 38, 90/51/79/57 | +0.5000 | 55.9 / 54.6 / 46.9 / 60.9 mV | 19.47 mV | 53.5 / 40.0 / 53.2 / 40.4 mV | 33.6%, 29.9% | 3105 s |
 
-No lane deck ran twice: each took the maximum step of its corner (1.43 ps at ff_cold to 2 ps at the
-slow corners, see the design notes), so the ff_cold figures no longer come from a Gear rerun. At tt
-the smaller step (1.77 ps) changed the characterisation enough that training chose boost 5 and
-delay 58, where the previous run chose boost 2 and delay 36. The least margin at the sampling
-instants is 4.35 mV at tt and 6.84 mV at ff_hot, below the 10 mV that the plan sets at the decision
-instants (`lane_decision_margin` in `signoff/pending`). The slicers' kick on amp_out, which the
-model does not hold, is the known cause of those margins and of the model error (design review,
-DR-24 and DR-25).
+The model still misses at tt and at the fast corners, where its lower eyes are up to 20 mV smaller
+than the transistors' (`doc/attempts/model_agreement_2.rst`). Training on the model with the real
+logic (model bench, same run) took 34.47, 34.36, 34.13, 34.45 and 34.92 us at tt, ss_hot, ss_cold,
+ff_hot and ff_cold, with 16 lanes trained at each.
 
-Training on the model with the real logic (model bench, same run; eye of lane 0 at its trained
-codes, from the model on its own random symbols with the aggressors at zero skew, and the loss at the
-worst skew):
-
-| Corner | Training | Lanes trained | zp, zn | Lane 0 boost, delay | Eye upper / lower | Loss from the aggressors | Characterisation CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 36.38 us | 16 | 19, 15 | 5, 58 | 73.1 / 68.6 mV | 67.5% | 375 s |
-| ss_hot | 35.51 us | 16 | 58, 47 | 5, 52 | 81.0 / 78.2 mV | 48.4% | 345 s |
-| ss_cold | 35.41 us | 16 | 39, 36 | 4, 11 | 102.0 / 92.2 mV | 44.3% | 360 s |
-| ff_cold | 35.77 us | 16 | 8, 4 | 2, 32 | 57.8 / 52.2 mV | 42.2% | 476 s |
-| ff_hot | 36.05 us | 16 | 11, 7 | 6, 17 | 55.9 / 55.4 mV | 68.3% | 428 s |
-
-The eye at the slicer input of the PRBS lane at ss_cold, with the slicers' sampling instants and
-thresholds marked, is `doc/img/eye_ss_cold.png`, drawn by `scripts/plot_eye.py` from that corner's
-run folder. Lane 0's codes through training on the model at ss_cold, with the error counts that each
-decision was made on, are `doc/img/training_trace.png`, drawn by `scripts/plot_training.py` from the
-parameter file that a model bench run at ss_cold wrote (`signoff sim ... model --corner ss_cold`,
-2026-12-21 06:10 to 06:15 UTC, training done in 35.41 us on the model). `doc/crossed_corners.rst` gives the
-amplifier, driver, slicer, strobe path and clocks at the crossings of the corners' ranges, outside CI. The rows not met
-stand in `signoff/pending`, as do the cells, runs and faults that do not exist yet.
+The eyes at the slicer input of the PRBS lane at ss_cold and tt, over both decks, with the slicers'
+clock crossings and thresholds marked, are `doc/img/eye_ss_cold.png` and `doc/img/eye_tt.png`, drawn
+by `scripts/plot_eye.py` from those corners' run folders of the same run (transistors).
+Lane 0's codes through training on the model at ss_cold, with the error counts that each decision
+was made on, are `doc/img/training_trace.png`, drawn by `scripts/plot_training.py` from a model
+bench run at ss_cold on the lean controller (model, 2026-12-21 13:33 to 13:39 UTC, 34.38 us).
+`doc/crossed_corners.rst` gives the blocks at the crossings of the corners' ranges, outside CI. The
+rows not met stand in `signoff/pending`, as do the cells, runs and faults that do not exist yet.
 
 ## Using it
 
