@@ -73,9 +73,6 @@ INPUT_RAMP = 10e-12
 # (lead-in cycles, staircase cycles) of the coarse and the fine stage; the fine stage has a longer
 # lead-in because the DAC outputs drift by up to 1 mV while their slicers' kickback builds up
 STAGES = ((2, 16), (4, 8))
-APERTURE_SWING = 0.020
-APERTURE_FIRST = -12e-12
-APERTURE_PITCH = 2.5e-12
 
 # Strobe path: codes simulated, the others interpolated. Against a full sweep of the delay line at
 # every corner, five codes miss by at most 2.3 ps and eight by 1.9 ps, because the code steps are
@@ -702,7 +699,7 @@ def dc_gain(pad, out, middle, half=0.005):
     return float(np.polyfit(pad[near], np.asarray(out, dtype=float)[near], 1)[0])
 
 
-# Slicer offsets and aperture
+# Slicer offsets
 
 def clock_edges(count):
     return CLOCK_START + np.arange(count) * CLOCK_PERIOD
@@ -731,19 +728,7 @@ def level_pwl(levels):
     return "pwl(" + " ".join(f"{t:.5e} {v:.6f}" for t, v in points) + ")"
 
 
-def aperture_pwl(centre, count):
-    """Each cycle from centre - swing to centre + swing at a later offset from its clock edge."""
-    edges = clock_edges(count)
-    low, high = centre - APERTURE_SWING, centre + APERTURE_SWING
-    points = [(0.0, low)]
-    for k, edge in enumerate(edges):
-        rise = edge + APERTURE_FIRST + k * APERTURE_PITCH
-        back = edge + CLOCK_PERIOD / 2 + 15e-12
-        points += [(rise - INPUT_RAMP / 2, low), (rise + INPUT_RAMP / 2, high), (back, high), (back + INPUT_RAMP, low)]
-    return "pwl(" + " ".join(f"{t:.5e} {v:.6f}" for t, v in points) + ")"
-
-
-def offset_deck(corner, draws, stage, centres, half, aperture_centre=None, names=tuple(ll.SLICERS) + (ZQ,)):
+def offset_deck(corner, draws, stage, centres, half, names=tuple(ll.SLICERS) + (ZQ,)):
     """Each named slicer at each offset code, clocked through a staircase around centres[(name, code)]."""
     vdd = corner.vdd
     lead, stairs = STAGES[stage - 1]
@@ -759,16 +744,11 @@ def offset_deck(corner, draws, stage, centres, half, aperture_centre=None, names
     for j, code in enumerate(OFFSET_CODES):
         lines += dc_pins(f"c{j}", [(f"c{j}d{k}", bit) for k, bit in enumerate(ll.bits(code, 7))], vdd)
     instances = [(name, j) for name in names for j in range(len(OFFSET_CODES))]
-    if aperture_centre is not None:
-        instances.append(("ap", 1))
     paths = {}
     for name, j in instances:
         tag = f"{name}_{j}"
         pins = " ".join(f"c{j}d{k}" for k in range(7))
-        if name == "ap":
-            source = aperture_pwl(aperture_centre, cycles)
-        else:
-            source = level_pwl(input_levels(centres[name, j], staircase(centres[name, j], half, stairs), lead))
+        source = level_pwl(input_levels(centres[name, j], staircase(centres[name, j], half, stairs), lead))
         lines += [f"Vin_{tag} in_{tag}_src 0 {source}", f"Rin_{tag} in_{tag}_src inp_{tag} {AMP_OHM}",
                   f"Cin_{tag} inp_{tag} 0 {AMP_CAP}",
                   f"Xdac_{tag} {pins} vbias thr_{tag} vdd_rx 0 trim_dac", f"Cw_thr_{tag} thr_{tag} 0 {{1f*wscale}}",
@@ -778,12 +758,9 @@ def offset_deck(corner, draws, stage, centres, half, aperture_centre=None, names
                   "* first demux flop input stand-in",
                   f"Nlp_{tag} ql_{tag} q_{tag} vdd_rx vdd_rx pmos_lvt l=20n nfin=2",
                   f"Nln_{tag} ql_{tag} q_{tag} 0 0 nmos_lvt l=20n nfin=2"]
-        drawn = "ue" if name == "ap" else name
-        paths.setdefault(("slicer", drawn), []).append(f"xsl_{tag}")
-        paths.setdefault(("trim_dac", drawn), []).append(f"xdac_{tag}")
+        paths.setdefault(("slicer", name), []).append(f"xsl_{tag}")
+        paths.setdefault(("trim_dac", name), []).append(f"xdac_{tag}")
     vectors = [f"v(q_{name}_{j})" for name, j in instances] + [f"v(thr_{name}_{j})" for name, j in instances]
-    if aperture_centre is not None:
-        vectors += ["v(inp_ap_1)", "v(clk_ap_1)"]
     body = overrides(draws, paths) + [f"tran 0.5p {stop:.5e} 0 {ll.max_step(corner.name):.3e}",
                                       f"wrdata offset{stage}.txt {' '.join(vectors)}"]
     lines += control(body)
@@ -838,41 +815,24 @@ def offset_from_codes(trips, thresholds):
     return float(np.mean(offsets)), float(np.ptp(offsets)), offsets
 
 
-def aperture_from_decisions(delays, ones):
-    """Sampling instant: the input-crossing delay after the clock where the decision turns from 1 to 0.
-
-    delays rise; an input that crosses before the sampling instant is seen (1), a later one is not.
-    """
-    delays = np.asarray(delays, dtype=float)
-    ones = np.asarray(ones, dtype=bool)
-    if np.any(np.diff(delays) <= 0):
-        raise ValueError("the crossing delays must rise")
-    _, low, high = trip_from_decisions(delays, ~ones)
-    return (low + high) / 2
-
-
 def crossing_times(t, v, level, rising=True):
     above = np.asarray(v) > level
     index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def characterise_slicers(corner, runner, draws, dac_tables, names=tuple(ll.SLICERS) + (ZQ,)):
-    """Offsets of the named slicers by clocked staircases on a stand-in input, and the aperture of ue if named."""
+def characterise_zq_comparator(corner, runner, draws, dac_tables):
+    """Offset of the ZQ comparator, a slicer with its own trim DAC, by clocked staircases on a stand-in input."""
     vdd = corner.vdd
-    centres = {(name, j): dac_tables[name][code] for name in names for j, code in enumerate(OFFSET_CODES)}
+    centres = {(ZQ, j): dac_tables[ZQ][code] for j, code in enumerate(OFFSET_CODES)}
     half = COARSE_HALF
     brackets = {}
     thresholds = {}
-    aperture_centre = None
     for stage, (lead, stairs) in enumerate(STAGES, start=1):
-        swing_centre = aperture_centre
-        deck, instances, vectors = offset_deck(corner, draws, stage, centres, half, swing_centre, names)
+        deck, instances, vectors = offset_deck(corner, draws, stage, centres, half, names=(ZQ,))
         runner.run(f"offset{stage}", deck)
         data = waves.read_wrdata(corner.folder / f"offset{stage}.txt", vectors)
         for name, j in instances:
-            if name == "ap":
-                continue
             t, q = data[f"v(q_{name}_{j})"]
             ones = decisions_at(t, q, lead + stairs, vdd)[lead:]
             try:
@@ -887,49 +847,26 @@ def characterise_slicers(corner, runner, draws, dac_tables, names=tuple(ll.SLICE
         spacing = 2 * half / (stairs - 1)
         centres = {key: value[0] for key, value in brackets.items()}
         half = 0.6 * spacing
-        aperture_centre = brackets["ue", 1][0] if "ue" in names else None
-    items = {}
-    notes = []
-    spreads = []
-    for name in names:
-        mean, spread, offsets = offset_from_codes([brackets[name, j][0] for j in range(len(OFFSET_CODES))],
-                                                  [thresholds[name, j] for j in range(len(OFFSET_CODES))])
-        spreads.append(spread)
-        if name == ZQ:
-            items["zq_offset"] = [mean]
-        else:
-            items[f"slicer_threshold_{name}"] = [thresholds[name, j] for j in range(len(OFFSET_CODES))]
-            items[f"slicer_offset_{name}"] = list(offsets)
-        notes.append(f"offset of {name} at codes {', '.join(map(str, OFFSET_CODES))}: "
-                     f"{', '.join(f'{x * 1e3:+.2f}' for x in offsets)} mV")
-        say(f"characterise: slicer {name} offset {mean * 1e3:+.2f} mV "
-            f"(codes {', '.join(f'{x * 1e3:+.2f}' for x in offsets)} mV, resolution +-{half / 0.6 / 2 * 1e3:.2f} mV)")
+    mean, _, offsets = offset_from_codes([brackets[ZQ, j][0] for j in range(len(OFFSET_CODES))],
+                                         [thresholds[ZQ, j] for j in range(len(OFFSET_CODES))])
+    codes = ", ".join(f"{x * 1e3:+.2f}" for x in offsets)
+    say(f"characterise: slicer {ZQ} offset {mean * 1e3:+.2f} mV "
+        f"(codes {codes} mV, resolution +-{half / 0.6 / 2 * 1e3:.2f} mV)")
+    return mean, f"offset of {ZQ} at codes {', '.join(map(str, OFFSET_CODES))}: {codes} mV"
 
-    if "ue" not in names:
-        return items, notes
 
-    # aperture from the fine stage's extra copy of ue at code 64
-    cycles = sum(STAGES[-1])
-    t, q = data["v(q_ap_1)"]
-    ones = decisions_at(t, q, cycles, vdd)
-    t_in, v_in = data["v(inp_ap_1)"]
-    t_clk, v_clk = data["v(clk_ap_1)"]
-    clock_rises = crossing_times(t_clk, v_clk, vdd / 2)
-    input_rises = crossing_times(t_in, v_in, swing_centre)
-    delays = []
-    for k, edge in enumerate(clock_edges(cycles)):
-        clock = clock_rises[np.argmin(np.abs(clock_rises - edge))]
-        crossing = input_rises[np.argmin(np.abs(input_rises - (edge + APERTURE_FIRST + k * APERTURE_PITCH)))]
-        delays.append(crossing - clock)
-    try:
-        aperture = aperture_from_decisions(delays, ones)
-    except ValueError as failure:
-        raise CharacterisationError(f"aperture: {failure}") from None
-    items.update({f"slicer_delay_{name}": [aperture] for name in ll.SLICERS})
-    say(f"characterise: slicer aperture {aperture * 1e12:+.1f} ps after the clock's mid-rail crossing, "
-        f"largest offset spread over the codes {max(spreads) * 1e3:.2f} mV")
-    return items, notes
+def slicer_tables(insitu):
+    """Each lane slicer's trip table (thresholds, offsets), thresholds rising, and its decision delay.
 
+    insitu is the result of frontend.measure(); an offset is the trip point on amp_out less the DAC
+    output.
+    """
+    trips, delays = {}, {}
+    for name in ll.SLICERS:
+        table = sorted(insitu["trips"][name], key=lambda item: item["threshold"])
+        trips[name] = ([item["threshold"] for item in table], [item["trip"] - item["threshold"] for item in table])
+        delays[name] = insitu["delays"][name][0]
+    return trips, delays
 
 # Strobe path
 
@@ -1132,16 +1069,16 @@ def characterise(corner, folder=None, out=None, found=None):
     dac_tables = {name: receiver[f"dac_{name}"] for name in ll.SLICERS}
     dac_tables[ZQ] = receiver["zq_trim_dac"] + receiver["amp_vbias"][0]
     items.update({f"dac_{name}": receiver[f"dac_{name}"] for name in ll.SLICERS})
-    slicers, offset_notes = characterise_slicers(corner, runner, draws, dac_tables, names=(ZQ,))
+    zq_offset, zq_note = characterise_zq_comparator(corner, runner, draws, dac_tables)
 
     # the lane's slicers in place: the amplifier drives all four, each with its DAC, on the real clocks
+    # frontend imports this module, so it is imported here and not at the top
     import frontend
     insitu = frontend.measure(corner, runner, draws)
+    trips, delays = slicer_tables(insitu)
     for name in ll.SLICERS:
-        table = sorted(insitu["trips"][name], key=lambda item: item["threshold"])
-        items[f"slicer_threshold_{name}"] = [item["threshold"] for item in table]
-        items[f"slicer_offset_{name}"] = [item["trip"] - item["threshold"] for item in table]
-        items[f"slicer_delay_{name}"] = [insitu["delays"][name][0]]
+        items[f"slicer_threshold_{name}"], items[f"slicer_offset_{name}"] = trips[name]
+        items[f"slicer_delay_{name}"] = [delays[name]]
     if found is not None:
         found["insitu"] = insitu
     items.update(characterise_strobe(corner, runner))
@@ -1149,7 +1086,7 @@ def characterise(corner, folder=None, out=None, found=None):
     # The ZQ front end is taken from the driver tables until spice/zq_front.sp exists: its comparator
     # is a slicer with its own draw and trim DAC, measured like the lane's.
     items["zq_ref_ohm"] = [ZQ_REF_OHM]
-    items["zq_offset"] = slicers["zq_offset"]
+    items["zq_offset"] = [zq_offset]
     items["zq_trim_dac"] = receiver["zq_trim_dac"]
     items["noise_rms"] = [NOISE_RMS]
     items["jitter_rms"] = [JITTER_RMS]
@@ -1186,7 +1123,7 @@ def characterise(corner, folder=None, out=None, found=None):
         f"zq_offset and zq_trim_dac (DAC output less its reference) from a slicer and trim_dac drawn "
         f"with seed {ZQ_SEED}",
         "aggressor_skew: launch skew at the bench sources; the model sweeps its own worst skew",
-    ] + offset_notes
+    ] + [zq_note]
     write_params(path, items, title, notes)
     read_params(path)
     for deck, spent in runner.cpu.items():

@@ -311,18 +311,14 @@ def main():
         float(np.mean([energy(corner, run["data"], source, run["t_from"], run["t_to"]) for run in runs]))
         for source in ("i(vtx)", "i(vrx)", "i(vterm)"))
     # the transistor trip points and decision delays of the lane's own in-situ run
-    trips, delays = {}, {}
-    for n in ll.SLICERS:
-        table = sorted(insitu["trips"][n], key=lambda item: item["threshold"])
-        trips[n] = ([item["threshold"] for item in table], [item["trip"] - item["threshold"] for item in table])
-        delays[n] = insitu["delays"][n][0]
+    trips, delays = characterise.slicer_tables(insitu)
     instants = instant_eyes(corner, runs, trips, delays)
     quiet = instant_eyes(corner, runs, trips, {n: -QUIET_BEFORE for n in ll.SLICERS})
 
     # model against transistors at the sampling instants
     model = model_figures(predicted)
-    agreement = compare.model_error_pct(model, {n: (instants[n]["height_mv"], instants[n]["margin_mv"])
-                                                for n in ll.SLICERS})
+    measured = {n: (instants[n]["height_mv"], instants[n]["margin_mv"]) for n in ll.SLICERS}
+    agreement = compare.model_error_pct(model, measured)
     say(f"lane: model error {agreement['error_pct']:.1f}% on the {agreement['figure']} of slicer {agreement['slicer']}")
 
     print(f"symbols = {best['compared']}")
@@ -343,8 +339,7 @@ def main():
         print(f"instant_margin_{slicer}_mv = {found['margin_mv']:.2f}")
         print(f"model_eye_{slicer}_mv = {model[slicer][0]:.2f}")
         print(f"model_margin_{slicer}_mv = {model[slicer][1]:.2f}")
-    for slicer, found in compare.slicer_errors(model, {n: (instants[n]["height_mv"], instants[n]["margin_mv"])
-                                                        for n in ll.SLICERS}).items():
+    for slicer, found in compare.slicer_errors(model, measured).items():
         print(f"model_height_error_{slicer}_pct = {found['height']:.2f}")
         print(f"model_margin_error_{slicer}_pct = {found['margin']:.2f}")
     for slicer, found in quiet.items():

@@ -336,15 +336,6 @@ def test_offset_from_codes_refuses_bad_input(fault):
         ch.offset_from_codes(trips, thresholds)
 
 
-def test_aperture_from_decisions_known_answer():
-    say("an input crossing before +4 ps is seen, a later one is not: aperture near +4 ps")
-    delays = np.arange(-14, 18, 2) * 1e-12
-    ones = np.arange(-14, 18, 2) < 4
-    assert ch.aperture_from_decisions(delays, ones) == pytest.approx(3e-12)
-    with pytest.raises(ValueError):
-        ch.aperture_from_decisions(delays, ~ones)
-
-
 def test_staircase_lead_in_ends_below_the_centre():
     for lead in (2, 3, 4):
         levels = ch.input_levels(0.3, ch.staircase(0.3, 0.048, 16), lead)
@@ -500,7 +491,7 @@ def test_clocked_decks_take_the_corner_step(tmp_path, name):
     draws = {**ch.lane_draw(netlist), **ch.zq_draw(netlist)}
     centres = {(slicer, j): 0.35 for slicer in ch.ll.SLICERS + [ch.ZQ] for j in range(len(ch.OFFSET_CODES))}
     for stage in (1, 2):
-        deck, _, _ = ch.offset_deck(corner, draws, stage, centres, 0.02, 0.35 if stage == 2 else None)
+        deck, _, _ = ch.offset_deck(corner, draws, stage, centres, 0.02)
         assert ch.ll.deck_step(deck) == pytest.approx(ch.ll.max_step(name))
     deck, _, _ = ch.strobe_deck(corner, (0, 63))
     assert ch.ll.deck_step(deck) == pytest.approx(ch.ll.max_step(name))
@@ -510,3 +501,17 @@ def test_clocked_decks_refuse_an_unknown_corner(tmp_path):
     corner = clocked_corner(tmp_path, "nokit_corner")
     with pytest.raises(RuntimeError):
         ch.strobe_deck(corner, (0, 63))
+
+
+def test_slicer_tables_sort_by_threshold_and_take_the_offset():
+    say("trip tables rise in threshold whatever order the bench gives, with offset = trip - threshold")
+    trips = {name: [{"threshold": 0.45, "trip": 0.46}, {"threshold": 0.25, "trip": 0.24},
+                    {"threshold": 0.35, "trip": 0.355}] for name in ch.ll.SLICERS}
+    insitu = {"trips": trips, "delays": {name: (1e-12 * k, 0.0, 2e-12) for k, name in enumerate(ch.ll.SLICERS)}}
+    tables, delays = ch.slicer_tables(insitu)
+    at, offset = tables["lo"]
+    assert at == [0.25, 0.35, 0.45]
+    assert offset == pytest.approx([-0.01, 0.005, 0.01])
+    assert delays == {"ue": 0.0, "le": 1e-12, "uo": 2e-12, "lo": 3e-12}
+    with pytest.raises(KeyError):
+        ch.slicer_tables({"trips": {}, "delays": {}})
