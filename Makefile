@@ -49,6 +49,15 @@ strobe-sweep: setup
 	printf '%s\n' $(STROBE_CORNERS) | xargs -P $(SWEEP_JOBS) -I{} \
 		signoff sim $(STROBE_SWEEP)/strobe_sweep.toml strobe_sweep --corner {} -j 1 --out $(STROBE_SWEEP)/{}
 
+# every bench with the estimated wire loads doubled, at the corners of each row, outside CI
+# The logic bench is left out: it runs on the committed tt parameter set and has no wires.
+WIRE_RUN = build/wscale2
+WIRE_BENCHES ?= lane model amp frontend strobe clocks channel
+WIRE_JOBS ?= 4
+.PHONY: wires
+wires: setup model
+	signoff sim signoff/lane.toml $(WIRE_BENCHES) --at wscale=2 -j $(WIRE_JOBS) --out $(WIRE_RUN)
+
 budget: setup
 	$(PYTHON) budget/budget.py
 

@@ -211,6 +211,16 @@ def instant_eyes(corner, runs, trips, delays):
     return eye.slicer_eyes_over(pieces, trips, UI, delays, corner.vdd)
 
 
+def decided_parities(corner, runs, delays):
+    """Parity of the stream's symbol indices that each slicer decides on transistors, over every deck."""
+    found = {}
+    for slicer, clock in eye.SLICER_CLOCKS.items():
+        segments = [(eye.rising_crossings(*run["data"][f"v(xrx.{clock})"], corner.vdd / 2) + delays[slicer],
+                     run["t_from"], run["start"], len(run["window"])) for run in runs]
+        found[slicer] = eye.decided_parity(segments, UI)
+    return found
+
+
 def model_figures(predicted):
     """Each slicer's eye height and threshold margin from the model's figures, in mV."""
     return {n: (predicted[f"eye_{'even' if n.endswith('e') else 'odd'}_{'upper' if n.startswith('u') else 'lower'}_mv"],
@@ -286,7 +296,7 @@ def main():
         data = ll.read(corner, f"lane_{k}", outputs)
         t, v = data["v(xrx.amp_out)"]
         t0 = eye.find_t0(t, v, symbols[begin:end], UI, 0.0, 40 * UI)
-        runs.append({"data": data, "t0": t0, "begin": begin, "window": symbols[start:stop],
+        runs.append({"data": data, "t0": t0, "begin": begin, "start": start, "window": symbols[start:stop],
                      "t_from": t0 + (start - begin) * UI, "t_to": t0 + (stop - begin) * UI})
 
     # decisions of each deck against its share of the window
@@ -315,7 +325,12 @@ def main():
     instants = instant_eyes(corner, runs, trips, delays)
     quiet = instant_eyes(corner, runs, trips, {n: -QUIET_BEFORE for n in ll.SLICERS})
 
-    # model against transistors at the sampling instants
+    # model against transistors at the sampling instants, each slicer on the symbols it decides
+    parity = decided_parities(corner, runs, delays)
+    for slicer in ll.SLICERS:
+        if parity[slicer] != int(predicted[f"parity_{slicer}"]):
+            raise RuntimeError(f"slicer {slicer} decides the symbols of parity {parity[slicer]} on transistors and "
+                               f"{int(predicted[f'parity_{slicer}'])} in the model")
     model = model_figures(predicted)
     measured = {n: (instants[n]["height_mv"], instants[n]["margin_mv"]) for n in ll.SLICERS}
     agreement = compare.model_error_pct(model, measured)

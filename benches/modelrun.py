@@ -17,6 +17,7 @@ LIMIT_US = 400.0
 EYE_FIGURES = ("eye_upper_mv", "eye_lower_mv", "eye_upper_ui", "eye_lower_ui",
                "eye_even_upper_mv", "eye_even_lower_mv", "eye_odd_upper_mv", "eye_odd_lower_mv",
                "margin_ue_mv", "margin_le_mv", "margin_uo_mv", "margin_lo_mv",
+               "parity_ue", "parity_le", "parity_uo", "parity_lo",
                "eye_quiet_mv", "eye_worst_skew_mv", "worst_skew_s", "worst_skew_ui", "xtalk_loss_pct")
 
 

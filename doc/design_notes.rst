@@ -806,3 +806,18 @@ zero, and their centring loops take nanoseconds to recover.
 Fix: the termination, amplifier and DACs run from their own supply, on from time zero, and the
 transient starts from the operating point that ngspice finds with the slicers' and strobe path's
 supply still at zero. The DAC outputs then moved by less than 0.5 mV through a deck.
+
+Model eyes took every symbol at each slicer's instant
+-----------------------------------------------------
+At ff_cold the model's lower eyes were 40.0 mV (le) and 40.4 mV (lo) against 54.6 and 60.9 mV on
+transistors at the same codes, skew and symbols, while the model's sample of each symbol at each
+slicer's instant was within 3.5 mV rms of v(xrx.amp_out) at that instant (lane bench of commit
+d7cb83b at ff_cold, 2026-12-21 17:36 UTC, 512 symbols, read against a Python copy of the model's
+sum outside the project).
+Cause: the model's eye scan took the worst case over all 512 symbols of the window at each slicer's
+instant, but a slicer clocked at half rate decides only every other symbol, so each transistor eye
+was taken over 256. Over the 256 symbols of its own parity the same model sample gave 51.7 mV (le)
+and 58.1 mV (lo).
+Fix: the eye scan takes each slicer's symbols of its own parity, from the symbol that its first
+clock crossing decides, and prints that parity. The lane bench finds the parity that each
+transistor slicer decides from its clock crossings and stops when the two differ.

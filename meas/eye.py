@@ -244,6 +244,29 @@ def rising_crossings(t, v, level):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
+
+def decided_parity(segments, ui):
+    """Parity of the symbol indices that one clock's instants decide, over several runs.
+
+    Each segment is (instants, t0, first, count): the instants, the start of the run's first symbol,
+    that symbol's index in the whole stream, and the run's number of symbols. Only instants that
+    decide a symbol of the run count. Instants of both parities mean that the clock is not a
+    half-rate clock of this stream, so they raise.
+    """
+    if ui <= 0:
+        raise ValueError("ui must be positive")
+    found = set()
+    for instants, t0, first, count in segments:
+        instants = np.asarray(instants, dtype=float)
+        if instants.ndim != 1 or not np.isfinite(instants).all() or not np.isfinite(t0):
+            raise ValueError("instants and t0 must be finite")
+        index = np.floor((instants - t0) / ui).astype(int)
+        index = index[(index >= 0) & (index < count)] + int(first)
+        found.update(int(k) % 2 for k in index)
+    if len(found) != 1:
+        raise ValueError("the instants decide no symbol" if not found else "the instants decide symbols of both parities")
+    return found.pop()
+
 def trip_levels(threshold, trip):
     """A slicer's trip point on its input for each value of its DAC output.
 

@@ -107,7 +107,8 @@ module eye_scan;
   endtask
 
   // Levels of the three symbol groups at one sampling position, noiseless
-  task automatic groups(int boost, real position, real skew, bit aggressors,
+  // A slicer clocks every other symbol, so only the symbols of its own parity count.
+  task automatic groups(int boost, real position, int parity, real skew, bit aggressors,
                         output real plus_low, output real zero_high, output real zero_low,
                         output real minus_high);
     plus_low = 1.0e9;
@@ -116,8 +117,10 @@ module eye_scan;
     minus_high = -1.0e9;
     for (int k = window_first; k <= window_last; k++) begin
       real at = 64.0 * k + position;
-      real linear = pattern_middle + pattern_sum(boost, 0, at);
+      real linear;
       real value;
+      if (k % 2 != parity) continue;
+      linear = pattern_middle + pattern_sum(boost, 0, at);
       if (aggressors)
         linear += pattern_sum(boost, 1, at - skew / step) + pattern_sum(boost, 2, at - skew / step);
       value = interpolate(dc_in, dc_out, linear);
@@ -131,41 +134,47 @@ module eye_scan;
   endtask
 
   // Inner eye heights: +1 against the rest, and the rest against -1
-  task automatic heights(int boost, real position, real skew, bit aggressors,
+  task automatic heights(int boost, real position, int parity, real skew, bit aggressors,
                          output real upper, output real lower);
     real plus_low, zero_high, zero_low, minus_high;
-    groups(boost, position, skew, aggressors, plus_low, zero_high, zero_low, minus_high);
+    groups(boost, position, parity, skew, aggressors, plus_low, zero_high, zero_low, minus_high);
+    if (plus_low > 1.0e8 || minus_high < -1.0e8)
+      $fatal(1, "eye_scan: the symbols of parity %0d in the window lack a +1 or a -1", parity);
     upper = plus_low - (zero_high > minus_high ? zero_high : minus_high);
     lower = (zero_low < plus_low ? zero_low : plus_low) - minus_high;
   endtask
 
   // Sampling position of a slicer in steps after its symbol's launch: its clock crossing plus its
-  // decision delay, ue and le on ck, uo and lo on ckb
-  function automatic real sampling_position(int delay_binary, int boost, int slicer);
+  // decision delay, ue and le on ck, uo and lo on ckb. The strobe rises at every even symbol
+  // boundary from symbol 0, so the symbol decided at the first crossing gives the parity of all.
+  task automatic sampling_position(int delay_binary, int boost, int slicer, output real position,
+                                   output int parity);
     real_array delay = vector("delay_ck", 64);
     real instant = delay[delay_binary] + scalar({"slicer_delay_", NAMES[slicer]}) - scalar("driver_delay");
-    real position;
+    longint decided;
     if (slicer >= 2) instant += ui + scalar("ckb_skew");
     position = instant / step;
-    return position - 64.0 * $floor((position - cursor_index[boost]) / 64.0 + 0.5);
-  endfunction
+    decided = longint'($floor((position - cursor_index[boost]) / 64.0 + 0.5));
+    position -= 64.0 * decided;
+    parity = int'(decided & 1);
+  endtask
 
   // Open span around a position, in UI, for the upper or lower eye
-  task automatic width(int boost, real position, real skew, bit upper_eye, output real span);
+  task automatic width(int boost, real position, int parity, real skew, bit upper_eye, output real span);
     int right = 0, left = 0;
     real upper, lower;
-    heights(boost, position, skew, 1, upper, lower);
+    heights(boost, position, parity, skew, 1, upper, lower);
     if ((upper_eye ? upper : lower) <= 0.0) begin
       span = 0.0;
       return;
     end
     for (int d = 1; d <= 64; d++) begin
-      heights(boost, position + d, skew, 1, upper, lower);
+      heights(boost, position + d, parity, skew, 1, upper, lower);
       if ((upper_eye ? upper : lower) <= 0.0) break;
       right = d;
     end
     for (int d = 1; d <= 64; d++) begin
-      heights(boost, position - d, skew, 1, upper, lower);
+      heights(boost, position - d, parity, skew, 1, upper, lower);
       if ((upper_eye ? upper : lower) <= 0.0) break;
       left = d;
     end
@@ -177,6 +186,7 @@ module eye_scan;
   task automatic report(int lane, int zp, int zn, int delay_binary, int boost, int thresholds [4],
                         string prefix = "", bit margins_only = 0);
     real position [4];
+    int parity [4];
     real upper [2], lower [2];
     real ignored;
     real margin [4];
@@ -187,7 +197,7 @@ module eye_scan;
     real all_plus_low = 1.0e9, all_zero_high = -1.0e9, all_zero_low = 1.0e9, all_minus_high = -1.0e9;
 
     prepare(zp, zn, boost);
-    for (int s = 0; s < 4; s++) position[s] = sampling_position(delay_binary, boost, s);
+    for (int s = 0; s < 4; s++) sampling_position(delay_binary, boost, s, position[s], parity[s]);
 
     // Margins of each slicer against its own threshold at its own phase, and the code that
     // would centre it
@@ -197,7 +207,7 @@ module eye_scan;
       int best_code = 0;
       real_array levels = vector({"dac_", NAMES[s]}, 128);
       void'($value$plusargs($sformatf("shift_%s_lane%0d=%%f", NAMES[s], lane), shift));
-      groups(boost, position[s], skew, 1, plus_low, zero_high, zero_low, minus_high);
+      groups(boost, position[s], parity[s], skew, 1, plus_low, zero_high, zero_low, minus_high);
       for (int code = 0; code < 128; code++) begin
         real threshold = trip_point(NAMES[s], levels[code]) + shift;
         real distance;
@@ -212,6 +222,7 @@ module eye_scan;
         end
       end
       $display("figure %smargin_%s_mv %.3f", prefix, NAMES[s], 1.0e3 * margin[s]);
+      $display("figure %sparity_%s %0d", prefix, NAMES[s], parity[s]);
       $display("figure %sbest_%s %0d", prefix, NAMES[s], best_code);
       all_plus_low = smaller(all_plus_low, plus_low);
       all_zero_high = larger(all_zero_high, zero_high);
@@ -227,11 +238,11 @@ module eye_scan;
     // Heights and widths at the sampling instants, aggressors at the file's skew: each phase's upper
     // eye at its upper slicer's instant and its lower eye at its lower slicer's
     for (int p = 0; p < 2; p++) begin
-      heights(boost, position[2 * p], skew, 1, upper[p], ignored);
-      heights(boost, position[2 * p + 1], skew, 1, ignored, lower[p]);
-      width(boost, position[2 * p], skew, 1, span);
+      heights(boost, position[2 * p], parity[2 * p], skew, 1, upper[p], ignored);
+      heights(boost, position[2 * p + 1], parity[2 * p + 1], skew, 1, ignored, lower[p]);
+      width(boost, position[2 * p], parity[2 * p], skew, 1, span);
       span_upper = smaller(span_upper, span);
-      width(boost, position[2 * p + 1], skew, 0, span);
+      width(boost, position[2 * p + 1], parity[2 * p + 1], skew, 0, span);
       span_lower = smaller(span_lower, span);
     end
     $display("figure eye_upper_mv %.3f", 1.0e3 * smaller(upper[0], upper[1]));
@@ -247,8 +258,8 @@ module eye_scan;
     for (int s = -8; s <= 8; s++) begin
       real height = 1.0e9;
       for (int p = 0; p < 2; p++) begin
-        heights(boost, position[2 * p], s * ui / 16.0, 1, upper[p], ignored);
-        heights(boost, position[2 * p + 1], s * ui / 16.0, 1, ignored, lower[p]);
+        heights(boost, position[2 * p], parity[2 * p], s * ui / 16.0, 1, upper[p], ignored);
+        heights(boost, position[2 * p + 1], parity[2 * p + 1], s * ui / 16.0, 1, ignored, lower[p]);
         height = smaller(height, smaller(upper[p], lower[p]));
       end
       $display("figure skew_%0d_eye_mv %.3f", s, 1.0e3 * height);
@@ -261,8 +272,8 @@ module eye_scan;
     // Compare with the aggressors quiet
     clean_height = 1.0e9;
     for (int p = 0; p < 2; p++) begin
-      heights(boost, position[2 * p], 0.0, 0, clean_upper, ignored);
-      heights(boost, position[2 * p + 1], 0.0, 0, ignored, clean_lower);
+      heights(boost, position[2 * p], parity[2 * p], 0.0, 0, clean_upper, ignored);
+      heights(boost, position[2 * p + 1], parity[2 * p + 1], 0.0, 0, ignored, clean_lower);
       clean_height = smaller(clean_height, smaller(clean_upper, clean_lower));
     end
     $display("figure eye_quiet_mv %.3f", 1.0e3 * clean_height);

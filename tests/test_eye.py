@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from meas.eye import (eye_openings, eye_openings_over, find_t0, instant_eye, instant_eye_over, level_means,
-                      rlm, worst)
+from meas.eye import (decided_parity, eye_openings, eye_openings_over, find_t0, instant_eye, instant_eye_over,
+                      level_means, rlm, worst)
 from meas.pam3 import bits_to_symbols
 from meas.prbs import SEEDS, prbs15
 
@@ -300,3 +300,32 @@ def test_instant_eye_over_segments_takes_the_worse_margin_in_either_order():
         assert eye["height_mv"] == pytest.approx(200.0, abs=0.5)
     with pytest.raises(ValueError):
         instant_eye_over([], UI, "upper")
+
+
+def test_decided_parity_known_answer():
+    # a half-rate clock 10 ps into every odd symbol of a run that starts on symbol 6
+    t0 = 3e-12
+    instants = t0 + (np.arange(1, 40, 2) * UI) + 10e-12
+    assert decided_parity([(instants, t0, 6, 40)], UI) == 1
+    assert decided_parity([(instants - UI, t0, 6, 40)], UI) == 0
+    # a second run that starts on an odd symbol moves the parity of its own indices
+    assert decided_parity([(instants, t0, 7, 40)], UI) == 0
+
+
+def test_decided_parity_over_runs_and_bad_input():
+    t0 = 0.0
+    odd = (np.arange(1, 20, 2) + 0.3) * UI
+    even = (np.arange(0, 20, 2) + 0.3) * UI
+    assert decided_parity([(odd, t0, 0, 20), (even, t0, 1, 20)], UI) == 1
+    for segments in ([(odd, t0, 0, 20), (odd, t0, 1, 20)], [(odd, t0, 1, 20), (odd, t0, 0, 20)]):
+        with pytest.raises(ValueError):
+            decided_parity(segments, UI)
+    # instants outside the run, a full-rate clock, garbled numbers
+    with pytest.raises(ValueError):
+        decided_parity([(odd + 100 * UI, t0, 0, 20)], UI)
+    with pytest.raises(ValueError):
+        decided_parity([((np.arange(20) + 0.3) * UI, t0, 0, 20)], UI)
+    with pytest.raises(ValueError):
+        decided_parity([(np.array([np.nan, 1e-12]), t0, 0, 20)], UI)
+    with pytest.raises(ValueError):
+        decided_parity([(odd, t0, 0, 20)], 0.0)

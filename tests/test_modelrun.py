@@ -146,11 +146,29 @@ def test_pattern_eye_on_the_flat_channel(tmp_path):
 
 
 def test_pattern_window_without_a_middle_symbol(tmp_path):
-    # only +1 and -1 inside the window: both eyes span the whole swing, twice the flat eye
-    victim = [0] * 100 + [(-1, 1)[k % 2] for k in range(200)]
+    # only +1 and -1 inside the window, on both phases: both eyes span the whole swing, twice the flat eye
+    victim = [0] * 100 + [(-1, 1)[(k // 2) % 2] for k in range(200)]
     result = measure_pattern(tmp_path, pattern_file(tmp_path / "pattern.txt", victim, 110, 299))
     assert result["eye_upper_mv"] == pytest.approx(2 * EYE, abs=2.0)
 
+
+def test_a_phase_without_both_outer_symbols_stops_the_model(tmp_path):
+    # -1 on every even symbol and +1 on every odd one: neither phase has an eye to measure
+    victim = [0] * 100 + [(-1, 1)[k % 2] for k in range(200)]
+    with pytest.raises(modelrun.ModelError):
+        measure_pattern(tmp_path, pattern_file(tmp_path / "pattern.txt", victim, 110, 299))
+
+
+
+@pytest.mark.parametrize("without_middle, wide, narrow", [(1, "odd", "even"), (0, "even", "odd")])
+def test_each_phase_takes_only_the_symbols_it_decides(tmp_path, without_middle, wide, narrow):
+    # ue and le decide the even symbols and uo and lo the odd ones; the phase whose symbols hold no
+    # middle symbol has an upper eye across the whole swing
+    victim = [(-1, 1)[(k // 2) % 2] if k % 2 == without_middle else (-1, 0, 1)[(k // 2) % 3] for k in range(300)]
+    result = measure_pattern(tmp_path, pattern_file(tmp_path / "pattern.txt", victim, 100, 299))
+    assert (result["parity_ue"], result["parity_le"], result["parity_uo"], result["parity_lo"]) == (0, 0, 1, 1)
+    assert result[f"eye_{wide}_upper_mv"] == pytest.approx(2 * EYE, abs=2.0)
+    assert result[f"eye_{narrow}_upper_mv"] == pytest.approx(EYE, abs=1.0)
 
 @pytest.mark.parametrize("text", ["window 10 20\n1 0 0\n", "1 0 0\n" * 30, "window 0 5\n" + "1 0 x\n" * 10,
                                   "window 0 5\n" + "2 0 0\n" * 10])
