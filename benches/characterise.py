@@ -57,22 +57,9 @@ DAC_CODES = 128
 # code 0 and the single bits build the table; the others check it
 DAC_OP_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127, 63, 85)
 DAC_CHECK_LIMIT = 1e-3
-ZQ_REF_OHM = 320.0
 
-# Slicer offsets: staircases of clocked decisions at three DAC codes
-OFFSET_CODES = (32, 64, 96)
-CLOCK_PERIOD = 2 * UI
-CLOCK_EDGE = 12e-12
-CLOCK_START = 50e-12
-CLOCK_OHM = 100
-AMP_OHM = 700
-AMP_CAP = "4f"
-LEAD_SWING = 0.030
-COARSE_HALF = 0.048
-INPUT_RAMP = 10e-12
-# (lead-in cycles, staircase cycles) of the coarse and the fine stage; the fine stage has a longer
-# lead-in because the DAC outputs drift by up to 1 mV while their slicers' kickback builds up
-STAGES = ((2, 16), (4, 8))
+# Each slicer's in-situ trip table holds its trip point at three thresholds
+TRIP_POINTS = 3
 
 # Strobe path: codes simulated, the others interpolated. Against a full sweep of the delay line at
 # every corner, five codes miss by at most 2.3 ps and eight by 1.9 ps, because the code steps are
@@ -98,7 +85,7 @@ class CharacterisationError(RuntimeError):
 
 # Parameter file
 
-def expected_counts(channel_points, dc_points, step_points, trip_points=len(OFFSET_CODES)):
+def expected_counts(channel_points, dc_points, step_points, trip_points=TRIP_POINTS):
     """Items of the model's parameter file and how many numbers each holds."""
     counts = {"vdd": 1, "ui": 1, "step": 1,
               "driver_pullup_ohm": DRIVER_CODES, "driver_pulldown_ohm": DRIVER_CODES,
@@ -112,7 +99,8 @@ def expected_counts(channel_points, dc_points, step_points, trip_points=len(OFFS
     counts.update({f"slicer_{item}_{name}": trip_points for item in ("threshold", "offset") for name in ll.SLICERS})
     counts.update({f"slicer_delay_{name}": 1 for name in ll.SLICERS})
     counts.update({"delay_ck": 64, "ckb_skew": 1,
-                   "zq_ref_ohm": 1, "zq_offset": 1, "zq_trim_dac": DAC_CODES,
+                   "zq_ref_ohm": 1, "zq_offset": 1, "zq_trim_dac": DAC_CODES, "zq_null_v": 1,
+                   "zq_pulldown_v": DRIVER_CODES, "zq_pullup_v": DRIVER_CODES * DRIVER_CODES,
                    "noise_rms": 1, "jitter_rms": 1, "aggressor_skew": 1})
     return counts
 
@@ -517,19 +505,17 @@ def amp_deck(corner, boost_codes=range(AMP_CODES)):
 
 
 def dac_deck(corner, draws):
-    """Every DAC code of the four lane DACs and the ZQ comparator's DAC, each loaded by its slicer."""
+    """Every DAC code of the four lane DACs, each loaded by its slicer."""
     vdd = corner.vdd
-    names = ll.SLICERS + [ZQ]
+    names = ll.SLICERS
     lines = [corner.preamble("DAC tables")] + front_end(corner, vdd / 2)
     lines += ["Vcode code 0 0", "Vclk clk_src 0 0", "Rclk clk_src clk 50", "Cw_clk clk 0 {1f*wscale}"]
     lines += [f"Vdc{k} dc{k}_src 0 0" for k in range(7)]
     for name in names:
         pins = " ".join(f"d{k}_{name}" for k in range(7))
         lines += [f"Rd{k}_{name} dc{k}_src d{k}_{name} 1k" for k in range(7)]
-        # the ZQ comparator's inputs are not the amplifier's; it sits on vbias until zq_front exists
-        inp = "vbias" if name == ZQ else "amp_out"
         lines += [f"Xdac_{name} {pins} vbias thr_{name} vdd_rx 0 trim_dac",
-                  f"Xsl_{name} {inp} thr_{name} clk q_{name} qb_{name} vdd_rx 0 slicer",
+                  f"Xsl_{name} amp_out thr_{name} clk q_{name} qb_{name} vdd_rx 0 slicer",
                   f"Cw_thr_{name} thr_{name} 0 {{1f*wscale}}", f"Cw_q_{name} q_{name} 0 {{1f*wscale}}",
                   f"Cw_qb_{name} qb_{name} 0 {{1f*wscale}}"]
     paths = {(cell, name): f"x{'sl' if cell == 'slicer' else 'dac'}_{name}"
@@ -630,7 +616,7 @@ def characterise_receiver(corner, runner, draws):
 
     # DAC tables
     text = runner.run("dac", dac_deck(corner, draws))
-    names = ll.SLICERS + [ZQ]
+    names = ll.SLICERS
     measured = {}
     for code, values in re.findall(rf"^dac (\d+) ((?:{NUMBER}\s*)+)$", text, re.MULTILINE):
         numbers = [float(x) for x in values.split()]
@@ -646,10 +632,7 @@ def characterise_receiver(corner, runner, draws):
         worst = max(worst, error)
         if np.any(np.diff(table) <= 0):
             raise CharacterisationError(f"DAC {name} is not monotonic")
-        if name == ZQ:
-            items["zq_trim_dac"] = table - vbias_dac
-        else:
-            items[f"dac_{name}"] = table
+        items[f"dac_{name}"] = table
     if worst > DAC_CHECK_LIMIT:
         raise CharacterisationError(f"DAC table misses a checked code by {worst * 1e3:.2f} mV")
     items["dac_check_error"] = worst
@@ -699,79 +682,7 @@ def dc_gain(pad, out, middle, half=0.005):
     return float(np.polyfit(pad[near], np.asarray(out, dtype=float)[near], 1)[0])
 
 
-# Slicer offsets
-
-def clock_edges(count):
-    return CLOCK_START + np.arange(count) * CLOCK_PERIOD
-
-
-def change_times(count):
-    """Input changes in the middle of each precharge phase, before each clock edge."""
-    return clock_edges(count) - CLOCK_PERIOD / 2 + 15e-12
-
-
-def staircase(centre, half, count):
-    return centre + np.linspace(-half, half, count)
-
-
-def input_levels(centre, stairs, lead_cycles):
-    """Lead-in levels that alternate either side of the centre and end below it, then the staircase."""
-    lead = [centre + (LEAD_SWING if (lead_cycles - k) % 2 == 0 else -LEAD_SWING) for k in range(lead_cycles)]
-    return lead + list(stairs)
-
-
-def level_pwl(levels):
-    times = change_times(len(levels))
-    points = [(0.0, levels[0])]
-    for k in range(1, len(levels)):
-        points += [(times[k], levels[k - 1]), (times[k] + INPUT_RAMP, levels[k])]
-    return "pwl(" + " ".join(f"{t:.5e} {v:.6f}" for t, v in points) + ")"
-
-
-def offset_deck(corner, draws, stage, centres, half, names=tuple(ll.SLICERS) + (ZQ,)):
-    """Each named slicer at each offset code, clocked through a staircase around centres[(name, code)]."""
-    vdd = corner.vdd
-    lead, stairs = STAGES[stage - 1]
-    cycles = lead + stairs
-    stop = clock_edges(cycles)[-1] + CLOCK_PERIOD * 0.75
-    pulse = (f"pulse(0 {vdd} {CLOCK_START - CLOCK_EDGE / 2:.5e} {CLOCK_EDGE:.5e} {CLOCK_EDGE:.5e} "
-             f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.5e} {CLOCK_PERIOD:.5e})")
-    lines = [corner.preamble(f"slicer offsets, stage {stage}"), f"Vrx vdd_rx 0 {vdd}",
-             f"Vpad pad_src 0 {vdd / 2}", f"Rpad pad_src dq {SOURCE_OHM}", "Cpad dq 0 180f"]
-    lines += dc_pins("rx", [("en", 1), ("b0", 0), ("b1", 0), ("b2", 0)], vdd)
-    lines += ["Xterm dq en vdd_rx 0 rx_term", "Xamp dq amp_out vbias b0 b1 b2 vdd_rx 0 eq_amp",
-              "Cw_amp amp_out 0 {1f*wscale}", "Cw_vb vbias 0 {1f*wscale}", f"Vclk clk_src 0 {pulse}"]
-    for j, code in enumerate(OFFSET_CODES):
-        lines += dc_pins(f"c{j}", [(f"c{j}d{k}", bit) for k, bit in enumerate(ll.bits(code, 7))], vdd)
-    instances = [(name, j) for name in names for j in range(len(OFFSET_CODES))]
-    paths = {}
-    for name, j in instances:
-        tag = f"{name}_{j}"
-        pins = " ".join(f"c{j}d{k}" for k in range(7))
-        source = level_pwl(input_levels(centres[name, j], staircase(centres[name, j], half, stairs), lead))
-        lines += [f"Vin_{tag} in_{tag}_src 0 {source}", f"Rin_{tag} in_{tag}_src inp_{tag} {AMP_OHM}",
-                  f"Cin_{tag} inp_{tag} 0 {AMP_CAP}",
-                  f"Xdac_{tag} {pins} vbias thr_{tag} vdd_rx 0 trim_dac", f"Cw_thr_{tag} thr_{tag} 0 {{1f*wscale}}",
-                  f"Rclk_{tag} clk_src clk_{tag} {CLOCK_OHM}", f"Cw_clk_{tag} clk_{tag} 0 {{1f*wscale}}",
-                  f"Xsl_{tag} inp_{tag} thr_{tag} clk_{tag} q_{tag} qb_{tag} vdd_rx 0 slicer",
-                  f"Cw_q_{tag} q_{tag} 0 {{1f*wscale}}", f"Cw_qb_{tag} qb_{tag} 0 {{1f*wscale}}",
-                  "* first demux flop input stand-in",
-                  f"Nlp_{tag} ql_{tag} q_{tag} vdd_rx vdd_rx pmos_lvt l=20n nfin=2",
-                  f"Nln_{tag} ql_{tag} q_{tag} 0 0 nmos_lvt l=20n nfin=2"]
-        paths.setdefault(("slicer", name), []).append(f"xsl_{tag}")
-        paths.setdefault(("trim_dac", name), []).append(f"xdac_{tag}")
-    vectors = [f"v(q_{name}_{j})" for name, j in instances] + [f"v(thr_{name}_{j})" for name, j in instances]
-    body = overrides(draws, paths) + [f"tran 0.5p {stop:.5e} 0 {ll.max_step(corner.name):.3e}",
-                                      f"wrdata offset{stage}.txt {' '.join(vectors)}"]
-    lines += control(body)
-    return "\n".join(lines), instances, vectors
-
-
-def decisions_at(t, q, count, vdd):
-    """Decision of each clock cycle, read just before the next input change."""
-    reads = change_times(count + 1)[1:] - 2e-12
-    return waves.sample(t, q, reads) > vdd / 2
-
+# Slicer trip points
 
 def trip_from_decisions(levels, ones, slack=2):
     """Input level where a staircase of decisions turns from 0 to 1, and the bracket around it.
@@ -798,61 +709,10 @@ def trip_from_decisions(levels, ones, slack=2):
     return (low + high) / 2, low, high
 
 
-def offset_from_codes(trips, thresholds):
-    """Input-referred offset (trip point less the DAC threshold) at each code, their mean and spread.
-
-    trips and thresholds are in the order of the codes, whose thresholds must rise.
-    """
-    trips = np.asarray(trips, dtype=float)
-    thresholds = np.asarray(thresholds, dtype=float)
-    if trips.shape != (len(OFFSET_CODES),) or thresholds.shape != trips.shape:
-        raise ValueError(f"{len(OFFSET_CODES)} trip points and thresholds are needed")
-    if not (np.isfinite(trips).all() and np.isfinite(thresholds).all()):
-        raise ValueError("a trip point or threshold is not finite")
-    if np.any(np.diff(thresholds) <= 0):
-        raise ValueError("the thresholds do not rise with the code")
-    offsets = trips - thresholds
-    return float(np.mean(offsets)), float(np.ptp(offsets)), offsets
-
-
 def crossing_times(t, v, level, rising=True):
     above = np.asarray(v) > level
     index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
-def characterise_zq_comparator(corner, runner, draws, dac_tables):
-    """Offset of the ZQ comparator, a slicer with its own trim DAC, by clocked staircases on a stand-in input."""
-    vdd = corner.vdd
-    centres = {(ZQ, j): dac_tables[ZQ][code] for j, code in enumerate(OFFSET_CODES)}
-    half = COARSE_HALF
-    brackets = {}
-    thresholds = {}
-    for stage, (lead, stairs) in enumerate(STAGES, start=1):
-        deck, instances, vectors = offset_deck(corner, draws, stage, centres, half, names=(ZQ,))
-        runner.run(f"offset{stage}", deck)
-        data = waves.read_wrdata(corner.folder / f"offset{stage}.txt", vectors)
-        for name, j in instances:
-            t, q = data[f"v(q_{name}_{j})"]
-            ones = decisions_at(t, q, lead + stairs, vdd)[lead:]
-            try:
-                brackets[name, j] = trip_from_decisions(staircase(centres[name, j], half, stairs), ones)
-            except ValueError as failure:
-                raise CharacterisationError(f"slicer {name} at code {OFFSET_CODES[j]}, stage {stage}: "
-                                            f"{failure}") from None
-            # the threshold of the DAC table: the operating point before the clock starts
-            thresholds[name, j] = float(data[f"v(thr_{name}_{j})"][1][0])
-
-        # centre the fine stage on each bracket, a little wider than one coarse step
-        spacing = 2 * half / (stairs - 1)
-        centres = {key: value[0] for key, value in brackets.items()}
-        half = 0.6 * spacing
-    mean, _, offsets = offset_from_codes([brackets[ZQ, j][0] for j in range(len(OFFSET_CODES))],
-                                         [thresholds[ZQ, j] for j in range(len(OFFSET_CODES))])
-    codes = ", ".join(f"{x * 1e3:+.2f}" for x in offsets)
-    say(f"characterise: slicer {ZQ} offset {mean * 1e3:+.2f} mV "
-        f"(codes {codes} mV, resolution +-{half / 0.6 / 2 * 1e3:.2f} mV)")
-    return mean, f"offset of {ZQ} at codes {', '.join(map(str, OFFSET_CODES))}: {codes} mV"
 
 
 def slicer_tables(insitu):
@@ -1056,7 +916,7 @@ def characterise(corner, folder=None, out=None, found=None):
     corner.folder.mkdir(parents=True, exist_ok=True)
     runner = Runner(corner)
     netlist = Path(corner.netlist).read_text()
-    draws = {**lane_draw(netlist), **zq_draw(netlist)}
+    draws = lane_draw(netlist)
 
     items = {"vdd": [corner.vdd], "ui": [UI], "step": [STEP]}
     driver_items, codes = characterise_driver(corner, runner)
@@ -1066,10 +926,8 @@ def characterise(corner, folder=None, out=None, found=None):
     items.update({name: receiver[name] for name in ["amp_vbias", "amp_dc_in"]
                   + [f"amp_dc_out_c{code}" for code in range(AMP_CODES)]
                   + [f"amp_step_c{code}" for code in range(AMP_CODES)]})
-    dac_tables = {name: receiver[f"dac_{name}"] for name in ll.SLICERS}
-    dac_tables[ZQ] = receiver["zq_trim_dac"] + receiver["amp_vbias"][0]
     items.update({f"dac_{name}": receiver[f"dac_{name}"] for name in ll.SLICERS})
-    zq_offset, zq_note = characterise_zq_comparator(corner, runner, draws, dac_tables)
+    zq_items = driver.characterise_zq_front(corner, runner)
 
     # the lane's slicers in place: the amplifier drives all four, each with its DAC, on the real clocks
     # frontend imports this module, so it is imported here and not at the top
@@ -1083,11 +941,7 @@ def characterise(corner, folder=None, out=None, found=None):
         found["insitu"] = insitu
     items.update(characterise_strobe(corner, runner))
 
-    # The ZQ front end is taken from the driver tables until spice/zq_front.sp exists: its comparator
-    # is a slicer with its own draw and trim DAC, measured like the lane's.
-    items["zq_ref_ohm"] = [ZQ_REF_OHM]
-    items["zq_offset"] = [zq_offset]
-    items["zq_trim_dac"] = receiver["zq_trim_dac"]
+    items.update(zq_items)
     items["noise_rms"] = [NOISE_RMS]
     items["jitter_rms"] = [JITTER_RMS]
     items["aggressor_skew"] = [0.0]
@@ -1119,11 +973,13 @@ def characterise(corner, folder=None, out=None, found=None):
         "clock's mid-rail crossing from the same bench",
         f"delay_ck: codes {', '.join(map(str, DELAY_CODES))} simulated in one transient, the rest "
         "interpolated linearly",
-        f"zq: the ZQ front end is taken from the driver tables until spice/zq_front.sp exists; "
-        f"zq_offset and zq_trim_dac (DAC output less its reference) from a slicer and trim_dac drawn "
-        f"with seed {ZQ_SEED}",
+        f"zq: zq_front with its comparator, slicer and trim_dac drawn with seed {ZQ_SEED}; zq_trim_dac (DAC "
+        "output less its reference) by operating points, nulled, superposed from its bits; zq_pulldown_v and "
+        "zq_pullup_v (comparator input less its reference, zq_pullup_v at 64 zn + zp) settled at every code in "
+        "Gray-coded transients, the pull-up rows within 3 codes of the balanced pull-down code measured and the "
+        "others from the divider of the legs' resistances; zq_offset from clocked staircases in place",
         "aggressor_skew: launch skew at the bench sources; the model sweeps its own worst skew",
-    ] + [zq_note]
+    ]
     write_params(path, items, title, notes)
     read_params(path)
     for deck, spent in runner.cpu.items():

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""PAM3 driver impedance bench"""
+"""PAM3 driver impedance at the codes of the ZQ loop"""
 
 import argparse
 import math
@@ -50,6 +50,41 @@ STREAM_SETTLE = 8
 # The stream starts this far into the sequence, past the run of ones that the seed itself gives.
 STREAM_OFFSET_BITS = 3000
 
+# ZQ front end: the bench's off-chip reference, and the model's ZQ loop on the committed tt set
+ZQ_REF_OHM = 320.0
+TRIM_CODES = 128
+BASE_PARAMS = ROOT / "tb" / "params_tt.txt"
+MODEL = ROOT / "build" / "model" / "Vbench_top"
+ZQ_LIMIT_US = 20
+
+# Code sweeps of the replicas: one code a slot, read over the slot's last 20 ps once it has settled
+ZQ_SWEEP_START = 200e-12
+ZQ_SLOT = 400e-12
+ZQ_SWEEP_STEP = 5e-12
+ZQ_READ_WINDOW = 20e-12
+ZQ_SETTLE_CHECK = 80e-12
+ZQ_SETTLED = 50e-6
+# pull-up rows measured either side of the balanced pull-down code; the other rows are computed
+ZQ_PULLUP_ROWS = 3
+
+# The ZQ comparator's clock is slower than the lane's, so that rzq settles between decisions
+# through its 160 ohm and the pad capacitance.
+ZQ_PERIOD = 400e-12
+ZQ_CLOCK_START = 100e-12
+ZQ_CLOCK_EDGE = 12e-12
+ZQ_CLOCK_OHM = 100
+ZQ_INPUT_RAMP = 10e-12
+ZQ_COARSE_HALF = 0.048
+# (lead-in cycles, staircase cycles) of the coarse and the fine stage
+ZQ_STAGES = ((2, 16), (4, 8))
+
+# DR-6 offsets of the comparator before its trim: 2 and 3 sigma either way, with the slicer's
+# bound of 20 mV on the raw offset sigma, and 45 mV forced either way
+COMPARATOR_SIGMA = 0.020
+VARIANTS = {"plus_2_sigma": 2 * COMPARATOR_SIGMA, "minus_2_sigma": -2 * COMPARATOR_SIGMA,
+            "plus_3_sigma": 3 * COMPARATOR_SIGMA, "minus_3_sigma": -3 * COMPARATOR_SIGMA,
+            "forced_plus_45mv": 0.045, "forced_minus_45mv": -0.045}
+
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
@@ -72,82 +107,6 @@ def impedance(v_low, v_high, i_low, i_high):
     if z <= 0:
         raise ValueError(f"impedance {z:.4g} ohm is not positive; the current sign is wrong")
     return z
-
-
-class Search:
-    """Bisection for the code nearest the target on an impedance that falls as the code rises."""
-
-    def __init__(self, name, target=TARGET_OHM, codes=CODES):
-        self.name = name
-        self.target = target
-        self.codes = codes
-        self.z = {}
-        self.low, self.high = 0, codes - 1
-
-    def add(self, code, z):
-        self.z[code] = z
-        known = sorted(self.z.items())
-        for (code_a, z_a), (code_b, z_b) in zip(known, known[1:]):
-            if z_b > z_a:
-                raise ValueError(f"{self.name} impedance rises from {z_a:.3f} ohm at code {code_a} "
-                                 f"to {z_b:.3f} ohm at code {code_b}")
-
-    def probe(self):
-        """Next code to simulate, or None once both codes around the target are known."""
-        for code in (0, self.codes - 1):
-            if code not in self.z:
-                return code
-        if self.z[0] <= self.target:
-            self.low, self.high = 0, 1
-        elif self.z[self.codes - 1] > self.target:
-            self.low, self.high = self.codes - 2, self.codes - 1
-        else:
-            while self.high - self.low > 1:
-                middle = (self.low + self.high) // 2
-                if middle not in self.z:
-                    return middle
-                if self.z[middle] > self.target:
-                    self.low = middle
-                else:
-                    self.high = middle
-        for code in (self.low, self.high):
-            if code not in self.z:
-                return code
-        return None
-
-    def result(self):
-        """(nearest code, step across the two codes around the target in percent, codes left to the range end)."""
-        if self.probe() is not None:
-            raise ValueError(f"{self.name} search is not finished")
-        z_low, z_high = self.z[self.low], self.z[self.high]
-        code = self.low if abs(z_low - self.target) <= abs(z_high - self.target) else self.high
-        step = abs(z_low - z_high) / self.z[code] * 100
-        reached = z_low > self.target >= z_high
-        margin = min(code, self.codes - 1 - code) if reached else 0
-        return code, step, margin
-
-
-def search_codes(evaluate, limit=2 * CODES):
-    """Run the pull-up and pull-down searches together; evaluate(zp, zn) returns (z_up, z_down)."""
-    up, down = Search("pull-up"), Search("pull-down")
-    for _ in range(limit):
-        probe_up, probe_down = up.probe(), down.probe()
-        if probe_up is None and probe_down is None:
-            return up, down
-        zp = probe_up if probe_up is not None else up.low
-        zn = probe_down if probe_down is not None else down.low
-        z_up, z_down = evaluate(zp, zn)
-        up.add(zp, z_up)
-        down.add(zn, z_down)
-    raise RuntimeError(f"code search did not finish in {limit} simulations")
-
-
-def calibration_figures(up, down):
-    """Codes found, the larger step of the two directions and the smaller margin to a range end."""
-    zp, step_up, margin_up = up.result()
-    zn, step_down, margin_down = down.result()
-    return {"code_step_pct": max(step_up, step_down), "zq_pullup_code": zp, "zq_pulldown_code": zn,
-            "zq_code_margin": min(margin_up, margin_down)}
 
 
 def window_mean(t, v, start, stop):
@@ -516,7 +475,7 @@ def states(corner, zp, zn):
     The currents are drawn from each supply and averaged over the two pad current steps.
     """
     deck, measures = impedance_deck(corner, zp, zn)
-    text = run(corner, "impedance", deck)
+    text = run(corner, f"impedance_{zp}_{zn}", deck)
     values = read_meas(text, measures, STATE_STEP)
     z = pad_impedances(values, STATES)
     return {state: (z[state],
@@ -566,45 +525,430 @@ def termination(corner):
             "term_ss_min_ohm": min(small), "term_ss_max_ohm": max(small)}
 
 
-def code_from(option, env_name):
-    """A code from its option, else from the environment; None when neither gives one."""
-    if option is not None:
-        value = option
-    elif os.environ.get(env_name) is not None:
-        text = os.environ[env_name]
-        if not re.fullmatch(r"\d+", text.strip()):
-            raise SystemExit(f"driver: {env_name}={text!r} is not a code")
-        value = int(text)
-    else:
-        return None
-    if not 0 <= value < CODES:
-        raise SystemExit(f"driver: code {value} is outside 0..{CODES - 1}")
-    return value
+# ZQ front end
+
+def gray(value):
+    return value ^ (value >> 1)
 
 
-def given_codes(args):
-    """The explicit code pair, or None with --calibrated; anything else stops the bench.
+def zq_fixture(corner, reference_top):
+    """zq_front with the bench's reference at rzq, and its comparator: trim_dac on inn, slicer on inp."""
+    vdd = corner.vdd
+    zq_ports = " ".join([f"zp{k}" for k in range(6)] + [f"zn{k}" for k in range(6)] +
+                        ["sel_pu", "null", "rzq", "inp", "inn", "vdd", "0"])
+    return ["* supply and the bench's precision reference, which does not follow rscale",
+            f"Vdd vdd 0 {vdd}", f"Vref ref_top 0 {reference_top}", f"Rzq ref_top rzq {ZQ_REF_OHM:g}",
+            f"Cpad rzq 0 {PAD_CAP}", "Cw_rzq rzq 0 {1f*wscale}", "",
+            "* front end and its comparator",
+            f"Xzq {zq_ports} zq_front",
+            f"Xdac {' '.join(f't{k}' for k in range(7))} inn thr vdd 0 trim_dac",
+            "Xcmp inp thr clk q qb vdd 0 slicer",
+            "Cw_inp inp 0 {1f*wscale}", "Cw_inn inn 0 {1f*wscale}", "Cw_thr thr 0 {1f*wscale}",
+            "Cw_q q 0 {1f*wscale}", "Cw_qb qb 0 {1f*wscale}",
+            "* first flop input of the logic",
+            "Nlp ql q vdd vdd pmos_lvt l=20n nfin=2", "Nln ql q 0 0 nmos_lvt l=20n nfin=2", ""]
 
-    The rows judge calibrated codes, so no code pair is assumed.
+
+def pins(prefix, levels, vdd):
+    """Static pins from DC sources through 1 kohm: (net, level) pairs."""
+    lines = []
+    for net, level in levels:
+        lines += [f"V{prefix}_{net} {net}_src 0 {vdd if level else 0}", f"R{prefix}_{net} {net}_src {net} 1k"]
+    return lines
+
+
+def zq_dac_deck(corner, draw):
+    """Operating points of the comparator's trim DAC, nulled, at code 0, each single bit and three checks."""
+    import characterise
+    vdd = corner.vdd
+    lines = preamble(corner, "ZQ trim DAC") + zq_fixture(corner, vdd) + ["Vclk clk 0 0"]
+    lines += pins("zq", [("sel_pu", 0), ("null", 1)] + [(f"zp{k}", 0) for k in range(6)] +
+                  [(f"zn{k}", 0) for k in range(6)] + [(f"t{k}", 0) for k in range(7)], vdd)
+    lines += ["", ".control", "set num_threads=1"] + draw
+    for code in characterise.DAC_OP_CODES:
+        lines += [f"alter vzq_t{k} {vdd if bit else 0}" for k, bit in enumerate(bits(code, 7))]
+        lines += ["op", "let thr_v = v(thr)", "let inn_v = v(inn)", "let inp_v = v(inp)",
+                  f"echo zqdac {code} $&thr_v $&inn_v $&inp_v"]
+    lines += ["rusage all", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def zq_dac_table(text):
+    """Trim DAC output less its reference at every code, and the nulled input less the reference."""
+    import characterise
+    number = characterise.NUMBER
+    measured = {}
+    for line in re.findall(r"^zqdac\b.*$", text, re.MULTILINE):
+        found = re.fullmatch(rf"zqdac (\d+) ({number}) ({number}) ({number})\s*", line)
+        if not found:
+            raise ValueError(f"ZQ DAC line not understood: {line!r}")
+        code, thr, inn, inp = found.groups()
+        if int(code) in measured:
+            raise ValueError(f"ZQ DAC code {code} printed twice")
+        measured[int(code)] = (float(thr), float(inn), float(inp))
+    if sorted(measured) != sorted(characterise.DAC_OP_CODES):
+        raise ValueError(f"ZQ DAC operating points printed for codes {sorted(measured)}")
+    table, error = characterise.superposed_table({code: thr - inn for code, (thr, inn, _) in measured.items()},
+                                                 TRIM_CODES)
+    if error > characterise.DAC_CHECK_LIMIT:
+        raise ValueError(f"the ZQ DAC table misses a checked code by {error * 1e3:.2f} mV")
+    if np.any(np.diff(table) <= 0):
+        raise ValueError("the ZQ trim DAC output does not rise with every code")
+    null = float(np.mean([inp - inn for _, inn, inp in measured.values()]))
+    return table, null, error
+
+
+def zq_slots(count=CODES):
+    """Start and end of every code of a sweep in Gray order, after the operating point settles."""
+    starts = ZQ_SWEEP_START + np.arange(count) * ZQ_SLOT
+    return starts, starts + ZQ_SLOT
+
+
+def code_pwl(bit, vdd, count=CODES):
+    """One code pin stepped through the Gray sequence, a 10 ps edge at each slot start where it turns over."""
+    starts, _ = zq_slots(count)
+    points = [(0.0, 0.0)]
+    for n in range(1, count):
+        old, new = gray(n - 1) >> bit & 1, gray(n) >> bit & 1
+        if old != new:
+            points += [(starts[n] - 10e-12, old * vdd), (starts[n], new * vdd)]
+    if len(points) == 1:
+        return "0"
+    return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
+
+
+def zq_sweep_deck(corner, draw, phase, fixed):
+    """One leg of zq_front stepped through every code in one transient, the other code held at fixed.
+
+    phase "pulldown" steps zn with rzq read; phase "pullup" steps zp against the second pull-down
+    replica at zn = fixed.
     """
-    zp, zn = code_from(args.zp, "DRIVER_ZP"), code_from(args.zn, "DRIVER_ZN")
-    if args.calibrated:
-        if zp is not None or zn is not None:
-            raise SystemExit("driver: --calibrated takes the searched codes; "
-                             "drop --zp, --zn, DRIVER_ZP and DRIVER_ZN")
-        return None
-    if zp is None or zn is None:
-        raise SystemExit("driver: no code pair; give --calibrated, or both --zp and --zn "
-                         "(or DRIVER_ZP and DRIVER_ZN)")
-    return zp, zn
+    vdd = corner.vdd
+    stepped, held = ("zn", "zp") if phase == "pulldown" else ("zp", "zn")
+    lines = preamble(corner, f"zq_front {phase} codes") + zq_fixture(corner, vdd) + ["Vclk clk 0 0"]
+    lines += pins("zq", [("sel_pu", phase == "pullup"), ("null", 0)] +
+                  [(f"{held}{k}", bit) for k, bit in enumerate(bits(fixed))] +
+                  [(f"t{k}", bit) for k, bit in enumerate(bits(64, 7))], vdd)
+    for k in range(6):
+        lines += [f"V{stepped}{k} {stepped}{k}_src 0 {code_pwl(k, vdd)}", f"R{stepped}{k} {stepped}{k}_src {stepped}{k} 1k"]
+    _, ends = zq_slots()
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"] + draw
+    lines += [f"tran 1p {ends[-1]:.5e} 0 {ZQ_SWEEP_STEP:.1e}", f"wrdata zq_{phase}_{fixed}.txt v(inp) v(inn) v(rzq)",
+              "rusage all", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
 
+
+def slot_values(t, v, ends=None):
+    """Settled value of v at the end of every slot, in code order; a value still moving raises."""
+    import characterise
+    ends = zq_slots()[1] if ends is None else ends
+    late = characterise.settled_means(t, v, ends, window=ZQ_READ_WINDOW)
+    early = characterise.settled_means(t, v, ends - ZQ_SETTLE_CHECK, window=ZQ_READ_WINDOW)
+    moving = np.max(np.abs(late - early))
+    if moving > ZQ_SETTLED:
+        raise ValueError(f"a zq_front node still moves by {moving * 1e6:.0f} uV at the end of its code")
+    values = np.empty(len(ends))
+    values[[gray(n) for n in range(len(ends))]] = late
+    return values
+
+
+def pullup_grid(vdd, pulldown_ohm, pullup_node, reference, measured_zn):
+    """Comparator input less the reference in the pull-up phase at every code pair, index 64 zn + zp.
+
+    pullup_node is the node's voltage at every zp against the pull-down replica at measured_zn. Each
+    pull-up leg's resistance follows from that divider, and every other zn from the divider of the two
+    leg resistances, so the row at measured_zn is the measurement itself.
+    """
+    down = np.asarray(pulldown_ohm, dtype=float)
+    node = np.asarray(pullup_node, dtype=float)
+    if down.shape != (CODES,) or node.shape != (CODES,):
+        raise ValueError("the pull-up grid needs 64 pull-down resistances and 64 node voltages")
+    if not (np.isfinite(down).all() and np.isfinite(node).all()) or np.any(down <= 0):
+        raise ValueError("a replica resistance is not positive and finite")
+    if np.any(node <= 0) or np.any(node >= vdd):
+        raise ValueError("a pull-up node voltage lies outside the supply")
+    up = down[measured_zn] * (vdd - node) / node
+    grid = vdd * down[:, None] / (up[None, :] + down[:, None]) - reference
+    return grid.ravel()
+
+
+def zq_tables(corner, runner, draw):
+    """Model items of zq_front: trim DAC, nulled input, and the comparator input at every code."""
+    vdd = corner.vdd
+    dac, null, error = zq_dac_table(runner.run("zq_dac", zq_dac_deck(corner, draw)))
+    say(f"driver: ZQ trim DAC {dac[0] * 1e3:+.1f} to {dac[-1] * 1e3:+.1f} mV about its reference, worst error at "
+        f"the checked codes {error * 1e3:.3f} mV; nulled input {null * 1e3:+.3f} mV")
+
+    runner.run("zq_pulldown_0", zq_sweep_deck(corner, draw, "pulldown", 0))
+    data = waves.read_wrdata(corner.folder / "zq_pulldown_0.txt", ["v(inp)", "v(inn)", "v(rzq)"])
+    inp, inn, rzq = (slot_values(*data[name]) for name in ("v(inp)", "v(inn)", "v(rzq)"))
+    pulldown = inp - inn
+    if np.any(np.diff(pulldown) >= 0):
+        raise ValueError("the pull-down replica's node does not fall with every code")
+    down_ohm = ZQ_REF_OHM * rzq / (vdd - rzq)
+    balance = int(np.argmin(np.abs(pulldown)))
+
+    # pull-up rows measured around the balance, the rest from the leg resistances
+    rows = range(max(balance - ZQ_PULLUP_ROWS, 0), min(balance + ZQ_PULLUP_ROWS, CODES - 1) + 1)
+    measured = {}
+    for zn in rows:
+        runner.run(f"zq_pullup_{zn}", zq_sweep_deck(corner, draw, "pullup", zn))
+        data = waves.read_wrdata(corner.folder / f"zq_pullup_{zn}.txt", ["v(inp)", "v(inn)"])
+        node, reference = (slot_values(*data[name]) for name in ("v(inp)", "v(inn)"))
+        if np.any(np.diff(node) <= 0):
+            raise ValueError(f"the pull-up replica's node does not rise with every code at zn {zn}")
+        measured[zn] = (node, float(np.mean(reference)))
+    node, reference = measured[balance]
+    grid = pullup_grid(vdd, down_ohm, node, reference, balance).reshape(CODES, CODES)
+    error = max(np.max(np.abs(grid[zn] - (values - ref))) for zn, (values, ref) in measured.items())
+    for zn, (values, ref) in measured.items():
+        grid[zn] = values - ref
+    if np.any(np.diff(grid, axis=0) >= 0):
+        raise ValueError("the pull-up replica's node does not fall with every pull-down code")
+    say(f"driver: zq_front pull-down leg {down_ohm[0]:.1f} to {down_ohm[-1]:.1f} ohm, balance at zn {balance}; "
+        f"pull-up node {node[0]:.4f} to {node[-1]:.4f} V against a {reference:.4f} V reference; pull-up rows "
+        f"measured at zn {rows[0]} to {rows[-1]}, where the divider of the leg resistances misses by "
+        f"{error * 1e3:.3f} mV at most")
+    return {"zq_null_v": [null], "zq_pulldown_v": pulldown, "zq_pullup_v": grid.ravel(), "zq_trim_dac": dac}
+
+
+def flip_code(values, threshold):
+    """Lowest code whose comparator answer (value above threshold) differs from code 0's, else None."""
+    answers = np.asarray(values, dtype=float) > threshold
+    flips = np.nonzero(answers != answers[0])[0]
+    return int(flips[0]) if flips.size else None
+
+
+def loop_codes(items, offset):
+    """Codes that the ZQ loop settles on without noise: (trim, zn, zp), each None where no flip is found.
+
+    The comparator answers 1 while its input less the reference exceeds the trim DAC's level plus its
+    offset. Each search keeps the lowest code whose answer differs from the answer at code 0; the trim
+    then takes whichever of its two codes around the flip leaves the smaller residual.
+    """
+    dac = np.asarray(items["zq_trim_dac"], dtype=float)
+    null = items["zq_null_v"][0]
+    trim = flip_code(null - dac, offset)
+    if trim is None:
+        return None, None, None
+    if trim > 0 and abs(dac[trim - 1] + offset - null) < abs(dac[trim] + offset - null):
+        trim -= 1
+    zn = flip_code(items["zq_pulldown_v"], dac[trim] + offset)
+    if zn is None:
+        return trim, None, None
+    return trim, zn, flip_code(np.asarray(items["zq_pullup_v"]).reshape(CODES, CODES)[zn], dac[trim] + offset)
+
+
+def codes_agree(items, offset, found, noise):
+    """Whether the loop's codes (zp, zn, trim) lie where the tables put the flips, within the noise.
+
+    The trim may differ by one code from the noiseless one, because the loop's votes are noisy. The
+    pull-down and pull-up codes must lie, at the trim found, between the flips for thresholds
+    4 noise sigma either side, widened by one code.
+    """
+    zp, zn, trim = found
+    expected_trim, _, _ = loop_codes(items, offset)
+    if expected_trim is None or abs(trim - expected_trim) > 1:
+        return False
+    threshold = items["zq_trim_dac"][trim] + offset
+    grid = np.asarray(items["zq_pullup_v"]).reshape(CODES, CODES)
+    for code, values in ((zn, items["zq_pulldown_v"]), (zp, grid[zn])):
+        ends = [flip_code(values, threshold + shift) for shift in (-4 * noise, 4 * noise)]
+        ends = [CODES if end is None else end for end in ends]
+        if not min(ends) - 1 <= code <= max(ends) + 1:
+            return False
+    return True
+
+
+def zq_clock_edges(count):
+    return ZQ_CLOCK_START + np.arange(count) * ZQ_PERIOD
+
+
+def zq_change_times(count):
+    """Reference changes just after each falling clock edge, so rzq settles through the precharge phase."""
+    return zq_clock_edges(count) - ZQ_PERIOD / 2 + ZQ_CLOCK_EDGE
+
+
+def staircase_pwl(levels):
+    times = zq_change_times(len(levels))
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        points += [(times[k], levels[k - 1]), (times[k] + ZQ_INPUT_RAMP, levels[k])]
+    return "pwl(" + " ".join(f"{t:.5e} {v:.6f}" for t, v in points) + ")"
+
+
+def lead_in(centre, half, stairs, lead):
+    """Lead-in levels either side of the staircase, ending below it, then the staircase itself."""
+    low, high = centre - 1.5 * half, centre + 1.5 * half
+    return [high if (lead - k) % 2 == 0 else low for k in range(lead)] + list(np.linspace(centre - half, centre + half, stairs))
+
+
+def zq_offset_deck(corner, draw, stage, centre, half, zn, trim):
+    """Comparator clocked through a staircase of the reference's supply end, zq_front reading rzq."""
+    vdd = corner.vdd
+    lead, stairs = ZQ_STAGES[stage - 1]
+    levels = lead_in(centre, half, stairs, lead)
+    stop = zq_clock_edges(len(levels))[-1] + ZQ_PERIOD * 0.75
+    pulse = (f"pulse(0 {vdd} {ZQ_CLOCK_START - ZQ_CLOCK_EDGE / 2:.5e} {ZQ_CLOCK_EDGE:.5e} {ZQ_CLOCK_EDGE:.5e} "
+             f"{ZQ_PERIOD / 2 - ZQ_CLOCK_EDGE:.5e} {ZQ_PERIOD:.5e})")
+    lines = preamble(corner, f"ZQ comparator offset, stage {stage}") + zq_fixture(corner, staircase_pwl(levels))
+    lines += [f"Vclk clk_src 0 {pulse}", f"Rclk clk_src clk {ZQ_CLOCK_OHM}", "Cw_clk clk 0 {1f*wscale}"]
+    lines += pins("zq", [("sel_pu", 0), ("null", 0)] + [(f"zp{k}", 0) for k in range(6)] +
+                  [(f"zn{k}", bit) for k, bit in enumerate(bits(zn))] +
+                  [(f"t{k}", bit) for k, bit in enumerate(bits(trim, 7))], vdd)
+    import lanelib
+    step = lanelib.max_step(corner.name)
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"] + draw
+    lines += [f"tran 0.5p {stop:.5e} 0 {step:.3e}", f"wrdata zq_offset{stage}.txt v(q) v(inp) v(thr)",
+              "rusage all", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), levels, lead
+
+
+def staircase_trip(t, q, inp, thr, levels, lead, vdd):
+    """Trip point of one staircase: (source level at the turn, comparator input less DAC output at the turn).
+
+    Each decision is read just before the next reference change; the comparator's input less its
+    threshold is read at the clock edge that made it.
+    """
+    count = len(levels)
+    reads = zq_change_times(count + 1)[1:] - 2e-12
+    ones = waves.sample(t, q, reads) > vdd / 2
+    edges = zq_clock_edges(count)
+    seen = waves.sample(t, inp, edges) - waves.sample(t, thr, edges)
+    import characterise
+    source, _, _ = characterise.trip_from_decisions(levels[lead:], ones[lead:])
+    difference, _, _ = characterise.trip_from_decisions(seen[lead:], ones[lead:])
+    return source, difference
+
+
+def comparator_offset(corner, runner, draw, items):
+    """Input-referred offset of the ZQ comparator in place: its trip on inp less the DAC output."""
+    vdd = corner.vdd
+    dac = np.asarray(items["zq_trim_dac"])
+    trim = int(np.argmin(np.abs(dac)))
+    zn = int(np.argmin(np.abs(np.asarray(items["zq_pulldown_v"]) - dac[trim])))
+
+    # rzq moves about half as far as the reference's supply end
+    centre = vdd + 2 * (dac[trim] - items["zq_pulldown_v"][zn])
+    half = 2 * ZQ_COARSE_HALF
+    for stage, (lead, stairs) in enumerate(ZQ_STAGES, start=1):
+        deck, levels, lead = zq_offset_deck(corner, draw, stage, centre, half, zn, trim)
+        runner.run(f"zq_offset{stage}", deck)
+        data = waves.read_wrdata(corner.folder / f"zq_offset{stage}.txt", ["v(q)", "v(inp)", "v(thr)"])
+        t, q = data["v(q)"]
+        try:
+            centre, offset = staircase_trip(t, q, data["v(inp)"][1], data["v(thr)"][1], levels, lead, vdd)
+        except ValueError as failure:
+            raise RuntimeError(f"ZQ comparator, stage {stage}: {failure}") from None
+        spacing = 2 * half / (stairs - 1)
+        say(f"driver: ZQ comparator stage {stage} trips at {offset * 1e3:+.2f} mV (trim {trim}, zn {zn}, "
+            f"reference end at {centre:.4f} V, stepped by {spacing * 1e3:.2f} mV)")
+        half = 0.6 * spacing
+    return offset
+
+
+def zq_draw_lines(corner):
+    import characterise
+    draws = characterise.zq_draw(Path(corner.netlist).read_text())
+    return characterise.overrides(draws, {("slicer", characterise.ZQ): "xcmp", ("trim_dac", characterise.ZQ): "xdac"})
+
+
+def characterise_zq_front(corner, runner):
+    """Model items of zq_front at the corner: replica tables, trim DAC and the drawn comparator's offset."""
+    draw = zq_draw_lines(corner)
+    items = zq_tables(corner, runner, draw)
+    items["zq_offset"] = [comparator_offset(corner, runner, draw, items)]
+    items["zq_ref_ohm"] = [ZQ_REF_OHM]
+    return items
+
+
+# Model
+
+def read_items(path):
+    """Items of a parameter file in their order; a line that does not parse raises."""
+    items = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        name, *fields = text.split()
+        try:
+            values = [float(x) for x in fields]
+        except ValueError:
+            raise ValueError(f"{path} line {number}: a value of {name} is not a number") from None
+        if not fields or name in items:
+            raise ValueError(f"{path} line {number}: {name} is empty or repeated")
+        items[name] = values
+    return items
+
+
+def zq_params(corner, zq_items, offset, name):
+    """Parameter file of the committed tt set with this corner's ZQ front end and the given offset."""
+    import characterise
+    items = read_items(BASE_PARAMS)
+    items.update(zq_items)
+    items["zq_offset"] = [offset]
+    path = corner.folder / f"{name}.txt"
+    title = f"Generated by benches/driver.py at {corner.name or 'corner'} for the ZQ loop alone; do not edit"
+    notes = [f"zq items from zq_front at this corner (mismatch seed {characterise.ZQ_SEED}), "
+             f"zq_offset {offset * 1e3:+.3f} mV; every other item from {BASE_PARAMS.relative_to(ROOT)}, "
+             "which the ZQ loop does not read"]
+    characterise.write_params(path, items, title, notes)
+    return path
+
+
+def zq_loop(corner, zq_items, offset, name):
+    """Codes of the logic's ZQ loop on the model: (zp, zn, trim)."""
+    import modelrun
+    figures, _, _, _ = modelrun.run(zq_params(corner, zq_items, offset, name), ("+train", "+stop_after_zq"),
+                                    limit_us=ZQ_LIMIT_US, binary=MODEL)
+    found = modelrun.require(figures, ("zq_status", "zp", "zn", "zq_trim", "zq_us"))
+    status = int(found["zq_status"])
+    if status >= 0x80:
+        raise RuntimeError(f"ZQ loop with a {offset * 1e3:+.1f} mV comparator ended in status 0x{status:02x}")
+    zp, zn, trim = int(found["zp"]), int(found["zn"]), int(found["zq_trim"])
+    expected_trim, expected_zn, expected_zp = loop_codes(zq_items, offset)
+    say(f"driver: ZQ loop ({name}, {offset * 1e3:+.1f} mV) took {found['zq_us']:.2f} us: zp {zp} zn {zn} trim {trim}; "
+        f"without noise the tables give zp {expected_zp} zn {expected_zn} trim {expected_trim}")
+    if not codes_agree(zq_items, offset, (zp, zn, trim), read_items(BASE_PARAMS)["noise_rms"][0]):
+        raise RuntimeError(f"the model's ZQ loop ({name}) ends away from the flips of the tables")
+    return zp, zn, trim
+
+
+def code_steps(corner, zp, zn):
+    """Largest impedance step in percent between the calibrated codes and their neighbours, either leg."""
+    steps = []
+    for code_up, code_down in ((zp, zn), (min(zp + 1, CODES - 1), min(zn + 1, CODES - 1)),
+                               (max(zp - 1, 0), max(zn - 1, 0))):
+        steps.append(code_point(corner, code_up, code_down))
+    return relative_steps([z[0] for z in steps], [z[1] for z in steps])
+
+
+def relative_steps(up, down):
+    """Largest step in percent of the middle value from (middle, above, below) impedances of each leg.
+
+    Each leg's impedance must fall as its code rises.
+    """
+    worst = 0.0
+    for name, (middle, above, below) in (("pull-up", up), ("pull-down", down)):
+        values = (middle, above, below)
+        if not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in values):
+            raise ValueError(f"{name} impedances {values} are not positive finite numbers")
+        if not below >= middle >= above or below == above:
+            raise ValueError(f"{name} impedance does not fall with the code: {values}")
+        worst = max(worst, (below - middle) / middle * 100, (middle - above) / middle * 100)
+    return worst
+
+
+def impedance_errors(z, target=TARGET_OHM):
+    """Largest error in percent of the three state impedances against the target."""
+    return max(abs(value / target - 1) * 100 for value in z.values())
+
+
+# Bench
 
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--zp", type=int, help="pull-up code (default DRIVER_ZP)")
-    parser.add_argument("--zn", type=int, help="pull-down code (default DRIVER_ZN)")
-    parser.add_argument("--calibrated", action="store_true",
-                        help="measure at the code pair that the search finds at this corner")
     parser.add_argument("--stream", action="store_true",
                         help="also run a PRBS symbol stream for edges and supply current")
     return parser.parse_args(argv)
@@ -612,30 +956,45 @@ def arguments(argv=None):
 
 def main(argv=None):
     args = arguments(argv)
-    given = given_codes(args)
     corner = Corner()
+    import characterise
+    runner = characterise.Runner(corner)
 
-    # The code nearest 40 ohm by bisection stands in for the ZQ loop, which does not exist yet.
-    up, down = search_codes(lambda code_up, code_down: code_point(corner, code_up, code_down))
-    calibration = calibration_figures(up, down)
-    found_zp, found_zn = calibration["zq_pullup_code"], calibration["zq_pulldown_code"]
-    say(f"driver: nearest 40 ohm at zp {found_zp} ({up.z[found_zp]:.2f} ohm), "
-        f"zn {found_zn} ({down.z[found_zn]:.2f} ohm)")
-    zp, zn = (found_zp, found_zn) if given is None else given
+    # ZQ front end at this corner, then the loop on the model with the drawn comparator
+    zq_items = characterise_zq_front(corner, runner)
+    offset = zq_items["zq_offset"][0]
+    zp, zn, trim = zq_loop(corner, zq_items, offset, "zq_params")
+    residual = zq_items["zq_trim_dac"][trim] + offset - zq_items["zq_null_v"][0]
 
-    # impedance in each state with real edges
+    # the driver at the calibrated codes
     static = states(corner, zp, zn)
     z = {state: values[0] for state, values in static.items()}
     say(f"driver: at zp {zp} zn {zn}: high {z['high']:.2f}, mid {z['mid']:.2f}, low {z['low']:.2f} ohm")
     for state, (_, tx, rx) in static.items():
         say(f"driver: {state} state draws {tx * 1e3:.3f} mA from the driver supply, "
             f"{rx * 1e3:.3f} mA from the termination supply")
+    step = code_steps(corner, zp, zn)
+    figures = {"z_pullup_ohm": z["high"], "z_pulldown_ohm": z["low"], "z_mid_ohm": z["mid"],
+               "zq_pullup_code": zp, "zq_pulldown_code": zn, "zq_trim_code": trim,
+               "zq_offset_mv": offset * 1e3, "zq_residual_mv": residual * 1e3,
+               "code_step_pct": step, "half_step_error_pct": step / 2}
 
-    figures = {"z_pullup_ohm": z["high"], "z_pulldown_ohm": z["low"], "z_mid_ohm": z["mid"], **calibration}
+    # DR-6: comparator offsets at 2 and 3 sigma either way, and forced to 45 mV either way
+    measured = {(zp, zn): z}
+    for name, forced in VARIANTS.items():
+        codes = zq_loop(corner, zq_items, forced, f"zq_params_{name}")
+        if codes[:2] not in measured:
+            measured[codes[:2]] = {state: values[0] for state, values in states(corner, *codes[:2]).items()}
+        found = measured[codes[:2]]
+        say(f"driver: {name}: zp {codes[0]} zn {codes[1]} trim {codes[2]}: high {found['high']:.2f}, "
+            f"mid {found['mid']:.2f}, low {found['low']:.2f} ohm")
+        figures.update({f"{name}_z_pullup_ohm": found["high"], f"{name}_z_pulldown_ohm": found["low"],
+                        f"{name}_z_mid_ohm": found["mid"], f"{name}_error_pct": impedance_errors(found)})
+
     figures.update(termination(corner))
     if args.stream:
         figures.update(stream(corner, zp, zn, static))
-
+    figures["cpu_s"] = waves.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

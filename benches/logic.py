@@ -11,6 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import numpy as np  # noqa: E402
+
+import driver  # noqa: E402
 import modelrun  # noqa: E402
 
 PARAMS = ROOT / "tb" / "params_tt.txt"
@@ -79,12 +82,10 @@ def value(items, name):
 
 
 def expected_zq(items):
-    """The lowest codes that are not weaker than their references."""
-    pulldown = value(items, "driver_pulldown_ohm")
-    pullup = value(items, "driver_pullup_ohm")
-    reference = value(items, "zq_ref_ohm")[0] / 8
-    zn = next((code for code, ohm in enumerate(pulldown) if ohm <= reference), None)
-    zp = None if zn is None else next((code for code, ohm in enumerate(pullup) if ohm <= pulldown[zn]), None)
+    """The codes where zq_front's tables put the flips, for the comparator offset of the file: (zp, zn)."""
+    tables = {name: np.asarray(value(items, name), dtype=float)
+              for name in ("zq_trim_dac", "zq_null_v", "zq_pulldown_v", "zq_pullup_v")}
+    _, zn, zp = driver.loop_codes(tables, value(items, "zq_offset")[0])
     return zp, zn
 
 
@@ -384,12 +385,13 @@ class Bench:
             say(f"logic: no centred codes ({error})")
             codes = None
 
-        pulldown = value(self.items, "driver_pulldown_ohm")
+        # a pull-down replica that stays weaker, or stronger, than the reference at every code
+        pulldown = value(self.items, "zq_pulldown_v")
         cases = [
             ("zq_no_flip", self.zq_case, "zq_no_flip",
-             {"driver_pulldown_ohm": [4 * ohm for ohm in pulldown]}, True),
+             {"zq_pulldown_v": [volts + 0.3 for volts in pulldown]}, True),
             ("zq_no_flip_bottom", self.zq_case, "zq_no_flip_bottom",
-             {"driver_pulldown_ohm": [ohm / 4 for ohm in pulldown]}, True),
+             {"zq_pulldown_v": [volts - 0.3 for volts in pulldown]}, True),
             ("zq_comparator_plus45", self.zq_case, "zq_comparator_plus45", {"zq_offset": [0.045]}, False),
             ("zq_comparator_minus45", self.zq_case, "zq_comparator_minus45", {"zq_offset": [-0.045]}, False),
             ("slicer_offset_pairs_dr2", self.slicer_offset_case),

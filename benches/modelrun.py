@@ -21,6 +21,10 @@ EYE_FIGURES = ("eye_upper_mv", "eye_lower_mv", "eye_upper_ui", "eye_lower_ui",
                "eye_quiet_mv", "eye_worst_skew_mv", "worst_skew_s", "worst_skew_ui", "xtalk_loss_pct")
 
 
+# the margin scan moves each instant over -32 to +32 steps of 1/64 UI
+SCAN_STEPS = 65
+
+
 class ModelError(RuntimeError):
     """The model run could not give its figures."""
 
@@ -152,6 +156,9 @@ def measure(params, zp, zn, lane_codes, options=(), limit_us=LIMIT_US, folder=No
     result = require(figures, EYE_FIGURES)
     if "eye_window_symbols" in figures:
         result["eye_window_symbols"] = int(figures["eye_window_symbols"])
+    if "+margin_scan" in options:
+        result["margin_scan"] = {slicer: [require(figures, [f"scan_{slicer}_{k}_mv"])[f"scan_{slicer}_{k}_mv"]
+                                          for k in range(SCAN_STEPS)] for slicer in SLICERS}
     result["cpu_seconds"] = cpu
     return result
 

@@ -70,7 +70,9 @@ does for the configured benches. It contains the following and nothing else:
    cell = ["slicer", "trim_dac"]
    minutes = 30
 
-The driver ran without ``--stream``, its short mode. With ``--calibrated`` it reports the three
+The driver bench has since lost ``--calibrated`` and its own code search, and now takes its codes
+from the logic's ZQ loop on the model, so the driver figures below belong to the bench as it stood
+for these runs. The driver ran without ``--stream``, its short mode. With ``--calibrated`` it reports the three
 state impedances at the code pair that its own bisection finds at the crossing, which takes the same
 simulations as the default mode (the held tt codes 17 and 18 would not be calibrated at a crossing).
 The slicer bench has one mode, eight fixed mismatch draws (``slicer_sample_00`` to

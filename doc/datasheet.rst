@@ -299,7 +299,9 @@ amp_out at three thresholds and its decision delay from the in-situ front-end de
 driving all four slicers with their DACs on the real clock path; ``benches/frontend.py``), and the
 strobe path's delay against the delay code. The model's slicers trip at their DAC output plus the
 offset interpolated at that threshold, and each samples amp_out at its own decision instant. The
-ZQ front end is taken from the driver tables until its transistor block exists.
+ZQ front end is taken from ``spice/zq_front.sp`` at the corner: the comparator's input less its
+reference at every pull-down code and every code pair of the pull-up phase, its nulled input, its
+trim DAC and its offset with its own mismatch draw.
 
 The model works at symbol rate: each decision is the convolution of the symbol history with the
 responses at the sampling instant. Noise of 1 mV rms at the slicer input and jitter of 0.3 ps rms

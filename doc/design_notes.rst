@@ -783,7 +783,8 @@ buffer, so its level shift cancels and the DAC output still sets the trip point 
 is PMOS-heavy, so at a threshold of +105 mV the latch pair still sits at 0.26 V at ss_cold. The
 kick then read 2.23 mV at tt, 1.79 mV at ss_hot, 1.90 mV at ss_cold, 2.65 mV at ff_cold and 2.55 mV
 at ff_hot (same configuration with this slicer, the bench as committed, 2026-12-21 14:42 to 14:53
-UTC). The slicer bench (``benches/slicer.py``, same time) resolves 5 mV in 20.5 ps at ss_cold and
+UTC). The slicer bench in its earlier form (``benches/slicer.py`` on a 700 ohm, 4 fF stand-in for the
+amplifier, same time) resolves 5 mV in 20.5 ps at ss_cold and
 22.6 ps at ss_hot, and 5 mV on either side of thresholds of -105 and +105 mV in at most 35.6 ps at
 both slow corners (a short deck outside the project, one slicer without mismatch).
 Note that the buffers draw a static 161 uA a slicer at tt (0.45 mW for the four, 0.89 mW at ff_hot),
@@ -793,7 +794,8 @@ trip points, interpolated. The offset sigma was found from each device's effect 
 10 mV threshold shift a device, an ideal clock, outside the project): 12.5 mV at the middle
 threshold at tt, 11.7 to 17.9 mV at +-70 mV over the corners, 20.5 mV at +-100 mV at ss_cold and
 24.2 mV at -100 mV at ss_hot, against 12.2 mV at the middle for the slicer it replaces. The last two
-exceed the 20 mV that the DAC's reach allows for, so the reach check at ss_hot waits for a lane run. Those effects, applied to the slicer bench's own eight draws, give its raw offsets within
+exceed the 20 mV that the DAC's reach allows for, and the slicer bench's reach check
+later found them short (see the note on the buffered slicer's offset at the outer levels). Those effects, applied to the eight draws of that earlier bench, give its raw offsets within
 1.7 mV.
 
 Front-end decks started with drifting thresholds
@@ -821,3 +823,51 @@ and 58.1 mV (lo).
 Fix: the eye scan takes each slicer's symbols of its own parity, from the symbol that its first
 clock crossing decides, and prints that parity. The lane bench finds the parity that each
 transistor slicer decides from its clock crossings and stops when the two differ.
+
+ZQ replica legs still settling after a code change
+--------------------------------------------------
+With one-fin drivers on the replica legs' code gates, rzq still moved by 1.4 mV 400 ps after a code
+change at ss_hot, so the driver bench's settling check stopped its code sweep (schematic,
+``signoff sim signoff/lane.toml driver --corner ss_hot``, 2026-12-21).
+Cause: the gate drivers were too weak for the 64 fins of the legs' binary segments.
+Fix: the gate drivers are sized at about one fin for every ten fins they drive.
+
+Code step over 3% at ff_cold
+----------------------------
+The ZQ loop balances the pull-down replica at zn 3 at ff_cold, where one code moves the leg from
+43.83 to 42.50 ohm, a step of 3.14% against the 3% of the ZQ budget (driver bench, schematic,
+2026-12-21 18:00 UTC). At ss_hot the balance is at zn 45 to 46 and the step is 0.42%.
+Cause: with rscale at 0.85 the leg's resistor takes less of the 320 ohm, so the balance falls to a
+low code, where one LSB (1.5 fins) is about 5% of the conducting fins. The leg was sized for a
+balance near code 5.
+Fix: not made yet. A smaller LSB needs a non-binary weighting or a seventh bit to still reach ss_hot.
+
+ZQ error over 7% at the fast corners
+------------------------------------
+The calibrated pull-up is 7.1% below 40 ohm at ff_cold and 7.5% at ff_hot, and a comparator forced
+to -45 mV leaves 9.6% at ff_cold, against the 7% of the ZQ budget; the 36 to 44 ohm rows are still
+met (driver bench, schematic, 2026-12-21 18:00 to 18:07 UTC).
+Cause: the replicas balance a large-signal resistance with vdd/2 across each leg, while the high
+state's pull-up carries almost no current and has a lower small-signal impedance. The ZQ loop also
+keeps the first code past the flip, so its quantisation error is one-sided and up to a full step.
+Fix: not made yet. The loop can keep the nearer of the two codes around each flip, as the trim
+search already does, and the pull-up replica can be biased as the high state uses it.
+
+Buffered slicer's offset grows at the outer levels
+--------------------------------------------------
+The slicer bench (16 draws, schematic, 2026-12-21 17:57 to 18:15 UTC) finds a raw offset sigma of
+8.3 to 10.6 mV at the middle level but 27 to 48 mV at the lower outer level, where 5, 6 and 2 of
+the 16 draws at ss_cold, ss_hot and tt cannot be placed by the DAC at all. The DAC's reach against
+the lower outer eye edge plus 3 sigma then misses by 82.4 mV at ss_cold and 93.7 mV at ss_hot.
+Cause: the input buffers that keep the latch's kick off amp_out lose gain away from the middle
+level (1.9 at 320 mV, 0.56 at 479 mV and 0.35 at 173 mV at ss_cold), so the offsets of the latch's
+input and cross-coupled pairs, referred to the slicer input, grow by the inverse of that gain. Each
+device's threshold was shifted once in scratch decks outside the project (one slicer, ideal clock,
+ss_cold), which gave 47 mV at 173 mV against 12.1 mV at 320 mV.
+Fix: not made yet. The buffer needs a gain that stays flat over the eye (degeneration, a resistive
+load or a complementary input), or the latch pairs more fins. A DAC of about +-300 mV would need an
+eighth bit to keep its LSB at 3.5 mV.
+The same bench finds the amplifier's middle level 14.7 and 19.7 mV below vbias at ss_cold and
+ss_hot and 17.6 and 11.4 mV above it at ff_cold and ff_hot (1.2 mV at tt), which adds to the reach
+that the slow corners need, and the DAC's range 195.0 to 195.8 mV at the slow corners, because it
+scales with vdd.

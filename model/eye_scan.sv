@@ -230,6 +230,22 @@ module eye_scan;
       all_minus_high = larger(all_minus_high, minus_high);
     end
     if (margins_only) return;
+
+    // Margin scan: each slicer's margin at its own threshold as its instant moves by +-1/2 UI
+    if ($test$plusargs("margin_scan"))
+      for (int s = 0; s < 4; s++) begin
+        real_array levels = vector({"dac_", NAMES[s]}, 128);
+        real threshold = trip_point(NAMES[s], levels[thresholds[s]]);
+        for (int d = -32; d <= 32; d++) begin
+          real plus_low, zero_high, zero_low, minus_high, distance;
+          groups(boost, position[s] + d, parity[s], skew, 1, plus_low, zero_high, zero_low, minus_high);
+          if (s % 2 == 0)
+            distance = smaller(plus_low - threshold, threshold - larger(zero_high, minus_high));
+          else
+            distance = smaller(smaller(zero_low, plus_low) - threshold, threshold - minus_high);
+          $display("figure scan_%s_%0d_mv %.3f", NAMES[s], d + 32, 1.0e3 * distance);
+        end
+      end
     $display("figure plus_low_mv %.3f", 1.0e3 * all_plus_low);
     $display("figure zero_high_mv %.3f", 1.0e3 * all_zero_high);
     $display("figure zero_low_mv %.3f", 1.0e3 * all_zero_low);

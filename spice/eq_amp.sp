@@ -96,7 +96,7 @@ Ch0 g0 vss {1f*cscale}
 * transconductor's resistance over the corners and the loop gain stays between 1.4 and 1.6.
 * lvt fins at 556 ohm gave 39 to 52% and a loop gain from 1.6 to 2.0.
 Nfn0 n0 g0 f0n vss nmos_slvt l=20n nfin=32 $ slvt leaves headroom for the 70 to 130 mV drop on Rf0
-Nfp0 n0 g0 f0p vdd pmos_slvt l=20n nfin=41 $ 41 fins put its trip on the chain's: out within 7 mV of vbias
+Nfp0 n0 g0 f0p vdd pmos_slvt l=20n nfin=41 $ 41 fins put its trip on the chain's: out within 7 mV of vbias at tt
 Rf0n f0n vss {900*rscale} $ equal on both sides, so the trip point stays put
 Rf0p vdd f0p {900*rscale}
 

@@ -28,6 +28,13 @@ def amp_step(code, samples):
     return out
 
 
+def zq_tables(pullup_ohm, pulldown_ohm, reference_ohm=320.0, vdd=VDD):
+    """zq_front's comparator input less its vdd/2 reference, for replica legs of eight times the driver's."""
+    pulldown = [vdd * 8 * down / (8 * down + reference_ohm) - vdd / 2 for down in pulldown_ohm]
+    pullup = [vdd * down / (up + down) - vdd / 2 for down in pulldown_ohm for up in pullup_ohm]
+    return [("zq_null_v", [0.0]), ("zq_pulldown_v", pulldown), ("zq_pullup_v", pullup)]
+
+
 def ideal():
     """A smooth channel with known levels: a list of (name, values)."""
     items = [("vdd", [VDD]), ("ui", [UI]), ("step", [STEP])]
@@ -57,6 +64,7 @@ def ideal():
               ("ckb_skew", [1e-12]), ("zq_ref_ohm", [320.0]), ("zq_offset", [0.02]),
               ("zq_trim_dac", [1.0e-3 * (code - 64) for code in range(128)]),
               ("noise_rms", [1e-3]), ("jitter_rms", [0.3e-12]), ("aggressor_skew", [0.0])]
+    items += zq_tables(dict(items)["driver_pullup_ohm"], dict(items)["driver_pulldown_ohm"])
     return items
 
 
@@ -105,4 +113,5 @@ def flat(fext_a_at=None, fext_b_at=None, fext_a=0.0, fext_b=0.0):
               ("ckb_skew", [0.0]), ("zq_ref_ohm", [320.0]), ("zq_offset", [0.0]),
               ("zq_trim_dac", [1.0e-3 * (code - 64) for code in range(128)]),
               ("noise_rms", [0.0]), ("jitter_rms", [0.0]), ("aggressor_skew", [0.0])]
+    items += zq_tables([40.0] * 64, [40.0] * 64)
     return items

@@ -312,38 +312,6 @@ def test_trip_from_decisions_refuses_falling_levels():
         ch.trip_from_decisions(np.arange(8.0)[::-1], [0, 0, 0, 0, 1, 1, 1, 1])
 
 
-def test_offset_from_codes_sign_and_mean():
-    say("a slicer that trips 6 mV above its threshold has +6 mV offset, one below -6 mV")
-    thresholds = [0.25, 0.35, 0.45]
-    mean, spread, offsets = ch.offset_from_codes([0.255, 0.356, 0.457], thresholds)
-    assert mean == pytest.approx(0.006)
-    assert spread == pytest.approx(0.002)
-    assert np.allclose(offsets, [0.005, 0.006, 0.007])
-    mean, _, _ = ch.offset_from_codes([0.245, 0.344, 0.443], thresholds)
-    assert mean == pytest.approx(-0.006)
-
-
-@pytest.mark.parametrize("fault", ["two", "falling", "nan"])
-def test_offset_from_codes_refuses_bad_input(fault):
-    trips, thresholds = [0.255, 0.356, 0.457], [0.25, 0.35, 0.45]
-    if fault == "two":
-        trips, thresholds = trips[:2], thresholds[:2]
-    elif fault == "falling":
-        thresholds = thresholds[::-1]
-    else:
-        trips = [0.255, float("nan"), 0.457]
-    with pytest.raises(ValueError):
-        ch.offset_from_codes(trips, thresholds)
-
-
-def test_staircase_lead_in_ends_below_the_centre():
-    for lead in (2, 3, 4):
-        levels = ch.input_levels(0.3, ch.staircase(0.3, 0.048, 16), lead)
-        assert len(levels) == lead + 16
-        assert levels[lead - 1] < 0.3
-        assert levels[lead] == pytest.approx(0.3 - 0.048)
-
-
 # strobe path
 
 def test_delay_table_interpolates_between_codes():
@@ -485,14 +453,8 @@ def clocked_corner(tmp_path, name):
 
 @pytest.mark.parametrize("name", ["tt", "ff_cold", "ff_hot"])
 def test_clocked_decks_take_the_corner_step(tmp_path, name):
-    say(f"the offset and strobe decks at {name} step at most {ch.ll.max_step(name) * 1e12:.3g} ps")
+    say(f"the strobe deck at {name} steps at most {ch.ll.max_step(name) * 1e12:.3g} ps")
     corner = clocked_corner(tmp_path, name)
-    netlist = SLICER + DAC
-    draws = {**ch.lane_draw(netlist), **ch.zq_draw(netlist)}
-    centres = {(slicer, j): 0.35 for slicer in ch.ll.SLICERS + [ch.ZQ] for j in range(len(ch.OFFSET_CODES))}
-    for stage in (1, 2):
-        deck, _, _ = ch.offset_deck(corner, draws, stage, centres, 0.02)
-        assert ch.ll.deck_step(deck) == pytest.approx(ch.ll.max_step(name))
     deck, _, _ = ch.strobe_deck(corner, (0, 63))
     assert ch.ll.deck_step(deck) == pytest.approx(ch.ll.max_step(name))
 

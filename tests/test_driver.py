@@ -1,7 +1,9 @@
 """Driver bench measurement tests"""
 
+import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -13,26 +15,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import driver  # noqa: E402
 
 UI = driver.UI
-
-
-def leg_table(resistor=235 / 8, base=1 / 15.0, unit=1 / 600.0, codes=64):
-    """Pad impedance of eight legs: a resistor in series with base plus code-weighted conductance."""
-    return [resistor + 1 / (base + code * unit) for code in range(codes)]
-
-
-def run_search(table_up, table_down):
-    calls = []
-
-    def evaluate(zp, zn):
-        calls.append((zp, zn))
-        return table_up[zp], table_down[zn]
-
-    up, down = driver.search_codes(evaluate)
-    return up, down, calls
-
-
-def nearest(table, target=40.0):
-    return int(np.argmin([abs(z - target) for z in table]))
 
 
 # impedance from two pad points
@@ -63,66 +45,6 @@ def test_pad_impedances_take_the_current_from_both_supplies():
     values = {"v_x_m": 0.48, "v_x_p": 0.52, "itx_x_m": -2.0e-3, "itx_x_p": -1.5e-3,
               "itxs_x_m": 2.5e-3, "itxs_x_p": 3.0e-3}
     assert driver.pad_impedances(values, ["x"])["x"] == pytest.approx(40.0, rel=1e-9)
-
-
-# code search
-
-def test_search_finds_the_nearest_code_in_both_directions():
-    table_up = leg_table(unit=1 / 600.0)
-    table_down = leg_table(base=1 / 17.0, unit=1 / 500.0)
-    up, down, calls = run_search(table_up, table_down)
-    assert up.result()[0] == nearest(table_up)
-    assert down.result()[0] == nearest(table_down)
-    assert up.result()[0] != down.result()[0]
-    assert len(calls) <= 10
-
-
-def test_search_step_is_the_change_across_the_target():
-    table = leg_table()
-    up, _, _ = run_search(table, table)
-    code, step, margin = up.result()
-    assert code == nearest(table)
-    low, high = sorted((code, code + 1 if table[code] > 40 else code - 1))
-    assert step == pytest.approx(abs(table[low] - table[high]) / table[code] * 100, rel=1e-9)
-    assert margin == min(code, 63 - code)
-
-
-@pytest.mark.parametrize("z20, z21, expected", [(40.2, 39.2, 20), (40.8, 39.8, 21)])
-def test_search_picks_the_nearer_of_the_two_codes(z20, z21, expected):
-    table = [z20 + (20 - code) * 1.0 for code in range(21)] + [z21 - (code - 21) * 0.1 for code in range(21, 64)]
-    up, _, _ = run_search(table, leg_table())
-    assert up.result()[0] == expected
-
-
-def test_search_stops_at_the_top_when_40_ohm_is_out_of_reach():
-    table = [60.0 - 0.1 * code for code in range(64)]
-    up, _, _ = run_search(table, leg_table())
-    code, _, margin = up.result()
-    assert (code, margin) == (63, 0)
-
-
-def test_search_stops_at_the_bottom_when_every_code_is_too_strong():
-    table = [35.0 - 0.1 * code for code in range(64)]
-    up, _, _ = run_search(table, leg_table())
-    code, _, margin = up.result()
-    assert (code, margin) == (0, 0)
-
-
-def test_search_rejects_an_impedance_that_rises_with_the_code():
-    table = list(reversed(leg_table()))
-    with pytest.raises(ValueError, match="rises"):
-        run_search(table, leg_table())
-
-
-def test_calibration_figures_take_the_worse_direction_in_either_order():
-    fine = leg_table(unit=1 / 900.0)
-    coarse = leg_table(unit=1 / 300.0)
-    for table_up, table_down in ((fine, coarse), (coarse, fine)):
-        up, down, _ = run_search(table_up, table_down)
-        figures = driver.calibration_figures(up, down)
-        assert figures["code_step_pct"] == pytest.approx(max(up.result()[1], down.result()[1]))
-        assert figures["code_step_pct"] == pytest.approx(run_search(coarse, coarse)[0].result()[1])
-        assert figures["zq_code_margin"] == min(up.result()[2], down.result()[2])
 
 
 # stream waveform
@@ -268,62 +190,6 @@ def test_read_meas_fails_on_a_window_that_is_not_the_one_asked_for():
         driver.read_meas((CASES / "driver_meas_good.log").read_text(), windows, 10e-12)
 
 
-# code options
-
-def test_code_from_environment(monkeypatch):
-    monkeypatch.setenv("DRIVER_ZP", "41")
-    assert driver.code_from(None, "DRIVER_ZP") == 41
-    assert driver.code_from(7, "DRIVER_ZP") == 7
-
-
-def test_code_from_nothing_is_none(monkeypatch):
-    monkeypatch.delenv("DRIVER_ZP", raising=False)
-    assert driver.code_from(None, "DRIVER_ZP") is None
-
-
-@pytest.mark.parametrize("text", ["4x", "", "-3", "64"])
-def test_code_from_environment_rejects_garbled_codes(monkeypatch, text):
-    monkeypatch.setenv("DRIVER_ZP", text)
-    with pytest.raises(SystemExit):
-        driver.code_from(None, "DRIVER_ZP")
-
-
-def codes(monkeypatch, argv, env=None):
-    for name in ("DRIVER_ZP", "DRIVER_ZN"):
-        monkeypatch.delenv(name, raising=False)
-    for name, text in (env or {}).items():
-        monkeypatch.setenv(name, text)
-    return driver.given_codes(driver.arguments(argv))
-
-
-def test_without_codes_the_bench_stops_before_any_run(monkeypatch):
-    for name in ("DRIVER_ZP", "DRIVER_ZN", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(SystemExit, match="give --calibrated, or both --zp and --zn"):
-        driver.main([])
-
-
-@pytest.mark.parametrize("argv, env", [(["--zp", "20"], {}), (["--zn", "20"], {}), ([], {"DRIVER_ZP": "20"})])
-def test_one_code_alone_is_not_enough(monkeypatch, argv, env):
-    with pytest.raises(SystemExit, match="no code pair"):
-        codes(monkeypatch, argv, env)
-
-
-def test_calibrated_takes_the_searched_codes(monkeypatch):
-    assert codes(monkeypatch, ["--calibrated"]) is None
-
-
-@pytest.mark.parametrize("argv, env", [(["--calibrated", "--zp", "20"], {}), (["--calibrated"], {"DRIVER_ZN": "20"})])
-def test_calibrated_with_an_explicit_code_fails(monkeypatch, argv, env):
-    with pytest.raises(SystemExit, match="drop --zp"):
-        codes(monkeypatch, argv, env)
-
-
-def test_explicit_codes_keep_their_order(monkeypatch):
-    assert codes(monkeypatch, ["--zp", "21", "--zn", "34"]) == (21, 34)
-    assert codes(monkeypatch, [], {"DRIVER_ZP": "34", "DRIVER_ZN": "21"}) == (34, 21)
-
-
 # termination
 
 def termination_values(resistance, vdd=0.7, rise=0.0):
@@ -349,3 +215,324 @@ def test_term_resistances_follow_the_pad_voltage():
     assert large[0] > large[1] > 32.0
     assert small[0] > small[1] > small[2]
     assert small[0] > large[0]
+
+
+# ZQ front end: Gray sweeps
+
+def say(text):
+    print(f"test_driver: {text}", flush=True)
+
+
+def test_gray_sequence_turns_one_bit_at_a_time():
+    say("neighbouring Gray codes differ in one bit, and 5 maps to 7")
+    assert [driver.gray(n) for n in range(8)] == [0, 1, 3, 2, 6, 7, 5, 4]
+    for n in range(127):
+        change = driver.gray(n) ^ driver.gray(n + 1)
+        assert change and change & (change - 1) == 0
+
+
+def test_code_pins_turn_over_where_the_gray_code_does():
+    say("bit 0 turns over 32 times in 64 codes, bit 5 once, at the start of code 32's slot")
+    starts, _ = driver.zq_slots()
+    for bit, turns in ((0, 32), (5, 1)):
+        text = driver.code_pwl(bit, 0.7)
+        numbers = [float(x) for x in text[4:-1].split()]
+        assert (len(numbers) // 2 - 1) // 2 == turns
+    last = [float(x) for x in driver.code_pwl(5, 0.7)[4:-1].split()]
+    assert last[-2] == pytest.approx(starts[32]) and last[-1] == pytest.approx(0.7)
+
+
+def sweep_wave(values, tau, step=1e-12):
+    """A node that settles exponentially to values[gray(n)] in slot n."""
+    starts, ends = driver.zq_slots(len(values))
+    t = np.arange(0, ends[-1] + step / 2, step)
+    v = np.full_like(t, values[0])
+    level = values[0]
+    for n, start in enumerate(starts):
+        target = values[driver.gray(n)]
+        inside = (t >= start) & (t < ends[n] + step / 2)
+        v[inside] = target + (level - target) * np.exp(-(t[inside] - start) / tau)
+        level = v[inside][-1]
+    return t, v
+
+
+def test_slot_values_come_back_in_code_order():
+    say("a node that settles fast gives each code's value at that code, not at its sweep position")
+    values = 0.3 + 0.001 * np.arange(64) + 0.0002 * (np.arange(64) % 3)
+    t, v = sweep_wave(values, tau=15e-12)
+    assert driver.slot_values(t, v) == pytest.approx(values, abs=2e-6)
+
+
+def test_slot_values_refuse_a_node_still_settling():
+    say("a node with a 150 ps time constant is refused")
+    values = 0.3 + 0.002 * np.arange(64)
+    t, v = sweep_wave(values, tau=150e-12)
+    with pytest.raises(ValueError, match="still moves"):
+        driver.slot_values(t, v)
+
+
+def test_slot_values_refuse_a_short_waveform():
+    values = 0.3 + 0.001 * np.arange(64)
+    t, v = sweep_wave(values, tau=15e-12)
+    keep = t < 10e-9
+    with pytest.raises(ValueError):
+        driver.slot_values(t[keep], v[keep])
+
+
+# ZQ front end: pull-up grid
+
+def ideal_legs(vdd=0.7):
+    down = 500.0 - 3.0 * np.arange(64)
+    up = 520.0 - 3.3 * np.arange(64)
+    return vdd, down, up
+
+
+def test_pullup_grid_of_ideal_legs():
+    say("ideal legs: every row is the divider of the two resistances, the measured row exactly")
+    vdd, down, up = ideal_legs()
+    measured = 20
+    node = vdd * down[measured] / (up + down[measured])
+    grid = driver.pullup_grid(vdd, down, node, 0.35, measured).reshape(64, 64)
+    assert grid[measured] == pytest.approx(node - 0.35, abs=1e-12)
+    for zn in (0, 5, 41, 63):
+        assert grid[zn] == pytest.approx(vdd * down[zn] / (up + down[zn]) - 0.35, abs=1e-12)
+    # equal legs sit on the reference at vdd/2
+    assert grid[20, 20] == pytest.approx(vdd * 440 / (454 + 440) - 0.35)
+
+
+@pytest.mark.parametrize("fault", ["nan", "above", "short", "negative"])
+def test_pullup_grid_refuses_unusable_inputs(fault):
+    vdd, down, up = ideal_legs()
+    node = vdd * down[20] / (up + down[20])
+    if fault == "nan":
+        node[3] = float("nan")
+    elif fault == "above":
+        node[3] = vdd + 0.01
+    elif fault == "short":
+        node = node[:63]
+    else:
+        down = -down
+    with pytest.raises(ValueError):
+        driver.pullup_grid(vdd, down, node, 0.35, 20)
+
+
+# ZQ front end: trim DAC operating points
+
+def test_dac_table_from_a_log():
+    say("the DAC case: 3.15 mV steps about the reference, 0.22 mV on the nulled input")
+    table, null, error = driver.zq_dac_table((CASES / "zq_dac_good.log").read_text())
+    assert table[0] == pytest.approx(0.131206 - 0.333792, abs=1e-9)
+    assert table[64] == pytest.approx(0.333371 - 0.333792, abs=1e-9)
+    assert table[3] == pytest.approx(0.131206 + (0.134362 - 0.131206) + (0.137533 - 0.131206) - 0.333792, abs=1e-9)
+    assert (table[127] - table[0]) / 127 == pytest.approx(3.15e-3, rel=0.02)
+    assert null == pytest.approx(0.223e-3, abs=1e-9)
+    assert error < 1e-4
+
+
+@pytest.mark.parametrize("fault", ["missing", "twice", "garbled", "check", "falling"])
+def test_dac_table_refuses_a_bad_log(fault):
+    lines = (CASES / "zq_dac_good.log").read_text().splitlines()
+    if fault == "missing":
+        lines = [line for line in lines if not line.startswith("zqdac 8 ")]
+    elif fault == "twice":
+        lines.append(lines[2])
+    elif fault == "garbled":
+        lines[4] = lines[4].replace("0.156476", "0.15x476")
+    elif fault == "check":
+        lines = [line.replace("zqdac 85 0.399702", "zqdac 85 0.401702") for line in lines]
+    else:
+        lines = [line.replace("zqdac 32 0.232267", "zqdac 32 0.082267") for line in lines]
+    with pytest.raises(ValueError):
+        driver.zq_dac_table("\n".join(lines))
+
+
+# ZQ front end: where the loop settles
+
+def zq_items(offset=0.007):
+    grid = np.array([[-0.06 + 0.002 * zp + 0.0005 * (26 - zn) for zp in range(64)] for zn in range(64)])
+    return {"zq_trim_dac": np.linspace(-0.2, 0.2, 128), "zq_null_v": [0.0], "zq_offset": [offset],
+            "zq_pulldown_v": 0.05 - 0.002 * np.arange(64), "zq_pullup_v": grid.ravel()}
+
+
+def test_loop_codes_of_known_tables():
+    say("a +7 mV comparator trims to code 61, then flips at zn 26 and zp 30; -7 mV trims to 66")
+    assert driver.loop_codes(zq_items(), 0.007) == (61, 26, 30)
+    trim, _, _ = driver.loop_codes(zq_items(), -0.007)
+    assert trim == 66
+
+
+def test_loop_codes_without_a_flip():
+    items = zq_items()
+    items["zq_pulldown_v"] = 0.3 - 0.002 * np.arange(64)
+    assert driver.loop_codes(items, 0.007) == (61, None, None)
+
+
+def test_codes_agree_within_the_noise_and_not_beyond():
+    say("codes within the noise of the flips agree; a trim two codes off or a far code does not")
+    items = zq_items()
+    assert driver.codes_agree(items, 0.007, (30, 26, 61), 1e-3)
+    assert driver.codes_agree(items, 0.007, (33, 28, 61), 1e-3)
+    assert not driver.codes_agree(items, 0.007, (30, 26, 63), 1e-3)
+    assert not driver.codes_agree(items, 0.007, (30, 33, 61), 1e-3)
+    assert not driver.codes_agree(items, 0.007, (40, 26, 61), 1e-3)
+
+
+# ZQ front end: comparator staircase
+
+def staircase_run(levels, lead, turn, gain=0.5, offset=0.005, step=1e-12):
+    """Waveforms of a comparator whose input less threshold is gain * (level - centre), q high above `turn`."""
+    count = len(levels)
+    changes = driver.zq_change_times(count + 1)
+    t = np.arange(0, changes[-1] + 20e-12, step)
+    index = np.clip(np.searchsorted(changes, t, side="right") - 1, 0, count - 1)
+    level = np.asarray(levels)[index]
+    inp = 0.35 + gain * (level - levels[lead])
+    thr = np.full_like(t, 0.35 - offset)
+    q = np.where(level > turn, 0.7, 0.0)
+    return t, q, inp, thr
+
+
+def test_staircase_trip_of_a_known_comparator():
+    say("a staircase of 1 mV steps turning between 0.704 and 0.705 V reads 0.7045 V and its input there")
+    lead = 2
+    levels = [0.75, 0.65] + list(0.697 + 0.001 * np.arange(16))
+    t, q, inp, thr = staircase_run(levels, lead, turn=0.7045)
+    source, difference = driver.staircase_trip(t, q, inp, thr, levels, lead, 0.7)
+    assert source == pytest.approx(0.7045, abs=1e-9)
+    assert difference == pytest.approx(0.005 + 0.5 * (0.7045 - 0.697), abs=1e-6)
+
+
+def test_staircase_trip_without_a_turn_fails():
+    levels = [0.75, 0.65] + list(0.697 + 0.001 * np.arange(16))
+    t, q, inp, thr = staircase_run(levels, 2, turn=0.8)
+    with pytest.raises(ValueError):
+        driver.staircase_trip(t, q, inp, thr, levels, 2, 0.7)
+
+
+# code steps and errors
+
+def test_relative_steps_take_the_larger_step_in_either_order():
+    say("a 3 percent step below on the pull-up and 2.5 percent above on the pull-down: 3 percent")
+    up, down = (40.0, 39.5, 41.2), (40.0, 39.0, 40.4)
+    assert driver.relative_steps(up, down) == pytest.approx(3.0)
+    assert driver.relative_steps(down, up) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("up", [(40.0, 40.5, 41.0), (40.0, 39.0, float("nan")), (40.0, 39.0, 39.5)])
+def test_relative_steps_refuse_impedances_that_do_not_fall(up):
+    with pytest.raises(ValueError):
+        driver.relative_steps(up, (40.0, 39.0, 41.0))
+
+
+def test_impedance_errors_take_the_worst_state():
+    assert driver.impedance_errors({"high": 39.0, "mid": 44.4, "low": 40.0}) == pytest.approx(11.0)
+    assert driver.impedance_errors({"high": 44.4, "mid": 39.0, "low": 40.0}) == pytest.approx(11.0)
+    assert driver.impedance_errors({"high": 35.0, "mid": 41.0, "low": 40.0}) == pytest.approx(12.5)
+
+
+# parameter files
+
+def test_read_items_of_a_small_file(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("# title\nvdd 0.7\nzq_trim_dac -0.2 0 0.2  # three\n")
+    assert driver.read_items(path) == {"vdd": [0.7], "zq_trim_dac": [-0.2, 0.0, 0.2]}
+
+
+@pytest.mark.parametrize("text", ["vdd 0.7\nvdd 0.7\n", "vdd 0.7x\n", "vdd\n"])
+def test_read_items_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        driver.read_items(path)
+
+
+# the bench takes no held codes
+
+@pytest.mark.parametrize("argv", [["--zp", "20"], ["--zn", "20"], ["--calibrated"]])
+def test_bench_refuses_held_codes(argv):
+    with pytest.raises(SystemExit):
+        driver.arguments(argv)
+
+
+def test_bench_stops_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit, match="not set"):
+        driver.main([])
+
+
+# decks and cells
+
+def devices(text, cell):
+    """Device lines of one subcircuit, comments dropped."""
+    body = re.search(rf"(?ims)^\.subckt {cell}\b.*?$(.*?)^\.ends", text).group(1)
+    return [line.split("$")[0].split() for line in body.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def test_replica_leg_is_the_driver_leg():
+    say("zq_leg holds exactly the devices of pam3_leg")
+    replica = devices((ROOT / "spice" / "zq_front.sp").read_text(), "zq_leg")
+    leg = devices((ROOT / "spice" / "pam3_driver.sp").read_text(), "pam3_leg")
+    assert replica == leg and len(leg) > 20
+
+
+def deck_corner(tmp_path, name):
+    return SimpleNamespace(name=name, vdd=0.7, header=tmp_path / "header.sp", netlist=tmp_path / "cells.sp",
+                           folder=tmp_path)
+
+
+def test_sweep_deck_holds_one_code_and_steps_the_other(tmp_path):
+    deck = driver.zq_sweep_deck(deck_corner(tmp_path, "tt"), [], "pullup", 0b101001)
+    held = {k: re.search(rf"(?m)^Vzq_zn{k} zn{k}_src 0 (\S+)$", deck).group(1) for k in range(6)}
+    assert held == {0: "0.7", 1: "0", 2: "0", 3: "0.7", 4: "0", 5: "0.7"}
+    assert re.search(r"(?m)^Vzp0 zp0_src 0 pwl\(", deck)
+    assert re.search(r"(?m)^Vzq_sel_pu sel_pu_src 0 0.7$", deck)
+
+
+@pytest.mark.parametrize("name", ["ss_hot", "ff_cold"])
+def test_offset_deck_takes_the_corner_step(tmp_path, name):
+    import lanelib
+    deck, levels, lead = driver.zq_offset_deck(deck_corner(tmp_path, name), [], 1, 0.7, 0.096, 40, 64)
+    assert lanelib.deck_step(deck) == pytest.approx(lanelib.max_step(name))
+    assert lead == 2 and len(levels) == 18
+
+
+def test_offset_deck_refuses_an_unknown_corner(tmp_path):
+    with pytest.raises(RuntimeError):
+        driver.zq_offset_deck(deck_corner(tmp_path, "nokit_corner"), [], 1, 0.7, 0.096, 40, 64)
+
+
+def base_items():
+    import characterise
+    counts = characterise.expected_counts(40, 11, 16)
+    items = {name: list(np.linspace(0.1, 1.0, count)) if count > 1 else [0.5] for name, count in counts.items()}
+    items["slicer_threshold_ue"] = [0.3, 0.35, 0.4]
+    return items
+
+
+def test_zq_params_take_the_corner_zq_items_and_the_rest_from_the_base(tmp_path, monkeypatch):
+    say("the model's parameter file holds this corner's ZQ items, the forced offset and the base's other items")
+    import characterise
+    base = tmp_path / "base.txt"
+    characterise.write_params(base, base_items(), "base")
+    monkeypatch.setattr(driver, "BASE_PARAMS", base)
+    monkeypatch.setattr(driver, "ROOT", tmp_path)
+    zq = {"zq_null_v": [1e-4], "zq_pulldown_v": list(0.05 - 0.002 * np.arange(64)),
+          "zq_pullup_v": list(np.linspace(-0.06, 0.07, 4096)), "zq_trim_dac": list(np.linspace(-0.2, 0.2, 128)),
+          "zq_offset": [0.007], "zq_ref_ohm": [320.0]}
+    corner = SimpleNamespace(name="tt", folder=tmp_path)
+    back = characterise.read_params(driver.zq_params(corner, zq, -0.045, "zq_case"))
+    assert back["zq_offset"][0] == pytest.approx(-0.045)
+    assert back["zq_pulldown_v"] == pytest.approx(zq["zq_pulldown_v"], rel=1e-6)
+    assert back["vdd"][0] == pytest.approx(0.5)
+
+
+def test_zq_params_refuse_a_base_that_lacks_an_item(tmp_path, monkeypatch):
+    items = base_items()
+    del items["term_ohm"]
+    base = tmp_path / "base.txt"
+    base.write_text("\n".join(f"{name} " + " ".join(map(str, values)) for name, values in items.items()) + "\n")
+    monkeypatch.setattr(driver, "BASE_PARAMS", base)
+    monkeypatch.setattr(driver, "ROOT", tmp_path)
+    with pytest.raises(ValueError):
+        driver.zq_params(SimpleNamespace(name="tt", folder=tmp_path), {}, 0.0, "zq_case")

@@ -214,6 +214,20 @@ def test_each_slicer_samples_at_its_own_delay(tmp_path):
     assert result["eye_even_lower_mv"] == pytest.approx(EYE, abs=1.0)
 
 
+def test_margin_scan_follows_the_box_of_the_flat_channel(tmp_path):
+    # the flat channel's box spans steps 320 to 383 and the instant lies at 352, so the scan keeps
+    # the margin from 32 steps early to 31 late and loses it 32 steps late
+    params = tmp_path / "params.txt"
+    model_cases.write(model_cases.flat(), params)
+    result = modelrun.measure(params, 0, 0, codes_at(0, THRESHOLDS), options=("+margin_scan",), folder=tmp_path)
+    for slicer in ("ue", "le"):
+        scan = result["margin_scan"][slicer]
+        assert len(scan) == modelrun.SCAN_STEPS
+        assert scan[32] == pytest.approx(result[f"margin_{slicer}_mv"], abs=0.01)
+        assert scan[0] == pytest.approx(scan[32], abs=0.01)
+        assert scan[63] == pytest.approx(scan[32], abs=0.01)
+        assert scan[64] < 0.0
+
 def test_a_model_offset_moved_10_mv_moves_the_model_error(tmp_path):
     import lane
     from meas import compare
