@@ -52,7 +52,7 @@ strobe-sweep: setup
 # every bench with the estimated wire loads doubled, at the corners of each row, outside CI
 # The logic bench is left out: it runs on the committed tt parameter set and has no wires.
 WIRE_RUN = build/wscale2
-WIRE_BENCHES ?= lane model amp frontend strobe clocks channel
+WIRE_BENCHES ?= lane model amp frontend slicer driver strobe clocks channel
 WIRE_JOBS ?= 4
 .PHONY: wires
 wires: setup model

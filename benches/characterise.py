@@ -35,8 +35,10 @@ SOURCE_OHM = 40
 # Driver tables
 DRIVER_CODES = 64
 DRIVER_TARGET_OHM = 40.0
-DRIVER_HOLD = 50e-12
-DRIVER_HOLD_PER_BIT = 20e-12
+# Each code is held long enough for the pad to settle with the wire loads doubled; half these
+# holds left the pull-down table unsettled, and no longer falling with every code, at ss_hot
+DRIVER_HOLD = 100e-12
+DRIVER_HOLD_PER_BIT = 40e-12
 DRIVER_WINDOW = 10e-12
 DRIVER_MAX_STEP = 5e-12
 EDGE_SYMBOLS = [0, 0, -1, -1, -1, 1, 1, 1, -1, -1, -1, 1, 1, 1, 0, 0]

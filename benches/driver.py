@@ -59,7 +59,8 @@ ZQ_LIMIT_US = 20
 
 # Code sweeps of the replicas: one code a slot, read over the slot's last 20 ps once it has settled
 ZQ_SWEEP_START = 200e-12
-ZQ_SLOT = 400e-12
+# 400 ps left rzq still moving by 67 uV at ss_hot with the wire loads doubled
+ZQ_SLOT = 600e-12
 ZQ_SWEEP_STEP = 5e-12
 ZQ_READ_WINDOW = 20e-12
 ZQ_SETTLE_CHECK = 80e-12
