@@ -871,3 +871,13 @@ The same bench finds the amplifier's middle level 14.7 and 19.7 mV below vbias a
 ss_hot and 17.6 and 11.4 mV above it at ff_cold and ff_hot (1.2 mV at tt), which adds to the reach
 that the slow corners need, and the DAC's range 195.0 to 195.8 mV at the slow corners, because it
 scales with vdd.
+
+Quadrature divider stopped with the wire loads doubled
+------------------------------------------------------
+With ``wscale = 2`` at ss_cold, the clocks bench's calibration deck showed ck4 dividing ck
+correctly while ck4q, the output of the quadrature flip-flop, rose once at 1.22 ns and stayed high
+to the end of the deck at 2.1 ns, and the lane at ss_cold decided 155 of 512 symbols wrongly with eyes of 110 and 93 mV
+(schematic, ``make wires``, 2026-12-21 18:10 to 18:51 UTC, doc/doubled_wires.rst).
+Cause: not isolated. The flip-flop's master and slave paths are single-fin devices whose nodes
+carry twice the wire load at the slowest corner.
+Fix: not made yet.
