@@ -58,6 +58,13 @@ WIRE_JOBS ?= 4
 wires: setup model
 	signoff sim signoff/lane.toml $(WIRE_BENCHES) --at wscale=2 -j $(WIRE_JOBS) --out $(WIRE_RUN)
 
+# margin scan and bathtub of lane 0 on the model at ss_cold, from the model bench's parameter file
+BATHTUB_RUN = build/signoff/lane.sim.model/spec/model/ss_cold
+.PHONY: bathtub
+bathtub: setup model
+	$(SIM) model --corner ss_cold
+	$(PYTHON) scripts/plot_margin_scan.py $(BATHTUB_RUN)/params_ss_cold.txt doc/img/bathtub_ss_cold.png ss_cold
+
 budget: setup
 	$(PYTHON) budget/budget.py
 

@@ -303,6 +303,14 @@ ZQ front end is taken from ``spice/zq_front.sp`` at the corner: the comparator's
 reference at every pull-down code and every code pair of the pull-up phase, its nulled input, its
 trim DAC and its offset with its own mismatch draw.
 
+``make bathtub`` draws the margin scan of lane 0 at ss_cold (``doc/img/bathtub_ss_cold.png``,
+``scripts/plot_margin_scan.py``): each slicer's least margin over the model's window at its trained
+threshold as its instant moves by up to 1/2 UI, and the chance that the file's 1 mV rms noise
+carries the worst symbol across the threshold. The jitter of 0.3 ps rms is not in the scan. From the
+model bench's parameter file at ss_cold (commit e2ed892, 2026-12-21 19:01 UTC), the margins at the
+trained instants are 53.7 (ue), 45.5 (le), 49.9 (uo) and 45.9 mV (lo), and every slicer's margin stays
+above zero from -0.156 to +0.266 UI of its instant.
+
 The model works at symbol rate: each decision is the convolution of the symbol history with the
 responses at the sampling instant. Noise of 1 mV rms at the slicer input and jitter of 0.3 ps rms
 on the strobe are parameters of the file, drawn from named seeds, so any error rate the model

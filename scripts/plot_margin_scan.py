@@ -60,6 +60,10 @@ def main(params, out, label):
     offsets = [(k - modelrun.SCAN_STEPS // 2) / 64 for k in range(modelrun.SCAN_STEPS)]
     figure, (margins, tubs) = plt.subplots(2, 1, figsize=(6, 6), dpi=80, sharex=True)
     for slicer, curve in curves.items():
+        open_offsets = [offset for offset, margin in zip(offsets, curve) if margin > 0]
+        span = f"{min(open_offsets):+.3f} to {max(open_offsets):+.3f} UI" if open_offsets else "nowhere"
+        print(f"plot_margin_scan: {slicer} margin {curve[len(curve) // 2]:.1f} mV at the trained instant, "
+              f"above zero from {span}", file=sys.stderr)
         margins.plot(offsets, curve, label=slicer)
         tubs.semilogy(offsets, [crossing_chance(m, noise) for m in curve], label=slicer)
     margins.axhline(0, color="black", lw=0.7)
