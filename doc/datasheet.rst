@@ -307,7 +307,7 @@ trim DAC and its offset with its own mismatch draw.
 ``scripts/plot_margin_scan.py``): each slicer's least margin over the model's window at its trained
 threshold as its instant moves by up to 1/2 UI, and the chance that the file's 1 mV rms noise
 carries the worst symbol across the threshold. The jitter of 0.3 ps rms is not in the scan. From the
-model bench's parameter file at ss_cold (commit e2ed892, 2026-12-21 19:01 UTC), the margins at the
+model bench's parameter file at ss_cold (commit b9479ac, 2026-12-21 19:01 UTC), the margins at the
 trained instants are 53.7 (ue), 45.5 (le), 49.9 (uo) and 45.9 mV (lo), and every slicer's margin stays
 above zero from -0.156 to +0.266 UI of its instant.
 
