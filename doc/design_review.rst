@@ -11,7 +11,7 @@ that changed with them. DR-24 to DR-39 come from a review of the trained lane at
 of a whole sign-off run of it.
 
 The last column names the test or run that covers the finding. Where that test belongs to a part
-that is not built yet (the transistor ZQ front end, the delay-step bench), the row says so, and the
+that is not built yet (the delay-step bench), the row says so, and the
 part stands in ``signoff/pending``. The logic bench's cases are named as ``benches/logic.py``
 prints them.
 
@@ -66,9 +66,11 @@ prints them.
      - A +-150 mV DAC about vdd/2 cannot reach the outer edge of an eye plus a 36 mV slicer offset,
        so the edge search clips.
      - 7-bit DAC centred on the amplifier's replica bias, range at least +-200 mV, LSB at most 3.5 mV.
-     - The DAC tables of the characterisation at every corner, the slicer bench's reach figures,
-       and the logic bench case ``eye_edge_beyond_dac_dr5`` (DAC ends inside the outer eyes;
-       training must still succeed).
+     - The DAC tables of the characterisation at every corner, the slicer bench's
+       ``dac_reach_margin_mv`` at every corner (reach of the worst of 16 draws against the
+       amplifier's outer eye edge plus 3 sigma of offset; missed at the slow corners and tt,
+       ``budget_dac_reach`` in ``signoff/pending``), and the logic bench case
+       ``eye_edge_beyond_dac_dr5`` (DAC ends inside the outer eyes; training must still succeed).
    * - DR-6
      - high
      - A 30 mV comparator offset moves each ZQ flip point by about 18%, and the pull-up,
@@ -78,9 +80,11 @@ prints them.
        fins with a step of at most 3% at ff_cold. Reaching a code end without a flip is a failure.
      - Logic bench cases ``zq_no_flip`` (failure status within the ZQ time-out) and
        ``zq_comparator_plus45`` and ``zq_comparator_minus45`` (trim residual within 3 mV and both
-       legs within 7% of 40 ohm). The driver bench with comparator draws on a transistor
-       ``zq_front`` is not built yet (``zq_front`` pending). The driver's code step is measured by
-       ``benches/driver.py``.
+       legs within 7% of 40 ohm), and the driver bench at every corner: the logic's ZQ loop on the
+       model of the transistor ``zq_front`` with its comparator's mismatch draw, the rows
+       ``driver_z_pullup``, ``driver_z_pulldown`` and ``driver_z_mid`` at those codes, and the
+       impedances with comparator offsets at +-2 sigma, +-3 sigma and a forced +-45 mV, the
+       half-step and the code step (3.14% at ff_cold, ``budget_zq_step`` in ``signoff/pending``).
    * - DR-7
      - medium
      - Steady levels of +-166 mV times the DC gain exceed the amplifier's linear range at ss, and
@@ -263,7 +267,9 @@ prints them.
      - ``test_a_model_offset_moved_10_mv_moves_the_model_error`` (``tests/test_modelrun.py``) and
        ``test_a_transistor_trip_point_moved_10_mv_moves_the_model_error``
        (``tests/test_lane_figures.py``). The lane bench prints each slicer's height and margin
-       errors and the quiet point 5 ps before the crossing as a diagnostic.
+       errors and the quiet point 5 ps before the crossing as a diagnostic. Each slicer's eye in the
+       model takes only the symbols of the parity it decides, which the lane bench checks against
+       its transistor slicers (``test_each_phase_takes_only_the_symbols_it_decides``).
    * - DR-26
      - medium
      - The model used one slicer offset averaged over DAC codes 32, 64 and 96, while the offset
