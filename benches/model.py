@@ -14,7 +14,7 @@ TRAINED = 0x10
 def main():
     corner = ll.Corner()
     params = characterise.characterise(corner)
-    result = modelrun.train(params)
+    result = modelrun.train(params, options=("+dfe",))
 
     # figures of the rows; a training that ends in a failure status has no training time
     if result["status"] == TRAINED:
@@ -37,6 +37,8 @@ def main():
         print(f"threshold_code_{slicer} = {lane[slicer]}")
     for name in ("eye_upper_mv", "eye_lower_mv", "eye_upper_ui", "eye_lower_ui", "eye_quiet_mv",
                  "worst_skew_ui", "margin_ue_mv", "margin_le_mv", "margin_uo_mv", "margin_lo_mv"):
+        print(f"{name} = {result[name]:.3f}")
+    for name in modelrun.DFE_FIGURES:
         print(f"{name} = {result[name]:.3f}")
     print(f"model_cpu_s = {result['cpu_seconds']:.1f}")
     print(f"cpu_s = {waves.cpu_seconds():.0f}")

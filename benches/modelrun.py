@@ -21,6 +21,8 @@ EYE_FIGURES = ("eye_upper_mv", "eye_lower_mv", "eye_upper_ui", "eye_lower_ui",
                "eye_quiet_mv", "eye_worst_skew_mv", "worst_skew_s", "worst_skew_ui", "xtalk_loss_pct")
 
 
+DFE_FIGURES = ("dfe_tap_mv", "dfe_eye_upper_mv", "dfe_eye_lower_mv")
+
 # the margin scan moves each instant over -32 to +32 steps of 1/64 UI
 SCAN_STEPS = 65
 
@@ -130,6 +132,8 @@ def train(params, check_words=CHECK_WORDS, options=(), limit_us=LIMIT_US):
                              for step in range(-8, 9)}
     result["lane_errors"] = [int(require(figures, [f"lane{lane}_errors"])[f"lane{lane}_errors"])
                              for lane in range(LANES)]
+    if "+dfe" in options:
+        result.update(require(figures, DFE_FIGURES))
     result["cpu_seconds"] = cpu
     say(f"modelrun: status 0x{result['status']:02x}, {result['train_us']:.2f} us, "
         f"{result['lanes_trained']} lanes trained, lane 0 eye {result['eye_upper_mv']:.1f}/"
@@ -156,6 +160,8 @@ def measure(params, zp, zn, lane_codes, options=(), limit_us=LIMIT_US, folder=No
     result = require(figures, EYE_FIGURES)
     if "eye_window_symbols" in figures:
         result["eye_window_symbols"] = int(figures["eye_window_symbols"])
+    if "+dfe" in options:
+        result.update(require(figures, DFE_FIGURES))
     if "+margin_scan" in options:
         result["margin_scan"] = {slicer: [require(figures, [f"scan_{slicer}_{k}_mv"])[f"scan_{slicer}_{k}_mv"]
                                           for k in range(SCAN_STEPS)] for slicer in SLICERS}

@@ -107,10 +107,11 @@ module eye_scan;
   endtask
 
   // Levels of the three symbol groups at one sampling position, noiseless
-  // A slicer clocks every other symbol, so only the symbols of its own parity count.
+  // A slicer clocks every other symbol, so only the symbols of its own parity count. A decision
+  // feedback tap takes tap times the symbol before from each sample, as if that one was decided right.
   task automatic groups(int boost, real position, int parity, real skew, bit aggressors,
                         output real plus_low, output real zero_high, output real zero_low,
-                        output real minus_high);
+                        output real minus_high, input real tap = 0.0);
     plus_low = 1.0e9;
     zero_high = -1.0e9;
     zero_low = 1.0e9;
@@ -124,6 +125,7 @@ module eye_scan;
       if (aggressors)
         linear += pattern_sum(boost, 1, at - skew / step) + pattern_sum(boost, 2, at - skew / step);
       value = interpolate(dc_in, dc_out, linear);
+      if (k > 0) value -= tap * pattern_symbol[k - 1];
       if (pattern_symbol[k] > 0) plus_low = value < plus_low ? value : plus_low;
       else if (pattern_symbol[k] == 0) begin
         zero_high = value > zero_high ? value : zero_high;
@@ -135,9 +137,9 @@ module eye_scan;
 
   // Inner eye heights: +1 against the rest, and the rest against -1
   task automatic heights(int boost, real position, int parity, real skew, bit aggressors,
-                         output real upper, output real lower);
+                         output real upper, output real lower, input real tap = 0.0);
     real plus_low, zero_high, zero_low, minus_high;
-    groups(boost, position, parity, skew, aggressors, plus_low, zero_high, zero_low, minus_high);
+    groups(boost, position, parity, skew, aggressors, plus_low, zero_high, zero_low, minus_high, tap);
     if (plus_low > 1.0e8 || minus_high < -1.0e8)
       $fatal(1, "eye_scan: the symbols of parity %0d in the window lack a +1 or a -1", parity);
     upper = plus_low - (zero_high > minus_high ? zero_high : minus_high);
@@ -230,6 +232,32 @@ module eye_scan;
       all_minus_high = larger(all_minus_high, minus_high);
     end
     if (margins_only) return;
+
+    // One-tap decision feedback: the tap that opens the smaller eye of both phases most, found by
+    // a sweep of 0 to 100 mV in 0.5 mV steps at the trained instants, aggressors at the file's skew
+    if ($test$plusargs("dfe")) begin
+      real best_tap = 0.0, best = -1.0e9;
+      real dfe_upper = 0.0, dfe_lower = 0.0;
+      for (int n = 0; n <= 200; n++) begin
+        real tap = 0.5e-3 * n;
+        real least_upper = 1.0e9, least_lower = 1.0e9;
+        for (int p = 0; p < 2; p++) begin
+          heights(boost, position[2 * p], parity[2 * p], skew, 1, upper[p], ignored, tap);
+          heights(boost, position[2 * p + 1], parity[2 * p + 1], skew, 1, ignored, lower[p], tap);
+          least_upper = smaller(least_upper, upper[p]);
+          least_lower = smaller(least_lower, lower[p]);
+        end
+        if (smaller(least_upper, least_lower) > best) begin
+          best = smaller(least_upper, least_lower);
+          best_tap = tap;
+          dfe_upper = least_upper;
+          dfe_lower = least_lower;
+        end
+      end
+      $display("figure dfe_tap_mv %.3f", 1.0e3 * best_tap);
+      $display("figure dfe_eye_upper_mv %.3f", 1.0e3 * dfe_upper);
+      $display("figure dfe_eye_lower_mv %.3f", 1.0e3 * dfe_lower);
+    end
 
     // Margin scan: each slicer's margin at its own threshold as its instant moves by +-1/2 UI
     if ($test$plusargs("margin_scan"))

@@ -228,6 +228,29 @@ def test_margin_scan_follows_the_box_of_the_flat_channel(tmp_path):
         assert scan[63] == pytest.approx(scan[32], abs=0.01)
         assert scan[64] < 0.0
 
+def test_dfe_tap_cancels_a_known_post_cursor(tmp_path):
+    # a first post-cursor of 0.1 against a main cursor of 0.5 leaves 5/6 of the flat eye's 175 mV
+    # spacing on the cursor and 1/6 on the symbol before: the plain eye loses twice that, the tap
+    # takes it back
+    items = model_cases.flat()
+    pulse = [0.5 if 320 <= i < 384 else 0.1 if 384 <= i < 448 else 0.0 for i in range(64 * 12)]
+    items = model_cases.replace(items, "channel_pulse", pulse)
+    params = tmp_path / "params.txt"
+    model_cases.write(items, params)
+    result = modelrun.measure(params, 0, 0, codes_at(0, THRESHOLDS), options=("+dfe",), folder=tmp_path)
+    assert result["dfe_tap_mv"] == pytest.approx(EYE / 6, abs=0.6)
+    assert result["dfe_eye_upper_mv"] == pytest.approx(EYE * 5 / 6, abs=1.5)
+    assert result["dfe_eye_lower_mv"] == pytest.approx(EYE * 5 / 6, abs=1.5)
+    assert result["eye_upper_mv"] == pytest.approx(EYE * 3 / 6, abs=1.5)
+
+
+def test_dfe_tap_stays_at_zero_without_isi(tmp_path):
+    params = tmp_path / "params.txt"
+    model_cases.write(model_cases.flat(), params)
+    result = modelrun.measure(params, 0, 0, codes_at(0, THRESHOLDS), options=("+dfe",), folder=tmp_path)
+    assert result["dfe_tap_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["dfe_eye_upper_mv"] == pytest.approx(result["eye_upper_mv"], abs=0.01)
+
 def test_a_model_offset_moved_10_mv_moves_the_model_error(tmp_path):
     import lane
     from meas import compare
