@@ -281,7 +281,7 @@ until its busy bit clears, and expect status 0x10 and the training time in cycle
 reaches the end of its code ends in a failure status, never a hang.
 
 ``make rtl`` reads the sources into Yosys with ``read_slang`` and synthesises ``dq_ctrl`` with the
-generic library, ``make cells`` maps it onto the ASAP7 cells (46,501 cells, 10,984 flip-flops), and ``make reset-test`` runs the reset test in Icarus, which counts output bits
+generic library, ``make cells`` maps it onto the ASAP7 cells (39,530 cells, 10,167 flip-flops), and ``make reset-test`` runs the reset test in Icarus, which counts output bits
 that are unknown after reset.
 
 Model

@@ -881,3 +881,19 @@ to the end of the deck at 2.1 ns, and the lane at ss_cold decided 155 of 512 sym
 Cause: not isolated. The flip-flop's master and slave paths are single-fin devices whose nodes
 carry twice the wire load at the slowest corner.
 Fix: not made yet.
+
+Reset test stuck after the register block's clock gates
+-------------------------------------------------------
+With the code registers loaded through clock gates, the Icarus reset test ended in status 0x02
+while Verilator ran the same sources to the end (``make reset-test``, 2026-12-21).
+Cause: Icarus never re-evaluates a function called in a continuous ``assign`` when the function
+reads module signals that are not among its arguments.
+Fix: those signals are passed to the function as arguments.
+
+Arrays written on several gated clocks
+--------------------------------------
+An unpacked array written from several ``always_ff`` blocks on different gated clocks stopped
+Yosys with an assertion in ``mem.cc`` line 492, and the same pattern on a packed vector gave
+Verilator's MULTIDRIVEN warning (``make cells`` and ``make model``, 2026-12-21).
+Cause: both tools take such an array as one memory or one variable with several drivers.
+Fix: one register a gated clock.

@@ -309,8 +309,8 @@ prints them.
        control, tx_word from the generators' state, one update datapath a lane stepped over the
        16 lanes, and a lane-select window in the register map.
      - ``make cells`` and its counts per module in ``doc/logic.rst`` (``tests/test_cells.py``
-       for the count's reader). It gives 46,501 cells, so ``logic_size`` stays pending
-       (``doc/attempts/logic_size_1.rst``).
+       for the count's reader). It gives 39,530 cells, so ``logic_size`` stays pending
+       (``doc/attempts/logic_size_1.rst`` and ``logic_size_2.rst``).
    * - DR-30
      - high
      - Leaving RX_OVR moved the delay code from 10 to 32 in one update, which can glitch the

@@ -114,19 +114,22 @@ starts its chunk counter there. The lane and core clocks have the same frequency
 rate and ``clk``), while their phase is arbitrary and may differ from lane to lane.
 
 Every flip-flop that can reach an output has a reset, except the storage of the elastic buffers,
-the ring of training records and the transmit generators' state, which are covered by other
+the ring of training records and the transmit generator's state, which are covered by other
 means: an entry of the buffer reaches ``rx_word`` only through a read select that is reset, a
-ring record is written in each stage before that stage reads it, and the generators stand at
+ring record is written in each stage before that stage reads it (and a read of ``ZERO_CODE`` or
+of the eye height shows a constant until its field is written), and the generator stands at
 zero while the middle symbol is sent, which is the case in reset while ``clk`` runs.
 
 Each lane runs on one clock. Its flip-flops take ``rx_clk2g`` or a copy of it gated by a clock
 gate, so a lane needs no generated clock. The core has its own clock gates on the per-lane code
-registers, the override registers and the ring. Every clock gate is written in RTL as a
-latch that holds its enable while the clock is low and an AND of the clock with the latched
-enable (``clock_gate``), which Yosys maps onto a ``DLLx1`` latch and an ``AND2x2`` cell. The stock
-flow lists the kit's ``ICG`` cells as cells not to use, so no ``ICG`` cell is placed. The code and
-override registers' gates stay open while reset is asserted, so that their flip-flops see a
-clock edge while they are reset.
+registers, on each register of the register block and on the ring. Every clock gate is written in
+RTL as a latch that holds its enable while the clock is low and an AND of the clock with the
+latched enable (``clock_gate``), which Yosys maps onto a ``DLLx1`` latch and an ``AND2x2`` cell.
+The stock flow lists the kit's ``ICG`` cells as cells not to use, so no ``ICG`` cell is placed. The
+gates of the code registers and of the register block stay open while reset is asserted, and their
+flip-flops then load their reset values from the shared load data, so they need no reset or hold
+multiplexer of their own. They are reset on the first ``clk`` edge after ``rst_n`` falls rather
+than at once.
 
 Clock domains
 -------------
@@ -202,9 +205,9 @@ pattern that ``CTRL.TX_MODE`` selects.
      - Middle symbol (0) in every symbol.
    * - 1
      - Ternary PRBS: PRBS-15 (x^15 + x^14 + 1, not inverted, shifted out from its most significant
-       bit) mapped three bits to two symbols, 48 bits a word. Lane ``l`` starts from the seed
-       ``0x7FFF ^ (l << 11)`` each time the PRBS begins, so neighbouring lanes send different
-       data.
+       bit) mapped three bits to two symbols, 48 bits a word. Each time the PRBS begins, lane 0
+       starts from the seed ``0x7FFF`` and every other lane runs a fixed number of bits ahead of
+       it (see below), so neighbouring lanes send different data.
    * - 2
      - Marker frame: the marker word followed by three words of the middle symbol.
    * - 3
@@ -218,19 +221,29 @@ in either slicer order, so the marker search could settle on the wrong one; the 
 symbol makes it differ under the wrong order wherever it starts. The mapping of three bits to two
 symbols is that of the datasheet, with the first bit of the three as the most significant.
 
-Every lane's word is mapped straight from the 15-bit state of its own generator, with no word
-register. A generator stands at zero while another pattern is sent, and zero maps to no symbol
-bit, so that pattern, which is common to all lanes, is simply ORed onto the mapped bits.
-``tx_word`` follows a change of pattern one cycle later, and the first PRBS word after a change
-is the seed's.
+One generator of 15 flip-flops serves all lanes, with no word register. Its sequence is
+extended over a window of 228 bits and mapped to symbols once, and lane ``l`` takes the 32
+symbols that start ``8 * SLOT[l]`` symbols into the window, so it runs ``12 * SLOT[l]`` bits ahead
+of lane 0. For lanes 0 to 15, ``SLOT`` is 0, 14, 8, 5, 2, 12, 7, 4, 13, 10, 1, 6, 11, 15, 3 and 9,
+which keeps a lane's neighbours, and the lanes two away from it, at least 24 symbols apart along
+the sequence. Every lane therefore sends the same PRBS-15 at a phase of its own, and its checker
+locks to it as to any other phase.
+
+The generator stands at zero while another pattern is sent, and zero maps to no symbol bit, so
+that pattern, which is common to all lanes, is simply ORed onto the mapped bits. ``tx_word``
+follows a change of pattern one cycle later, and the first PRBS word after a change is the
+seed's.
 
 Registers
 ---------
 
 All registers are 32 bits wide. Fields not listed read 0 and ignore writes. ``W1S`` marks a bit
 that starts an action when you write 1 and always reads 0. The registers from 0x10 on form a
-window onto the lane that ``LANE_SEL`` selects. Read them while ``STATUS`` is not busy, because
-during a training or a measurement the window shares its multiplexers with the update datapath.
+window onto the lane that ``LANE_SEL`` selects. Read and write them while ``STATUS`` is not busy,
+because during a training or a measurement the window shares its multiplexers with the update
+datapath, and a write to ``LANE_OVR`` or ``THR_OVR`` is then ignored. ``ZERO_CODE`` and the eye
+height in ``LANE_CODE`` come from the ring of training records, which turns to the selected lane
+one record a cycle, so read them at least 16 cycles after you write ``LANE_SEL``.
 
 .. list-table::
    :header-rows: 1
@@ -245,8 +258,8 @@ during a training or a measurement the window shares its multiplexers with the u
      - ``CTRL``
      - [0] ``START`` training (W1S). [1] ``MEASURE`` one error count on every lane (W1S).
        [2] ``ZQ_OVR``: skip the ZQ loop and drive ``ZQ_OVR`` codes. [3] ``RX_OVR``: skip read
-       training and drive ``LANE_OVR`` and ``THR_OVR`` codes. [6:4] ``TX_MODE``, the transmit
-       pattern outside training
+       training and keep the lane codes, which you set through ``LANE_OVR`` and ``THR_OVR``.
+       [6:4] ``TX_MODE``, the transmit pattern outside training
      - 0x0000_0000
      - RW
    * - 0x01
@@ -336,18 +349,20 @@ during a training or a measurement the window shares its multiplexers with the u
      - RO
    * - 0x11
      - ``LANE_THR``
-     - Thresholds that training set on the lane: [6:0] ue, [14:8] le, [22:16] uo, [30:24] lo.
-       While ``CTRL.RX_OVR`` is set, ``thr_code`` carries ``THR_OVR`` instead
+     - Thresholds on ``thr_code`` of the lane, set by training or by ``THR_OVR``: [6:0] ue,
+       [14:8] le, [22:16] uo, [30:24] lo
      - 0x4040_4040
      - RO
    * - 0x12
      - ``LANE_OVR``
-     - [5:0] delay (binary), [10:8] boost, driven while ``CTRL.RX_OVR`` is set
+     - [5:0] delay target (binary), [10:8] boost. A write sets the lane's codes at once, and the
+       delay walks to its new target
      - 0x0000_0020
      - RW
    * - 0x13
      - ``THR_OVR``
-     - Thresholds in the ``LANE_THR`` layout, driven while ``CTRL.RX_OVR`` is set
+     - Thresholds in the ``LANE_THR`` layout. A write sets the lane's thresholds at once, and a
+       read shows ``LANE_THR``
      - 0x4040_4040
      - RW
    * - 0x14
@@ -495,7 +510,10 @@ more than that.
 
 With ``CTRL.ZQ_OVR`` set, training skips the ZQ state and the driver takes the ``ZQ_OVR``
 codes. With ``CTRL.RX_OVR`` set, training runs ZQ and then goes straight to ALIGN, and every lane
-takes its ``LANE_OVR`` and ``THR_OVR`` codes.
+keeps the codes last written through ``LANE_OVR`` and ``THR_OVR`` (or left by the last
+training). The override writes go to the same per-lane registers that training writes, so there
+is no second set of codes, and a training started after you clear ``RX_OVR`` begins from the
+written codes.
 
 Update datapath
 ~~~~~~~~~~~~~~~
@@ -511,8 +529,12 @@ because the lanes read both while they count.
 The state that only the datapath needs (zero-trim codes, the three best codes, the run and
 fine-sweep progress, the upper edges during the edge search, the chosen code, its height and its
 centred thresholds) is kept in a ring of 16 records of 171 bits, which turns by one record a
-visit, so the visited lane's record is always at its head and no multiplexer selects it. The
-codes on the outputs are kept in per-lane registers, loaded through one clock gate a lane.
+visit, so the visited lane's record is always at its head and no multiplexer selects it. While
+no step runs, the ring turns one record a cycle until the record of the lane in ``LANE_SEL`` is
+at its head, which is where the register window reads it, and a start waits until lane 0's
+record is back at the head (at most 15 cycles). The codes on the outputs are kept in per-lane
+registers, loaded through one clock gate a lane, by a visit or by a write to ``LANE_OVR`` or
+``THR_OVR``.
 
 A bisection keeps only the code it tried. The distance from the start point is the code less
 the start point, and its bits below the trial bit are zero. A code clamped at a DAC end still
@@ -580,18 +602,19 @@ the marker whichever slicer decides first.
 Delay walk
 ~~~~~~~~~~
 
-Every lane's delay walks one code toward its target every fourth cycle, in every mode: toward the
-training's target, or toward ``LANE_OVR`` while ``RX_OVR`` is set. A request to a lane goes out
-only once its delay has reached the target, so every count is taken at the code its step asked
-for and training starts only when the applied code equals its own. Leaving ``RX_OVR`` walks each
-delay back to the training's code the same way. The lane discards 4 words after every request,
-so the request follows the last step of a walk at once.
+Every lane's delay walks one code toward its target every fourth cycle, in every mode, whether the
+target was set by training or written through ``LANE_OVR``. A request to a lane goes out only once
+its delay has reached the target, so every count is taken at the code its step asked for and
+training starts only when the applied code equals its own. A training started after you clear
+``RX_OVR`` walks each delay from the written code to the training's own code the same way. The lane
+discards 4 words after every request, so the request follows the last step of a walk at once.
 
 Training time
 -------------
 
-The times below come from the trace of lane 0 in the nominal case of the logic bench (model at
-tt, tb/params_tt.txt), in the run of the logic bench listed under `Logic bench`_.
+The times below come from the status trace of lane 0 in one training on the model at tt
+(tb/params_tt.txt, the nominal case's model run with ``+trace`` added), run on the sources as they
+stand here at 19:09 UTC on 2026-12-21 in 65 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -603,8 +626,8 @@ tt, tb/params_tt.txt), in the run of the logic bench listed under `Logic bench`_
      - Time-out (cycles)
      - Work
    * - ZQ
-     - 1.75 us
-     - 876
+     - 1.73 us
+     - 864
      - 1,500
      - 25 codes of 3 to 5 comparisons
    * - ZERO
@@ -613,18 +636,18 @@ tt, tb/params_tt.txt), in the run of the logic bench listed under `Logic bench`_
      - 1,600
      - 7 points of four ones windows of 20 words
    * - COARSE
-     - 17.71 us
-     - 8,856
+     - 17.67 us
+     - 8,835
      - 16,000
      - 8 codes of 6 density points, 16 delay points of 20 words and 60 delay steps
    * - EDGE
-     - 9.06 us
-     - 4,528
+     - 8.99 us
+     - 4,495
      - 9,000
      - 3 codes of a delay move and 15 edge points of 80 words
    * - FINE
-     - 3.98 us
-     - 1,988
+     - 4.00 us
+     - 2,002
      - 4,000
      - up to 10 fine points, a move and 15 edge points
    * - ALIGN
@@ -633,8 +656,8 @@ tt, tb/params_tt.txt), in the run of the logic bench listed under `Logic bench`_
      - 1,000
      - marker search, 32 cycles of middle symbol, arming, one marker
    * - Total
-     - 34.34 us
-     - 17,165
+     - 34.23 us
+     - 17,113
      - 25,000
      - ``TRAIN_TIME`` of the same run
 
@@ -645,10 +668,12 @@ pair phase and the retry. A delay move costs 4 cycles a code.
 
 The model bench at the slow corners of the specification's training row (model only, each
 corner's own characterisation; ``signoff sim signoff/lane.toml model --corner ss_cold -j 1`` and
-the same at ss_hot, both run from 13:33 to 13:39 UTC on 2026-12-21) trained all 16 lanes
-error-free in 34.38 us at ss_cold and 34.69 us at ss_hot, against the 50 us of the specification.
-``doc/img/training_trace.png`` shows lane 0 through training at ss_cold, drawn by
-``scripts/plot_training.py`` from the parameter file of that ss_cold run (model).
+the same at ss_hot, both run on the sources as they stand here from 19:12 to 19:16 UTC on
+2026-12-21, 3.7 and 3.8 CPU-minutes) trained all 16 lanes error-free in 34.16 us at ss_cold and
+34.22 us at ss_hot, against the 50 us of the specification. ``doc/img/training_trace.png`` shows
+lane 0 through training at ss_cold, drawn by ``scripts/plot_training.py`` on the sources as they
+stand here, from the parameter file of a model bench run at ss_cold (19:01 UTC on 2026-12-21,
+model).
 
 Cell count
 ----------
@@ -675,10 +700,10 @@ and sums its instances.
      - Cells an instance
    * - ``lane_rx``
      - 16
-     - 22,104
+     - 22,221
      - 5,824
      - 256
-     - 1,382
+     - 1,389
    * - ``pam3_prbs_chk``
      - 16
      - 4,448
@@ -687,22 +712,22 @@ and sums its instances.
      - 278
    * - ``read_train``
      - 1
-     - 11,847
+     - 9,814
      - 3,561
      - 17
-     - 11,847
-   * - ``dq_ctrl`` (its own: transmit generators, output selection, buffer reads)
+     - 9,814
+   * - ``dq_ctrl`` (its own: transmit generator and mapping, buffer reads)
      - 1
-     - 6,560
-     - 345
+     - 3,135
+     - 120
      - 0
-     - 6,560
+     - 3,135
    * - ``dq_regs``
      - 1
-     - 3,806
-     - 866
-     - 32
-     - 3,806
+     - 1,171
+     - 274
+     - 12
+     - 1,171
    * - ``train_seq``
      - 1
      - 864
@@ -711,39 +736,83 @@ and sums its instances.
      - 864
    * - ``zq_loop``
      - 1
-     - 651
+     - 652
      - 75
      - 0
-     - 651
+     - 652
    * - Sum of the modules
      -
-     - 50,280
-     - 10,984
-     - 305
+     - 42,305
+     - 10,167
+     - 285
      -
    * - ``dq_ctrl`` flat
      -
-     - 46,501
-     - 10,984
-     - 305
+     - 39,530
+     - 10,167
+     - 285
      -
 
 The figures come from ``make cells`` on the sources as they stand here (Yosys 0.69, ORFS flow
-folder of this machine). The flat count, 46,501 cells, is 1.86 times the 25,000 cells of the plan.
-The generic synthesis of ``make rtl`` gives 51,412 cells, against 115,118 before the elastic
-buffers, the generator-mapped transmit words, the single update datapath and the lane window
-replaced the 8-entry FIFOs, the 1,024-flop transmit register, the 64 parallel training datapaths
-and the per-lane register read.
+folder of this machine), run from 19:09 to 19:12 UTC on 2026-12-21 in 2.8 CPU-minutes. The flat
+count, 39,530 cells, is 1.58 times the 25,000 cells of the plan, so the plan's figure is not met.
+The generic synthesis of ``make rtl`` gives 44,742 cells.
 
-The parts that the plan fixes already take about half of the 25,000 cells. Mapped alone, a lane
-costs 1,749 cells, of which its elastic buffer (256 storage flip-flops, 16 clock gates, the
-enables and the 4-to-1 read selection of 64 bits) takes 582, so the 16 buffers take about 9,300
-cells. The 16 transmit generators with their mapping take 4,541 cells (the difference when
-``tx_word`` carries the common pattern alone). Each lane's receiver, checker, counter and
-sequencer take about 1,170 cells more, 18,700 for the 16, which leaves nothing for the update
-datapath, its 16 ring records of 171 bits, the per-lane output and override codes, the
-registers, the sequencer and the ZQ loop (about 19,000 together in the module counts). The 25,000 cells of the
-plan cannot hold all of these with the functions that this page describes.
+Each change below was measured by the flat mapping of ``make cells`` (the same Yosys steps, run
+on a copy of the sources of that step), in the order in which the changes were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 15 15
+
+   * - Change
+     - Flat cells
+     - Flip-flops
+   * - Sources before these changes
+     - 46,501
+     - 10,984
+   * - One generator for all lanes, each lane at its own phase by the XOR of two taps
+     - 46,164
+     - 10,759
+   * - ``LANE_OVR`` and ``THR_OVR`` written into the lanes' code registers, with no second set
+       of codes and no output multiplexers
+     - 43,383
+     - 10,167
+   * - The taps replaced by slices of one mapped window, and the register window's ring
+       record read at the ring's head
+     - 40,782
+     - 10,167
+   * - Code registers and register block loaded through clock gates, with their reset values
+       from the shared load data instead of resets and hold multiplexers of their own
+     - 39,586
+     - 10,167
+   * - The transmit window extended by ``prbs15_ext`` and the time-outs held in registers of
+       their own, with no change of function (the sources as they stand here)
+     - 39,530
+     - 10,167
+
+The clock-gated loads took ``read_train`` from 10,278 to 9,806 cells and ``dq_regs`` from 1,731
+to 1,057 (each mapped alone, flat). The changes that follow were measured on ``lane_rx`` mapped
+alone, flat, where the lane as it stands takes 1,624 cells, and were not kept because they added
+cells: synchronous resets in place of the lane's asynchronous ones (1,764), latches (``DHLx1``)
+for the buffer storage (1,655), the count and its goal comparison narrowed to 12 bits (1,641),
+the counter loaded through a clock gate of its own (1,753), the slicer swap of an odd slip moved
+from the checker into the counter (1,632) and no reset on the sequencer's working flip-flops
+(1,663).
+
+The lanes set the floor. A lane mapped alone takes 1,624 cells, so the 16 lanes take 25,984
+before any core logic. Removing one part at a time from a lane shows where they go: the elastic
+buffer 470 cells (256 storage flip-flops, 16 clock gates, the enables and the 4-to-1 read
+selection of 64 bits), the symbol slip with its second chunk register 171, the checker 262, the
+counter with its goal comparison 256, and about 465 for the sequencer, the marker detection, the
+input order and the synchronisers. In the flat mapping of the 39,586-cell step, 4,551 of the
+cells are inverters and 2,467 are buffers. About 1,370 of the inverters follow the inverted
+outputs of the ``HAxp5`` and ``FAx1`` cells that the flow's adder map places, and 899 follow the
+``QN`` outputs of the flip-flops with a reset. Most buffers are ABC's fanout trees, such as those
+of the read selects, each of which drives 64 bits in every lane. The 25,000 cells of the plan
+therefore cannot hold 16 lanes that each receive, slip, check and count their own symbols, as
+the 50 us training needs, together with the update datapath, the registers, the sequencer and
+the ZQ loop.
 
 Reset test
 ----------
@@ -779,8 +848,8 @@ count and decision flops of ``lane_rx``. It fails unless the copy shows unknown 
      - the ``COUNT`` reads of the lane window
 
 The figures come from ``make reset-test`` and ``scripts/reset_test.sh --planted`` (Icarus Verilog
-13.0) on the sources as they stand here. ``tests/test_reset_fault.py`` runs the planted test and
-expects it to see the fault.
+13.0) on the sources as they stand here, run at 19:17 UTC on 2026-12-21 in 17 CPU-seconds each.
+``tests/test_reset_fault.py`` runs the planted test and expects it to see the fault.
 
 Logic bench
 -----------
@@ -799,7 +868,7 @@ loops of the logic around the model on ``tb/params_tt.txt``. It prints ``failure
    * - ``nominal_training``
      - Training on the tt parameter set ends ``DONE``, every lane error-free over 2,000 words, within
        50 us
-     - 34.34 us, 16 lanes
+     - 34.24 us, 16 lanes
    * - ``aligned_words_dr10``, ``long_runs_dr1``
      - The bench's own random words and long runs of one symbol arrive on ``rx_word`` from the
        same cycle on every lane
@@ -807,7 +876,7 @@ loops of the logic around the model on ``tb/params_tt.txt``. It prints ``failure
    * - ``zq_no_flip``, ``zq_no_flip_bottom``
      - Pull-down legs 4 times too weak (flip beyond code 63) or 4 times too strong (flip below
        code 0) end in ``ZQ_PD_END`` within the ZQ time-out
-     - 0x82 after 0.76 us, both
+     - 0x82 after 0.77 us, both
    * - ``zq_comparator_plus45``, ``zq_comparator_minus45``
      - A comparator offset of +45 or -45 mV is trimmed to within 3 mV and both legs land within
        7 % of 40 ohm
@@ -815,7 +884,7 @@ loops of the logic around the model on ``tb/params_tt.txt``. It prints ``failure
    * - ``slicer_offset_pairs_dr2``
      - Slicers shifted by 45 mV in both signs train, and every shifted slicer ends within 10 mV
        of the centre of its eye (the DAC distance to the model's centred code)
-     - 34.40 us, residuals 0.0 to 3.3 mV
+     - 34.24 us, residuals 0.0 to 3.3 mV
    * - ``slicer_out_of_eye``
      - A slicer shifted by 300 mV ends training with its lane named
      - 0x84, lane 7
@@ -845,11 +914,11 @@ loops of the logic around the model on ``tb/params_tt.txt``. It prints ``failure
    * - ``leave_override_dr30``
      - After a training, ``RX_OVR`` walks every delay to 10; one write then clears ``RX_OVR`` and
        starts a training, with the delay-step assertion armed throughout
-     - ``DONE`` in 33.17 us, no assertion
+     - ``DONE`` in 32.06 us, no assertion
    * - ``slicer_order1_training_dr31``
      - The model's odd slicers decide one UI ahead of the even ones (``+slicer_order=1``); training
        ends ``DONE``
-     - 34.61 us, 16 lanes
+     - 34.09 us, 16 lanes
    * - ``slicer_order1_override_dr31``
      - The same model under ``RX_OVR``: alignment finds the marker in the other order and
        ``rx_word`` carries the bench's words
@@ -862,7 +931,11 @@ loops of the logic around the model on ``tb/params_tt.txt``. It prints ``failure
      - ``TO_EDGE`` of 300 cycles ends training in that state's time-out
      - 0x94
 
-The results are those of one run of ``python3 benches/logic.py --jobs 3`` on this machine, which
-took 10.2 minutes and 21 CPU-minutes with ``reset_x`` = 0, 20 cases and no failure. The cases run
-the model at tt on ``tb/params_tt.txt``. ``tests/test_logic.py`` tests the clock-phase case's
-judgement and the density control's reading of the trace with known answers.
+The results are those of one run of ``make logic`` (``benches/logic.py`` with its default of two
+jobs) on the sources as they stand here, from 18:56 to 19:08 UTC on 2026-12-21, which took 11.8
+minutes and 20.6 CPU-minutes with ``reset_x`` = 0, 20 cases and no failure. The cases run the model
+at tt on ``tb/params_tt.txt``. ``tests/test_logic.py`` tests the clock-phase case's judgement and
+the density control's reading of the trace with known answers. It also runs ``dq_ctrl`` in Icarus
+with ``TX_MODE`` 1 for 12 words and checks that every lane sends the PRBS-15 from the seed's word
+on, each lane at a lead of its own and the lanes one and two apart at least 24 symbols apart, and
+that its lead search rejects a word with one symbol changed.

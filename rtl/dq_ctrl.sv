@@ -52,13 +52,11 @@ module dq_ctrl #(
     logic [19:0] timeout_zq, timeout_zero, timeout_coarse, timeout_edge;
     logic [19:0] timeout_fine, timeout_align, timeout_measure, timeout_train;
     logic [3:0]  lane_select;
-    logic [6*LANES-1:0]  delay_override;
-    logic [3*LANES-1:0]  boost_override;
-    logic [28*LANES-1:0] thr_override;
+    logic        code_write, thr_write;
     logic [19:0]         train_time;
     logic                busy, passed, failed;
     logic [LANES-1:0]    lane_mask;
-    logic [5:0]          lane_delay;
+    logic [5:0]          lane_delay, lane_target;
     logic [7:0]          lane_height;
     logic [27:0]         lane_thr, lane_zero;
     logic [13:0]         lane_count;
@@ -74,12 +72,11 @@ module dq_ctrl #(
         .timeout_edge(timeout_edge), .timeout_fine(timeout_fine),
         .timeout_align(timeout_align), .timeout_measure(timeout_measure),
         .timeout_train(timeout_train), .lane_select(lane_select),
-        .delay_override(delay_override), .boost_override(boost_override),
-        .thr_override(thr_override),
+        .code_write(code_write), .thr_write(thr_write),
         .status(status), .busy(busy), .passed(passed), .failed(failed),
         .lane_mask(lane_mask), .train_time(train_time),
         .zn_code(zn_code), .zp_code(zp_code), .zq_trim(zq_trim),
-        .lane_delay(lane_delay), .lane_boost(boost_code[3*lane_select +: 3]),
+        .lane_delay(lane_delay), .lane_target(lane_target), .lane_boost(boost_code[3*lane_select +: 3]),
         .lane_height(lane_height), .lane_thr(lane_thr), .lane_zero(lane_zero),
         .lane_count(lane_count)
     );
@@ -125,8 +122,6 @@ module dq_ctrl #(
     logic [12:0]         lane_goal_a, lane_goal_b;
     logic [4*LANES-1:0]  lane_decision;
     logic [14*LANES-1:0] lane_counts;
-    logic [3*LANES-1:0]  train_boost;
-    logic [28*LANES-1:0] train_thr;
     logic [1:0]          tx_sel;
     logic                arm_done;
 
@@ -138,17 +133,12 @@ module dq_ctrl #(
         .lane_goal_a(lane_goal_a), .lane_goal_b(lane_goal_b),
         .lane_ack(lane_ack), .lane_decision(lane_decision), .lane_count(lane_counts),
         .lane_flag(lane_flag),
-        .rx_override(rx_override), .delay_override(delay_override),
-        .delay_code(delay_code), .boost(train_boost), .thr(train_thr),
-        .read_lane(lane_select), .read_zero(lane_zero), .read_thr(lane_thr),
+        .code_write(code_write), .thr_write(thr_write), .write_data(reg_wdata),
+        .delay_code(delay_code), .boost(boost_code), .thr(thr_code),
+        .read_lane(lane_select), .read_zero(lane_zero), .read_thr(lane_thr), .read_target(lane_target),
         .read_height(lane_height), .read_count(lane_count),
         .tx_sel(tx_sel), .arm_done(arm_done)
     );
-
-    // The override codes replace the trained ones while RX_OVR is set. The delay
-    // is not among them: it walks to its override in read_train.
-    assign boost_code = rx_override ? boost_override : train_boost;
-    assign thr_code   = rx_override ? thr_override : train_thr;
 
     always_comb begin
         lane_delay = '0;
@@ -159,7 +149,6 @@ module dq_ctrl #(
 
     // lanes
     logic [3:0]          rd_select;
-    logic [64*LANES-1:0] lane_words_out;
 
     for (genvar l = 0; l < LANES; l++) begin : g_lane
         lane_rx u_lane (
@@ -205,9 +194,17 @@ module dq_ctrl #(
     end
 
     // ------------------------------------------------------------------
-    // Transmit words. Every lane's word is mapped straight from its generator's
-    // state; a generator stands at zero, which maps to no symbol bit, while another
-    // pattern is sent, and starts from its seed when the PRBS begins.
+    // Transmit words. One generator serves every lane. Its sequence is mapped once
+    // over a window of 228 bits, and lane l takes the 48 bits that start 12 * SLOT[l]
+    // bits into it, so every lane sends the same PRBS-15 at a lead of its own. The
+    // slots keep the lanes beside a lane, and the two on either side of it, at
+    // least 24 symbols apart. The generator stands at zero, which maps to no symbol
+    // bit, while another pattern is sent.
+    localparam int LEAD   = 12;
+    localparam int WINDOW = 48 + 15 * LEAD;
+    localparam logic [63:0] SLOT = {4'd9, 4'd3, 4'd15, 4'd11, 4'd6, 4'd1, 4'd10, 4'd13,
+                                    4'd4, 4'd7, 4'd12, 4'd2, 4'd5, 4'd8, 4'd14, 4'd0};
+
     logic [2:0]  mode;
     logic [1:0]  frame_count;
     logic        prbs_on, prbs_was_on;
@@ -240,25 +237,25 @@ module dq_ctrl #(
         end
     end
 
+    logic [14:0]           tx_state, tx_state_next;
+    logic [WINDOW-1:0]     tx_seq;
+    logic [WINDOW/3*4-1:0] tx_mapped;
+
+    // No reset: the core clock runs in reset, where the pattern is the middle symbol.
+    always_ff @(posedge clk) begin
+        if (!prbs_on)
+            tx_state <= '0;
+        else if (!prbs_was_on)
+            tx_state <= 15'h7FFF;
+        else
+            tx_state <= tx_state_next;
+    end
+
+    prbs15_ext #(.BITS(WINDOW), .STEP(48)) u_ext (.state(tx_state), .bits(tx_seq), .state_next(tx_state_next));
+    pam3_map #(.PAIRS(WINDOW / 3)) u_map (.bits(tx_seq), .word(tx_mapped));
+
     for (genvar l = 0; l < LANES; l++) begin : g_tx
-        logic [14:0] state, state_next;
-        logic [47:0] bits;
-        logic [63:0] mapped;
-
-        prbs15_ext #(.BITS(48)) u_ext (.state(state), .bits(bits), .state_next(state_next));
-        pam3_map #(.PAIRS(16)) u_map (.bits(bits), .word(mapped));
-
-        // No reset: the core clock runs in reset, where the pattern is the middle symbol.
-        always_ff @(posedge clk) begin
-            if (!prbs_on)
-                state <= '0;
-            else if (!prbs_was_on)
-                state <= 15'h7FFF ^ (15'(l) << 11);
-            else
-                state <= state_next;
-        end
-
-        assign tx_word[64*l +: 64] = mapped | common_q;
+        assign tx_word[64*l +: 64] = tx_mapped[16 * int'(SLOT[4*l +: 4]) +: 64] | common_q;
     end
 
 endmodule

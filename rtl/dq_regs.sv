@@ -31,9 +31,8 @@ module dq_regs #(
     output logic [19:0]         timeout_measure,
     output logic [19:0]         timeout_train,
     output logic [3:0]          lane_select,
-    output logic [6*LANES-1:0]  delay_override,
-    output logic [3*LANES-1:0]  boost_override,
-    output logic [28*LANES-1:0] thr_override,
+    output logic                code_write,
+    output logic                thr_write,
 
     input  logic [7:0]          status,
     input  logic                busy,
@@ -45,6 +44,7 @@ module dq_regs #(
     input  logic [5:0]          zp_code,
     input  logic [6:0]          zq_trim,
     input  logic [5:0]          lane_delay,
+    input  logic [5:0]          lane_target,
     input  logic [2:0]          lane_boost,
     input  logic [7:0]          lane_height,
     input  logic [27:0]         lane_thr,
@@ -67,112 +67,111 @@ module dq_regs #(
     localparam logic [7:0] A_ZERO_CODE  = 8'h14;
     localparam logic [7:0] A_COUNT      = 8'h15;
 
-    logic [19:0] timeouts [8];
+    localparam logic [31:0]  ZQ_RESET      = 32'h0040_2020;
+    localparam logic [31:0]  PATTERN_RESET = 32'h5555_5555;
+    localparam logic [31:0]  WINDOW_RESET  = 32'h000F_5014;
+    localparam logic [159:0] TIMEOUT_RESET = {20'd25000, 20'd600, 20'd1000, 20'd4000,
+                                              20'd9000, 20'd16000, 20'd1600, 20'd1500};
 
-    assign timeout_zq      = timeouts[0];
-    assign timeout_zero    = timeouts[1];
-    assign timeout_coarse  = timeouts[2];
-    assign timeout_edge    = timeouts[3];
-    assign timeout_fine    = timeouts[4];
-    assign timeout_align   = timeouts[5];
-    assign timeout_measure = timeouts[6];
-    assign timeout_train   = timeouts[7];
+    logic [159:0] timeouts;
 
-    // writes
+    assign timeout_zq      = timeouts[19:0];
+    assign timeout_zero    = timeouts[39:20];
+    assign timeout_coarse  = timeouts[59:40];
+    assign timeout_edge    = timeouts[79:60];
+    assign timeout_fine    = timeouts[99:80];
+    assign timeout_align   = timeouts[119:100];
+    assign timeout_measure = timeouts[139:120];
+    assign timeout_train   = timeouts[159:140];
+
+    // Writes. Every register is loaded through a clock gate of its own, which stays open
+    // in reset. Its flops then take their reset values from one of two shared copies of
+    // the write data, one forced to 0 in reset and one forced to 1, so no flop needs a
+    // reset or a hold multiplexer of its own.
+    logic [31:0] data_zero, data_one;
+    logic [11:0] write_clock;
+    logic [11:0] write_enable;
+
+    assign data_zero = reg_wdata & {32{rst_n}};
+    assign data_one  = reg_wdata | {32{!rst_n}};
+
+    // the write data, or in reset the register's reset value
+    function automatic logic [31:0] loaded(input logic [31:0] reset_value, input logic [31:0] one,
+                                           input logic [31:0] zero);
+        return (reset_value & one) | (~reset_value & zero);
+    endfunction
+
+    always_comb begin
+        write_enable = {12{!rst_n}};
+        if (reg_we) begin
+            write_enable[0] = write_enable[0] || reg_addr == A_CTRL;
+            write_enable[1] = write_enable[1] || reg_addr == A_ZQ_OVR;
+            write_enable[2] = write_enable[2] || reg_addr == A_TX_PATTERN;
+            write_enable[3] = write_enable[3] || reg_addr == A_WINDOW;
+            for (int i = 0; i < 8; i++)
+                write_enable[4 + i] = write_enable[4 + i] || reg_addr == 8'h08 + 8'(i);
+        end
+    end
+
+    for (genvar r = 0; r < 12; r++) begin : g_write_gate
+        clock_gate u_gate (.clk(clk), .enable(write_enable[r]), .gated(write_clock[r]));
+    end
+
+    always_ff @(posedge write_clock[0]) begin
+        zq_override <= data_zero[2];
+        rx_override <= data_zero[3];
+        tx_mode     <= data_zero[6:4];
+    end
+
+    logic [31:0] zq_load, window_load;
+
+    assign zq_load     = loaded(ZQ_RESET, data_one, data_zero);
+    assign window_load = loaded(WINDOW_RESET, data_one, data_zero);
+
+    always_ff @(posedge write_clock[1]) begin
+        zn_override   <= zq_load[5:0];
+        zp_override   <= zq_load[13:8];
+        trim_override <= zq_load[22:16];
+    end
+
+    always_ff @(posedge write_clock[2])
+        tx_pattern <= loaded(PATTERN_RESET, data_one, data_zero);
+
+    always_ff @(posedge write_clock[3]) begin
+        coarse_words <= window_load[7:0];
+        edge_words   <= window_load[15:8];
+        measure_mask <= window_load[19:16];
+    end
+
+    for (genvar i = 0; i < 8; i++) begin : g_timeout
+        logic [31:0] timeout_load;
+        logic [19:0] timeout;
+
+        assign timeout_load = loaded({12'd0, TIMEOUT_RESET[20*i +: 20]}, data_one, data_zero);
+
+        always_ff @(posedge write_clock[4 + i])
+            timeout <= timeout_load[19:0];
+
+        assign timeouts[20*i +: 20] = timeout;
+    end
+
+    // pulses and the lane select
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start          <= 1'b0;
-            measure        <= 1'b0;
-            zq_override    <= 1'b0;
-            rx_override    <= 1'b0;
-            tx_mode        <= '0;
-            zn_override    <= 6'd32;
-            zp_override    <= 6'd32;
-            trim_override  <= 7'd64;
-            tx_pattern     <= 32'h5555_5555;
-            coarse_words   <= 8'd20;
-            edge_words     <= 8'd80;
-            measure_mask   <= 4'hF;
-            lane_select    <= '0;
-            timeouts[0]    <= 20'd1500;
-            timeouts[1]    <= 20'd1600;
-            timeouts[2]    <= 20'd16000;
-            timeouts[3]    <= 20'd9000;
-            timeouts[4]    <= 20'd4000;
-            timeouts[5]    <= 20'd1000;
-            timeouts[6]    <= 20'd600;
-            timeouts[7]    <= 20'd25000;
+            start       <= 1'b0;
+            measure     <= 1'b0;
+            lane_select <= '0;
         end else begin
-            start   <= 1'b0;
-            measure <= 1'b0;
-            if (reg_we) begin
-                case (reg_addr)
-                    A_CTRL: begin
-                        start       <= reg_wdata[0];
-                        measure     <= reg_wdata[1];
-                        zq_override <= reg_wdata[2];
-                        rx_override <= reg_wdata[3];
-                        tx_mode     <= reg_wdata[6:4];
-                    end
-                    A_ZQ_OVR: begin
-                        zn_override   <= reg_wdata[5:0];
-                        zp_override   <= reg_wdata[13:8];
-                        trim_override <= reg_wdata[22:16];
-                    end
-                    A_TX_PATTERN: tx_pattern <= reg_wdata;
-                    A_WINDOW: begin
-                        coarse_words <= reg_wdata[7:0];
-                        edge_words   <= reg_wdata[15:8];
-                        measure_mask <= reg_wdata[19:16];
-                    end
-                    A_LANE_SEL: lane_select <= reg_wdata[3:0];
-                    default: begin
-                        if (reg_addr[7:3] == 5'b00001)
-                            timeouts[reg_addr[2:0]] <= reg_wdata[19:0];
-                    end
-                endcase
-            end
+            start   <= reg_we && reg_addr == A_CTRL && reg_wdata[0];
+            measure <= reg_we && reg_addr == A_CTRL && reg_wdata[1];
+            if (reg_we && reg_addr == A_LANE_SEL)
+                lane_select <= reg_wdata[3:0];
         end
     end
 
-    // Override codes of every lane, written through the lane window, each
-    // register loaded through a clock gate of its own
-    for (genvar l = 0; l < LANES; l++) begin : g_override
-        logic        code_clock, thr_clock;
-        logic [5:0]  delay_l;
-        logic [2:0]  boost_l;
-        logic [27:0] thr_l;
-
-        clock_gate u_code_gate (
-            .clk(clk), .enable(!rst_n || (reg_we && reg_addr == A_LANE_OVR && lane_select == 4'(l))),
-            .gated(code_clock)
-        );
-        clock_gate u_thr_gate (
-            .clk(clk), .enable(!rst_n || (reg_we && reg_addr == A_THR_OVR && lane_select == 4'(l))),
-            .gated(thr_clock)
-        );
-
-        always_ff @(posedge code_clock or negedge rst_n) begin
-            if (!rst_n) begin
-                delay_l <= 6'd32;
-                boost_l <= 3'd0;
-            end else begin
-                delay_l <= reg_wdata[5:0];
-                boost_l <= reg_wdata[10:8];
-            end
-        end
-
-        always_ff @(posedge thr_clock or negedge rst_n) begin
-            if (!rst_n)
-                thr_l <= {4{7'd64}};
-            else
-                thr_l <= {reg_wdata[30:24], reg_wdata[22:16], reg_wdata[14:8], reg_wdata[6:0]};
-        end
-
-        assign delay_override[6*l +: 6]  = delay_l;
-        assign boost_override[3*l +: 3]  = boost_l;
-        assign thr_override[28*l +: 28] = thr_l;
-    end
+    // Override writes go straight to the selected lane's code registers in read_train.
+    assign code_write = reg_we && reg_addr == A_LANE_OVR;
+    assign thr_write  = reg_we && reg_addr == A_THR_OVR;
 
     // Reads come one cycle after the address. The lane window shows the lane in
     // LANE_SEL and is meant to be read while no training or measurement runs.
@@ -199,14 +198,13 @@ module dq_regs #(
                 A_LANE_SEL:   data = {28'd0, lane_select};
                 A_LANE_CODE:  data = {8'd0, lane_height, 5'd0, lane_boost, 2'd0, lane_delay};
                 A_LANE_THR:   data = thr_word(lane_thr);
-                A_LANE_OVR:   data = {21'd0, boost_override[3*lane_select +: 3], 2'd0,
-                                      delay_override[6*lane_select +: 6]};
-                A_THR_OVR:    data = thr_word(thr_override[28*lane_select +: 28]);
+                A_LANE_OVR:   data = {21'd0, lane_boost, 2'd0, lane_target};
+                A_THR_OVR:    data = thr_word(lane_thr);
                 A_ZERO_CODE:  data = thr_word(lane_zero);
                 A_COUNT:      data = {18'd0, lane_count};
                 default: begin
                     if (reg_addr[7:3] == 5'b00001)
-                        data = {12'd0, timeouts[reg_addr[2:0]]};
+                        data = {12'd0, timeouts[20*reg_addr[2:0] +: 20]};
                 end
             endcase
             reg_rdata <= data;

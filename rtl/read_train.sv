@@ -24,8 +24,9 @@ module read_train #(
     input  logic [14*LANES-1:0] lane_count,
     input  logic [LANES-1:0]    lane_flag,
 
-    input  logic                rx_override,
-    input  logic [6*LANES-1:0]  delay_override,
+    input  logic                code_write,
+    input  logic                thr_write,
+    input  logic [31:0]         write_data,
     output logic [6*LANES-1:0]  delay_code,
     output logic [3*LANES-1:0]  boost,
     output logic [28*LANES-1:0] thr,
@@ -33,6 +34,7 @@ module read_train #(
     input  logic [3:0]          read_lane,
     output logic [27:0]         read_zero,
     output logic [27:0]         read_thr,
+    output logic [5:0]          read_target,
     output logic [7:0]          read_height,
     output logic [13:0]         read_count,
 
@@ -121,9 +123,9 @@ module read_train #(
     logic [5:0]  target_now;
     logic        outstanding;
 
-    // A register read shares the datapath's multiplexers while no step runs.
+    // A register read shares the datapath's multiplexers while no step runs. Its
+    // ring record is the head, because the idle ring turns to the selected lane.
     logic [3:0]        selected;
-    logic [RECORD-1:0] read_record;
     logic              zero_known, height_known;
 
     assign selected = (step == T_IDLE) ? read_lane : lane;
@@ -135,9 +137,9 @@ module read_train #(
         outstanding  = pending[lane] || ack_sync[lane] != lane_req[lane];
         read_count   = lane_count[14*selected +: 14];
         read_thr     = thr_now;
-        read_record  = ring[read_lane];
-        read_zero    = zero_known ? read_record[ZERO +: 28] : {4{7'd64}};
-        read_height  = height_known ? read_record[HEIGHT +: 8] : 8'd0;
+        read_target  = target_now;
+        read_zero    = zero_known ? head[ZERO +: 28] : {4{7'd64}};
+        read_height  = height_known ? head[HEIGHT +: 8] : 8'd0;
     end
 
     // Goals of the ones counts: half of the decisions of one slicer, 6/16 of both
@@ -282,7 +284,7 @@ module read_train #(
         request       = 1'b0;
         request_op    = OP_ONES;
         request_words = coarse_words;
-        boost_next    = boost[3*lane +: 3];
+        boost_next    = boost[3*selected +: 3];
         target_next   = target_now;
         thr_next      = thr_now;
         lane_fails    = 1'b0;
@@ -562,10 +564,14 @@ module read_train #(
 
     // ------------------------------------------------------------------
     // sequence of steps
-    logic             last_lane, start_held;
+    logic             last_lane, start_held, idle_turn;
 
     assign last_lane  = lane == 4'(LANES - 1);
     assign visit_done = visit && last_lane;
+
+    // While no step runs, the ring turns until the selected lane's record is at its
+    // head, and a start waits until lane 0's is.
+    assign idle_turn = step == T_IDLE && !abort && lane != ((start || start_held) ? 4'd0 : read_lane);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -593,8 +599,10 @@ module read_train #(
         end else begin
             done <= 1'b0;
 
-            if (visit) begin
+            if (visit || idle_turn)
                 lane <= lane + 4'd1;
+
+            if (visit) begin
                 if (lane_fails)
                     fail_mask[lane] <= 1'b1;
                 if (request) begin
@@ -618,8 +626,8 @@ module read_train #(
                 tx_sel     <= TX_MIDDLE;
                 start_held <= 1'b0;
             end else if (step == T_IDLE) begin
-                start_held <= 1'b0;
-                if (start || start_held) begin
+                start_held <= (start || start_held) && lane != 4'd0;
+                if ((start || start_held) && lane == 4'd0) begin
                     fail      <= '0;
                     fail_mask <= '0;
                     sar       <= 3'd6;
@@ -778,11 +786,12 @@ module read_train #(
     end
 
     // ------------------------------------------------------------------
-    // The ring turns once a visit. The records have no reset: every field is
-    // written in a stage before that stage reads it.
+    // The ring turns once a visit, and while idle until the selected lane's record is
+    // at its head. The records have no reset: every field is written in a stage before
+    // that stage reads it.
     logic ring_clock;
 
-    clock_gate u_ring_gate (.clk(clk), .enable(visit), .gated(ring_clock));
+    clock_gate u_ring_gate (.clk(clk), .enable(visit || idle_turn), .gated(ring_clock));
 
     assign head = ring[0];
 
@@ -793,26 +802,41 @@ module read_train #(
     end
 
     // ------------------------------------------------------------------
-    // per-lane codes, written by the visit through one clock gate a lane
+    // Per-lane codes, written by a visit, or through the register window while no
+    // step runs, each lane through one clock gate
+    logic        code_load;
+    logic [5:0]  target_load;
+    logic [2:0]  boost_load;
+    logic [27:0] thr_load;
+
+    // The reset values go through the shared load bus, so the registers need no reset of
+    // their own. Every gate stays open in reset to load them.
+    always_comb begin
+        code_load   = visit || (step == T_IDLE && (code_write || thr_write));
+        target_load = (step == T_IDLE && code_write) ? write_data[5:0] : target_next;
+        boost_load  = (step == T_IDLE && code_write) ? write_data[10:8] : boost_next;
+        thr_load    = (step == T_IDLE && thr_write)
+                      ? {write_data[30:24], write_data[22:16], write_data[14:8], write_data[6:0]}
+                      : thr_next;
+        if (!rst_n) begin
+            target_load = 6'd32;
+            boost_load  = '0;
+            thr_load    = {4{7'd64}};
+        end
+    end
+
     for (genvar l = 0; l < LANES; l++) begin : g_codes
         logic        code_clock;
         logic [5:0]  target_l;
         logic [2:0]  boost_l;
         logic [27:0] thr_l;
 
-        // The gate stays open in reset, so the flops see a clock edge while they are reset.
-        clock_gate u_gate (.clk(clk), .enable((visit && lane == 4'(l)) || !rst_n), .gated(code_clock));
+        clock_gate u_gate (.clk(clk), .enable((code_load && selected == 4'(l)) || !rst_n), .gated(code_clock));
 
-        always_ff @(posedge code_clock or negedge rst_n) begin
-            if (!rst_n) begin
-                target_l <= 6'd32;
-                boost_l  <= '0;
-                thr_l    <= {4{7'd64}};
-            end else begin
-                target_l <= target_next;
-                boost_l  <= boost_next;
-                thr_l    <= thr_next;
-            end
+        always_ff @(posedge code_clock) begin
+            target_l <= target_load;
+            boost_l  <= boost_load;
+            thr_l    <= thr_load;
         end
 
         assign target[l]          = target_l;
@@ -843,7 +867,7 @@ module read_train #(
                 now[b] = (b == 5) ? delay_code[6*l + 5] : now[b + 1] ^ delay_code[6*l + b];
         end
 
-        assign goal  = rx_override ? delay_override[6*l +: 6] : target[l];
+        assign goal  = target[l];
         assign there = now == goal;
 
         always_ff @(posedge clk or negedge rst_n) begin

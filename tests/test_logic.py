@@ -1,6 +1,8 @@
 """Logic bench case tests"""
 
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,8 +10,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import logic  # noqa: E402
+from meas.prbs import prbs15  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_params_ideal.txt"
 STEP = logic.CORE_PERIOD_PS / logic.PHASES
@@ -181,3 +185,124 @@ def test_density_picks_need_the_edge_search_to_start():
 def test_density_picks_of_an_empty_trace_fail():
     with pytest.raises(ValueError):
         logic.density_picks([])
+
+
+# Transmit words: dq_ctrl in Icarus with TX_MODE 1 written after reset
+TX_WORDS = 12
+TX_BENCH = """`timescale 1ps/1ps
+module tx_bench;
+    logic clk = 0, rst_n = 0, reg_we = 0;
+    logic [7:0] reg_addr = 0;
+    logic [31:0] reg_wdata = 0;
+    logic [15:0] rx_clk2g = 0;
+    logic [1023:0] tx_word;
+
+    dq_ctrl u_ctrl (
+        .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
+        .reg_rdata(), .rx_clk2g(rx_clk2g), .rx_bits(256'd0), .delay_code(), .boost_code(),
+        .thr_code(), .zq_cmp(1'b0), .zq_clk(), .zq_null(), .zq_sel_pu(), .zq_trim(), .zp_code(),
+        .zn_code(), .tx_word(tx_word), .rx_word(), .rx_valid(), .status()
+    );
+
+    always #1000 clk = ~clk;
+    always #250 rx_clk2g = ~rx_clk2g;
+
+    initial begin
+        repeat (10) @(posedge clk);
+        rst_n = 1;
+        repeat (4) @(negedge clk);
+        $display("word %h", tx_word);
+        reg_addr = 8'h00;
+        reg_wdata = 32'h10;
+        reg_we = 1;
+        @(negedge clk);
+        reg_we = 0;
+        repeat (WORDS) begin
+            @(negedge clk);
+            $display("word %h", tx_word);
+        end
+        $finish;
+    end
+endmodule
+"""
+MIDDLE = int("01" * 32, 2)
+
+
+def tx_words(tmp_path, words=TX_WORDS):
+    """Every printed tx_word, split into the 16 lanes' 64-bit words."""
+    print(f"test_logic: running dq_ctrl in Icarus for {words} transmit words")
+    bench = tmp_path / "tx_bench.sv"
+    bench.write_text(TX_BENCH.replace("WORDS", str(words)))
+    image = tmp_path / "tx_bench.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(bench), *map(str, sorted((ROOT / "rtl").glob("*.sv")))],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = [int(line.split()[1], 16) for line in done.stdout.splitlines() if line.startswith("word ")]
+    assert len(lines) == words + 1
+    return [[(value >> (64 * lane)) & (2**64 - 1) for lane in range(16)] for value in lines]
+
+
+def word_bits(word):
+    """The 48 bits that one 64-bit word of 32 symbols carries, first in time first."""
+    bits = []
+    for pair in range(16):
+        levels = []
+        for symbol in (2 * pair, 2 * pair + 1):
+            code = (word >> (2 * symbol)) & 3
+            assert code != 2, f"bubble in symbol {symbol}"
+            levels.append({0: 0, 1: 1, 3: 2}[code])
+        value = 3 * levels[0] + levels[1]
+        value = value - 1 if value > 4 else value
+        bits += [(value >> 2) & 1, (value >> 1) & 1, value & 1]
+    return bits
+
+
+def leads(words):
+    """Each lane's bit stream from the first PRBS word on, and its lead over the seed's stream."""
+    first = next(index for index, lanes in enumerate(words) if any(word != MIDDLE for word in lanes))
+    streams = [sum((word_bits(lanes[lane]) for lanes in words[first:]), []) for lane in range(16)]
+    length = len(streams[0])
+    reference = list(prbs15(0x7FFF, length + 400))
+    found = []
+    for stream in streams:
+        matches = [lead for lead in range(400) if reference[lead:lead + length] == stream]
+        found.append(matches[0] if len(matches) == 1 else None)
+    return first, streams, found
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog; make reset-test fails without it")
+def test_transmit_words_are_the_prbs_at_one_lead_a_lane(tmp_path):
+    words = tx_words(tmp_path)
+    first, streams, found = leads(words)
+    assert words[0] == [MIDDLE] * 16
+    assert first == 1
+    assert found[0] == 0
+    assert None not in found
+    assert len(set(found)) == 16
+    # neighbours and the lanes two away must not send the same symbols within 24 symbols
+    for lane in range(15):
+        assert abs(found[lane] - found[lane + 1]) >= 36
+    for lane in range(14):
+        assert abs(found[lane] - found[lane + 2]) >= 36
+
+
+def test_lead_search_rejects_a_wrong_stream():
+    words = [[MIDDLE] * 16]
+    seed_word = 0
+    reference = list(prbs15(0x7FFF, 96))
+    for pair in range(16):
+        a, b, c = reference[3 * pair:3 * pair + 3]
+        value = 4 * a + 2 * b + c
+        value = value + 1 if value > 3 else value
+        first, second = divmod(value, 3)
+        seed_word |= ({0: 0, 1: 1, 2: 3}[first] << (4 * pair)) | ({0: 0, 1: 1, 2: 3}[second] << (4 * pair + 2))
+    words.append([seed_word] * 16)
+    _, _, found = leads(words)
+    assert found == [0] * 16
+    # one symbol of lane 5 moved from -1 to 0
+    words[1][5] ^= 1 << 2 * next(symbol for symbol in range(32) if (seed_word >> 2 * symbol) & 3 == 0)
+    _, _, found = leads(words)
+    assert found[5] is None
+    assert found[4] == 0

@@ -55,7 +55,7 @@ the lane compares 512 symbols at each corner, so a count of zero errors bounds n
 | Eye-height loss from the aggressors (stretch, model) | <= 20% | ss_hot, ss_cold | 35.0%, 48.0% at the worst skew | stretch, missed |
 
 Corners are in the order tt, ss_hot, ss_cold, ff_hot, ff_cold where a row lists five figures.
-`make cells` maps the controller to 46,501 ASAP7 cells and 10,984 flip-flops against about 25,000
+`make cells` maps the controller to 39,530 ASAP7 cells and 10,167 flip-flops against about 25,000
 planned (`logic_size` in `signoff/pending`, `doc/logic.rst`).
 
 The lane runs on transistors at the codes that the logic trains on the model at the same corner:
@@ -84,8 +84,9 @@ The eyes at the slicer input of the PRBS lane at ss_cold and tt, over both decks
 clock crossings and thresholds marked, are `doc/img/eye_ss_cold.png` and `doc/img/eye_tt.png`, drawn
 by `scripts/plot_eye.py` from those corners' run folders of the same run (transistors).
 Lane 0's codes through training on the model at ss_cold, with the error counts that each decision
-was made on, are `doc/img/training_trace.png`, drawn by `scripts/plot_training.py` from a model
-bench run at ss_cold on the lean controller (model, 2026-12-21 13:33 to 13:39 UTC, 34.38 us).
+was made on, are `doc/img/training_trace.png`, drawn by `scripts/plot_training.py` on the parameter
+file of a model bench run at ss_cold (commit b9479ac, 2026-12-21 19:01 UTC) with the controller of
+this commit (model, 2026-12-21 19:26 UTC, 34.2 us).
 `doc/crossed_corners.rst` gives the blocks at the crossings of the corners' ranges, outside CI. The
 rows not met stand in `signoff/pending`, as do the cells, runs and faults that do not exist yet.
 
