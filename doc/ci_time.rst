@@ -1,12 +1,12 @@
 CI time
 =======
 
-The figures below come from the whole ``.ci/run`` of commit 58726c2 on a clean clone with an empty
-HOME, on a machine with 8 cores. It ran from 15:14:31 to 16:14:43 UTC on 2026-12-21 (3,612 s, 60.2
-minutes), exit 0, verdict ``SIGNOFF OPEN``, 25 of 35 spec items passed, with the unit tests (598)
-and the Yosys read before the sign-off. A helper's simulations shared the machine during parts of
-it, so it is not an idle timing. Each bench prints ``cpu_s``, the CPU time of its own process and of
-every ngspice or model run it waited for. No deck stopped on the time step and no deck ran twice.
+The figures below come from the whole ``.ci/run`` of commit de214b2 on a clean clone with an empty
+HOME, on a machine with 8 cores and nothing else running. It ran from 19:38:20 to 20:44:46 UTC on
+2026-12-21 (3,986 s, 66.4 minutes; the sign-off itself 3,683 s), exit 0, verdict ``SIGNOFF OPEN``,
+29 of 35 spec items passed, with the unit tests (666) and the Yosys read before the sign-off. Each
+bench prints ``cpu_s``, the CPU time of its own process and of every ngspice or model run it waited
+for. No deck stopped on the time step and no deck ran twice.
 
 .. list-table::
    :header-rows: 1
@@ -17,50 +17,61 @@ every ngspice or model run it waited for. No deck stopped on the time step and n
      - Outcome
    * - lane
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 2625, 2259, 2343, 2651, 3105
-     - 512 symbols, no error at every corner; characterisation 498, 438, 469, 507, 570 CPU-s
+     - 3206, 2914, 2960, 3346, 3761
+     - 512 symbols, no error at every corner; characterisation 718, 667, 681, 731, 845 CPU-s
    * - model
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 561, 508, 506, 606, 676
-     - 16 lanes trained at every corner; characterisation 462, 437, 437, 523, 603 CPU-s
+     - 1037, 992, 998, 843, 927
+     - 16 lanes trained at every corner; characterisation 961, 917, 923, 790, 874 CPU-s
+   * - driver
+     - tt, ss_hot, ss_cold, ff_hot, ff_cold
+     - 326, 350, 360, 525, 396
+     - the three impedances within 36 to 44 ohm at every corner
+   * - slicer
+     - ss_hot, ss_cold
+     - 652, 688
+     - offset after trim 3.52 and 3.40 mV
    * - frontend
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 249, 215, 238, 252, 284
+     - 206, 171, 178, 206, 235
      - kick 2.23, 1.79, 1.90, 2.55, 2.65 mV
    * - strobe
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 108, 118, 120, 111, 128
+     - 154, 145, 146, 151, 148
      - first and last delay positions
    * - amp
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 109, 102, 104, 100, 103
-     - DC gain -1.52 to -2.42 dB
+     - 116, 77, 80, 84, 77
+     - DC gain -1.07 to -2.42 dB
    * - clocks
      - ss_cold, ff_hot
-     - 534, 575
+     - 509, 570
      - no bit error, every slack row met
    * - logic
      - no corner
-     - about 1,300 (the sum of the 24 model runs it printed; it prints no cpu_s, and the Icarus reset test is not counted)
+     - about 1,080 (the sum of the model runs it printed; it prints no cpu_s, and the Icarus reset test is not counted)
      - 0 failures in 20 cases, no unknown output after reset
    * - channel
      - tt
      - 1
      - finished
 
-The sign-off ran twelve to fifteen processes on the 8 cores for most of its length: five lane benches
-with two decks each, the model benches, and the logic bench with three model runs at once. The
-front-end and clock benches started last. CPU seconds grow with that load: the clock bench at
-ss_cold took 426 CPU-s alone (2026-12-21 12:38 to 12:46 UTC) and 534 CPU-s in this run, so the whole
-run is bound by the machine's throughput rather than by its longest bench.
+About 480 CPU-minutes in all, against about 340 in the run of 58726c2. The characterisation inside
+the model and lane benches now holds the ZQ front end's decks, and it costs four to five times more
+in this run than alone: 196 CPU-s at tt for ``make params`` on an idle machine against 718 to 961
+CPU-s here. The machine's 8 cores ran ten lane decks, the model benches and the logic bench's two
+model runs at once for most of the run, so the whole run is bound by throughput, and CPU seconds
+grow with the load. A lane bench alone with one other took 538 to 739 CPU-s (lane runs of 46f8e08,
+2026-12-21 17:45 to 18:10 UTC).
 
 Transistor lane decks
 ---------------------
 
 The lane bench splits its 512 compared symbols over two decks that run side by side from power-up,
 each with a 48-symbol run-in and a 16-symbol tail, and the first with the 24-symbol steady block.
-The time points follow the maximum step. ngspice's "Total analysis time" of these decks is elapsed
-time, longer than their CPU under this load, so the table gives the bench's own CPU.
+The time points follow the maximum step. The table is from the whole run of 58726c2, whose decks
+are the same; ngspice's "Total analysis time" of these decks is elapsed time, longer than their
+CPU under load, so the table gives the bench's own CPU.
 
 .. list-table::
    :header-rows: 1
@@ -103,15 +114,15 @@ tolerances saved 6% of the iterations of a short deck and were not taken (design
 Against the plan
 ----------------
 
-This run took 60.2 minutes, 12 s over the 60 minutes set for a whole run on 8 cores, with a helper's
-runs on the machine for part of it. It stays inside the 120 minutes of a CI run. Since the run of
-07d4f62 the in-situ front-end decks joined every model and lane characterisation (about 190 CPU-s
-each), the front-end bench runs at five corners and the amplifier bench at five, and the logic bench
-grew from 12 to 20 cases.
+This run took 66.4 minutes, 6.4 minutes over the 60 minutes set for a whole run on 8 cores, on an
+idle machine. It stays inside the 120 minutes of a CI run. Since the run of 58726c2 the driver
+bench (five corners), the slicer bench (two corners) and the ZQ front end's characterisation in
+every model and lane bench have joined it, about 140 CPU-minutes together. The system's own CI run
+of 58726c2 took 48.9 minutes (2,934 s).
 
 The specification aims at 30 minutes for CI, and that aim is missed (``ci_time_aim`` in
-``signoff/pending``): about 340 CPU-minutes of benches (this run) cannot end in 30 minutes on 8 cores, and the
-plan still adds the driver, slicer, flow and fault benches.
+``signoff/pending``): about 480 CPU-minutes of benches cannot end in 30 minutes on 8 cores, and the
+plan still adds the flow and fault benches.
 
 Earlier runs
 ------------
@@ -138,4 +149,7 @@ Earlier runs
      - the ff_cold lane, one deck of 688 symbols, with a ``make lane`` run sharing the machine
    * - 58726c2
      - 60.2
-     - throughput, with the lane split over two decks (this page)
+     - throughput, with the lane split over two decks and a helper's runs on the machine
+   * - de214b2
+     - 66.4
+     - throughput, with the driver and slicer benches added (this page)

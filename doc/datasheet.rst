@@ -195,9 +195,10 @@ comparison, as the logic's bit-slip does. The bench prints:
 Results
 -------
 
-The README's tables hold the rows from the whole ``signoff run`` of commit 58726c2 (schematic
-and model, through ``.ci/run`` on a clean clone, started 15:14:31 UTC), with the lane at the codes
-trained on the model. Amplifier figures from the same run, with the four buffered slicers as load:
+The README's tables hold the rows from the whole ``signoff run`` of commit de214b2 (schematic
+and model, through ``.ci/run`` on a clean clone, started 19:38:20 UTC on 2026-12-21), with the lane
+at the codes trained on the model. Amplifier figures from the same run, with the four buffered
+slicers as load:
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +245,17 @@ only, and the largest step from the full 64-position sweep of
 
 The delay rises with every position at every corner in the sweep. The channel gives 7.26 dB of trace loss at
 8 GHz and 2.25% far-end crosstalk from each neighbour (tt).
+
+The slicer bench draws 16 mismatch samples of the slicer and its trim DAC (threshold sigma of
+25 mV over the square root of the fins), trims each with the logic's zero-trim search on clocked
+decisions, and reads the residual offset by clocked transients. In the same run it gives 3.52 mV
+(ss_hot) and 3.40 mV (ss_cold) for the worst draw, with a raw offset sigma of 9.8 and 8.3 mV at the
+middle level. The raw sigma reaches 27 to 48 mV at the lower outer level, which the DAC cannot
+cover (README and design notes). The driver bench calibrates through the logic's ZQ loop on the
+model of ``zq_front`` and gives the impedances in the README's table. Its code step is 3.14% at
+ff_cold and 0.42 to 2.62% elsewhere. The calibrated pull-up lies 7.1% below 40 ohm at ff_cold,
+and with the comparator forced to -45 mV the pull-down ends at 43.83 ohm, 9.6% above, against the
+7% of the ZQ budget (``budget_zq_step`` and ``budget_zq_accuracy`` in ``signoff/pending``).
 
 Demultiplexer capture
 ---------------------
@@ -311,6 +323,17 @@ model bench's parameter file at ss_cold (commit b9479ac, 2026-12-21 19:01 UTC), 
 trained instants are 53.7 (ue), 45.5 (le), 49.9 (uo) and 45.9 mV (lo), and every slicer's margin stays
 above zero from -0.156 to +0.266 UI of its instant.
 
+With ``+dfe`` the model adds a one-tap decision-feedback equaliser to each slicer's samples and
+sweeps its tap from 0 to 100 mV in 0.5 mV steps for the widest smaller eye of both phases, at the
+trained codes. The model bench prints the tap and the eyes with it at every corner; in the whole
+run of de214b2 the best tap was 0 mV at every corner, so the eyes with and without it are the same.
+A transistor DFE in this half-rate receiver would have to correct a symbol with the decision made
+one UI (62.5 ps) earlier by the other phase's slicers, which a latch, a multiplexer and a DAC cannot
+do in that time at 0.7 V. It would be unrolled: three pairs of slicers a phase, at the thresholds
+shifted by minus the tap, zero and plus the tap, with the other phase's last decision selecting one
+pair before the demultiplexer. That is twelve slicers and twelve trim DACs instead of four, three
+times the load and kick on amp_out, and a tap search in the read training.
+
 The model works at symbol rate: each decision is the convolution of the symbol history with the
 responses at the sampling instant. Noise of 1 mV rms at the slicer input and jitter of 0.3 ps rms
 on the strobe are parameters of the file, drawn from named seeds, so any error rate the model
@@ -326,4 +349,153 @@ its cases and the reset test's unknown outputs.
 Wire loads doubled
 ------------------
 
-The margins with wire loads doubled (``--at wscale=2``) have not been run yet.
+Every row with the estimated wire loads as drawn (``wscale = 1``, the whole ``signoff run`` of
+commit de214b2) and doubled (``wscale = 2``, runs W1 to W3 of ``doc/doubled_wires.rst``, which
+names each bench's run). Five figures are in the order tt, ss_hot, ss_cold, ff_hot, ff_cold. The
+margin is the least distance from the limit with the wire loads doubled. All figures are from the
+schematics, or from the model where the row says so. The logic rows do not depend on wire loads,
+and the flow rows have no flow yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Corners
+     - wscale = 1
+     - wscale = 2
+     - Margin at 2
+   * - Symbol errors
+     - 0
+     - every corner
+     - 0 at every corner
+     - 0 at tt, ff_hot, ff_cold; 155 at ss_cold; not measured at ss_hot
+     - fails at ss_cold
+   * - Eye height, upper / lower
+     - >= 30 mV
+     - ss_hot, ss_cold
+     - 101.8 / 92.1, 103.3 / 89.5 mV
+     - ss_cold 110.5 / 92.7 mV
+     - +62.7 mV (ss_cold)
+   * - Eye width, upper / lower
+     - >= 0.30 UI
+     - ss_hot, ss_cold
+     - 0.594 / 0.547, 0.594 / 0.562 UI
+     - ss_cold 0.547 / 0.516 UI
+     - +0.216 UI (ss_cold)
+   * - Level-mismatch ratio
+     - >= 0.90
+     - ss_hot, ss_cold
+     - 0.957, 0.968
+     - ss_cold 0.980
+     - +0.080 (ss_cold)
+   * - Model against transistors
+     - <= 20%
+     - every corner
+     - 25.0, 23.3, 9.7, 19.2, 20.2%
+     - 7.7 (tt), 19.3 (ss_cold), 23.8 (ff_hot), 21.8% (ff_cold)
+     - -3.8% (ff_hot)
+   * - Least margin at the decision instants
+     - >= 10 mV
+     - every corner
+     - 21.6, 28.8, 32.1, 15.8, 19.3 mV
+     - 18.0 (tt), 31.1 (ss_cold), 22.8 (ff_hot), 22.6 mV (ff_cold)
+     - +8.0 mV (tt)
+   * - Slicer kick on amp_out
+     - <= 5 mV
+     - every corner
+     - 2.23, 1.79, 1.90, 2.55, 2.65 mV
+     - 1.70, 1.53, 1.65, 1.87, 2.47 mV
+     - +2.53 mV (ff_cold)
+   * - Amplifier DC gain
+     - -3 to 0 dB
+     - every corner
+     - -1.52, -1.37, -1.07, -2.42, -1.93 dB
+     - the same to 0.01 dB
+     - +0.58 dB (ff_hot)
+   * - Amplifier peaking, code 7
+     - >= 6 dB
+     - ss_hot, ss_cold
+     - 8.04, 8.68 dB
+     - 7.55, 8.28 dB
+     - +1.55 dB (ss_hot)
+   * - Strobe delay span
+     - >= 125 ps
+     - every corner
+     - 144.8, 160.7, 146.0, 153.8, 139.5 ps
+     - 144.3, not measured, 145.3, 153.3, 139.3 ps
+     - +14.3 ps (ff_cold)
+   * - Channel loss, crosstalk
+     - 7.0 to 7.5 dB, 2.0 to 2.5%
+     - tt
+     - 7.26 dB, 2.25%
+     - the same (no wire parameter)
+     - +0.24 dB, +0.25%
+   * - Demux bit errors
+     - 0
+     - ss_cold, ff_hot
+     - 0, 0
+     - not measured (ss_cold), 0 (ff_hot)
+     - fails at ss_cold
+   * - Demux setup / hold slack, ck and ckb
+     - >= 15 ps
+     - ss_cold, ff_hot
+     - 62.0 / 32.6 and 52.9 / 37.6 ps, 61.3 / 44.1 and 55.9 / 45.8 ps
+     - not measured (ss_cold); 60.2 / 39.6 and 56.6 / 41.4 ps (ff_hot)
+     - +24.6 ps (ff_hot)
+   * - Read training time (model)
+     - <= 50 us
+     - ss_hot, ss_cold
+     - 34.29, 34.22 us
+     - not measured (ss_hot), 34.38 us (ss_cold)
+     - +15.6 us (ss_cold)
+   * - Bits trained (model)
+     - 16
+     - every corner
+     - 16 at every corner
+     - 16 at tt, ss_cold, ff_cold, ff_hot; not measured at ss_hot
+     - 0
+   * - Slicer offset after trim
+     - <= 10 mV
+     - ss_hot, ss_cold
+     - 3.52, 3.40 mV
+     - 3.36 mV (ss_hot); the bench stopped at ss_cold
+     - +6.64 mV (ss_hot)
+   * - Driver impedance, high
+     - 36 to 44 ohm
+     - every corner
+     - 38.68, 39.36, 39.18, 36.99, 37.17 ohm
+     - 38.68, 39.36, 39.18, 36.99, 37.17 ohm
+     - +0.99 ohm (ff_hot)
+   * - Driver impedance, low
+     - 36 to 44 ohm
+     - every corner
+     - 41.33, 40.44, 40.49, 42.34, 42.50 ohm
+     - 41.33, 40.44, 40.49, 42.34, 42.50 ohm
+     - +1.50 ohm (ff_cold)
+   * - Driver impedance, middle
+     - 36 to 44 ohm
+     - every corner
+     - 41.72, 40.61, 40.61, 42.24, 42.61 ohm
+     - 41.72, 40.61, 40.61, 42.24, 42.61 ohm
+     - +1.39 ohm (ff_cold)
+   * - Energy (stretch)
+     - <= 1.0 pJ/bit
+     - tt
+     - 0.405 pJ/bit
+     - 0.409 pJ/bit
+     - +0.591 pJ/bit
+   * - Crosstalk loss (stretch, model)
+     - <= 20%
+     - ss_hot, ss_cold
+     - 35.3, 38.9%
+     - not measured (ss_hot), 43.2% (ss_cold)
+     - missed
+
+With the wire loads doubled, two rows fail and one bench cannot give its figures. At ss_cold
+``clk_div``'s quadrature flip-flop stops toggling after reset, and the lane decides 155 of 512
+symbols wrongly although its eyes and margins are open, which points at the demultiplexers' clocks
+(the lane's own clocks were not examined). At ss_hot the
+strobe path had not settled at code 63 within the 2 to 2.4 ns that its decks allow, so the lane,
+model and strobe benches stopped there. The model misses at ff_cold and ff_hot, as it did at the
+fast corners in the lane runs of its third attempt. ``doc/doubled_wires.rst`` gives each failure and its cause as far as it was found.

@@ -109,7 +109,8 @@ Failures
   but ck4q, the output of the quadrature flip-flop, rises once at 1.22 ns and stays high to the
   end of the deck at 2.1 ns. The lane
   at ss_cold then decides 155 of 512 symbols wrongly with eyes of 110 and 93 mV and a least margin
-  of 31 mV, so the errors come from the clocks of the demultiplexers and not from the eye. The cause
+  of 31 mV, which points at the clocks of the demultiplexers rather than the eye; the lane's own
+  clocks were not examined. The cause
   was not isolated. The flip-flop's master and slave paths are single-fin devices, and their nodes
   carry twice the wire load at the slowest corner. This is a design failure of ``clk_div``.
 - **Strobe path at ss_hot.** The strobe characterisation of the model and lane benches and the

@@ -62,3 +62,7 @@ the DC transfer to each symbol's level before the linear response (a Hammerstein
 the model's Wiener form) was tried on the same samples and changed nothing. The next step would be
 edge responses for each of the six level transitions, taken from a transient of the transistor
 driver, channel and amplifier at each boost code, in place of the small-signal step.
+
+In the whole CI run of de214b2, with the transistor ZQ front end and the lean controller, the model
+trained other codes (boost 5 at tt against 2 before) and the figure was 25.0% at tt, 23.3% at
+ss_hot, 9.7% at ss_cold, 19.2% at ff_hot and 20.2% at ff_cold, each set by a lower slicer's margin.

@@ -24,9 +24,9 @@ both loops around it. It is a pre-layout design on predictive models.
 ## Results
 
 Figures come from the schematics (transistors in ngspice, no layout) and from the model, from the
-whole `signoff run signoff/lane.toml` of commit 58726c2, run through `.ci/run` on a clean clone
-with an empty HOME (8 cores, 2026-12-21 15:14:31 to 16:14:43 UTC, exit 0, verdict `SIGNOFF OPEN`,
-25 of 35 spec items passed), unless a row names another run. A short run proves no low error rate:
+whole `signoff run signoff/lane.toml` of commit de214b2, run through `.ci/run` on a clean clone
+with an empty HOME (8 cores, 2026-12-21 19:38:20 to 20:44:46 UTC, exit 0, verdict `SIGNOFF OPEN`,
+29 of 35 spec items passed), unless a row names another run. A short run proves no low error rate:
 the lane compares 512 symbols at each corner, so a count of zero errors bounds nothing below about
 2e-3. Rates from the model are estimates with its 1 mV rms noise and 0.3 ps rms jitter.
 
@@ -34,29 +34,33 @@ the lane compares 512 symbols at each corner, so a count of zero errors bounds n
 |---|---|---|---|---|
 | Symbol errors, aggressors switching | 0 | every corner | 0 of 512 at tt, ss_hot, ss_cold, ff_hot and ff_cold | yes |
 | Symbols compared | >= 512 | every corner | 512 at every corner | yes |
-| Eye height, upper and lower, at the best phase | >= 30 mV | ss_hot, ss_cold | 102.0 / 91.4 mV, 103.4 / 91.0 mV | yes |
-| Eye width, upper and lower | >= 0.30 UI | ss_hot, ss_cold | 0.594 / 0.547 UI, 0.578 / 0.547 UI | yes |
-| Level-mismatch ratio | >= 0.90 | ss_hot, ss_cold | 0.960, 0.970 | yes |
-| Model against transistors | <= 20% | every corner | 21.5% (tt), 7.8% (ss_hot), 17.3% (ss_cold), 30.4% (ff_hot), 33.6% (ff_cold) | no |
-| Least margin at the decision instants (own row) | >= 10 mV | every corner | 27.4, 36.8, 26.0, 16.9, 19.5 mV | yes |
+| Eye height, upper and lower, at the best phase | >= 30 mV | ss_hot, ss_cold | 101.8 / 92.1 mV, 103.3 / 89.5 mV | yes |
+| Eye width, upper and lower | >= 0.30 UI | ss_hot, ss_cold | 0.594 / 0.547 UI, 0.594 / 0.562 UI | yes |
+| Level-mismatch ratio | >= 0.90 | ss_hot, ss_cold | 0.957, 0.968 | yes |
+| Model against transistors | <= 20% | every corner | 25.0% (tt), 23.3% (ss_hot), 9.7% (ss_cold), 19.2% (ff_hot), 20.2% (ff_cold) | no |
+| Least margin at the decision instants (own row) | >= 10 mV | every corner | 21.6, 28.8, 32.1, 15.8, 19.3 mV | yes |
 | Slicer kick on amp_out (own row) | <= 5 mV | every corner | 2.23, 1.79, 1.90, 2.55, 2.65 mV | yes |
 | Amplifier DC gain (own row) | -3 to 0 dB | every corner | -1.52, -1.37, -1.07, -2.42, -1.93 dB | yes |
 | Amplifier peaking at 8 GHz over DC, code 7 | >= 6 dB | ss_hot, ss_cold | 8.04 dB, 8.68 dB | yes |
 | Strobe delay span | >= 125 ps | every corner | 139.5 ps (ff_cold) to 160.7 ps (ss_hot) | yes |
 | Channel loss at 8 GHz, trace alone | 7.0 to 7.5 dB | tt | 7.26 dB | yes |
 | Far-end crosstalk from each neighbour | 2.0 to 2.5% | tt | 2.25% | yes |
-| Read training of 16 bits, aggressors switching (model) | <= 50 us | ss_hot, ss_cold | 34.36 us, 34.13 us | yes |
+| Read training of 16 bits, aggressors switching (model) | <= 50 us | ss_hot, ss_cold | 34.29 us, 34.22 us | yes |
 | Bits trained and error-free after training (model) | 16 | every corner | 16 at every corner | yes |
 | Logic bench failures, cases, unknowns after reset | 0, >= 8, 0 | tt | 0, 20, 0 | yes |
-| Slicer offset after trim | <= 10 mV | ss_hot, ss_cold | no bench in the configuration yet | no |
-| Driver impedance after calibration | 36 to 44 ohm | every corner | no transistor ZQ front end yet | no |
+| Slicer offset after trim, worst of 16 draws | <= 10 mV | ss_hot, ss_cold | 3.52 mV, 3.40 mV | yes |
+| Driver impedance after calibration, high / low / middle | 36 to 44 ohm | every corner | 38.68 / 41.33 / 41.72 (tt), 39.36 / 40.44 / 40.61 (ss_hot), 39.18 / 40.49 / 40.61 (ss_cold), 36.99 / 42.34 / 42.24 (ff_hot), 37.17 / 42.50 / 42.61 ohm (ff_cold) | yes |
 | Flow violations and slack | 0, >= 0 ns | tt | the flow is not built yet | no |
-| Energy (stretch) | <= 1.0 pJ/bit | tt | 0.401 pJ/bit (driver 0.030, receiver 0.370) | stretch |
-| Eye-height loss from the aggressors (stretch, model) | <= 20% | ss_hot, ss_cold | 35.0%, 48.0% at the worst skew | stretch, missed |
+| Energy (stretch) | <= 1.0 pJ/bit | tt | 0.405 pJ/bit (driver 0.031, receiver 0.375) | stretch |
+| Eye-height loss from the aggressors (stretch, model) | <= 20% | ss_hot, ss_cold | 35.3%, 38.9% at the worst skew | stretch, missed |
 
 Corners are in the order tt, ss_hot, ss_cold, ff_hot, ff_cold where a row lists five figures.
 `make cells` maps the controller to 39,530 ASAP7 cells and 10,167 flip-flops against about 25,000
 planned (`logic_size` in `signoff/pending`, `doc/logic.rst`).
+The threshold DAC's reach against the outer eye edge plus 3 sigma of slicer offset, a check of the
+plan and not a row, misses by 82.4 mV at ss_cold and 93.7 mV at ss_hot (slicer bench, same run) and
+by 57.1 mV at tt (slicer bench outside CI), because the slicer's input buffers lose gain at the
+outer levels (`budget_dac_reach` in `signoff/pending`, design notes).
 
 The lane runs on transistors at the codes that the logic trains on the model at the same corner:
 the ZQ codes zp and zn, lane 0's boost, delay and threshold codes (ue/le/uo/lo), and the aggressors
@@ -69,16 +73,26 @@ margin errors.
 
 | Corner | Errors | Upper eye | Lower eye | RLM | zp, zn | Boost, delay, DAC codes | Skew (UI) | Eyes at the decision instants, ue / le / uo / lo | Least margin | Model's eyes there | Model error (height, margin) | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 of 512 | 56.4 mV, 0.438 UI | 61.6 mV, 0.469 UI | 0.993 | 19, 15 | 2, 17, 87/44/77/50 | -0.4375 | 76.9 / 63.6 / 58.7 / 62.0 mV | 27.37 mV | 65.7 / 59.8 / 65.8 / 58.4 mV | 14.5%, 21.5% | 2625 s |
-| ss_hot | 0 of 512 | 102.0 mV, 0.594 UI | 91.4 mV, 0.547 UI | 0.960 | 52, 44 | 4, 13, 85/32/76/38 | -0.5000 | 100.5 / 96.3 / 94.8 / 83.8 mV | 36.76 mV | 94.4 / 89.2 / 94.9 / 90.2 mV | 7.6%, 7.8% | 2259 s |
-| ss_cold | 0 of 512 | 103.4 mV, 0.578 UI | 91.0 mV, 0.547 UI | 0.970 | 41, 36 | 5, 54, 91/31/80/36 | -0.5000 | 81.7 / 66.4 / 87.6 / 70.6 mV | 26.03 mV | 75.3 / 69.4 / 72.5 / 64.3 mV | 17.3%, 5.4% | 2343 s |
-| ff_hot | 0 of 512 | 74.1 mV, 0.656 UI | 82.2 mV, 0.641 UI | 0.905 | 10, 6 | 4, 25, 90/46/81/51 | -0.5000 | 54.9 / 68.0 / 52.5 / 54.2 mV | 16.92 mV | 57.1 / 47.3 / 57.2 / 46.7 mV | 30.4%, 21.8% | 2651 s |
-| ff_cold | 0 of 512 | 53.6 mV, 0.594 UI | 53.8 mV, 0.609 UI | 0.971 | 7, 3 | 2, 38, 90/51/79/57 | +0.5000 | 55.9 / 54.6 / 46.9 / 60.9 mV | 19.47 mV | 53.5 / 40.0 / 53.2 / 40.4 mV | 33.6%, 29.9% | 3105 s |
+| tt | 0 of 512 | 80.8 mV, 0.609 UI | 83.6 mV, 0.609 UI | 0.962 | 20, 15 | 5, 42, 94/39/83/43 | +0.4375 | 45.1 / 67.3 / 60.5 / 53.2 mV | 21.62 mV | 45.3 / 57.6 / 58.5 / 43.2 mV | 18.7%, 25.0% | 3206 s |
+| ss_hot | 0 of 512 | 101.8 mV, 0.594 UI | 92.1 mV, 0.547 UI | 0.957 | 57, 45 | 4, 14, 85/31/76/37 | -0.5000 | 92.5 / 90.7 / 92.4 / 77.3 mV | 28.81 mV | 101.1 / 91.9 / 89.6 / 84.5 mV | 9.3%, 23.3% | 2914 s |
+| ss_cold | 0 of 512 | 103.3 mV, 0.594 UI | 89.5 mV, 0.562 UI | 0.968 | 44, 36 | 5, 53, 90/32/79/37 | -0.5000 | 85.7 / 75.3 / 91.0 / 73.7 mV | 32.13 mV | 79.8 / 76.3 / 95.4 / 76.7 mV | 7.0%, 9.7% | 2960 s |
+| ff_hot | 0 of 512 | 67.6 mV, 0.641 UI | 73.6 mV, 0.625 UI | 0.897 | 11, 6 | 5, 51, 90/47/81/51 | -0.5000 | 40.1 / 44.7 / 48.8 / 62.4 mV | 15.78 mV | 44.5 / 36.1 / 54.0 / 53.5 mV | 19.2%, 14.6% | 3346 s |
+| ff_cold | 0 of 512 | 54.5 mV, 0.609 UI | 53.2 mV, 0.625 UI | 0.971 | 7, 3 | 2, 37, 90/51/79/57 | +0.5000 | 55.7 / 54.2 / 46.2 / 60.8 mV | 19.25 mV | 59.3 / 51.2 / 52.4 / 57.8 mV | 13.4%, 20.2% | 3761 s |
 
-The model still misses at tt and at the fast corners, where its lower eyes are up to 20 mV smaller
-than the transistors' (`doc/attempts/model_agreement_2.rst`). Training on the model with the real
-logic (model bench, same run) took 34.47, 34.36, 34.13, 34.45 and 34.92 us at tt, ss_hot, ss_cold,
-ff_hot and ff_cold, with 16 lanes trained at each.
+The model misses at tt (25.0%), ss_hot (23.3%) and ff_cold (20.2%), each time on the margin of a
+lower slicer, and meets at ss_cold and ff_hot in this run. Each slicer's eye in the model now takes only the symbols that the slicer
+decides, which removed the lower-eye gap of the fast corners. What is left comes from falling
+transitions, after which the transistor samples lie 2 to 6 mV higher than the model's
+(`doc/attempts/model_agreement_3.rst`). The figure moves with the trained codes: lane runs of the
+previous commit's model, outside CI, gave 16.1, 12.2, 9.8, 21.8 and 20.4% (same attempt file).
+Training on the model with the real logic (model bench, same run) took 34.27, 34.29, 34.22, 34.38
+and 34.38 us at tt, ss_hot, ss_cold, ff_hot and ff_cold, with 16 lanes trained at each. The level
+ratio at ff_hot is 0.897, under the 0.90 that the specification sets at the slow corners only.
+
+The model bench also trains a one-tap decision-feedback equaliser beside the plain receiver, its
+tap swept from 0 to 100 mV. At every corner of this run the best tap in that sweep was 0 mV, so
+the eyes with and without it are the same (ss_hot 100.6 / 96.2 mV, ss_cold 94.2 / 86.7 mV, model).
+Negative taps, which an over-equalised first post-cursor would need, were not swept.
 
 The eyes at the slicer input of the PRBS lane at ss_cold and tt, over both decks, with the slicers'
 clock crossings and thresholds marked, are `doc/img/eye_ss_cold.png` and `doc/img/eye_tt.png`, drawn
@@ -108,6 +122,9 @@ You need the tools of this machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI mode
 | `make dr1` | the two lanes at tt that start on a long run of +1 and of -1 |
 | `make budget` | the loss and crosstalk budget with the amplifier's response at tt, ss_hot and ss_cold |
 | `make amp`, `make strobe`, `make channel`, `make frontend` | one block bench at `CORNER` (default tt) |
+| `signoff sim signoff/lane.toml slicer --corner C`, the same with `driver` | the slicer offset bench (16 mismatch draws, trim, DAC reach) and the driver bench (ZQ loop on the model of the transistor `zq_front`, then the three impedances) at one corner |
+| `make wires` | every bench with the wire loads doubled, at the corners of its rows, outside CI (`doc/doubled_wires.rst`) |
+| `make bathtub` | the model bench at ss_cold, then the margin scan and bathtub of lane 0, `doc/img/bathtub_ss_cold.png` |
 | `python3 scripts/plot_training.py PARAMS OUT.png CORNER` | lane 0's codes and the error counts behind each decision through training on the model, from a parameter file that the model bench wrote |
 
 CI runs `.ci/run`, which installs what it uses, checks that every tool is there, and runs
@@ -125,5 +142,5 @@ CI runs `.ci/run`, which installs what it uses, checks that every tool is there,
 | `meas/` | PRBS, PAM3 mapping, symbol comparison, eye and waveform measurements |
 | `budget/` | the loss and crosstalk budget and the channel plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet (with `logic.rst`), design review, design notes, crossed corners, CI time, attempts and plots |
+| `doc/` | datasheet (with `logic.rst`), design review, design notes, crossed corners, doubled wire loads, CI time, attempts and plots |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
