@@ -59,9 +59,15 @@ the kit has no resistor or capacitor device.
      - a b oe zp0..zp5 zn0..zn5 pad vdd vss
      - Eight identical legs of 320 ohm, each an ideal resistor in series with always-on base fins
        and binary-weighted fins gated by the 6-bit ZQ code. Legs 0 to 3 follow a, legs 4 to 7
-       follow b. The lane holds the code at zp = zn = 32 until the ZQ loop exists. That code is
-       stronger than 40 ohm at tt; the code nearest 40 ohm at tt is zp = 17, zn = 18, from
-       ``benches/driver.py`` (not yet run in the lane).
+       follow b. The logic's ZQ loop sets zp and zn against ``zq_front``, and the lane runs at the
+       codes that it finds on the model.
+   * - zq_front
+     - zp0..zp5 zn0..zn5 sel_pu null rzq inp inn vdd vss
+     - A replica pull-down leg (one driver leg) against the bench's 320 ohm reference at rzq, then
+       a replica pull-up leg against a second pull-down replica at the calibrated code, and inn at
+       vdd/2 from two equal resistors. Transmission gates put inp on rzq, on the pull-up node or,
+       with null, on inn. The comparator is the project's slicer with its own trim_dac, both
+       instantiated beside the block.
    * - rx_term
      - pad en vdd vss
      - 40 ohm to vdd through a PMOS enable (en high terminates).
