@@ -67,7 +67,8 @@ prints them.
        so the edge search clips.
      - 7-bit DAC centred on the amplifier's replica bias, range at least +-200 mV, LSB at most 3.5 mV.
      - The DAC tables of the characterisation at every corner, the slicer bench's
-       ``dac_reach_margin_mv`` at every corner (reach of the worst of 16 draws against the
+       ``dac_reach_margin_mv`` (in CI at the slow corners, which its row names, and at tt, ff_cold
+       and ff_hot in runs outside CI; reach of the worst of 16 draws against the
        amplifier's outer eye edge plus 3 sigma of offset; missed at the slow corners and tt,
        ``budget_dac_reach`` in ``signoff/pending``), and the logic bench case
        ``eye_edge_beyond_dac_dr5`` (DAC ends inside the outer eyes; training must still succeed).
