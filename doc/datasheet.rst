@@ -330,9 +330,11 @@ trained instants are 53.7 (ue), 45.5 (le), 49.9 (uo) and 45.9 mV (lo), and every
 above zero from -0.156 to +0.266 UI of its instant.
 
 With ``+dfe`` the model adds a one-tap decision-feedback equaliser to each slicer's samples and
-sweeps its tap from 0 to 100 mV in 0.5 mV steps for the widest smaller eye of both phases, at the
-trained codes. The model bench prints the tap and the eyes with it at every corner; in the whole
-run of de214b2 the best tap was 0 mV at every corner, so the eyes with and without it are the same.
+sweeps its tap from -100 to +100 mV in 0.5 mV steps for the widest smaller eye of both phases, at
+the trained codes. The model bench prints the tap and the eyes with it at every corner. The tap
+comes out negative, because the trained peaking leaves a negative first post-cursor, and it opens
+the eyes at ss_cold from 94.2 / 86.7 to 118.9 / 107.0 mV (tap -16.0 mV) and at ss_hot from
+100.6 / 96.2 to 114.2 / 111.1 mV (tap -9.5 mV) (model, the README names the run).
 A transistor DFE in this half-rate receiver would have to correct a symbol with the decision made
 one UI (62.5 ps) earlier by the other phase's slicers, which a latch, a multiplexer and a DAC cannot
 do in that time at 0.7 V. It would be unrolled: three pairs of slicers a phase, at the thresholds

@@ -234,11 +234,12 @@ module eye_scan;
     if (margins_only) return;
 
     // One-tap decision feedback: the tap that opens the smaller eye of both phases most, found by
-    // a sweep of 0 to 100 mV in 0.5 mV steps at the trained instants, aggressors at the file's skew
+    // a sweep of -100 to +100 mV in 0.5 mV steps at the trained instants, aggressors at the file's
+    // skew. A peaking amplifier can leave a negative first post-cursor, so both signs are swept.
     if ($test$plusargs("dfe")) begin
       real best_tap = 0.0, best = -1.0e9;
       real dfe_upper = 0.0, dfe_lower = 0.0;
-      for (int n = 0; n <= 200; n++) begin
+      for (int n = -200; n <= 200; n++) begin
         real tap = 0.5e-3 * n;
         real least_upper = 1.0e9, least_lower = 1.0e9;
         for (int p = 0; p < 2; p++) begin

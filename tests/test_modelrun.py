@@ -244,6 +244,20 @@ def test_dfe_tap_cancels_a_known_post_cursor(tmp_path):
     assert result["eye_upper_mv"] == pytest.approx(EYE * 3 / 6, abs=1.5)
 
 
+def test_dfe_tap_takes_a_negative_post_cursor_too(tmp_path):
+    # a post-cursor of -0.1 against a main cursor of 0.5 puts 5/4 of the 175 mV spacing on the cursor
+    # and -1/4 on the symbol before
+    items = model_cases.flat()
+    pulse = [0.5 if 320 <= i < 384 else -0.1 if 384 <= i < 448 else 0.0 for i in range(64 * 12)]
+    items = model_cases.replace(items, "channel_pulse", pulse)
+    params = tmp_path / "params.txt"
+    model_cases.write(items, params)
+    result = modelrun.measure(params, 0, 0, codes_at(0, THRESHOLDS), options=("+dfe",), folder=tmp_path)
+    assert result["dfe_tap_mv"] == pytest.approx(-EYE / 4, abs=0.6)
+    assert result["dfe_eye_upper_mv"] == pytest.approx(EYE * 5 / 4, abs=1.5)
+    assert result["eye_upper_mv"] == pytest.approx(EYE * 3 / 4, abs=1.5)
+
+
 def test_dfe_tap_stays_at_zero_without_isi(tmp_path):
     params = tmp_path / "params.txt"
     model_cases.write(model_cases.flat(), params)

@@ -90,9 +90,10 @@ and 34.38 us at tt, ss_hot, ss_cold, ff_hot and ff_cold, with 16 lanes trained a
 ratio at ff_hot is 0.897, under the 0.90 that the specification sets at the slow corners only.
 
 The model bench also trains a one-tap decision-feedback equaliser beside the plain receiver, its
-tap swept from 0 to 100 mV. At every corner of this run the best tap in that sweep was 0 mV, so
-the eyes with and without it are the same (ss_hot 100.6 / 96.2 mV, ss_cold 94.2 / 86.7 mV, model).
-Negative taps, which an over-equalised first post-cursor would need, were not swept.
+tap swept from -100 to +100 mV. At the trained codes the tap is negative, because the peaking
+leaves a negative first post-cursor: -16.0 mV at ss_cold, where the eyes open from 94.2 / 86.7 mV to
+118.9 / 107.0 mV, and -9.5 mV at ss_hot, from 100.6 / 96.2 mV to 114.2 / 111.1 mV (model, upper /
+lower, aggressors at the worst skew; parameter files of the whole run of de214b2 with this sweep).
 
 The eyes at the slicer input of the PRBS lane at ss_cold and tt, over both decks, with the slicers'
 clock crossings and thresholds marked, are `doc/img/eye_ss_cold.png` and `doc/img/eye_tt.png`, drawn
