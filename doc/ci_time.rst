@@ -1,10 +1,10 @@
 CI time
 =======
 
-The figures below come from the whole ``.ci/run`` of commit de214b2 on a clean clone with an empty
-HOME, on a machine with 8 cores and nothing else running. It ran from 19:38:20 to 20:44:46 UTC on
-2026-12-21 (3,986 s, 66.4 minutes; the sign-off itself 3,683 s), exit 0, verdict ``SIGNOFF OPEN``,
-29 of 35 spec items passed, with the unit tests (666) and the Yosys read before the sign-off. Each
+The figures below come from the whole ``.ci/run`` of commit a488655 on a clean clone with an empty
+HOME, on a machine with 8 cores and nothing else running. It ran from 20:56:39 to 21:39:01 UTC on
+2026-12-21 (2,542 s, 42.4 minutes; the sign-off itself 2,322 s), exit 0, verdict ``SIGNOFF OPEN``,
+29 of 35 spec items passed, with the unit tests (667) and the Yosys read before the sign-off. Each
 bench prints ``cpu_s``, the CPU time of its own process and of every ngspice or model run it waited
 for. No deck stopped on the time step and no deck ran twice.
 
@@ -17,52 +17,53 @@ for. No deck stopped on the time step and no deck ran twice.
      - Outcome
    * - lane
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 3206, 2914, 2960, 3346, 3761
-     - 512 symbols, no error at every corner; characterisation 718, 667, 681, 731, 845 CPU-s
+     - 1984, 1786, 1864, 2027, 2327
+     - 512 symbols, no error at every corner; characterisation 463, 427, 447, 460, 523 CPU-s
    * - model
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 1037, 992, 998, 843, 927
-     - 16 lanes trained at every corner; characterisation 961, 917, 923, 790, 874 CPU-s
+     - 642, 608, 614, 567, 633
+     - 16 lanes trained at every corner; characterisation 583, 555, 557, 511, 573 CPU-s
    * - driver
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 326, 350, 360, 525, 396
+     - 229, 222, 224, 243, 222
      - the three impedances within 36 to 44 ohm at every corner
    * - slicer
      - ss_hot, ss_cold
-     - 652, 688
+     - 435, 437
      - offset after trim 3.52 and 3.40 mV
    * - frontend
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 206, 171, 178, 206, 235
+     - 166, 141, 148, 158, 183
      - kick 2.23, 1.79, 1.90, 2.55, 2.65 mV
    * - strobe
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 154, 145, 146, 151, 148
+     - 67, 67, 74, 67, 77
      - first and last delay positions
    * - amp
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 116, 77, 80, 84, 77
+     - 64, 53, 56, 60, 54
      - DC gain -1.07 to -2.42 dB
    * - clocks
      - ss_cold, ff_hot
-     - 509, 570
+     - 345, 389
      - no bit error, every slack row met
    * - logic
      - no corner
-     - about 1,080 (the sum of the model runs it printed; it prints no cpu_s, and the Icarus reset test is not counted)
+     - about 870 (the sum of the model runs it printed; it prints no cpu_s, and the Icarus reset test is not counted)
      - 0 failures in 20 cases, no unknown output after reset
    * - channel
      - tt
      - 1
      - finished
 
-About 480 CPU-minutes in all, against about 340 in the run of 58726c2. The characterisation inside
-the model and lane benches now holds the ZQ front end's decks, and it costs four to five times more
-in this run than alone: 196 CPU-s at tt for ``make params`` on an idle machine against 718 to 961
-CPU-s here. The machine's 8 cores ran ten lane decks, the model benches and the logic bench's two
-model runs at once for most of the run, so the whole run is bound by throughput, and CPU seconds
-grow with the load. A lane bench alone with one other took 538 to 739 CPU-s (lane runs of 46f8e08,
-2026-12-21 17:45 to 18:10 UTC).
+About 300 CPU-minutes in all. The whole run of de214b2 an hour earlier, with the same benches and
+the same figures (only the model's DFE sweep differs), took 66.4 minutes and about 480
+CPU-minutes, with every bench 1.4 to 1.9 times dearer in CPU on the same idle machine. The
+difference was not traced; both runs had the machine to themselves. The characterisation inside
+the model and lane benches holds the ZQ front end's decks, and it costs 2 to 3 times more under
+the run's load than alone (196 CPU-s at tt for ``make params``). The 8 cores ran ten lane decks,
+the model benches and the logic bench's two model runs at once for most of the run, so the whole
+run is bound by throughput.
 
 Transistor lane decks
 ---------------------
@@ -114,14 +115,14 @@ tolerances saved 6% of the iterations of a short deck and were not taken (design
 Against the plan
 ----------------
 
-This run took 66.4 minutes, 6.4 minutes over the 60 minutes set for a whole run on 8 cores, on an
-idle machine. It stays inside the 120 minutes of a CI run. Since the run of 58726c2 the driver
-bench (five corners), the slicer bench (two corners) and the ZQ front end's characterisation in
-every model and lane bench have joined it, about 140 CPU-minutes together. The system's own CI run
-of 58726c2 took 48.9 minutes (2,934 s).
+This run took 42.4 minutes, inside the 60 minutes set for a whole run on 8 cores and the 120 of a
+CI run. The run of de214b2 with the same benches took 66.4 minutes, so the margin to 60 minutes
+depends on the machine's speed on the day. Since the run of 58726c2 the driver bench (five
+corners), the slicer bench (two corners) and the ZQ front end's characterisation in every model and
+lane bench have joined it.
 
 The specification aims at 30 minutes for CI, and that aim is missed (``ci_time_aim`` in
-``signoff/pending``): about 480 CPU-minutes of benches cannot end in 30 minutes on 8 cores, and the
+``signoff/pending``): about 300 CPU-minutes of benches cannot end in 30 minutes on 8 cores, and the
 plan still adds the flow and fault benches.
 
 Earlier runs
@@ -152,4 +153,8 @@ Earlier runs
      - throughput, with the lane split over two decks and a helper's runs on the machine
    * - de214b2
      - 66.4
-     - throughput, with the driver and slicer benches added (this page)
+     - throughput, with the driver and slicer benches added; every bench 1.4 to 1.9 times dearer
+       in CPU than in the run of a488655
+   * - a488655
+     - 42.4
+     - throughput (this page)

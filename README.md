@@ -26,7 +26,9 @@ both loops around it. It is a pre-layout design on predictive models.
 Figures come from the schematics (transistors in ngspice, no layout) and from the model, from the
 whole `signoff run signoff/lane.toml` of commit de214b2, run through `.ci/run` on a clean clone
 with an empty HOME (8 cores, 2026-12-21 19:38:20 to 20:44:46 UTC, exit 0, verdict `SIGNOFF OPEN`,
-29 of 35 spec items passed), unless a row names another run. A short run proves no low error rate:
+29 of 35 spec items passed), unless a row names another run. The whole run of commit a488655, which
+only widened the model's DFE sweep (20:56:39 to 21:39:01 UTC, exit 0, `SIGNOFF OPEN`, 29 of 35),
+gave the same figures. A short run proves no low error rate:
 the lane compares 512 symbols at each corner, so a count of zero errors bounds nothing below about
 2e-3. Rates from the model are estimates with its 1 mV rms noise and 0.3 ps rms jitter.
 
@@ -93,7 +95,7 @@ The model bench also trains a one-tap decision-feedback equaliser beside the pla
 tap swept from -100 to +100 mV. At the trained codes the tap is negative, because the peaking
 leaves a negative first post-cursor: -16.0 mV at ss_cold, where the eyes open from 94.2 / 86.7 mV to
 118.9 / 107.0 mV, and -9.5 mV at ss_hot, from 100.6 / 96.2 mV to 114.2 / 111.1 mV (model, upper /
-lower, aggressors at the worst skew; parameter files of the whole run of de214b2 with this sweep).
+lower, aggressors at the worst skew; model bench of the whole run of a488655).
 
 The eyes at the slicer input of the PRBS lane at ss_cold and tt, over both decks, with the slicers'
 clock crossings and thresholds marked, are `doc/img/eye_ss_cold.png` and `doc/img/eye_tt.png`, drawn
