@@ -897,3 +897,12 @@ Yosys with an assertion in ``mem.cc`` line 492, and the same pattern on a packed
 Verilator's MULTIDRIVEN warning (``make cells`` and ``make model``, 2026-12-21).
 Cause: both tools take such an array as one memory or one variable with several drivers.
 Fix: one register a gated clock.
+
+Strobe path unsettled at ss_hot with the wire loads doubled
+-----------------------------------------------------------
+With ``wscale = 2`` at ss_hot, successive ck edges at delay code 63 still differed by 0.76 ps in
+the strobe characterisation of the lane and model benches and by 0.37 ps in the strobe bench, at the
+end of the 2 to 2.4 ns that their decks give a code, so all three stopped (schematic, ``make
+wires`` and its reruns, 2026-12-21 18:10 to 18:56 UTC, doc/doubled_wires.rst).
+Cause: not examined; whether the delay line settles later or keeps drifting was not looked at.
+Fix: not made yet. The decks were not lengthened, because that would cost every CI run.
