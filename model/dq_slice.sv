@@ -47,7 +47,7 @@ module dq_slice (
     $display("model: %s loaded, %0d response steps, sample lag %0d cycles", path, response_length, sample_lag);
   end
 
-  dq_ctrl u_ctrl (
+  dq_logic u_ctrl (
     .clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .rx_clk2g, .rx_bits, .delay_code, .boost_code, .thr_code,
     .zq_cmp, .zq_clk, .zq_null, .zq_sel_pu, .zq_trim, .zp_code, .zn_code,
@@ -133,6 +133,6 @@ module dq_slice (
     if (out_of_reset)
       assert (!$isunknown({reg_rdata, rx_word, rx_valid, status, delay_code, boost_code, thr_code,
                            zq_clk, zq_null, zq_sel_pu, zq_trim, zp_code, zn_code, tx_word}))
-        else $error("dq_ctrl output unknown after reset");
+        else $error("logic output unknown after reset");
 
 endmodule

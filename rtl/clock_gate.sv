@@ -6,6 +6,10 @@ module clock_gate (
     output logic gated
 );
 
+`ifdef OPENROAD_CLKGATE
+    // the platform's integrated clock gate, through the flow's map
+    OPENROAD_CLKGATE u_icg (.CK(clk), .E(enable), .GCK(gated));
+`else
     logic enable_latched;
 
     // hold the enable through the high phase, as an integrated clock gate does
@@ -15,5 +19,6 @@ module clock_gate (
     end
 
     assign gated = clk & enable_latched;
+`endif
 
 endmodule

@@ -11,12 +11,6 @@ module dq_ctrl #(
     input  logic                reg_we,
     output logic [31:0]         reg_rdata,
 
-    input  logic [LANES-1:0]    rx_clk2g,
-    input  logic [16*LANES-1:0] rx_bits,
-    output logic [6*LANES-1:0]  delay_code,
-    output logic [3*LANES-1:0]  boost_code,
-    output logic [28*LANES-1:0] thr_code,
-
     input  logic                zq_cmp,
     output logic                zq_clk,
     output logic                zq_null,
@@ -25,8 +19,27 @@ module dq_ctrl #(
     output logic [5:0]          zp_code,
     output logic [5:0]          zn_code,
 
-    output logic [64*LANES-1:0] tx_word,
-    output logic [64*LANES-1:0] rx_word,
+    output logic                cmd_valid,
+    output logic [3:0]          cmd_lane,
+    output logic [2:0]          cmd_op,
+    output logic [7:0]          cmd_words,
+    output logic [3:0]          cmd_mask,
+    output logic                code_valid,
+    output logic [5:0]          code_target,
+    output logic [2:0]          code_boost,
+    output logic [27:0]         code_thr,
+    output logic                tx_prbs,
+    output logic [63:0]         tx_common,
+    output logic                rd_start,
+    output logic [3:0]          read_lane,
+
+    input  logic [LANES-1:0]    lane_ack,
+    input  logic [4*LANES-1:0]  lane_decision,
+    input  logic [13:0]         lane_count,
+    input  logic [LANES-1:0]    lane_flag,
+    input  logic [LANES-1:0]    lane_started,
+    input  logic [LANES-1:0]    lane_slip,
+
     output logic                rx_valid,
     output logic [7:0]          status
 );
@@ -59,7 +72,7 @@ module dq_ctrl #(
     logic [5:0]          lane_delay, lane_target;
     logic [7:0]          lane_height;
     logic [27:0]         lane_thr, lane_zero;
-    logic [13:0]         lane_count;
+    logic [2:0]          lane_boost;
 
     dq_regs #(.LANES(LANES)) u_regs (
         .clk(clk), .rst_n(core_rst_n),
@@ -76,9 +89,9 @@ module dq_ctrl #(
         .status(status), .busy(busy), .passed(passed), .failed(failed),
         .lane_mask(lane_mask), .train_time(train_time),
         .zn_code(zn_code), .zp_code(zp_code), .zq_trim(zq_trim),
-        .lane_delay(lane_delay), .lane_target(lane_target), .lane_boost(boost_code[3*lane_select +: 3]),
+        .lane_delay(lane_delay), .lane_target(lane_target), .lane_boost(lane_boost),
         .lane_height(lane_height), .lane_thr(lane_thr), .lane_zero(lane_zero),
-        .lane_count(lane_count)
+        .lane_count(lane_count), .lane_slip(lane_slip)
     );
 
     // sequencer
@@ -116,146 +129,75 @@ module dq_ctrl #(
     assign zn_code = zq_override ? zn_override : loop_zn;
 
     // read training
-    logic [LANES-1:0]    lane_req, lane_ack, lane_flag, lane_started;
-    logic [2:0]          lane_op;
-    logic [7:0]          lane_words;
-    logic [12:0]         lane_goal_a, lane_goal_b;
-    logic [4*LANES-1:0]  lane_decision;
-    logic [14*LANES-1:0] lane_counts;
-    logic [1:0]          tx_sel;
-    logic                arm_done;
-
-    read_train #(.LANES(LANES)) u_train (
-        .clk(clk), .rst_n(core_rst_n), .start(rt_start), .phase(rt_phase), .abort(abort),
-        .coarse_words(coarse_words), .edge_words(edge_words),
-        .done(rt_done), .fail(rt_fail), .fail_mask(rt_fail_mask),
-        .lane_req(lane_req), .lane_op(lane_op), .lane_words(lane_words),
-        .lane_goal_a(lane_goal_a), .lane_goal_b(lane_goal_b),
-        .lane_ack(lane_ack), .lane_decision(lane_decision), .lane_count(lane_counts),
-        .lane_flag(lane_flag),
-        .code_write(code_write), .thr_write(thr_write), .write_data(reg_wdata),
-        .delay_code(delay_code), .boost(boost_code), .thr(thr_code),
-        .read_lane(lane_select), .read_zero(lane_zero), .read_thr(lane_thr), .read_target(lane_target),
-        .read_height(lane_height), .read_count(lane_count),
-        .tx_sel(tx_sel), .arm_done(arm_done)
-    );
-
-    always_comb begin
-        lane_delay = '0;
-        for (int b = 5; b >= 0; b--)
-            lane_delay[b] = (b == 5) ? delay_code[6*lane_select + 5]
-                                     : lane_delay[b + 1] ^ delay_code[6*lane_select + b];
-    end
-
-    // lanes
-    logic [3:0]          rd_select;
-
-    for (genvar l = 0; l < LANES; l++) begin : g_lane
-        lane_rx u_lane (
-            .rst_n(rst_n), .clk2g(rx_clk2g[l]), .bits(rx_bits[16*l +: 16]),
-            .cmd_req(lane_req[l]), .cmd_op(lane_op), .cmd_words(lane_words),
-            .cmd_goal_a(lane_goal_a), .cmd_goal_b(lane_goal_b), .cmd_mask(measure_mask),
-            .ack(lane_ack[l]), .decision(lane_decision[4*l +: 4]), .count(lane_counts[14*l +: 14]),
-            .flag(lane_flag[l]),
-            .started(lane_started[l]),
-            .rd_select(rd_select), .rd_data(rx_word[64*l +: 64])
-        );
-    end
-
-    // Received words: once every lane has started on the marker, all lanes are
-    // read from entry 0 on, one entry a cycle, at a fixed lag behind the writes.
-    // The first read follows the synchroniser in the same cycle, because a cycle
-    // more would leave the read too close to the entry's next write.
+    logic [1:0]       tx_sel;
+    logic             arm_done;
     logic [LANES-1:0] started_sync;
-    logic [3:0]       rd_next;
-    logic             reading, first_read;
 
     sync_bits #(.WIDTH(LANES)) u_started_sync (
         .clk(clk), .rst_n(core_rst_n), .d(lane_started), .q(started_sync)
     );
 
-    assign first_read = arm_done && !reading && started_sync == '1;
-    assign rd_select  = reading ? rd_next : {3'b000, first_read};
-    assign rx_valid   = reading || first_read;
+    read_train #(.LANES(LANES)) u_train (
+        .clk(clk), .rst_n(core_rst_n), .start(rt_start), .phase(rt_phase), .abort(abort),
+        .coarse_words(coarse_words), .edge_words(edge_words),
+        .done(rt_done), .fail(rt_fail), .fail_mask(rt_fail_mask),
+        .cmd_valid(cmd_valid), .cmd_lane(cmd_lane), .cmd_op(cmd_op), .cmd_words(cmd_words),
+        .code_valid(code_valid), .code_target(code_target), .code_boost(code_boost), .code_thr(code_thr),
+        .lane_ack(lane_ack), .lane_decision(lane_decision),
+        .lane_flag(lane_flag), .lanes_started(started_sync),
+        .code_write(code_write), .thr_write(thr_write), .write_data(reg_wdata),
+        .read_lane(lane_select), .read_zero(lane_zero), .read_thr(lane_thr), .read_target(lane_target),
+        .read_boost(lane_boost), .read_height(lane_height),
+        .tx_sel(tx_sel), .arm_done(arm_done)
+    );
+
+    assign cmd_mask   = measure_mask;
+    assign read_lane  = lane_select;
+    assign lane_delay = lane_target;
+
+    // Received words: once every lane has started on the marker, all lanes read
+    // entry 0, then one entry a cycle, at a fixed lag behind their writes.
+    logic reading;
+
+    assign rd_start = arm_done && !reading && started_sync == '1;
 
     always_ff @(posedge clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
-            reading <= 1'b0;
-            rd_next <= '0;
-        end else if (!arm_done) begin
-            reading <= 1'b0;
-            rd_next <= '0;
-        end else if (reading) begin
-            rd_next <= {rd_next[2:0], rd_next[3]};
-        end else if (first_read) begin
-            reading <= 1'b1;
-            rd_next <= 4'b0010;
+            reading  <= 1'b0;
+            rx_valid <= 1'b0;
+        end else begin
+            reading  <= arm_done && (reading || rd_start);
+            rx_valid <= arm_done && (reading || rd_start);
         end
     end
 
     // ------------------------------------------------------------------
-    // Transmit words. One generator serves every lane. Its sequence is mapped once
-    // over a window of 228 bits, and lane l takes the 48 bits that start 12 * SLOT[l]
-    // bits into it, so every lane sends the same PRBS-15 at a lead of its own. The
-    // slots keep the lanes beside a lane, and the two on either side of it, at
-    // least 24 symbols apart. The generator stands at zero, which maps to no symbol
-    // bit, while another pattern is sent.
-    localparam int LEAD   = 12;
-    localparam int WINDOW = 48 + 15 * LEAD;
-    localparam logic [63:0] SLOT = {4'd9, 4'd3, 4'd15, 4'd11, 4'd6, 4'd1, 4'd10, 4'd13,
-                                    4'd4, 4'd7, 4'd12, 4'd2, 4'd5, 4'd8, 4'd14, 4'd0};
-
-    logic [2:0]  mode;
-    logic [1:0]  frame_count;
-    logic        prbs_on, prbs_was_on;
-    logic [63:0] common, common_q;
+    // Transmit pattern, a few gates after the registers. The lanes send the PRBS from
+    // their own generators and OR this word onto it; the PRBS maps to no symbol bit
+    // while another pattern is sent.
+    logic [2:0] mode;
+    logic [1:0] frame_count;
 
     always_comb begin
         if (training)
             mode = (tx_sel == 2'd3) ? 3'd7 : {1'b0, tx_sel};
         else
             mode = tx_mode;
-        prbs_on = mode == 3'd1;
+        tx_prbs = mode == 3'd1;
         case (mode)
-            3'd1:    common = '0;
-            3'd2:    common = (frame_count == 2'd0) ? MARKER : MIDDLE;
-            3'd3:    common = {tx_pattern, tx_pattern};
-            3'd7:    common = MARKER;
-            default: common = MIDDLE;
+            3'd1:    tx_common = '0;
+            3'd2:    tx_common = (frame_count == 2'd0) ? MARKER : MIDDLE;
+            3'd3:    tx_common = {tx_pattern, tx_pattern};
+            3'd7:    tx_common = MARKER;
+            default: tx_common = MIDDLE;
         endcase
     end
 
     always_ff @(posedge clk or negedge core_rst_n) begin
-        if (!core_rst_n) begin
+        if (!core_rst_n)
             frame_count <= '0;
-            prbs_was_on <= 1'b0;
-            common_q    <= MIDDLE;
-        end else begin
-            frame_count <= frame_count + 2'd1;
-            prbs_was_on <= prbs_on;
-            common_q    <= common;
-        end
-    end
-
-    logic [14:0]           tx_state, tx_state_next;
-    logic [WINDOW-1:0]     tx_seq;
-    logic [WINDOW/3*4-1:0] tx_mapped;
-
-    // No reset: the core clock runs in reset, where the pattern is the middle symbol.
-    always_ff @(posedge clk) begin
-        if (!prbs_on)
-            tx_state <= '0;
-        else if (!prbs_was_on)
-            tx_state <= 15'h7FFF;
         else
-            tx_state <= tx_state_next;
-    end
-
-    prbs15_ext #(.BITS(WINDOW), .STEP(48)) u_ext (.state(tx_state), .bits(tx_seq), .state_next(tx_state_next));
-    pam3_map #(.PAIRS(WINDOW / 3)) u_map (.bits(tx_seq), .word(tx_mapped));
-
-    for (genvar l = 0; l < LANES; l++) begin : g_tx
-        assign tx_word[64*l +: 64] = tx_mapped[16 * int'(SLOT[4*l +: 4]) +: 64] | common_q;
+            frame_count <= frame_count + 2'd1;
     end
 
 endmodule

@@ -49,7 +49,8 @@ module dq_regs #(
     input  logic [7:0]          lane_height,
     input  logic [27:0]         lane_thr,
     input  logic [27:0]         lane_zero,
-    input  logic [13:0]         lane_count
+    input  logic [13:0]         lane_count,
+    input  logic [LANES-1:0]    lane_slip
 );
 
     localparam logic [7:0] A_CTRL       = 8'h00;
@@ -66,6 +67,7 @@ module dq_regs #(
     localparam logic [7:0] A_THR_OVR    = 8'h13;
     localparam logic [7:0] A_ZERO_CODE  = 8'h14;
     localparam logic [7:0] A_COUNT      = 8'h15;
+    localparam logic [7:0] A_SLIP       = 8'h16;
 
     localparam logic [31:0]  ZQ_RESET      = 32'h0040_2020;
     localparam logic [31:0]  PATTERN_RESET = 32'h5555_5555;
@@ -202,6 +204,7 @@ module dq_regs #(
                 A_THR_OVR:    data = thr_word(lane_thr);
                 A_ZERO_CODE:  data = thr_word(lane_zero);
                 A_COUNT:      data = {18'd0, lane_count};
+                A_SLIP:       data = 32'(lane_slip);
                 default: begin
                     if (reg_addr[7:3] == 5'b00001)
                         data = {12'd0, timeouts[20*reg_addr[2:0] +: 20]};

@@ -1,20 +1,19 @@
-// Ternary PRBS checker, one chunk of 8 symbols a cycle
+// Ternary PRBS checker, one word of 32 symbols a cycle
 
 module pam3_prbs_chk (
     input  logic        clk,
-    input  logic [15:0] chunk,
+    input  logic [63:0] word,
     input  logic        sync,
-    input  logic        phase,
     input  logic        count_ones,
     output logic        mismatch,
-    output logic [15:0] counted
+    output logic [63:0] counted
 );
 
     // last 15 bits in time order, history[14] the oldest
     logic [14:0] history;
-    logic [26:0] seq;
-    logic [11:0] predicted, received;
-    logic [15:0] expected, diff;
+    logic [62:0] seq;
+    logic [47:0] predicted, received;
+    logic [63:0] expected, diff;
 
     function automatic logic [1:0] level(input logic [1:0] symbol);
         case (symbol)
@@ -32,44 +31,30 @@ module pam3_prbs_chk (
         return (v > 4'd4) ? v[2:0] - 3'd1 : v[2:0];
     endfunction
 
-    // extend the history by the 12 bits of this chunk
+    // extend the history by the 48 bits of this word
     always_comb begin
         for (int n = 0; n < 15; n++)
             seq[n] = history[14 - n];
-        for (int n = 15; n < 27; n++)
+        for (int n = 15; n < 63; n++)
             seq[n] = seq[n - 14] ^ seq[n - 15];
-        for (int n = 0; n < 12; n++)
+        for (int n = 0; n < 48; n++)
             predicted[n] = seq[15 + n];
-        for (int p = 0; p < 4; p++)
-            {received[3*p], received[3*p + 1], received[3*p + 2]} = demap(chunk[4*p +: 4]);
+        for (int p = 0; p < 16; p++)
+            {received[3*p], received[3*p + 1], received[3*p + 2]} = demap(word[4*p +: 4]);
     end
 
-    pam3_map #(.PAIRS(4)) u_map (.bits(predicted), .word(expected));
+    pam3_map #(.PAIRS(16)) u_map (.bits(predicted), .word(expected));
 
     // While synchronising, the history takes the received bits, so it runs free
-    // from the last chunk of the sync on.
-    always_ff @(posedge clk) begin
-        history[14:12] <= history[2:0];
-        for (int n = 0; n < 12; n++)
-            history[11 - n] <= sync ? received[n] : predicted[n];
-    end
+    // from the word of the sync on.
+    always_ff @(posedge clk)
+        for (int n = 0; n < 15; n++)
+            history[14 - n] <= sync ? received[33 + n] : predicted[33 + n];
 
-    assign diff     = chunk ^ expected;
+    assign diff     = word ^ expected;
     assign mismatch = |diff;
 
-    // Decisions to count, by slicer: ue, le, uo, lo in groups of four. Symbol 0
-    // comes from an odd slicer when phase is set.
-    logic [15:0] bits_in;
-
-    assign bits_in = count_ones ? chunk : diff;
-
-    always_comb begin
-        for (int j = 0; j < 4; j++) begin
-            counted[j]      = bits_in[4*j + (phase ? 3 : 1)];
-            counted[4 + j]  = bits_in[4*j + (phase ? 2 : 0)];
-            counted[8 + j]  = bits_in[4*j + (phase ? 1 : 3)];
-            counted[12 + j] = bits_in[4*j + (phase ? 0 : 2)];
-        end
-    end
+    // decisions, or their errors, in symbol order
+    assign counted = count_ones ? word : diff;
 
 endmodule

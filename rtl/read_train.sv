@@ -14,29 +14,29 @@ module read_train #(
     output logic [2:0]          fail,
     output logic [LANES-1:0]    fail_mask,
 
-    output logic [LANES-1:0]    lane_req,
-    output logic [2:0]          lane_op,
-    output logic [7:0]          lane_words,
-    output logic [12:0]         lane_goal_a,
-    output logic [12:0]         lane_goal_b,
+    output logic                cmd_valid,
+    output logic [3:0]          cmd_lane,
+    output logic [2:0]          cmd_op,
+    output logic [7:0]          cmd_words,
+    output logic                code_valid,
+    output logic [5:0]          code_target,
+    output logic [2:0]          code_boost,
+    output logic [27:0]         code_thr,
     input  logic [LANES-1:0]    lane_ack,
     input  logic [4*LANES-1:0]  lane_decision,
-    input  logic [14*LANES-1:0] lane_count,
     input  logic [LANES-1:0]    lane_flag,
+    input  logic [LANES-1:0]    lanes_started,
 
     input  logic                code_write,
     input  logic                thr_write,
     input  logic [31:0]         write_data,
-    output logic [6*LANES-1:0]  delay_code,
-    output logic [3*LANES-1:0]  boost,
-    output logic [28*LANES-1:0] thr,
 
     input  logic [3:0]          read_lane,
     output logic [27:0]         read_zero,
     output logic [27:0]         read_thr,
     output logic [5:0]          read_target,
+    output logic [2:0]          read_boost,
     output logic [7:0]          read_height,
-    output logic [13:0]         read_count,
 
     output logic [1:0]          tx_sel,
     output logic                arm_done
@@ -91,7 +91,7 @@ module read_train #(
         T_IDLE, T_ZERO_INIT, T_ZERO, T_COARSE_INIT, T_DENS, T_POINT,
         T_EDGE_INIT, T_EDGE_START, T_EDGE_UP, T_EDGE_DOWN,
         T_FINE_INIT, T_FINE, T_FINE_CENTRE,
-        T_ALIGN_MARK, T_ALIGN_CHECK, T_ALIGN_FLUSH, T_ALIGN_ARM, T_ALIGN_SEND,
+        T_ALIGN_MARK, T_ALIGN_CHECK, T_ALIGN_FLUSH, T_ALIGN_ARM, T_ALIGN_SEND, T_ALIGN_WAIT,
         T_MEASURE, T_MEASURE_DONE, T_UNWIND
     } step_t;
 
@@ -107,14 +107,26 @@ module read_train #(
     logic       all_finished;
     logic [5:0] flush_timer;
 
-    // lane handshakes: a request waits until the lane's delay has reached its target
-    logic [LANES-1:0] ack_sync, pending;
+    // A lane toggles its acknowledge once for each request that it was sent.
+    logic [LANES-1:0] issued;
 
-    sync_bits #(.WIDTH(LANES)) u_ack_sync (.clk(clk), .rst_n(rst_n), .d(lane_ack), .q(ack_sync));
+    // Each record's codes are the working copy of the codes that the lane holds. They
+    // have a reset, since RX_OVR applies them without any training.
+    logic [36:0]              codes_first;
+    logic [37*(LANES-1)-1:0] codes_rest;
+    logic [36:0] codes_head, codes_next;
+    logic [LANES-2:0] known;
 
-    // per-lane codes
-    logic [5:0]  target  [LANES];
-    logic [27:0] thr_r   [LANES];
+    localparam logic [36:0] RESET_CODES = {{4{7'd64}}, 3'd0, 6'd32};
+
+    // Decodes of the step and of the bisection's trial bit, a cycle late. A visit never
+    // comes in the cycle after they change, because it waits for base_fresh.
+    logic [6:0] trial_bit, next_bit, above_trial;
+    logic       edge_up;
+
+    // resent marker, and its wait
+    logic       resent;
+    logic [6:0] wait_timer;
 
     // ------------------------------------------------------------------
     // the visited lane's inputs
@@ -122,6 +134,9 @@ module read_train #(
     logic [27:0] thr_now;
     logic [5:0]  target_now;
     logic        outstanding;
+    logic        waiting_q, flag_q, base_fresh;
+    logic [27:0] base_q;
+    logic [3:0]  decision_q;
 
     // A register read shares the datapath's multiplexers while no step runs. Its
     // ring record is the head, because the idle ring turns to the selected lane.
@@ -131,38 +146,31 @@ module read_train #(
     assign selected = (step == T_IDLE) ? read_lane : lane;
 
     always_comb begin
-        decided_bits = lane_decision[4*selected +: 4];
-        thr_now      = thr_r[selected];
-        target_now   = target[selected];
-        outstanding  = pending[lane] || ack_sync[lane] != lane_req[lane];
-        read_count   = lane_count[14*selected +: 14];
+        decided_bits = decision_q;
+        thr_now      = codes_head[36:9];
+        target_now   = codes_head[5:0];
+        outstanding  = waiting_q;
         read_thr     = thr_now;
         read_target  = target_now;
+        read_boost   = codes_head[8:6];
         read_zero    = zero_known ? head[ZERO +: 28] : {4{7'd64}};
         read_height  = height_known ? head[HEIGHT +: 8] : 8'd0;
     end
 
-    // Goals of the ones counts: half of the decisions of one slicer, 6/16 of both
-    // upper slicers' and just under 10/16 of both lower slicers'.
-    assign lane_goal_a = (lane_op == OP_DENS) ? {1'b0, coarse_words, 3'b000} + {2'b00, coarse_words, 2'b00}
-                                              : {2'b00, coarse_words, 3'b000};
-    assign lane_goal_b = {1'b0, coarse_words, 4'b0000} + {3'b000, coarse_words, 2'b00} - 13'd1;
 
     // ------------------------------------------------------------------
     // arithmetic of one slicer
 
-    // One step of a bisection: keep or drop the trial bit, then try the next one.
-    function automatic logic [6:0] bisect(input logic [6:0] decided, input logic [2:0] bit_at,
-                                          input logic keep);
-        logic [6:0] kept;
-        kept = keep ? decided | (7'd1 << bit_at) : decided;
-        return (bit_at == 3'd0) ? kept : kept | (7'd1 << (bit_at - 3'd1));
+    // One step of a bisection: keep or drop the trial bit, then try the next one. The
+    // bit masks of the step come from registers (see below).
+    function automatic logic [6:0] bisect(input logic [6:0] decided, input logic keep);
+        return (keep ? decided | trial_bit : decided) | next_bit;
     endfunction
 
     // Bits above the trial bit of a distance, from the code it gave. A code clamped
     // at the DAC's end still yields them, and its trial bit reads 0.
-    function automatic logic [6:0] decided_of(input logic [6:0] distance, input logic [2:0] bit_at);
-        return distance & ~((7'd2 << bit_at) - 7'd1);
+    function automatic logic [6:0] decided_of(input logic [6:0] distance);
+        return distance & above_trial;
     endfunction
 
     // a code moved up or down by a distance, clamped to the DAC
@@ -171,6 +179,20 @@ module read_train #(
         logic [7:0] sum;
         sum = up ? {1'b0, base} + {1'b0, distance} : {1'b0, base} - {1'b0, distance};
         return !sum[7] ? sum[6:0] : (up ? 7'd127 : 7'd0);
+    endfunction
+
+    // Middle between the upper edge, span above the lower one, and the lower edge, kept
+    // below the origin, which never lies below code 0.
+    function automatic logic [6:0] centred(input logic [6:0] origin, input logic [6:0] span,
+                                           input logic [6:0] kept);
+        logic [8:0] half, sum;
+        half = 9'($signed({2'b00, span} - {2'b00, kept}) >>> 1);
+        sum  = {2'b00, origin} + half;
+        return sum[8] ? 7'd0 : (sum[7] ? 7'd127 : sum[6:0]);
+    endfunction
+
+    function automatic logic [7:0] lowest(input logic [7:0] a, input logic [7:0] b);
+        return (a < b) ? a : b;
     endfunction
 
     function automatic logic [5:0] coarse_delay(input logic [3:0] index);
@@ -203,15 +225,9 @@ module read_train #(
     logic [5:0]  target_next;
     logic        lane_fails;
 
-    // A visit waits for the lane's last count. One that changes the request's op
-    // or window also waits until no lane has a count outstanding, because the lanes
-    // read the op, the window and the goals while they count.
-    logic all_idle, same_request;
-
-    assign all_idle     = pending == '0 && ack_sync == lane_req;
-    assign same_request = request_op == lane_op && request_words == lane_words;
-    assign visit = step != T_IDLE && step != T_ALIGN_FLUSH
-                   && (step == T_UNWIND || (!outstanding && (!request || same_request || all_idle)));
+    // A visit waits for the lane's last count.
+    assign visit = step != T_IDLE && step != T_ALIGN_FLUSH && step != T_ALIGN_WAIT
+                   && (step == T_UNWIND || (!outstanding && base_fresh));
 
     // fields of the head record and of the candidates
     logic [27:0] zero, pick_thr, base, span_up;
@@ -260,18 +276,15 @@ module read_train #(
 
         span_up = region[27:0];
 
-        // Starting thresholds of a candidate: its density distances from the zero-trim
-        // codes. The final search starts from the centred thresholds of the chosen code.
-        for (int s = 0; s < 4; s++)
-            base[7*s +: 7] = final_search ? pick_thr[7*s +: 7]
-                                          : moved(zero[7*s +: 7], {1'b0, s % 2 == 0 ? chosen[11:6] : chosen[5:0]},
-                                                  s % 2 == 0);
+        base = base_q;
     end
 
     always_comb begin
         logic [6:0]  distance, decided, kept, origin;
         logic [7:0]  height, total;
-        logic        keep, up, clean, taken, last_point;
+        logic        keep, up, clean, taken, last_point, closed, lower;
+        logic [31:0] totals;
+
         logic [3:0]  low, high;
         logic [23:0] entry;
         logic [32:0] region_next;
@@ -284,7 +297,7 @@ module read_train #(
         request       = 1'b0;
         request_op    = OP_ONES;
         request_words = coarse_words;
-        boost_next    = boost[3*selected +: 3];
+        boost_next    = codes_head[8:6];
         target_next   = target_now;
         thr_next      = thr_now;
         lane_fails    = 1'b0;
@@ -292,6 +305,9 @@ module read_train #(
         last_point    = point == (sweep_down ? 4'd0 : 4'd15);
         height        = 8'hFF;
         taken         = 1'b0;
+        closed        = 1'b0;
+        lower         = 1'b0;
+        totals        = '0;
         low           = '0;
         high          = '0;
         entry         = '0;
@@ -307,7 +323,7 @@ module read_train #(
         // lower ones, from le
         for (int p = 0; p < 2; p++) begin
             distance     = p == 0 ? thr_now[6:0] - zero[6:0] : zero[13:7] - thr_now[13:7];
-            dens_kept[p] = bisect(decided_of(distance, sar), sar,
+            dens_kept[p] = bisect(decided_of(distance),
                                   p == 0 ? decided_bits[0] : !decided_bits[1]);
         end
 
@@ -321,7 +337,7 @@ module read_train #(
 
             T_ZERO: begin
                 for (int s = 0; s < 4; s++)
-                    thr_next[7*s +: 7] = bisect(decided_of(thr_now[7*s +: 7], sar), sar, decided_bits[s]);
+                    thr_next[7*s +: 7] = bisect(decided_of(thr_now[7*s +: 7]), decided_bits[s]);
                 request = sar != 3'd0;
                 if (sar == 3'd0) begin
                     head_next[ZERO +: 28] = thr_next;
@@ -432,27 +448,31 @@ module read_train #(
             // the smallest height of its four slicers and keeps the middle between
             // the edges of every slicer.
             T_EDGE_UP, T_EDGE_DOWN: begin
-                up = step == T_EDGE_UP;
+                up = edge_up;
                 for (int s = 0; s < 4; s++) begin
                     origin   = base[7*s +: 7];
                     distance = up ? thr_now[7*s +: 7] - origin : origin - thr_now[7*s +: 7];
-                    decided  = decided_of(distance, sar);
-                    keep     = !decided_bits[s] && distance[sar];
-                    kept     = bisect(decided, sar, keep);
+                    decided  = decided_of(distance);
+                    keep     = !decided_bits[s] && (distance & trial_bit) != 7'd0;
+                    kept     = bisect(decided, keep);
                     total    = {1'b0, span_up[7*s +: 7]} + {1'b0, kept};
-                    if (total < height)
-                        height = total;
+                    totals[8*s +: 8] = total;
+                    if (total == 8'd0)
+                        closed = 1'b1;
+                    if (total <= height_kept)
+                        lower = 1'b1;
                     if (sar != 3'd0)
                         thr_next[7*s +: 7] = moved(origin, kept, up);
                     else if (up)
                         thr_next[7*s +: 7] = moved(origin, 7'd64, 1'b0);
                     else
-                        thr_next[7*s +: 7] = moved(moved(origin, kept, 1'b0), total[7:1], 1'b1);
+                        thr_next[7*s +: 7] = centred(origin, span_up[7*s +: 7], kept);
                     if (up && sar == 3'd0)
                         span_next[7*s +: 7] = kept;
                 end
                 region_next = {5'd0, span_next};
-                taken = chosen[23] && height != 8'd0 && height > height_kept;
+                height = lowest(lowest(totals[7:0], totals[15:8]), lowest(totals[23:16], totals[31:24]));
+                taken  = chosen[23] && !closed && !lower;
 
                 if (sar != 3'd0 || up) begin
                     request       = 1'b1;
@@ -460,7 +480,7 @@ module read_train #(
                     request_words = edge_words;
                 end else if (final_search) begin
                     head_next[HEIGHT +: 8] = height;
-                    lane_fails = height == 8'd0;
+                    lane_fails = closed;
                 end else begin
                     if (taken) begin
                         head_next[PICK +: 2]      = candidate;
@@ -541,7 +561,7 @@ module read_train #(
                 request_words = '0;
             end
 
-            T_ALIGN_CHECK: lane_fails = !lane_flag[lane];
+            T_ALIGN_CHECK: lane_fails = !flag_q;
 
             T_ALIGN_ARM: begin
                 request       = 1'b1;
@@ -573,6 +593,58 @@ module read_train #(
     // head, and a start waits until lane 0's is.
     assign idle_turn = step == T_IDLE && !abort && lane != ((start || start_held) ? 4'd0 : read_lane);
 
+    // The results of the lane at the head in the next cycle are registered, so that a
+    // visit starts from flops. A result that arrives is seen one cycle later.
+    logic [3:0] lane_after;
+
+    assign lane_after = (visit || idle_turn) ? lane + 4'd1 : lane;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            waiting_q  <= 1'b0;
+            decision_q <= '0;
+            flag_q     <= 1'b0;
+        end else begin
+            waiting_q  <= issued[lane_after] != lane_ack[lane_after];
+            decision_q <= lane_decision[4*lane_after +: 4];
+            flag_q     <= lane_flag[lane_after];
+        end
+    end
+
+    // Starting thresholds of a candidate, from the record at the head in the next
+    // cycle: its density distances from the zero-trim codes, or in the final search
+    // the centred thresholds of the chosen code. They are stale for one cycle after
+    // the step or the candidate changes, and a visit waits for them.
+    logic [RECORD-1:0] record_after;
+    logic [23:0]       chosen_after;
+    logic [27:0]       base_after;
+
+    always_comb begin
+        record_after = (visit || idle_turn) ? ring[1] : ring[0];
+        chosen_after = top_at(record_after[TOPS +: 72], candidate);
+        for (int s = 0; s < 4; s++)
+            base_after[7*s +: 7] = final_search
+                ? record_after[PICK_THR + 7*s +: 7]
+                : moved(record_after[ZERO + 7*s +: 7],
+                        {1'b0, s % 2 == 0 ? chosen_after[11:6] : chosen_after[5:0]}, s % 2 == 0);
+    end
+
+    always_ff @(posedge clk) begin
+        base_q      <= base_after;
+        trial_bit   <= 7'd1 << sar;
+        next_bit    <= (sar == 3'd0) ? 7'd0 : 7'd1 << (sar - 3'd1);
+        above_trial <= ~((7'd2 << sar) - 7'd1);
+        edge_up     <= step == T_EDGE_UP;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            base_fresh <= 1'b0;
+        else
+            base_fresh <= step != T_IDLE && !visit_done && !abort;
+    end
+
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step         <= T_IDLE;
@@ -591,8 +663,8 @@ module read_train #(
             fail_mask    <= '0;
             tx_sel       <= TX_MIDDLE;
             arm_done     <= 1'b0;
-            lane_op      <= OP_ONES;
-            lane_words   <= '0;
+            resent       <= 1'b0;
+            wait_timer   <= '0;
             start_held   <= 1'b0;
             zero_known   <= 1'b0;
             height_known <= 1'b0;
@@ -605,10 +677,6 @@ module read_train #(
             if (visit) begin
                 if (lane_fails)
                     fail_mask[lane] <= 1'b1;
-                if (request) begin
-                    lane_op    <= request_op;
-                    lane_words <= request_words;
-                end
                 if (step == T_FINE && !visit_finished)
                     all_finished <= 1'b0;
             end
@@ -657,6 +725,7 @@ module read_train #(
                         PH_ALIGN: begin
                             tx_sel   <= TX_FRAME;
                             arm_done <= 1'b0;
+                            resent   <= 1'b0;
                             step     <= T_ALIGN_MARK;
                         end
                         default: step <= T_MEASURE;
@@ -667,6 +736,26 @@ module read_train #(
                 flush_timer <= flush_timer - 6'd1;
                 if (flush_timer == 6'd1)
                     step <= T_ALIGN_ARM;
+            end else if (step == T_ALIGN_WAIT) begin
+                // Done once every lane has started its words on the marker. A lane that
+                // missed it is armed again with all the others for one more marker,
+                // and a second miss names the lanes that have not started.
+                wait_timer <= wait_timer - 7'd1;
+                if (lanes_started == '1) begin
+                    done <= 1'b1;
+                    step <= T_IDLE;
+                end else if (wait_timer == 7'd1) begin
+                    arm_done <= 1'b0;
+                    if (!resent) begin
+                        resent <= 1'b1;
+                        step   <= T_ALIGN_ARM;
+                    end else begin
+                        fail      <= FAIL_NO_MARKER;
+                        fail_mask <= ~lanes_started;
+                        done      <= 1'b1;
+                        step      <= T_IDLE;
+                    end
+                end
             end else if (visit_done) begin
                 case (step)
                     T_ZERO_INIT: step <= T_ZERO;
@@ -763,10 +852,10 @@ module read_train #(
                     end
                     T_ALIGN_ARM: step <= T_ALIGN_SEND;
                     T_ALIGN_SEND: begin
-                        tx_sel   <= TX_MARKER;
-                        arm_done <= 1'b1;
-                        done     <= 1'b1;
-                        step     <= T_IDLE;
+                        tx_sel     <= TX_MARKER;
+                        arm_done   <= 1'b1;
+                        wait_timer <= 7'd64;
+                        step       <= T_ALIGN_WAIT;
                     end
 
                     T_MEASURE: step <= T_MEASURE_DONE;
@@ -802,100 +891,100 @@ module read_train #(
     end
 
     // ------------------------------------------------------------------
-    // Per-lane codes, written by a visit, or through the register window while no
-    // step runs, each lane through one clock gate
-    logic        code_load;
-    logic [5:0]  target_load;
-    logic [2:0]  boost_load;
-    logic [27:0] thr_load;
+    // Codes turn with the records. A window write waits until the ring has turned
+    // to the selected lane, then lands in the head record and goes to the lane.
+    logic        held_code, held_thr, applying, codes_turn, codes_clock;
+    logic [8:0]  held_code_data;
+    logic [27:0] held_thr_data;
+    logic [36:0] codes_applied;
 
-    // The reset values go through the shared load bus, so the registers need no reset of
-    // their own. Every gate stays open in reset to load them.
+    assign applying   = step == T_IDLE && !abort && !idle_turn && lane == read_lane
+                        && (held_code || held_thr);
+    assign codes_turn = visit || idle_turn;
+    assign codes_head = codes_first;
+    assign codes_next = {thr_next, boost_next, target_next};
+
     always_comb begin
-        code_load   = visit || (step == T_IDLE && (code_write || thr_write));
-        target_load = (step == T_IDLE && code_write) ? write_data[5:0] : target_next;
-        boost_load  = (step == T_IDLE && code_write) ? write_data[10:8] : boost_next;
-        thr_load    = (step == T_IDLE && thr_write)
-                      ? {write_data[30:24], write_data[22:16], write_data[14:8], write_data[6:0]}
-                      : thr_next;
-        if (!rst_n) begin
-            target_load = 6'd32;
-            boost_load  = '0;
-            thr_load    = {4{7'd64}};
-        end
+        codes_applied = codes_head;
+        if (held_code)
+            codes_applied[8:0] = held_code_data;
+        if (held_thr)
+            codes_applied[36:9] = held_thr_data;
     end
-
-    for (genvar l = 0; l < LANES; l++) begin : g_codes
-        logic        code_clock;
-        logic [5:0]  target_l;
-        logic [2:0]  boost_l;
-        logic [27:0] thr_l;
-
-        clock_gate u_gate (.clk(clk), .enable((code_load && selected == 4'(l)) || !rst_n), .gated(code_clock));
-
-        always_ff @(posedge code_clock) begin
-            target_l <= target_load;
-            boost_l  <= boost_load;
-            thr_l    <= thr_load;
-        end
-
-        assign target[l]          = target_l;
-        assign thr_r[l]           = thr_l;
-        assign boost[3*l +: 3]    = boost_l;
-        assign thr[28*l +: 28]    = thr_l;
-    end
-
-    // ------------------------------------------------------------------
-    // Delay walk: every lane moves one code toward its target every fourth cycle,
-    // in every mode, and its request goes out once it is there.
-    logic [1:0] walk;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            walk <= '0;
-        else
-            walk <= walk + 2'd1;
+        if (!rst_n) begin
+            held_code <= 1'b0;
+            held_thr  <= 1'b0;
+        end else begin
+            if (applying) begin
+                held_code <= 1'b0;
+                held_thr  <= 1'b0;
+            end
+            if (step == T_IDLE && code_write)
+                held_code <= 1'b1;
+            if (step == T_IDLE && thr_write)
+                held_thr <= 1'b1;
+        end
     end
 
-    for (genvar l = 0; l < LANES; l++) begin : g_walk
-        logic [5:0] now, goal;
-        logic       there;
+    // held data has no reset: it is read only while its flag is set
+    always_ff @(posedge clk) begin
+        if (step == T_IDLE && code_write)
+            held_code_data <= {write_data[10:8], write_data[5:0]};
+        if (step == T_IDLE && thr_write)
+            held_thr_data <= {write_data[30:24], write_data[22:16], write_data[14:8], write_data[6:0]};
+    end
 
-        always_comb begin
-            now = '0;
-            for (int b = 5; b >= 0; b--)
-                now[b] = (b == 5) ? delay_code[6*l + 5] : now[b + 1] ^ delay_code[6*l + b];
+    // the head has a gate of its own, so the other records need no hold multiplexer
+    logic codes_head_clock;
+
+    clock_gate u_codes_gate (.clk(clk), .enable(codes_turn), .gated(codes_clock));
+    clock_gate u_codes_head_gate (.clk(clk), .enable(codes_turn || applying), .gated(codes_head_clock));
+
+    // Records behind the head whose codes were never written carry the reset codes
+    // into it, so that only the head needs a reset.
+    always_ff @(posedge codes_head_clock or negedge rst_n) begin
+        if (!rst_n)
+            codes_first <= RESET_CODES;
+        else if (!codes_turn)
+            codes_first <= codes_applied;
+        else
+            codes_first <= known[0] ? codes_rest[36:0] : RESET_CODES;
+    end
+
+    always_ff @(posedge codes_clock or negedge rst_n) begin
+        if (!rst_n)
+            known <= '0;
+        else
+            known <= {1'b1, known[LANES-2:1]};
+    end
+
+    always_ff @(posedge codes_clock)
+        codes_rest <= {codes_next, codes_rest[37*(LANES-1)-1:37]};
+
+    // ------------------------------------------------------------------
+    // command and code buses, one lane a cycle
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cmd_valid  <= 1'b0;
+            code_valid <= 1'b0;
+            cmd_lane   <= '0;
+            issued     <= '0;
+        end else begin
+            cmd_valid  <= visit && request;
+            code_valid <= visit || applying;
+            cmd_lane   <= lane;
+            if (visit && request)
+                issued[lane] <= ~issued[lane];
         end
+    end
 
-        assign goal  = target[l];
-        assign there = now == goal;
-
-        always_ff @(posedge clk or negedge rst_n) begin
-            logic [5:0] next;
-
-            if (!rst_n) begin
-                next = '0;
-                delay_code[6*l +: 6] <= 6'd32 ^ 6'd16;
-                pending[l]  <= 1'b0;
-                lane_req[l] <= 1'b0;
-            end else begin
-                next = now;
-                if (walk == 2'd0 && now < goal)
-                    next = now + 6'd1;
-                else if (walk == 2'd0 && now > goal)
-                    next = now - 6'd1;
-                delay_code[6*l +: 6] <= next ^ (next >> 1);
-
-                if (abort) begin
-                    pending[l] <= 1'b0;
-                end else if (visit && lane == 4'(l) && request) begin
-                    pending[l] <= 1'b1;
-                end else if (pending[l] && there) begin
-                    pending[l]  <= 1'b0;
-                    lane_req[l] <= ~lane_req[l];
-                end
-            end
-        end
+    // bus data has no reset: a lane reads it only with its valid
+    always_ff @(posedge clk) begin
+        cmd_op     <= request_op;
+        cmd_words  <= request_words;
+        {code_thr, code_boost, code_target} <= applying ? codes_applied : codes_next;
     end
 
 endmodule

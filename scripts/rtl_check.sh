@@ -1,9 +1,9 @@
 #!/bin/sh
 # Synthesis checks of the controller logic
 #
-# Without an option: generic Yosys synthesis of dq_ctrl, which fails on any warning.
-# With --cells: mapping onto the ASAP7 cells in the steps of the stock flow's synthesis,
-# with the main modules kept apart, and the cell and flip-flop count of every module.
+# Without an option: generic Yosys synthesis of the whole logic, which fails on any warning.
+# With --cells: mapping of lane_rx and dq_ctrl onto the ASAP7 cells in the steps of the
+# stock flow's synthesis, and the cell and flip-flop count of every module.
 # With --table FILE: the same count from a Yosys stat report made earlier.
 set -eu
 
@@ -70,65 +70,89 @@ if [ "${1:-}" = "--cells" ]; then
         fi
     done
 
-    # The stock flow's worst-case corner (CORNER = WC) and its dont-use list
+    # The stock flow's worst-case corner (CORNER = WC), its dont-use list and its clock
+    # gate, with the defines that the flow's configuration sets
     lib_args=""
     for file in $libs; do
         lib_args="$lib_args -liberty $file"
     done
     dont_use="-dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*"
+    clkgate=$flow/platforms/asap7/yoSys/cells_clkgate_R.v
     printf '%s\n' 'set_driving_cell BUFx2_ASAP7_75t_R' 'set_load 3.898' > "$out/abc.constr"
 
-    # Map twice: flat, as the flow does, for the total, and with the main modules kept
-    # apart, for the count of each. Keeping them apart costs cells at their edges.
-    for run in flat modules; do
-        keep_cmds=""
-        if [ "$run" = modules ]; then
-            for module in lane_rx pam3_prbs_chk read_train dq_regs train_seq zq_loop; do
-                keep_cmds="$keep_cmds setattr -mod -set keep_hierarchy 1 $module*;"
-            done
-        fi
-        echo "rtl_check: mapping dq_ctrl onto ASAP7 cells ($run)" >&2
-        log=$out/cells_$run.log
-        if ! yosys -q -l "$log" -p "
-            read_slang $root/rtl/*.sv --top dq_ctrl --keep-hierarchy;
-            read_liberty -overwrite -setattr liberty_cell -lib $libs;
-            hierarchy -check -top dq_ctrl;
-            $keep_cmds
-            synth -run :fine;
-            flatten;
-            synth -top dq_ctrl -run fine:;
-            opt -purge;
-            extract_fa;
-            techmap -map $maps/cells_adders_R.v;
-            techmap;
-            opt -fast -purge;
-            techmap -map $maps/cells_latch_R.v;
-            dfflibmap -liberty $seq $dont_use;
-            opt;
-            setundef -zero;
-            abc -script $scripts/abc_area.script $lib_args $dont_use -constr $out/abc.constr;
-            splitnets;
-            opt_clean -purge;
-            hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L;
-            delete t:\$scopeinfo;
-            tee -q -o $out/cells_$run.txt stat $lib_args" >/dev/null 2>&1; then
-            echo "rtl_check: yosys failed, see $log" >&2
-            tail -20 "$log" >&2
-            exit 1
-        fi
+    # Map each block twice: flat, as the flow does, for the total, and with its main
+    # modules kept apart, for the count of each. Keeping them apart costs cells at
+    # their edges.
+    for block in lane_rx dq_ctrl; do
+        case $block in
+            lane_rx) kept="pam3_prbs_chk" ;;
+            dq_ctrl) kept="read_train dq_regs train_seq zq_loop" ;;
+        esac
+        for run in flat modules; do
+            keep_cmds=""
+            if [ "$run" = modules ]; then
+                for module in $kept; do
+                    keep_cmds="$keep_cmds setattr -mod -set keep_hierarchy 1 $module*;"
+                done
+            fi
+            echo "rtl_check: mapping $block onto ASAP7 cells ($run)" >&2
+            log=$out/cells_${block}_$run.log
+            if ! yosys -q -l "$log" -p "
+                read_liberty -overwrite -setattr liberty_cell -lib $libs;
+                read_slang -D OPENROAD_CLKGATE -D ASAP7_CELLS $root/rtl/*.sv $clkgate --top $block --keep-hierarchy;
+                hierarchy -check -top $block;
+                $keep_cmds
+                synth -run :fine;
+                flatten;
+                synth -top $block -run fine:;
+                opt -purge;
+                extract_fa;
+                techmap -map $maps/cells_adders_R.v;
+                techmap;
+                opt -fast -purge;
+                techmap -map $maps/cells_latch_R.v;
+                dfflibmap -liberty $seq $dont_use;
+                opt;
+                setundef -zero;
+                abc -script $scripts/abc_area.script $lib_args $dont_use -constr $out/abc.constr;
+                splitnets;
+                opt_clean -purge;
+                hilomap -singleton -hicell TIEHIx1_ASAP7_75t_R H -locell TIELOx1_ASAP7_75t_R L;
+                delete t:\$scopeinfo;
+                tee -q -o $out/cells_${block}_$run.txt stat $lib_args" >/dev/null 2>&1; then
+                echo "rtl_check: yosys failed, see $log" >&2
+                tail -20 "$log" >&2
+                exit 1
+            fi
+        done
+
+        cell_table "$out/cells_${block}_modules.txt" > "$out/cells_${block}_modules.table"
+        cell_table "$out/cells_${block}_flat.txt" > "$out/cells_${block}_flat.table"
+        echo "== $block"
+        sed 's/^\(cells\|flip_flops\|latches\) = /\1_by_module = /' "$out/cells_${block}_modules.table"
+        grep ' = ' "$out/cells_${block}_flat.table"
     done
 
-    cell_table "$out/cells_modules.txt" > "$out/cells_modules.table"
-    cell_table "$out/cells_flat.txt" > "$out/cells_flat.table"
-    sed 's/^\(cells\|flip_flops\|latches\) = /\1_by_module = /' "$out/cells_modules.table"
-    grep ' = ' "$out/cells_flat.table"
+    # The flow buffers every port bit, one cell each.
+    for block in lane_rx dq_ctrl; do
+        cells=$(awk '/^cells = / { print $3 }' "$out/cells_${block}_flat.table")
+        ports=$(yosys -q -p "read_slang -D OPENROAD_CLKGATE -D ASAP7_CELLS $root/rtl/*.sv $clkgate --top $block; hierarchy -top $block; select -count i:* o:*" 2>&1 | awk '/^[0-9]+ objects/ { print $1 }')
+        case "$cells$ports" in
+            ''|*[!0-9]*)
+                echo "rtl_check: no cell or port count for $block" >&2
+                exit 1
+                ;;
+        esac
+        echo "${block}_port_bits = $ports"
+        echo "${block}_cells = $((cells + ports))"
+    done
     exit 0
 fi
 
 # read and synthesise
-echo "rtl_check: synthesising dq_ctrl from $root/rtl"
+echo "rtl_check: synthesising dq_logic from $root/rtl"
 log=$out/synth.log
-if ! yosys -q -l "$log" -p "read_slang $root/rtl/*.sv --top dq_ctrl; synth -top dq_ctrl; stat; tee -o $out/stat.txt stat" >/dev/null 2>&1; then
+if ! yosys -q -l "$log" -p "read_slang $root/rtl/*.sv --top dq_logic; synth -top dq_logic; stat; tee -o $out/stat.txt stat" >/dev/null 2>&1; then
     echo "rtl_check: yosys failed, see $log" >&2
     tail -20 "$log" >&2
     exit 1

@@ -70,22 +70,23 @@ module bench_top;
   // the errors or the ones among the decisions that lane 0 counted for its last measurement,
   // tallied here from the bits its checker counted. Every ones count shows as op 0.
   int tally [4] = '{0, 0, 0, 0};
-  always @(posedge u_slice.rx_clk2g[0])
+  always @(posedge u_slice.u_ctrl.g_lane[0].u_lane.word_clock)
     if ($test$plusargs("trace")) begin
       if (u_slice.u_ctrl.g_lane[0].u_lane.starting)
         tally = '{0, 0, 0, 0};
       if (u_slice.u_ctrl.g_lane[0].u_lane.counting)
-        for (int s = 0; s < 4; s++)
-          for (int b = 0; b < 4; b++)
-            tally[s] += (u_slice.u_ctrl.g_lane[0].u_lane.chk_ones ? u_slice.u_ctrl.g_lane[0].u_lane.selected[4*s + b]
-                                                                  : u_slice.u_ctrl.g_lane[0].u_lane.counted[4*s + b]);
+        for (int s = 0; s < 4; s++) begin
+          automatic int c = s ^ (u_slice.u_ctrl.g_lane[0].u_lane.slip_symbols[0] ? 2 : 0);
+          if (!u_slice.u_ctrl.g_lane[0].u_lane.chk_ones || u_slice.u_ctrl.g_lane[0].u_lane.on[s])
+            tally[s] += int'(u_slice.u_ctrl.g_lane[0].u_lane.in_class[c]);
+        end
     end
 
   always @(posedge clk)
-    if ($test$plusargs("trace") && u_slice.u_ctrl.u_train.visit && u_slice.u_ctrl.u_train.lane == 0
-        && u_slice.u_ctrl.u_train.step != 0)
+    if ($test$plusargs("trace") && u_slice.u_ctrl.u_core.u_train.visit && u_slice.u_ctrl.u_core.u_train.lane == 0
+        && u_slice.u_ctrl.u_core.u_train.step != 0)
       $display("bench: %t counts op %0d lane 0 %0d %0d %0d %0d delay %0d boost %0d thresholds %0d %0d %0d %0d",
-               $realtime, u_slice.u_ctrl.g_lane[0].u_lane.chk_ones ? 0 : int'(u_slice.u_ctrl.lane_op),
+               $realtime, u_slice.u_ctrl.g_lane[0].u_lane.chk_ones ? 0 : int'(u_slice.u_ctrl.g_lane[0].u_lane.op),
                tally[0], tally[1], tally[2], tally[3],
                gray_to_binary(u_slice.delay_code[5:0]), u_slice.boost_code[2:0], u_slice.thr_code[6:0],
                u_slice.thr_code[13:7], u_slice.thr_code[20:14], u_slice.thr_code[27:21]);

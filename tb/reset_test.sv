@@ -1,4 +1,4 @@
-// Reset test of dq_ctrl
+// Reset test of the logic
 `timescale 1ps / 1ps
 
 module reset_test;
@@ -32,7 +32,7 @@ module reset_test;
     logic                rx_valid;
     logic [7:0]          status;
 
-    dq_ctrl #(.LANES(LANES)) dut (.*);
+    dq_logic #(.LANES(LANES)) dut (.*);
 
     // core clock 500 MHz, lane clocks 2 GHz at spread phases
     always #1000 clk = ~clk;

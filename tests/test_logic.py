@@ -187,7 +187,7 @@ def test_density_picks_of_an_empty_trace_fail():
         logic.density_picks([])
 
 
-# Transmit words: dq_ctrl in Icarus with TX_MODE 1 written after reset
+# Transmit words: the logic in Icarus with TX_MODE 1 written after reset
 TX_WORDS = 12
 TX_BENCH = """`timescale 1ps/1ps
 module tx_bench;
@@ -197,7 +197,7 @@ module tx_bench;
     logic [15:0] rx_clk2g = 0;
     logic [1023:0] tx_word;
 
-    dq_ctrl u_ctrl (
+    dq_logic u_logic (
         .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
         .reg_rdata(), .rx_clk2g(rx_clk2g), .rx_bits(256'd0), .delay_code(), .boost_code(),
         .thr_code(), .zq_cmp(1'b0), .zq_clk(), .zq_null(), .zq_sel_pu(), .zq_trim(), .zp_code(),
@@ -230,7 +230,7 @@ MIDDLE = int("01" * 32, 2)
 
 def tx_words(tmp_path, words=TX_WORDS):
     """Every printed tx_word, split into the 16 lanes' 64-bit words."""
-    print(f"test_logic: running dq_ctrl in Icarus for {words} transmit words")
+    print(f"test_logic: running the logic in Icarus for {words} transmit words")
     bench = tmp_path / "tx_bench.sv"
     bench.write_text(TX_BENCH.replace("WORDS", str(words)))
     image = tmp_path / "tx_bench.vvp"
