@@ -290,6 +290,9 @@ module read_train #(
         logic [32:0] region_next;
         logic [27:0] span_next;
         logic [6:0]  dens_kept [2];
+        logic [27:0] move_from, move_by, centred_thr;
+        logic [3:0]  move_up;
+        logic        move_on;
 
         head_next     = head;
         region_next   = region;
@@ -318,6 +321,11 @@ module read_train #(
         keep          = 1'b0;
         up            = 1'b0;
         total         = '0;
+        move_from     = zero;
+        move_by       = '0;
+        move_up       = 4'b0101;
+        move_on       = 1'b0;
+        centred_thr   = '0;
 
         // Density distances: one for both upper slicers, from ue, and one for both
         // lower ones, from le
@@ -354,8 +362,8 @@ module read_train #(
             T_COARSE_INIT: begin
                 boost_next  = '0;
                 target_next = coarse_delay(4'd0);
-                for (int s = 0; s < 4; s++)
-                    thr_next[7*s +: 7] = moved(zero[7*s +: 7], 7'd32, s % 2 == 0);
+                move_by = {4{7'd32}};
+                move_on = 1'b1;
                 head_next[TOPS + 23] = 1'b0;
                 head_next[TOPS + 47] = 1'b0;
                 head_next[TOPS + 71] = 1'b0;
@@ -365,8 +373,8 @@ module read_train #(
             end
 
             T_DENS: begin
-                for (int s = 0; s < 4; s++)
-                    thr_next[7*s +: 7] = moved(zero[7*s +: 7], dens_kept[s % 2], s % 2 == 0);
+                move_by = {dens_kept[1], dens_kept[0], dens_kept[1], dens_kept[0]};
+                move_on = 1'b1;
                 request    = 1'b1;
                 request_op = (sar == 3'd0) ? OP_ERR_ALIGN : OP_DENS;
             end
@@ -412,8 +420,8 @@ module read_train #(
                         lane_fails = region_next[32:28] == 5'd0;
                     end else begin
                         boost_next = code_index + 3'd1;
-                        for (int s = 0; s < 4; s++)
-                            thr_next[7*s +: 7] = moved(zero[7*s +: 7], 7'd32, s % 2 == 0);
+                        move_by    = {4{7'd32}};
+                        move_on    = 1'b1;
                         request    = 1'b1;
                         request_op = OP_DENS;
                     end
@@ -436,8 +444,10 @@ module read_train #(
 
             // The start point only resynchronises the checker; its counts are not used.
             T_EDGE_START: begin
-                for (int s = 0; s < 4; s++)
-                    thr_next[7*s +: 7] = moved(base[7*s +: 7], 7'd64, 1'b1);
+                move_from = base;
+                move_by   = {4{7'd64}};
+                move_up   = 4'b1111;
+                move_on   = 1'b1;
                 request       = 1'b1;
                 request_op    = OP_ERR_KEEP;
                 request_words = edge_words;
@@ -448,7 +458,10 @@ module read_train #(
             // the smallest height of its four slicers and keeps the middle between
             // the edges of every slicer.
             T_EDGE_UP, T_EDGE_DOWN: begin
-                up = edge_up;
+                up        = edge_up;
+                move_from = base;
+                move_up   = {4{up && sar != 3'd0}};
+                move_on   = sar != 3'd0 || up;
                 for (int s = 0; s < 4; s++) begin
                     origin   = base[7*s +: 7];
                     distance = up ? thr_now[7*s +: 7] - origin : origin - thr_now[7*s +: 7];
@@ -461,16 +474,14 @@ module read_train #(
                         closed = 1'b1;
                     if (total <= height_kept)
                         lower = 1'b1;
-                    if (sar != 3'd0)
-                        thr_next[7*s +: 7] = moved(origin, kept, up);
-                    else if (up)
-                        thr_next[7*s +: 7] = moved(origin, 7'd64, 1'b0);
-                    else
-                        thr_next[7*s +: 7] = centred(origin, span_up[7*s +: 7], kept);
+                    move_by[7*s +: 7]     = (sar != 3'd0) ? kept : 7'd64;
+                    centred_thr[7*s +: 7] = centred(origin, span_up[7*s +: 7], kept);
                     if (up && sar == 3'd0)
                         span_next[7*s +: 7] = kept;
                 end
                 region_next = {5'd0, span_next};
+                if (!move_on)
+                    thr_next = centred_thr;
                 height = lowest(lowest(totals[7:0], totals[15:8]), lowest(totals[23:16], totals[31:24]));
                 taken  = chosen[23] && !closed && !lower;
 
@@ -485,17 +496,18 @@ module read_train #(
                     if (taken) begin
                         head_next[PICK +: 2]      = candidate;
                         head_next[HEIGHT +: 8]    = height;
-                        head_next[PICK_THR +: 28] = thr_next;
+                        head_next[PICK_THR +: 28] = centred_thr;
                     end
                     if (candidate == 2'd2) begin
                         lane_fails = !taken && height_kept == 8'd0;
                     end else begin
                         boost_next  = next_candidate[22:20];
                         target_next = run_centre(next_candidate[19:16], next_candidate[15:12]);
-                        for (int s = 0; s < 4; s++)
-                            thr_next[7*s +: 7] = moved(zero[7*s +: 7],
-                                                       {1'b0, s % 2 == 0 ? next_candidate[11:6] : next_candidate[5:0]},
-                                                       s % 2 == 0);
+                        move_from = zero;
+                        move_by   = {1'b0, next_candidate[5:0], 1'b0, next_candidate[11:6],
+                                     1'b0, next_candidate[5:0], 1'b0, next_candidate[11:6]};
+                        move_up   = 4'b0101;
+                        move_on   = 1'b1;
                         request       = 1'b1;
                         request_op    = OP_ERR_ALIGN;
                         request_words = edge_words;
@@ -577,6 +589,11 @@ module read_train #(
 
             default: ;
         endcase
+
+        // one mover a slicer serves every step
+        if (move_on)
+            for (int s = 0; s < 4; s++)
+                thr_next[7*s +: 7] = moved(move_from[7*s +: 7], move_by[7*s +: 7], move_up[s]);
 
         head_next[REGION +: 33] = region_next;
         visit_finished = region_next[12];
@@ -891,49 +908,24 @@ module read_train #(
     end
 
     // ------------------------------------------------------------------
-    // Codes turn with the records. A window write waits until the ring has turned
-    // to the selected lane, then lands in the head record and goes to the lane.
-    logic        held_code, held_thr, applying, codes_turn, codes_clock;
-    logic [8:0]  held_code_data;
-    logic [27:0] held_thr_data;
+    // Codes turn with the records. A window write lands in the head record, which is
+    // the selected lane's while no step runs and the ring has turned to it, and goes to
+    // the lane; a write before the ring has arrived is ignored.
+    logic        applying, codes_turn, codes_clock;
     logic [36:0] codes_applied;
 
     assign applying   = step == T_IDLE && !abort && !idle_turn && lane == read_lane
-                        && (held_code || held_thr);
+                        && (code_write || thr_write);
     assign codes_turn = visit || idle_turn;
     assign codes_head = codes_first;
     assign codes_next = {thr_next, boost_next, target_next};
 
     always_comb begin
         codes_applied = codes_head;
-        if (held_code)
-            codes_applied[8:0] = held_code_data;
-        if (held_thr)
-            codes_applied[36:9] = held_thr_data;
-    end
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            held_code <= 1'b0;
-            held_thr  <= 1'b0;
-        end else begin
-            if (applying) begin
-                held_code <= 1'b0;
-                held_thr  <= 1'b0;
-            end
-            if (step == T_IDLE && code_write)
-                held_code <= 1'b1;
-            if (step == T_IDLE && thr_write)
-                held_thr <= 1'b1;
-        end
-    end
-
-    // held data has no reset: it is read only while its flag is set
-    always_ff @(posedge clk) begin
-        if (step == T_IDLE && code_write)
-            held_code_data <= {write_data[10:8], write_data[5:0]};
-        if (step == T_IDLE && thr_write)
-            held_thr_data <= {write_data[30:24], write_data[22:16], write_data[14:8], write_data[6:0]};
+        if (code_write)
+            codes_applied[8:0] = {write_data[10:8], write_data[5:0]};
+        if (thr_write)
+            codes_applied[36:9] = {write_data[30:24], write_data[22:16], write_data[14:8], write_data[6:0]};
     end
 
     // the head has a gate of its own, so the other records need no hold multiplexer
