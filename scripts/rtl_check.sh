@@ -133,18 +133,25 @@ if [ "${1:-}" = "--cells" ]; then
         grep ' = ' "$out/cells_${block}_flat.table"
     done
 
-    # The flow buffers every port bit, one cell each.
+    # The flow buffers every port bit but the clocks, one cell each.
     for block in lane_rx dq_ctrl; do
-        cells=$(awk '/^cells = / { print $3 }' "$out/cells_${block}_flat.table")
-        ports=$(yosys -q -p "read_slang -D OPENROAD_CLKGATE -D ASAP7_CELLS $root/rtl/*.sv $clkgate --top $block; hierarchy -top $block; select -count i:* o:*" 2>&1 | awk '/^[0-9]+ objects/ { print $1 }')
-        case "$cells$ports" in
-            ''|*[!0-9]*)
-                echo "rtl_check: no cell or port count for $block" >&2
-                exit 1
-                ;;
+        case $block in
+            lane_rx) clocks=2 ;;
+            dq_ctrl) clocks=1 ;;
         esac
-        echo "${block}_port_bits = $ports"
-        echo "${block}_cells = $((cells + ports))"
+        cells=$(awk '/^cells = / { print $3 }' "$out/cells_${block}_flat.table")
+        bits=$(awk '/ port bits$/ { print $1; exit }' "$out/cells_${block}_flat.txt")
+        for figure in "$cells" "$bits"; do
+            case "$figure" in
+                ''|*[!0-9]*)
+                    echo "rtl_check: no cell or port count for $block" >&2
+                    exit 1
+                    ;;
+            esac
+        done
+        echo "${block}_cells = $cells"
+        echo "${block}_port_buffers = $((bits - clocks))"
+        echo "${block}_cells_with_port_buffers = $((cells + bits - clocks))"
     done
     exit 0
 fi
