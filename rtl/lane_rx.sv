@@ -181,11 +181,10 @@ module lane_rx (
     // each slicer (each pair of upper or lower slicers in a density count) and
     // keeps whether it passed its goal; an error count keeps whether each slicer
     // erred, and counts the errors of the slicers in the mask.
-    logic [6:0]  increment, increment_q;
+    logic [6:0]  increment;
     logic [3:0]  erred, erred_q;
     logic        counted_q, window_end_q;
     logic [1:0]  part_q;
-    logic [12:0] goal_q;
 
     // Bit 4j + 1 of a word is the upper decision of symbol 2j, 4j its lower one, and
     // 4j + 3 and 4j + 2 those of symbol 2j + 1. Symbol 0 comes from an odd slicer when
@@ -215,32 +214,39 @@ module lane_rx (
         end
     end
 
-    // Goals of the ones counts: half of the decisions of one slicer, 6/16 of both
-    // upper slicers' and just under 10/16 of both lower slicers'.
-    logic [12:0] goal;
-
-    always_comb begin
-        if (op != OP_DENS)
-            goal = {2'b00, words, 3'b000};
-        else if (part == 2'd0)
-            goal = {1'b0, words, 3'b000} + {2'b00, words, 2'b00};
-        else
-            goal = {1'b0, words, 4'b0000} + {3'b000, words, 2'b00} - 13'd1;
-    end
-
-    // register the increment, then add it to the count a word later
-    always_ff @(posedge word_clock) begin
-        increment_q  <= increment;
-        erred_q      <= erred;
-        part_q       <= part;
-        goal_q       <= goal;
-    end
-
-    logic [13:0] count_word;
-    logic [3:0]  decision_word;
-    logic        last_of_part;
+    // A ones count adds, for each word, its ones less the goal's share of a word: half
+    // of the 16 decisions of one slicer, 6 of the 32 of both upper slicers, 10 of the
+    // 32 of both lower ones. A window passes its goal when the sum ends above 0 (at or
+    // above 0 for the lower slicers), so it starts at -1 or 0 and only its sign is read.
+    logic signed [7:0]  excess, excess_q;
+    logic signed [14:0] count_word, counted_sum;
+    logic [3:0]         decision_word;
+    logic               last_of_part;
 
     assign last_of_part = op == OP_DENS ? part_q == 2'd1 : (!chk_ones || part_q == 2'd3);
+
+    function automatic logic signed [14:0] window_start(input logic [1:0] of_part);
+        return (chk_ones && !(op == OP_DENS && of_part[0])) ? -15'sd1 : 15'sd0;
+    endfunction
+
+    always_comb begin
+        logic [4:0] share;
+        if (!chk_ones)
+            share = 5'd0;
+        else if (op != OP_DENS)
+            share = 5'd8;
+        else
+            share = part[0] ? 5'd20 : 5'd12;
+        excess = $signed({1'b0, increment}) - $signed({3'b000, share});
+    end
+
+    assign counted_sum = count_word + 15'(excess_q);
+
+    always_ff @(posedge word_clock) begin
+        excess_q <= excess;
+        erred_q  <= erred;
+        part_q   <= part;
+    end
 
     always_ff @(posedge word_clock or negedge rstw_n) begin
         if (!rstw_n) begin
@@ -257,12 +263,16 @@ module lane_rx (
             count_word    <= '0;
             decision_word <= '0;
         end else if (starting) begin
-            count_word    <= '0;
+            count_word    <= window_start(2'd0);
             decision_word <= '0;
         end else if (counted_q) begin
-            count_word <= (window_end_q && chk_ones && !last_of_part) ? '0 : count_word + 14'(increment_q);
-            if (window_end_q && chk_ones && {1'b0, count_word} + 15'(increment_q) > {2'b00, goal_q})
-                decision_word[op == OP_DENS ? {1'b0, part_q[0]} : part_q] <= 1'b1;
+            count_word <= counted_sum;
+            if (window_end_q && chk_ones) begin
+                if (!counted_sum[14])
+                    decision_word[op == OP_DENS ? {1'b0, part_q[0]} : part_q] <= 1'b1;
+                if (!last_of_part)
+                    count_word <= window_start(part_q + 2'd1);
+            end
             if (!chk_ones)
                 decision_word <= decision_word | erred_q;
         end
@@ -580,7 +590,7 @@ module lane_rx (
         if (!rstc_n)
             count <= '0;
         else
-            count <= (read_lane == lane_index) ? count_word : count_in;
+            count <= (read_lane == lane_index) ? count_word[13:0] : count_in;
     end
 
     // Transmit words: every lane sends the same PRBS-15 from a seed of its own, which
