@@ -191,22 +191,9 @@ module lane_rx (
     // the slip is odd, which swaps the even and odd slicers.
     localparam logic [7:0] POSITION = {2'd2, 2'd3, 2'd0, 2'd1};
 
-    logic [3:0] on, on_class;
+    logic [3:0] on;
     logic [4:0] in_class [4];
 
-    // ones among 16 decisions, added as a tree to keep the path short
-    function automatic logic [4:0] ones_of(input logic [15:0] decisions);
-        logic [1:0] twos [8];
-        logic [2:0] fours [4];
-        logic [3:0] eights [2];
-        for (int i = 0; i < 8; i++)
-            twos[i] = {1'b0, decisions[2*i]} + {1'b0, decisions[2*i + 1]};
-        for (int i = 0; i < 4; i++)
-            fours[i] = {1'b0, twos[2*i]} + {1'b0, twos[2*i + 1]};
-        for (int i = 0; i < 2; i++)
-            eights[i] = {1'b0, fours[2*i]} + {1'b0, fours[2*i + 1]};
-        return {1'b0, eights[0]} + {1'b0, eights[1]};
-    endfunction
 
     always_comb begin
         for (int s = 0; s < 4; s++) begin
@@ -217,16 +204,15 @@ module lane_rx (
             else
                 on[s] = mask[s];
         end
+        increment = '0;
         for (int c = 0; c < 4; c++) begin
-            logic [15:0] of_class;
+            in_class[c] = '0;
             for (int j = 0; j < 16; j++)
-                of_class[j] = counted[4*j + POSITION[2*c +: 2]];
-            in_class[c] = ones_of(of_class);
-            erred[c ^ {slip_symbols[0], 1'b0}] = of_class != 16'h0000;
-            on_class[c] = on[c ^ {slip_symbols[0], 1'b0}];
+                in_class[c] = in_class[c] + 5'(counted[4*j + POSITION[2*c +: 2]]);
+            erred[c ^ {slip_symbols[0], 1'b0}] = in_class[c] != 5'd0;
+            if (on[c ^ {slip_symbols[0], 1'b0}])
+                increment = increment + 7'(in_class[c]);
         end
-        increment = (7'(on_class[0] ? in_class[0] : 5'd0) + 7'(on_class[1] ? in_class[1] : 5'd0))
-                    + (7'(on_class[2] ? in_class[2] : 5'd0) + 7'(on_class[3] ? in_class[3] : 5'd0));
     end
 
     // A ones count adds, for each word, its ones less the goal's share of a word: half
@@ -254,8 +240,13 @@ module lane_rx (
             share = part[0] ? 5'd20 : 5'd12;
     end
 
-    // register the word's ones, then take them into the sum a word later
-    assign counted_sum = count_word + 15'(increment_q) - 15'(share_q);
+    // The word's ones are registered and taken into the sum a word later, which keeps
+    // the adders of the count off the path of the ones.
+    always_comb begin
+        logic signed [7:0] excess;
+        excess      = $signed({1'b0, increment_q}) - $signed({3'b000, share_q});
+        counted_sum = count_word + 15'(excess);
+    end
 
     always_ff @(posedge word_clock) begin
         increment_q <= increment;
