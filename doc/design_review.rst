@@ -8,7 +8,9 @@ from a second reading of the plan and the specification, in which nothing was si
 checked against the plan before it was entered here. DR-13 to DR-23 come from a review of the
 first transistor lane, its benches and a whole sign-off run of it, and of the parts of the plan
 that changed with them. DR-24 to DR-39 come from a review of the trained lane at five corners and
-of a whole sign-off run of it.
+of a whole sign-off run of it. DR-40 to DR-43 come from a review of the trimmed front end, the
+calibrated driver and the controller, with a whole sign-off run, small runs of the reviewers' own
+and a reading of the changed plan.
 
 The last column names the test or run that covers the finding. Where that test belongs to a part
 that is not built yet (the delay-step bench), the row says so, and the
@@ -392,3 +394,44 @@ prints them.
      - The amplifier bench's DC gain at every corner with the row ``amp_dc_gain`` (design notes),
        and the lane's least margin at the decision instants at every corner with the row
        ``decision_margin``, given per corner in the README.
+   * - DR-40
+     - high
+     - The lane logic ran entirely on the 2 GHz clock: the path from the 16-bit popcount through
+       the 14-bit count to the goal compare took 1.88 ns at the slow ASAP7 corner against 0.5 ns,
+       the latch-and-AND clock gates missed their gating checks, and the core's read_train path
+       took 3.14 ns against 2 ns, so no lane could count errors in silicon.
+     - Only the input register, the symbol slip and the gearbox run at 2 GHz; the checker,
+       counter, sequencer and marker search run on the lane's word clock with the word's ones
+       registered before the count; the core's visit starts from registered results, a
+       registered start of the edge search and registered bit masks; clock gates are the
+       platform's ICG cell.
+     - The flow benches ``flow`` (``dq_ctrl``) and ``flow_lane`` (``lane_rx``): setup and hold
+       slack at the slow and fast Liberty corners with a 5% derate; OpenSTA on the synthesised
+       netlists at the slow corner before routing (``doc/flow.rst``).
+   * - DR-41
+     - high
+     - The controller mapped to 39,530 ASAP7 cells as one block, which the flow could not route
+       within a CI run.
+     - Two blocks through the flow on their own: ``lane_rx``, hardened once and placed in each
+       slice, holding the lane's codes, counting state, transmit generator and output registers
+       with a sticky flag for its elastic buffer, and ``dq_ctrl`` on the core clock with a
+       broadcast command bus, a few result bits a lane and a chain of count registers.
+     - ``make cells`` per block (``doc/logic.rst``; the budgets are missed, ``logic_size`` in
+       ``signoff/pending``); the flow benches' figures per block; ``buffer_slip_dr41`` in the
+       logic bench; the flow's CPU in ``doc/ci_time.rst``.
+   * - DR-42
+     - medium
+     - DONE was raised in the step that sent the only marker, so one wrong symbol in a lane's
+       marker left that lane armed for ever while ``STATUS`` read DONE.
+     - DONE waits until every lane has started on the marker; after 64 cycles the lanes are armed
+       again and the marker is sent once more; a second miss ends in ``NO_MARKER`` naming the
+       lanes.
+     - Logic bench cases ``marker_once_dr42`` and ``marker_twice_dr42``.
+   * - DR-43
+     - medium
+     - The Icarus reset test passed with the reset removed from read_train's ``start_held``,
+       because Icarus takes ``if (x)`` as false.
+     - A list from Yosys of every flip-flop without a reset, compared with the committed list
+       ``rtl/reset_free.txt`` of those written before they are read, each with its reason.
+     - The reset list check in the logic bench, and its planted patch
+       ``tests/faults/start_held_reset.patch`` on a copy, which it must catch.

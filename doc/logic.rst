@@ -1,17 +1,19 @@
 Controller logic
 ================
 
-The controller ``dq_ctrl`` is synthesisable SystemVerilog for 16 lanes (parameter ``LANES``). It
-calibrates the driver impedance, trains the receiver of every lane, sends the slice's own transmit
-words and delivers the received words of all lanes aligned to one another. The core runs on
-``clk`` at 500 MHz. Each lane assembles and checks its symbols on its own 2 GHz clock
-(``rx_clk2g``), eight symbols a cycle. Only the lane's results cross to the core, by handshake,
-and its received words cross through a 4-entry elastic buffer.
+The logic of the slice is synthesisable SystemVerilog for 16 lanes (parameter ``LANES``) in two
+blocks that go through the OpenROAD flow on their own. ``lane_rx`` is one lane's block, hardened
+once and placed in each DQ slice beside its demux. It assembles, checks and counts the lane's
+symbols, holds the lane's codes, sends the lane's transmit words and delivers its received words.
+``dq_ctrl`` runs on the 500 MHz core clock only. It holds the register block, the sequencer with
+its time-outs, the ZQ loop and the read training that the lanes share, and it talks to the lanes
+over one broadcast command bus and a few result bits from each lane. ``dq_logic`` joins the two
+with wires alone and has the ports that the slice model and the memory controller see.
 
 Training is done by one update datapath in the core. It visits the lanes one a cycle, updates the
-four thresholds of the visited lane from that lane's last measurement, and sends the lane its
-next measurement at once, so the lanes' measurement windows are staggered by one cycle each and
-the visits add no time to training.
+four thresholds of the visited lane from that lane's last measurement and sends the lane its next
+measurement at once, so the lanes' measurement windows are staggered by one cycle each and the
+visits add no time to training.
 
 The sources are in ``rtl/``, one module a file. You can check them with these targets:
 
@@ -22,20 +24,22 @@ The sources are in ``rtl/``, one module a file. You can check them with these ta
    * - Target
      - What it does
    * - ``make rtl``
-     - Reads the sources into Yosys with ``read_slang``, synthesises ``dq_ctrl`` with the generic
+     - Reads the sources into Yosys with ``read_slang``, synthesises ``dq_logic`` with the generic
        library and fails on any warning other than ABC's note that a cone holds no flip-flop.
    * - ``make cells``
-     - Maps ``dq_ctrl`` onto the ASAP7 cells in the steps of the stock flow's synthesis and
-       prints the cell, flip-flop and latch counts (see `Cell count`_).
+     - Maps ``lane_rx`` and ``dq_ctrl`` onto the ASAP7 cells in the steps of the stock flow's
+       synthesis and prints the cell, flip-flop and latch counts (see `Cell count`_).
    * - ``make reset-test``
      - The reset test in Icarus (see `Reset test`_).
    * - ``make logic``
      - The self-checking logic bench on the model, then the reset test (see `Logic bench`_).
+   * - ``make flow``, ``make flow-lane``
+     - ``dq_ctrl`` or ``lane_rx`` through the stock OpenROAD flow (see ``doc/flow.rst``).
 
 Ports
 -----
 
-Every lane occupies a fixed slice of each bus. In the table, ``l`` is the lane (0 to 15) and
+The ports of ``dq_logic`` are those of the slice. In the table, ``l`` is the lane (0 to 15) and
 ``s`` the slicer: 0 upper even (ue), 1 lower even (le), 2 upper odd (uo), 3 lower odd (lo).
 
 .. list-table::
@@ -47,8 +51,8 @@ Every lane occupies a fixed slice of each bus. In the table, ``l`` is the lane (
      - Use
    * - ``clk``
      - in
-     - Core clock, 500 MHz. Every core output is driven from core flip-flops and changes after
-       its rising edge.
+     - Core clock, 500 MHz. Every output except ``rx_clk2g``'s own results changes after its
+       rising edge.
    * - ``rst_n``
      - in
      - Asynchronous reset, active low. It is released synchronously inside each clock domain.
@@ -71,10 +75,10 @@ Every lane occupies a fixed slice of each bus. In the table, ``l`` is the lane (
      - Strobe delay, Gray code, registered.
    * - ``boost_code[3*l +: 3]``
      - out
-     - Amplifier peaking code.
+     - Amplifier peaking code, registered.
    * - ``thr_code[28*l + 7*s +: 7]``
      - out
-     - Threshold DAC code of slicer ``s``.
+     - Threshold DAC code of slicer ``s``, registered.
    * - ``zq_cmp``
      - in
      - ZQ comparator output, 1 while the selected leg is weaker than its reference. It must
@@ -90,10 +94,12 @@ Every lane occupies a fixed slice of each bus. In the table, ``l`` is the lane (
      - Driver pull-up and pull-down codes.
    * - ``tx_word[64*l +: 64]``
      - out
-     - Transmit word of lane ``l`` for one ``clk`` cycle, 32 symbols.
+     - Transmit word of lane ``l`` for one ``clk`` cycle, 32 symbols, from a register of its
+       lane block.
    * - ``rx_word[64*l +: 64]``
      - out
-     - Received word of lane ``l``. All lanes hold words sent in the same cycle.
+     - Received word of lane ``l``, from a register of its lane block. All lanes hold words sent
+       in the same cycle.
    * - ``rx_valid``
      - out
      - ``rx_word`` holds a new set of received words.
@@ -105,39 +111,80 @@ Symbol ``i`` of a 64-bit word is bits ``[2i+1:2i]``, symbol 0 the earliest, in t
 ``{upper, lower}``: +1 is ``2'b11``, 0 is ``2'b01`` and -1 is ``2'b00``. A received ``2'b10`` is
 a bubble and counts as an error on the slicer that is wrong.
 
+The two blocks meet over these buses, every one of them driven from core-clock registers except
+where the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 52
+
+   * - Bus
+     - From
+     - Use
+   * - ``cmd_valid``, ``cmd_lane[3:0]``, ``cmd_op[2:0]``, ``cmd_words[7:0]``, ``cmd_mask[3:0]``
+     - ``dq_ctrl``
+     - A measurement for lane ``cmd_lane``: its kind (see `Lane measurements`_), its window in
+       words and the slicers whose errors it counts. The lane keeps the fields until its
+       acknowledge.
+   * - ``code_valid``, ``code_target[5:0]``, ``code_boost[2:0]``, ``code_thr[27:0]``
+     - ``dq_ctrl``
+     - New codes for lane ``cmd_lane``.
+   * - ``tx_prbs``, ``tx_common[63:0]``
+     - ``dq_ctrl``
+     - The transmit pattern, a few gates after registers (see `Transmit words`_).
+   * - ``rd_start``, ``read_lane[3:0]``
+     - ``dq_ctrl``
+     - The first read of the elastic buffers, a few gates after registers; the lane whose count
+       the register window reads.
+   * - ``lane_ack``, ``lane_decision[3:0]``, ``lane_flag``, ``lane_slip``
+     - each lane
+     - The acknowledge of its last measurement (a level that toggles once for each request),
+       its four decisions, whether its alignment verified, and its sticky buffer flag.
+   * - ``lane_started``
+     - each lane
+     - Set by a word-clock register when the lane has written the marker; ``dq_ctrl``
+       synchronises it with two flip-flops.
+   * - ``count_in[13:0]``, ``count[13:0]``
+     - lane to lane
+     - The counts pass through one register a lane from lane 0 to lane 15 and on to ``dq_ctrl``;
+       the lane that ``read_lane`` names puts in its own count.
+   * - ``lane_index[3:0]``
+     - tied at the top
+     - The lane's number, which sets its transmit seed and the commands it takes.
+
 Clocks and reset
 ----------------
 
 You must hold ``rst_n`` low for at least 8 ``clk`` cycles with ``clk`` and every ``rx_clk2g``
-running. Each lane releases its own reset two ``rx_clk2g`` edges after ``rst_n`` rises and
-starts its chunk counter there. The lane and core clocks have the same frequency (a lane's word
-rate and ``clk``), while their phase is arbitrary and may differ from lane to lane.
+running. The core releases its reset two ``clk`` edges after ``rst_n`` rises, and each lane
+releases its 2 GHz domain two ``rx_clk2g`` edges after it and its word domain two word-clock edges
+after that. The lane and core clocks have the same word rate, while their phase is arbitrary and
+may differ from lane to lane.
 
-Every flip-flop that can reach an output has a reset, except the storage of the elastic buffers,
-the ring of training records and the transmit generator's state, which are covered by other
-means: an entry of the buffer reaches ``rx_word`` only through a read select that is reset, a
-ring record is written in each stage before that stage reads it (and a read of ``ZERO_CODE`` or
-of the eye height shows a constant until its field is written), and the generator stands at
-zero while the middle symbol is sent, which is the case in reset while ``clk`` runs.
+A lane has three clocks. Only its 16-bit input register, the symbol slip and the 1:4 gearbox run
+at 2 GHz. The word clock is the 2 GHz clock divided by 4 in the lane; its divider flip-flop runs on
+the falling edge, so the word clock rises half a lane cycle after the gearbox has taken the
+fourth chunk of a word and before any gearbox flip-flop changes again, and its generated clock is
+defined on the inverter ``u_word_clock`` after the divider. The checker, the counter, the lane's
+sequencer, the marker search and the writes of the elastic buffer run on the word clock. The codes,
+the delay walk, the results, the transmit generator and the reads of the elastic buffer run on
+the core clock. The word domain's slip and order controls reach the gearbox through 2 GHz copies,
+and the word domain waits two words for the gearbox to settle after it changes them.
 
-Each lane runs on one clock. Its flip-flops take ``rx_clk2g`` or a copy of it gated by a clock
-gate, so a lane needs no generated clock. The core has its own clock gates on the per-lane code
-registers, on each register of the register block and on the ring. Every clock gate is written in
-RTL as a latch that holds its enable while the clock is low and an AND of the clock with the
-latched enable (``clock_gate``), which Yosys maps onto a ``DLLx1`` latch and an ``AND2x2`` cell.
-The stock flow lists the kit's ``ICG`` cells as cells not to use, so no ``ICG`` cell is placed. The
-gates of the code registers and of the register block stay open while reset is asserted, and their
-flip-flops then load their reset values from the shared load data, so they need no reset or hold
-multiplexer of their own. They are reset on the first ``clk`` edge after ``rst_n`` falls rather
-than at once.
+Every flip-flop that can reach an output has a reset, except those in ``rtl/reset_free.txt``,
+each with the reason it needs none (see `Reset list`_). The clock gates are the platform's ICG
+cell in the flow (``OPENROAD_CLKGATE``) and a latch with an AND gate in simulation
+(``clock_gate``). The gates of ``dq_ctrl``'s register block and of a lane's code registers stay
+open while reset is asserted, and their flip-flops then load their reset values from the shared
+load data, so they need no reset or hold multiplexer of their own.
 
 Clock domains
 -------------
 
-The core clock and the 16 lane clocks are asynchronous to one another. Besides the two-flop
-synchronisers of each lane's request and acknowledge and of the lanes' started flags, the
-following signals cross between them, and each is stable when it is sampled, so its paths are
-false paths for timing:
+Every crossing between the core clock and a lane's clocks is inside ``lane_rx``, except the
+started flags, which ``dq_ctrl`` synchronises. Besides the two-flop synchronisers of each lane's
+request and acknowledge, of its count of written words and of the started flags, these signals
+cross, each stable when it is sampled. The flow bounds their paths by their data delay (``doc/flow.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -145,48 +192,47 @@ false paths for timing:
 
    * - Signal
      - Why it is stable
-   * - ``lane_op``, ``lane_words``, ``lane_goal_a``, ``lane_goal_b``
-     - The core changes them only while no lane has a measurement outstanding, and every lane
-       reads them from its request to its acknowledge.
-   * - ``WINDOW[19:16]``, the ``MEASURE`` mask
-     - A register, which you must not write while a ``MEASURE`` runs.
-   * - lane decisions, count and flag
-     - Held by the lane from its acknowledge until its next request, and read by the core after
-       the acknowledge has crossed.
-   * - entries of the elastic buffer, to ``rx_word``
-     - An entry is read from 2 to 6 ns after its last chunk was written and 2 ns or more
-       before its next write begins (see `Received words`_).
+   * - Command fields, core to word clock
+     - The lane loads them when its command arrives and holds them until its acknowledge, and the
+       request follows them through a two-flop synchroniser.
+   * - Decisions, count and flag, word to core clock
+     - Held by the word side from its acknowledge until its next request, and loaded into the
+       core-clock result registers when the synchronised acknowledge changes.
+   * - Entries of the elastic buffer, to ``rx_word``
+     - An entry is read 4 to 6.5 ns after it was written and 1.5 ns or more before its next
+       write (see `Received words`_).
 
 Received words
 --------------
 
 Each lane's received words cross to the core through a 4-entry elastic buffer of 64 bits an
-entry, without flow control, because both clocks run at 500 MHz. The lane writes each 16-bit
-quarter of an entry straight from its slipped symbols, through a clock gate of its own, so the
-buffer needs no word register in front of it and no multiplexer at its inputs. Its 16 gates
-each load one quarter; a write to one entry therefore goes through four gates, one a lane cycle.
+entry, without flow control, because both clocks run at the same word rate. Each entry is loaded
+through a clock gate of its own from the word register that the checker also reads.
 
-At the end of alignment every lane is armed. The first chunk of the single marker that the core
-then sends starts the lane's writes at entry 0, and the marker's second chunk raises the lane's
-started flag. The lane keeps writing one entry a word in a circle. The core synchronises the
-16 started flags with two flip-flops and, in the cycle in which all of them have arrived, reads
-entry 0 of every lane, then one entry a cycle in the same circle. From then on the read pointer
-runs a fixed lag behind every write pointer, so no pointer is synchronised back. ``rx_valid``
-is high in every cycle from the first read on, and the first word that it marks on every lane is
-the marker.
+At the end of alignment every lane is armed. The first word that equals the marker, after the
+single marker that the core then sends, is written to entry 0, raises the lane's started flag and
+starts the writes, one entry a word in a circle. ``dq_ctrl`` synchronises the 16 started flags
+with two flip-flops and, in the cycle in which all of them have arrived, raises ``rd_start``. Every
+lane then reads entry 0 into its ``rx_word`` register at the next core edge and one entry a cycle
+after it in the same circle. From then on the read pointer runs a fixed lag behind every write
+pointer, so no pointer is synchronised back. ``rx_valid`` is high in every cycle from the first
+read on, and the first word that it marks on every lane is the marker.
 
-The lag follows from the timing of the flag. The flag rises with the second chunk, 1.0 ns before
-the entry is complete. The core reads entry 0 in a window that starts 2 to 4 ns after the flag
-rises and lasts 2 ns, so its read begins at least 1.0 ns after the last lane has completed the
-entry, and ends at least 1.5 ns, less the skew between lanes, before the first lane writes the
-entry again, 8 ns after it began it. The lanes start their words on the same marker and differ
-only by the phase of their lane clocks, less than 0.5 ns. The loop from ``tx_word`` through the
-channel to the lanes must be shorter than 32 ``clk`` cycles, because the core sends the middle
-symbol for 32 cycles before it arms the lanes, so that no marker of the frame is still in
-flight.
+The lag follows from the timing of the flag. The read of entry 0 comes at the third core edge
+after the last lane has written it, 4 to 6 ns later, and the lanes differ by less than 0.5 ns,
+so every read falls 4 to 6.5 ns after its entry was written and 1.5 ns or more before its next
+write, 8 ns after the last one. The loop from ``tx_word`` through the channel to the lanes must be
+shorter than 32 ``clk`` cycles, because the core sends the middle symbol for 32 cycles before it
+arms the lanes, so that no marker of the frame is still in flight. If a lane has not started 64
+cycles after the marker was sent, the core arms every lane again and sends the marker once more; a
+second miss ends training in ``NO_MARKER`` with the lanes that did not start named.
 
-The buffer has no flow control, so it has no overflow to report. It relies on the two clocks
-having the same frequency, as they do when the strobe comes from the same source as ``clk``.
+Each lane watches its buffer. It synchronises its count of written words to the core clock and
+compares it, at every read, with the count of words read. The distance is 1 to 3 words while the
+lag stays within its range, and a distance outside it raises the lane's sticky flag in ``SLIP``.
+Because the synchroniser takes 2 to 4 ns, the flag rises for certain once the lag falls below 2 ns
+or passes 10 ns, and never while it stays within 4 to 8 ns; the buffer loses words when the lag
+leaves 0 to 8 ns. Arming the lane clears the flag.
 
 Transmit words
 --------------
@@ -221,29 +267,29 @@ in either slicer order, so the marker search could settle on the wrong one; the 
 symbol makes it differ under the wrong order wherever it starts. The mapping of three bits to two
 symbols is that of the datasheet, with the first bit of the three as the most significant.
 
-One generator of 15 flip-flops serves all lanes, with no word register. Its sequence is
-extended over a window of 228 bits and mapped to symbols once, and lane ``l`` takes the 32
-symbols that start ``8 * SLOT[l]`` symbols into the window, so it runs ``12 * SLOT[l]`` bits ahead
-of lane 0. For lanes 0 to 15, ``SLOT`` is 0, 14, 8, 5, 2, 12, 7, 4, 13, 10, 1, 6, 11, 15, 3 and 9,
-which keeps a lane's neighbours, and the lanes two away from it, at least 24 symbols apart along
-the sequence. Every lane therefore sends the same PRBS-15 at a phase of its own, and its checker
-locks to it as to any other phase.
-
-The generator stands at zero while another pattern is sent, and zero maps to no symbol bit, so
-that pattern, which is common to all lanes, is simply ORed onto the mapped bits. ``tx_word``
-follows a change of pattern one cycle later, and the first PRBS word after a change is the
-seed's.
+Each lane has its own generator of 15 flip-flops, and ``dq_ctrl`` sends every lane the pattern
+bits that are common to all (``tx_common``) and whether the PRBS runs (``tx_prbs``). A lane
+seeds its generator from its lane number when the PRBS begins, with the state that lies
+``12 * SLOT[l]`` bits ahead of ``0x7FFF``. For lanes 0 to 15, ``SLOT`` is 0, 14, 8, 5, 2, 12, 7, 4,
+13, 10, 1, 6, 11, 15, 3 and 9, which keeps a lane's neighbours, and the lanes two away from it, at
+least 24 symbols apart along the sequence. Every lane therefore sends the same PRBS-15 at a phase
+of its own, and its checker locks to it as to any other phase. The generator stands at zero while
+another pattern is sent, and zero maps to no symbol bit, so the common pattern is simply ORed
+onto the mapped bits. ``tx_word`` follows a change of pattern one cycle later, and the first PRBS
+word after a change is the seed's.
 
 Registers
 ---------
 
 All registers are 32 bits wide. Fields not listed read 0 and ignore writes. ``W1S`` marks a bit
 that starts an action when you write 1 and always reads 0. The registers from 0x10 on form a
-window onto the lane that ``LANE_SEL`` selects. Read and write them while ``STATUS`` is not busy,
-because during a training or a measurement the window shares its multiplexers with the update
-datapath, and a write to ``LANE_OVR`` or ``THR_OVR`` is then ignored. ``ZERO_CODE`` and the eye
-height in ``LANE_CODE`` come from the ring of training records, which turns to the selected lane
-one record a cycle, so read them at least 16 cycles after you write ``LANE_SEL``.
+window onto the lane that ``LANE_SEL`` selects. Read and write them while ``STATUS`` is not busy
+and at least 16 cycles after you write ``LANE_SEL``. The window's codes, ``ZERO_CODE`` and the eye
+height come from the ring of training records, which turns to the selected lane one record a
+cycle while no step runs, and ``COUNT`` comes along the chain of lane registers, one register a
+lane. A write to ``LANE_OVR`` or ``THR_OVR`` lands in the selected lane's record and goes to the
+lane on the code bus; a write during a training or a measurement, or before the ring has turned
+to the lane, is ignored.
 
 .. list-table::
    :header-rows: 1
@@ -342,7 +388,7 @@ one record a cycle, so read them at least 16 cycles after you write ``LANE_SEL``
      - RW
    * - 0x10
      - ``LANE_CODE``
-     - Codes in use on the lane: [5:0] delay (binary), [10:8] boost, [23:16] eye height of
+     - Codes of the lane: [5:0] delay target (binary), [10:8] boost, [23:16] eye height of
        the chosen boost code in DAC codes (the smallest of its four slicers), 0 until a training
        has reached the edge search
      - 0x0000_0020
@@ -355,14 +401,14 @@ one record a cycle, so read them at least 16 cycles after you write ``LANE_SEL``
      - RO
    * - 0x12
      - ``LANE_OVR``
-     - [5:0] delay target (binary), [10:8] boost. A write sets the lane's codes at once, and the
-       delay walks to its new target
+     - [5:0] delay target (binary), [10:8] boost. After a write the lane's delay walks to its
+       new target
      - 0x0000_0020
      - RW
    * - 0x13
      - ``THR_OVR``
-     - Thresholds in the ``LANE_THR`` layout. A write sets the lane's thresholds at once, and a
-       read shows ``LANE_THR``
+     - Thresholds in the ``LANE_THR`` layout. A write sets the lane's thresholds, and a read
+       shows ``LANE_THR``
      - 0x4040_4040
      - RW
    * - 0x14
@@ -374,7 +420,14 @@ one record a cycle, so read them at least 16 cycles after you write ``LANE_SEL``
    * - 0x15
      - ``COUNT``
      - [13:0] the lane's count from its last measurement: after a ``MEASURE``, the errors of the
-       slicers in ``WINDOW[19:16]``; after a ones count, the ones of its last part
+       slicers in ``WINDOW[19:16]``; after a ones count, its last part's ones less its goal,
+       less 1 where the goal is a strict one
+     - 0
+     - RO
+   * - 0x16
+     - ``SLIP``
+     - [15:0] lanes whose elastic buffer left its range since they were last armed (see
+       `Received words`_)
      - 0
      - RO
 
@@ -505,26 +558,33 @@ more than that.
      - Sends the marker frame, and every lane slips its word boundary one symbol at a time until
        a received word equals the marker, over its 32 offsets in one slicer order and then in
        the other. It then sends one marker after the middle symbol, and every lane writes its
-       buffer from that word on, so all lanes deliver the same words in the same cycle.
+       buffer from that word on, so all lanes deliver the same words in the same cycle. The state
+       ends once every lane has started, after one more marker if a lane missed the first.
      - ``TO_ALIGN``
 
 With ``CTRL.ZQ_OVR`` set, training skips the ZQ state and the driver takes the ``ZQ_OVR``
 codes. With ``CTRL.RX_OVR`` set, training runs ZQ and then goes straight to ALIGN, and every lane
 keeps the codes last written through ``LANE_OVR`` and ``THR_OVR`` (or left by the last
-training). The override writes go to the same per-lane registers that training writes, so there
-is no second set of codes, and a training started after you clear ``RX_OVR`` begins from the
-written codes.
+training). The override writes go to the same training records and lane registers that
+training writes, so there is no second set of codes, and a training started after you clear
+``RX_OVR`` begins from the written codes.
 
 Update datapath
 ~~~~~~~~~~~~~~~
 
 One datapath updates a lane's four thresholds in one cycle. It visits lane 0 to 15 in turn; a
 visit waits for the lane's last count, applies it, writes the lane's new codes and sends the lane
-its next request at once. The next lane is visited in the next cycle, so the lanes' windows run
-one cycle apart and each lane is visited again as soon as its own count returns. One pass over
-the 16 lanes is one step of the search: a bisection bit, a coarse point, an edge point. A visit
-that would change the request's kind or window waits until no lane has a count outstanding,
-because the lanes read both while they count.
+its next request at once on the command and code buses. The next lane is visited in the next
+cycle, so the lanes' windows run one cycle apart and each lane is visited again as soon as its
+own count returns. One pass over the 16 lanes is one step of the search: a bisection bit, a
+coarse point, an edge point. Each lane keeps the fields of its request, so lanes can count
+different kinds of window at once.
+
+The visit starts from registers, to fit the core's 2 ns at the slow corner. The visited lane's
+acknowledge, decisions and flag, the starting thresholds of the edge search (computed from the
+record that comes to the head) and the bisection's bit masks are registered in the cycle before
+the visit. A visit therefore waits one cycle after each step change, which adds about 0.5 us to a
+training. The four thresholds of a lane share one adder a slicer for every step.
 
 The state that only the datapath needs (zero-trim codes, the three best codes, the run and
 fine-sweep progress, the upper edges during the edge search, the chosen code, its height and its
@@ -532,9 +592,10 @@ centred thresholds) is kept in a ring of 16 records of 171 bits, which turns by 
 visit, so the visited lane's record is always at its head and no multiplexer selects it. While
 no step runs, the ring turns one record a cycle until the record of the lane in ``LANE_SEL`` is
 at its head, which is where the register window reads it, and a start waits until lane 0's
-record is back at the head (at most 15 cycles). The codes on the outputs are kept in per-lane
-registers, loaded through one clock gate a lane, by a visit or by a write to ``LANE_OVR`` or
-``THR_OVR``.
+record is back at the head (at most 15 cycles). Each record also holds the lane's codes
+(37 bits), the working copy that the datapath reads; the lane holds the codes that it drives, and
+takes each new set from the code bus. A record whose codes were never written carries the reset
+codes into the head, so only the head has a reset.
 
 A bisection keeps only the code it tried. The distance from the start point is the code less
 the start point, and its bits below the trial bit are zero. A code clamped at a DAC end still
@@ -586,10 +647,13 @@ slicer erred, and counts the errors of the slicers in the ``MEASURE`` mask.
      - ``ARM``
      - Arms the lane's buffer for the next marker.
 
-The checker works on the chunk of 8 symbols that the lane receives each cycle. It counts the upper
-slicer against symbol = +1 and the lower one against symbol >= 0, by slicer phase, so the four
-thresholds of a lane move together. It seeds itself from the last 15 bits of two received chunks
-and then runs free, so a threshold moved out of its eye during the edge search cannot disturb the
+The checker works on the word of 32 symbols that the lane's gearbox delivers each word-clock
+cycle. It counts the upper slicer against symbol = +1 and the lower one against symbol >= 0, by
+slicer phase, so the four thresholds of a lane move together. Each word's ones or errors of each
+slicer are added up and registered, and the count takes them a word later. A ones count adds
+each word's ones less the goal's share of a word and passes its goal when the sum ends above
+zero, so only its sign is compared. The checker seeds itself from the last 15 bits of one
+received word and then runs free, so a threshold moved out of its eye during the edge search cannot disturb the
 count of another slicer. To verify pair alignment, the lane seeds the checker and compares the
 next word with the prediction; on a mismatch it tries the next of its four choices of pair phase
 and slicer order. The first choice that verifies is kept. When none does, the point is counted
@@ -602,9 +666,9 @@ the marker whichever slicer decides first.
 Delay walk
 ~~~~~~~~~~
 
-Every lane's delay walks one code toward its target every fourth cycle, in every mode, whether the
-target was set by training or written through ``LANE_OVR``. A request to a lane goes out only once
-its delay has reached the target, so every count is taken at the code its step asked for and
+Every lane block walks its delay one code toward its target every fourth cycle, in every mode,
+whether the target was set by training or written through ``LANE_OVR``. The lane holds a request
+until its delay has reached the target, so every count is taken at the code its step asked for and
 training starts only when the applied code equals its own. A training started after you clear
 ``RX_OVR`` walks each delay from the written code to the training's own code the same way. The lane
 discards 4 words after every request, so the request follows the last step of a walk at once.
@@ -613,8 +677,8 @@ Training time
 -------------
 
 The times below come from the status trace of lane 0 in one training on the model at tt
-(tb/params_tt.txt, the nominal case's model run with ``+trace`` added), run on the sources as they
-stand here at 19:09 UTC on 2026-12-21 in 65 CPU-seconds.
+(tb/params_tt.txt, the nominal case's model run with ``+trace`` added), run on the sources of
+commit 8aaba31 at 02:33 UTC on 2026-12-22 in 56 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -626,45 +690,47 @@ stand here at 19:09 UTC on 2026-12-21 in 65 CPU-seconds.
      - Time-out (cycles)
      - Work
    * - ZQ
-     - 1.73 us
-     - 864
+     - 1.74 us
+     - 870
      - 1,500
      - 25 codes of 3 to 5 comparisons
    * - ZERO
-     - 1.31 us
-     - 655
+     - 1.62 us
+     - 809
      - 1,600
      - 7 points of four ones windows of 20 words
    * - COARSE
-     - 17.67 us
-     - 8,835
+     - 20.47 us
+     - 10,233
      - 16,000
      - 8 codes of 6 density points, 16 delay points of 20 words and 60 delay steps
    * - EDGE
-     - 8.99 us
-     - 4,495
+     - 9.49 us
+     - 4,746
      - 9,000
      - 3 codes of a delay move and 15 edge points of 80 words
    * - FINE
-     - 4.00 us
-     - 2,002
+     - 4.20 us
+     - 2,102
      - 4,000
      - up to 10 fine points, a move and 15 edge points
    * - ALIGN
-     - 0.52 us
-     - 261
+     - 0.62 us
+     - 312
      - 1,000
-     - marker search, 32 cycles of middle symbol, arming, one marker
+     - marker search, 32 cycles of middle symbol, arming, one marker and the wait for every
+       lane to start
    * - Total
-     - 34.23 us
-     - 17,113
+     - 38.16 us
+     - 19,080
      - 25,000
-     - ``TRAIN_TIME`` of the same run
+     - the run's training time
 
-A count costs about 2 cycles for the request to cross, 4 discarded words, 4 to 8 lane cycles to
-seed and verify the checker, the window, and 2 to 3 cycles for the acknowledge to return. A
-point at which the checker does not verify costs up to 16 lane cycles (8 ns) more for the other
-pair phase and the retry. A delay move costs 4 cycles a code.
+A count costs about 4 cycles for the request to reach the lane's word clock, 4 discarded words,
+2 words to seed and verify the checker, the window, 2 words for the last sum and the
+acknowledge, and 4 cycles for the acknowledge and the results to reach the datapath. A point at
+which the checker does not verify costs up to 12 words (24 ns) more for the other pair phase and
+the retry. A delay move costs 4 cycles a code.
 
 The model bench at the slow corners of the specification's training row (model only, each
 corner's own characterisation; ``signoff sim signoff/lane.toml model --corner ss_cold -j 1`` and
@@ -678,141 +744,71 @@ model).
 Cell count
 ----------
 
-``make cells`` maps ``dq_ctrl`` onto the ASAP7 cells of the flow platform
+``make cells`` maps ``lane_rx`` and ``dq_ctrl`` onto the ASAP7 cells of the flow platform
 (``$FLOW_HOME/platforms/asap7/lib/NLDM``, RVT, the SS Liberty of the flow's ``CORNER = WC``) in
-the steps of the stock flow's synthesis: Yosys synthesis, full adders to ``FAx1`` and ``HAxp5``
-through the platform's adder map, latches through its latch map, flip-flops by ``dfflibmap``,
-then ABC with the flow's area script (``ABC_AREA = 1``), the flow's list of cells not to use,
-driver ``BUFx2`` and load 3.898 fF, and tie cells. It maps the design twice: flat, as the flow
-does, for the total, and with the modules of the table kept apart, for the count of each; keeping
-them apart costs cells at their edges. A module's row excludes the modules kept apart below it
-and sums its instances.
+the steps of the stock flow's synthesis, with the flow's defines (the platform's ICG cell and the
+word clock's inverter): Yosys synthesis, full adders to ``FAx1`` and ``HAxp5`` through the
+platform's adder map, latches through its latch map, flip-flops by ``dfflibmap``, then ABC with
+the flow's area script, the flow's list of cells not to use, driver ``BUFx2`` and load 3.898 fF,
+and tie cells. It maps each block twice: flat, as the flow does, for its total, and with the
+modules of the table kept apart, for the count of each; keeping them apart costs cells at their
+edges. The flow also buffers every port bit but the clocks, one cell each, and ``make cells``
+prints that sum as well.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 16 16 12 22
+   :widths: 30 18 18 34
 
    * - Module
-     - Instances
      - Cells
      - Flip-flops
-     - Latches
-     - Cells an instance
-   * - ``lane_rx``
-     - 16
-     - 22,221
-     - 5,824
-     - 256
-     - 1,389
+     - Holds
    * - ``pam3_prbs_chk``
-     - 16
-     - 4,448
-     - 240
-     - 0
-     - 278
+     - 673
+     - 15
+     - the word checker
+   * - ``lane_rx`` (its own)
+     - 2,612
+     - 764
+     - input register, slip and gearbox; counter and sequencer; elastic buffer; codes and delay
+       walk; transmit generator; buffer reads
+   * - ``lane_rx`` flat
+     - 3,205
+     - 779
+     - one lane; 3,555 with its 350 port buffers
    * - ``read_train``
-     - 1
-     - 9,814
-     - 3,561
-     - 17
-     - 9,814
-   * - ``dq_ctrl`` (its own: transmit generator and mapping, buffer reads)
-     - 1
-     - 3,135
-     - 120
-     - 0
-     - 3,135
+     - 7,855
+     - 3,536
+     - the ring of 16 training records (2,736 flip-flops) and their codes (592), the update
+       datapath
    * - ``dq_regs``
-     - 1
-     - 1,171
+     - 1,103
      - 274
-     - 12
-     - 1,171
+     - the register block
    * - ``train_seq``
-     - 1
-     - 864
+     - 904
      - 73
-     - 0
-     - 864
+     - the sequencer and its time-outs
    * - ``zq_loop``
-     - 1
-     - 652
+     - 651
      - 75
-     - 0
-     - 652
-   * - Sum of the modules
-     -
-     - 42,305
-     - 10,167
-     - 285
-     -
+     - the ZQ loop
+   * - ``dq_ctrl`` (its own)
+     - 277
+     - 37
+     - started synchronisers, buffer reads, transmit pattern
    * - ``dq_ctrl`` flat
-     -
-     - 39,530
-     - 10,167
-     - 285
-     -
+     - 10,212
+     - 3,995
+     - 10,588 with its 376 port buffers
 
-The figures come from ``make cells`` on the sources as they stand here (Yosys 0.69, ORFS flow
-folder of this machine), run from 19:09 to 19:12 UTC on 2026-12-21 in 2.8 CPU-minutes. The flat
-count, 39,530 cells, is 1.58 times the 25,000 cells of the plan, so the plan's figure is not met.
-The generic synthesis of ``make rtl`` gives 44,742 cells.
-
-Each change below was measured by the flat mapping of ``make cells`` (the same Yosys steps, run
-on a copy of the sources of that step), in the order in which the changes were made.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 70 15 15
-
-   * - Change
-     - Flat cells
-     - Flip-flops
-   * - Sources before these changes
-     - 46,501
-     - 10,984
-   * - One generator for all lanes, each lane at its own phase by the XOR of two taps
-     - 46,164
-     - 10,759
-   * - ``LANE_OVR`` and ``THR_OVR`` written into the lanes' code registers, with no second set
-       of codes and no output multiplexers
-     - 43,383
-     - 10,167
-   * - The taps replaced by slices of one mapped window, and the register window's ring
-       record read at the ring's head
-     - 40,782
-     - 10,167
-   * - Code registers and register block loaded through clock gates, with their reset values
-       from the shared load data instead of resets and hold multiplexers of their own
-     - 39,586
-     - 10,167
-   * - The transmit window extended by ``prbs15_ext`` and the time-outs held in registers of
-       their own, with no change of function (the sources as they stand here)
-     - 39,530
-     - 10,167
-
-The clock-gated loads took ``read_train`` from 10,278 to 9,806 cells and ``dq_regs`` from 1,731
-to 1,057 (each mapped alone, flat). The changes that follow were measured on ``lane_rx`` mapped
-alone, flat, where the lane as it stands takes 1,624 cells, and were not kept because they added
-cells: synchronous resets in place of the lane's asynchronous ones (1,764), latches (``DHLx1``)
-for the buffer storage (1,655), the count and its goal comparison narrowed to 12 bits (1,641),
-the counter loaded through a clock gate of its own (1,753), the slicer swap of an odd slip moved
-from the checker into the counter (1,632) and no reset on the sequencer's working flip-flops
-(1,663).
-
-The lanes set the floor. A lane mapped alone takes 1,624 cells, so the 16 lanes take 25,984
-before any core logic. Removing one part at a time from a lane shows where they go: the elastic
-buffer 470 cells (256 storage flip-flops, 16 clock gates, the enables and the 4-to-1 read
-selection of 64 bits), the symbol slip with its second chunk register 171, the checker 262, the
-counter with its goal comparison 256, and about 465 for the sequencer, the marker detection, the
-input order and the synchronisers. In the flat mapping of the 39,586-cell step, 4,551 of the
-cells are inverters and 2,467 are buffers. About 1,370 of the inverters follow the inverted
-outputs of the ``HAxp5`` and ``FAx1`` cells that the flow's adder map places, and 899 follow the
-``QN`` outputs of the flip-flops with a reset. Most buffers are ABC's fanout trees, such as those
-of the read selects, each of which drives 64 bits in every lane. The 25,000 cells of the plan
-therefore cannot hold 16 lanes that each receive, slip, check and count their own symbols, as
-the 50 us training needs, together with the update datapath, the registers, the sequencer and
-the ZQ loop.
+The figures come from ``make cells`` on the sources of commit 8aaba31 (Yosys 0.69, ORFS flow
+folder of this machine), run at 02:34 UTC on 2026-12-22 in 41 CPU-seconds. The 16 lanes and the
+controller take 61,868 cells together, against 39,530 for the single block of commit 50bd0be,
+because each lane now has its own transmit generator, core-clock output registers, command
+registers, codes and word register. Both blocks are above the budgets of the plan, 3,000 cells for
+the lane and 10,000 with port buffers for the controller (``logic_size`` in ``signoff/pending``,
+``doc/attempts/logic_size_3.rst``).
 
 Reset test
 ----------
