@@ -6,10 +6,12 @@ package and board channel, with a forwarded 8 GHz strobe, on ASAP7 at 0.7 V. The
 DC-coupled and carries an inductorless equalising amplifier: six inverter transconductors with
 diode-connected inverter loads, interleaved active feedback, and a peaking resistor in the feedback
 path switched by a 3-bit boost code. Every analog block is a hand-written SPICE subcircuit on the
-kit's BSIM-CMG devices. The controller logic (`dq_ctrl`, 16 lanes) calibrates the driver against a
-reference resistor and trains every lane's strobe delay, boost code and slicer thresholds; a
-real-number SystemVerilog model of the blocks, characterised from ngspice at each corner, closes
-both loops around it. It is a pre-layout design on predictive models.
+kit's BSIM-CMG devices. The logic is two blocks routed by the kit's stock OpenROAD flow: `lane_rx`,
+one in each lane beside its demux, which checks and counts the lane's symbols, holds its codes
+and sends and receives its words, and `dq_ctrl`, which calibrates the driver against a reference
+resistor and trains every lane's strobe delay, boost code and slicer thresholds. A real-number
+SystemVerilog model of the blocks, characterised from ngspice at each corner, closes both loops
+around the logic. The analog blocks are pre-layout designs on predictive models.
 
 ```
  bench PRBS -> pam3_driver -pad-+  victim and two aggressor lines  +-pad-> rx_term (40 ohm to vdd)
@@ -18,7 +20,9 @@ both loops around it. It is a pre-layout design on predictive models.
                                                                                IAFB, 3-bit R_h --+-> slicer x4 <- trim_dac x4
  bench strobe -pad-> strobe_rx -> delay_line (Gray code) -> clk_div -- ck, ckb, ck4, ck4q, ck2 --+-> demux_1to4 x4 -> 16 bits at 2 GHz
                                                                                                          |
- dq_ctrl (SystemVerilog, 500 MHz): registers, training sequencer, ZQ loop, read training, 16 x lane_rx <-+-> rx_word
+ 16 x lane_rx (2 GHz gearbox, word-clock checker and counter, elastic buffer, codes, TX generator) <-----+-> rx_word, tx_word
+   ^ command and code bus    | results, count chain
+ dq_ctrl (500 MHz): registers, training sequencer, ZQ loop, read training over a ring of 16 lane records
 ```
 
 ## Results
@@ -110,8 +114,9 @@ rows not met stand in `signoff/pending`, as do the cells, runs and faults that d
 ## Using it
 
 You need the tools of this machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model under
-`$PDK_ROOT/asap7`, Python 3.11, Verilator, Icarus Verilog, Yosys (with `read_slang` built in), and
-`signoff`, the project's sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off;
+`$PDK_ROOT/asap7`, Python 3.11, Verilator, Icarus Verilog, Yosys (with `read_slang` built in),
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off
+command. Only a run that ends in `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
@@ -120,8 +125,9 @@ You need the tools of this machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI mode
 | `make test` | installs the Python packages, builds the model, runs the unit tests, reads the logic into Yosys, then the whole `signoff run signoff/lane.toml` |
 | `make model` | builds the real-number model around the logic with Verilator, once, into `build/model` |
 | `make logic` | the self-checking logic bench on the model and the Icarus reset test |
-| `make rtl`, `make reset-test` | generic synthesis of `dq_ctrl` in Yosys (prints the cell count), and the reset test alone |
-| `make cells` | maps `dq_ctrl` onto the ASAP7 cells with Yosys and prints the cell and flip-flop counts, flat and per module |
+| `make rtl`, `make reset-test` | generic synthesis of the logic in Yosys (prints the cell count), and the reset test alone |
+| `make cells` | maps `lane_rx` and `dq_ctrl` onto the ASAP7 cells with Yosys and prints each block's cell and flip-flop counts, flat and per module, and with the flow's port buffers |
+| `make flow`, `make flow-lane` | `dq_ctrl` or `lane_rx` through the stock OpenROAD flow, routed, with its violations and slacks (`doc/flow.rst`) |
 | `make dr1` | the two lanes at tt that start on a long run of +1 and of -1 |
 | `make budget` | the loss and crosstalk budget with the amplifier's response at tt, ss_hot and ss_cold |
 | `make amp`, `make strobe`, `make channel`, `make frontend` | one block bench at `CORNER` (default tt) |
@@ -138,7 +144,8 @@ CI runs `.ci/run`, which installs what it uses, checks that every tool is there,
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, `rx_slice.sp` and `tx_slice.sp` (instances and wire loads only), `channel.sp`, and the behavioural stand-ins the first lane was closed with |
-| `rtl/` | the controller logic, one module a file |
+| `rtl/` | the logic, one module a file, and the list of its flip-flops without a reset |
+| `flow/` | the OpenROAD flow of the two logic blocks: a configuration and SDC each, and the script |
 | `model/` | the real-number model, one module a block with the SPICE names, and the slice top |
 | `tb/` | the logic bench top, the Icarus reset test and the generated tt parameter set |
 | `benches/` | the command benches that `signoff` runs, the block characterisation and the model runner |
