@@ -732,14 +732,12 @@ acknowledge, and 4 cycles for the acknowledge and the results to reach the datap
 which the checker does not verify costs up to 12 words (24 ns) more for the other pair phase and
 the retry. A delay move costs 4 cycles a code.
 
-The model bench at the slow corners of the specification's training row (model only, each
-corner's own characterisation; ``signoff sim signoff/lane.toml model --corner ss_cold -j 1`` and
-the same at ss_hot, both run on the sources as they stand here from 19:12 to 19:16 UTC on
-2026-12-21, 3.7 and 3.8 CPU-minutes) trained all 16 lanes error-free in 34.16 us at ss_cold and
-34.22 us at ss_hot, against the 50 us of the specification. ``doc/img/training_trace.png`` shows
-lane 0 through training at ss_cold, drawn by ``scripts/plot_training.py`` on the sources as they
-stand here, from the parameter file of a model bench run at ss_cold (19:01 UTC on 2026-12-21,
-model).
+The model bench at ss_cold, a slow corner of the specification's training row (model only, the
+corner's own characterisation; ``signoff sim signoff/lane.toml model --corner ss_cold -j 1`` on
+commit c96cac7, run from 02:37 to 02:47 UTC on 2026-12-22), trained all 16 lanes error-free in
+38.38 us, against the 50 us of the specification. ``doc/img/training_trace.png`` shows lane 0
+through that training, drawn by ``scripts/plot_training.py`` from that run's parameter file on the
+same sources (model, 02:49 UTC).
 
 Cell count
 ----------

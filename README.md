@@ -106,8 +106,7 @@ clock crossings and thresholds marked, are `doc/img/eye_ss_cold.png` and `doc/im
 by `scripts/plot_eye.py` from those corners' run folders of the same run (transistors).
 Lane 0's codes through training on the model at ss_cold, with the error counts that each decision
 was made on, are `doc/img/training_trace.png`, drawn by `scripts/plot_training.py` on the parameter
-file of a model bench run at ss_cold (commit b9479ac, 2026-12-21 19:01 UTC) with the controller of
-this commit (model, 2026-12-21 19:26 UTC, 34.2 us).
+file of a model bench run at ss_cold on commit c96cac7 (model, 2026-12-22 02:37 to 02:49 UTC, 38.4 us).
 `doc/crossed_corners.rst` gives the blocks at the crossings of the corners' ranges, outside CI. The
 rows not met stand in `signoff/pending`, as do the cells, runs and faults that do not exist yet.
 
