@@ -21,6 +21,7 @@ WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
 DONE = 0x10
 ZQ_PD_END = 0x82
 NO_EYE = 0x85
+NO_MARKER = 0x86
 EDGE_TIMEOUT = 0x94
 TRAIN_TIMEOUT = 0x98
 LIMIT_US = 50.0
@@ -42,6 +43,12 @@ STATE_TIMEOUT_MAX = 0xFFFFF
 SLOW_STROBE = ("+strobe_first_gap_ns=4000", "+strobe_period_ns=4000", "+strobe_gap_ns=2000")
 # a strobe with 30 ps rms of jitter, about half a UI, closes every eye
 NO_EYE_JITTER = 30e-12
+# one lane's clock slowed by 4 ps a word after training, for at most four words of drift
+SLIP_LANE = 3
+DRIFT_PS_PER_WORD = 4.0
+DRIFT_LIMIT_PS = 8000
+# lane whose marker symbol is corrupted at the end of alignment
+MARKER_LANE = 6
 TRACE = re.compile(r"^bench:\s+([0-9.]+) us status 0x([0-9a-f]+) lane 0 ")
 COUNTS = re.compile(r"^bench:\s+([0-9.]+) us counts op (\d+) lane 0 \d+ \d+ \d+ \d+ delay \d+ boost (\d+) "
                     r"thresholds (\d+) (\d+) (\d+) (\d+)$")
@@ -365,56 +372,131 @@ class Bench:
         fired = code != 0 and any("delay code moved" in note for note in notes)
         self.record("delay_jump_assertion_dr8", fired, f"exit {code}, assertion {'fired' if fired else 'silent'}")
 
+    def buffer_slip_case(self):
+        figures, _, _, cpu = self.model(self.params, ("+train", f"+drift_lane={SLIP_LANE}",
+                                                      f"+drift_ps_per_word={DRIFT_PS_PER_WORD:g}",
+                                                      f"+buffer_slip={DRIFT_LIMIT_PS}"))
+        status = int(figures.get("status", -1))
+        before, lanes, later = (int(figures.get(name, -1)) for name in ("slip_before", "slip_lanes",
+                                                                         "slip_lanes_later"))
+        drift = figures.get("slip_drift_ps", float("nan"))
+        want = 1 << SLIP_LANE
+        self.record("buffer_slip_dr41", status == DONE and before == 0 and lanes == want and later == want,
+                    f"status 0x{status:02x}, SLIP 0x{before:04x} before the drift, 0x{lanes:04x} after {drift:.0f} ps "
+                    f"of drift on lane {SLIP_LANE} at {DRIFT_PS_PER_WORD:g} ps a word, 0x{later:04x} 256 cycles "
+                    f"later, {cpu:.0f} CPU-s")
+
+    def marker_figures(self, faults, options=()):
+        figures, _, _, cpu = self.model(self.params, ("+train", f"+marker_fault_lane={MARKER_LANE}",
+                                                      f"+marker_faults={faults}", *options))
+        return figures, int(figures.get("status", -1)), int(figures.get("markers_corrupted", -1)), cpu
+
+    def marker_once_case(self):
+        # The marker is sent again, and every lane then starts its words on it
+        figures, status, corrupted, cpu = self.marker_figures(1, ("+check_words=2000", f"+bench_random={PHASE_WORDS}"))
+        trained = int(figures.get("lanes_trained", -1))
+        train_us = figures.get("train_us", 1e9)
+        checked = int(figures.get("random_words_checked", 0))
+        wrong = int(figures.get("random_words_misaligned", -1)) + int(figures.get("random_words_unmatched", -1))
+        passed = (status == DONE and corrupted == 1 and trained == 16 and train_us <= LIMIT_US
+                  and checked >= PHASE_WORDS and wrong == 0)
+        self.record("marker_once_dr42", passed,
+                    f"status 0x{status:02x}, {corrupted} marker corrupted on lane {MARKER_LANE}, {trained} lanes "
+                    f"error-free, {train_us:.2f} us, {checked} words at rx_word, {wrong} wrong, {cpu:.0f} CPU-s")
+
+    def marker_twice_case(self):
+        figures, status, corrupted, cpu = self.marker_figures(2)
+        lanes = int(figures.get("status_lanes", -1))
+        train_us = figures.get("train_us", 1e9)
+        self.record("marker_twice_dr42", status == NO_MARKER and lanes == 1 << MARKER_LANE and corrupted == 2,
+                    f"status 0x{status:02x} (want 0x{NO_MARKER:02x}), lanes 0x{lanes:04x}, {corrupted} markers "
+                    f"corrupted on lane {MARKER_LANE}, after {train_us:.2f} us, {cpu:.0f} CPU-s")
+
     def guarded(self, name, action, *args):
         try:
             action(*args)
         except (modelrun.ModelError, OSError, KeyError, ValueError) as error:
             self.record(name, False, f"could not run: {error}")
 
-    def run_all(self):
-        WORK.mkdir(parents=True, exist_ok=True)
-        self.guarded("nominal_training", self.nominal_case)
-        if self.nominal is None:
-            self.nominal = {}
-        # The clock-phase and delay-step cases run at codes that the model centres, so that they
-        # do not depend on the outcome of training
-        codes = WORK / "centred_codes.txt"
-        try:
-            centred_codes(self.nominal, codes)
-        except KeyError as error:
-            say(f"logic: no centred codes ({error})")
-            codes = None
+    def groups(self):
+        """Every case as (names it records, runs after the nominal training, action, arguments).
 
+        A group that runs after the nominal training takes its figures or the centred codes.
+        """
         # a pull-down replica that stays weaker, or stronger, than the reference at every code
         pulldown = value(self.items, "zq_pulldown_v")
-        cases = [
-            ("zq_no_flip", self.zq_case, "zq_no_flip",
+        return [
+            (("zq_no_flip",), False, self.zq_case, "zq_no_flip",
              {"zq_pulldown_v": [volts + 0.3 for volts in pulldown]}, True),
-            ("zq_no_flip_bottom", self.zq_case, "zq_no_flip_bottom",
+            (("zq_no_flip_bottom",), False, self.zq_case, "zq_no_flip_bottom",
              {"zq_pulldown_v": [volts - 0.3 for volts in pulldown]}, True),
-            ("zq_comparator_plus45", self.zq_case, "zq_comparator_plus45", {"zq_offset": [0.045]}, False),
-            ("zq_comparator_minus45", self.zq_case, "zq_comparator_minus45", {"zq_offset": [-0.045]}, False),
-            ("slicer_offset_pairs_dr2", self.slicer_offset_case),
-            ("slicer_out_of_eye", self.out_of_eye_case),
-            ("eye_edge_beyond_dac_dr5", self.dac_edge_case),
-            ("over_boost_dr11", self.over_boost_case),
-            ("training_timeout_dr34", self.timeout_cases),
-            ("no_eye_status", self.no_eye_case),
+            (("zq_comparator_plus45",), False, self.zq_case, "zq_comparator_plus45", {"zq_offset": [0.045]}, False),
+            (("zq_comparator_minus45",), False, self.zq_case, "zq_comparator_minus45", {"zq_offset": [-0.045]},
+             False),
+            (("slicer_offset_pairs_dr2",), False, self.slicer_offset_case),
+            (("slicer_out_of_eye",), False, self.out_of_eye_case),
+            (("eye_edge_beyond_dac_dr5",), True, self.dac_edge_case),
+            (("over_boost_dr11", "density_control_dr11"), False, self.over_boost_case),
+            (("training_timeout_dr34", "state_timeout"), False, self.timeout_cases),
+            (("no_eye_status",), False, self.no_eye_case),
+            (("buffer_slip_dr41",), False, self.buffer_slip_case),
+            (("marker_once_dr42",), False, self.marker_once_case),
+            (("marker_twice_dr42",), False, self.marker_twice_case),
         ]
+
+    def coded(self, codes):
+        """The cases at codes that the model centres, in the same form as groups()."""
+        return [(("delay_jump_assertion_dr8",), True, self.delay_jump_case, codes),
+                (("leave_override_dr30",), True, self.leave_override_case),
+                (("slicer_order1_training_dr31", "slicer_order1_override_dr31"), True, self.order_cases, codes)]
+
+    def case_names(self):
+        names = ["nominal_training", "aligned_words_dr10", "long_runs_dr1", "core_phase_dr3"]
+        for group in self.groups() + self.coded(None):
+            names += group[0]
+        return names
+
+    def run_all(self, only=None):
+        """Run every case, or only the groups that record the cases named in only."""
+        WORK.mkdir(parents=True, exist_ok=True)
+
+        def wanted(names):
+            return only is None or bool(set(names) & set(only))
+
+        # pick the groups and what they need
+        first = [group for group in self.groups() if wanted(group[0])]
+        later = [group for group in self.coded(None) if wanted(group[0])]
+        phases = wanted(("core_phase_dr3",))
+        nominal = (wanted(("nominal_training", "aligned_words_dr10", "long_runs_dr1")) or phases or bool(later)
+                   or any(group[1] for group in first))
+
+        if nominal:
+            self.guarded("nominal_training", self.nominal_case)
+            if self.nominal is None:
+                self.nominal = {}
+        # The clock-phase and delay-step cases run at codes that the model centres, so that they
+        # do not depend on the outcome of training
+        codes = None
+        if phases or later:
+            codes = WORK / "centred_codes.txt"
+            try:
+                centred_codes(self.nominal, codes)
+            except KeyError as error:
+                say(f"logic: no centred codes ({error})")
+                codes = None
+
         with ThreadPoolExecutor(self.jobs) as pool:
-            list(pool.map(lambda case: self.guarded(case[0], *case[1:]), cases))
+            list(pool.map(lambda group: self.guarded(group[0][0], *group[2:]), first))
 
         if codes is None:
-            for name in ("core_phase_dr3", "delay_jump_assertion_dr8", "leave_override_dr30",
-                         "slicer_order1_override_dr31"):
+            for name in (["core_phase_dr3"] if phases else []) + [name for group in later for name in group[0]]:
                 self.record(name, False, "no centred codes")
-        else:
+            return
+        if phases:
             self.guarded("core_phase_dr3", self.phase_cases, codes)
-            later = [("delay_jump_assertion_dr8", self.delay_jump_case, codes),
-                     ("leave_override_dr30", self.leave_override_case),
-                     ("slicer_order1_override_dr31", self.order_cases, codes)]
-            with ThreadPoolExecutor(self.jobs) as pool:
-                list(pool.map(lambda case: self.guarded(case[0], *case[1:]), later))
+        chosen = [group for group in self.coded(codes) if wanted(group[0])]
+        with ThreadPoolExecutor(self.jobs) as pool:
+            list(pool.map(lambda group: self.guarded(group[0][0], *group[2:]), chosen))
 
 
 def reset_unknowns():
@@ -428,32 +510,65 @@ def reset_unknowns():
     return int(found[0])
 
 
+def reset_list():
+    """True when every flip-flop without a reset stands in rtl/reset_free.txt, and nothing else does."""
+    say("logic: make reset-list")
+    done = subprocess.run(["make", "-s", "reset-list"], cwd=ROOT, capture_output=True, text=True)
+    for line in done.stderr.splitlines():
+        if line.startswith("reset_list:"):
+            say(f"logic: {line}")
+    registers = re.findall(r"^reset_free_registers = (\d+)$", done.stdout, re.MULTILINE)
+    mismatches = re.findall(r"^reset_list_mismatches = (\d+)$", done.stdout, re.MULTILINE)
+    if done.returncode != 0 or len(registers) != 1 or mismatches != ["0"]:
+        say(f"logic: the reset list check failed (exit {done.returncode})")
+        return False
+    say(f"logic: reset list: {registers[0]} registers without a reset, each listed with its reason")
+    return True
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", default=str(PARAMS))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--case", action="append", default=None,
+                        help="run only this case (and what it needs), without the reset checks; repeatable")
     args = parser.parse_args()
 
     bench = Bench(args.params, args.jobs) if Path(args.params).is_file() else None
+    if bench is not None and args.case:
+        unknown = sorted(set(args.case) - set(bench.case_names()))
+        if unknown:
+            parser.error(f"no case {', '.join(unknown)}")
     if bench is None:
         say(f"logic: parameter file {args.params} is missing")
         failing = ["parameter_file"]
         total = 1
     else:
-        bench.run_all()
+        bench.run_all(args.case)
         failing = [name for name, (passed, _) in bench.results.items() if not passed]
         total = len(bench.results)
+
+    # A single case is run on its own to catch a fault, so its outcome is the exit status
+    if args.case:
+        for name in failing:
+            print(f"failing case {name}")
+        print(f"failures = {len(failing)}")
+        print(f"cases = {total}")
+        return 1 if failing or total == 0 else 0
 
     reset_x = reset_unknowns()
     if reset_x is None:
         failing.append("reset_test")
+    if not reset_list():
+        failing.append("reset_list")
     for name in failing:
         say(f"logic: failing case {name}")
     print(f"failures = {len(failing)}")
     print(f"cases = {total}")
     if reset_x is not None:
         print(f"reset_x = {reset_x}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

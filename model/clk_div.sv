@@ -14,10 +14,15 @@ module clk_div (
   real skew;
   real lead = 0.0;
   real gap_ns = 0.0, period_ns = 0.0, first_gap_ns = 0.0;
+  int drift_lane = -1;
+  real drift_per_word = 0.0;
 
   // A bench can make the odd slicers decide ahead of the even ones with +slicer_order=1, and
   // stop the strobe for gap_ns out of every period_ns from first_gap_ns on with
-  // +strobe_gap_ns, +strobe_period_ns and +strobe_first_gap_ns, as a far end that reads slowly
+  // +strobe_gap_ns, +strobe_period_ns and +strobe_first_gap_ns, as a far end that reads slowly.
+  // With +drift_lane and +drift_ps_per_word, one lane's clock runs slower than the core clock
+  // from the moment the bench sets drifting; strobe_rx follows the same drift, so the lane
+  // still takes every symbol and only its elastic buffer sees the slip.
   initial begin
     automatic int order = 0;
     clk2g = 0;
@@ -30,9 +35,15 @@ module clk_div (
     if (lane == 0 && lead > 0.0) $display("model: odd slicers decide one UI ahead of the even ones");
     if (lane == 0 && gap_ns > 0.0)
       $display("model: strobe stopped for %g ns of every %g ns from %g ns on", gap_ns, period_ns, first_gap_ns);
+    void'($value$plusargs("drift_lane=%d", drift_lane));
+    void'($value$plusargs("drift_ps_per_word=%f", drift_per_word));
+    if (lane == drift_lane)
+      $display("model: lane %0d clock slowed by %g ps a word once the bench starts the drift", lane, drift_per_word);
     #(phase_ps + 10.0);
     forever begin
-      #250;
+      automatic real stretch = (drifting && lane == drift_lane) ? drift_per_word / 8.0 : 0.0;
+      #(250.0 + stretch);
+      clock_drift_ps[lane] += stretch;
       if (stopped($realtime)) clk2g = 0;
       else clk2g = ~clk2g;
     end

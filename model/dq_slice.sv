@@ -59,8 +59,44 @@ module dq_slice (
 
   rx_term u_rx_term (.resistance(term_ohm));
 
+  // A bench can corrupt symbol 20 (-1 sent as 0) on one lane in the first +marker_faults markers
+  // that end alignment, with +marker_fault_lane. Such a marker follows at least 8 middle words,
+  // which tells it from the markers of the frame.
+  localparam logic [63:0] MARKER_WORD = {32'h0000_0000, 32'h7FFF_FFFF};
+  localparam logic [63:0] MIDDLE_WORD = {32{2'b01}};
+  localparam int FAULT_SYMBOL = 20;
+  int fault_lane = -1;
+  int faults_wanted = 0;
+  int faults_made = 0;
+  int middle_run = 0;
+  logic [1023:0] fault_mask;
+
+  initial begin
+    void'($value$plusargs("marker_fault_lane=%d", fault_lane));
+    void'($value$plusargs("marker_faults=%d", faults_wanted));
+    if (fault_lane >= 0)
+      $display("model: symbol %0d of lane %0d corrupted in the first %0d markers after the frame", FAULT_SYMBOL,
+               fault_lane, faults_wanted);
+  end
+
+  always_comb begin
+    fault_mask = '0;
+    if (fault_lane >= 0 && faults_made < faults_wanted && middle_run >= 8
+        && tx_word[64*fault_lane +: 64] == MARKER_WORD)
+      fault_mask[64*fault_lane + 2*FAULT_SYMBOL] = 1'b1;
+  end
+
+  always @(posedge clk)
+    if (fault_lane >= 0) begin
+      if (fault_mask != '0) begin
+        faults_made <= faults_made + 1;
+        $display("model: %t marker %0d corrupted on lane %0d", $realtime, faults_made + 1, fault_lane);
+      end
+      middle_run <= tx_word[64*fault_lane +: 64] == MIDDLE_WORD ? middle_run + 1 : 0;
+    end
+
   // The far end sends the logic's training words unless the bench sends its own
-  assign line_word = bench_select ? bench_word : tx_word;
+  assign line_word = bench_select ? bench_word : tx_word ^ fault_mask;
 
   // Draw random words for the outer neighbours of lanes 0 and 15
   always @(posedge clk) begin

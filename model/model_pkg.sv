@@ -30,6 +30,8 @@ package model_pkg;
   longint sample_lag;
   bit checking = 0;
   bit out_of_reset = 0;
+  bit drifting = 0;
+  real clock_drift_ps [LANES] = '{default: 0.0};
   longint decisions[LANES][4];
   longint decision_errors[LANES][4];
 

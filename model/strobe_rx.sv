@@ -18,9 +18,9 @@ module strobe_rx (
     state = seed_of($sformatf("strobe_jitter_lane%0d", lane));
   end
 
-  // Edges of the cycle that lies sample_lag cycles back
+  // Edges of the cycle that lies sample_lag cycles back, counted on the lane's own clock
   always @(posedge clk) begin
-    automatic longint cycle = longint'($floor(($realtime - phase_ps) / 500.0));
+    automatic longint cycle = longint'($floor(($realtime - phase_ps - clock_drift_ps[lane]) / 500.0));
     for (int j = 0; j < 4; j++) begin
       automatic real launch = real'(4 * (cycle - sample_lag) + j) * 2.0 * ui;
       rise[j] <= launch + jitter * gaussian(state);

@@ -209,10 +209,11 @@ module lane_rx (
             in_class[c] = '0;
             for (int j = 0; j < 16; j++)
                 in_class[c] = in_class[c] + 5'(counted[4*j + POSITION[2*c +: 2]]);
-            erred[c ^ {slip_symbols[0], 1'b0}] = in_class[c] != 5'd0;
             if (on[c ^ {slip_symbols[0], 1'b0}])
                 increment = increment + 7'(in_class[c]);
         end
+        for (int d = 0; d < 4; d++)
+            erred[d] = in_class[d ^ {slip_symbols[0], 1'b0}] != 5'd0;
     end
 
     // A ones count adds, for each word, its ones less the goal's share of a word: half

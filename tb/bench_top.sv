@@ -5,8 +5,10 @@ module bench_top;
   import model_pkg::*;
 
   localparam int CTRL = 8'h00, STATUS = 8'h01, TRAIN_TIME = 8'h02, ZQ_OVR = 8'h04, WINDOW = 8'h06;
-  localparam int LANE_SEL = 8'h07, LANE_OVR = 8'h12, THR_OVR = 8'h13, COUNT = 8'h15;
+  localparam int LANE_SEL = 8'h07, LANE_OVR = 8'h12, THR_OVR = 8'h13, COUNT = 8'h15, SLIP = 8'h16;
   localparam int TX_PRBS = 1;
+  // the lane window follows LANE_SEL only once the ring and the count chain have turned to it
+  localparam int WINDOW_WAIT = 16;
 
   logic clk = 0;
   logic rst_n = 0;
@@ -188,6 +190,7 @@ module bench_top;
         write_reg(ZQ_OVR, {9'd0, 7'(trim), 2'd0, 6'(zp), 2'd0, 6'(zn)});
       else if ($sscanf(line, "lane %d %d %d %d %d %d %d", lane, delay, boost, ue, le, uo, lo) == 7) begin
         write_reg(LANE_SEL, 32'(lane));
+        cycles(WINDOW_WAIT);
         write_reg(LANE_OVR, {21'd0, 3'(boost), 2'd0, 6'(delay)});
         write_reg(THR_OVR, {1'b0, 7'(lo), 1'b0, 7'(uo), 1'b0, 7'(le), 1'b0, 7'(ue)});
       end
@@ -303,6 +306,7 @@ module bench_top;
       end
       for (int l = 0; l < LANES; l++) begin
         write_reg(LANE_SEL, 32'(l));
+        cycles(WINDOW_WAIT);
         read_reg(COUNT, value);
         errors += value[13:0];
       end
@@ -375,6 +379,33 @@ module bench_top;
     $display("figure %s_words_unmatched %0d", kind, words_unmatched);
   endtask
 
+  // Slow one lane's clock a little every word, after training, until SLIP names a lane or
+  // the drift reaches its limit. The middle symbol is sent meanwhile, since a lane that
+  // slips delivers words of other cycles, which the model would stop on.
+  task automatic buffer_slip(real limit_ps);
+    logic [31:0] value;
+    int lane = -1;
+    void'($value$plusargs("drift_lane=%d", lane));
+    if (lane < 0 || lane >= LANES) $fatal(1, "bench: +buffer_slip needs +drift_lane=<lane>");
+    set_ctrl(ctrl_value & ~32'h70);
+    cycles(64);
+    read_reg(SLIP, value);
+    $display("figure slip_before 0x%04x", value[15:0]);
+    drifting = 1;
+    do begin
+      cycles(8);
+      read_reg(SLIP, value);
+    end while (value[15:0] == 16'h0 && clock_drift_ps[lane] < limit_ps);
+    $display("figure slip_lanes 0x%04x", value[15:0]);
+    $display("figure slip_drift_ps %.1f", clock_drift_ps[lane]);
+    $display("model: SLIP read 0x%04x after %.1f ps of drift on lane %0d", value[15:0], clock_drift_ps[lane], lane);
+    // the flag is sticky and no other lane may follow while the drift goes on
+    cycles(256);
+    read_reg(SLIP, value);
+    $display("figure slip_lanes_later 0x%04x", value[15:0]);
+    drifting = 0;
+  endtask
+
   // Move one lane's delay code by several LSBs in one update
   task automatic delay_jump(int lane);
     logic [95:0] codes = u_slice.delay_code;
@@ -400,12 +431,14 @@ module bench_top;
 
     if ($test$plusargs("stop_after_zq")) zq_only();
     else if ($test$plusargs("train")) train();
+    if ($test$plusargs("marker_fault_lane=")) $display("figure markers_corrupted %0d", u_slice.faults_made);
     if ($value$plusargs("codes=%s", path)) override(path);
     if ($test$plusargs("align")) train();
     if ($test$plusargs("core_shift_ps=")) report_phases();
     if ($test$plusargs("leave_override")) leave_override();
     if ($test$plusargs("train") || $test$plusargs("codes=")) report_codes();
     if ($value$plusargs("delay_jump_lane=%d", number)) delay_jump(number);
+    if ($value$plusargs("buffer_slip=%d", number)) buffer_slip(real'(number));
     if ($value$plusargs("measures=%d", number)) begin
       automatic int window = 250;
       void'($value$plusargs("window=%d", window));

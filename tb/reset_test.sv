@@ -6,6 +6,8 @@ module reset_test;
     localparam int LANES = 16;
     localparam int RESET_CYCLES = 20;
     localparam int WAIT_LIMIT = 2000;
+    // the lane window follows LANE_SEL only once the ring and the count chain have turned to it
+    localparam int WINDOW_WAIT = 16;
     localparam int STDERR = 32'h8000_0002;
 
     localparam logic [7:0] CTRL = 8'h00, STATUS = 8'h01, TRAIN_TIME = 8'h02, WINDOW = 8'h06;
@@ -130,6 +132,7 @@ module reset_test;
         // read the lane window of two lanes before anything has run
         for (int l = 0; l < LANES; l += 15) begin
             write_reg(LANE_SEL, 32'(l));
+            repeat (WINDOW_WAIT) @(posedge clk);
             read_reg(LANE_CODE, value);
             read_reg(LANE_THR, value);
             read_reg(LANE_OVR, value);
@@ -150,6 +153,7 @@ module reset_test;
         read_reg(TRAIN_TIME, value);
         for (int l = 0; l < LANES; l += 5) begin
             write_reg(LANE_SEL, 32'(l));
+            repeat (WINDOW_WAIT) @(posedge clk);
             read_reg(COUNT, value);
             read_reg(LANE_CODE, value);
             read_reg(ZERO_CODE, value);

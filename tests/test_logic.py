@@ -306,3 +306,122 @@ def test_lead_search_rejects_a_wrong_stream():
     _, _, found = leads(words)
     assert found[5] is None
     assert found[4] == 0
+
+
+# New cases' judgements, on a model that answers with given figures
+def figure_bench(figures):
+    bench = logic.Bench(PARAMS, jobs=1)
+    calls = []
+
+    def model(params, options, limit_us=None, expect_stop=False):
+        calls.append(options)
+        return dict(figures), [], 0, 0.0
+
+    bench.model = model
+    return bench, calls
+
+
+def slip(**changes):
+    figures = {"status": logic.DONE, "slip_before": 0, "slip_lanes": 1 << logic.SLIP_LANE,
+               "slip_lanes_later": 1 << logic.SLIP_LANE, "slip_drift_ps": 1436.5}
+    figures.update(changes)
+    bench, _ = figure_bench(figures)
+    bench.buffer_slip_case()
+    return bench.results["buffer_slip_dr41"]
+
+
+def test_the_slipping_lane_alone_passes_and_its_drift_is_printed():
+    passed, detail = slip()
+    assert passed
+    assert "0x0008 after 1436 ps of drift on lane 3 at 4 ps a word" in detail
+
+
+@pytest.mark.parametrize("changes", [{"slip_lanes": (1 << logic.SLIP_LANE) | 1},
+                                     {"slip_lanes": 1 << (logic.SLIP_LANE + 1)},
+                                     {"slip_lanes": 0},
+                                     {"slip_before": 1 << logic.SLIP_LANE},
+                                     {"slip_lanes_later": (1 << logic.SLIP_LANE) | 0x8000},
+                                     {"slip_lanes_later": 0},
+                                     {"status": 0x86}])
+def test_a_flag_on_another_lane_before_the_drift_or_lost_fails(changes):
+    assert not slip(**changes)[0]
+
+
+@pytest.mark.parametrize("missing", ["slip_before", "slip_lanes", "slip_lanes_later", "status"])
+def test_a_slip_run_without_a_figure_fails(missing):
+    figures = {"status": logic.DONE, "slip_before": 0, "slip_lanes": 1 << logic.SLIP_LANE,
+               "slip_lanes_later": 1 << logic.SLIP_LANE}
+    del figures[missing]
+    bench, _ = figure_bench(figures)
+    bench.buffer_slip_case()
+    assert not bench.results["buffer_slip_dr41"][0]
+
+
+def marker(case, **changes):
+    figures = {"status": logic.DONE, "markers_corrupted": 1, "lanes_trained": 16, "train_us": 38.36,
+               "random_words_checked": logic.PHASE_WORDS, "random_words_misaligned": 0,
+               "random_words_unmatched": 0, "status_lanes": 0}
+    figures.update(changes)
+    bench, calls = figure_bench(figures)
+    getattr(bench, f"{case}_case")()
+    return bench.results[f"{case}_dr42"], calls
+
+
+def test_one_corrupted_marker_ends_done_with_the_words_aligned():
+    (passed, _), calls = marker("marker_once")
+    assert passed
+    assert f"+marker_fault_lane={logic.MARKER_LANE}" in calls[0] and "+marker_faults=1" in calls[0]
+
+
+@pytest.mark.parametrize("changes", [{"markers_corrupted": 0}, {"markers_corrupted": 2}, {"status": 0x86},
+                                     {"lanes_trained": 15}, {"train_us": 50.5}, {"random_words_checked": 0},
+                                     {"random_words_misaligned": 1}, {"random_words_unmatched": 1}])
+def test_one_corrupted_marker_fails_without_its_figures(changes):
+    assert not marker("marker_once", **changes)[0][0]
+
+
+def test_two_corrupted_markers_name_the_lane():
+    (passed, detail), calls = marker("marker_twice", status=logic.NO_MARKER, markers_corrupted=2,
+                                     status_lanes=1 << logic.MARKER_LANE)
+    assert passed
+    assert "lanes 0x0040" in detail
+    assert "+marker_faults=2" in calls[0]
+
+
+@pytest.mark.parametrize("changes", [{"status": logic.DONE}, {"status_lanes": 0},
+                                     {"status_lanes": (1 << logic.MARKER_LANE) | 1},
+                                     {"status_lanes": 1 << (logic.MARKER_LANE - 1)}, {"markers_corrupted": 1}])
+def test_two_corrupted_markers_fail_on_another_status_or_lane(changes):
+    figures = {"status": logic.NO_MARKER, "markers_corrupted": 2, "status_lanes": 1 << logic.MARKER_LANE}
+    figures.update(changes)
+    assert not marker("marker_twice", **figures)[0][0]
+
+
+def test_a_single_case_runs_alone():
+    bench, calls = figure_bench({"status": logic.NO_MARKER, "markers_corrupted": 2,
+                                 "status_lanes": 1 << logic.MARKER_LANE})
+    bench.run_all(["marker_twice_dr42"])
+    assert list(bench.results) == ["marker_twice_dr42"]
+    assert len(calls) == 1
+
+
+def test_a_case_that_needs_the_nominal_training_runs_it_first():
+    bench, calls = figure_bench({"status": logic.DONE})
+    bench.run_all(["eye_edge_beyond_dac_dr5"])
+    assert "+bench_runs=2048" in calls[0]
+    assert list(bench.results)[:3] == ["nominal_training", "aligned_words_dr10", "long_runs_dr1"]
+    assert "eye_edge_beyond_dac_dr5" in bench.results
+
+
+def test_every_case_has_a_name_to_run_it_by():
+    names = logic.Bench(PARAMS, jobs=1).case_names()
+    assert len(names) == len(set(names)) == 23
+    for name in ("buffer_slip_dr41", "marker_once_dr42", "marker_twice_dr42", "core_phase_dr3", "state_timeout"):
+        assert name in names
+
+
+def test_an_unknown_case_is_refused():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--params", str(PARAMS),
+                           "--case", "no_such_case"], capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "no case no_such_case" in done.stderr
