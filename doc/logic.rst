@@ -822,7 +822,8 @@ unless it is 0 and each run ended in the status expected of it (0x93, 0x11 and 0
 
 ``scripts/reset_test.sh --planted`` runs the same test on a copy of ``rtl/`` to which it applies
 ``tests/faults/lane_count_reset.patch``, a deliberate test bug that removes the reset of the
-count and decision flops of ``lane_rx``. It fails unless the copy shows unknown outputs.
+count and decision flops of ``lane_rx``'s word domain. It fails unless the copy shows unknown
+outputs.
 
 .. list-table::
    :header-rows: 1
@@ -844,6 +845,20 @@ count and decision flops of ``lane_rx``. It fails unless the copy shows unknown 
 The figures come from ``make reset-test`` and ``scripts/reset_test.sh --planted`` (Icarus Verilog
 13.0) on the sources as they stand here, run at 19:17 UTC on 2026-12-21 in 17 CPU-seconds each.
 ``tests/test_reset_fault.py`` runs the planted test and expects it to see the fault.
+
+Reset list
+----------
+
+Icarus takes ``if (x)`` as false, so a flip-flop without a reset can pass the reset test and still
+wake up in silicon as a 1 that starts something nobody asked for. ``make reset-list``
+(``scripts/reset_list.py``, also run by the logic bench) therefore has Yosys list every flip-flop
+of ``lane_rx`` and ``dq_ctrl`` that has no asynchronous reset or set after generic synthesis, and
+compares the list with ``rtl/reset_free.txt``, which names each such register with the reason it
+needs none: loaded on every edge in reset, loaded through a gate that is open in reset, or read
+only after a write. A register without a reset that the file does not name fails, and so does a
+line of the file that names no such register. ``tests/test_reset_list.py`` applies
+``tests/faults/start_held_reset.patch``, a deliberate test bug that removes the reset of
+``read_train``'s ``start_held``, to a copy and expects the check to name it.
 
 Logic bench
 -----------
