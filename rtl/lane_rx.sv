@@ -57,7 +57,7 @@ module lane_rx (
     logic        order, order_2g;
     logic [1:0]  phase;
     logic        swallow_request, swallow_copy, swallow_done, word_div_n, word_clock;
-    logic [63:0] gear;
+    logic [63:16] gear;
 
     reset_sync u_rst2g (.clk(clk2g), .rst_n(rst_n), .rst_out_n(rst2g_n));
 
@@ -110,8 +110,14 @@ module lane_rx (
             word_div_n <= phase[1];
     end
 
-    // one clock gate a chunk of the gearbox, in place of a hold multiplexer a bit
-    for (genvar p = 0; p < 4; p++) begin : g_gear
+    // One clock gate a chunk of the gearbox, in place of a hold multiplexer a bit. The
+    // first chunk alternates between two registers, and the word takes the one written
+    // last from the second chunk on, so that nothing the word clock takes changes until
+    // one and a half lane cycles after it rose.
+    logic [31:0] first_chunks;
+    logic        first_written, first_read;
+
+    for (genvar p = 1; p < 4; p++) begin : g_gear
         logic gear_clock;
 
         clock_gate u_gate (.clk(clk2g), .enable(phase == 2'(p)), .gated(gear_clock));
@@ -119,6 +125,32 @@ module lane_rx (
         always_ff @(posedge gear_clock)
             gear[16*p +: 16] <= slipped;
     end
+
+    for (genvar b = 0; b < 2; b++) begin : g_first
+        logic        first_clock;
+        logic [15:0] stored;
+
+        clock_gate u_gate (.clk(clk2g), .enable(phase == 2'd0 && first_written == 1'(b)),
+                           .gated(first_clock));
+
+        always_ff @(posedge first_clock)
+            stored <= slipped;
+
+        assign first_chunks[16*b +: 16] = stored;
+    end
+
+    always_ff @(posedge clk2g or negedge rst2g_n) begin
+        if (!rst2g_n) begin
+            first_written <= 1'b0;
+            first_read    <= 1'b0;
+        end else begin
+            if (phase == 2'd0 && swallow_copy == swallow_done)
+                first_written <= ~first_written;
+            if (phase == 2'd1)
+                first_read <= ~first_written;
+        end
+    end
+
 
     // The generated clock is defined on this inverter's output, because the tree
     // builder fails on one defined at the divider flop itself.
@@ -139,7 +171,7 @@ module lane_rx (
 
     // capture the word before any logic, so the gearbox path stays one flop long
     always_ff @(posedge word_clock)
-        word <= gear;
+        word <= {gear, first_read ? first_chunks[31:16] : first_chunks[15:0]};
 
     // command fields, held by the core side from the request to the acknowledge
     logic [2:0]  op;
