@@ -766,14 +766,14 @@ prints that sum as well.
      - 15
      - the word checker
    * - ``lane_rx`` (its own)
-     - 2,612
-     - 764
+     - 2,647
+     - 782
      - input register, slip and gearbox; counter and sequencer; elastic buffer; codes and delay
        walk; transmit generator; buffer reads
    * - ``lane_rx`` flat
-     - 3,205
-     - 779
-     - one lane; 3,555 with its 350 port buffers
+     - 3,261
+     - 797
+     - one lane; 3,611 with its 350 port buffers
    * - ``read_train``
      - 7,855
      - 3,536
@@ -800,9 +800,9 @@ prints that sum as well.
      - 3,995
      - 10,588 with its 376 port buffers
 
-The figures come from ``make cells`` on the sources of commit 8aaba31 (Yosys 0.69, ORFS flow
-folder of this machine), run at 02:34 UTC on 2026-12-22 in 41 CPU-seconds. The 16 lanes and the
-controller take 61,868 cells together, against 39,530 for the single block of commit 50bd0be,
+The figures come from ``make cells`` on the sources of commit 0317c91 (Yosys 0.69, ORFS flow
+folder of this machine), run at 03:58 UTC on 2026-12-22 in 41 CPU-seconds. The 16 lanes and the
+controller take 62,388 cells together, against 39,530 for the single block of commit 50bd0be,
 because each lane now has its own transmit generator, core-clock output registers, command
 registers, codes and word register. Both blocks are above the budgets of the plan, 3,000 cells for
 the lane and 10,000 with port buffers for the controller (``logic_size`` in ``signoff/pending``,
