@@ -801,7 +801,7 @@ prints that sum as well.
      - 10,588 with its 376 port buffers
 
 The figures come from ``make cells`` on the sources of commit 0317c91 (Yosys 0.69, ORFS flow
-folder of this machine), run at 03:58 UTC on 2026-12-22 in 41 CPU-seconds. The 16 lanes and the
+folder of this machine), run at 03:43 UTC on 2026-12-22 in 41 CPU-seconds. The 16 lanes and the
 controller take 62,388 cells together, against 39,530 for the single block of commit 50bd0be,
 because each lane now has its own transmit generator, core-clock output registers, command
 registers, codes and word register. Both blocks are above the budgets of the plan, 3,000 cells for

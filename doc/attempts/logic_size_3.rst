@@ -31,7 +31,7 @@ more than the chain with the share subtracted before the register, which left 41
 
 Figure
 ------
-``make cells`` on the sources of commit 0317c91 (03:58 UTC on 2026-12-22): ``lane_rx`` 3,261
+``make cells`` on the sources of commit 0317c91 (03:43 UTC on 2026-12-22): ``lane_rx`` 3,261
 cells and 797 flip-flops, 3,611 with its 350 port buffers; ``dq_ctrl`` 10,212 cells and 3,995
 flip-flops, 10,588 with its 376 port buffers. The 16 lanes and the controller take 62,388 cells.
 The last lane change, a second register for the gearbox's first chunk that gives the word clock's
