@@ -104,6 +104,11 @@ $(MODEL_DIR)/Vbench_top: $(MODEL_SOURCES)
 logic: model
 	@$(PYTHON) benches/logic.py
 
+# one case of the logic bench alone, such as make logic-case CASE=marker_twice_dr42
+.PHONY: logic-case
+logic-case: model
+	@$(PYTHON) benches/logic.py --case $(CASE)
+
 # controller logic: generic synthesis, the ASAP7 cell count and the Icarus reset test
 .PHONY: rtl cells reset-test
 
@@ -116,6 +121,11 @@ cells:
 reset-test:
 	@scripts/reset_test.sh
 
+# every flip-flop without a reset in lane_rx and dq_ctrl, against the list in rtl/reset_free.txt
+.PHONY: reset-list
+reset-list:
+	@$(PYTHON) scripts/reset_list.py
+
 # parameter set of the logic bench, from the characterisation at tt under a digest of its sources
 PARAMS_RUN = build/params/model_tt
 .PHONY: params
@@ -125,3 +135,17 @@ params: model
 	$(PYTHON) -m meas.provenance digest > $(PARAMS_RUN).sha256
 	$(SIM) model --corner tt -j 1 --out $(PARAMS_RUN) || echo "params: the model bench failed; its parameter file is checked next"
 	$(PYTHON) -m meas.provenance stamp $(PARAMS_RUN) tb/params_tt.txt --before $$(cat $(PARAMS_RUN).sha256)
+
+# OpenROAD flow of the logic blocks on ASAP7: the flow bench's figures, then the layout plot
+# The bench writes under build/flow/BLOCK; FLOW_THREADS is the OpenROAD thread count.
+FLOW_THREADS ?= 4
+PYTHON_EXE ?= python3
+.PHONY: flow flow-lane
+
+flow:
+	$(PYTHON) benches/flow.py dq_ctrl --threads $(FLOW_THREADS)
+	$(PYTHON_EXE) scripts/plot_layout.py dq_ctrl
+
+flow-lane:
+	$(PYTHON) benches/flow.py lane_rx --threads $(FLOW_THREADS)
+	$(PYTHON_EXE) scripts/plot_layout.py lane_rx
