@@ -180,9 +180,9 @@ same time. A net between the blocks is budgeted as follows, in ps of the 2000 ps
 
 Outputs to the memory controller and to the analog slice (``rx_word``, ``tx_word``, the codes,
 ``reg_rdata``, the ZQ outputs, ``rx_valid``, ``status``) have an output delay of 1400 ps and a
-hold of 20 ps. The register bus and ``zq_cmp`` into ``dq_ctrl`` have an input delay of 1000 ps and
-20 ps. The slicer bits into ``lane_rx`` have an input delay of 250 ps and 20 ps against
-``clk2g``. The raw ``started`` flag leaves ``lane_rx`` with an output delay of 1400 ps against
+hold of 20 ps. The register bus and ``zq_cmp`` into ``dq_ctrl`` have an input delay of 1000 ps and a
+hold budget of 20 ps. The slicer bits into ``lane_rx`` have an input delay of 250 ps and a hold budget of
+20 ps against ``clk2g``. The raw ``started`` flag leaves ``lane_rx`` with an output delay of 1400 ps against
 the word clock.
 
 .. list-table:: Exceptions
@@ -191,12 +191,17 @@ the word clock.
 
    * - Exception
      - Reason
-   * - ``set_max_delay -ignore_clock_latency 1000`` between ``clk`` and ``clk2g`` or
-       ``word_clock``, both ways, with ``set_false_path -hold``
-     - The crossings inside ``lane_rx`` (elastic buffer to ``rx_word``, result and command
-       registers, the Gray write pointer, the request and acknowledge synchronisers) are bounded
-       by their datapath alone. ``-ignore_clock_latency`` is OpenSTA's name for a datapath-only
-       bound.
+   * - ``set_max_delay -ignore_clock_latency 1000`` from ``clk2g`` or ``word_clock`` to ``clk``,
+       with ``set_false_path -hold``
+     - The lane-to-core crossings inside ``lane_rx`` (elastic buffer to ``rx_word``, results, the
+       Gray write pointer, the acknowledge) are bounded by their datapath alone.
+       ``-ignore_clock_latency`` is OpenSTA's name for a datapath-only bound.
+   * - ``set_max_delay -ignore_clock_latency 2000`` from ``clk`` to ``clk2g`` or ``word_clock``,
+       with ``set_false_path -hold``
+     - The core-to-lane crossings are the command fields and the request. The fields are held
+       from before the request toggles until after the acknowledge, and the request takes two
+       word-clock cycles through its synchroniser, so they get a word cycle. The path from the
+       command register ``op`` through the counter's increment logic takes about 1,500 ps.
    * - ``set_false_path`` from ``rst_n`` into ``u_rst2g``, and from ``clk2g`` into ``u_rstw``,
        at their flops' reset pins
      - Reset synchronisers take their reset asynchronously and release it on their own clock.
@@ -222,13 +227,13 @@ With both corners in one session, the word clock takes the slow corner's latency
 divider at the fast corner too. After the tree of run D1, it reached ``word`` 412 ps after its
 source edge at the fast corner in a session with both corners, against 246 ps with the fast
 Liberty alone, so the flow saw a hold miss of 61 ps where the fast corner alone has 105 ps to
-spare. Before the gearbox got its second register for the first chunk (0317c91), the paths from
-``clk2g`` into the word domain were checked against the next lane edge, and that miss made the
-flow's repair insert 830 hold buffers and stop on its buffer limit (RSZ-0060). The runs R2 to
-R6 therefore dropped the hold of those paths in the flow's own session, through an earlier
-``pre_cts.tcl``, and left it to the timing after routing. Since 0317c91 those paths are checked
-against the second lane edge, which leaves room for the mixed latency, and the flow repairs them
-like any other.
+spare, and its repair inserted 830 hold buffers and stopped on its buffer limit (RSZ-0060).
+``pre_cts.tcl`` therefore also drops the hold of the paths from ``clk2g`` into the word domain in
+the flow's own session; the timing after routing reads ``lane_rx.sdc``, one corner at a time,
+and checks them. Since the gearbox got its second register for the first chunk (0317c91), those
+paths are checked against the second lane edge after the word clock. Run R7, without the
+exception in ``pre_cts.tcl``, repaired them itself and met both hold rows, so the exception is no
+longer needed; the committed flow, which run L1 used, still carries it.
 
 Flow bench
 ----------
@@ -275,8 +280,12 @@ this machine, on 8 cores, on 2026-12-22. The trial runs T1 to T4 came before the
 committed. They ran on a stand-in, the ``lane_rx`` of commit 50bd0be (one 2 GHz clock, 1,674
 cells after synthesis), with ``clock_gate`` changed in that throwaway copy to use the ICG cell and
 a trial SDC outside the project with the lane clock at 2000 ps. They set the floorplan and the
-thread count. R1 ran in the work tree, and R2 to R6 and F1 in clones of the project at the
-commit named, with the flow files as they stand here unless the row says otherwise.
+thread count. R1 ran in the work tree, and the other runs in clones of the project at the commit
+named. R7 and F2 used the flow files as they stand here with two differences: the plan's bound of
+1000 ps from the core clock into the lane clocks, and ``pre_cts.tcl`` without its hold exception.
+R2 to R6 used the plan's bound and ``pre_cts.tcl`` as it stands, an SDC without the hold
+multicycle from ``clk2g`` to the word clock, and differ further as each row says. R7 and F2 shared
+the machine with a whole sign-off run in another folder, which lengthened their wall times.
 
 .. list-table::
    :header-rows: 1
@@ -302,12 +311,15 @@ commit named, with the flow files as they stand here unless the row says otherwi
      - the same with ``--threads 2``
      - 02:13:43 to 02:25:19
      - stand-in, 40%, 0.50, 2 threads
+   * - K1
+     - ``klayout -zz -rd in_gds=... -r $FLOW_HOME/platforms/asap7/drc/asap7.lydrc``
+     - 01:57 to 02:04
+     - the final GDS of T1
    * - R1
      - ``python3 benches/flow.py lane_rx``
      - 02:25:50 to 02:27:51
      - the work tree at a42f068, without ``pre_cts.tcl`` and with an earlier ``lane_rx.sdc`` (a
-       2000 ps bound from the core clock into the lane clocks); stopped in the clock tree (see
-       `Clock tree of lane_rx`_)
+       2000 ps bound from the core clock into the lane clocks); stopped in the clock tree
    * - D1
      - ORFS ``do-4_1_cts`` with ``SKIP_CTS_REPAIR_TIMING=1`` on a copy of R1's run folder, then
        OpenROAD on its ``4_1_cts.odb``
@@ -315,33 +327,48 @@ commit named, with the flow files as they stand here unless the row says otherwi
      - R1's placed block, with the first step of ``pre_cts.tcl``; the hold of ``word[2]`` timed
        with both corners, with the fast and with the slow Liberty alone
    * - R2
-     - the same as R1
+     - ``python3 benches/flow.py lane_rx``
      - 02:35:18 to 02:48:27
-     - 8aaba31, before the hold budgets of 60 ps on the lane buses, with a hold margin of 20 ps
-       and without the false paths into the reset synchronisers
+     - 8aaba31, with a hold margin of 20 ps, a hold budget of 20 ps on the lanes' inputs from
+       ``dq_ctrl`` and no false paths into the reset synchronisers
    * - R3
      - the same
      - 02:49:45 to 03:02:03
      - 8ec40d4 (the RTL of 8aaba31), before ``count_in`` and ``read_lane`` had hold budgets of
        their own
+   * - K2
+     - the same as K1
+     - 03:04 to 03:19
+     - the final GDS of R3
    * - R4
      - ``python3 benches/flow.py dq_ctrl``
      - 03:03:40 to 03:24:43
-     - 8a92d76 (the RTL of 8ec40d4), the same flow files as R3; K2 shared the machine for
-       its first 15 minutes
-   * - K1
-     - ``klayout -zz -rd in_gds=... -r $FLOW_HOME/platforms/asap7/drc/asap7.lydrc``
-     - 01:57 to 02:04
-     - the final GDS of T1
-   * - K2
-     - the same
-     - 03:04 to 03:19
-     - the final GDS of R3
+     - 8a92d76 (the RTL of 8ec40d4), the flow files of R3; K2 shared the machine
    * - F1
      - ``python3 benches/flow.py lane_rx``
      - 03:24:49 to 03:36:24
-     - 8ec40d4 with ``tests/faults/lane_layout_bits_budget.patch`` applied, the same flow
-       files as R3
+     - 8ec40d4 with ``tests/faults/lane_layout_bits_budget.patch`` applied, the flow files of R3
+   * - R5
+     - ``signoff sim signoff/lane.toml flow_lane``
+     - 03:37:55 to 03:48:49
+     - 6775367
+   * - R6
+     - ``signoff sim signoff/lane.toml flow``
+     - 03:50:05 to 04:12:12
+     - 6775367 (the RTL of 8a92d76)
+   * - R7
+     - ``signoff sim signoff/lane.toml flow_lane``
+     - 04:16:57 to 04:33:02
+     - dfc28ce (the RTL of 0317c91)
+   * - L1
+     - ``python3 benches/flow.py lane_rx --threads 4``
+     - 03:43:20 to 03:53:01
+     - a copy of the work tree with the RTL of 0317c91 and the flow files of 9d04181: a bound of
+       2000 ps from the core clock into the lane clocks, and the hold exception of ``pre_cts.tcl``
+   * - F2
+     - ``signoff sim signoff/lane.toml flow_lane``
+     - 04:34:00 to 04:46:16
+     - dfc28ce with ``tests/faults/lane_layout_bits_budget.patch`` applied
 
 .. list-table:: Trial runs on the stand-in
    :header-rows: 1
@@ -389,85 +416,89 @@ floorplan of T2 routed slowest.
 Results
 -------
 
+The figures below come from L1 (``lane_rx`` with the committed flow files) and R6
+(``dq_ctrl``, the same RTL and flow files as committed), both on the schematic logic's routed
+layout with extracted parasitics.
+
 .. list-table:: Routed blocks
    :header-rows: 1
-   :widths: 34 14 26 26
+   :widths: 40 16 22 22
 
    * - Figure
      - Limit
-     - ``lane_rx`` (R3)
-     - ``dq_ctrl`` (R4)
+     - ``lane_rx`` (L1)
+     - ``dq_ctrl`` (R6)
    * - ``violations``
      - 0
      - 0
      - 0
    * - ``setup_slack_slow_ns``
      - >= 0
-     - -0.5075
+     - 0.0315
      - 0.0185
    * - ``setup_slack_fast_ns``
      - >= 0
-     - 0.1568
+     - 0.1593
      - 0.3072
    * - ``hold_slack_slow_ns``
      - >= 0
-     - -0.0678
+     - 0.0118
      - 0.0215
    * - ``hold_slack_fast_ns``
      - >= 0
-     - 0.0118
+     - 0.0135
      - 0.0086
    * - ``cells`` (routed, without fill, decap and tap)
      - 3,000 and 10,000 planned
-     - 3,936
+     - 3,959
      - 10,990
    * - cells after synthesis (``synth_stat.txt``)
      -
-     - 3,181
+     - 3,308
      - 9,766
    * - worst setup slack after synthesis, slow corner, ideal clocks
      -
-     - -708.8 ps
+     - -53.4 ps
      - -72.2 ps
    * - die
      -
-     - 40.3 x 40.3 um
+     - 40.9 x 40.9 um
      - 75.1 x 75.1 um
    * - wall time, CPU time (``cpu_s``)
      -
-     - 737 s, 1,938 s
-     - 1,263 s, 3,863 s
+     - 581 s, 1,585 s
+     - 1,326 s, 4,102 s
 
-Most of the routed cells beyond synthesis are the flow's port buffers (350 in ``lane_rx``, 374 in
-``dq_ctrl``), tie cells (147 and 391, most of them one for the unused set input of each flop
-with an asynchronous reset), clock-tree buffers (104 and 260) and hold buffers (103 and 272).
+In R7 and R6, most of the routed cells beyond synthesis are the flow's port buffers (350 in
+``lane_rx``, 374 in ``dq_ctrl``), tie cells (150 and 391, most of them one for the unused set input of each flop
+with an asynchronous reset), clock-tree buffers (107 and 260) and hold buffers (115 and 272).
 ``doc/img/lane_rx_layout.png`` and ``doc/img/dq_ctrl_layout.png`` show the metals of the two
-routed blocks, drawn by ``scripts/plot_layout.py`` from the final GDS of R3 and R4, with fill,
+routed blocks, drawn by ``scripts/plot_layout.py`` from the final GDS of L1 and R6, with fill,
 decap and tap cells left out.
 
-``dq_ctrl`` meets every row. Its worst setup path at the slow corner runs from the sequencer's
-state register ``u_seq.state`` through the pattern selection to the output ``tx_common``, which
-leaves the block without a register of its own, and keeps 18.5 ps of the 600 ps that its budget
-gives the block. Its worst hold at the fast corner is 8.6 ps, on the paths from ``u_regs.tx_pattern``
-to ``tx_common``.
+``dq_ctrl`` meets every row. R4, on the same RTL with the flow files of R3, gave the same netlist
+and figures. Its worst setup path at the slow corner runs from the sequencer's state register
+``u_seq.state`` through the pattern selection to the output ``tx_common``, which leaves the
+block without a register of its own, and keeps 18.5 ps of the 600 ps that its budget gives the
+block. Its worst hold at the fast corner is 8.6 ps, on the paths from ``u_regs.tx_pattern`` to
+``tx_common``.
 
-``lane_rx`` misses two rows, both on the RTL as it stands.
+``lane_rx`` meets every row. Its worst setup path at the slow corner is the symbol slip, from
+``slip_2g`` into the first chunk of the gearbox, with 31.5 ps of the 500 ps lane cycle left. The
+command register ``op`` on the core clock reaches the counter's ``increment_q`` on the word clock
+in about 1,500 ps, within the 2000 ps bound of the core-to-lane crossings; under a bound of 1000 ps
+for those too, run R7 missed setup there by 509.8 ps.
 
-* Setup at the slow corner, -507.5 ps: the command register ``op`` on the core clock reaches the
-  counter's ``increment_q`` on the word clock through the counter's increment logic, about
-  1,500 ps against the crossing bound of 1000 ps. The path was -708.8 ps after synthesis. The same routed
-  block timed with a bound of 2000 ps from the core clock into the lane clocks has a worst setup
-  slack of +32.6 ps at the slow corner, on ``slip_2g`` to ``gear`` (OpenSTA on the files of R3, not
-  a run of its own).
-* Hold at the slow corner, -67.8 ps: the gearbox registers ``gear`` on ``clk2g`` into the word
-  register ``word``. The word clock reaches ``word`` 516 ps after its source edge, through the
-  divider flop, ``u_word_clock`` and its own tree, while ``clk2g`` reaches ``gear`` after 140 ps.
-  The 376 ps between them exceed the half lane cycle, 250 ps, by which the word clock's edge
-  leads the next write of the gearbox. Only chunk 0, written half a cycle after the word is
-  taken, is at risk in function; the other chunks are written at least 1.5 cycles later, which
-  the timer cannot know.
+Before the gearbox got its second register for the first chunk (0317c91), ``lane_rx`` also
+missed hold at the slow corner, by 67.8 ps in R3 and 67.5 ps in R5, from ``gear`` on ``clk2g``
+into ``word`` on the word clock. The word clock reached ``word`` 516 ps after its source edge,
+through the divider flop, ``u_word_clock`` and its own tree, while ``clk2g`` reached ``gear``
+after 140 ps: 376 ps between them, more than the half lane cycle of 250 ps by which the word
+clock's edge led the next write of the gearbox. R5's other figures: 0 violations, 4,009 cells,
+setup -0.4956 ns at the slow corner and 0.1583 ns at the fast one, hold 0.0090 ns at the fast
+corner, 651 s and 1,722 CPU-s.
 
-The synthesised ``lane_rx`` already has 3,181 cells against the 3,000 planned, and the routed
+The synthesised ``lane_rx`` already has 3,308 cells against the 3,000 planned, and the routed
 ``dq_ctrl`` has 10,990 against 10,000.
 
 Planted layout fault
@@ -477,41 +508,65 @@ Planted layout fault
 bench, declared as a ``[[fault]]`` in ``signoff/lane.toml`` with ``fails =
 "spec:flow_lane_setup_slack_fast"``. It copies the core inputs' budget, 1000 ps, into the input
 delay of the slicer bits, which are timed against ``clk2g`` at 500 ps, as a slip in editing the
-SDC would. The sign-off applies it to a copy of the project. Run F1 applied it to a clone of
-8ec40d4 and ran the bench there.
+SDC would. The sign-off applies it to a copy of the project. F2 applied it to a clone of dfc28ce
+and ran the bench there through ``signoff sim``; F1 did the same on 8ec40d4 with the patch as it
+stood for the flow files of R3, which changes the same line.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 32 17 17 17 17
 
    * - Figure
+     - R7, clean
+     - F2, patched
      - R3, clean
-     - F1, with the patch
+     - F1, patched
    * - ``setup_slack_fast_ns``
+     - 0.1601
+     - -0.5773
      - 0.1568
      - -0.5772
    * - ``setup_slack_slow_ns``
+     - -0.5098
+     - -0.6372
      - -0.5075
      - -0.6375
+   * - ``hold_slack_slow_ns``
+     - 0.0177
+     - -0.0095
+     - -0.0678
+     - -0.0663
+   * - ``hold_slack_fast_ns``
+     - 0.0128
+     - 0.0007
+     - 0.0118
+     - 0.0018
    * - ``violations``, ``cells``
+     - 0, 4,076
+     - 0, 4,058
      - 0, 3,936
      - 0, 3,916
+   * - wall time, CPU time
+     - 963 s, 2,713 s
+     - 734 s, 1,873 s
+     - 737 s, 1,938 s
+     - 695 s, 1,914 s
 
 The row ``flow_lane_setup_slack_fast`` passes on the clean block and fails with the patch, on
-the paths from ``bits`` into ``chunk``. The slow corner's row fails on both, so it cannot show
-the fault. F1 took 695 s and 1,914 CPU-s. It ran with the patch as it stood before the input
-``count_in`` got a hold budget of its own; the patch changes the same line now, with the
-context moved by two lines.
+the paths from ``bits`` into ``chunk``, in both pairs. The slow corner's setup row fails on
+the clean block too, so it cannot show the fault. With the patch the flow also leaves
+``bits`` into ``chunk`` 9.5 ps short of hold at the slow corner, because it adds no hold delay
+to a path that already misses setup.
 
 Limits
 ------
 
 * The figure ``violations`` counts what the flow itself checks: the detailed router's DRC,
   ``check_antennas`` and unrouted nets. The kit's KLayout deck (``platforms/asap7/drc/asap7.lydrc``,
-  ORFS target ``drc``) is not run by the bench. Run once by hand on the final GDS, it found 87
-  markers on T1 in 482 s and 168 on R3 in 883 s, the most on ``M4.S.5`` (58 on R3), ``V1.S.4``
-  (16), ``M1.S.6`` (15) and on the front-end layers inside the kit's cells (``LIG``, ``LISD``,
-  ``V0``).
+  ORFS target ``drc``) is not run by the bench. On the final GDS it found 87 markers of T1 in
+  482 s (K1) and 168 of R3 in 883 s (K2), the most on ``M4.S.5`` (58 in R3), ``V1.S.4`` (16),
+  ``M1.S.6`` (15) and on the front-end layers inside the kit's cells (``LIG``, ``LISD``, ``V0``).
+  Which of them are real was not examined.
 * The flow's ``make lvs`` fails as installed and is not used, so nothing compares the GDS with
   the netlist.
 * The port budgets count from one register's clock in each domain. The figures hold for the
