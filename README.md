@@ -27,46 +27,47 @@ around the logic. The analog blocks are pre-layout designs on predictive models.
 
 ## Results
 
-Figures come from the schematics (transistors in ngspice, no layout) and from the model, from the
-whole `signoff run signoff/lane.toml` of commit de214b2, run through `.ci/run` on a clean clone
-with an empty HOME (8 cores, 2026-12-21 19:38:20 to 20:44:46 UTC, exit 0, verdict `SIGNOFF OPEN`,
-29 of 35 spec items passed), unless a row names another run. The whole run of commit a488655, which
-only widened the model's DFE sweep (20:56:39 to 21:39:01 UTC, exit 0, `SIGNOFF OPEN`, 29 of 35),
-gave the same figures. A short run proves no low error rate:
-the lane compares 512 symbols at each corner, so a count of zero errors bounds nothing below about
-2e-3. Rates from the model are estimates with its 1 mV rms noise and 0.3 ps rms jitter.
+Figures come from the schematics (transistors in ngspice, no layout), from the model and from the
+routed logic, from the whole `signoff run signoff/lane.toml` of commit 9d04181, run through
+`.ci/run` on a clean clone with an empty HOME (8 cores, 2026-12-22 from 04:18:24 UTC, verdict
+`SIGNOFF OPEN`, 39 of 40 spec items passed), unless a row names another run. A short run proves no
+low error rate: the lane compares 512 symbols at each corner, so a count of zero errors bounds
+nothing below about 2e-3. Rates from the model are estimates with its 1 mV rms noise and 0.3 ps
+rms jitter.
 
 | Row | Limit | Corners | Figure | Met |
 |---|---|---|---|---|
 | Symbol errors, aggressors switching | 0 | every corner | 0 of 512 at tt, ss_hot, ss_cold, ff_hot and ff_cold | yes |
 | Symbols compared | >= 512 | every corner | 512 at every corner | yes |
-| Eye height, upper and lower, at the best phase | >= 30 mV | ss_hot, ss_cold | 101.8 / 92.1 mV, 103.3 / 89.5 mV | yes |
+| Eye height, upper and lower, at the best phase | >= 30 mV | ss_hot, ss_cold | 104.3 / 95.4 mV, 103.3 / 89.5 mV | yes |
 | Eye width, upper and lower | >= 0.30 UI | ss_hot, ss_cold | 0.594 / 0.547 UI, 0.594 / 0.562 UI | yes |
-| Level-mismatch ratio | >= 0.90 | ss_hot, ss_cold | 0.957, 0.968 | yes |
-| Model against transistors | <= 20% | every corner | 25.0% (tt), 23.3% (ss_hot), 9.7% (ss_cold), 19.2% (ff_hot), 20.2% (ff_cold) | no |
-| Least margin at the decision instants (own row) | >= 10 mV | every corner | 21.6, 28.8, 32.1, 15.8, 19.3 mV | yes |
+| Level-mismatch ratio | >= 0.90 | ss_hot, ss_cold | 0.956, 0.968 | yes |
+| Model against transistors | <= 20% | every corner | 9.4% (tt), 17.5% (ss_hot), 9.6% (ss_cold), 54.1% (ff_hot), 39.4% (ff_cold) | no |
+| Least margin at the decision instants (own row) | >= 10 mV | every corner | 31.94, 32.84, 26.16, 11.42, 15.06 mV | yes |
 | Slicer kick on amp_out (own row) | <= 5 mV | every corner | 2.23, 1.79, 1.90, 2.55, 2.65 mV | yes |
 | Amplifier DC gain (own row) | -3 to 0 dB | every corner | -1.52, -1.37, -1.07, -2.42, -1.93 dB | yes |
 | Amplifier peaking at 8 GHz over DC, code 7 | >= 6 dB | ss_hot, ss_cold | 8.04 dB, 8.68 dB | yes |
 | Strobe delay span | >= 125 ps | every corner | 139.5 ps (ff_cold) to 160.7 ps (ss_hot) | yes |
 | Channel loss at 8 GHz, trace alone | 7.0 to 7.5 dB | tt | 7.26 dB | yes |
 | Far-end crosstalk from each neighbour | 2.0 to 2.5% | tt | 2.25% | yes |
-| Read training of 16 bits, aggressors switching (model) | <= 50 us | ss_hot, ss_cold | 34.29 us, 34.22 us | yes |
+| Read training of 16 bits, aggressors switching (model) | <= 50 us | ss_hot, ss_cold | 38.27 us, 38.38 us | yes |
 | Bits trained and error-free after training (model) | 16 | every corner | 16 at every corner | yes |
-| Logic bench failures, cases, unknowns after reset | 0, >= 8, 0 | tt | 0, 20, 0 | yes |
+| Logic bench failures, cases, unknowns after reset | 0, >= 8, 0 | tt | 0, 23, 0 | yes |
 | Slicer offset after trim, worst of 16 draws | <= 10 mV | ss_hot, ss_cold | 3.52 mV, 3.40 mV | yes |
 | Driver impedance after calibration, high / low / middle | 36 to 44 ohm | every corner | 38.68 / 41.33 / 41.72 (tt), 39.36 / 40.44 / 40.61 (ss_hot), 39.18 / 40.49 / 40.61 (ss_cold), 36.99 / 42.34 / 42.24 (ff_hot), 37.17 / 42.50 / 42.61 ohm (ff_cold) | yes |
-| Flow violations and slack | 0, >= 0 ns | tt | the flow is not built yet | no |
-| Energy (stretch) | <= 1.0 pJ/bit | tt | 0.405 pJ/bit (driver 0.031, receiver 0.375) | stretch |
-| Eye-height loss from the aggressors (stretch, model) | <= 20% | ss_hot, ss_cold | 35.3%, 38.9% at the worst skew | stretch, missed |
+| `dq_ctrl` after the flow: violations; setup slack slow, fast; hold slack slow, fast | 0; >= 0 ns | Liberty SS and FF | 0; 0.0185, 0.3072; 0.0215, 0.0086 ns (routed layout, extracted) | yes |
+| `lane_rx` after the flow, the same (own rows) | 0; >= 0 ns | Liberty SS and FF | 0; 0.0315, 0.1593; 0.0118, 0.0135 ns (routed layout, extracted) | yes |
+| Energy (stretch) | <= 1.0 pJ/bit | tt | 0.402 pJ/bit (driver 0.031, receiver 0.371) | stretch |
+| Eye-height loss from the aggressors (stretch, model) | <= 20% | ss_hot, ss_cold | 37.8%, 41.7% at the worst skew | stretch, missed |
 
 Corners are in the order tt, ss_hot, ss_cold, ff_hot, ff_cold where a row lists five figures.
-`make cells` maps the controller to 39,530 ASAP7 cells and 10,167 flip-flops against about 25,000
-planned (`logic_size` in `signoff/pending`, `doc/logic.rst`).
-The threshold DAC's reach against the outer eye edge plus 3 sigma of slicer offset, a check of the
-plan and not a row, misses by 82.4 mV at ss_cold and 93.7 mV at ss_hot (slicer bench, same run) and
-by 57.1 mV at tt (slicer bench outside CI), because the slicer's input buffers lose gain at the
-outer levels (`budget_dac_reach` in `signoff/pending`, design notes).
+`make cells` maps `lane_rx` to 3,261 ASAP7 cells (3,611 with its port buffers) against 3,000 and
+`dq_ctrl` to 10,588 with its port buffers against 10,000 (commit 0317c91; `logic_size` in
+`signoff/pending`, `doc/logic.rst`); the flow routes them as 3,959 and 10,990 cells without fill,
+decap and tap cells (`doc/flow.rst`, pictures in `doc/img/lane_rx_layout.png` and
+`doc/img/dq_ctrl_layout.png`). The threshold DAC's reach against the outer eye edge plus 3 sigma of
+slicer offset, a check of the plan and not a row, still misses at the slow corners (`budget_dac_reach`
+in `signoff/pending`, design notes).
 
 The lane runs on transistors at the codes that the logic trains on the model at the same corner:
 the ZQ codes zp and zn, lane 0's boost, delay and threshold codes (ue/le/uo/lo), and the aggressors
@@ -79,31 +80,30 @@ margin errors.
 
 | Corner | Errors | Upper eye | Lower eye | RLM | zp, zn | Boost, delay, DAC codes | Skew (UI) | Eyes at the decision instants, ue / le / uo / lo | Least margin | Model's eyes there | Model error (height, margin) | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 of 512 | 80.8 mV, 0.609 UI | 83.6 mV, 0.609 UI | 0.962 | 20, 15 | 5, 42, 94/39/83/43 | +0.4375 | 45.1 / 67.3 / 60.5 / 53.2 mV | 21.62 mV | 45.3 / 57.6 / 58.5 / 43.2 mV | 18.7%, 25.0% | 3206 s |
-| ss_hot | 0 of 512 | 101.8 mV, 0.594 UI | 92.1 mV, 0.547 UI | 0.957 | 57, 45 | 4, 14, 85/31/76/37 | -0.5000 | 92.5 / 90.7 / 92.4 / 77.3 mV | 28.81 mV | 101.1 / 91.9 / 89.6 / 84.5 mV | 9.3%, 23.3% | 2914 s |
-| ss_cold | 0 of 512 | 103.3 mV, 0.594 UI | 89.5 mV, 0.562 UI | 0.968 | 44, 36 | 5, 53, 90/32/79/37 | -0.5000 | 85.7 / 75.3 / 91.0 / 73.7 mV | 32.13 mV | 79.8 / 76.3 / 95.4 / 76.7 mV | 7.0%, 9.7% | 2960 s |
-| ff_hot | 0 of 512 | 67.6 mV, 0.641 UI | 73.6 mV, 0.625 UI | 0.897 | 11, 6 | 5, 51, 90/47/81/51 | -0.5000 | 40.1 / 44.7 / 48.8 / 62.4 mV | 15.78 mV | 44.5 / 36.1 / 54.0 / 53.5 mV | 19.2%, 14.6% | 3346 s |
-| ff_cold | 0 of 512 | 54.5 mV, 0.609 UI | 53.2 mV, 0.625 UI | 0.971 | 7, 3 | 2, 37, 90/51/79/57 | +0.5000 | 55.7 / 54.2 / 46.2 / 60.8 mV | 19.25 mV | 59.3 / 51.2 / 52.4 / 57.8 mV | 13.4%, 20.2% | 3761 s |
+| tt | 0 of 512 | 77.5 mV, 0.609 UI | 84.8 mV, 0.609 UI | 0.965 | 20, 15 | 4, 11, 92/41/81/45 | +0.3125 | 81.4 / 82.6 / 65.2 / 80.7 mV | 31.94 mV | 82.1 / 78.2 / 71.0 / 76.6 mV | 8.9%, 9.4% | 2110 s |
+| ss_hot | 0 of 512 | 104.3 mV, 0.594 UI | 95.4 mV, 0.547 UI | 0.956 | 57, 45 | 4, 39, 86/32/76/37 | -0.4375 | 90.6 / 73.0 / 93.8 / 91.7 mV | 32.84 mV | 88.1 / 80.9 / 98.9 / 90.6 mV | 10.8%, 17.5% | 1872 s |
+| ss_cold | 0 of 512 | 103.3 mV, 0.594 UI | 89.5 mV, 0.562 UI | 0.968 | 44, 36 | 5, 54, 90/31/80/35 | -0.5000 | 80.9 / 67.0 / 87.0 / 71.1 mV | 26.16 mV | 74.6 / 70.1 / 89.5 / 73.3 mV | 7.8%, 9.6% | 1920 s |
+| ff_hot | 0 of 512 | 48.9 mV, 0.578 UI | 52.0 mV, 0.594 UI | 0.983 | 11, 6 | 2, 27, 84/51/76/56 | +0.5000 | 50.3 / 53.5 / 43.8 / 56.4 mV | 11.42 mV | 52.8 / 50.6 / 48.2 / 54.3 mV | 10.0%, 54.1% | 2134 s |
+| ff_cold | 0 of 512 | 62.5 mV, 0.578 UI | 73.9 mV, 0.578 UI | 0.971 | 7, 3 | 6, 59, 97/47/85/52 | +0.3125 | 35.8 / 55.6 / 44.3 / 43.2 mV | 15.06 mV | 46.5 / 46.0 / 56.9 / 38.5 mV | 30.1%, 39.4% | 2432 s |
 
-The model misses at tt (25.0%), ss_hot (23.3%) and ff_cold (20.2%), each time on the margin of a
-lower slicer, and meets at ss_cold and ff_hot in this run. Each slicer's eye in the model now takes only the symbols that the slicer
-decides, which removed the lower-eye gap of the fast corners. What is left comes from falling
-transitions, after which the transistor samples lie 2 to 6 mV higher than the model's
-(`doc/attempts/model_agreement_3.rst`). The figure moves with the trained codes: lane runs of the
-previous commit's model, outside CI, gave 16.1, 12.2, 9.8, 21.8 and 20.4% (same attempt file).
-Training on the model with the real logic (model bench, same run) took 34.27, 34.29, 34.22, 34.38
-and 34.38 us at tt, ss_hot, ss_cold, ff_hot and ff_cold, with 16 lanes trained at each. The level
-ratio at ff_hot is 0.897, under the 0.90 that the specification sets at the slow corners only.
+The model misses at ff_hot (54.1%) and ff_cold (39.4%), each time on the margin of one slicer,
+and meets at tt, ss_hot and ss_cold in this run. The trained codes moved with the two-block logic
+(for example, ff_hot trained boost 2 and delay 27 here against boost 5 and delay 51 before), and
+the fast corners' least margins fell to 11.42 and 15.06 mV, so the model's margin error there is a
+large share of a small margin. What was left before comes from falling transitions, after which
+the transistor samples lie 2 to 6 mV higher than the model's (`doc/attempts/model_agreement_3.rst`).
+Training on the model with the real logic (model bench, same run) took 38.16, 38.27, 38.38, 38.29
+and 38.66 us at tt, ss_hot, ss_cold, ff_hot and ff_cold, with 16 lanes trained at each.
 
 The model bench also trains a one-tap decision-feedback equaliser beside the plain receiver, its
 tap swept from -100 to +100 mV. At the trained codes the tap is negative, because the peaking
-leaves a negative first post-cursor: -16.0 mV at ss_cold, where the eyes open from 94.2 / 86.7 mV to
-118.9 / 107.0 mV, and -9.5 mV at ss_hot, from 100.6 / 96.2 mV to 114.2 / 111.1 mV (model, upper /
-lower, aggressors at the worst skew; model bench of the whole run of a488655).
+leaves a negative first post-cursor: -20.5 mV at ss_cold, where the eyes open from 90.3 / 77.6 mV to
+115.1 / 106.9 mV, and -13.0 mV at ss_hot, from 96.5 / 90.2 mV to 114.2 / 110.3 mV (model, upper /
+lower, aggressors at the worst skew; model bench of the same run).
 
 The eyes at the slicer input of the PRBS lane at ss_cold and tt, over both decks, with the slicers'
 clock crossings and thresholds marked, are `doc/img/eye_ss_cold.png` and `doc/img/eye_tt.png`, drawn
-by `scripts/plot_eye.py` from those corners' run folders of the same run (transistors).
+by `scripts/plot_eye.py` from those corners' run folders of the same run (transistors, drawn at 05:36 UTC).
 Lane 0's codes through training on the model at ss_cold, with the error counts that each decision
 was made on, are `doc/img/training_trace.png`, drawn by `scripts/plot_training.py` on the parameter
 file of a model bench run at ss_cold on commit c96cac7 (model, 2026-12-22 02:37 to 02:49 UTC, 38.4 us).
