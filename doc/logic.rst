@@ -877,7 +877,7 @@ loops of the logic around the model on ``tb/params_tt.txt``. It prints ``failure
    * - ``nominal_training``
      - Training on the tt parameter set ends ``DONE``, every lane error-free over 2,000 words, within
        50 us
-     - 34.24 us, 16 lanes
+     - 38.16 us, 16 lanes
    * - ``aligned_words_dr10``, ``long_runs_dr1``
      - The bench's own random words and long runs of one symbol arrive on ``rx_word`` from the
        same cycle on every lane
@@ -889,11 +889,11 @@ loops of the logic around the model on ``tb/params_tt.txt``. It prints ``failure
    * - ``zq_comparator_plus45``, ``zq_comparator_minus45``
      - A comparator offset of +45 or -45 mV is trimmed to within 3 mV and both legs land within
        7 % of 40 ohm
-     - +1.1 and +1.0 mV, +0.7 and +0.3 %
+     - +1.1 and +1.2 mV, -1.2 and +0.3 %
    * - ``slicer_offset_pairs_dr2``
      - Slicers shifted by 45 mV in both signs train, and every shifted slicer ends within 10 mV
        of the centre of its eye (the DAC distance to the model's centred code)
-     - 34.24 us, residuals 0.0 to 3.3 mV
+     - 38.36 us, residuals 0.0 to 3.3 mV
    * - ``slicer_out_of_eye``
      - A slicer shifted by 300 mV ends training with its lane named
      - 0x84, lane 7
@@ -904,7 +904,7 @@ loops of the logic around the model on ``tb/params_tt.txt``. It prints ``failure
    * - ``eye_edge_beyond_dac_dr5``
      - The DACs end halfway between the outer eyes' centres and their outer edges; training
        still ends ``DONE``
-     - 34.16 us, 16 lanes
+     - 38.16 us, 16 lanes
    * - ``over_boost_dr11``
      - Boost code 7 with 2.5 times its peaking is never chosen
      - codes 2, 4 and 5 chosen
@@ -923,11 +923,11 @@ loops of the logic around the model on ``tb/params_tt.txt``. It prints ``failure
    * - ``leave_override_dr30``
      - After a training, ``RX_OVR`` walks every delay to 10; one write then clears ``RX_OVR`` and
        starts a training, with the delay-step assertion armed throughout
-     - ``DONE`` in 32.06 us, no assertion
+     - ``DONE`` in 36.04 us, no assertion
    * - ``slicer_order1_training_dr31``
      - The model's odd slicers decide one UI ahead of the even ones (``+slicer_order=1``); training
        ends ``DONE``
-     - 34.09 us, 16 lanes
+     - 38.23 us, 16 lanes
    * - ``slicer_order1_override_dr31``
      - The same model under ``RX_OVR``: alignment finds the marker in the other order and
        ``rx_word`` carries the bench's words
@@ -939,12 +939,26 @@ loops of the logic around the model on ``tb/params_tt.txt``. It prints ``failure
    * - ``state_timeout``
      - ``TO_EDGE`` of 300 cycles ends training in that state's time-out
      - 0x94
+   * - ``buffer_slip_dr41``
+     - After a training, lane 3's clock slows against the core clock by 4 ps a word; its bit in
+       ``SLIP`` must rise, and no other
+     - 0x0008 after 1,436 ps of drift, still set 256 cycles later
+   * - ``marker_once_dr42``
+     - One symbol of lane 6's marker is wrong the first time the marker ends alignment; training
+       ends ``DONE`` on the marker sent again
+     - 38.36 us, 16 lanes, 1,000 words right
+   * - ``marker_twice_dr42``
+     - The same symbol is wrong in the first two markers; training ends in ``NO_MARKER`` naming
+       lane 6 alone
+     - 0x86, lanes 0x0040
 
-The results are those of one run of ``make logic`` (``benches/logic.py`` with its default of two
-jobs) on the sources as they stand here, from 18:56 to 19:08 UTC on 2026-12-21, which took 11.8
-minutes and 20.6 CPU-minutes with ``reset_x`` = 0, 20 cases and no failure. The cases run the model
-at tt on ``tb/params_tt.txt``. ``tests/test_logic.py`` tests the clock-phase case's judgement and
-the density control's reading of the trace with known answers. It also runs ``dq_ctrl`` in Icarus
+The results are those of the ``logic`` bench in the whole sign-off run of commit 9d04181 (from
+04:18 UTC on 2026-12-22), with ``reset_x`` = 0, 23 cases, no failure and no mismatch in the reset
+list. A run of ``make logic`` with two jobs took 13.1 minutes and 23.3 CPU-minutes on the
+sources of 8ec40d4 with the bench of c2db396. The cases run the model at tt on
+``tb/params_tt.txt``. ``make logic-case CASE=NAME`` runs one case alone.
+``tests/test_logic.py`` tests the clock-phase case's judgement, the density control's reading of
+the trace and the new cases' judgements with known answers. It also runs the logic in Icarus
 with ``TX_MODE`` 1 for 12 words and checks that every lane sends the PRBS-15 from the seed's word
 on, each lane at a lead of its own and the lanes one and two apart at least 24 symbols apart, and
 that its lead search rejects a word with one symbol changed.
