@@ -843,8 +843,8 @@ outputs.
      - the ``COUNT`` reads of the lane window
 
 The figures come from ``make reset-test`` and ``scripts/reset_test.sh --planted`` (Icarus Verilog
-13.0) on the sources as they stand here, run at 19:17 UTC on 2026-12-21 in 17 CPU-seconds each.
-``tests/test_reset_fault.py`` runs the planted test and expects it to see the fault.
+13.0) on the sources of 8ec40d4 with the test bench of c2db396, run between 02:48 and 03:02 UTC
+on 2026-12-22. ``tests/test_reset_fault.py`` runs the planted test and expects it to see the fault.
 
 Reset list
 ----------
