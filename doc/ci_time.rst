@@ -1,12 +1,13 @@
 CI time
 =======
 
-The figures below come from the whole ``.ci/run`` of commit a488655 on a clean clone with an empty
-HOME, on a machine with 8 cores and nothing else running. It ran from 20:56:39 to 21:39:01 UTC on
-2026-12-21 (2,542 s, 42.4 minutes; the sign-off itself 2,322 s), exit 0, verdict ``SIGNOFF OPEN``,
-29 of 35 spec items passed, with the unit tests (667) and the Yosys read before the sign-off. Each
-bench prints ``cpu_s``, the CPU time of its own process and of every ngspice or model run it waited
-for. No deck stopped on the time step and no deck ran twice.
+The figures below come from the whole ``.ci/run`` of commit 9d04181 on a clean clone with an empty
+HOME, on a machine with 8 cores. It ran from 04:18:24 to 05:43:42 UTC on 2026-12-22 (85.3
+minutes), exit 0, verdict ``SIGNOFF OPEN``, 39 of 40 spec items passed, with the unit tests
+(738) and the Yosys read before the sign-off. For its first 15 minutes a run of the lane flow
+outside CI (4 threads) shared the machine. Each bench prints ``cpu_s``, the CPU time of its own
+process and of every ngspice, model or OpenROAD run it waited for. No deck stopped on the time
+step and no deck ran twice.
 
 .. list-table::
    :header-rows: 1
@@ -17,53 +18,69 @@ for. No deck stopped on the time step and no deck ran twice.
      - Outcome
    * - lane
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 1984, 1786, 1864, 2027, 2327
-     - 512 symbols, no error at every corner; characterisation 463, 427, 447, 460, 523 CPU-s
+     - 2110, 1872, 1920, 2134, 2432
+     - 512 symbols, no error at every corner
    * - model
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 642, 608, 614, 567, 633
-     - 16 lanes trained at every corner; characterisation 583, 555, 557, 511, 573 CPU-s
+     - 634, 629, 629, 594, 656
+     - 16 lanes trained at every corner, 38.16 to 38.66 us
+   * - flow (``dq_ctrl``)
+     - no corner
+     - 4,594 (1,755 s wall, 4 threads)
+     - routed with no violation, every slack row met
+   * - flow_lane (``lane_rx``)
+     - no corner
+     - 1,863 (752 s wall, 4 threads)
+     - routed with no violation, every slack row met
    * - driver
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 229, 222, 224, 243, 222
+     - 260, 257, 255, 263, 257
      - the three impedances within 36 to 44 ohm at every corner
    * - slicer
      - ss_hot, ss_cold
-     - 435, 437
+     - 523, 531
      - offset after trim 3.52 and 3.40 mV
    * - frontend
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 166, 141, 148, 158, 183
-     - kick 2.23, 1.79, 1.90, 2.55, 2.65 mV
+     - 174, 151, 147, 165, 193
+     - kick 1.79 to 2.65 mV
    * - strobe
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 67, 67, 74, 67, 77
+     - 83, 80, 73, 78, 74
      - first and last delay positions
    * - amp
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 64, 53, 56, 60, 54
+     - 70, 68, 73, 65, 63
      - DC gain -1.07 to -2.42 dB
    * - clocks
      - ss_cold, ff_hot
-     - 345, 389
+     - 357, 422
      - no bit error, every slack row met
    * - logic
      - no corner
-     - about 870 (the sum of the model runs it printed; it prints no cpu_s, and the Icarus reset test is not counted)
-     - 0 failures in 20 cases, no unknown output after reset
+     - about 1,400 (a run of ``make logic`` alone took 23.3 CPU-minutes; the bench prints no
+       ``cpu_s``)
+     - 0 failures in 23 cases, no unknown output after reset, reset list matched
    * - channel
      - tt
      - 1
      - finished
+   * - faults
+     - ``align_done_any_lane``, ``lane_layout_bits_budget``
+     - 670 s of wall time for both (the faults print no CPU figure)
+     - both caught: the marker case ends ``DONE`` on the patched logic, and the patched lane
+       flow misses ``flow_lane_setup_slack_fast``
 
-About 300 CPU-minutes in all. The whole run of de214b2 an hour earlier, with the same benches and
-the same figures (only the model's DFE sweep differs), took 66.4 minutes and about 480
-CPU-minutes, with every bench 1.4 to 1.9 times dearer in CPU on the same idle machine. The
-difference was not traced; both runs had the machine to themselves. The characterisation inside
-the model and lane benches holds the ZQ front end's decks, and it costs 2 to 3 times more under
-the run's load than alone (196 CPU-s at tt for ``make params``). The 8 cores ran ten lane decks,
-the model benches and the logic bench's two model runs at once for most of the run, so the whole
-run is bound by throughput.
+About 420 CPU-minutes of benches in all, of which the two flows take 108. The sign-off's checks of
+the specification ended 69 minutes after it began (4,134 s), and the two planted faults took the
+rest. The benches started in the order of ``signoff/lane.toml``, so the flow of ``dq_ctrl``, then
+last in the file, began only when the lanes had ended and set the end of the run: it took 29
+minutes of wall time under the load of the other benches, against 22 alone. After this run the
+two flow benches were moved right after the lane bench in ``signoff/lane.toml``, so that they
+start with the lanes; no whole run with that order has been timed.
+
+A machine with 2 cores would run the same 420 CPU-minutes in at least 210 minutes, beyond the
+120 minutes that CI allows, and each flow's 4 OpenROAD threads would share those cores too.
 
 Transistor lane decks
 ---------------------
@@ -115,15 +132,10 @@ tolerances saved 6% of the iterations of a short deck and were not taken (design
 Against the plan
 ----------------
 
-This run took 42.4 minutes, inside the 60 minutes set for a whole run on 8 cores and the 120 of a
-CI run. The run of de214b2 with the same benches took 66.4 minutes, so the margin to 60 minutes
-depends on the machine's speed on the day. Since the run of 58726c2 the driver bench (five
-corners), the slicer bench (two corners) and the ZQ front end's characterisation in every model and
-lane bench have joined it.
-
-The specification aims at 30 minutes for CI, and that aim is missed (``ci_time_aim`` in
-``signoff/pending``): about 300 CPU-minutes of benches cannot end in 30 minutes on 8 cores, and the
-plan still adds the flow and fault benches.
+The plan put the whole run at about 420 CPU-minutes and at most 90 minutes on 8 cores, and CI
+allows 120. This run took 85.3 minutes. The specification aims at 30 minutes for CI, and that
+aim is missed (``ci_time_aim`` in ``signoff/pending``): five transistor lanes, two routed blocks and
+the faults cannot end in 30 minutes on 8 cores.
 
 Earlier runs
 ------------
@@ -157,4 +169,7 @@ Earlier runs
        in CPU than in the run of a488655
    * - a488655
      - 42.4
-     - throughput (this page)
+     - throughput
+   * - 9d04181
+     - 85.3
+     - the flow of ``dq_ctrl``, started last (this page)
