@@ -291,23 +291,28 @@ The project's rows ask for at least 15 ps of each at both corners.
 Controller logic
 ----------------
 
-The controller ``dq_ctrl`` is synthesisable SystemVerilog under ``rtl/`` for 16 lanes. Its ports,
-register map, status codes and training sequence are given in ``doc/logic.rst``, which is part of
-this datasheet. You start training by writing 0x11 to CTRL (address 0x00), poll STATUS (0x01)
+The logic is synthesisable SystemVerilog under ``rtl/`` for 16 lanes, in two blocks that the
+stock OpenROAD flow routes on their own: ``lane_rx``, one in each lane, and the controller
+``dq_ctrl`` (``doc/flow.rst``). Their ports, register map, status codes and training sequence are
+given in ``doc/logic.rst``, which is part of this datasheet. You start training by writing 0x11 to CTRL (address 0x00), poll STATUS (0x01)
 until its busy bit clears, and expect status 0x10 and the training time in cycles in TRAIN_TIME
 (0x02). Every state of the sequencer has a time-out register, and a time-out or a search that
 reaches the end of its code ends in a failure status, never a hang.
 
-``make rtl`` reads the sources into Yosys with ``read_slang`` and synthesises ``dq_ctrl`` with the
-generic library, ``make cells`` maps it onto the ASAP7 cells (39,530 cells, 10,167 flip-flops), and ``make reset-test`` runs the reset test in Icarus, which counts output bits
-that are unknown after reset.
+``make rtl`` reads the sources into Yosys with ``read_slang`` and synthesises the logic with the
+generic library, ``make cells`` maps each block onto the ASAP7 cells (``lane_rx`` 3,261 cells,
+``dq_ctrl`` 10,212 and 10,588 with its port buffers, commit 0317c91), and ``make reset-test`` runs
+the reset test in Icarus, which counts output bits that are unknown after reset. The routed blocks
+meet every flow row: no violation, and setup and hold slack of 0.0185, 0.3072, 0.0215 and 0.0086 ns
+for ``dq_ctrl`` and 0.0315, 0.1593, 0.0118 and 0.0135 ns for ``lane_rx`` at the slow and fast
+Liberty corners (the whole run of 9d04181, routed layout with extracted parasitics).
 
 Model
 -----
 
 The real-number model under ``model/`` has one module for each SPICE block, with the same name,
 and a slice top that runs 16 lanes, each with its two neighbours as aggressors, around the real
-``dq_ctrl``. ``make model`` builds it once with Verilator, and every run reads its parameters from
+logic (``dq_logic``). ``make model`` builds it once with Verilator, and every run reads its parameters from
 a file at run time (``+params=FILE``), so no bench rebuilds it. The parameters come from
 ``benches/characterise.py``, which runs short ngspice decks of the blocks at the corner: the
 channel's victim and crosstalk pulse responses at 1/64 UI, the driver's resistance against its
@@ -361,8 +366,8 @@ Every row with the estimated wire loads as drawn (``wscale = 1``, the whole ``si
 commit de214b2) and doubled (``wscale = 2``, runs W1 to W3 of ``doc/doubled_wires.rst``, which
 names each bench's run). Five figures are in the order tt, ss_hot, ss_cold, ff_hot, ff_cold. The
 margin is the least distance from the limit with the wire loads doubled. All figures are from the
-schematics, or from the model where the row says so. The logic rows do not depend on wire loads,
-and the flow rows have no flow yet.
+schematics, or from the model where the row says so. The logic and flow rows do not depend on the
+analog wire loads and were not run with them doubled.
 
 .. list-table::
    :header-rows: 1
