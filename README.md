@@ -124,6 +124,7 @@ command. Only a run that ends in `SIGNOFF PASS` is signed off;
 | `make test` | installs the Python packages, builds the model, runs the unit tests, reads the logic into Yosys, then the whole `signoff run signoff/lane.toml` |
 | `make model` | builds the real-number model around the logic with Verilator, once, into `build/model` |
 | `make logic` | the self-checking logic bench on the model and the Icarus reset test |
+| `make logic-case CASE=NAME`, `make reset-list` | one case of the logic bench alone; the list of flip-flops without a reset against `rtl/reset_free.txt` |
 | `make rtl`, `make reset-test` | generic synthesis of the logic in Yosys (prints the cell count), and the reset test alone |
 | `make cells` | maps `lane_rx` and `dq_ctrl` onto the ASAP7 cells with Yosys and prints each block's cell and flip-flop counts, flat and per module, and with the flow's port buffers |
 | `make flow`, `make flow-lane` | `dq_ctrl` or `lane_rx` through the stock OpenROAD flow, routed, with its violations and slacks (`doc/flow.rst`) |
