@@ -906,3 +906,64 @@ end of the 2 to 2.4 ns that their decks give a code, so all three stopped (schem
 wires`` and its reruns, 2026-12-21 18:10 to 18:56 UTC, doc/doubled_wires.rst).
 Cause: not examined; whether the delay line settles later or keeps drifting was not looked at.
 Fix: not made yet. The decks were not lengthened, because that would cost every CI run.
+
+Lane word domain took a mixed word in simulation
+------------------------------------------------
+The first two-block lane counted about half of every slicer's decisions as errors on the model
+and its alignment never verified (model at tt, training ended ``NO_EYE`` at 26.1 us).
+Cause: the word clock came from a divider flop on the rising ``clk2g`` edge, the same edge at
+which the gearbox wrote the first chunk of the next word, so the word register took that chunk in
+place of the current one.
+Fix: the divider runs on the falling edge, half a lane cycle after the gearbox has taken the
+fourth chunk and before any gearbox flop changes; the generated clock is defined with
+``-edges {2 6 10}``.
+
+Lane word domain never left reset in Icarus
+-------------------------------------------
+With the word domain's reset synchroniser on ``rst_n``, a lane testbench saw the word clock stand
+still and the word domain stay unknown after reset (Icarus, ``lane_rx`` alone).
+Cause: the divider is held in reset, so the word clock does not run there, and the word domain's
+synchroniser only asserts on an edge of ``rst_n`` that the simulator may not see at time 0.
+Fix: the word domain takes its reset from the 2 GHz domain's synchroniser, whose clock runs in
+reset.
+
+Gearbox to word register missed hold after routing
+--------------------------------------------------
+The routed lane missed hold at the slow corner by 67.8 ps from ``gear`` into ``word`` (flow runs
+R3 and R5 of ``doc/flow.rst``).
+Cause: the word clock reached ``word`` 516 ps after its edge, through the divider, its inverter
+and its own tree, against 140 ps for ``clk2g`` at the gearbox, more than the 250 ps by which the
+word clock led the next gearbox write.
+Fix: the first chunk alternates between two registers and the word's select moves with the
+second chunk, so nothing the word clock takes changes until one and a half lane cycles after it,
+and the SDC checks that hold against the second lane edge (commit 0317c91; run L1 met hold).
+
+Read training visit took 3.3 ns at the slow corner
+--------------------------------------------------
+OpenSTA on the synthesised ``dq_ctrl`` gave -1.34 ns of setup slack at the slow Liberty corner
+with ideal clocks, on a path from the lane counter through the 16-to-1 selection of the visited
+lane's decisions, the start of the edge search, the bisection, the heights and the choice of the
+code into the ring.
+Cause: a visit did all of it in one 2 ns cycle.
+Fix: the visited lane's results, the start of the edge search and the bisection's masks are
+registered a cycle ahead, the heights are compared in parallel, and the centre of the edges
+takes one adder after the span; the slack became +0.14 ns before placement and +0.0185 ns after
+routing.
+
+Lane error flags formed a logic loop
+------------------------------------
+``make rtl`` failed with 64 warnings "found logic loop in module dq_logic", four a lane.
+Cause: the error flag of each slicer was assigned through a computed index inside an
+``always_comb`` with no default, which Yosys builds as a chain of multiplexers fed back into
+itself.
+Fix: each flag is assigned from its own class by a fixed index (commit c2db396).
+
+Command fields missed the lane's crossing bound
+-----------------------------------------------
+The routed lane missed setup by 509.8 ps at the slow corner from the command register ``op`` on
+the core clock into ``increment_q`` on the word clock (flow run R7).
+Cause: the 1000 ps datapath bound set for the lane-to-core crossing was applied to the core-to-lane
+paths as well, and the operation selects which decisions the counter adds, about 1,500 ps of
+logic.
+Fix: the command fields are held from before the request until the acknowledge, and the request
+takes two word-clock cycles to cross, so those paths get a 2000 ps bound (run L1 met setup).
