@@ -73,11 +73,12 @@ step and no deck ran twice.
 
 About 420 CPU-minutes of benches in all, of which the two flows take 108. The sign-off's checks of
 the specification ended 69 minutes after it began (4,134 s), and the two planted faults took the
-rest. The benches started in the order of ``signoff/lane.toml``, so the flow of ``dq_ctrl``, then
-last in the file, began only when the lanes had ended and set the end of the run: it took 29
-minutes of wall time under the load of the other benches, against 22 alone. After this run the
-two flow benches were moved right after the lane bench in ``signoff/lane.toml``, so that they
-start with the lanes; no whole run with that order has been timed.
+rest. The sign-off started the benches that run at corners first, so the flow of ``dq_ctrl`` began
+only when the lanes had ended and set the end of the run: it took 29
+minutes of wall time under the load of the other benches, against 22 alone. Moving the two flow benches
+next to the lane bench in ``signoff/lane.toml`` did not start them earlier: in a run of that order,
+started at 05:44 UTC, the sign-off started the lane, amplifier, driver and slicer benches first
+and no flow after 9 minutes, so the order was put back.
 
 A machine with 2 cores would run the same 420 CPU-minutes in at least 210 minutes, beyond the
 120 minutes that CI allows, and each flow's 4 OpenROAD threads would share those cores too.
