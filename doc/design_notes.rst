@@ -967,3 +967,23 @@ paths as well, and the operation selects which decisions the counter adds, about
 logic.
 Fix: the command fields are held from before the request until the acknowledge, and the request
 takes two word-clock cycles to cross, so those paths get a 2000 ps bound (run L1 met setup).
+
+A sharply biased slicer buffer left 12 mV after trim
+----------------------------------------------------
+With each slicer's input buffers biased so that their gain peaked 55 mV above vbias (upper) and
+75 mV below it (lower), the DAC reached the outer edge plus 4 sigma at ss_cold, but the offset
+after trim came out at 12.0 mV (slicer bench on the schematic, ss_cold, 16 draws, 2026-12-22
+07:33 UTC, branch work_circuit).
+Cause: for a draw with a large raw offset, inp and inn sit on very different parts of the buffer's
+gain curve, so one DAC step moves the trip by several LSB.
+Fix, not yet landed: flattening the upper peak brought the trim to 4.4 mV, but left the lower
+reach 18.4 mV short at 4 sigma (doc/attempts/dac_reach_1.rst).
+
+Lighter buffer loads raised the kick
+------------------------------------
+The same design with diode loads of 1 n and 7 p fins, down from 3 and 14, gave 5.22 mV of kick on
+amp_out at ff_cold against 5 mV (the frontend bench's kick computation rerun on its saved
+waveforms, schematic, 2026-12-22 08:29 UTC, branch work_circuit; 2.65 mV before).
+Cause: weaker loads let the latch pair's charge swing ap and an further, and the buffers' Miller
+capacitance carries that back to amp_out.
+Fix, not yet landed: more capacitance on ap and an, or the earlier loads with a smaller shift.
