@@ -435,3 +435,12 @@ prints them.
        ``rtl/reset_free.txt`` of those written before they are read, each with its reason.
      - The reset list check in the logic bench, and its planted patch
        ``tests/faults/start_held_reset.patch`` on a copy, which it must catch.
+   * - DR-44
+     - high
+     - The slicer's input buffers lose gain away from the middle level, so the trim DAC cannot
+       reach the lower outer eye edge plus 3 sigma of raw offset for 5 of 16 draws at ss_cold.
+     - Buffers biased for each slicer's own threshold and each DAC's range shifted toward its
+       outer level; THR_CLAMP for an edge the DAC cannot reach.
+     - Not built. The first attempt, run on the slicer bench at ss_cold only, is in
+       ``doc/attempts/dac_reach_1.rst``, and the row stands in ``signoff/pending`` as
+       ``budget_dac_reach``.
