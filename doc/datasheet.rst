@@ -262,6 +262,9 @@ model of ``zq_front`` and gives the impedances in the README's table. Its code s
 ff_cold and 0.42 to 2.62% elsewhere. The calibrated pull-up lies 7.1% below 40 ohm at ff_cold,
 and with the comparator forced to -45 mV the pull-down ends at 43.83 ohm, 9.6% above, against the
 7% of the ZQ budget (``budget_zq_step`` and ``budget_zq_accuracy`` in ``signoff/pending``).
+The ZQ codes hold the driver within 40 ohm +-10% at the temperature and supply where they were
+found; the driver does not follow either after calibration. Rerun ZQ (``START`` with
+``CTRL.RX_OVR`` set, ``doc/logic.rst``) after either changes.
 
 Demultiplexer capture
 ---------------------
@@ -382,8 +385,8 @@ analog wire loads and were not run with them doubled.
      - 0
      - every corner
      - 0 at every corner
-     - 0 at tt, ff_hot, ff_cold; 155 at ss_cold; not measured at ss_hot
-     - fails at ss_cold
+     - 0 at tt, ff_hot, ff_cold; 155 at ss_cold; fails at ss_hot, where the divider stops
+     - fails at ss_cold and ss_hot
    * - Eye height, upper / lower
      - >= 30 mV
      - ss_hot, ss_cold
@@ -505,10 +508,11 @@ analog wire loads and were not run with them doubled.
      - not measured (ss_hot), 43.2% (ss_cold)
      - missed
 
-With the wire loads doubled, two rows fail and one bench cannot give its figures. At ss_cold
-``clk_div``'s quadrature flip-flop stops toggling after reset, and the lane decides 155 of 512
-symbols wrongly although its eyes and margins are open, which points at the demultiplexers' clocks
-(the lane's own clocks were not examined). At ss_hot the
-strobe path had not settled at code 63 within the 2 to 2.4 ns that its decks allow, so the lane,
-model and strobe benches stopped there. The model misses at ff_cold and ff_hot, as it did at the
+With the wire loads doubled, two rows fail and one bench cannot give its figures. At both slow
+corners ``clk_div``'s quadrature flip-flop stops toggling after reset while ck4 keeps dividing ck,
+so the lane cannot work there. At ss_cold the lane decides 155 of 512 symbols wrongly although its
+eyes and margins are open. At ss_hot the strobe path had not settled at code 63 within the 2 to
+2.4 ns that its decks allow, so the lane, model and strobe benches stopped before giving a figure;
+the divider's failure there was found in a transient of the whole ``rx_slice`` outside the
+committed benches. The model misses at ff_cold and ff_hot, as it did at the
 fast corners in the lane runs of its third attempt. ``doc/doubled_wires.rst`` gives each failure and its cause as far as it was found.

@@ -30,6 +30,11 @@ All figures are from the schematics, with the wire loads doubled.
      - b9479ac
      - 18:53 to 18:56
      - lane, model and driver at ss_hot
+   * - S1
+     - the circuit of 1249b6a (``spice/`` unchanged since), a deck outside the committed benches
+     - not recorded
+     - a 4 ns transient of the whole ``rx_slice`` at ss_hot, strobe from a 40 ohm source with 20 ps
+       edges, reset released at 0.5 ns, delay codes 0 and 63, with ``wscale`` = 2 and 1
 
 Results
 -------
@@ -57,7 +62,11 @@ Results
      - ss_cold
      - **155 errors in 512**; eyes 110.5 / 92.7 mV, 0.547 / 0.516 UI; model error 19.3%; least margin 31.1 mV
      - W2
-   * - lane, model, strobe
+   * - lane
+     - ss_hot
+     - **fails**: clk_div's ck4q stops toggling, as at ss_cold, so the lane cannot work; the bench itself stopped on the strobe path's settling check (below)
+     - S1, W3
+   * - model, strobe
      - ss_hot
      - **not measured**: the strobe path had not settled at code 63 (edges 0.76 ps apart in the characterisation, 0.37 ps in the strobe bench)
      - W3, W1
@@ -105,18 +114,21 @@ Results
 Failures
 --------
 
-- **Clock divider at ss_cold.** In the clocks bench's calibration deck, ck4 divides ck correctly,
-  but ck4q, the output of the quadrature flip-flop, rises once at 1.22 ns and stays high to the
-  end of the deck at 2.1 ns. The lane
+- **Clock divider at ss_cold and ss_hot.** At ss_cold, in the clocks bench's calibration deck, ck4
+  divides ck correctly, but ck4q, the output of the quadrature flip-flop, rises once at 1.22 ns and
+  stays high to the end of the deck at 2.1 ns. At ss_hot (S1), ck4q has no edge in the last 2 ns
+  of the 4 ns transient at delay codes 0 and 63 while ck and ck4 toggle; with ``wscale`` = 1 it
+  toggles at its rate. The lane therefore cannot work at either slow corner. The lane
   at ss_cold then decides 155 of 512 symbols wrongly with eyes of 110 and 93 mV and a least margin
   of 31 mV, which points at the clocks of the demultiplexers rather than the eye; the lane's own
   clocks were not examined. The cause
   was not isolated. The flip-flop's master and slave paths are single-fin devices, and their nodes
-  carry twice the wire load at the slowest corner. This is a design failure of ``clk_div``.
+  carry twice the wire load at the slow corners. This is a design failure of ``clk_div``.
 - **Strobe path at ss_hot.** The strobe characterisation of the model and lane benches and the
   strobe bench check that successive clock edges agree after a delay-code change. At ss_hot they
   disagreed by 0.76 and 0.37 ps after the 2 to 2.4 ns that the decks allow, so those benches stopped
-  and gave no figure. Whether the delay line settles later or keeps drifting was not examined.
+  and gave no figure; the lane there fails on the divider in any case. Whether the delay line
+  settles later or keeps drifting was not examined.
 - **Settling of the characterisation decks.** The driver table at ss_hot and ss_cold (W1) and the
   ZQ replica sweep at ss_hot (W2) stopped on their own settling checks. Both decks now hold each
   code longer (design notes), and the W2 and W3 runs used them.

@@ -515,7 +515,8 @@ more than that.
        comparator's noise. For ``zn_code`` and ``zp_code`` the code kept is the lowest one that
        is not weaker than its reference. For the trim, of the two codes around the trip point
        the one with more readings against its answer is kept, because it lies nearer the trip
-       point.
+       point. The codes hold the driver within 40 ohm +-10% at the temperature and supply where
+       they were found. Rerun ZQ (``START`` with ``CTRL.RX_OVR`` set) after either changes.
      - ``TO_ZQ``
    * - 2
      - ZERO
