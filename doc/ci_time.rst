@@ -1,13 +1,14 @@
 CI time
 =======
 
-The figures below come from the whole ``.ci/run`` of commit 9d04181 on a clean clone with an empty
-HOME, on a machine with 8 cores. It ran from 04:18:24 to 05:43:42 UTC on 2026-12-22 (85.3
-minutes), exit 0, verdict ``SIGNOFF OPEN``, 39 of 40 spec items passed, with the unit tests
-(738) and the Yosys read before the sign-off. For its first 15 minutes a run of the lane flow
-outside CI (4 threads) shared the machine. Each bench prints ``cpu_s``, the CPU time of its own
-process and of every ngspice, model or OpenROAD run it waited for. No deck stopped on the time
-step and no deck ran twice.
+The figures below come from the whole ``.ci/run`` of commit 805a0b9 on a clean clone with an empty
+HOME, on a machine with 8 cores. It ran from 02:55:05 to 05:01:49 UTC on 2026-12-23 (126.7
+minutes), exit 0, verdict ``SIGNOFF OPEN``, 39 of 40 spec items passed, with the unit tests (738)
+and the Yosys read before the sign-off. Nothing else ran on the machine. Each bench prints
+``cpu_s``, the CPU time of its own process and of every ngspice, model or OpenROAD run it waited
+for. No deck stopped on the time step and no deck ran twice. The circuits, benches and logic are
+those of 9d04181 (85.3 minutes) and bf7bf1a, yet every bench cost 1.4 to 2.1 times its CPU in the
+run of 9d04181, so this machine ran the same work more slowly.
 
 .. list-table::
    :header-rows: 1
@@ -18,70 +19,68 @@ step and no deck ran twice.
      - Outcome
    * - lane
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 2110, 1872, 1920, 2134, 2432
+     - 3068, 2747, 2782, 3184, 3733
      - 512 symbols, no error at every corner
    * - model
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 634, 629, 629, 594, 656
-     - 16 lanes trained at every corner, 38.16 to 38.66 us
+     - 1114, 1040, 1082, 1163, 1271
+     - 16 lanes trained at every corner
    * - flow (``dq_ctrl``)
      - no corner
-     - 4,594 (1,755 s wall, 4 threads)
+     - 8,520 (54 minutes wall, 4 threads)
      - routed with no violation, every slack row met
    * - flow_lane (``lane_rx``)
      - no corner
-     - 1,863 (752 s wall, 4 threads)
+     - 3,491 (23 minutes wall, 4 threads)
      - routed with no violation, every slack row met
    * - driver
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 260, 257, 255, 263, 257
+     - 407, 430, 422, 454, 422
      - the three impedances within 36 to 44 ohm at every corner
    * - slicer
      - ss_hot, ss_cold
-     - 523, 531
-     - offset after trim 3.52 and 3.40 mV
+     - 786, 792
+     - offset after trim within its row
    * - frontend
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 174, 151, 147, 165, 193
-     - kick 1.79 to 2.65 mV
+     - 255, 227, 269, 300, 338
+     - kick within its row
    * - strobe
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 83, 80, 73, 78, 74
+     - 124, 126, 114, 115, 122
      - first and last delay positions
    * - amp
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 70, 68, 73, 65, 63
-     - DC gain -1.07 to -2.42 dB
+     - 148, 110, 109, 112, 127
+     - DC gain within its row
    * - clocks
      - ss_cold, ff_hot
-     - 357, 422
+     - 613, 690
      - no bit error, every slack row met
    * - logic
      - no corner
-     - about 1,400 (a run of ``make logic`` alone took 23.3 CPU-minutes; the bench prints no
-       ``cpu_s``)
-     - 0 failures in 23 cases, no unknown output after reset, reset list matched
+     - not printed (33 minutes wall; the bench prints no ``cpu_s``)
+     - every logic row met
    * - channel
      - tt
      - 1
      - finished
    * - faults
      - ``align_done_any_lane``, ``lane_layout_bits_budget``
-     - 670 s of wall time for both (the faults print no CPU figure)
-     - both caught: the marker case ends ``DONE`` on the patched logic, and the patched lane
-       flow misses ``flow_lane_setup_slack_fast``
+     - 1,104 s of wall time for both (the faults print no CPU figure)
+     - both caught
 
-About 420 CPU-minutes of benches in all, of which the two flows take 108. The sign-off's checks of
-the specification ended 69 minutes after it began (4,134 s), and the two planted faults took the
-rest. The sign-off started the benches that run at corners first, so the flow of ``dq_ctrl`` began
-only when the lanes had ended and set the end of the run: it took 29
-minutes of wall time under the load of the other benches, against 22 alone. Moving the two flow benches
+About 680 CPU-minutes of benches with a figure, of which the two flows take 200. The sign-off's
+checks of the specification ended 101 minutes after it began (6,053 s), and the two planted faults
+took 18 minutes more. The flow of ``dq_ctrl`` began at 03:49, when the lanes had ended, and set
+the end of the checks at 04:43. In the run of 9d04181 (85.3 minutes) the same flow took 29 minutes
+of wall time under the load of the other benches, against 22 alone. Moving the two flow benches
 next to the lane bench in ``signoff/lane.toml`` did not start them earlier: in a run of that order,
-started at 05:44 UTC, the sign-off started the lane, amplifier, driver and slicer benches first
-and no flow after 9 minutes, so the order was put back.
+started at 05:44 UTC on 2026-12-22, the sign-off started the lane, amplifier, driver and slicer
+benches first and no flow after 9 minutes, so the order was put back.
 
-A machine with 2 cores would run the same 420 CPU-minutes in at least 210 minutes, beyond the
-120 minutes that CI allows, and each flow's 4 OpenROAD threads would share those cores too.
+A machine with 2 cores would run the 420 CPU-minutes of the run of 9d04181 in at least 210
+minutes, beyond the 120 minutes that CI allows, and each flow's 4 OpenROAD threads would share those cores too.
 
 Transistor lane decks
 ---------------------
@@ -134,7 +133,8 @@ Against the plan
 ----------------
 
 The plan put the whole run at about 420 CPU-minutes and at most 90 minutes on 8 cores, and CI
-allows 120. This run took 85.3 minutes. The specification aims at 30 minutes for CI, and that
+allows 120. The run of 805a0b9 took 126.7 minutes, over those 120, and the run of 9d04181 of the
+same circuits and logic took 85.3; the difference is the machine's speed, not the work. The specification aims at 30 minutes for CI, and that
 aim is missed (``ci_time_aim`` in ``signoff/pending``): five transistor lanes, two routed blocks and
 the faults cannot end in 30 minutes on 8 cores.
 
@@ -173,4 +173,8 @@ Earlier runs
      - throughput
    * - 9d04181
      - 85.3
-     - the flow of ``dq_ctrl``, started last (this page)
+     - the flow of ``dq_ctrl``, started last
+   * - 805a0b9
+     - 126.7
+     - the flow of ``dq_ctrl``, started last, on a machine that ran every bench 1.4 to 2.1
+       times dearer in CPU (this page)

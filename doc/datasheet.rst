@@ -263,7 +263,7 @@ ff_cold and 0.42 to 2.62% elsewhere. The calibrated pull-up lies 7.1% below 40 o
 and with the comparator forced to -45 mV the pull-down ends at 43.83 ohm, 9.6% above, against the
 7% of the ZQ budget (``budget_zq_step`` and ``budget_zq_accuracy`` in ``signoff/pending``).
 The ZQ codes hold the driver within 40 ohm +-10% at the temperature and supply where they were
-found; the driver does not follow either after calibration. Rerun ZQ (``START`` with
+found, and do not follow either. Rerun ZQ (``START`` with
 ``CTRL.RX_OVR`` set, ``doc/logic.rst``) after either changes.
 
 Demultiplexer capture

@@ -877,9 +877,11 @@ Quadrature divider stopped with the wire loads doubled
 With ``wscale = 2`` at ss_cold, the clocks bench's calibration deck showed ck4 dividing ck
 correctly while ck4q, the output of the quadrature flip-flop, rose once at 1.22 ns and stayed high
 to the end of the deck at 2.1 ns, and the lane at ss_cold decided 155 of 512 symbols wrongly with eyes of 110 and 93 mV
-(schematic, ``make wires``, 2026-12-21 18:10 to 18:51 UTC, doc/doubled_wires.rst).
+(schematic, ``make wires``, 2026-12-21 18:10 to 18:51 UTC, doc/doubled_wires.rst). At ss_hot
+ck4q also stops, in a transient of the whole rx_slice outside the committed benches (run S1 of
+doc/doubled_wires.rst, schematic).
 Cause: not isolated. The flip-flop's master and slave paths are single-fin devices whose nodes
-carry twice the wire load at the slowest corner.
+carry twice the wire load at the slow corners.
 Fix: not made yet.
 
 Reset test stuck after the register block's clock gates

@@ -118,8 +118,8 @@ Failures
   divides ck correctly, but ck4q, the output of the quadrature flip-flop, rises once at 1.22 ns and
   stays high to the end of the deck at 2.1 ns. At ss_hot (S1), ck4q has no edge in the last 2 ns
   of the 4 ns transient at delay codes 0 and 63 while ck and ck4 toggle; with ``wscale`` = 1 it
-  toggles at its rate. The lane therefore cannot work at either slow corner. The lane
-  at ss_cold then decides 155 of 512 symbols wrongly with eyes of 110 and 93 mV and a least margin
+  toggles at its rate. The lane therefore cannot work at either slow corner; at ss_cold it
+  decides 155 of 512 symbols wrongly with eyes of 110 and 93 mV and a least margin
   of 31 mV, which points at the clocks of the demultiplexers rather than the eye; the lane's own
   clocks were not examined. The cause
   was not isolated. The flip-flop's master and slave paths are single-fin devices, and their nodes
@@ -127,8 +127,7 @@ Failures
 - **Strobe path at ss_hot.** The strobe characterisation of the model and lane benches and the
   strobe bench check that successive clock edges agree after a delay-code change. At ss_hot they
   disagreed by 0.76 and 0.37 ps after the 2 to 2.4 ns that the decks allow, so those benches stopped
-  and gave no figure; the lane there fails on the divider in any case. Whether the delay line
-  settles later or keeps drifting was not examined.
+  and gave no figure. Whether the delay line settles later or keeps drifting was not examined.
 - **Settling of the characterisation decks.** The driver table at ss_hot and ss_cold (W1) and the
   ZQ replica sweep at ss_hot (W2) stopped on their own settling checks. Both decks now hold each
   code longer (design notes), and the W2 and W3 runs used them.
