@@ -1,14 +1,15 @@
 CI time
 =======
 
-The figures below come from the whole ``.ci/run`` of commit 805a0b9 on a clean clone with an empty
-HOME, on a machine with 8 cores. It ran from 02:55:05 to 05:01:49 UTC on 2026-12-23 (126.7
+The figures below come from the whole ``.ci/run`` of commit 63807fe on a clean clone with an empty
+HOME, on a machine with 8 cores. It ran from 05:13:27 to 07:20:02 UTC on 2026-12-23 (126.6
 minutes), exit 0, verdict ``SIGNOFF OPEN``, 39 of 40 spec items passed, with the unit tests (738)
 and the Yosys read before the sign-off. Nothing else ran on the machine. Each bench prints
 ``cpu_s``, the CPU time of its own process and of every ngspice, model or OpenROAD run it waited
 for. No deck stopped on the time step and no deck ran twice. The circuits, benches and logic are
-those of 9d04181 (85.3 minutes) and bf7bf1a, yet every bench cost 1.4 to 2.1 times its CPU in the
-run of 9d04181, so this machine ran the same work more slowly.
+those of 9d04181 (85.3 minutes), yet every bench cost about 1.4 to 2 times its CPU in the run of
+9d04181, so this machine ran the same work more slowly. The run of 805a0b9 just before, with the
+same code, took 126.7 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -19,47 +20,47 @@ run of 9d04181, so this machine ran the same work more slowly.
      - Outcome
    * - lane
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 3068, 2747, 2782, 3184, 3733
+     - 3168, 2824, 2871, 3321, 3783
      - 512 symbols, no error at every corner
    * - model
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 1114, 1040, 1082, 1163, 1271
+     - 1085, 1016, 1033, 1095, 1187
      - 16 lanes trained at every corner
    * - flow (``dq_ctrl``)
      - no corner
-     - 8,520 (54 minutes wall, 4 threads)
+     - 8,690 (53 minutes wall, 4 threads)
      - routed with no violation, every slack row met
    * - flow_lane (``lane_rx``)
      - no corner
-     - 3,491 (23 minutes wall, 4 threads)
+     - 3,735 (24 minutes wall, 4 threads)
      - routed with no violation, every slack row met
    * - driver
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 407, 430, 422, 454, 422
+     - 400, 461, 474, 514, 491
      - the three impedances within 36 to 44 ohm at every corner
    * - slicer
      - ss_hot, ss_cold
-     - 786, 792
+     - 763, 790
      - offset after trim within its row
    * - frontend
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 255, 227, 269, 300, 338
+     - 247, 234, 239, 263, 299
      - kick within its row
    * - strobe
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 124, 126, 114, 115, 122
+     - 131, 121, 126, 120, 128
      - first and last delay positions
    * - amp
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 148, 110, 109, 112, 127
+     - 137, 108, 110, 112, 113
      - DC gain within its row
    * - clocks
      - ss_cold, ff_hot
-     - 613, 690
+     - 606, 665
      - no bit error, every slack row met
    * - logic
      - no corner
-     - not printed (33 minutes wall; the bench prints no ``cpu_s``)
+     - not printed (31 minutes wall; the bench prints no ``cpu_s``)
      - every logic row met
    * - channel
      - tt
@@ -67,13 +68,13 @@ run of 9d04181, so this machine ran the same work more slowly.
      - finished
    * - faults
      - ``align_done_any_lane``, ``lane_layout_bits_budget``
-     - 1,104 s of wall time for both (the faults print no CPU figure)
+     - 1,084 s of wall time for both (the faults print no CPU figure)
      - both caught
 
-About 680 CPU-minutes of benches with a figure, of which the two flows take 200. The sign-off's
-checks of the specification ended 101 minutes after it began (6,053 s), and the two planted faults
-took 18 minutes more. The flow of ``dq_ctrl`` began at 03:49, when the lanes had ended, and set
-the end of the checks at 04:43. In the run of 9d04181 (85.3 minutes) the same flow took 29 minutes
+About 690 CPU-minutes of benches with a figure, of which the two flows take 207. The sign-off's
+checks of the specification ended 102 minutes after it began (6,142 s), and the two planted faults
+took the rest. The flow of ``dq_ctrl`` began at 06:08, when the lanes and the model had ended, and
+set the end of the checks at 07:01. In the run of 9d04181 (85.3 minutes) the same flow took 29 minutes
 of wall time under the load of the other benches, against 22 alone. Moving the two flow benches
 next to the lane bench in ``signoff/lane.toml`` did not start them earlier: in a run of that order,
 started at 05:44 UTC on 2026-12-22, the sign-off started the lane, amplifier, driver and slicer
@@ -133,8 +134,8 @@ Against the plan
 ----------------
 
 The plan put the whole run at about 420 CPU-minutes and at most 90 minutes on 8 cores, and CI
-allows 120. The run of 805a0b9 took 126.7 minutes, over those 120, and the run of 9d04181 of the
-same circuits and logic took 85.3; the difference is the machine's speed, not the work. The specification aims at 30 minutes for CI, and that
+allows 120. The run of 63807fe took 126.6 minutes and that of 805a0b9 126.7, over those 120,
+and the run of 9d04181 of the same circuits and logic took 85.3; the difference is the machine's speed, not the work. The specification aims at 30 minutes for CI, and that
 aim is missed (``ci_time_aim`` in ``signoff/pending``): five transistor lanes, two routed blocks and
 the faults cannot end in 30 minutes on 8 cores.
 
@@ -177,4 +178,7 @@ Earlier runs
    * - 805a0b9
      - 126.7
      - the flow of ``dq_ctrl``, started last, on a machine that ran every bench 1.4 to 2.1
-       times dearer in CPU (this page)
+       times dearer in CPU
+   * - 63807fe
+     - 126.6
+     - the same as 805a0b9 (this page)
