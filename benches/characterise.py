@@ -2,6 +2,7 @@
 """Block characterisation for the real-number model"""
 
 import argparse
+import hashlib
 import math
 import os
 import re
@@ -79,6 +80,12 @@ NOISE_RMS = 1e-3
 JITTER_RMS = 0.3e-12
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Parameter files kept for reuse by the next bench at the same corner, under a digest of all that
+# the characterisation reads; the lane and the model bench both characterise every block
+SHARED = ll.ROOT / "build" / "characterised"
+SOURCES = ("benches", "meas", "spice", "tb")
+RUN_PATHS = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")
 
 
 class CharacterisationError(RuntimeError):
@@ -906,16 +913,74 @@ def characterise_strobe(corner, runner, codes=DELAY_CODES):
     return {"delay_ck": table, "ckb_skew": [skew]}
 
 
+# Reuse between benches
+
+def inputs_digest(corner, root=None, environ=None):
+    """SHA-256 of the netlist less its comments, the header, the corner's settings and the sources."""
+    root = Path(root) if root is not None else ll.ROOT
+    environ = os.environ if environ is None else environ
+    digest = hashlib.sha256()
+    netlist = [line for line in Path(corner.netlist).read_text().splitlines() if not line.lstrip().startswith("*")]
+    digest.update("\n".join(netlist).encode())
+    digest.update(b"\0header\0" + Path(corner.header).read_bytes())
+    for key in sorted(environ):
+        if key.startswith("SIGNOFF_") and key not in RUN_PATHS:
+            digest.update(f"\0{key}={environ[key]}".encode())
+    for folder in SOURCES:
+        for path in sorted((root / folder).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                digest.update(f"\0{path.relative_to(root)}\0".encode() + path.read_bytes())
+    return digest.hexdigest()
+
+
+def shared_path(corner, digest, shared=None):
+    shared = Path(shared) if shared is not None else SHARED
+    return shared / f"{corner.name or 'corner'}_{digest[:20]}.txt"
+
+
+def keep(path, corner, digest, shared=None):
+    """Store a finished parameter file for reuse; the rename makes it appear whole or not at all."""
+    target = shared_path(corner, digest, shared)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_name(f"{target.name}.{os.getpid()}.partial")
+    shutil.copyfile(path, partial)
+    os.replace(partial, target)
+    return target
+
+
+def reuse(corner, digest, shared=None):
+    """Copy a stored parameter file with the same digest into the run folder; its path, or None."""
+    stored = shared_path(corner, digest, shared)
+    if not stored.is_file():
+        return None
+    path = corner.folder / f"params_{corner.name or 'corner'}.txt"
+    shutil.copyfile(stored, path)
+    read_params(path)
+    return path
+
+
 # All blocks
 
-def characterise(corner, folder=None, out=None, found=None):
+def characterise(corner, folder=None, out=None, found=None, shared=None):
     """Run every block deck at the corner and write the model's parameter file; returns its path.
 
-    found, where given, receives the in-situ front-end results under "insitu".
+    found, where given, receives the in-situ front-end results under "insitu", so the blocks are
+    always simulated. Without it, a parameter file that an earlier bench wrote from the same inputs
+    is reused.
     """
     if folder is not None:
         corner.folder = Path(folder).resolve()
     corner.folder.mkdir(parents=True, exist_ok=True)
+    digest = inputs_digest(corner)
+    settings = sorted(key for key in os.environ if key.startswith("SIGNOFF_") and key not in RUN_PATHS)
+    say(f"characterise: inputs digest {digest[:20]} of the netlist, header, {', '.join(settings)} "
+        f"and {', '.join(SOURCES)}")
+    if found is None and not out:
+        path = reuse(corner, digest, shared)
+        if path is not None:
+            say(f"characterise: reused {shared_path(corner, digest, shared)}, which a bench at this corner "
+                "simulated from the same inputs")
+            return path
     runner = Runner(corner)
     netlist = Path(corner.netlist).read_text()
     draws = lane_draw(netlist)
@@ -987,6 +1052,8 @@ def characterise(corner, folder=None, out=None, found=None):
     for deck, spent in runner.cpu.items():
         print(f"cpu_{deck}_s = {spent:.1f}")
     print(f"char_cpu_s = {waves.cpu_seconds():.0f}")
+    kept = keep(path, corner, digest, shared)
+    say(f"characterise: kept for reuse as {kept}")
     if out:
         target = Path(out) if Path(out).is_absolute() else ll.ROOT / out
         shutil.copyfile(path, target)
