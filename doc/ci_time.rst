@@ -1,15 +1,16 @@
 CI time
 =======
 
-The figures below come from the whole ``.ci/run`` of commit 63807fe on a clean clone with an empty
-HOME, on a machine with 8 cores. It ran from 05:13:27 to 07:20:02 UTC on 2026-12-23 (126.6
-minutes), exit 0, verdict ``SIGNOFF OPEN``, 39 of 40 spec items passed, with the unit tests (738)
+The figures below come from the whole ``.ci/run`` of commit 88de702 on a clean clone with an empty
+HOME, on a machine with 8 cores. It ran from 11:37:32 to 13:15:04 UTC on 2026-12-23 (97.5
+minutes), exit 0, verdict ``SIGNOFF OPEN``, 39 of 40 spec items passed, with the unit tests (741)
 and the Yosys read before the sign-off. Nothing else ran on the machine. Each bench prints
 ``cpu_s``, the CPU time of its own process and of every ngspice, model or OpenROAD run it waited
-for. No deck stopped on the time step and no deck ran twice. The circuits, benches and logic are
-those of 9d04181 (85.3 minutes), yet every bench cost about 1.4 to 2 times its CPU in the run of
-9d04181, so this machine ran the same work more slowly. The run of 805a0b9 just before, with the
-same code, took 126.7 minutes.
+for. No deck stopped on the time step and no deck ran twice.
+
+The lane bench characterises the blocks at its corner and keeps the parameter file, and the model
+bench at the same corner reuses it (``doc/datasheet.rst``), so the model bench only trains. Both
+flows take 8 OpenROAD threads, which gave the same slack and violation figures as 4.
 
 .. list-table::
    :header-rows: 1
@@ -20,47 +21,47 @@ same code, took 126.7 minutes.
      - Outcome
    * - lane
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 3168, 2824, 2871, 3321, 3783
-     - 512 symbols, no error at every corner
+     - 2784, 2546, 2592, 2866, 3283
+     - 512 symbols, no error at every corner; characterisation 831, 741, 698, 683, 729 CPU-s
    * - model
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 1085, 1016, 1033, 1095, 1187
-     - 16 lanes trained at every corner
+     - 115, 123, 113, 116, 117
+     - 16 lanes trained at every corner, on the lane bench's parameter files
    * - flow (``dq_ctrl``)
      - no corner
-     - 8,690 (53 minutes wall, 4 threads)
+     - 7,942 (47 minutes wall, 8 threads)
      - routed with no violation, every slack row met
    * - flow_lane (``lane_rx``)
      - no corner
-     - 3,735 (24 minutes wall, 4 threads)
+     - 3,389 (21 minutes wall, 8 threads)
      - routed with no violation, every slack row met
    * - driver
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 400, 461, 474, 514, 491
+     - 357, 394, 390, 414, 405
      - the three impedances within 36 to 44 ohm at every corner
    * - slicer
      - ss_hot, ss_cold
-     - 763, 790
+     - 670, 704
      - offset after trim within its row
    * - frontend
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 247, 234, 239, 263, 299
+     - 235, 199, 209, 214, 270
      - kick within its row
    * - strobe
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 131, 121, 126, 120, 128
+     - 104, 99, 112, 117, 119
      - first and last delay positions
    * - amp
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 137, 108, 110, 112, 113
+     - 99, 92, 94, 110, 98
      - DC gain within its row
    * - clocks
      - ss_cold, ff_hot
-     - 606, 665
+     - 546, 564
      - no bit error, every slack row met
    * - logic
      - no corner
-     - not printed (31 minutes wall; the bench prints no ``cpu_s``)
+     - not printed (39 minutes wall; the bench prints no ``cpu_s``)
      - every logic row met
    * - channel
      - tt
@@ -68,20 +69,18 @@ same code, took 126.7 minutes.
      - finished
    * - faults
      - ``align_done_any_lane``, ``lane_layout_bits_budget``
-     - 1,084 s of wall time for both (the faults print no CPU figure)
+     - 951 s of wall time for both (the faults print no CPU figure)
      - both caught
 
-About 690 CPU-minutes of benches with a figure, of which the two flows take 207. The sign-off's
-checks of the specification ended 102 minutes after it began (6,142 s), and the two planted faults
-took the rest. The flow of ``dq_ctrl`` began at 06:08, when the lanes and the model had ended, and
-set the end of the checks at 07:01. In the run of 9d04181 (85.3 minutes) the same flow took 29 minutes
-of wall time under the load of the other benches, against 22 alone. Moving the two flow benches
-next to the lane bench in ``signoff/lane.toml`` did not start them earlier: in a run of that order,
-started at 05:44 UTC on 2026-12-22, the sign-off started the lane, amplifier, driver and slicer
-benches first and no flow after 9 minutes, so the order was put back.
+About 540 CPU-minutes of benches with a figure, of which the two flows take 189. The sign-off began
+at 11:43 and its checks of the specification ended at 12:59 (4,572 s). The flow of ``dq_ctrl``
+began at 12:11, after the model benches, and set that end. The two planted faults took the rest,
+and the patched lane flow set their end. In the run of 63807fe, before the model bench reused the
+characterisation, the same flow began 49 minutes after the sign-off and the run took 126.6 minutes.
 
-A machine with 2 cores would run the 420 CPU-minutes of the run of 9d04181 in at least 210
-minutes, beyond the 120 minutes that CI allows, and each flow's 4 OpenROAD threads would share those cores too.
+The benches start in the order of the rows of the locked limits, so the flows start after the lane,
+driver, strobe and model benches whatever their place in ``signoff/lane.toml``. A machine with 2
+cores would run these 540 CPU-minutes in at least 270 minutes, beyond the 120 that CI allows.
 
 Transistor lane decks
 ---------------------
@@ -134,10 +133,13 @@ Against the plan
 ----------------
 
 The plan put the whole run at about 420 CPU-minutes and at most 90 minutes on 8 cores, and CI
-allows 120. The run of 63807fe took 126.6 minutes and that of 805a0b9 126.7, over those 120,
-and the run of 9d04181 of the same circuits and logic took 85.3; the difference is the machine's speed, not the work. The specification aims at 30 minutes for CI, and that
-aim is missed (``ci_time_aim`` in ``signoff/pending``): five transistor lanes, two routed blocks and
-the faults cannot end in 30 minutes on 8 cores.
+allows 120. The run of 88de702 took 97.5 minutes. The runs of 805a0b9 and 63807fe, before the
+reuse, took 126.7 and 126.6 minutes on a machine that ran every bench 1.4 to 2.1 times dearer in
+CPU than in the run of 9d04181 (85.3 minutes). The lane and driver benches of 63807fe cost 1.13 and
+1.19 times their CPU in the run of 88de702, so on that machine the run of 88de702 would need about
+110 minutes, and its margin to the 120 is small. The specification aims at 30 minutes for CI, and
+that aim is missed (``ci_time_aim`` in ``signoff/pending``): five transistor lanes, two routed
+blocks and the faults cannot end in 30 minutes on 8 cores.
 
 Earlier runs
 ------------
@@ -181,4 +183,7 @@ Earlier runs
        times dearer in CPU
    * - 63807fe
      - 126.6
-     - the same as 805a0b9 (this page)
+     - the same as 805a0b9
+   * - 88de702
+     - 97.5
+     - the flow of ``dq_ctrl``, started 29 minutes into the sign-off (this page)

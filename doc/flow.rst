@@ -98,9 +98,11 @@ Both blocks share ``flow/common.mk``. Each block's ``flow/BLOCK/config.mk`` adds
      - 40%, 0.50
      - The fastest of the timed runs T1 to T3 below.
    * - ``NUM_CORES`` (``--threads``)
-     - 4
+     - 4 (8 in ``signoff/lane.toml``)
      - CI has 8 cores, shared with the ngspice benches. Two threads gave the same layout as
-       four, in 73% more wall time and 16% more CPU time (T4 against T1).
+       four, in 73% more wall time and 16% more CPU time (T4 against T1). The flow benches of
+       ``signoff/lane.toml`` take 8, because the flow of ``dq_ctrl`` sets the end of the sign-off,
+       and gave the same slack and violation figures as with 4 (``doc/ci_time.rst``).
    * - ``CORE_ASPECT_RATIO``, ``CORE_MARGIN``
      - 1, 2 um
      - A square die with room for the pins.
