@@ -19,7 +19,7 @@ sys.path.insert(0, str(BENCHES))
 import driver  # noqa: E402
 import lanelib as ll  # noqa: E402
 from lanelib import UI, say  # noqa: E402
-from meas import mismatch, waves  # noqa: E402
+from meas import mismatch, provenance, waves  # noqa: E402
 
 STEP = UI / 64
 ZQ = "zq"
@@ -84,7 +84,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Parameter files kept for reuse by the next bench at the same corner, under a digest of all that
 # the characterisation reads; the lane and the model bench both characterise every block
 SHARED = ll.ROOT / "build" / "characterised"
-SOURCES = ("benches", "meas", "spice", "tb")
 RUN_PATHS = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")
 
 
@@ -916,7 +915,8 @@ def characterise_strobe(corner, runner, codes=DELAY_CODES):
 # Reuse between benches
 
 def inputs_digest(corner, root=None, environ=None):
-    """SHA-256 of the netlist less its comments, the header, the corner's settings and the sources."""
+    """SHA-256 of the netlist less its comments, the header, the corner's settings and the sources
+    that make params records for the parameter set."""
     root = Path(root) if root is not None else ll.ROOT
     environ = os.environ if environ is None else environ
     digest = hashlib.sha256()
@@ -926,10 +926,7 @@ def inputs_digest(corner, root=None, environ=None):
     for key in sorted(environ):
         if key.startswith("SIGNOFF_") and key not in RUN_PATHS:
             digest.update(f"\0{key}={environ[key]}".encode())
-    for folder in SOURCES:
-        for path in sorted((root / folder).rglob("*")):
-            if path.is_file() and "__pycache__" not in path.parts:
-                digest.update(f"\0{path.relative_to(root)}\0".encode() + path.read_bytes())
+    digest.update(f"\0sources {provenance.digest(root)}".encode())
     return digest.hexdigest()
 
 
@@ -974,7 +971,7 @@ def characterise(corner, folder=None, out=None, found=None, shared=None):
     digest = inputs_digest(corner)
     settings = sorted(key for key in os.environ if key.startswith("SIGNOFF_") and key not in RUN_PATHS)
     say(f"characterise: inputs digest {digest[:20]} of the netlist, header, {', '.join(settings)} "
-        f"and {', '.join(SOURCES)}")
+        "and the characterisation's sources")
     if found is None and not out:
         path = reuse(corner, digest, shared)
         if path is not None:

@@ -361,8 +361,8 @@ the real logic and prints the training time, the lanes trained and error-free af
 eye-height loss from the aggressors at their worst skew within +-0.5 UI. The lane bench
 characterises the same blocks at the same corner, so each characterisation keeps its parameter
 file under ``build/characterised/``, named by the corner and a SHA-256 digest of the netlist (less
-its comments), the header, the corner's settings and every file under ``benches/``, ``meas/``,
-``spice/`` and ``tb/``. The ``model`` bench reuses a file with its own digest, where one exists,
+its comments), the header, the corner's settings and the sources that ``make params`` records in
+``tb/params_tt.txt`` (the characterisation, every project module it imports, and the cells). The ``model`` bench reuses a file with its own digest, where one exists,
 and otherwise simulates. The lane bench always simulates, because it also needs the in-situ
 decision delays. The ``logic`` bench
 closes both loops of the logic around the model on ``tb/params_tt.txt`` and prints its failures,

@@ -483,10 +483,11 @@ def test_slicer_tables_sort_by_threshold_and_take_the_offset():
 
 def reuse_setup(tmp_path):
     root = tmp_path / "project"
-    for folder, name, text in (("benches", "bench.py", "x = 1\n"), ("meas", "m.py", "y = 2\n"),
-                               ("spice", "cell.sp", ".subckt a p\n.ends\n"), ("tb", "params_tt.txt", "vdd 0.7\n")):
-        (root / folder).mkdir(parents=True)
-        (root / folder / name).write_text(text)
+    files = {"benches/characterise.py": "import helper\n", "benches/helper.py": "x = 1\n",
+             "benches/other.py": "y = 2\n", "spice/cell.sp": ".subckt a p\n.ends\n"}
+    for name, text in files.items():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
     run = tmp_path / "run"
     run.mkdir()
     netlist = run / "cells.spice"
@@ -499,19 +500,21 @@ def reuse_setup(tmp_path):
 
 
 def test_digest_follows_every_input_but_comments_and_run_paths(tmp_path):
-    say("the digest moves with the netlist, header, corner and sources, never with comments or run folders")
+    say("the digest moves with the netlist, header, corner and sources, never with comments, run folders "
+        "or files that the characterisation does not import")
     root, corner, environ = reuse_setup(tmp_path)
     first = ch.inputs_digest(corner, root, environ)
     assert first == ch.inputs_digest(corner, root, environ)
 
     corner.netlist.write_text("* The cells of bench model\nR1 a b 1k\n")
+    (root / "benches" / "other.py").write_text("y = 3\n")
     assert ch.inputs_digest(corner, root, {**environ, "SIGNOFF_DIR": "/elsewhere", "HOME": "/"}) == first
 
     changes = [
         lambda: corner.netlist.write_text("* The cells of bench model\nR1 a b 2k\n"),
         lambda: corner.header.write_text("* tt\n.temp 26\n"),
-        lambda: (root / "tb" / "params_tt.txt").write_text("vdd 0.665\n"),
-        lambda: (root / "meas" / "new.py").write_text(""),
+        lambda: (root / "benches" / "helper.py").write_text("x = 2\n"),
+        lambda: (root / "spice" / "cell.sp").write_text(".subckt a p q\n.ends\n"),
     ]
     seen = {first}
     for change in changes:
