@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 
 import driver  # noqa: E402
 import modelrun  # noqa: E402
+from meas.waves import cpu_seconds  # noqa: E402
 
 PARAMS = ROOT / "tb" / "params_tt.txt"
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
@@ -529,7 +530,8 @@ def reset_list():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", default=str(PARAMS))
-    parser.add_argument("--jobs", type=int, default=2)
+    # each case is one single-threaded model run; four at a time keep the bench short beside the flows
+    parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--case", action="append", default=None,
                         help="run only this case (and what it needs), without the reset checks; repeatable")
     args = parser.parse_args()
@@ -567,6 +569,7 @@ def main():
     print(f"cases = {total}")
     if reset_x is not None:
         print(f"reset_x = {reset_x}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

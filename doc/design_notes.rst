@@ -80,10 +80,10 @@ L-section ladder reflected too much
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Cause: the first ladder put each section's series branch ahead of its shunt branch. With the delay
 taken out of the fit, a section's resistance is close to its reactance, and the lopsided sections
-gave |S11| of -12 dB at the near end and -10 dB at the far end (numpy ABCD model of one trace).
+gave the magnitude of S11 of -12 dB at the near end and -10 dB at the far end (numpy ABCD model of one trace).
 
 Fix: pi sections, with half of a section's capacitance and dielectric branches at each end node.
-|S11| of the trace without pads is now below -18.4 dB up to 20 GHz (ngspice ac).
+The magnitude of S11 of the trace without pads is now below -18.4 dB up to 20 GHz (ngspice ac).
 
 A larger dielectric resistor raised the loss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

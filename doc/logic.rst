@@ -955,8 +955,9 @@ loops of the logic around the model on ``tb/params_tt.txt``. It prints ``failure
 
 The results are those of the ``logic`` bench in the whole sign-off run of commit 9d04181 (from
 04:18 UTC on 2026-12-22), with ``reset_x`` = 0, 23 cases, no failure and no mismatch in the reset
-list. A run of ``make logic`` with two jobs took 13.1 minutes and 23.3 CPU-minutes on the
-sources of 8ec40d4 with the bench of c2db396. The cases run the model at tt on
+list. The bench runs four cases at a time. A run of ``make logic`` on the sources of b80e041 with
+four jobs and nothing else on the machine's 8 cores took 7.4 minutes and printed ``cpu_s`` = 1246
+(2026-12-23). The cases run the model at tt on
 ``tb/params_tt.txt``. ``make logic-case CASE=NAME`` runs one case alone.
 ``tests/test_logic.py`` tests the clock-phase case's judgement, the density control's reading of
 the trace and the new cases' judgements with known answers. It also runs the logic in Icarus
