@@ -1,8 +1,8 @@
 CI time
 =======
 
-The figures below come from the whole ``.ci/run`` of commit 88de702 on a clean clone with an empty
-HOME, on a machine with 8 cores. It ran from 11:37:32 to 13:15:04 UTC on 2026-12-23 (97.5
+The figures below come from the whole ``.ci/run`` of commit 73cc345 on a clean clone with an empty
+HOME, on a machine with 8 cores. It ran from 17:11:57 to 18:22:04 UTC on 2026-12-23 (70.1
 minutes), exit 0, verdict ``SIGNOFF OPEN``, 39 of 40 spec items passed, with the unit tests (741)
 and the Yosys read before the sign-off. Nothing else ran on the machine. Each bench prints
 ``cpu_s``, the CPU time of its own process and of every ngspice, model or OpenROAD run it waited
@@ -10,7 +10,8 @@ for. No deck stopped on the time step and no deck ran twice.
 
 The lane bench characterises the blocks at its corner and keeps the parameter file, and the model
 bench at the same corner reuses it (``doc/datasheet.rst``), so the model bench only trains. Both
-flows take 8 OpenROAD threads, which gave the same slack and violation figures as 4.
+flows take 8 OpenROAD threads, which gave the same slack and violation figures as 4. The logic
+bench runs four model runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -21,66 +22,72 @@ flows take 8 OpenROAD threads, which gave the same slack and violation figures a
      - Outcome
    * - lane
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 2784, 2546, 2592, 2866, 3283
-     - 512 symbols, no error at every corner; characterisation 831, 741, 698, 683, 729 CPU-s
+     - 1957, 1685, 1733, 2010, 2470
+     - 512 symbols, no error at every corner; characterisation 424, 412, 419, 435, 477 CPU-s
    * - model
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 115, 123, 113, 116, 117
+     - 61, 64, 64, 64, 64
      - 16 lanes trained at every corner, on the lane bench's parameter files
    * - flow (``dq_ctrl``)
      - no corner
-     - 7,942 (47 minutes wall, 8 threads)
+     - 5,934 (37 minutes wall, 8 threads)
      - routed with no violation, every slack row met
    * - flow_lane (``lane_rx``)
      - no corner
-     - 3,389 (21 minutes wall, 8 threads)
+     - 2,445 (14 minutes wall, 8 threads)
      - routed with no violation, every slack row met
+   * - logic
+     - no corner
+     - 1,621 (21 minutes wall, 4 jobs)
+     - every logic row met
    * - driver
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 357, 394, 390, 414, 405
+     - 210, 213, 212, 233, 212
      - the three impedances within 36 to 44 ohm at every corner
    * - slicer
      - ss_hot, ss_cold
-     - 670, 704
+     - 413, 421
      - offset after trim within its row
    * - frontend
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 235, 199, 209, 214, 270
+     - 251, 214, 207, 233, 272
      - kick within its row
+   * - clocks
+     - ss_cold, ff_hot
+     - 440, 587
+     - no bit error, every slack row met
    * - strobe
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 104, 99, 112, 117, 119
+     - 64, 64, 77, 74, 83
      - first and last delay positions
    * - amp
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 99, 92, 94, 110, 98
+     - 112, 53, 58, 118, 125
      - DC gain within its row
-   * - clocks
-     - ss_cold, ff_hot
-     - 546, 564
-     - no bit error, every slack row met
-   * - logic
-     - no corner
-     - not printed (39 minutes wall; the bench prints no ``cpu_s``)
-     - every logic row met
    * - channel
      - tt
      - 1
      - finished
    * - faults
      - ``align_done_any_lane``, ``lane_layout_bits_budget``
-     - 951 s of wall time for both (the faults print no CPU figure)
+     - 645 s of wall time for both (the faults print no CPU figure)
      - both caught
 
-About 540 CPU-minutes of benches with a figure, of which the two flows take 189. The sign-off began
-at 11:43 and its checks of the specification ended at 12:59 (4,572 s). The flow of ``dq_ctrl``
-began at 12:11, after the model benches, and set that end. The two planted faults took the rest,
-and the patched lane flow set their end. In the run of 63807fe, before the model bench reused the
-characterisation, the same flow began 49 minutes after the sign-off and the run took 126.6 minutes.
+About 419 CPU-minutes of benches, of which the two flows take 140. The sign-off began at 17:16 and
+its checks of the specification ended after 3,288 s. The flow of ``dq_ctrl`` began at 17:33, after
+the model benches, and ended at 18:10; the ff_cold lane and the ``lane_rx`` flow ended at 17:59 and
+18:11. The two planted faults took the rest, and the patched lane flow set their end. A machine with
+2 cores would run these 419 CPU-minutes in at least 210 minutes, beyond the 120 that CI allows.
 
 The benches start in the order of the rows of the locked limits, so the flows start after the lane,
-driver, strobe and model benches whatever their place in ``signoff/lane.toml``. A machine with 2
-cores would run these 540 CPU-minutes in at least 270 minutes, beyond the 120 that CI allows.
+driver, strobe and model benches whatever their place in ``signoff/lane.toml``. The logic bench
+starts with the flows and runs beside them and the lane benches: alone it takes 7.4 minutes
+(``doc/logic.rst``), here 21 minutes with four jobs, and in the run of b80e041 on this machine 23
+minutes with two. In the run of 88de702 it took 39 of the 40 minutes it then had. The CI run of
+b80e041 on CI's machine failed its spec check after 6,424 s (107.1 minutes); the part of that run's
+output on record does not name the failing row. The logic bench now has 60 minutes, and so has the
+model bench, which characterises the blocks itself where the lane bench's parameter file is not
+there yet when it starts.
 
 Transistor lane decks
 ---------------------
@@ -133,13 +140,12 @@ Against the plan
 ----------------
 
 The plan put the whole run at about 420 CPU-minutes and at most 90 minutes on 8 cores, and CI
-allows 120. The run of 88de702 took 97.5 minutes. The runs of 805a0b9 and 63807fe, before the
-reuse, took 126.7 and 126.6 minutes on a machine that ran every bench 1.4 to 2.1 times dearer in
-CPU than in the run of 9d04181 (85.3 minutes). The lane and driver benches of 63807fe cost 1.13 and
-1.19 times their CPU in the run of 88de702, so on that machine the run of 88de702 would need about
-110 minutes, and its margin to the 120 is small. The specification aims at 30 minutes for CI, and
-that aim is missed (``ci_time_aim`` in ``signoff/pending``): five transistor lanes, two routed
-blocks and the faults cannot end in 30 minutes on 8 cores.
+allows 120. The run of 73cc345 took 70.1 minutes. Other machines ran the benches dearer in CPU:
+the lane bench at tt cost 2,784 CPU-s in the run of 88de702 (97.5 minutes) against 1,957 here, and
+the runs of 805a0b9 and 63807fe, before the reuse, took 126.7 and 126.6 minutes on a machine
+dearer still, so on the slowest of them the margin to the 120 is small. The specification aims at 30 minutes for CI, and that aim is missed (``ci_time_aim`` in
+``signoff/pending``): five transistor lanes, two routed blocks and the faults cannot end in 30
+minutes on 8 cores.
 
 Earlier runs
 ------------
@@ -186,4 +192,13 @@ Earlier runs
      - the same as 805a0b9
    * - 88de702
      - 97.5
-     - the flow of ``dq_ctrl``, started 29 minutes into the sign-off (this page)
+     - the flow of ``dq_ctrl``, started 29 minutes into the sign-off
+   * - b80e041
+     - 107.1
+     - on CI's machine; its spec check failed, on a row that the output on record does not name
+   * - b80e041
+     - 60.6
+     - on this page's machine, green, with the logic bench at two jobs (23 minutes)
+   * - 73cc345
+     - 70.1
+     - the flow of ``dq_ctrl``, started 17 minutes into the sign-off (this page)
