@@ -1,8 +1,8 @@
 CI time
 =======
 
-The figures below come from the whole ``.ci/run`` of commit 73cc345 on a clean clone with an empty
-HOME, on a machine with 8 cores. It ran from 17:11:57 to 18:22:04 UTC on 2026-12-23 (70.1
+The figures below come from the whole ``.ci/run`` of commit efad8cb on a clean clone with an empty
+HOME, on a machine with 8 cores. It ran from 18:28:28 to 19:42:07 UTC on 2026-12-23 (73.7
 minutes), exit 0, verdict ``SIGNOFF OPEN``, 39 of 40 spec items passed, with the unit tests (741)
 and the Yosys read before the sign-off. Nothing else ran on the machine. Each bench prints
 ``cpu_s``, the CPU time of its own process and of every ngspice, model or OpenROAD run it waited
@@ -22,47 +22,47 @@ bench runs four model runs at a time.
      - Outcome
    * - lane
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 1957, 1685, 1733, 2010, 2470
-     - 512 symbols, no error at every corner; characterisation 424, 412, 419, 435, 477 CPU-s
+     - 2136, 1948, 1953, 2228, 2611
+     - 512 symbols on transistors, no error at every corner; characterisation 606, 584, 591, 632, 694 CPU-s
    * - model
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 61, 64, 64, 64, 64
-     - 16 lanes trained at every corner, on the lane bench's parameter files
+     - 66, 75, 65, 64, 65
+     - 16 lanes trained on the model at every corner, on the lane bench's parameter files
    * - flow (``dq_ctrl``)
      - no corner
-     - 5,934 (37 minutes wall, 8 threads)
+     - 5,523 (34 minutes wall, 8 threads)
      - routed with no violation, every slack row met
    * - flow_lane (``lane_rx``)
      - no corner
-     - 2,445 (14 minutes wall, 8 threads)
+     - 2,378 (13 minutes wall, 8 threads)
      - routed with no violation, every slack row met
    * - logic
      - no corner
-     - 1,621 (21 minutes wall, 4 jobs)
+     - 1,472 (18 minutes wall, 4 jobs)
      - every logic row met
    * - driver
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 210, 213, 212, 233, 212
+     - 302, 286, 285, 308, 268
      - the three impedances within 36 to 44 ohm at every corner
    * - slicer
      - ss_hot, ss_cold
-     - 413, 421
+     - 608, 628
      - offset after trim within its row
    * - frontend
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 251, 214, 207, 233, 272
+     - 214, 177, 187, 222, 260
      - kick within its row
    * - clocks
      - ss_cold, ff_hot
-     - 440, 587
+     - 374, 539
      - no bit error, every slack row met
    * - strobe
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 64, 64, 77, 74, 83
+     - 85, 79, 97, 88, 101
      - first and last delay positions
    * - amp
      - tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 112, 53, 58, 118, 125
+     - 77, 83, 80, 81, 73
      - DC gain within its row
    * - channel
      - tt
@@ -70,20 +70,20 @@ bench runs four model runs at a time.
      - finished
    * - faults
      - ``align_done_any_lane``, ``lane_layout_bits_budget``
-     - 645 s of wall time for both (the faults print no CPU figure)
+     - 633 s of wall time for both (the faults print no CPU figure)
      - both caught
 
-About 419 CPU-minutes of benches, of which the two flows take 140. The sign-off began at 17:16 and
-its checks of the specification ended after 3,288 s. The flow of ``dq_ctrl`` began at 17:33, after
-the model benches, and ended at 18:10; the ff_cold lane and the ``lane_rx`` flow ended at 17:59 and
-18:11. The two planted faults took the rest, and the patched lane flow set their end. A machine with
-2 cores would run these 419 CPU-minutes in at least 210 minutes, beyond the 120 that CI allows.
+About 435 CPU-minutes of benches, of which the two flows take 132. The sign-off began at 18:34 and
+its checks of the specification ended after 3,420 s. The flow of ``dq_ctrl`` began at 18:55, after
+the model benches, and ended at 19:30; the ff_cold lane and the ``lane_rx`` flow ended at 19:20 and
+19:31. The two planted faults took the rest, and the patched lane flow set their end. A machine with
+2 cores would run these 435 CPU-minutes in at least 217 minutes, beyond the 120 that CI allows.
 
 The benches start in the order of the rows of the locked limits, so the flows start after the lane,
 driver, strobe and model benches whatever their place in ``signoff/lane.toml``. The logic bench
 starts with the flows and runs beside them and the lane benches: alone it takes 7.4 minutes
-(``doc/logic.rst``), here 21 minutes with four jobs, and in the run of b80e041 on this machine 23
-minutes with two. In the run of 88de702 it took 39 of the 40 minutes it then had. The CI run of
+(``doc/logic.rst``), here 18 minutes with four jobs (21 in the run of 73cc345), and in the run of
+b80e041 on this machine 23 minutes with two. In the run of 88de702 it took 39 of the 40 minutes it then had. The CI run of
 b80e041 on CI's machine failed its spec check after 6,424 s (107.1 minutes); the part of that run's
 output on record does not name the failing row. The logic bench now has 60 minutes, and so has the
 model bench, which characterises the blocks itself where the lane bench's parameter file is not
@@ -140,8 +140,8 @@ Against the plan
 ----------------
 
 The plan put the whole run at about 420 CPU-minutes and at most 90 minutes on 8 cores, and CI
-allows 120. The run of 73cc345 took 70.1 minutes. Other machines ran the benches dearer in CPU:
-the lane bench at tt cost 2,784 CPU-s in the run of 88de702 (97.5 minutes) against 1,957 here, and
+allows 120. The run of efad8cb took 73.7 minutes. Other machines ran the benches dearer in CPU:
+the lane bench at tt cost 2,784 CPU-s in the run of 88de702 (97.5 minutes) against 2,136 here, and
 the runs of 805a0b9 and 63807fe, before the reuse, took 126.7 and 126.6 minutes on a machine
 dearer still, so on the slowest of them the margin to the 120 is small. The specification aims at 30 minutes for CI, and that aim is missed (``ci_time_aim`` in
 ``signoff/pending``): five transistor lanes, two routed blocks and the faults cannot end in 30
@@ -201,4 +201,7 @@ Earlier runs
      - on this page's machine, green, with the logic bench at two jobs (23 minutes)
    * - 73cc345
      - 70.1
-     - the flow of ``dq_ctrl``, started 17 minutes into the sign-off (this page)
+     - the flow of ``dq_ctrl``, started 17 minutes into the sign-off
+   * - efad8cb
+     - 73.7
+     - the flow of ``dq_ctrl``, started 21 minutes into the sign-off (this page)
